@@ -1,0 +1,50 @@
+import json
+import os
+import shutil
+import time
+
+from . import runner
+
+
+def _totals(stats):
+    return {
+        "decks": len(stats),
+        "ngspice_cpu_s": round(sum(item["cpu"] for item in stats), 2),
+        "ngspice_wall_s": round(sum(item["wall"] for item in stats), 2),
+        "transients": sum(item["transients"] for item in stats),
+        "time_steps": sum(item["rows"] for item in stats),
+    }
+
+
+def bench(corner_name, cells):
+    """Characterisation of one corner from an empty cache, one cell after another."""
+    folder = runner.build_dir() / "bench"
+    shutil.rmtree(folder, ignore_errors=True)
+    os.environ["ULV_BUILD"] = str(folder)
+    from . import characterise as ch
+
+    report = {"corner": corner_name, "jobs": runner.jobs(), "cells": {}}
+    started = time.perf_counter()
+    mark = len(runner.STATS)
+    index = ch.corner_index(corner_name)
+    report["index"] = dict(_totals(runner.STATS[mark:]), wall_s=round(time.perf_counter() - started, 2))
+    for cell in cells:
+        mark, cell_started = len(runner.STATS), time.perf_counter()
+        result = ch.Characteriser(cell, corner_name, index["slews"], index["max_transition"]).characterise()
+        totals = _totals(runner.STATS[mark:])
+        tables = 2 * len(result.tables)
+        totals.update(
+            wall_s=round(time.perf_counter() - cell_started, 2), grid=f"{len(result.slews)}x{len(result.loads)}",
+            tables=tables, points=result.points_run,
+            cpu_per_table_s=round(totals["ngspice_cpu_s"] / tables, 3),
+            steps_per_transient=round(totals["time_steps"] / max(totals["transients"], 1)),
+            cpu_per_step_us=round(1e6 * totals["ngspice_cpu_s"] / max(totals["time_steps"], 1), 1),
+            screened=result.screened,
+        )
+        report["cells"][result.view.name] = totals
+    wall = time.perf_counter() - started
+    whole = _totals(runner.STATS)
+    report["total"] = dict(whole, wall_s=round(wall, 2),
+                           ngspice_share_of_cores=round(whole["ngspice_wall_s"] / (wall * runner.jobs()), 3))
+    (folder / "bench.json").write_text(json.dumps(report, indent=1))
+    return report

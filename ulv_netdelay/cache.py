@@ -1,0 +1,86 @@
+import functools
+import hashlib
+import json
+import os
+import re
+import subprocess
+from pathlib import Path
+
+INCLUDE = re.compile(r"^\s*\.(include|inc|lib)\s+(\S+)(\s+\S+)?\s*$", re.I)
+
+
+class CacheError(RuntimeError):
+    pass
+
+
+@functools.lru_cache(maxsize=1)
+def ngspice_version():
+    try:
+        output = subprocess.run(["ngspice", "-v"], capture_output=True, text=True,
+                                stdin=subprocess.DEVNULL, check=False).stdout
+    except FileNotFoundError as error:
+        raise CacheError("ngspice not found on PATH") from error
+    for line in output.splitlines():
+        if "ngspice-" in line:
+            return line.strip()
+    raise CacheError(f"ngspice -v printed no version line: {output!r}")
+
+
+def _file_digest(path, stack=()):
+    path = Path(path).resolve()
+    stat = path.stat()
+    return _cached_digest(str(path), stat.st_mtime_ns, stat.st_size, stack)
+
+
+@functools.lru_cache(maxsize=None)
+def _cached_digest(path, mtime, size, stack):
+    if path in stack:
+        raise CacheError(f"include loop through {path}")
+    return hashlib.sha256(_expand(Path(path).read_text(errors="replace"),
+                                  Path(path).parent, stack + (path,)).encode()).hexdigest()
+
+
+def _expand(text, directory, stack=()):
+    """The text with each reached file replaced by the digest of its own expansion."""
+    lines = []
+    for line in text.splitlines():
+        match = INCLUDE.match(line)
+        if match:
+            target = Path(match.group(2).strip("'\""))
+            if not target.is_absolute():
+                target = directory / target
+            if not target.is_file():
+                raise CacheError(f"included file missing: {target}")
+            section = (match.group(3) or "").strip()
+            line = f".{match.group(1).lower()} sha256:{_file_digest(target, stack)} {section}"
+        lines.append(line)
+    return "\n".join(lines)
+
+
+def deck_key(text, directory, spiceinit):
+    digest = hashlib.sha256()
+    digest.update(_expand(text, Path(directory)).encode())
+    digest.update(b"\0spiceinit\0" + spiceinit.encode())
+    digest.update(b"\0version\0" + ngspice_version().encode())
+    return digest.hexdigest()
+
+
+class Cache:
+    def __init__(self, folder):
+        self.folder = Path(folder)
+
+    def _path(self, key):
+        return self.folder / key[:2] / f"{key}.json"
+
+    def get(self, key):
+        path = self._path(key)
+        if not path.is_file():
+            return None
+        return json.loads(path.read_text())
+
+    def put(self, key, value):
+        path = self._path(key)
+        path.parent.mkdir(parents=True, exist_ok=True)
+        temporary = path.with_suffix(f".{os.getpid()}.tmp")
+        temporary.write_text(json.dumps(value))
+        temporary.replace(path)

@@ -1,0 +1,506 @@
+import itertools
+import json
+import math
+import os
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from . import arcs as arcmod
+from . import kit
+from .runner import SimulationError, build_dir, fill, simulate_many
+from .table import geometric, lookup, midpoint
+
+CELLS = ("inv_2", "nand3_1", "a222oi_1", "mux2i_2", "ebufn_4", "buf_8")
+BUILT_CELLS = ("inv_2", "nand3_1")
+GRID_POINTS = 7
+SETTLE = 0.01          # share of the supply that counts as settled
+RETRIES = 4            # longer stop times for a point that has not settled
+REFINE_ROUNDS = 3
+BETWEEN_PCT = 2.0
+BETWEEN_S = 1e-12
+FIRST_LOAD = 0.5e-15
+
+
+@dataclass(frozen=True)
+class Corner:
+    name: str
+    process: str
+    vdd: float
+    temp: float
+    abstol: float
+    r_guess: float        # ohm, only seeds the first stop time; unsettled points are run longer
+
+    @property
+    def vntol(self):
+        return 1e-6 * self.vdd
+
+
+CORNERS = {
+    "tt_025C_1v80": Corner("tt_025C_1v80", "tt", 1.80, 25.0, 1e-12, 20e3),
+}
+
+
+def corner(name):
+    if name not in CORNERS:
+        raise KeyError(f"unknown corner {name}; known: {' '.join(CORNERS)}")
+    return CORNERS[name]
+
+
+def netlist_path(cell):
+    folder = Path(os.environ.get("ULV_CELL_NETLISTS", "tests/cases/cells"))
+    path = (folder / f"{kit.cell_name(cell)}.spice").resolve()
+    if not path.is_file():
+        raise FileNotFoundError(f"cell netlist missing: {path}")
+    return path
+
+
+def _node(port):
+    return {"VPWR": "vpwr", "VPB": "vpwr", "VGND": "vgnd", "VNB": "vgnd"}.get(port, port.lower())
+
+
+def _levels(edge, vdd):
+    return (0.0, vdd) if edge == "rise" else (vdd, 0.0)
+
+
+@dataclass
+class Point:
+    key: str
+    slew: float           # library slew (the 20 % to 80 % time over the derate), s
+    load: float           # F
+    delay_guess: float = 0.0
+    slew_guess: float = 0.0
+
+
+@dataclass
+class Measured:
+    delay: float
+    slew: float
+    energy: float         # J, internal: less leakage and the load's charge
+    tstop: float
+
+
+def _ramp(point, conv):
+    full = point.slew * conv.slew_derate / (conv.slew_upper - conv.slew_lower)
+    start = max(0.1 * full, 5e-12)
+    return start, start + full
+
+
+def _point_text(view, corn, conv, state, in_edge, point, tstop_scale):
+    out_edge = arcmod.output_edge(state, in_edge)
+    vdd = corn.vdd
+    v_start, v_end = _levels(in_edge, vdd)
+    t_start, t_end = _ramp(point, conv)
+    t_in_mid = t_start + (t_end - t_start) * conv.input_threshold
+    guess_slew = point.slew_guess or corn.r_guess * (point.load + 5e-15) * math.log(4)
+    guess_delay = max(point.delay_guess, 0.0) or guess_slew
+    tstop = (max(t_end, t_in_mid + guess_delay) + 4 * guess_slew + 2e-12) * tstop_scale
+    tmax = min(guess_slew, t_end - t_start) / 20 if point.slew_guess else (tstop - t_start) / 400
+    first, second = conv.slew_lower * vdd, conv.slew_upper * vdd
+    if out_edge == "fall":
+        first, second = second, first
+    in_first, in_second = conv.slew_lower * vdd, conv.slew_upper * vdd
+    if in_edge == "fall":
+        in_first, in_second = in_second, in_first
+    return fill(
+        "arc_point.sp", key=point.key, load=f"{point.load:.6e}", v_start=v_start, v_end=v_end,
+        t_start=f"{t_start:.6e}", t_end=f"{t_end:.6e}", tmax=f"{tmax:.4e}", tstop=f"{tstop:.6e}",
+        output=view.output.lower(), pin=state.pin.lower(), v_final=_levels(out_edge, vdd)[1],
+        settle=SETTLE * vdd, v_in_mid=conv.input_threshold * vdd, v_out_mid=conv.output_threshold * vdd,
+        in_edge=in_edge, out_edge=out_edge, v_slew_first=first, v_slew_second=second,
+        v_in_first=in_first, v_in_second=in_second, t_quiet=f"{t_start / 2:.6e}",
+    ), (t_start, t_end, t_in_mid, tstop)
+
+
+def _sides(state, vdd):
+    return "\n".join(f"v{name.lower()} {name.lower()} 0 {vdd if level else 0}" for name, level in state.levels)
+
+
+def _deck_head(view, corn, title, template, **extra):
+    return dict(
+        title=title, header=kit.model_header(corn.process), netlist=netlist_path(view.name),
+        temp=corn.temp, abstol=f"{corn.abstol:.3e}", vntol=f"{corn.vntol:.3e}", vdd=corn.vdd,
+        ports=" ".join(_node(port) for port in view.ports), cell=view.name, output=view.output.lower(),
+        **extra,
+    )
+
+
+def measure_arc_points(view, corn, conv, jobs):
+    """jobs: (state, input edge, [Point]); one deck a job, unsettled points run again longer."""
+    pending = {index: (state, in_edge, list(points), 1.0) for index, (state, in_edge, points) in enumerate(jobs)}
+    results = [dict() for _ in jobs]
+    for _ in range(RETRIES + 1):
+        if not pending:
+            break
+        decks, order, timing = [], [], []
+        for index, (state, in_edge, points, scale) in pending.items():
+            texts, times = [], {}
+            for point in points:
+                text, times[point.key] = _point_text(view, corn, conv, state, in_edge, point, scale)
+                texts.append(text)
+            v_start, v_end = _levels(in_edge, corn.vdd)
+            head = _deck_head(view, corn, f"{view.name} {state.pin} {in_edge} {state.when() or 'alone'} {corn.name}",
+                              "arc.sp", pin=state.pin.lower(), v_start=v_start, v_end=v_end,
+                              sides=_sides(state, corn.vdd), points="\n".join(texts))
+            decks.append((fill("arc.sp", **head), [point.key for point in points]))
+            order.append(index)
+            timing.append(times)
+        outputs = simulate_many(decks)
+        still = {}
+        for index, output, times in zip(order, outputs, timing):
+            state, in_edge, points, scale = pending[index]
+            out_edge = arcmod.output_edge(state, in_edge)
+            retry = []
+            for point in points:
+                values = output[point.key]
+                if values == "unsettled":
+                    retry.append(point)
+                    continue
+                results[index][point.key] = _measured(point, values, times[point.key], corn, conv, out_edge)
+            if retry:
+                still[index] = (state, in_edge, retry, scale * 4)
+        pending = still
+    if pending:
+        names = [f"{jobs[index][0].pin}/{jobs[index][1]}" for index in pending]
+        raise SimulationError(f"{view.name} at {corn.name}: output never settled after {RETRIES} longer runs: {names}")
+    return results
+
+
+def _measured(point, values, times, corn, conv, out_edge):
+    if len(values) != 6:
+        raise SimulationError(f"point {point.key}: expected six results, got {values}")
+    delay, slew, in_slew, charge, i_start, i_end = values
+    t_start, t_end, t_in_mid, tstop = times
+    asked = point.slew * conv.slew_derate
+    if abs(in_slew - asked) > 0.005 * asked + 0.1e-12:
+        raise SimulationError(f"point {point.key}: input ramp measured {in_slew:.4e} s, asked {asked:.4e} s")
+    vdd = corn.vdd
+    supplied = -vdd * charge
+    leakage = -vdd * (i_start * t_in_mid + i_end * (tstop - t_in_mid))
+    load_charge = point.load * vdd * vdd if out_edge == "rise" else 0.0
+    return Measured(delay=delay, slew=slew / conv.slew_derate, energy=supplied - leakage - load_charge, tstop=tstop)
+
+
+def output_edges():
+    return ("rise", "fall")
+
+
+@dataclass
+class CellResult:
+    view: kit.CellView
+    slews: list
+    loads: list
+    tables: dict = field(default_factory=dict)       # (pin, out_edge) -> {"delay": [[]], "slew": [[]], "energy": [[]], "state": [[]]}
+    senses: dict = field(default_factory=dict)
+    capacitance: dict = field(default_factory=dict)  # pin -> {"rise": F, "fall": F}
+    leakage: list = field(default_factory=list)      # (when, W)
+    max_capacitance: float = 0.0
+    screened: dict = field(default_factory=dict)
+    between: list = field(default_factory=list)      # (pin, edge, kind, slew, load, table, ngspice)
+    points_run: int = 0
+
+
+def _key(prefix, slew, load):
+    return f"{prefix}_{slew:.6e}_{load:.6e}".replace("+", "").replace(".", "p")
+
+
+class Characteriser:
+    def __init__(self, cell, corner_name, slews, max_transition):
+        self.view = kit.cell_view(cell)
+        self.corner = corner(corner_name)
+        self.conv = kit.conventions()
+        self.slews = list(slews)
+        self.max_transition = max_transition
+        self.arcs = arcmod.cell_arcs(self.view)
+        self.store = {}      # (state, in_edge) -> {(slew, load): Measured}
+        self.points_run = 0
+
+    def jobs_for(self, states_edges, grid, estimate=None):
+        jobs = []
+        for state, in_edge in states_edges:
+            known = self.store.setdefault((state, in_edge), {})
+            points = []
+            for slew, load in dict.fromkeys(grid):
+                if (slew, load) in known:
+                    continue
+                point = Point(_key("p", slew, load), slew, load)
+                if estimate:
+                    point.delay_guess, point.slew_guess = estimate(state, in_edge, slew, load)
+                points.append(point)
+            if points:
+                jobs.append((state, in_edge, points))
+        return jobs
+
+    def run(self, states_edges, grid, estimate=None):
+        jobs = self.jobs_for(states_edges, grid, estimate)
+        results = measure_arc_points(self.view, self.corner, self.conv, jobs)
+        for (state, in_edge, points), measured in zip(jobs, results):
+            for point in points:
+                self.store[(state, in_edge)][(point.slew, point.load)] = measured[point.key]
+                self.points_run += 1
+
+    def all_states_edges(self):
+        return [(state, in_edge) for arc in self.arcs for state in arc.states for in_edge in ("rise", "fall")]
+
+    def max_capacitance(self):
+        """Load at which the slowest output edge reaches the maximum transition, at the middle slew."""
+        slew = self.slews[len(self.slews) // 2]
+        target = self.max_transition
+        candidates = self.all_states_edges()
+        loads = [10e-15, 100e-15]
+        for _ in range(8):
+            self.run(candidates, [(slew, load) for load in loads])
+            worst = max(candidates, key=lambda se: self.store[se][(slew, loads[-1])].slew)
+            low, high = loads[-2], loads[-1]
+            s_low = self.store[worst].get((slew, low))
+            if s_low is None:
+                self.run([worst], [(slew, low)])
+                s_low = self.store[worst][(slew, low)]
+            s_high = self.store[worst][(slew, high)]
+            if abs(s_high.slew - target) <= 0.01 * target:
+                return high
+            slope = (s_high.slew - s_low.slew) / (high - low)
+            if slope <= 0:
+                raise SimulationError(f"{self.view.name}: output slew does not grow with load")
+            following = high + (target - s_high.slew) / slope
+            following = min(max(following, high / 4), high * 8)
+            loads = [high, float(f"{following:.4e}")]
+        raise SimulationError(f"{self.view.name}: no load found for the maximum transition in 8 steps")
+
+    def screen(self, loads):
+        """Every state at the four grid corners and the centre; keep those slowest anywhere."""
+        slews = self.slews
+        points = [(slews[0], loads[0]), (slews[0], loads[-1]), (slews[-1], loads[0]), (slews[-1], loads[-1]),
+                  (slews[len(slews) // 2], loads[len(loads) // 2])]
+        self.run(self.all_states_edges(), points)
+        kept = {}
+        for arc in self.arcs:
+            for out_edge in output_edges():
+                candidates = [(state, arcmod.input_edge(state, out_edge)) for state in arc.states]
+                chosen = set()
+                for point in points:
+                    best, _ = arcmod.slowest((se, self.store[se][point].delay) for se in candidates)
+                    chosen.add(best)
+                kept[(arc.pin, out_edge)] = [se for se in candidates if se in chosen]
+        return kept, points
+
+    def estimate(self, corners):
+        def guess(state, in_edge, slew, load):
+            known = self.store[(state, in_edge)]
+            xs = [corners[0][0], corners[2][0]]
+            ys = [corners[0][1], corners[1][1]]
+            delay = [[known[(x, y)].delay for y in ys] for x in xs]
+            out = [[known[(x, y)].slew for y in ys] for x in xs]
+            return lookup(xs, ys, delay, slew, load), max(lookup(xs, ys, out, slew, load), 1e-12)
+        return guess
+
+    def tables(self, kept, slews, loads):
+        tables = {}
+        for (pin, out_edge), candidates in kept.items():
+            delay, slew, energy, chosen = [], [], [], []
+            for x in slews:
+                rows = ([], [], [], [])
+                for y in loads:
+                    best, _ = arcmod.slowest((se, self.store[se][(x, y)].delay) for se in candidates)
+                    measured = self.store[best][(x, y)]
+                    rows[0].append(measured.delay)
+                    rows[1].append(measured.slew)
+                    rows[2].append(measured.energy)
+                    rows[3].append(best[0].when())
+                delay.append(rows[0])
+                slew.append(rows[1])
+                energy.append(rows[2])
+                chosen.append(rows[3])
+            tables[(pin, out_edge)] = {"delay": delay, "slew": slew, "energy": energy, "state": chosen}
+        return tables
+
+    def compare(self, kept, tables, slews, loads, point):
+        """Table lookup against the slowest state simulated at a point off the grid."""
+        x, y = point
+        records = []
+        for (pin, out_edge), candidates in kept.items():
+            best, _ = arcmod.slowest((se, self.store[se][(x, y)].delay) for se in candidates)
+            measured = self.store[best][(x, y)]
+            for kind in ("delay", "slew"):
+                table_value = lookup(slews, loads, tables[(pin, out_edge)][kind], x, y)
+                true_value = getattr(measured, kind)
+                miss = abs(table_value - true_value) > max(BETWEEN_PCT / 100 * abs(true_value), BETWEEN_S)
+                records.append((pin, out_edge, kind, x, y, table_value, true_value, miss))
+        return records
+
+    def characterise(self):
+        result = CellResult(self.view, [], [])
+        max_load = self.max_capacitance()
+        loads = geometric(FIRST_LOAD, max_load, GRID_POINTS)
+        slews = list(self.slews)
+        kept, corners = self.screen(loads)
+        result.screened = {f"{pin}/{edge}": [se[0].when() or "-" for se in states]
+                           for (pin, edge), states in kept.items()}
+        estimate = self.estimate(corners)
+        needed = sorted({se for states in kept.values() for se in states}, key=lambda se: (se[0].pin, se[0].levels, se[1]))
+
+        checked = {}
+        rounds = 0
+        while True:
+            self.run(needed, list(itertools.product(slews, loads)), estimate)
+            tables = self.tables(kept, slews, loads)
+            cells = [(i, j) for i in range(len(slews) - 1) for j in range(len(loads) - 1)
+                     if (slews[i], slews[i + 1], loads[j], loads[j + 1]) not in checked]
+            if not cells:
+                break
+            centres = {(i, j): (midpoint(slews[i], slews[i + 1]), midpoint(loads[j], loads[j + 1])) for i, j in cells}
+            self.run(needed, list(centres.values()), estimate)
+            missed = []
+            for (i, j), point in centres.items():
+                records = self.compare(kept, tables, slews, loads, point)
+                checked[(slews[i], slews[i + 1], loads[j], loads[j + 1])] = records
+                if any(record[-1] for record in records):
+                    missed.append((i, j))
+            if not missed or rounds == REFINE_ROUNDS:
+                break
+            rounds += 1
+
+            # the edge midpoints of a missed cell tell which axis bends
+            edges = {}
+            for i, j in missed:
+                x, y = centres[(i, j)]
+                edges[(i, j)] = ([(x, loads[j]), (x, loads[j + 1])], [(slews[i], y), (slews[i + 1], y)])
+            self.run(needed, [point for pair in edges.values() for side in pair for point in side], estimate)
+            add_slews, add_loads = set(), set()
+            for (i, j), (along_slew, along_load) in edges.items():
+                x, y = centres[(i, j)]
+                slew_bends = any(record[-1] for point in along_slew
+                                 for record in self.compare(kept, tables, slews, loads, point))
+                load_bends = any(record[-1] for point in along_load
+                                 for record in self.compare(kept, tables, slews, loads, point))
+                if slew_bends or not load_bends:
+                    add_slews.add(x)
+                if load_bends or not slew_bends:
+                    add_loads.add(y)
+            slews = sorted(set(slews) | add_slews)
+            loads = sorted(set(loads) | add_loads)
+
+        cells = {(slews[i], slews[i + 1], loads[j], loads[j + 1])
+                 for i in range(len(slews) - 1) for j in range(len(loads) - 1)}
+        result.between = [record for bounds, records in checked.items() if bounds in cells for record in records]
+        result.slews, result.loads = slews, loads
+        result.tables = self.tables(kept, slews, loads)
+        result.senses = {arc.pin: arc.sense for arc in self.arcs}
+        result.max_capacitance = max_load
+        result.capacitance = self.pin_capacitance(slews[len(slews) // 2])
+        result.leakage = self.leakage()
+        result.points_run = self.points_run
+        return result
+
+    def pin_capacitance(self, slew):
+        view, corn, conv = self.view, self.corner, self.conv
+        decks = []
+        plan = []
+        for pin in view.inputs:
+            others = [name for name in view.inputs if name != pin]
+            for in_edge in ("rise", "fall"):
+                points = []
+                for values in itertools.product((0, 1), repeat=len(others)):
+                    key = f"c_{pin}_{in_edge}_" + "".join(map(str, values))
+                    point = Point(key, slew, FIRST_LOAD)
+                    t_start, t_end = _ramp(point, conv)
+                    tstop = t_end + 40 * corn.r_guess * 10e-15
+                    alters = "\n".join(f"alter v{name.lower()} = {corn.vdd if level else 0}"
+                                       for name, level in zip(others, values))
+                    v_start, v_end = _levels(in_edge, corn.vdd)
+                    points.append(fill("pincap_point.sp", alters=alters, v_start=v_start, v_end=v_end,
+                                       t_start=f"{t_start:.6e}", t_end=f"{t_end:.6e}", tstop=f"{tstop:.6e}",
+                                       tmax=f"{(t_end - t_start) / 50:.4e}", output=view.output.lower(),
+                                       vdd=corn.vdd, settle=SETTLE * corn.vdd, key=key))
+                    plan.append((pin, in_edge, key))
+                v_start, v_end = _levels(in_edge, corn.vdd)
+                t_start, t_end = _ramp(Point("x", slew, 0), conv)
+                head = _deck_head(view, corn, f"{view.name} {pin} capacitance {in_edge} {corn.name}", "pincap.sp",
+                                  pin=pin.lower(), v_start=v_start, v_end=v_end, t_start=f"{t_start:.6e}",
+                                  t_end=f"{t_end:.6e}", load=f"{FIRST_LOAD:.3e}",
+                                  sides="\n".join(f"v{name.lower()} {name.lower()} 0 0" for name in others),
+                                  points="\n".join(points))
+                decks.append((fill("pincap.sp", **head), []))
+        outputs = simulate_many(decks)
+        merged = {key: value for output in outputs for key, value in output.items()}
+        capacitance = {}
+        for pin, in_edge, key in plan:
+            if key not in merged or merged[key] == "unsettled":
+                raise SimulationError(f"{self.view.name}: pin capacitance point {key} gave no result")
+            charge = abs(merged[key][0])
+            entry = capacitance.setdefault(pin, {})
+            entry[in_edge] = max(entry.get(in_edge, 0.0), charge / corn.vdd)
+        return capacitance
+
+    def leakage(self):
+        view, corn = self.view, self.corner
+        points, plan = [], []
+        for values in itertools.product((0, 1), repeat=len(view.inputs)):
+            key = "l_" + "".join(map(str, values))
+            alters = "\n".join(f"alter v{name.lower()} = {corn.vdd if level else 0}"
+                               for name, level in zip(view.inputs, values))
+            points.append(fill("leakage_point.sp", alters=alters, key=key))
+            plan.append((values, key))
+        head = _deck_head(view, corn, f"{view.name} leakage {corn.name}", "leakage.sp",
+                          sources="\n".join(f"v{name.lower()} {name.lower()} 0 0" for name in view.inputs),
+                          points="\n".join(points))
+        output = simulate_many([(fill("leakage.sp", **head), [key for _, key in plan])])[0]
+        leakage = []
+        for values, key in plan:
+            current = output[key][0]
+            when = "&".join(name if level else f"!{name}" for name, level in zip(view.inputs, values))
+            leakage.append((when, -current * corn.vdd))
+        return leakage
+
+
+FO1_ROUNDS = 6
+
+
+def fanout_slew(corner_name):
+    """Output slew of inv_2 driving its own input, found by feeding the slew back; faster edge."""
+    inverter = Characteriser("inv_2", corner_name, [20e-12], 0.0)
+    slew = 20e-12
+    for _ in range(FO1_ROUNDS):
+        capacitance = inverter.pin_capacitance(slew)["A"]
+        load = max(capacitance.values())
+        inverter.run(inverter.all_states_edges(), [(slew, load)])
+        measured = [inverter.store[se][(slew, load)] for se in inverter.all_states_edges()]
+        following = min(item.slew for item in measured)
+        delay = sum(item.delay for item in measured) / len(measured)
+        if abs(following - slew) <= 0.01 * slew:
+            return following, delay, load
+        slew = float(f"{following:.4e}")
+    raise SimulationError(f"inv_2 fan-out slew did not settle in {FO1_ROUNDS} rounds at {corner_name}")
+
+
+def corner_index(corner_name):
+    """Slew index and maximum transition of a corner, scaled from the nominal corner by the inv_2 delay."""
+    conv = kit.conventions()
+    first, delay, load = fanout_slew(corner_name)
+    nominal_delay = delay if corner_name == kit.NOMINAL_CORNER else fanout_slew(kit.NOMINAL_CORNER)[1]
+    max_transition = conv.max_transition * conv.time_unit * delay / nominal_delay
+    return {"fo1_slew": first, "fo1_load": load, "inv_delay": delay, "nominal_inv_delay": nominal_delay,
+            "max_transition": max_transition, "slews": geometric(first, max_transition, GRID_POINTS)}
+
+
+def characterise_corner(corner_name, cells=CELLS):
+    from concurrent.futures import ThreadPoolExecutor
+
+    from .liberty import library_name, write_library
+
+    index = corner_index(corner_name)
+    with ThreadPoolExecutor(max_workers=len(cells)) as threads:
+        results = list(threads.map(
+            lambda cell: Characteriser(cell, corner_name, index["slews"], index["max_transition"]).characterise(),
+            cells))
+    folder = build_dir() / "lib"
+    write_library(folder / f"{library_name(corner_name)}.lib", corner(corner_name), results)
+    summary = {"corner": corner_name, "index": index, "cells": {}}
+    for result in results:
+        misses = [record for record in result.between if record[-1]]
+        summary["cells"][result.view.name] = {
+            "slews": result.slews, "loads": result.loads, "max_capacitance": result.max_capacitance,
+            "screened": result.screened, "points_run": result.points_run,
+            "between_checked": len(result.between), "between_missed": misses,
+        }
+    (folder / f"{corner_name}.json").write_text(json.dumps(summary, indent=1))
+    return results, summary

@@ -1,0 +1,76 @@
+import argparse
+import json
+import sys
+import time
+
+from . import characterise as ch
+from .runner import build_dir
+
+
+def cmd_extract(arguments):
+    from .extract import extract_cells
+
+    out = arguments.out or build_dir() / "cells"
+    for path in extract_cells(arguments.cells or ch.CELLS, out):
+        print(path)
+
+
+def cmd_characterise(arguments):
+    for corner_name in arguments.corner or list(ch.CORNERS):
+        started = time.perf_counter()
+        _, summary = ch.characterise_corner(corner_name, tuple(arguments.cells or ch.BUILT_CELLS))
+        print(f"{corner_name}: {len(summary['cells'])} cells in {time.perf_counter() - started:.1f} s")
+        for name, cell in summary["cells"].items():
+            missed = len(cell["between_missed"])
+            print(f"  {name}: {len(cell['slews'])} x {len(cell['loads'])} grid, {cell['points_run']} points, "
+                  f"{missed} of {cell['between_checked']} between-point checks missed")
+
+
+def cmd_bench(arguments):
+    from .bench import bench
+
+    report = bench(arguments.corner, tuple(arguments.cells or ch.BUILT_CELLS))
+    print(json.dumps(report, indent=1))
+
+
+def cmd_run(arguments):
+    arguments.out = None
+    arguments.corner = None
+    cmd_extract(arguments)
+    cmd_characterise(arguments)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="ulv-netdelay")
+    steps = parser.add_subparsers(dest="step", required=True)
+
+    extract = steps.add_parser("extract", help="extract the cells from the kit's layout with Magic")
+    extract.add_argument("--out", help="folder for the netlists (default build/cells)")
+    extract.add_argument("cells", nargs="*")
+    extract.set_defaults(handler=cmd_extract)
+
+    characterise = steps.add_parser("characterise", help="write the Liberty of each corner")
+    characterise.add_argument("--corner", action="append", choices=list(ch.CORNERS))
+    characterise.add_argument("cells", nargs="*")
+    characterise.set_defaults(handler=cmd_characterise)
+
+    bench = steps.add_parser("bench", help="time the characterisation from an empty cache")
+    bench.add_argument("--corner", default="tt_025C_1v80", choices=list(ch.CORNERS))
+    bench.add_argument("cells", nargs="*")
+    bench.set_defaults(handler=cmd_bench)
+
+    run = steps.add_parser("run", help="every step with the default configuration")
+    run.add_argument("cells", nargs="*")
+    run.set_defaults(handler=cmd_run)
+
+    arguments = parser.parse_args(argv)
+    try:
+        arguments.handler(arguments)
+    except Exception as error:
+        print(f"ulv-netdelay {arguments.step}: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,4 @@
+{alters}
+op
+let current = i(vpwr)
+echo "ulv {key} $&current"
