@@ -115,16 +115,17 @@ def _sides(state, vdd):
     return "\n".join(f"v{name.lower()} {name.lower()} 0 {vdd if level else 0}" for name, level in state.levels)
 
 
-def _deck_head(view, corn, title, template, **extra):
+def _deck_head(view, corn, title, template, section=None, seed=None, **extra):
     return dict(
-        title=title, header=kit.model_header(corn.process), netlist=netlist_path(view.name),
+        title=title, header=kit.model_header(section or corn.process) + (f".option seed={seed}\n" if seed else ""),
+        netlist=netlist_path(view.name),
         temp=corn.temp, abstol=f"{corn.abstol:.3e}", vntol=f"{corn.vntol:.3e}", vdd=corn.vdd,
         ports=" ".join(_node(port) for port in view.ports), cell=view.name, output=view.output.lower(),
         **extra,
     )
 
 
-def measure_arc_points(view, corn, conv, jobs):
+def measure_arc_points(view, corn, conv, jobs, section=None, seed=None):
     """jobs: (state, input edge, [Point]); one deck a job, unsettled points run again longer."""
     pending = {index: (state, in_edge, list(points), 1.0) for index, (state, in_edge, points) in enumerate(jobs)}
     results = [dict() for _ in jobs]
@@ -139,7 +140,7 @@ def measure_arc_points(view, corn, conv, jobs):
                 texts.append(text)
             v_start, v_end = _levels(in_edge, corn.vdd)
             head = _deck_head(view, corn, f"{view.name} {state.pin} {in_edge} {state.when() or 'alone'} {corn.name}",
-                              "arc.sp", pin=state.pin.lower(), v_start=v_start, v_end=v_end,
+                              "arc.sp", section=section, seed=seed, pin=state.pin.lower(), v_start=v_start, v_end=v_end,
                               sides=_sides(state, corn.vdd), points="\n".join(texts))
             decks.append((fill("arc.sp", **head), [point.key for point in points]))
             order.append(index)
@@ -180,6 +181,11 @@ def _measured(point, values, times, corn, conv, out_edge):
     return Measured(delay=delay, slew=slew / conv.slew_derate, energy=supplied - leakage - load_charge, tstop=tstop)
 
 
+def misses(table_value, true_value):
+    """A value between grid points misses when it is off by more than 2 % and more than 1 ps."""
+    return abs(table_value - true_value) > max(BETWEEN_PCT / 100 * abs(true_value), BETWEEN_S)
+
+
 def output_edges():
     return ("rise", "fall")
 
@@ -204,7 +210,8 @@ def _key(prefix, slew, load):
 
 
 class Characteriser:
-    def __init__(self, cell, corner_name, slews, max_transition):
+    def __init__(self, cell, corner_name, slews, max_transition, section=None, seed=None):
+        self.section, self.seed = section, seed
         self.view = kit.cell_view(cell)
         self.corner = corner(corner_name)
         self.conv = kit.conventions()
@@ -232,7 +239,7 @@ class Characteriser:
 
     def run(self, states_edges, grid, estimate=None):
         jobs = self.jobs_for(states_edges, grid, estimate)
-        results = measure_arc_points(self.view, self.corner, self.conv, jobs)
+        results = measure_arc_points(self.view, self.corner, self.conv, jobs, self.section, self.seed)
         for (state, in_edge, points), measured in zip(jobs, results):
             for point in points:
                 self.store[(state, in_edge)][(point.slew, point.load)] = measured[point.key]
@@ -323,7 +330,7 @@ class Characteriser:
             for kind in ("delay", "slew"):
                 table_value = lookup(slews, loads, tables[(pin, out_edge)][kind], x, y)
                 true_value = getattr(measured, kind)
-                miss = abs(table_value - true_value) > max(BETWEEN_PCT / 100 * abs(true_value), BETWEEN_S)
+                miss = misses(table_value, true_value)
                 records.append((pin, out_edge, kind, x, y, table_value, true_value, miss))
         return records
 
@@ -415,6 +422,7 @@ class Characteriser:
                 v_start, v_end = _levels(in_edge, corn.vdd)
                 t_start, t_end = _ramp(Point("x", slew, 0), conv)
                 head = _deck_head(view, corn, f"{view.name} {pin} capacitance {in_edge} {corn.name}", "pincap.sp",
+                                  section=self.section, seed=self.seed,
                                   pin=pin.lower(), v_start=v_start, v_end=v_end, t_start=f"{t_start:.6e}",
                                   t_end=f"{t_end:.6e}", load=f"{FIRST_LOAD:.3e}",
                                   sides="\n".join(f"v{name.lower()} {name.lower()} 0 0" for name in others),
@@ -441,6 +449,7 @@ class Characteriser:
             points.append(fill("leakage_point.sp", alters=alters, key=key))
             plan.append((values, key))
         head = _deck_head(view, corn, f"{view.name} leakage {corn.name}", "leakage.sp",
+                          section=self.section, seed=self.seed,
                           sources="\n".join(f"v{name.lower()} {name.lower()} 0 0" for name in view.inputs),
                           points="\n".join(points))
         output = simulate_many([(fill("leakage.sp", **head), [key for _, key in plan])])[0]
