@@ -505,11 +505,11 @@ def characterise_corner(corner_name, cells=CELLS):
     write_library(folder / f"{library_name(corner_name)}.lib", corner(corner_name), results)
     summary = {"corner": corner_name, "index": index, "cells": {}}
     for result in results:
-        misses = [record for record in result.between if record[-1]]
+        missed = [record for record in result.between if record[-1]]
         summary["cells"][result.view.name] = {
             "slews": result.slews, "loads": result.loads, "max_capacitance": result.max_capacitance,
             "screened": result.screened, "points_run": result.points_run,
-            "between_checked": len(result.between), "between_missed": misses,
+            "between_checked": len(result.between), "between_missed": missed,
         }
     (folder / f"{corner_name}.json").write_text(json.dumps(summary, indent=1))
     return results, summary
