@@ -27,13 +27,9 @@ def ngspice_version():
 
 
 def _file_digest(path, stack=()):
-    path = Path(path).resolve()
-    stat = path.stat()
-    return _cached_digest(str(path), stat.st_mtime_ns, stat.st_size, stack)
-
-
-@functools.lru_cache(maxsize=None)
-def _cached_digest(path, mtime, size, stack):
+    """Digest of a file with its own includes expanded; read every time, because a coarse file
+    clock can give an edited file its old modification time."""
+    path = str(Path(path).resolve())
     if path in stack:
         raise CacheError(f"include loop through {path}")
     return hashlib.sha256(_expand(Path(path).read_text(errors="replace"),
