@@ -1,0 +1,49 @@
+import itertools
+
+import pytest
+
+from ulv_netdelay.arcs import Arc, FunctionError, parse_function, sensitising_states, slowest
+
+NAND3 = "(!A) | (!B) | (!C)"
+
+
+@pytest.mark.parametrize("pairs", [[("low", 1.0), ("high", 2.0)], [("high", 2.0), ("low", 1.0)]])
+def test_slowest_takes_larger_value(pairs):
+    assert slowest(pairs) == ("high", 2.0)
+
+
+def test_slowest_empty_raises():
+    with pytest.raises(ValueError):
+        slowest([])
+
+
+def test_nand3_truth_table():
+    function = parse_function(NAND3, ("A", "B", "C"))
+    for a, b, c in itertools.product((0, 1), repeat=3):
+        assert function({"A": a, "B": b, "C": c}) == (not (a and b and c))
+
+
+@pytest.mark.parametrize("text", ["(!A) | (!D)", "(!A) | (!B) % (!C)", "(!A) | (!B"])
+def test_parse_function_rejects(text):
+    with pytest.raises(FunctionError):
+        parse_function(text, ("A", "B", "C"))
+
+
+def sense(text, inputs, pin):
+    return Arc(pin, sensitising_states(parse_function(text, inputs), inputs, pin)).sense
+
+
+@pytest.mark.parametrize("text, inputs, pin, expected", [
+    ("!A", ("A",), "A", "negative_unate"),
+    ("(A)", ("A",), "A", "positive_unate"),
+    ("(!A0&!S) | (!A1&S)", ("A0", "A1", "S"), "S", "non_unate"),
+])
+def test_sense(text, inputs, pin, expected):
+    assert sense(text, inputs, pin) == expected
+
+
+def test_nand3_pin_a_has_one_sensitising_state():
+    inputs = ("A", "B", "C")
+    states = sensitising_states(parse_function(NAND3, inputs), inputs, "A")
+    assert [state.levels for state in states] == [(("B", 1), ("C", 1))]
+    assert not states[0].positive

@@ -1,0 +1,55 @@
+import pytest
+from liberty.parser import parse_liberty
+
+from ulv_netdelay.characterise import CellResult, Corner
+from ulv_netdelay.kit import CellView
+from ulv_netdelay.liberty import write_library
+
+SLEWS = [20e-12, 100e-12]
+LOADS = [1e-15, 10e-15, 50e-15]
+
+
+def table(first):
+    return [[first + (3 * row + column) * 1e-12 for column in range(3)] for row in range(2)]
+
+
+def inverter():
+    view = CellView("sky130_fd_sc_hd__inv_2", ("A",), "Y", "!A", None, ("A", "VGND", "VNB", "VPB", "VPWR", "Y"),
+                    3.7536)
+    tables = {}
+    for edge, first in (("rise", 30e-12), ("fall", 20e-12)):
+        tables[("A", edge)] = {"delay": table(first), "slew": table(first + 40e-12),
+                               "energy": [[value * 1e-3 for value in row] for row in table(first)],
+                               "state": [["", "", ""], ["", "", ""]]}
+    return CellResult(view, SLEWS, LOADS, tables=tables, senses={"A": "negative_unate"},
+                      capacitance={"A": {"rise": 4.6e-15, "fall": 4.8e-15}},
+                      leakage=[("!A", 0.4e-12), ("A", 5.4e-12)], max_capacitance=50e-15)
+
+
+@pytest.fixture
+def library(tmp_path):
+    path = tmp_path / "inv.lib"
+    write_library(path, Corner("tt_025C_1v80", "tt", 1.8, 25.0, 1e-12, 20e3), [inverter()])
+    return parse_liberty(path.read_text())
+
+
+def pin(cell, name):
+    return next(group for group in cell.get_groups("pin") if group.args[0] == name)
+
+
+def test_cell_round_trip(library):
+    assert [cell.args[0] for cell in library.get_groups("cell")] == ["sky130_fd_sc_hd__inv_2"]
+
+
+def test_pin_capacitance_in_pf(library):
+    cell = library.get_groups("cell")[0]
+    assert float(pin(cell, "A")["rise_capacitance"]) == pytest.approx(0.0046)
+    assert float(pin(cell, "A")["fall_capacitance"]) == pytest.approx(0.0048)
+
+
+def test_delay_table_in_ns_and_pf(library):
+    timing = pin(library.get_groups("cell")[0], "Y").get_groups("timing")[0]
+    cell_rise = timing.get_group("cell_rise")
+    assert cell_rise.get_array("index_1").tolist() == [[0.02, 0.1]]
+    assert cell_rise.get_array("index_2").tolist() == [[0.001, 0.01, 0.05]]
+    assert cell_rise.get_array("values")[1][2] == pytest.approx(0.035)
