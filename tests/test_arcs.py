@@ -47,3 +47,7 @@ def test_nand3_pin_a_has_one_sensitising_state():
     states = sensitising_states(parse_function(NAND3, inputs), inputs, "A")
     assert [state.levels for state in states] == [(("B", 1), ("C", 1))]
     assert not states[0].positive
+
+
+def test_slowest_takes_none_as_a_state():
+    assert slowest([(None, 2.0), ("b", 1.0)]) == (None, 2.0)

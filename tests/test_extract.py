@@ -31,8 +31,7 @@ def test_canonical_ignores_capacitor_order():
 @pytest.mark.parametrize("line", [
     "C2 VGND Y",
     "C2 VGND Y 0.1547f 0.2f",
-    pytest.param("C2 VGND Y 0.15x47f", marks=pytest.mark.xfail(
-        strict=True, reason="extract.canonical takes a capacitor value that is not a number")),
+    "C2 VGND Y 0.15x47f",
 ])
 def test_canonical_rejects_garbled_capacitor(line):
     with pytest.raises(ExtractionError):

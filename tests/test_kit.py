@@ -21,7 +21,6 @@ def test_conventions_garbled_header(name):
         kit.conventions(path=str(path))
 
 
-@pytest.mark.xfail(strict=True, reason="kit.conventions raises the KitError of _unit for a unit it cannot read without naming the file")
 def test_conventions_garbled_unit():
     path = CASES / "garbled_unit.lib"
     with pytest.raises(kit.KitError, match=re.escape(str(path))):

@@ -1,3 +1,5 @@
+import pytest
+
 from ulv_netdelay.characterise import Characteriser
 
 SLEW = 20e-12
@@ -17,3 +19,9 @@ def test_mismatch_seeds_give_different_delays():
 
 def test_typical_section_ignores_seed():
     assert delays("tt", 1) == delays("tt", 2)
+
+
+def test_mismatch_section_needs_a_seed():
+    characteriser = Characteriser("inv_2", "tt_025C_1v80", [20e-12], 1.5e-9, section="tt_mm", seed=None)
+    with pytest.raises(ValueError, match="seed"):
+        characteriser.run(characteriser.all_states_edges(), [(20e-12, 5e-15)])

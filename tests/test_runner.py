@@ -45,8 +45,7 @@ echo "ulv vout $&v(out)"
     pytest.param("xdut out 0 nosuch_cell", id="undefined subcircuit"),
     pytest.param(".tran2 1n", id="unknown dot command"),
     pytest.param("rbottom out 0 {1k", id="unclosed brace"),
-    pytest.param("rbottom out 0", id="missing value", marks=pytest.mark.xfail(
-        strict=True, reason="runner.simulate passes a deck whose element ngspice drops with only a warning")),
+    pytest.param("rbottom out 0", id="missing value"),
 ])
 def test_simulate_failed_deck(element):
     text = f"* failed deck {element}\n" + BODY.format(element=element)

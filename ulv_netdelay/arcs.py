@@ -154,13 +154,13 @@ def input_edge(state, output_edge):
 
 def slowest(values_by_state):
     """The state with the largest value; ties keep the first."""
-    best_state, best_value = None, None
+    best = None
     for state, value in values_by_state:
-        if best_value is None or value > best_value:
-            best_state, best_value = state, value
-    if best_state is None:
+        if best is None or value > best[1]:
+            best = (state, value)
+    if best is None:
         raise ValueError("no side state to pick from")
-    return best_state, best_value
+    return best
 
 
 def output_edge(state, in_edge):

@@ -1,3 +1,4 @@
+import functools
 import itertools
 import json
 import math
@@ -35,15 +36,40 @@ class Corner:
         return 1e-6 * self.vdd
 
 
-CORNERS = {
-    "tt_025C_1v80": Corner("tt_025C_1v80", "tt", 1.80, 25.0, 1e-12, 20e3),
-}
+KIT_CORNERS = {"tt_025C_1v80": ("tt", 1.80, 25.0), "ss_n40C_1v28": ("ss", 1.28, -40.0)}
+ABSTOL_MAX = 1e-12
+ABSTOL_SHARE = 1e-5     # of the smallest on current of the cells' devices
 
 
+def derived_corners():
+    """Near-threshold and subthreshold corners from build/supplies.json, written by the supplies step."""
+    path = build_dir() / "supplies.json"
+    if not path.is_file():
+        raise FileNotFoundError(f"{path} missing: run ulv-netdelay supplies first")
+    report = json.loads(path.read_text())
+    return {report["corners"][name]: ("tt", report["supplies"][name], 25.0) for name in ("near", "sub")}
+
+
+def corner_names():
+    names = list(KIT_CORNERS)
+    if (build_dir() / "supplies.json").is_file():
+        names += list(derived_corners())
+    return names
+
+
+@functools.lru_cache(maxsize=None)
 def corner(name):
-    if name not in CORNERS:
-        raise KeyError(f"unknown corner {name}; known: {' '.join(CORNERS)}")
-    return CORNERS[name]
+    from .devices import on_currents
+
+    table = dict(KIT_CORNERS)
+    if name not in table:
+        table.update(derived_corners())
+    if name not in table:
+        raise KeyError(f"unknown corner {name}; known: {' '.join(table)}")
+    process, vdd, temp = table[name]
+    currents = on_currents(vdd, process, temp)
+    weakest = min(currents["nfet_01v8"], currents["pfet_01v8_hvt"])
+    return Corner(name, process, vdd, temp, min(ABSTOL_MAX, ABSTOL_SHARE * weakest), 1.5 * vdd / weakest)
 
 
 def netlist_path(cell):
@@ -116,8 +142,11 @@ def _sides(state, vdd):
 
 
 def _deck_head(view, corn, title, template, section=None, seed=None, **extra):
+    section = section or corn.process
+    if section.endswith("_mm") and seed is None:
+        raise ValueError(f"section {section} draws mismatch and needs a fixed seed")
     return dict(
-        title=title, header=kit.model_header(section or corn.process) + (f".option seed={seed}\n" if seed else ""),
+        title=title, header=kit.model_header(section) + (f".option seed={seed}\n" if seed is not None else ""),
         netlist=netlist_path(view.name),
         temp=corn.temp, abstol=f"{corn.abstol:.3e}", vntol=f"{corn.vntol:.3e}", vdd=corn.vdd,
         ports=" ".join(_node(port) for port in view.ports), cell=view.name, output=view.output.lower(),

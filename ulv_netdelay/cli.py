@@ -16,7 +16,7 @@ def cmd_extract(arguments):
 
 
 def cmd_characterise(arguments):
-    for corner_name in arguments.corner or list(ch.CORNERS):
+    for corner_name in arguments.corner or ch.corner_names():
         started = time.perf_counter()
         _, summary = ch.characterise_corner(corner_name, tuple(arguments.cells or ch.BUILT_CELLS))
         print(f"{corner_name}: {len(summary['cells'])} cells in {time.perf_counter() - started:.1f} s")
@@ -33,10 +33,19 @@ def cmd_bench(arguments):
     print(json.dumps(report, indent=1))
 
 
+def cmd_supplies(arguments):
+    from .devices import derive_supplies
+
+    report = derive_supplies()
+    print(f"Vtn {report['vtn']} V, |Vtp| {report['vtp']} V: near-threshold {report['supplies']['near']} V, "
+          f"subthreshold {report['supplies']['sub']} V")
+
+
 def cmd_run(arguments):
     arguments.out = None
     arguments.corner = None
     cmd_extract(arguments)
+    cmd_supplies(arguments)
     cmd_characterise(arguments)
 
 
@@ -49,13 +58,16 @@ def main(argv=None):
     extract.add_argument("cells", nargs="*")
     extract.set_defaults(handler=cmd_extract)
 
+    supplies = steps.add_parser("supplies", help="thresholds from device sweeps and the two low supplies")
+    supplies.set_defaults(handler=cmd_supplies)
+
     characterise = steps.add_parser("characterise", help="write the Liberty of each corner")
-    characterise.add_argument("--corner", action="append", choices=list(ch.CORNERS))
+    characterise.add_argument("--corner", action="append")
     characterise.add_argument("cells", nargs="*")
     characterise.set_defaults(handler=cmd_characterise)
 
     bench = steps.add_parser("bench", help="time the characterisation from an empty cache")
-    bench.add_argument("--corner", default="tt_025C_1v80", choices=list(ch.CORNERS))
+    bench.add_argument("--corner", default="tt_025C_1v80")
     bench.add_argument("cells", nargs="*")
     bench.set_defaults(handler=cmd_bench)
 

@@ -75,7 +75,7 @@ def canonical(text):
     entries = []
     for index in capacitors:
         words = lines[index].split()
-        if len(words) != 4:
+        if len(words) != 4 or not re.fullmatch(r"[0-9.]+(e-?\d+)?[afpn]?", words[3]):
             raise ExtractionError(f"capacitor line not understood: {lines[index]}")
         first, second = sorted(words[1:3])
         entries.append((first, second, words[3]))

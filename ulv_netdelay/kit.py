@@ -167,7 +167,7 @@ def conventions(corner=NOMINAL_CORNER, path=None):
             max_transition=number("default_max_transition"),
             unit_text=units,
         )
-    except (TypeError, ValueError, KeyError) as error:
+    except (TypeError, ValueError, KeyError, KitError) as error:
         raise KitError(f"{path}: Liberty header garbled: {error}") from error
 
 

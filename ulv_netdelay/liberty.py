@@ -99,6 +99,8 @@ def _cell(result, conv):
     view = result.view
     energy_unit = conv.cap_unit * conv.voltage_unit ** 2
     shape = f"{len(result.slews)}x{len(result.loads)}"
+    if not result.leakage:
+        raise ValueError(f"{view.name}: no leakage state measured")
     average = sum(value for _, value in result.leakage) / len(result.leakage)
     out = [f"  cell ({view.name}) {{",
            f"    area : {view.area:g};",

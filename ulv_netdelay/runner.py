@@ -14,8 +14,8 @@ DECKS = Path(__file__).parent / "decks"
 SPICEINIT = "set num_threads=1\n"
 RESULT = re.compile(r"^ulv\s+(\S+)\s+(.*)$")
 ROWS = re.compile(r"^No\. of Data Rows\s*:\s*(\d+)", re.M)
-ERROR = re.compile(r"^\s*(error|fatal)\b|\bfailed!|no such (variable|vector)|singular matrix|timestep too small",
-                   re.I)
+ERROR = re.compile(r"^\s*(error|fatal|warning)\b|\bfailed!|no such (variable|vector)|singular matrix|"
+                   r"timestep too small|not a valid|ignored|unknown (model|subckt|device)|could not find", re.I)
 
 
 class SimulationError(RuntimeError):
