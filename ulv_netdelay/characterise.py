@@ -215,6 +215,27 @@ def misses(table_value, true_value):
     return abs(table_value - true_value) > max(BETWEEN_PCT / 100 * abs(true_value), BETWEEN_S)
 
 
+LOAD_STEPS = 8
+
+
+def load_for_slew(slews_at, target, name, first=(10e-15, 100e-15)):
+    """Secant search, in load, for the output slew that equals the target within 1 %."""
+    loads = list(first)
+    values = slews_at(loads)
+    for _ in range(LOAD_STEPS):
+        (low, high), (s_low, s_high) = loads[-2:], values[-2:]
+        if abs(s_high - target) <= 0.01 * target:
+            return high
+        slope = (s_high - s_low) / (high - low)
+        if slope <= 0:
+            raise SimulationError(f"{name}: output slew does not grow with load")
+        following = high + (target - s_high) / slope
+        following = float(f"{min(max(following, high / 4), high * 8):.4e}")
+        loads.append(following)
+        values.append(slews_at([following])[0])
+    raise SimulationError(f"{name}: no load found for the maximum transition in {LOAD_STEPS} steps")
+
+
 def output_edges():
     return ("rise", "fall")
 
@@ -280,27 +301,13 @@ class Characteriser:
     def max_capacitance(self):
         """Load at which the slowest output edge reaches the maximum transition, at the middle slew."""
         slew = self.slews[len(self.slews) // 2]
-        target = self.max_transition
         candidates = self.all_states_edges()
-        loads = [10e-15, 100e-15]
-        for _ in range(8):
+
+        def slowest_slews(loads):
             self.run(candidates, [(slew, load) for load in loads])
-            worst = max(candidates, key=lambda se: self.store[se][(slew, loads[-1])].slew)
-            low, high = loads[-2], loads[-1]
-            s_low = self.store[worst].get((slew, low))
-            if s_low is None:
-                self.run([worst], [(slew, low)])
-                s_low = self.store[worst][(slew, low)]
-            s_high = self.store[worst][(slew, high)]
-            if abs(s_high.slew - target) <= 0.01 * target:
-                return high
-            slope = (s_high.slew - s_low.slew) / (high - low)
-            if slope <= 0:
-                raise SimulationError(f"{self.view.name}: output slew does not grow with load")
-            following = high + (target - s_high.slew) / slope
-            following = min(max(following, high / 4), high * 8)
-            loads = [high, float(f"{following:.4e}")]
-        raise SimulationError(f"{self.view.name}: no load found for the maximum transition in 8 steps")
+            return [max(self.store[se][(slew, load)].slew for se in candidates) for load in loads]
+
+        return load_for_slew(slowest_slews, self.max_transition, self.view.name)
 
     def screen(self, loads):
         """Every state at the four grid corners and the centre; keep those slowest anywhere."""
@@ -445,7 +452,7 @@ class Characteriser:
                     v_start, v_end = _levels(in_edge, corn.vdd)
                     points.append(fill("pincap_point.sp", alters=alters, v_start=v_start, v_end=v_end,
                                        t_start=f"{t_start:.6e}", t_end=f"{t_end:.6e}", tstop=f"{tstop:.6e}",
-                                       tmax=f"{(t_end - t_start) / 50:.4e}", output=view.output.lower(),
+                                       tmax=f"{max((t_end - t_start) / 50, tstop / 1000):.4e}", output=view.output.lower(),
                                        vdd=corn.vdd, settle=SETTLE * corn.vdd, key=key))
                     plan.append((pin, in_edge, key))
                 v_start, v_end = _levels(in_edge, corn.vdd)

@@ -65,17 +65,17 @@ def round_down(value, step=0.01):
     return math.floor(round(value / step, 6)) * step
 
 
-def near_supply(vtn, vtp):
+def near_supply(vtn, vtp, offset=NEAR_OFFSET, window=NEAR_WINDOW):
     larger = max(vtn, abs(vtp))
-    supply = round(round_up(larger + NEAR_OFFSET), 2)
-    if not 0 < supply - larger <= NEAR_WINDOW:
-        raise SweepError(f"near-threshold supply {supply} V is not within {NEAR_WINDOW} V above {larger:.3f} V")
+    supply = round(round_up(larger + offset), 2)
+    if not 0 < supply - larger <= window + 1e-9:
+        raise SweepError(f"near-threshold supply {supply} V is not within {window} V above {larger:.4f} V")
     return supply
 
 
-def sub_supply(vtn, vtp):
+def sub_supply(vtn, vtp, offset=SUB_OFFSET):
     smaller = min(vtn, abs(vtp))
-    supply = round(round_down(smaller - SUB_OFFSET), 2)
+    supply = round(round_down(smaller - offset), 2)
     if supply <= 0:
         raise SweepError(f"subthreshold supply {supply} V is not positive")
     return supply
