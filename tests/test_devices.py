@@ -72,3 +72,14 @@ def test_corner_label():
     assert devices.corner_label(0.82) == "0v82"
     assert devices.corner_label(0.49) == "0v49"
     assert devices.corner_label(1.8) == "1v80"
+
+
+def test_signoff_corners_follow_the_derived_supplies():
+    import tomllib
+    from pathlib import Path
+
+    report = devices.derive_supplies()
+    configuration = tomllib.loads(Path("signoff/ulv_netdelay.toml").read_text())
+    corners = {entry["name"]: entry["vdd"] for entry in configuration["corner"]}
+    for name in ("near", "sub"):
+        assert corners[report["corners"][name]] == report["supplies"][name]

@@ -41,12 +41,27 @@ def cmd_supplies(arguments):
           f"subthreshold {report['supplies']['sub']} V")
 
 
+def cmd_study(arguments):
+    from .study import format_summary, kit_corner
+
+    print(format_summary(kit_corner(arguments.corner)))
+
+
+def cmd_report(arguments):
+    from .report import write_supplies
+
+    print(write_supplies())
+
+
 def cmd_run(arguments):
     arguments.out = None
     arguments.corner = None
     cmd_extract(arguments)
     cmd_supplies(arguments)
+    cmd_report(arguments)
     cmd_characterise(arguments)
+    arguments.corner = "ss_n40C_1v28"
+    cmd_study(arguments)
 
 
 def main(argv=None):
@@ -70,6 +85,15 @@ def main(argv=None):
     bench.add_argument("--corner", default="tt_025C_1v80")
     bench.add_argument("cells", nargs="*")
     bench.set_defaults(handler=cmd_bench)
+
+    study = steps.add_parser("study", help="studies beside the library")
+    studies = study.add_subparsers(dest="study", required=True)
+    kit_corner = studies.add_parser("kit-corner", help="direct runs against the kit's tables at a kit corner")
+    kit_corner.add_argument("--corner", default="ss_n40C_1v28")
+    kit_corner.set_defaults(handler=cmd_study)
+
+    report = steps.add_parser("report", help="write doc/supplies.rst from the last supplies run")
+    report.set_defaults(handler=cmd_report)
 
     run = steps.add_parser("run", help="every step with the default configuration")
     run.add_argument("cells", nargs="*")
