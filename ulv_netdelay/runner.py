@@ -27,7 +27,7 @@ def build_dir():
 
 
 def jobs():
-    return int(os.environ.get("ULV_JOBS", os.cpu_count() or 1))
+    return int(os.environ.get("ULV_JOBS", len(os.sched_getaffinity(0))))
 
 
 def template(name):
