@@ -1,0 +1,49 @@
+# ulv-netdelay
+
+ulv-netdelay characterises sky130_fd_sc_hd cells and drawn test nets at a nominal, a near-threshold and a subthreshold supply. It tells a designer who runs combinational logic at those supplies how much of a stage delay is wire, and how much delay spread to budget per stage. Cells are extracted from the kit's layout with Magic, every figure comes from the project's own ngspice runs, and the results are written as Liberty that OpenSTA and Yosys read.
+
+The design is described in `doc/design.rst`. Open items are listed in `signoff/pending`.
+
+## Set-up on a fresh machine
+
+Run the main job with the default configuration (extraction of the six cells, then every corner and cell that is built so far into `build/lib/`):
+
+    python3 -m venv .venv && .venv/bin/pip install -e . && .venv/bin/ulv-netdelay run
+
+Pass the tests (unit tests, the characterisation, and the sign-off of what was just built):
+
+    python3 -m venv .venv && .venv/bin/pip install -e . && .venv/bin/python -m pytest -q && .venv/bin/ulv-netdelay run && signoff run signoff/ulv_netdelay.toml
+
+The test command is the part after the install. `.ci/run` creates the virtual environment, runs it, prints `signoff/pending`, and fails if an accuracy gate stands on that list.
+
+## Tools
+
+| tool | use |
+|---|---|
+| ngspice 45 | every simulation, one thread a run |
+| Magic 8.3 | C-only extraction of the cells from the kit's `.mag` views |
+| OpenSTA (`sta`) | reading the Liberty, later SPEF and SDF |
+| Yosys | reading the Liberty, later mapping the adder |
+| `signoff` | the project's sign-off, installed on the machine |
+| sky130A | the process kit at `$PDK_ROOT/$PDK` |
+
+The sign-off is `signoff run signoff/ulv_netdelay.toml`. Only a last line of SIGNOFF PASS means signed off. SIGNOFF OPEN means that everything that failed stands on the pending list.
+
+Python packages are pinned in `pyproject.toml` (numpy, scipy, pandas, matplotlib, pytest, liberty-parser, klayout), all served by PyPI as named.
+
+## Steps
+
+| command | writes |
+|---|---|
+| `ulv-netdelay extract [--out DIR] [CELL ...]` | one netlist a cell, `build/cells/` by default |
+| `ulv-netdelay characterise [--corner NAME] [CELL ...]` | `build/lib/ulv_netdelay_CORNER.lib` and `build/lib/CORNER.json` |
+| `ulv-netdelay bench [--corner NAME]` | `build/bench/bench.json`, from an empty cache |
+| `ulv-netdelay run` | every step |
+
+The committed cell netlists in `tests/cases/cells/` are written by `ulv-netdelay extract --out tests/cases/cells`. CI extracts again into `build/cells/`, and the sign-off compares the two.
+
+`ULV_JOBS` sets the number of ngspice processes (default: the number of cores), and `ULV_BUILD` the build folder.
+
+## Pending list
+
+Each row of `signoff/pending` is a key and its reason. Keys that start with the configuration's name (`ulv_netdelay:`) are the sign-off's, for a cell or corner left out of a library with its measured error. Keys that start with `build:` name a part of the specification that is not built yet. A row for an accuracy gate (the sign-off's `reference` and `arcs`, the project's `playback`, `paths` and `sigma` checks) is never allowed, and `.ci/run` fails on one.
