@@ -53,6 +53,17 @@ def cmd_report(arguments):
     print(write_supplies())
 
 
+def cmd_check(arguments):
+    from .checks import kitarcs
+    from .liberty import library_name
+
+    library = arguments.lib or build_dir() / "lib" / f"{library_name(arguments.corner)}.lib"
+    passed, text = kitarcs.run(library, arguments.corner, arguments.cells or ch.BUILT_CELLS)
+    print(text)
+    if not passed:
+        raise SystemExit(1)
+
+
 def cmd_run(arguments):
     arguments.out = None
     arguments.corner = None
@@ -95,6 +106,14 @@ def main(argv=None):
     report = steps.add_parser("report", help="write doc/supplies.rst from the last supplies run")
     report.set_defaults(handler=cmd_report)
 
+    check = steps.add_parser("check", help="the project's own checks")
+    checks = check.add_subparsers(dest="check", required=True)
+    kitarcs = checks.add_parser("kitarcs", help="each nominal arc against the kit's table, median within 20 %")
+    kitarcs.add_argument("--corner", default="tt_025C_1v80")
+    kitarcs.add_argument("--lib")
+    kitarcs.add_argument("cells", nargs="*")
+    kitarcs.set_defaults(handler=cmd_check)
+
     run = steps.add_parser("run", help="every step with the default configuration")
     run.add_argument("cells", nargs="*")
     run.set_defaults(handler=cmd_run)
@@ -102,6 +121,8 @@ def main(argv=None):
     arguments = parser.parse_args(argv)
     try:
         arguments.handler(arguments)
+    except SystemExit as stop:
+        return stop.code
     except Exception as error:
         print(f"ulv-netdelay {arguments.step}: {error}", file=sys.stderr)
         return 1

@@ -258,30 +258,41 @@ def lef_area(cell):
     return round(float(match.group(1)) * float(match.group(2)), 6)
 
 
-@functools.lru_cache(maxsize=None)
 def kit_timing(cell, corner):
     """The kit's own delay and slew tables of one cell, for comparison only; nothing here is written out."""
-    name = cell_name(cell)
-    path = kit_liberty(corner)
+    return liberty_timing(kit_liberty(corner), cell_name(cell))
+
+
+TIMING_TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+
+
+@functools.lru_cache(maxsize=None)
+def liberty_timing(path, name):
+    """Delay and slew tables of one cell of a Liberty file, keyed by related pin, timing type, sense and table."""
     text = _kit_text(path)
     match = re.search(r'^\s*cell\s*\(\s*"?' + re.escape(name) + r'"?\s*\)', text, re.M)
     if not match:
         raise KitError(f"{path}: no cell {name}")
     try:
         group = parse_liberty("library (x) {\n" + _group(text, match.start()) + "\n}\n").get_groups("cell")[0]
+        tables = {}
+        for pin in group.get_groups("pin"):
+            for timing in pin.get_groups("timing"):
+                related = str(timing["related_pin"]).strip('"')
+                kind = str(timing["timing_type"] or "combinational").strip('"')
+                sense = str(timing["timing_sense"]).strip('"')
+                for table_name in TIMING_TABLES:
+                    for table in timing.get_groups(table_name):
+                        if table["index_1"] is None or table["index_2"] is None:
+                            continue
+                        index_1 = [float(value) for value in str(table["index_1"][0]).strip('"').split(",")]
+                        index_2 = [float(value) for value in str(table["index_2"][0]).strip('"').split(",")]
+                        values = [[float(value) for value in str(row).strip('"').split(",")] for row in table["values"]]
+                        tables[(related, kind, sense, table_name)] = (index_1, index_2, values)
+    except KitError:
+        raise
     except Exception as error:
         raise KitError(f"{path}: cell {name} does not parse: {error}") from error
-    tables = {}
-    for pin in group.get_groups("pin"):
-        for timing in pin.get_groups("timing"):
-            related = str(timing["related_pin"]).strip('"')
-            kind = str(timing["timing_type"] or "combinational").strip('"')
-            for table_name in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
-                for table in timing.get_groups(table_name):
-                    index_1 = [float(value) for value in str(table["index_1"][0]).strip('"').split(",")]
-                    index_2 = [float(value) for value in str(table["index_2"][0]).strip('"').split(",")]
-                    values = [[float(value) for value in str(row).strip('"').split(",")] for row in table["values"]]
-                    tables[(related, kind, table_name)] = (index_1, index_2, values)
     if not tables:
         raise KitError(f"{path}: cell {name} has no timing tables")
     return tables

@@ -22,8 +22,8 @@ def kit_corner_rows(corner_name, cells=BUILT_CELLS):
         for arc in characteriser.arcs:
             for out_edge in ("rise", "fall"):
                 delay_name, slew_name = TABLES[out_edge]
-                slews, loads, delays = tables[(arc.pin, "combinational", delay_name)]
-                kit_slews = tables[(arc.pin, "combinational", slew_name)][2]
+                slews, loads, delays = tables[(arc.pin, "combinational", arc.sense, delay_name)]
+                kit_slews = tables[(arc.pin, "combinational", arc.sense, slew_name)][2]
                 candidates = [(state, arcmod.input_edge(state, out_edge)) for state in arc.states]
                 points = [(i, j, slews[i] * conv.time_unit, loads[j] * conv.cap_unit)
                           for i in KIT_POINTS for j in KIT_POINTS]
