@@ -18,10 +18,10 @@ def inverter():
                     3.7536)
     tables = {}
     for edge, first in (("rise", 30e-12), ("fall", 20e-12)):
-        tables[("A", edge)] = {"delay": table(first), "slew": table(first + 40e-12),
+        tables[("A", "combinational", "negative_unate", edge)] = {"delay": table(first), "slew": table(first + 40e-12),
                                "energy": [[value * 1e-3 for value in row] for row in table(first)],
                                "state": [["", "", ""], ["", "", ""]]}
-    return CellResult(view, SLEWS, LOADS, tables=tables, senses={"A": "negative_unate"},
+    return CellResult(view, SLEWS, LOADS, tables=tables,
                       capacitance={"A": {"rise": 4.6e-15, "fall": 4.8e-15}},
                       leakage=[("!A", 0.4e-12), ("A", 5.4e-12)], max_capacitance=50e-15)
 

@@ -96,6 +96,13 @@ class SideState:
     pin: str
     levels: tuple          # (pin, level) for every other input
     positive: bool         # output follows the pin in this state
+    edges: tuple = ()      # (input edge, output edge) pairs that this state gives
+    kind: str = "combinational"
+
+    def __post_init__(self):
+        if not self.edges:
+            pairs = (("rise", "rise"), ("fall", "fall")) if self.positive else (("rise", "fall"), ("fall", "rise"))
+            object.__setattr__(self, "edges", pairs)
 
     def when(self):
         return "&".join(name if level else f"!{name}" for name, level in self.levels)
@@ -105,9 +112,13 @@ class SideState:
 class Arc:
     pin: str
     states: tuple
+    kind: str = "combinational"
+    timing_sense: str = ""
 
     @property
     def sense(self):
+        if self.timing_sense:
+            return self.timing_sense
         senses = {state.positive for state in self.states}
         if senses == {True}:
             return "positive_unate"
@@ -116,12 +127,14 @@ class Arc:
         return "non_unate"
 
 
-def sensitising_states(function, inputs, pin):
+def sensitising_states(function, inputs, pin, disabled=None):
     """Side states of the other inputs that make the output follow the pin (Boolean difference)."""
     others = [name for name in inputs if name != pin]
     states = []
     for values in itertools.product((0, 1), repeat=len(others)):
         levels = dict(zip(others, values))
+        if disabled and (disabled({**levels, pin: 0}) or disabled({**levels, pin: 1})):
+            continue
         low = function({**levels, pin: 0})
         high = function({**levels, pin: 1})
         if low != high:
@@ -130,15 +143,52 @@ def sensitising_states(function, inputs, pin):
 
 
 def cell_arcs(view):
+    """One arc a pin and sense; a non-unate pin gives a positive and a negative arc, as the kit writes them."""
     function = parse_function(view.function, view.inputs)
+    disabled = parse_function(view.three_state, view.inputs) if view.three_state else None
+    controls = parse_pins(view.three_state) if view.three_state else set()
     arcs = []
     for pin in view.inputs:
-        if view.three_state and pin in parse_pins(view.three_state):
+        if pin in controls:
+            arcs += three_state_arcs(function, disabled, view.inputs, pin)
             continue
-        states = sensitising_states(function, view.inputs, pin)
-        if states:
-            arcs.append(Arc(pin, states))
+        states = sensitising_states(function, view.inputs, pin, disabled)
+        for positive, sense in ((True, "positive_unate"), (False, "negative_unate")):
+            chosen = tuple(state for state in states if state.positive == positive)
+            if chosen:
+                arcs.append(Arc(pin, chosen, "combinational", sense))
     return arcs
+
+
+def three_state_arcs(function, disabled, inputs, pin):
+    """Enable arcs end at the level the function gives; disable arcs start from it."""
+    others = [name for name in inputs if name != pin]
+    enable, disable = [], []
+    enable_edge = None
+    for values in itertools.product((0, 1), repeat=len(others)):
+        levels = dict(zip(others, values))
+        off_low, off_high = disabled({**levels, pin: 0}), disabled({**levels, pin: 1})
+        if off_low == off_high:
+            continue
+        on_level = 1 if off_low else 0
+        edge_on = "rise" if on_level else "fall"
+        edge_off = "fall" if on_level else "rise"
+        if enable_edge not in (None, edge_on):
+            raise FunctionError(f"{pin} enables the output on both edges")
+        enable_edge = edge_on
+        level = function({**levels, pin: on_level})
+        out = "rise" if level else "fall"
+        pairs = tuple(zip(others, values))
+        enable.append(SideState(pin, pairs, positive=edge_on == out, edges=((edge_on, out),), kind="three_state_enable"))
+        # a disable arc's rise is the output leaving 0 for z, its fall leaving 1
+        disable.append(SideState(pin, pairs, positive=edge_off == out, edges=((edge_off, "fall" if level else "rise"),),
+                                 kind="three_state_disable"))
+    if not enable:
+        return []
+    enable_sense = "positive_unate" if enable_edge == "rise" else "negative_unate"
+    disable_sense = "negative_unate" if enable_edge == "rise" else "positive_unate"
+    return [Arc(pin, tuple(enable), "three_state_enable", enable_sense),
+            Arc(pin, tuple(disable), "three_state_disable", disable_sense)]
 
 
 def parse_pins(text):
@@ -146,10 +196,19 @@ def parse_pins(text):
 
 
 def input_edge(state, output_edge):
-    """The input edge that gives the output edge in this side state."""
-    if state.positive:
-        return output_edge
-    return "fall" if output_edge == "rise" else "rise"
+    """The input edge that gives the output edge in this side state, or None."""
+    for in_edge, out_edge in state.edges:
+        if out_edge == output_edge:
+            return in_edge
+    return None
+
+
+def output_edge(state, in_edge):
+    """The output edge that the input edge gives in this side state, or None."""
+    for edge, out_edge in state.edges:
+        if edge == in_edge:
+            return out_edge
+    return None
 
 
 def slowest(values_by_state):
@@ -161,8 +220,3 @@ def slowest(values_by_state):
     if best is None:
         raise ValueError("no side state to pick from")
     return best
-
-
-def output_edge(state, in_edge):
-    """The output edge that the input edge gives in this side state."""
-    return input_edge(state, in_edge)

@@ -12,7 +12,7 @@ from .runner import SimulationError, build_dir, fill, simulate_many
 from .table import geometric, lookup, midpoint
 
 CELLS = ("inv_2", "nand3_1", "a222oi_1", "mux2i_2", "ebufn_4", "buf_8")
-BUILT_CELLS = ("inv_2", "nand3_1")
+BUILT_CELLS = CELLS
 GRID_POINTS = 7
 SETTLE = 0.01          # share of the supply that counts as settled
 RETRIES = 4            # longer stop times for a point that has not settled
@@ -168,9 +168,14 @@ def measure_arc_points(view, corn, conv, jobs, section=None, seed=None):
                 text, times[point.key] = _point_text(view, corn, conv, state, in_edge, point, scale)
                 texts.append(text)
             v_start, v_end = _levels(in_edge, corn.vdd)
+            initial = ""
+            if state.kind == "three_state_enable":
+                # the disabled output starts at the rail opposite to the one it is enabled to
+                start_level = _levels(arcmod.output_edge(state, in_edge), corn.vdd)[0]
+                initial = f".ic v({view.output.lower()})={start_level}"
             head = _deck_head(view, corn, f"{view.name} {state.pin} {in_edge} {state.when() or 'alone'} {corn.name}",
                               "arc.sp", section=section, seed=seed, pin=state.pin.lower(), v_start=v_start, v_end=v_end,
-                              sides=_sides(state, corn.vdd), points="\n".join(texts))
+                              sides=_sides(state, corn.vdd), initial=initial, points="\n".join(texts))
             decks.append((fill("arc.sp", **head), [point.key for point in points]))
             order.append(index)
             timing.append(times)
@@ -246,7 +251,8 @@ class CellResult:
     slews: list
     loads: list
     tables: dict = field(default_factory=dict)       # (pin, out_edge) -> {"delay": [[]], "slew": [[]], "energy": [[]], "state": [[]]}
-    senses: dict = field(default_factory=dict)
+    disable: dict = field(default_factory=dict)      # (pin, sense, out_edge) -> delay a slew
+    output_capacitance: dict = field(default_factory=dict)  # side state -> F, driver disabled
     capacitance: dict = field(default_factory=dict)  # pin -> {"rise": F, "fall": F}
     leakage: list = field(default_factory=list)      # (when, W)
     max_capacitance: float = 0.0
@@ -296,7 +302,9 @@ class Characteriser:
                 self.points_run += 1
 
     def all_states_edges(self):
-        return [(state, in_edge) for arc in self.arcs for state in arc.states for in_edge in ("rise", "fall")]
+        """Every state and input edge whose output moves between rails."""
+        return [(state, in_edge) for arc in self.arcs if arc.kind != "three_state_disable"
+                for state in arc.states for in_edge, _ in state.edges]
 
     def max_capacitance(self):
         """Load at which the slowest output edge reaches the maximum transition, at the middle slew."""
@@ -317,13 +325,18 @@ class Characteriser:
         self.run(self.all_states_edges(), points)
         kept = {}
         for arc in self.arcs:
+            if arc.kind == "three_state_disable":
+                continue
             for out_edge in output_edges():
-                candidates = [(state, arcmod.input_edge(state, out_edge)) for state in arc.states]
+                candidates = [(state, arcmod.input_edge(state, out_edge)) for state in arc.states
+                              if arcmod.input_edge(state, out_edge)]
+                if not candidates:
+                    continue
                 chosen = set()
                 for point in points:
                     best, _ = arcmod.slowest((se, self.store[se][point].delay) for se in candidates)
                     chosen.add(best)
-                kept[(arc.pin, out_edge)] = [se for se in candidates if se in chosen]
+                kept[(arc.pin, arc.kind, arc.sense, out_edge)] = [se for se in candidates if se in chosen]
         return kept, points
 
     def estimate(self, corners):
@@ -338,7 +351,7 @@ class Characteriser:
 
     def tables(self, kept, slews, loads):
         tables = {}
-        for (pin, out_edge), candidates in kept.items():
+        for key, candidates in kept.items():
             delay, slew, energy, chosen = [], [], [], []
             for x in slews:
                 rows = ([], [], [], [])
@@ -353,21 +366,21 @@ class Characteriser:
                 slew.append(rows[1])
                 energy.append(rows[2])
                 chosen.append(rows[3])
-            tables[(pin, out_edge)] = {"delay": delay, "slew": slew, "energy": energy, "state": chosen}
+            tables[key] = {"delay": delay, "slew": slew, "energy": energy, "state": chosen}
         return tables
 
     def compare(self, kept, tables, slews, loads, point):
         """Table lookup against the slowest state simulated at a point off the grid."""
         x, y = point
         records = []
-        for (pin, out_edge), candidates in kept.items():
+        for key, candidates in kept.items():
             best, _ = arcmod.slowest((se, self.store[se][(x, y)].delay) for se in candidates)
             measured = self.store[best][(x, y)]
             for kind in ("delay", "slew"):
-                table_value = lookup(slews, loads, tables[(pin, out_edge)][kind], x, y)
+                table_value = lookup(slews, loads, tables[key][kind], x, y)
                 true_value = getattr(measured, kind)
                 miss = misses(table_value, true_value)
-                records.append((pin, out_edge, kind, x, y, table_value, true_value, miss))
+                records.append(("/".join(key), kind, x, y, table_value, true_value, miss))
         return records
 
     def characterise(self):
@@ -376,8 +389,7 @@ class Characteriser:
         loads = geometric(FIRST_LOAD, max_load, GRID_POINTS)
         slews = list(self.slews)
         kept, corners = self.screen(loads)
-        result.screened = {f"{pin}/{edge}": [se[0].when() or "-" for se in states]
-                           for (pin, edge), states in kept.items()}
+        result.screened = {"/".join(key): [se[0].when() or "-" for se in states] for key, states in kept.items()}
         estimate = self.estimate(corners)
         needed = sorted({se for states in kept.values() for se in states}, key=lambda se: (se[0].pin, se[0].levels, se[1]))
 
@@ -427,7 +439,9 @@ class Characteriser:
         result.between = [record for bounds, records in checked.items() if bounds in cells for record in records]
         result.slews, result.loads = slews, loads
         result.tables = self.tables(kept, slews, loads)
-        result.senses = {arc.pin: arc.sense for arc in self.arcs}
+        result.disable = self.disable_tables(slews)
+        if self.view.three_state:
+            result.output_capacitance = self.output_capacitance(slews[len(slews) // 2])
         result.max_capacitance = max_load
         result.capacitance = self.pin_capacitance(slews[len(slews) // 2])
         result.leakage = self.leakage()
@@ -452,6 +466,7 @@ class Characteriser:
                     v_start, v_end = _levels(in_edge, corn.vdd)
                     points.append(fill("pincap_point.sp", alters=alters, v_start=v_start, v_end=v_end,
                                        t_start=f"{t_start:.6e}", t_end=f"{t_end:.6e}", tstop=f"{tstop:.6e}",
+                                       t_late=f"{0.8 * tstop:.6e}",
                                        tmax=f"{max((t_end - t_start) / 50, tstop / 1000):.4e}", output=view.output.lower(),
                                        vdd=corn.vdd, settle=SETTLE * corn.vdd, key=key))
                     plan.append((pin, in_edge, key))
@@ -473,6 +488,70 @@ class Characteriser:
             charge = abs(merged[key][0])
             entry = capacitance.setdefault(pin, {})
             entry[in_edge] = max(entry.get(in_edge, 0.0), charge / corn.vdd)
+        return capacitance
+
+    def disable_tables(self, slews):
+        """Disable delay: input threshold to the output driver's holding current falling to half."""
+        arcs = [arc for arc in self.arcs if arc.kind == "three_state_disable"]
+        if not arcs:
+            return {}
+        view, corn, conv = self.view, self.corner, self.conv
+        decks, plan = [], []
+        for arc in arcs:
+            for state in arc.states:
+                in_edge, out_edge = state.edges[0]
+                driven = 0.0 if out_edge == "rise" else corn.vdd
+                v_start, v_end = _levels(in_edge, corn.vdd)
+                points = []
+                for number, slew in enumerate(slews):
+                    point = Point(f"d{number}", slew, 0.0)
+                    t_start, t_end = _ramp(point, conv)
+                    tstop = t_end + (t_end - t_start) + 40 * corn.r_guess * 2e-15
+                    points.append(fill("disable_point.sp", key=point.key, v_start=v_start, v_end=v_end,
+                                       t_start=f"{t_start:.6e}", t_end=f"{t_end:.6e}", tstop=f"{tstop:.6e}",
+                                       tmax=f"{max((t_end - t_start) / 50, tstop / 1000):.4e}",
+                                       t_quiet=f"{t_start / 2:.6e}", pin=state.pin.lower(),
+                                       v_in_mid=conv.input_threshold * corn.vdd, in_edge=in_edge))
+                # the output is held 10 % inside its driven rail, so the driver's current shows when it lets go
+                head = _deck_head(view, corn, f"{view.name} {state.pin} disable {state.when()} {corn.name}",
+                                  "disable.sp", section=self.section, seed=self.seed, pin=state.pin.lower(),
+                                  v_start=v_start, v_end=v_end, sides=_sides(state, corn.vdd),
+                                  v_hold=abs(driven - 0.1 * corn.vdd), points="\n".join(points))
+                decks.append((fill("disable.sp", **head), [f"d{number}" for number in range(len(slews))]))
+                plan.append((arc, out_edge))
+        tables = {}
+        for (arc, out_edge), output in zip(plan, simulate_many(decks)):
+            delays = [output[f"d{number}"][0] for number in range(len(slews))]
+            key = (arc.pin, arc.kind, arc.sense, out_edge)
+            tables[key] = [max(old, new) for old, new in zip(tables[key], delays)] if key in tables else delays
+        return tables
+
+    def output_capacitance(self, slew):
+        """Charge over swing of a three-state output with its driver disabled, at every state of the data inputs."""
+        view, corn, conv = self.view, self.corner, self.conv
+        disabled = arcmod.parse_function(view.three_state, view.inputs)
+        states = [dict(zip(view.inputs, values)) for values in itertools.product((0, 1), repeat=len(view.inputs))]
+        states = [levels for levels in states if disabled(levels)]
+        decks = []
+        for levels in states:
+            points = []
+            for in_edge in ("rise", "fall"):
+                point = Point(in_edge, slew, 0.0)
+                t_start, t_end = _ramp(point, conv)
+                tstop = t_end + (t_end - t_start)
+                v_start, v_end = _levels(in_edge, corn.vdd)
+                points.append(fill("zcap_point.sp", key=in_edge, v_start=v_start, v_end=v_end,
+                                   t_start=f"{t_start:.6e}", t_end=f"{t_end:.6e}", tstop=f"{tstop:.6e}",
+                                   tmax=f"{(t_end - t_start) / 50:.4e}"))
+            sides = "\n".join(f"v{name.lower()} {name.lower()} 0 {corn.vdd if level else 0}"
+                               for name, level in levels.items())
+            head = _deck_head(view, corn, f"{view.name} {view.output} capacitance disabled {corn.name}", "zcap.sp",
+                              section=self.section, seed=self.seed, sides=sides, points="\n".join(points))
+            decks.append((fill("zcap.sp", **head), ["rise", "fall"]))
+        capacitance = {}
+        for levels, output in zip(states, simulate_many(decks)):
+            when = "&".join(name if level else f"!{name}" for name, level in levels.items())
+            capacitance[when] = max(abs(output[edge][0]) for edge in ("rise", "fall")) / corn.vdd
         return capacitance
 
     def leakage(self):

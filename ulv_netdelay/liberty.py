@@ -30,6 +30,7 @@ def write_library(path, corner, results, conv=None):
     units = conv.unit_text
     name = library_name(corner.name)
     shapes = sorted({(len(result.slews), len(result.loads)) for result in results})
+    rows_only = sorted({len(result.slews) for result in results if result.disable})
     lines = [
         f"library ({name}) {{",
         "  technology (cmos);",
@@ -82,6 +83,9 @@ def write_library(path, corner, results, conv=None):
             f'    index_2 ("{", ".join(str(n + 1) for n in range(columns))}");',
             "  }",
         ]
+    for rows in rows_only:
+        lines += [f"  lu_table_template (disable_{rows}) {{", "    variable_1 : input_net_transition;",
+                  f'    index_1 ("{", ".join(str(n + 1) for n in range(rows))}");', "  }"]
     text = "\n".join(lines) + "\n"
     for result in results:
         text += _cell(result, conv)
@@ -117,31 +121,62 @@ def _cell(result, conv):
                 f"      rise_capacitance : {cap['rise'] / conv.cap_unit:.7g};",
                 f"      fall_capacitance : {cap['fall'] / conv.cap_unit:.7g};",
                 "      related_power_pin : VPWR;", "      related_ground_pin : VGND;", "    }"]
-    out += [f"    pin ({view.output}) {{", "      direction : output;", f'      function : "{view.function}";',
-            f"      max_capacitance : {result.max_capacitance / conv.cap_unit:.7g};",
+    out += [f"    pin ({view.output}) {{", "      direction : output;", f'      function : "{view.function}";']
+    if view.three_state:
+        largest = max(result.output_capacitance.values())
+        out += [f'      three_state : "{view.three_state}";', f"      capacitance : {largest / conv.cap_unit:.7g};"]
+    out += [f"      max_capacitance : {result.max_capacitance / conv.cap_unit:.7g};",
             f"      max_transition : {result.slews[-1] / conv.time_unit:.7g};",
             "      related_power_pin : VPWR;", "      related_ground_pin : VGND;"]
     text = "\n".join(out) + "\n"
+
+    groups = {}
+    for pin, kind, sense, edge in list(result.tables) + list(result.disable):
+        groups.setdefault((pin, kind, sense), []).append(edge)
     for pin in view.inputs:
-        edges = [edge for edge in ("rise", "fall") if (pin, edge) in result.tables]
-        if not edges:
-            continue
-        text += ("      timing () {\n"
-                 f'        related_pin : "{pin}";\n'
-                 f"        timing_sense : {result.senses[pin]};\n"
-                 "        timing_type : combinational;\n")
-        for edge in edges:
-            delay_name, slew_name, _ = EDGE_TABLES[edge]
-            table = result.tables[(pin, edge)]
-            text += _table(delay_name, f"delay_{shape}", result.slews, result.loads, table["delay"], conv,
-                           conv.time_unit, 8)
-            text += _table(slew_name, f"delay_{shape}", result.slews, result.loads, table["slew"], conv,
-                           conv.time_unit, 8)
-        text += "      }\n"
-        text += "      internal_power () {\n" f'        related_pin : "{pin}";\n'
-        for edge in edges:
-            text += _table(EDGE_TABLES[edge][2], f"energy_{shape}", result.slews, result.loads,
-                           result.tables[(pin, edge)]["energy"], conv, energy_unit, 8)
-        text += "      }\n"
+        for (group_pin, kind, sense), edges in groups.items():
+            if group_pin != pin:
+                continue
+            text += ("      timing () {\n"
+                     f'        related_pin : "{pin}";\n'
+                     f"        timing_sense : {sense};\n"
+                     f"        timing_type : {kind};\n")
+            for edge in ("rise", "fall"):
+                if edge not in edges:
+                    continue
+                delay_name, slew_name, _ = EDGE_TABLES[edge]
+                key = (pin, kind, sense, edge)
+                if key in result.disable:
+                    delays = result.disable[key]
+                    text += (f"        {delay_name} (disable_{len(result.slews)}) {{\n"
+                             f'          index_1 ("{_numbers(result.slews, conv.time_unit)}");\n'
+                             f'          values ("{_numbers(delays, conv.time_unit)}");\n'
+                             "        }\n"
+                             f'        {slew_name} (scalar) {{\n          values ("0");\n        }}\n')
+                    continue
+                table = result.tables[key]
+                text += _table(delay_name, f"delay_{shape}", result.slews, result.loads, table["delay"], conv,
+                               conv.time_unit, 8)
+                text += _table(slew_name, f"delay_{shape}", result.slews, result.loads, table["slew"], conv,
+                               conv.time_unit, 8)
+            text += "      }\n"
+        energy = {edge: pin_energy(result, pin, edge) for edge in ("rise", "fall")}
+        if any(energy.values()):
+            text += "      internal_power () {\n" f'        related_pin : "{pin}";\n'
+            for edge in ("rise", "fall"):
+                if energy[edge]:
+                    text += _table(EDGE_TABLES[edge][2], f"energy_{shape}", result.slews, result.loads, energy[edge],
+                                   conv, energy_unit, 8)
+            text += "      }\n"
     text += "    }\n  }\n"
     return text
+
+
+def pin_energy(result, pin, edge):
+    """Energy of the arc whose delay is the larger at each point, where a pin has more than one arc."""
+    tables = [table for (table_pin, _, _, table_edge), table in result.tables.items()
+              if table_pin == pin and table_edge == edge]
+    if not tables:
+        return None
+    return [[max(tables, key=lambda table: table["delay"][i][j])["energy"][i][j] for j in range(len(result.loads))]
+            for i in range(len(result.slews))]

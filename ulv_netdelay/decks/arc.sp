@@ -9,6 +9,7 @@ vin {pin} 0 pwl(0 {v_start} 1e-12 {v_start} 2e-12 {v_end})
 {sides}
 xdut {ports} {cell}
 cl {output} 0 1e-15
+{initial}
 .control
 {points}
 .endc

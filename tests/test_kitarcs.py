@@ -1,0 +1,61 @@
+import pytest
+
+from ulv_netdelay import kit
+from ulv_netdelay.checks import kitarcs
+from ulv_netdelay.checks.kitarcs import CheckError, arc_median, worst
+
+SLEWS = [0.01, 0.1, 1.0]
+LOADS = [0.001, 0.01, 0.1]
+KIT = [[10.0, 20.0, 40.0], [15.0, 25.0, 50.0], [30.0, 45.0, 90.0]]
+
+
+def scaled(factor):
+    return (SLEWS, LOADS, [[value * factor for value in row] for row in KIT])
+
+
+def test_arc_just_inside_the_limit():
+    median, points = arc_median(scaled(1.199), (SLEWS, LOADS, KIT))
+    assert points == 9
+    assert median == pytest.approx(19.9) and median <= kitarcs.LIMIT_PCT
+
+
+def test_arc_just_past_the_limit():
+    median, _ = arc_median(scaled(0.799), (SLEWS, LOADS, KIT))
+    assert median == pytest.approx(20.1) and median > kitarcs.LIMIT_PCT
+
+
+def test_kit_points_outside_the_own_grid_are_left_out():
+    own = ([0.05, 1.0], [0.005, 0.1], [[1.0, 1.0], [1.0, 1.0]])
+    _, points = arc_median(own, (SLEWS, LOADS, KIT))
+    assert points == 4
+
+
+def test_no_shared_point_fails():
+    own = ([2.0, 3.0], [0.5, 0.6], [[1.0, 1.0], [1.0, 1.0]])
+    with pytest.raises(CheckError):
+        arc_median(own, (SLEWS, LOADS, KIT))
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_worst_arc_in_both_orders(order):
+    records = [{"arc": "fast", "median_pct": 3.0}, {"arc": "slow", "median_pct": 12.0}]
+    assert worst([records[index] for index in order])["arc"] == "slow"
+
+
+def test_missing_kit_cell_fails(tmp_path):
+    library = tmp_path / "own.lib"
+    library.write_text("library (own) {\n}\n")
+    with pytest.raises((kit.KitError, CheckError)):
+        kitarcs.compare(library, "tt_025C_1v80", ["nosuchcell_1"])
+
+
+def test_missing_library_fails(tmp_path):
+    with pytest.raises(CheckError, match="missing"):
+        kitarcs.compare(tmp_path / "none.lib", "tt_025C_1v80", ["inv_2"])
+
+
+def test_own_library_without_the_kit_arc_fails(tmp_path):
+    library = tmp_path / "own.lib"
+    library.write_text('library (own) {\n  cell (sky130_fd_sc_hd__inv_2) {\n    area : 1;\n  }\n}\n')
+    with pytest.raises((kit.KitError, CheckError)):
+        kitarcs.compare(library, "tt_025C_1v80", ["inv_2"])
