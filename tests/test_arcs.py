@@ -51,3 +51,34 @@ def test_nand3_pin_a_has_one_sensitising_state():
 
 def test_slowest_takes_none_as_a_state():
     assert slowest([(None, 2.0), ("b", 1.0)]) == (None, 2.0)
+
+
+def test_non_unate_select_gives_one_arc_of_each_sense():
+    from ulv_netdelay.arcs import cell_arcs
+    from ulv_netdelay.kit import CellView
+
+    view = CellView("mux", ("A0", "A1", "S"), "Y", "(!A0&!S) | (!A1&S)", None, (), 1.0)
+    select = [(arc.sense, arc.states[0].when()) for arc in cell_arcs(view) if arc.pin == "S"]
+    assert select == [("positive_unate", "A0&!A1"), ("negative_unate", "!A0&A1")]
+
+
+def test_three_state_buffer_arcs():
+    from ulv_netdelay.arcs import cell_arcs, input_edge
+    from ulv_netdelay.kit import CellView
+
+    view = CellView("ebufn", ("A", "TE_B"), "Z", "(A)", "(TE_B)", (), 1.0)
+    arcs = {(arc.pin, arc.kind): arc for arc in cell_arcs(view)}
+    assert set(arcs) == {("A", "combinational"), ("TE_B", "three_state_enable"), ("TE_B", "three_state_disable")}
+
+    data = arcs[("A", "combinational")]
+    assert data.sense == "positive_unate" and [state.when() for state in data.states] == ["!TE_B"]
+
+    enable = arcs[("TE_B", "three_state_enable")]
+    assert enable.sense == "negative_unate"
+    assert {state.when(): state.edges for state in enable.states} == {"!A": (("fall", "fall"),),
+                                                                      "A": (("fall", "rise"),)}
+
+    disable = arcs[("TE_B", "three_state_disable")]
+    assert disable.sense == "positive_unate"
+    # rise is the output leaving 0 for z
+    assert {state.when(): input_edge(state, "rise") for state in disable.states} == {"!A": "rise", "A": None}

@@ -53,3 +53,30 @@ def test_delay_table_in_ns_and_pf(library):
     assert cell_rise.get_array("index_1").tolist() == [[0.02, 0.1]]
     assert cell_rise.get_array("index_2").tolist() == [[0.001, 0.01, 0.05]]
     assert cell_rise.get_array("values")[1][2] == pytest.approx(0.035)
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_three_state_output_takes_the_larger_capacitance(tmp_path, order):
+    from ulv_netdelay.kit import CellView
+
+    result = inverter()
+    result.view = CellView("sky130_fd_sc_hd__inv_2", ("A",), "Y", "!A", "(A)", result.view.ports, 3.7536)
+    states = [("!A", 2.2e-15), ("A", 3.4e-15)]
+    result.output_capacitance = dict(states[index] for index in order)
+    path = tmp_path / "three_state.lib"
+    write_library(path, Corner("tt_025C_1v80", "tt", 1.8, 25.0, 1e-12, 20e3), [result])
+    pin = parse_liberty(path.read_text()).get_groups("cell")[0].get_groups("pin")[1]
+    assert float(pin["capacitance"]) == pytest.approx(0.0034, abs=0)
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_pin_energy_follows_the_slower_arc(order):
+    from ulv_netdelay.liberty import pin_energy
+
+    result = inverter()
+    fast = {"delay": [[1.0] * 3] * 2, "slew": [[1.0] * 3] * 2, "energy": [[5.0] * 3] * 2}
+    slow = {"delay": [[2.0] * 3] * 2, "slew": [[1.0] * 3] * 2, "energy": [[7.0] * 3] * 2}
+    arcs = [("A", "combinational", "positive_unate", "rise"), ("A", "combinational", "negative_unate", "rise")]
+    tables = [fast, slow]
+    result.tables = {arcs[0]: tables[order[0]], arcs[1]: tables[order[1]]}
+    assert pin_energy(result, "A", "rise") == [[7.0] * 3] * 2

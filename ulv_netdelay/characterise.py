@@ -3,6 +3,7 @@ import itertools
 import json
 import math
 import os
+import pickle
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -606,16 +607,35 @@ def corner_index(corner_name):
             "max_transition": max_transition, "slews": geometric(first, max_transition, GRID_POINTS)}
 
 
-def characterise_corner(corner_name, cells=CELLS):
-    from concurrent.futures import ThreadPoolExecutor
+def _stored(corner_name, cell):
+    return build_dir() / "lib" / corner_name / f"{kit.cell_name(cell)}.pickle"
 
-    from .liberty import library_name, write_library
+
+def characterise_corner(corner_name, cells=CELLS):
+    """Characterise the cells named and write the corner's library from every cell stored for it."""
+    from concurrent.futures import ThreadPoolExecutor
 
     index = corner_index(corner_name)
     with ThreadPoolExecutor(max_workers=len(cells)) as threads:
         results = list(threads.map(
             lambda cell: Characteriser(cell, corner_name, index["slews"], index["max_transition"]).characterise(),
             cells))
+    for cell, result in zip(cells, results):
+        path = _stored(corner_name, cell)
+        path.parent.mkdir(parents=True, exist_ok=True)
+        path.write_bytes(pickle.dumps(result))
+    return write_corner_library(corner_name, index)
+
+
+def write_corner_library(corner_name, index=None):
+    from .liberty import library_name, write_library
+
+    results = []
+    for cell in BUILT_CELLS:
+        path = _stored(corner_name, cell)
+        if not path.is_file():
+            raise FileNotFoundError(f"{path} missing: characterise {cell} at {corner_name} first")
+        results.append(pickle.loads(path.read_bytes()))
     folder = build_dir() / "lib"
     write_library(folder / f"{library_name(corner_name)}.lib", corner(corner_name), results)
     summary = {"corner": corner_name, "index": index, "cells": {}}
@@ -625,6 +645,8 @@ def characterise_corner(corner_name, cells=CELLS):
             "slews": result.slews, "loads": result.loads, "max_capacitance": result.max_capacitance,
             "screened": result.screened, "points_run": result.points_run,
             "between_checked": len(result.between), "between_missed": missed,
+            "output_capacitance": result.output_capacitance,
         }
-    (folder / f"{corner_name}.json").write_text(json.dumps(summary, indent=1))
+    if index is not None:
+        (folder / f"{corner_name}.json").write_text(json.dumps(summary, indent=1))
     return results, summary

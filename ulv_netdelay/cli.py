@@ -26,6 +26,12 @@ def cmd_characterise(arguments):
                   f"{missed} of {cell['between_checked']} between-point checks missed")
 
 
+def cmd_liberty(arguments):
+    for corner_name in arguments.corner or ch.corner_names():
+        ch.write_corner_library(corner_name)
+        print(f"{corner_name}: library written from the stored cells")
+
+
 def cmd_bench(arguments):
     from .bench import bench
 
@@ -91,6 +97,10 @@ def main(argv=None):
     characterise.add_argument("--corner", action="append")
     characterise.add_argument("cells", nargs="*")
     characterise.set_defaults(handler=cmd_characterise)
+
+    liberty = steps.add_parser("liberty", help="write each corner's library from the stored cell results")
+    liberty.add_argument("--corner", action="append")
+    liberty.set_defaults(handler=cmd_liberty)
 
     bench = steps.add_parser("bench", help="time the characterisation from an empty cache")
     bench.add_argument("--corner", default="tt_025C_1v80")
