@@ -2,7 +2,7 @@
 {header}
 .include {netlist}
 .temp {temp}
-.option reltol=1e-6 abstol={abstol} gmin=1e-15
+.option reltol=1e-4 abstol=1e-18 gmin=1e-15
 vpwr vpwr 0 {vdd}
 vgnd vgnd 0 0
 {sources}
