@@ -30,12 +30,12 @@ def jobs():
     return int(os.environ.get("ULV_JOBS", len(os.sched_getaffinity(0))))
 
 
-def template(name):
-    return (DECKS / name).read_text()
+def template(file_name):
+    return (DECKS / file_name).read_text()
 
 
-def fill(name, **values):
-    return template(name).format(**values)
+def fill(file_name, **values):
+    return template(file_name).format(**values)
 
 
 def parse_results(log, deck_path):
