@@ -1,0 +1,2 @@
+let resistance{index} = -{volts} / i(vres{index})
+echo "ulv {instance} $&resistance{index}"
