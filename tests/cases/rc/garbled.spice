@@ -1,0 +1,5 @@
+.subckt garbled DRV SNK1
+R1 DRV n1 100
+R2 n1 SNK1 100
+C1 n1 VSUBS 0.1.5f
+.ends

@@ -1,0 +1,132 @@
+import re
+from importlib.metadata import version
+from pathlib import Path
+
+# the units of the project's Liberty
+TIME_UNIT, CAP_UNIT, RES_UNIT = 1e-9, 1e-12, 1e3
+HEADER = """*SPEF "IEEE 1481-1998"
+*DESIGN "{design}"
+*DATE ""
+*VENDOR "ulv-netdelay"
+*PROGRAM "ulv-netdelay"
+*VERSION "{version}"
+*DESIGN_FLOW "PIN_CAP {pin_cap}" "NAME_SCOPE LOCAL"
+*DIVIDER /
+*DELIMITER :
+*BUS_DELIMITER [ ]
+*T_UNIT 1 NS
+*C_UNIT 1 PF
+*R_UNIT 1 KOHM
+*L_UNIT 1 HENRY
+
+"""
+DRIVER_CELLS = {"sky130_fd_sc_hd__inv_2": ("A", "Y"), "sky130_fd_sc_hd__buf_8": ("A", "X")}
+DRIVER_CELL = RECEIVER_CELL = "sky130_fd_sc_hd__inv_2"
+IDENTIFIER = re.compile(r"[A-Za-z_][A-Za-z0-9_]*")
+
+
+class SpefError(ValueError):
+    pass
+
+
+def _number(value):
+    return f"{value:.8g}"
+
+
+def _check_name(name):
+    if not IDENTIFIER.fullmatch(name):
+        raise SpefError(f"net name {name!r} is not a plain identifier")
+    if re.fullmatch(r"din|drv|dout\d|snk\d|module|input|output|wire", name):
+        raise SpefError(f"net name {name!r} clashes with a name of the testbench netlist")
+
+
+def top_module(name):
+    return f"{name}_top"
+
+
+def pin_names(net, driver_cell=DRIVER_CELL):
+    """SPEF names of the driver pin and the sink pins, by node."""
+    if driver_cell not in DRIVER_CELLS:
+        raise SpefError(f"no driver pins known for {driver_cell}")
+    names = {net.driver: f"drv:{DRIVER_CELLS[driver_cell][1]}"}
+    for sink in net.sinks:
+        names[sink] = f"snk{sink[3:]}:A"
+    return names
+
+
+def _node_names(net, name, driver_cell):
+    names = pin_names(net, driver_cell)
+    # internal nodes become NET:k, since extracted names such as a_100_200# are no SPEF identifiers
+    internal = [node for node in net.nodes if node not in names]
+    names.update({node: f"{name}:{k}" for k, node in enumerate(internal, 1)})
+    return names
+
+
+def write_verilog(net, path, name, driver_cell=DRIVER_CELL):
+    """Testbench netlist: the driver cell's output is the net, and an inverter receives it at each sink."""
+    _check_name(name)
+    if driver_cell not in DRIVER_CELLS:
+        raise SpefError(f"no driver pins known for {driver_cell}")
+    driver_input, driver_output = DRIVER_CELLS[driver_cell]
+    outputs = [f"dout{sink[3:]}" for sink in net.sinks]
+    lines = [f"module {top_module(name)} (din, {', '.join(outputs)});", "  input din;"]
+    lines += [f"  output {output};" for output in outputs]
+    lines += [f"  wire {name};", "",
+              f"  {driver_cell} drv (.{driver_input}(din), .{driver_output}({name}));"]
+    for sink, output in zip(net.sinks, outputs):
+        lines.append(f"  {RECEIVER_CELL} snk{sink[3:]} (.A({name}), .Y({output}));")
+    lines.append("endmodule")
+    path = Path(path)
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def _write(net, path, name, driver_cell, body, pin_cap="NONE"):
+    _check_name(name)
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(HEADER.format(design=top_module(name), version=version("ulv-netdelay"), pin_cap=pin_cap) + body)
+    return write_verilog(net, path.parent / f"{name}.v", name, driver_cell)
+
+
+def write_spef(net, path, name, driver_cell=DRIVER_CELL):
+    """The wire alone as a *D_NET with every resistor and grounded capacitor; returns the Verilog path.
+
+    Pin capacitance of a loaded net is left out, because the reader adds it from the Liberty.
+    """
+    names = _node_names(net, name, driver_cell)
+    lines = [f"*D_NET {name} {_number(net.wire_capacitance / CAP_UNIT)}", "", "*CONN",
+             f"*I {names[net.driver]} O"]
+    lines += [f"*I {names[sink]} I" for sink in net.sinks]
+    lines += ["", "*CAP"]
+    for k, (node, farads) in enumerate(net.capacitors, 1):
+        lines.append(f"{k} {names[node]} {_number(farads / CAP_UNIT)}")
+    lines += ["", "*RES"]
+    for k, (a, b, ohms) in enumerate(net.resistors, 1):
+        lines.append(f"{k} {names[a]} {names[b]} {_number(ohms / RES_UNIT)}")
+    lines += ["*END", ""]
+    return _write(net, path, name, driver_cell, "\n".join(lines))
+
+
+def write_reduced_spef(net, path, name, driver_cell=DRIVER_CELL, pin_caps=None):
+    """The net as an *R_NET: a pi model at the driver and an Elmore delay a sink; returns the Verilog path.
+
+    Without pin_caps the file holds the wire alone. OpenSTA takes an *R_NET pi model to include the receivers'
+    pin capacitance, so a file for OpenSTA should be written with pin_caps (one value or a dict by sink, as for
+    RCNet.loaded), which then enter both the pi model and the sink delays.
+    """
+    names = pin_names(net, driver_cell)
+    reduced = net if pin_caps is None else net.loaded(pin_caps)
+    pi = reduced.pi_model()
+    delays = reduced.elmore()
+    # the standard's C2 is the capacitor at the driver pin and C1 the far one
+    lines = [f"*R_NET {name} {_number(reduced.total_capacitance / CAP_UNIT)}",
+             f"*DRIVER {names[net.driver]}",
+             f"*CELL {driver_cell}",
+             f"*C2_R1_C1 {_number(pi.c_near / CAP_UNIT)} {_number(pi.resistance / RES_UNIT)} "
+             f"{_number(pi.c_far / CAP_UNIT)}",
+             "*LOADS"]
+    lines += [f"*RC {names[sink]} {_number(delays[sink] / TIME_UNIT)}" for sink in net.sinks]
+    lines += ["*END", ""]
+    return _write(net, path, name, driver_cell, "\n".join(lines),
+                  "INPUT_ONLY" if reduced.pin_caps else "NONE")
