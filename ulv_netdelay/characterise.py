@@ -4,7 +4,7 @@ import json
 import math
 import os
 import pickle
-from dataclasses import dataclass, field
+from dataclasses import dataclass, field, replace
 from pathlib import Path
 
 from . import arcs as arcmod
@@ -21,6 +21,10 @@ REFINE_ROUNDS = 3
 BETWEEN_PCT = 2.0
 BETWEEN_S = 1e-12
 FIRST_LOAD = 0.5e-15
+
+
+def TMAX_RULE(slew, ramp, span):
+    return min(slew, ramp) / 20
 
 
 @dataclass(frozen=True)
@@ -121,7 +125,7 @@ def _point_text(view, corn, conv, state, in_edge, point, tstop_scale):
     guess_slew = point.slew_guess or corn.r_guess * (point.load + 5e-15) * math.log(4)
     guess_delay = max(point.delay_guess, 0.0) or guess_slew
     tstop = (max(t_end, t_in_mid + guess_delay) + 4 * guess_slew + 2e-12) * tstop_scale
-    tmax = min(guess_slew, t_end - t_start) / 20 if point.slew_guess else (tstop - t_start) / 400
+    tmax = TMAX_RULE(guess_slew, t_end - t_start, tstop - t_start) if point.slew_guess else (tstop - t_start) / 400
     first, second = conv.slew_lower * vdd, conv.slew_upper * vdd
     if out_edge == "fall":
         first, second = second, first
@@ -156,44 +160,53 @@ def _deck_head(view, corn, title, template, section=None, seed=None, **extra):
 
 
 def measure_arc_points(view, corn, conv, jobs, section=None, seed=None):
-    """jobs: (state, input edge, [Point]); one deck a job, unsettled points run again longer."""
+    """jobs: (state, input edge, [Point]); the side states of one pin and edge share a deck and are
+    switched by alter, so a deck pays one model parse; unsettled points run again longer."""
     pending = {index: (state, in_edge, list(points), 1.0) for index, (state, in_edge, points) in enumerate(jobs)}
     results = [dict() for _ in jobs]
     for _ in range(RETRIES + 1):
         if not pending:
             break
-        decks, order, timing = [], [], []
-        for index, (state, in_edge, points, scale) in pending.items():
-            texts, times = [], {}
-            for point in points:
-                text, times[point.key] = _point_text(view, corn, conv, state, in_edge, point, scale)
-                texts.append(text)
+        groups = {}
+        for index, (state, in_edge, _, _) in pending.items():
+            # an enable deck sets its output's start with .ic, which cannot change between points
+            alone = state if state.kind == "three_state_enable" else None
+            groups.setdefault((state.pin, in_edge, state.kind, alone), []).append(index)
+        decks, plans = [], []
+        for (pin, in_edge, _, _), members in groups.items():
+            texts, times, owners = [], {}, {}
+            for index in members:
+                state, _, points, scale = pending[index]
+                texts.append("\n".join(f"alter v{name.lower()} = {corn.vdd if level else 0}"
+                                       for name, level in state.levels))
+                for point in points:
+                    key = f"j{index}_{point.key}"
+                    text, times[key] = _point_text(view, corn, conv, state, in_edge, replace(point, key=key), scale)
+                    texts.append(text)
+                    owners[key] = (index, point)
+            first = pending[members[0]][0]
             v_start, v_end = _levels(in_edge, corn.vdd)
             initial = ""
-            if state.kind == "three_state_enable":
+            if first.kind == "three_state_enable":
                 # the disabled output starts at the rail opposite to the one it is enabled to
-                start_level = _levels(arcmod.output_edge(state, in_edge), corn.vdd)[0]
+                start_level = _levels(arcmod.output_edge(first, in_edge), corn.vdd)[0]
                 initial = f".ic v({view.output.lower()})={start_level}"
-            head = _deck_head(view, corn, f"{view.name} {state.pin} {in_edge} {state.when() or 'alone'} {corn.name}",
-                              "arc.sp", section=section, seed=seed, pin=state.pin.lower(), v_start=v_start, v_end=v_end,
-                              sides=_sides(state, corn.vdd), initial=initial, points="\n".join(texts))
-            decks.append((fill("arc.sp", **head), [point.key for point in points]))
-            order.append(index)
-            timing.append(times)
-        outputs = simulate_many(decks)
+            title = f"{view.name} {pin} {in_edge} {len(members)} side states {corn.name}"
+            head = _deck_head(view, corn, title, "arc.sp", section=section, seed=seed, pin=pin.lower(),
+                              v_start=v_start, v_end=v_end, sides=_sides(first, corn.vdd), initial=initial,
+                              points="\n".join(texts))
+            decks.append((fill("arc.sp", **head), list(owners)))
+            plans.append((times, owners))
         still = {}
-        for index, output, times in zip(order, outputs, timing):
-            state, in_edge, points, scale = pending[index]
-            out_edge = arcmod.output_edge(state, in_edge)
-            retry = []
-            for point in points:
-                values = output[point.key]
+        for output, (times, owners) in zip(simulate_many(decks), plans):
+            for key, (index, point) in owners.items():
+                state, in_edge, _, scale = pending[index]
+                values = output[key]
                 if values == "unsettled":
-                    retry.append(point)
+                    still.setdefault(index, (state, in_edge, [], scale * 4))[2].append(point)
                     continue
-                results[index][point.key] = _measured(point, values, times[point.key], corn, conv, out_edge)
-            if retry:
-                still[index] = (state, in_edge, retry, scale * 4)
+                results[index][point.key] = _measured(point, values, times[key], corn, conv,
+                                                      arcmod.output_edge(state, in_edge))
         pending = still
     if pending:
         names = [f"{jobs[index][0].pin}/{jobs[index][1]}" for index in pending]

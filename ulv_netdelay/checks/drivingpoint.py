@@ -1,0 +1,144 @@
+import json
+from pathlib import Path
+
+from .. import kit
+from ..characterise import corner
+from ..liberty import library_name
+from ..netlayout import resistor_values
+from ..rcnet import read_net
+from ..runner import build_dir
+from ..stage import Stage, run_stages
+from ..table import lookup
+from .kitarcs import CheckError
+
+LIMIT_PCT = 5.0
+LIMIT_S = 2e-12
+DRIVERS = ("inv_2", "buf_8")
+RECEIVER = "inv_2"
+NETS = Path("tests/cases/nets")
+
+
+def misses(reduced, full):
+    """Off by more than 5 % and more than 2 ps."""
+    return abs(reduced - full) > max(LIMIT_PCT / 100 * abs(full), LIMIT_S)
+
+
+def worst(records):
+    if not records:
+        raise CheckError("no driving-point record to judge")
+    return max(records, key=lambda record: abs(record["reduced"] - record["full"]) / abs(record["full"]))
+
+
+def _library(corner_name):
+    path = build_dir() / "lib" / f"{library_name(corner_name)}.lib"
+    if not path.is_file():
+        raise CheckError(f"library missing: {path}")
+    return path
+
+
+def pin_capacitance(corner_name, cell=RECEIVER):
+    from liberty.parser import parse_liberty
+
+    text = _library(corner_name).read_text()
+    library = parse_liberty(text)
+    for group in library.get_groups("cell"):
+        if str(group.args[0]).strip('"') == kit.cell_name(cell):
+            for pin in group.get_groups("pin"):
+                if pin["direction"] == "input":
+                    return float(pin["capacitance"]) * kit.conventions().cap_unit
+    raise CheckError(f"{cell} has no input capacitance in {_library(corner_name)}")
+
+
+def middle_slew(corner_name):
+    path = build_dir() / "lib" / f"{corner_name}.json"
+    if not path.is_file():
+        raise CheckError(f"index missing: {path}")
+    slews = json.loads(path.read_text())["index"]["slews"]
+    return slews[len(slews) // 2]
+
+
+def expected_time(corner_name, driver, load, slew):
+    """Delay plus slew of the driver from its own table at the lumped load, for the stop time only."""
+    conv = kit.conventions()
+    tables = kit.liberty_timing(_library(corner_name), kit.cell_name(driver))
+    longest = 0.0
+    for (_, _, _, name), (slews, loads, values) in tables.items():
+        longest = max(longest, lookup(slews, loads, values, slew / conv.time_unit, load / conv.cap_unit))
+    return 2 * longest * conv.time_unit
+
+
+def full_subcircuit(path, values, folder):
+    """The extracted net with each kit resistor written as a plain resistor of its value at the corner."""
+    lines = []
+    for line in Path(path).read_text().splitlines():
+        words = line.split()
+        if words and words[0] in values:
+            line = f"R{words[0]} {words[1]} {words[2]} {values[words[0]]:.6g}"
+        lines.append(line)
+    target = Path(folder) / Path(path).name
+    target.parent.mkdir(parents=True, exist_ok=True)
+    target.write_text("\n".join(lines) + "\n")
+    return target
+
+
+def stages_for(corner_name, driver, slew, nets=None):
+    corn = corner(corner_name)
+    pin_cap = pin_capacitance(corner_name)
+    folder = build_dir() / "nets" / corner_name
+    stages, includes, reduced = [], [], {}
+    for path in sorted(Path(nets or NETS).glob("*.spice")):
+        values = resistor_values(path, corn.temp)
+        net = read_net(path, values).loaded(pin_cap)
+        pi = net.pi_model()
+        reduced[net.name] = pi
+        full = full_subcircuit(path, values, folder)
+        includes.append(full)
+        expected = expected_time(corner_name, driver, net.total_capacitance, slew) + 3 * max(net.elmore().values())
+        sinks = [f"s{index}_{{pin}}" for index in range(1, len(net.sinks) + 1)]
+        load = [f"xnet_{{pin}} {{pin}} {' '.join(sinks)} {net.name}"]
+        load += [f"c{sink} {sink} 0 {pin_cap:.6e}" for sink in sinks]
+        stages.append(Stage(f"full_{net.name}", load, expected=expected))
+        stages.append(Stage(f"pi_{net.name}", [f"c1_{{pin}} {{pin}} 0 {pi.c_near:.6e}",
+                                               f"r_{{pin}} {{pin}} far_{{pin}} {max(pi.resistance, 1e-3):.6e}",
+                                               f"c2_{{pin}} far_{{pin}} 0 {pi.c_far:.6e}"], expected=expected))
+    if not stages:
+        raise CheckError(f"no net netlist in {nets or NETS}")
+    return stages, includes, reduced
+
+
+def compare(corner_names, drivers=DRIVERS, nets=None):
+    records = []
+    for corner_name in corner_names:
+        slew = middle_slew(corner_name)
+        jobs, plan = [], []
+        for driver in drivers:
+            stages, includes, reduced = stages_for(corner_name, driver, slew, nets)
+            for in_edge in ("rise", "fall"):
+                jobs.append(dict(driver=driver, corner_name=corner_name, in_edge=in_edge, slew=slew, stages=stages,
+                                 includes=includes))
+                plan.append((driver, in_edge, reduced))
+        for (driver, in_edge, reduced), result in zip(plan, run_stages(jobs)):
+            for name, pi in reduced.items():
+                full = result[f"full_{name}__pin"][0]
+                approximate = result[f"pi_{name}__pin"][0]
+                records.append({"corner": corner_name, "driver": driver, "input_edge": in_edge, "net": name,
+                                "full": full, "reduced": approximate, "pass": not misses(approximate, full),
+                                "pi": tuple(pi)})
+    return records
+
+
+def run(corner_names, drivers=DRIVERS, nets=None):
+    records = compare(corner_names, drivers, nets)
+    lines = []
+    for record in records:
+        error = 100 * (record["reduced"] - record["full"]) / record["full"]
+        lines.append(f"{record['corner']} {record['driver']} {record['input_edge']} {record['net']}: "
+                     f"full {record['full'] * 1e12:.2f} ps, pi {record['reduced'] * 1e12:.2f} ps ({error:+.2f} %)"
+                     f"{'' if record['pass'] else ' FAIL'}")
+    highest = worst(records)
+    failed = [record for record in records if not record["pass"]]
+    lines.append(f"worst {highest['corner']} {highest['driver']} {highest['input_edge']} {highest['net']}: "
+                 f"{100 * (highest['reduced'] - highest['full']) / highest['full']:+.2f} %")
+    lines.append(f"drivingpoint: {'FAIL' if failed else 'PASS'}, {len(failed)} of {len(records)} stages past "
+                 f"{LIMIT_PCT:g} % or {LIMIT_S * 1e12:g} ps")
+    return not failed, "\n".join(lines)
