@@ -59,7 +59,7 @@ def cmd_report(arguments):
     print(write_supplies())
 
 
-def cmd_check(arguments):
+def cmd_kitarcs(arguments):
     from .checks import kitarcs
     from .liberty import library_name
 
@@ -68,6 +68,39 @@ def cmd_check(arguments):
     print(text)
     if not passed:
         raise SystemExit(1)
+
+
+def cmd_drivingpoint(arguments):
+    from .checks import drivingpoint
+
+    corners = arguments.corner or [name for name in ch.corner_names() if name != "ss_n40C_1v28"]
+    passed, text = drivingpoint.run(corners)
+    print(text)
+    if not passed:
+        raise SystemExit(1)
+
+
+def cmd_readers(arguments):
+    from .nets import check_readers
+
+    print(check_readers())
+
+
+def cmd_nets(arguments):
+    from .nets import build_nets
+
+    for path in build_nets():
+        print(path)
+
+
+def cmd_reduce(arguments):
+    from .nets import reduce_nets
+
+    summary = reduce_nets()
+    for name, net in summary["nets"].items():
+        near, resistance, far = net["pi_wire"]
+        print(f"{name}: R {net['resistance']:.1f} ohm, C {net['wire_capacitance'] * 1e15:.2f} fF, "
+              f"pi {near * 1e15:.2f} fF / {resistance:.1f} ohm / {far * 1e15:.2f} fF")
 
 
 def cmd_run(arguments):
@@ -79,6 +112,8 @@ def cmd_run(arguments):
     cmd_characterise(arguments)
     arguments.corner = "ss_n40C_1v28"
     cmd_study(arguments)
+    cmd_nets(arguments)
+    cmd_reduce(arguments)
 
 
 def main(argv=None):
@@ -97,6 +132,11 @@ def main(argv=None):
     characterise.add_argument("--corner", action="append")
     characterise.add_argument("cells", nargs="*")
     characterise.set_defaults(handler=cmd_characterise)
+
+    nets = steps.add_parser("nets", help="draw and extract the test nets into build/nets")
+    nets.set_defaults(handler=cmd_nets)
+    reduce = steps.add_parser("reduce", help="pi, Elmore and D2M of each net, and its SPEF files")
+    reduce.set_defaults(handler=cmd_reduce)
 
     liberty = steps.add_parser("liberty", help="write each corner's library from the stored cell results")
     liberty.add_argument("--corner", action="append")
@@ -122,7 +162,12 @@ def main(argv=None):
     kitarcs.add_argument("--corner", default="tt_025C_1v80")
     kitarcs.add_argument("--lib")
     kitarcs.add_argument("cells", nargs="*")
-    kitarcs.set_defaults(handler=cmd_check)
+    kitarcs.set_defaults(handler=cmd_kitarcs)
+    driving = checks.add_parser("drivingpoint", help="transistor driver into the pi against the full net")
+    driving.add_argument("--corner", action="append")
+    driving.set_defaults(handler=cmd_drivingpoint)
+    readers = checks.add_parser("readers", help="OpenSTA reads every SPEF file written")
+    readers.set_defaults(handler=cmd_readers)
 
     run = steps.add_parser("run", help="every step with the default configuration")
     run.add_argument("cells", nargs="*")
