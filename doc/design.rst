@@ -6,11 +6,11 @@ Design
 
 ulv-netdelay characterises six sky130_fd_sc_hd cells (``inv_2``, ``nand3_1``, ``a222oi_1``, ``mux2i_2``, ``ebufn_4`` and ``buf_8``) and a set of drawn test nets at three supplies: the kit's nominal 1.8 V, a near-threshold supply and a subthreshold supply. For each supply it tells a designer how much of a stage delay is wire, and how much delay spread must be budgeted per stage. Delay and its spread grow steeply as the supply approaches the threshold (*Near-Threshold Processor Design Techniques for Power-Constrained Computing Devices*, section IV, Design Techniques for Addressing Variability Issue), and the kit ships no tables there, so both questions need a characterisation at those supplies.
 
-Every figure comes from the project's own ngspice 45 runs on netlists that the project extracts from the kit's layout with Magic 8.3. Results are written in the formats that the usual open tools read: Liberty for OpenSTA and Yosys, and later SPEF for OpenSTA and SDF from OpenSTA. The method follows the cell characterisation and delay estimation of the thesis *Hybrid NESST: integration of near- and subthreshold standard cells into high-performance designs*, section 3.4 (Standard Cell Library Characterization in Synopsys) and section 3.5 (Gate Delay and Energy Consumption Estimation), rebuilt on open tools.
+Every figure comes from the project's own ngspice 45 runs on netlists that the project extracts from layout with Magic 8.3. Results are written in the formats that the usual open tools read: Liberty for OpenSTA and Yosys, SPEF for OpenSTA, and later SDF from OpenSTA. The method follows the cell characterisation and delay estimation of the thesis *Hybrid NESST: integration of near- and subthreshold standard cells into high-performance designs*, section 3.4 (Standard Cell Library Characterization in Synopsys) and section 3.5 (Gate Delay and Energy Consumption Estimation), rebuilt on open tools.
 
 The package is written in Python. It fills SPICE deck templates, runs ngspice in batch mode from a process pool on one machine, reads the result lines that each deck prints, and caches each result under a hash of the deck and of every file that the deck reaches. Timing and sign-off are left to OpenSTA, Yosys and the machine's ``signoff`` command.
 
-At present ``inv_2`` and ``nand3_1`` are characterised at ``tt_025C_1v80``. The other four cells, the other three corners and every later step are listed in ``signoff/pending``, a row each, and a row is removed by the change that builds it.
+All six cells are characterised at all four corners. The twelve test nets are drawn, extracted and reduced, and each is written as a detailed and a reduced SPEF file. Three of the project's own checks are built (``kitarcs``, ``drivingpoint`` and ``readers``), and five planted faults run in the sign-off. The driver models and playback, wire share, Monte Carlo and sigma, the adder, SDF and timed paths, the RC extraction study and the reports are not built yet, nor are the level shifters and the ranking of the next release. Each stands in ``signoff/pending`` as a row, and a row is removed by the change that builds it.
 
 Data flow
 ---------
@@ -27,71 +27,100 @@ Data flow
      - the kit's ``.mag`` views, the kit's Magic start-up file, the kit's SPICE netlist (port order)
      - ``build/cells/sky130_fd_sc_hd__CELL.spice``
      - Magic 8.3
+   * - ``supplies``
+     - the ``tt`` section of ``libs.tech/combined/sky130.lib.spice``
+     - ``build/supplies.json``
+     - ngspice 45
+   * - ``report``
+     - ``build/supplies.json``
+     - ``doc/supplies.rst``
+     - Python
    * - ``characterise``
-     - ``tests/cases/cells/`` netlists, one section of ``libs.tech/combined/sky130.lib.spice``, the kit's ``tt_025C_1v80`` Liberty (header and functions), the kit's LEF (area), the kit's SPICE netlist (port order)
-     - ``build/lib/ulv_netdelay_CORNER.lib``, ``build/lib/CORNER.json``, ``build/decks/``, ``build/cache/``
+     - ``tests/cases/cells/`` netlists, one section of the combined model library, ``build/supplies.json``, the kit's ``tt_025C_1v80`` Liberty (header and functions), the kit's LEF (area), the kit's SPICE netlist (port order)
+     - ``build/lib/CORNER/CELL.pickle``, ``build/lib/ulv_netdelay_CORNER.lib``, ``build/lib/CORNER.json``
      - ngspice 45
-   * - ``bench``
-     - as ``characterise``, with an empty cache
-     - ``build/bench/bench.json``
+   * - ``liberty``
+     - ``build/lib/CORNER/*.pickle``
+     - ``build/lib/ulv_netdelay_CORNER.lib``
+     - Python
+   * - ``study kit-corner``
+     - as ``characterise``, and the kit's Liberty of the corner
+     - ``build/study/kit_corner.csv``
      - ngspice 45
+   * - ``nets``
+     - ``layout/nets.py``
+     - ``build/nets/drawn/NET.mag``, ``build/nets/drawn/NET.spice``
+     - Magic 8.3
+   * - ``reduce``
+     - ``tests/cases/nets/NET.spice``, the kit's resistor models, the nominal library
+     - ``build/spef/NET.spef``, ``build/spef/NET_pi.spef``, ``build/spef/NET.v``, ``build/nets/reduced_tt_025C_1v80.json``
+     - ngspice 45, scipy
+   * - ``check``
+     - the libraries, the nets, the SPEF files
+     - a report on standard output, ``build/nets/CORNER/NET.spice`` (nets with plain resistors)
+     - ngspice 45, OpenSTA
    * - sign-off
-     - ``signoff/ulv_netdelay.toml``, the library, the committed and the rebuilt netlists
+     - ``signoff/ulv_netdelay.toml``, the libraries, the committed and the rebuilt netlists and layouts
      - ``build/signoff/ulv_netdelay/``
      - ``signoff``
 
-The kit is found at ``$PDK_ROOT/$PDK`` (default ``/opt/pdk/sky130A``). The characterisation reads the committed netlists in ``tests/cases/cells/``, which ``ulv-netdelay extract --out tests/cases/cells`` writes. The netlists that ``ulv-netdelay run`` extracts into ``build/cells/`` must equal them, and the sign-off's ``rebuilt`` check compares the two.
+The kit is found at ``$PDK_ROOT/$PDK`` (default ``/opt/pdk/sky130A``). The characterisation and the checks read the committed netlists in ``tests/cases/cells/`` and ``tests/cases/nets/``. The cell netlists are written by ``ulv-netdelay extract --out tests/cases/cells``, and the nets by ``python -m ulv_netdelay.netlayout tests/cases/nets``. ``ulv-netdelay run`` and ``ulv-netdelay nets`` write the same files again into ``build/``, and the sign-off's ``rebuilt`` check compares the two.
 
-The steps not built yet are the device sweeps that set the derived supplies, the test nets, reduction and SPEF, driver models and playback, wire share, Monte Carlo, the adder and SDF, the project's own checks, the planted faults and the reports.
-
-Corners
--------
+Corners and supplies
+--------------------
 
 .. list-table:: Corners
    :header-rows: 1
-   :widths: 18 10 12 14 30 16
+   :widths: 18 8 9 11 26 12 16
 
    * - corner
      - process
      - VDD
      - temperature
      - kit reference
-     - state
+     - maximum transition
+     - sign-off configuration
    * - ``tt_025C_1v80``
      - tt
      - 1.80 V
      - 25 C
      - ``sky130_fd_sc_hd__tt_025C_1v80``
-     - built
+     - 1.5 ns
+     - with its library
    * - ``ss_n40C_1v28``
      - ss
      - 1.28 V
      - -40 C
      - ``sky130_fd_sc_hd__ss_n40C_1v28``
-     - not built yet
-   * - ``tt_025C_NEAR``
+     - 6.2 ns
+     - without a library (kit median)
+   * - ``tt_025C_0v82``
      - tt
-     - Vnear
+     - 0.82 V
      - 25 C
      - none
-     - not built yet
-   * - ``tt_025C_SUB``
+     - 76 ns
+     - with its library, no kit reference
+   * - ``tt_025C_0v49``
      - tt
-     - Vsub
+     - 0.49 V
      - 25 C
      - none
-     - not built yet
+     - 23 us
+     - with its library, no kit reference
 
-``NEAR`` and ``SUB`` will be replaced by the derived supply in the usual form (for example ``0v78``). The supplies come from constant-current thresholds (\|ID\| = 100 nA x W/L) of ``nfet_01v8`` and ``pfet_01v8`` at W = 1 um, L = 0.15 um, \|VDS\| = 50 mV, tt and 25 C. Vnear is max(Vtn, \|Vtp\|) + 0.05 V rounded up to 10 mV, and Vsub is min(Vtn, \|Vtp\|) - 0.20 V rounded down to 10 mV.
+The maximum transitions are those that ``ulv-netdelay characterise`` writes to ``build/lib/CORNER.json``. Their rule is given under Index and refinement.
 
-``ss_n40C_1v28`` is the lowest-voltage corner that the kit ships. It is characterised at exactly that corner's process, supply and temperature and compared with that corner's tables. The derived corners have no kit tables, so the sign-off will report its reference check there as not applicable.
+The two low supplies come from constant-current thresholds (\|ID\| = 100 nA x W/L) of ``nfet_01v8`` and ``pfet_01v8`` at W = 1 um, L = 0.15 um, \|VDS\| = 50 mV, VSB = 0, tt and 25 C. Vnear is max(Vtn, \|Vtp\|) + 0.05 V rounded up to 10 mV, and Vsub is min(Vtn, \|Vtp\|) - 0.20 V rounded down to 10 mV. ``ulv-netdelay supplies`` sweeps the gate in 2 mV steps (``sweep.sp``), interpolates the crossing in log current, and fails when a sweep does not cross the target current exactly once. It gave Vtn = 0.6941 V and \|Vtp\| = 0.7663 V, so Vnear = 0.82 V and Vsub = 0.49 V. The same sweep gives \|Vtp,hvt\| = 0.8970 V for ``pfet_01v8_hvt``, which every pull-up of the hd cells uses. At 0.82 V the pull-ups therefore run 77 mV below their own threshold. ``doc/supplies.rst``, which ``ulv-netdelay report`` writes from ``build/supplies.json``, gives every threshold, margin and on current.
+
+``ss_n40C_1v28`` is the lowest-voltage corner that the kit ships. It is characterised at exactly that corner's process, supply and temperature and compared with that corner's tables. Its library is written, but the corner stands in ``signoff/ulv_netdelay.toml`` without a library and is listed in ``signoff/pending``, because its kit median misses 10 % (see Kit corner study). The derived corners have no kit tables, so the sign-off reports its reference check there as not compared, with the reason.
 
 Library names follow the kit (``ulv_netdelay_tt_025C_1v80``), and cell names keep the kit's names so that the sign-off can compare them with the kit's tables.
 
 Cells from layout
 -----------------
 
-``layout/extract_cell.tcl`` loads the kit's ``.mag`` view of each cell and extracts it with ``extract no resistance``, ``ext2spice lvs``, ``ext2spice cthresh 0`` and the ngspice format. ``extresist`` is not used. The netlist keeps device areas and perimeters and every parasitic capacitance. C-only extraction is used because the kit's tables agree with C-only netlists far better than with RC netlists. The RC variant is to be kept as a study, with its kit median reported beside the library's.
+``layout/extract_cell.tcl`` loads the kit's ``.mag`` view of each cell and extracts it with ``extract no resistance``, ``ext2spice lvs``, ``ext2spice cthresh 0`` and the ngspice format. ``extresist`` is not used. The netlist keeps device areas and perimeters and every parasitic capacitance. C-only extraction is used because the kit's tables agree with C-only netlists far better than with RC netlists. The RC variant is planned as a study with its own kit median, and is not built yet.
 
 Magic writes the capacitor lines in hash order, so two extractions of the same layout differ in line order. ``extract.py`` sorts the capacitors by their node pair and numbers them again, so a second extraction gives the same file. It also rejects a netlist whose subcircuit is misnamed, whose ports differ from the kit's port order, that holds no transistor or no parasitic capacitor, or that exceeds 50,000 bytes.
 
@@ -102,28 +131,63 @@ Deck templates are plain ngspice decks in ``ulv_netdelay/decks/``, each with a t
 
 .. list-table:: Deck templates
    :header-rows: 1
-   :widths: 36 44 20
+   :widths: 34 48 18
 
    * - templates
      - one deck holds
      - analysis
    * - ``arc.sp`` with ``arc_point.sp``
-     - one input pin, one side state and one input edge, at every grid point asked for
+     - one input pin and input edge, with every side state of one arc type switched by ``alter``, at every grid point asked for
      - ``tran`` per point
+   * - ``disable.sp`` with ``disable_point.sp``
+     - one side state of a three-state disable arc, at every slew of the index
+     - ``tran`` per slew
+   * - ``zcap.sp`` with ``zcap_point.sp``
+     - one state of the data inputs with the output disabled, both edges of a ramp on the output
+     - ``tran`` per edge
    * - ``pincap.sp`` with ``pincap_point.sp``
      - one input pin and edge, at every state of the other inputs
      - ``tran`` per state
    * - ``leakage.sp`` with ``leakage_point.sp``
      - every input state of one cell
      - ``op`` per state
+   * - ``stage.sp`` with ``stage_probe.sp``
+     - many instances of one driver cell from one input ramp, each with its own load
+     - one ``tran``
+   * - ``sweep.sp``
+     - one device at one \|VDS\|
+     - ``dc``
+   * - ``oncurrent.sp``
+     - one device at \|VGS\| = \|VDS\| = VDD
+     - ``op``
+   * - ``netres.sp`` with ``netres_point.sp``
+     - every kit resistor of one net, each alone behind its own 1 V source
+     - one ``op``
 
-A deck begins with its title, the model header and an ``.include`` of the cell netlist. The model header is every line of one section of the kit's combined model library, its ``.param`` lines and its ``.include`` lines in their order, with the include paths made absolute. The characterisation uses the ``tt`` section. A mismatch deck uses ``tt_mm`` and adds ``.option seed=N``. The ``.include`` lines must not be copied alone, because ``MC_MM_SWITCH`` is set only by the section's own ``.param`` lines.
+A deck begins with its title, the model header and an ``.include`` of the cell netlist. The model header is every line of one section of the kit's combined model library, its ``.param`` lines and its ``.include`` lines in their order, with the include paths made absolute. The characterisation uses the corner's section (``tt`` or ``ss``). A mismatch deck uses ``tt_mm`` and adds ``.option seed=N``, and a ``_mm`` section without a seed is refused. The ``.include`` lines must not be copied alone, because ``MC_MM_SWITCH`` is set only by the section's own ``.param`` lines.
 
-``VPWR`` and ``VPB`` are tied to the supply source, and ``VGND`` and ``VNB`` to ground. The pin under test is driven by a PWL source, each other input by a DC source, and the output is loaded by one capacitor. Each point in the ``.control`` block alters the load and the sources, runs its analysis and prints one line ``ulv KEY values``. A table therefore costs one process start and one model parse.
+``VPWR`` and ``VPB`` are tied to the supply source, and ``VGND`` and ``VNB`` to ground. The pin under test is driven by a PWL source, each other input by a DC source, and the output is loaded by one capacitor. Each point in the ``.control`` block alters the load and the sources, runs its analysis and prints one line ``ulv KEY values``. A deck therefore pays one process start and one model parse for all its points.
 
-The runner writes each deck to ``build/decks/`` under the first 16 digits of its key, with its log beside it. It runs ``ngspice -b`` in a run folder per worker (``build/run/workerPID``), whose ``.spiceinit`` holds ``set num_threads=1``, with ``OMP_NUM_THREADS=1``. ``ULV_JOBS`` worker processes run decks side by side. A run fails, naming the deck, when ngspice exits with an error, when the log holds an error line (``error``, ``fatal``, ``failed!``, ``no such vector``, ``no such variable``, ``singular matrix``, ``timestep too small``), when a result line is repeated, empty, unparsed or not finite, or when an expected result is missing. Nothing is defaulted, and nothing from a failed run is cached.
+The runner writes each deck to ``build/decks/`` under the first 16 digits of its key, with its log beside it. It runs ``ngspice -b`` in a run folder per worker (``build/run/workerPID``), whose ``.spiceinit`` holds ``set num_threads=1``, with ``OMP_NUM_THREADS=1``. ``ULV_JOBS`` worker processes run decks side by side. A run fails, naming the deck, when ngspice exits with an error, when a line of the log matches one of the patterns below, when a result line is repeated, empty, unparsed or not finite, or when an expected result is missing. Nothing is defaulted, and nothing from a failed run is cached.
 
-.. list-table:: Transient numerics
+.. list-table:: Log lines that fail a run
+   :header-rows: 1
+   :widths: 40 60
+
+   * - pattern
+     - typical cause
+   * - a line that begins with ``error``, ``fatal`` or ``warning``
+     - any complaint of ngspice, including a model parameter that it drops
+   * - ``ignored``, ``not a valid``
+     - an option, parameter or instance that ngspice skips
+   * - ``failed!``, ``no such vector``, ``no such variable``
+     - a measurement that found no crossing
+   * - ``singular matrix``, ``timestep too small``
+     - a run that did not converge
+   * - ``unknown model``, ``unknown subckt``, ``unknown device``, ``could not find``
+     - a missing model or netlist
+
+.. list-table:: Numerics
    :header-rows: 1
    :widths: 28 72
 
@@ -132,9 +196,9 @@ The runner writes each deck to ``build/decks/`` under the first 16 digits of its
    * - method
      - ``gear``
    * - ``reltol``
-     - 1e-4 (1e-6 for the leakage operating points, with ``gmin`` 1e-15)
+     - 1e-4. The leakage operating points use 1e-4 with ``abstol`` 1e-18 and ``gmin`` 1e-15, because ``a222oi_1`` did not converge at 1e-6. The device sweeps and the resistor values use 1e-6.
    * - ``abstol``
-     - 1e-12 A at ``tt_025C_1v80``, to be scaled down with the smallest switching current at the lower supplies
+     - min(1e-12 A, 1e-5 of the smaller on current of ``nfet_01v8`` and ``pfet_01v8_hvt`` at the corner's process, supply and temperature), with the on current taken at \|VGS\| = \|VDS\| = VDD, W = 1 um, L = 0.15 um. Only ``tt_025C_0v49`` falls below the cap.
    * - ``vntol``
      - 1e-6 x VDD
    * - ``itl4``
@@ -150,7 +214,7 @@ The runner writes each deck to ``build/decks/`` under the first 16 digits of its
    * - unsettled point
      - run again with four times the stop time, at most four times, after which the cell fails
 
-The expected delay and slew of a grid point come from the screening runs at the four grid corners, looked up as in ``table.py``. Before screening they come from a 20 kOhm drive into the load plus 5 fF, which only seeds the stop time. Limits are counts (steps, iterations, reruns), never seconds.
+The expected delay and slew of a grid point come from the screening runs at the four grid corners, looked up as in ``table.py``. Before screening they come from a drive resistance of 1.5 x VDD over the same smaller on current, into the load plus 5 fF, which only seeds the stop time. Limits are counts (steps, iterations, reruns), never seconds.
 
 Measurement conventions
 -----------------------
@@ -181,9 +245,43 @@ Delay runs from the input's 50 % crossing to the output's 50 % crossing. Slew is
 Arcs and side states
 --------------------
 
-Each cell's function is read from the ``function`` attribute of the kit's Liberty (the function only, never a table), together with its pins. Its area comes from the kit's LEF and its port order from the kit's SPICE netlist. ``arcs.py`` parses the function (``!``, ``'``, ``&``, ``*``, ``|``, ``+``, ``^``, brackets and juxtaposition) and, for each input, enumerates the states of the other inputs in which the output follows or opposes that input (the Boolean difference). The timing sense is ``positive_unate`` when every state follows the input, ``negative_unate`` when every state opposes it, and ``non_unate`` otherwise. A pin named in ``three_state`` gets no combinational arc.
+Each cell's function is read from the ``function`` attribute of the kit's Liberty (the function only, never a table), together with its pins and ``three_state``. Its area comes from the kit's LEF and its port order from the kit's SPICE netlist. ``arcs.py`` parses the function (``!``, ``'``, ``&``, ``*``, ``|``, ``+``, ``^``, brackets and juxtaposition) and, for each input, enumerates the states of the other inputs in which the output follows or opposes that input (the Boolean difference).
 
-Side states are screened first. Every state, with both input edges, is simulated at the four corners of the grid and at its centre (the middle slew and the middle load). For each pin and output edge, the states that are slowest at any of those five points are kept, and only they are run on the whole grid. At each grid point the table takes the slowest kept state by delay, and its slew and energy come from that same state. Ties keep the first state. Taking the slowest of the input combinations that switch the output follows the thesis, section 3.5.1 (Gate Delay Estimation). The tables are written as default arcs without ``when``, and ``build/lib/CORNER.json`` lists the kept states of each arc.
+Each input pin gets one timing group per sense, as the kit writes them. A pin whose side states all follow it gets a ``positive_unate`` group, and one whose states all oppose it a ``negative_unate`` group. A non-unate pin (the select ``S`` of ``mux2i_2``) gets both, each built from the side states of its own sense.
+
+Side states are screened first. Every state, with both input edges, is simulated at the four corners of the grid and at its centre (the middle slew and the middle load). For each timing group and output edge, the states that are slowest at any of those five points are kept, and only they are run on the whole grid. At each grid point the table takes the slowest kept state by delay, and its slew and energy come from that same state. Ties keep the first state. Taking the slowest of the input combinations that switch the output follows the thesis, section 3.5.1 (Gate Delay Estimation). The tables are written without ``when``, and ``build/lib/CORNER.json`` lists the kept states of each group.
+
+The side states of one pin, input edge and arc type share one deck and are switched by ``alter``, so a deck pays one model parse for all of them. An enable deck of a three-state arc holds one state only, because it sets the output's start with ``.ic``, which cannot change between points.
+
+Three-state cell
+----------------
+
+``ebufn_4`` drives ``Z`` from ``A`` while ``TE_B`` is low, and ``Z`` is written with ``three_state : "(TE_B)"``.
+
+.. list-table:: Timing groups of ebufn_4
+   :header-rows: 1
+   :widths: 14 22 16 48
+
+   * - related pin
+     - ``timing_type``
+     - ``timing_sense``
+     - definition
+   * - ``A``
+     - ``combinational``
+     - ``positive_unate``
+     - only the side states in which the output is enabled
+   * - ``TE_B``
+     - ``three_state_enable``
+     - ``negative_unate``
+     - delay and slew of ``Z`` driven to the level of ``A`` as ``TE_B`` falls. Each deck starts ``Z`` at the opposite rail with ``.ic``.
+   * - ``TE_B``
+     - ``three_state_disable``
+     - ``positive_unate``
+     - delay from the ``TE_B`` threshold crossing to the driver's holding current falling to half, with ``Z`` held 10 % of VDD inside its driven rail by a DC source. ``cell_rise`` is the output leaving 0 for high impedance, and ``cell_fall`` the output leaving 1.
+
+The disable delay is written as a one-dimensional table over the input slew (template ``disable_N``), the slowest side state at each slew, with scalar zero ``rise_transition`` and ``fall_transition``. The sign-off does not simulate disable arcs, so this definition is the project's own.
+
+The capacitance of ``Z`` is measured with the driver disabled at every state of ``A``, as the charge that a ramp source on ``Z`` delivers divided by VDD, at the corner's middle slew. Each state keeps the larger of its two edges, the larger over the states of ``A`` is written as the ``capacitance`` of ``Z``, and every state's value is kept in ``build/lib/CORNER.json`` (``output_capacitance``).
 
 Index and refinement
 --------------------
@@ -199,7 +297,7 @@ Each corner has one slew index, and each cell has a load index of its own.
    * - fan-out-of-one slew
      - ``inv_2`` drives a load equal to its own input capacitance (the larger of rise and fall), and its faster output slew is fed back as the input slew until it moves by less than 1 %, in at most six rounds
    * - maximum transition
-     - the kit's ``default_max_transition`` times the ratio of the ``inv_2`` fan-out-of-one delay at the corner to that at ``tt_025C_1v80``
+     - the kit's ``default_max_transition`` (1.5 ns) times the ratio of the ``inv_2`` fan-out-of-one delay at the corner to that at ``tt_025C_1v80``
    * - slew index
      - 7 geometric points from the fan-out-of-one slew to the maximum transition
    * - maximum load
@@ -227,45 +325,189 @@ Capacitance, leakage and energy
    * - quantity
      - definition
    * - pin capacitance
-     - charge delivered by the input source over the run, divided by VDD, with the input ramp at the middle slew of the index and 0.5 fF on the output. Every state of the other inputs is run, the output must settle at a rail, and the largest charge for each pin and input edge is kept. ``rise_capacitance`` and ``fall_capacitance`` are written with their mean as ``capacitance``.
+     - charge delivered by the input source over the run, divided by VDD, with the input ramp at the middle slew of the index and 0.5 fF on the output. Every state of the other inputs is run, the output must settle, and the largest charge for each pin and input edge is kept. ``rise_capacitance`` and ``fall_capacitance`` are written with their mean as ``capacitance``.
    * - leakage
      - VDD times the current from ``VPWR`` at the DC operating point of each input state, written as ``leakage_power`` with a ``when`` for the state. ``cell_leakage_power`` is the mean over the states.
    * - internal energy
      - VDD times the charge drawn from ``VPWR`` from time zero to the stop time, less leakage over that window, less C_load x VDD² for a rising output. Leakage is taken as the current before the input edge until the input's 50 % point, and as the current at the stop time from then on.
    * - energy table
-     - the internal energy of the table's state at each grid point, written as ``rise_power`` and ``fall_power`` in ``internal_power`` per related pin, in pF x V² (pJ)
+     - the internal energy of the table's state at each grid point, written as ``rise_power`` and ``fall_power`` in ``internal_power`` per related pin, in pF x V² (pJ). A pin with two timing groups takes, at each point, the energy of the group whose delay is larger. Disable arcs carry no energy.
 
 The load's whole C_load x VDD² is taken from the rising edge, so the sum of rise and fall energy equals the kit's split between internal and switching energy. That sum is what the sign-off compares.
 
 Liberty file
 ------------
 
-``liberty.py`` writes one library per corner. The header holds the units, thresholds and derate of the kit header, one ``operating_conditions`` group for the corner, a ``voltage_map`` for each supply pin, and one delay and one energy template for each grid shape. Each cell holds its area, its leakage, its four supply pins, each input pin with its capacitances, and the output pin with its function, ``max_capacitance`` and ``max_transition``. Each input pin has one ``timing`` group (``related_pin``, ``timing_sense``, ``timing_type : combinational``, ``cell_rise``, ``cell_fall``, ``rise_transition``, ``fall_transition``) and one ``internal_power`` group. ``index_1`` is the input slew and ``index_2`` the total output capacitance.
+``ulv-netdelay characterise`` stores each cell's results as ``build/lib/CORNER/CELL.pickle`` and then writes the corner's library from every stored cell. ``ulv-netdelay characterise --corner C CELL`` characterises one cell again and rewrites the library, and ``ulv-netdelay liberty`` rewrites a corner's library from the stored cells without simulating.
+
+``liberty.py`` writes one library per corner. The header holds the units, thresholds and derate of the kit header, one ``operating_conditions`` group for the corner, a ``voltage_map`` for each supply pin, one delay and one energy template for each grid shape, and one ``disable_N`` template for each disable table length. Each cell holds its area, its leakage, its four supply pins, each input pin with its capacitances, and the output pin with its function, ``max_capacitance`` and ``max_transition``, and for a three-state output also ``three_state`` and ``capacitance``. Each timing group carries ``related_pin``, ``timing_sense``, ``timing_type``, ``cell_rise``, ``cell_fall``, ``rise_transition`` and ``fall_transition``. ``index_1`` is the input slew and ``index_2`` the total output capacitance.
+
+Kit corner study
+----------------
+
+The sign-off's kit median at ``ss_n40C_1v28`` was 17.6 % against the limit of 10 %. ``ulv-netdelay study kit-corner`` shows where it comes from. It runs the slowest side state of every arc directly at rows and columns 0, 3 and 6 of the kit's 7 x 7 grid, at ``ss_n40C_1v28`` and at ``tt_025C_1v80``, writes each point beside the kit's value to ``build/study/kit_corner.csv``, and prints the median errors by edge, cell, slew and load together with the on currents.
+
+.. list-table:: Direct runs against the kit's tables (``inv_2`` and ``nand3_1``)
+   :header-rows: 1
+   :widths: 22 39 39
+
+   * - corner
+     - falling output
+     - rising output
+   * - ``ss_n40C_1v28``
+     - 24 % to 26 % faster than the kit
+     - 10 % to 18 % slower than the kit
+   * - ``tt_025C_1v80``
+     - 8 % to 12 % slower than the kit
+     - 8 % to 12 % slower than the kit
+
+The on currents of the same run are 171 uA (``nfet_01v8``) and 14.6 uA (``pfet_01v8_hvt``) at ss, -40 C and 1.28 V, against 477 uA and 134 uA at tt, 25 C and 1.8 V. At the nominal corner both edges lie on the same side of the kit's tables, while at ``ss_n40C_1v28`` the two edges part in opposite directions. The corner is left out of the signed-off configuration until its median meets 10 %.
+
+Test nets
+---------
+
+Twelve nets are drawn by ``layout/nets.py``: metal 1 and metal 2, three lengths, and one or three sinks. A net is named ``LAYER_LENGTH_foN`` (for example ``met2_2000_fo1``). The driver pad is labelled ``DRV`` and each sink pad ``SNK1`` to ``SNK3``. A fan-out-3 net forks at the trunk's far pad into one branch straight on and one to each side.
+
+.. list-table:: Test nets
+   :header-rows: 1
+   :widths: 20 20 30 30
+
+   * - length
+     - trunk
+     - branches (fan-out 3)
+     - width
+   * - short
+     - 20 um
+     - 3 x 5 um
+     - 0.14 um
+   * - medium
+     - 200 um
+     - 3 x 20 um
+     - 0.14 um
+   * - long
+     - 2000 um
+     - 3 x 100 um
+     - 0.14 um
+
+Every trunk and branch is cut into equal segments of at most 20 um on the metal resistor layer (``rmetal1``, ``rmetal2``), joined by plain-metal links 0.01 um long. Plain metal extracts without resistance, so the segments carry the whole length. ``layout/extract_net.tcl`` extracts with ``extract no resistance``, ``ext2spice lvs``, ``ext2spice resistor tee on`` and ``ext2spice cthresh 0``, with the substrate named ``0``. Magic then writes each segment as two ``sky130_fd_pr__res_generic_m1`` or ``_m2`` halves with the segment's capacitance at the middle node, a distributed T ladder. ``netlayout.py`` rejects a netlist whose subcircuit or ports differ from the generator's, whose count of resistor halves is not twice the count of segments, that holds no capacitance to ground, or that exceeds 50,000 bytes.
+
+The kit's ``res_generic`` models carry ``tref = 30``, which ngspice 45 ignores with a warning and replaces by its own nominal temperature. ``resistor_values`` therefore copies the kit's ``.model`` line with ``tref`` written as ``tnom``, and reads the resistance of every instance at the corner's temperature from one operating point. Stage decks replace each kit resistor with a plain resistor of that value.
+
+.. list-table:: Long nets at 25 C (``ulv-netdelay reduce``)
+   :header-rows: 1
+   :widths: 24 20 20 36
+
+   * - net
+     - R
+     - C
+     - plain-drawn trunk
+   * - ``met2_2000_fo1``
+     - 2416.6 ohm
+     - 155.97 fF
+     - 156.05 fF (``tests/test_nets.py``)
+   * - ``met1_2000_fo1``
+     - 2416.4 ohm
+     - 169.53 fF
+     - not drawn plain
+
+``tests/test_nets.py`` requires the total resistance of the long metal 2 trunk within 2 % of one kit resistor of the same width and length, and its capacitance within 2 % of the same trunk drawn on plain metal 2.
+
+Reduction and SPEF
+------------------
+
+``rcnet.py`` reads an extracted net into resistors and grounded capacitors. A capacitor to a supply or substrate node is taken to ground, and a node with no resistive path to ``DRV`` fails the read. The moments come from the MNA equations, solved with scipy's sparse LU, so a mesh is handled as well as a tree.
+
+.. list-table:: Reduction
+   :header-rows: 1
+   :widths: 24 76
+
+   * - quantity
+     - definition
+   * - driving-point moments
+     - Y(s) = y1 s + y2 s² + y3 s³
+   * - pi model
+     - C_far = y2² / y3, C_near = y1 - C_far, R = -y3² / y2³ (O'Brien and Savarino)
+   * - Elmore delay
+     - minus the first moment of each sink's voltage transfer function
+   * - D2M
+     - ln 2 x m1² / sqrt(m2) for each sink
+
+For the uniform long trunk the pi's resistance is 0.48 of the total resistance, and its far capacitor holds 0.833 of the total capacitance. ``ulv-netdelay reduce`` gives 26.0 fF, 1160 ohm and 130.0 fF for the wire of ``met2_2000_fo1``.
+
+``spef.py`` writes two IEEE 1481 files per net, in the Liberty's units (1 NS, 1 PF, 1 KOHM), with a small Verilog netlist (``build/spef/NET.v``) in which an ``inv_2`` named ``drv`` drives the net and an ``inv_2`` named ``snkN`` receives it at each sink. Internal nodes are renamed ``NET:k``.
+
+.. list-table:: SPEF files
+   :header-rows: 1
+   :widths: 20 12 48 20
+
+   * - file
+     - net
+     - holds
+     - ``PIN_CAP``
+   * - ``NET.spef``
+     - ``*D_NET``
+     - every resistor and grounded capacitor of the wire alone
+     - ``NONE``
+   * - ``NET_pi.spef``
+     - ``*R_NET``
+     - ``*C2_R1_C1`` pi model of the net loaded at each sink, and each sink's Elmore delay as ``*RC`` in ``*LOADS``
+     - ``INPUT_ONLY``
+
+OpenSTA 3.1 takes the pi model of an ``*R_NET`` to include the receivers' pin capacitance. It subtracts the Liberty pins from a pi of the wire alone, and drops one that is smaller without a message. The reduced file is therefore written with the ``inv_2`` pin capacitance of the nominal library at every sink, and is tied to ``tt_025C_1v80``. This departs from the plan, in which both files held the wire alone and did not depend on the supply. The detailed file still holds the wire alone, and OpenSTA adds the Liberty pins to it.
+
+OpenSTA 3.1 reads a ``*D_NET`` mesh as a tree and drops the resistor that closes each loop. ``tests/test_spef.py`` keeps this as a strict expected failure, and ``signoff/pending`` lists it as ``miss:spef:mesh``. Every drawn net is a tree.
+
+Stage decks
+-----------
+
+``stage.py`` puts many instances of one driver cell into one transient, all fed by the same input ramp, each driving its own load (a lumped capacitor, a pi, or a full extracted net with its pin loads). Each instance measures delay and slew at its output pin and at any probe node. A deck whose output has not settled is run again with four times the stop time, at most four times. ``tests/test_stage.py`` requires a stage delay and slew within 1 % of the arc deck's at the same slew and load.
 
 Cache
 -----
 
 The cache key is the SHA-256 of the deck text in which each ``.include``, ``.inc`` and ``.lib`` line is replaced by the SHA-256 of the file that it reaches, itself expanded the same way, recursively. The ``.lib`` section name is kept. The run folder's ``.spiceinit`` and the version line of ``ngspice -v`` follow. A new model file, an edited netlist or a new simulator therefore changes every key that depends on it. A missing file or an include loop raises an error.
 
-Results are stored as ``build/cache/XX/KEY.json``, written to a temporary file and renamed, so a worker never reads half a result. Each entry also keeps the run's CPU time, wall time, transient count and time-step count for ``ulv-netdelay bench``. File digests are remembered per path, modification time and size within one process, so an edit that keeps both the size and the modification time is not seen until the next process. A coarse file system clock can cause this (``tests/test_cache.py`` marks the case as an expected failure). Deleting ``build/cache/`` forces every deck to run again.
+Every reached file is read again for each key, because a coarse file system clock can give an edited file its old modification time. ``tests/test_cache.py`` edits an included netlist, once with its old modification time restored, and expects a new key.
+
+Results are stored as ``build/cache/XX/KEY.json``, written to a temporary file and renamed, so a worker never reads half a result. Each entry also keeps the run's CPU time, wall time, transient count and time-step count for ``ulv-netdelay bench``. Deleting ``build/cache/`` forces every deck to run again.
 
 Command-line steps
 ------------------
 
 .. list-table:: Steps
    :header-rows: 1
-   :widths: 50 50
+   :widths: 44 56
 
    * - command
      - does
    * - ``ulv-netdelay extract [--out DIR] [CELL ...]``
      - extracts the six cells, or those named, into ``build/cells/`` or ``DIR``
+   * - ``ulv-netdelay supplies``
+     - sweeps the devices and writes ``build/supplies.json``
+   * - ``ulv-netdelay report``
+     - writes ``doc/supplies.rst`` from ``build/supplies.json``
    * - ``ulv-netdelay characterise [--corner NAME] [CELL ...]``
-     - writes ``build/lib/ulv_netdelay_CORNER.lib`` and ``build/lib/CORNER.json`` for ``inv_2`` and ``nand3_1``, or the cells named
+     - characterises the six cells, or those named, at every corner or those named, and writes each corner's library and ``build/lib/CORNER.json``. The derived corners are known once ``build/supplies.json`` exists.
+   * - ``ulv-netdelay liberty [--corner NAME]``
+     - rewrites the libraries from the stored cells
    * - ``ulv-netdelay bench [--corner NAME] [CELL ...]``
-     - characterises one corner from an empty cache under ``build/bench/``, one cell after another, and writes ``build/bench/bench.json``
+     - characterises from an empty cache under ``build/bench/``, one cell after another, and writes ``build/bench/bench.json``
+   * - ``ulv-netdelay study kit-corner [--corner NAME]``
+     - direct runs against the kit's tables at a kit corner (default ``ss_n40C_1v28``) and at the nominal corner
+   * - ``ulv-netdelay nets``
+     - draws and extracts the twelve nets into ``build/nets/drawn/``
+   * - ``ulv-netdelay reduce``
+     - pi, Elmore and D2M of every net at ``tt_025C_1v80``, and its SPEF files
+   * - ``ulv-netdelay check kitarcs [--corner NAME] [--lib FILE] [CELL ...]``
+     - the ``kitarcs`` check
+   * - ``ulv-netdelay check drivingpoint [--corner NAME ...]``
+     - the ``drivingpoint`` check, by default at every corner but ``ss_n40C_1v28``
+   * - ``ulv-netdelay check readers``
+     - the ``readers`` check
    * - ``ulv-netdelay run``
-     - every built step with the default configuration (at present ``extract`` and ``characterise``)
+     - ``extract``, ``supplies``, ``report``, ``characterise`` at every corner, ``study kit-corner``, ``nets`` and ``reduce``
+
+``kitarcs`` and ``drivingpoint`` print one line per item, the worst item and a last line ``NAME: PASS`` or ``NAME: FAIL``. ``readers`` stops at the first file that fails and names it. Every check exits with 1 on a failure.
 
 .. list-table:: Environment
    :header-rows: 1
@@ -289,12 +531,38 @@ Command-line steps
 
 ``bench.json`` gives, for the corner index and for each cell, the number of decks, ngspice CPU and wall time, transients and time steps, and for each cell also its grid, tables, points, CPU time per table, steps per transient, CPU time per step and kept side states. The total adds the share of the cores that ngspice used.
 
+Own checks
+----------
+
+The project's own checks are in ``ulv_netdelay/checks/``.
+
+.. list-table:: Own checks
+   :header-rows: 1
+   :widths: 16 58 26
+
+   * - check
+     - compares
+     - fails when
+   * - ``kitarcs``
+     - each timing table of the library at ``tt_025C_1v80`` against the kit's table of the same related pin, timing type, sense and table name, at the kit's grid points that lie inside the own grid. The median error of each table is judged.
+     - a median exceeds 20 %, or a kit arc is missing
+   * - ``drivingpoint``
+     - ``inv_2`` and ``buf_8`` driving each full extracted net, with the receivers' pin capacitance at every sink, against the same driver into the net's loaded pi. The driver-pin delay is compared at the corner's middle slew, for both input edges, at ``tt_025C_1v80``, ``tt_025C_0v82`` and ``tt_025C_0v49``. All stages of one driver and edge share one transient.
+     - a delay differs by more than 5 % and by more than 2 ps
+   * - ``readers``
+     - OpenSTA reading every SPEF file in ``build/spef/`` with its Verilog and the nominal library (``sta/read_spef.tcl``). OpenSTA's net capacitance must match the file's declared capacitance within 1 % (plus the rise to fall pin spread for the reduced file), and every sink must have an arrival.
+     - any warning or error line, an unannotated driver, or a capacitance or arrival missing
+
+The receivers' pin capacitance in ``drivingpoint`` is the ``inv_2`` input capacitance of the corner's own library. At ``tt_025C_1v80`` the worst stage was -2.34 % (``inv_2``, input rising, ``met1_2000_fo3``), from ``ulv-netdelay check drivingpoint --corner tt_025C_1v80``.
+
+The SDF and Yosys parts of ``readers``, ``playback``, ``paths`` and ``sigma`` are not built yet.
+
 Sign-off
 --------
 
-The sign-off is the machine's ``signoff`` command, run as ``signoff run signoff/ulv_netdelay.toml`` from the project's root. Only a last line of SIGNOFF PASS means signed off. SIGNOFF OPEN means that everything that failed stands in ``signoff/pending``.
+The sign-off is the machine's ``signoff`` command, run as ``signoff run signoff/ulv_netdelay.toml`` from the project's root with the project's ``.venv/bin`` first on ``PATH``, as the README's test command sets it. Only a last line of SIGNOFF PASS means signed off. SIGNOFF OPEN means that everything that failed stands in ``signoff/pending``.
 
-``signoff/ulv_netdelay.toml`` includes the locked ``signoff/ulv_netdelay.limits.toml`` (kind ``models``, kit ``sky130hd``), names each corner with its library, lists the cells, points ``netlist`` at ``tests/cases/cells/{cell}.spice``, and declares a ``[[rebuilt]]`` entry that compares the committed netlists with those in ``build/cells/``. The sign-off therefore simulates the same netlists that the characterisation used.
+``signoff/ulv_netdelay.toml`` includes the locked ``signoff/ulv_netdelay.limits.toml`` (kind ``models``, kit ``sky130hd``), names the four corners with their libraries (``ss_n40C_1v28`` without one), lists the six cells, points ``netlist`` at ``tests/cases/cells/{cell}.spice``, and declares three ``[[rebuilt]]`` entries (cell netlists, net netlists and net layouts) and five ``[[fault]]`` entries. The sign-off therefore simulates the same netlists that the characterisation used.
 
 .. list-table:: Sign-off checks
    :header-rows: 1
@@ -307,25 +575,58 @@ The sign-off is the machine's ``signoff`` command, run as ``signoff run signoff/
    * - liberty
      - OpenSTA reads the library with no warning, and Yosys reads it. Voltage, temperature, pins and area agree with the other views, and the senses fit the function.
    * - arcs
-     - Each delay and slew table lies within 5 % or 2 ps of ngspice at a grid point and between points, by the library's thresholds and a straight ramp. Pin capacitance, leakage and rise plus fall energy lie within a factor of 1.35.
+     - Each delay and slew table lies within 5 % or 2 ps of ngspice at a grid point and between points, by the library's thresholds and a straight ramp. Pin capacitance, leakage and rise plus fall energy lie within a factor of 1.35. Disable arcs are not simulated.
    * - reference
-     - The median error of delays and slews against the kit's tables of the same corner is at most 10 % (extracted netlists).
+     - The median error of delays and slews against the kit's tables of the same corner is at most 10 % (extracted netlists). A corner that the kit does not ship is reported as not compared.
    * - rebuilt
-     - The committed netlists equal those extracted again.
+     - The committed netlists and layouts equal those built again.
+   * - faults
+     - Each planted fault turns a passing item into a failing one.
 
-These limits are the specification's and are never widened. The project's tighter bound for pin capacitance, leakage and energy is not set yet. A cell, arc or corner that misses an accuracy gate is left out of the written library and listed in ``signoff/pending`` with its measured error, and an accuracy gate itself is never listed as pending. Rows whose key starts with ``build:`` name parts that are not built yet.
+These limits are the specification's and are never widened. The project's tighter bound for pin capacitance, leakage and energy is not set yet. A cell, arc or corner that misses an accuracy gate is left out of the signed-off configuration and listed in ``signoff/pending`` with its measured error, and an accuracy gate itself is never listed as pending. Rows whose key starts with ``ulv_netdelay:`` are the sign-off's, rows that start with ``build:`` name parts that are not built yet, and rows that start with ``miss:`` name a known fault of a tool that the design avoids.
 
-.. list-table:: Sign-off result
+.. list-table:: Reference check by corner
    :header-rows: 1
-   :widths: 20 24 28 28
+   :widths: 22 38 40
 
    * - corner
-     - cells
-     - kit median (limit)
-     - last line
+     - kit median (limit 10 %)
+     - state
    * - ``tt_025C_1v80``
-     - ``inv_2``, ``nand3_1``
-     - 8.7 % (10 %)
-     - SIGNOFF PASS
+     - 8.7 %, from the run with ``inv_2`` and ``nand3_1``
+     - in the signed-off configuration
+   * - ``ss_n40C_1v28``
+     - 17.6 %
+     - left out, listed in ``signoff/pending``
+   * - ``tt_025C_0v82``, ``tt_025C_0v49``
+     - not compared, because the kit ships none of its cells at these supplies
+     - in the signed-off configuration
 
-The result is from ``signoff run signoff/ulv_netdelay.toml`` on the library that ``ulv-netdelay run`` writes.
+The figures are from ``signoff run signoff/ulv_netdelay.toml``.
+
+Each fault is a patch under ``tests/faults/`` whose first lines say that it is a deliberate test bug. The sign-off applies it to a copy of the project, runs the fault's build, and expects the named check to fail, or the fault's command to fail and print the named text. Fault commands run as ``python -m ulv_netdelay.cli ...``, so that the copy's own package is imported.
+
+.. list-table:: Planted faults
+   :header-rows: 1
+   :widths: 22 42 36
+
+   * - fault
+     - patch and build
+     - caught by
+   * - ``mux2i_select_edges``
+     - the Liberty writer swaps rise and fall on the ``S`` arcs of ``mux2i_2``. The nominal library is written again.
+     - sign-off ``arcs``
+   * - ``a222oi_pulldown_length``
+     - the ``A1`` pull-down of ``a222oi_1`` drawn at l = 0.3 um in the committed netlist, library kept
+     - sign-off ``arcs``
+   * - ``a222oi_rebuilt``
+     - the same patch, and ``a222oi_1`` characterised again at ``tt_025C_1v80`` only
+     - ``kitarcs``
+   * - ``pi_swapped``
+     - the near and far capacitances of the pi model swapped in ``rcnet.py``
+     - ``drivingpoint`` at ``tt_025C_1v80``
+   * - ``wire_cap_scale``
+     - every wire capacitance read 1000 times too large
+     - ``drivingpoint`` at ``tt_025C_1v80``
+
+The cache key covers the included netlists, so the rebuilt ``a222oi_1`` can never be served a clean cached result.

@@ -30,18 +30,18 @@ The design review of the plan found the faults below. Each was shown with a fail
    * - R4
      - high
      - A pi SPEF that already holds the receiving pins is loaded twice by OpenSTA (the short met1 fan-out-3 net read as 29.7 fF against 16.3 fF), and one file per net cannot hold a pi that changes with the supply.
-     - Both SPEF files hold the wire alone. The per-supply pi with the pin capacitances exists only inside the driver model.
-     - Not built yet: nets and SPEF.
+     - The detailed SPEF file holds the wire alone, and OpenSTA adds the Liberty pins to it. OpenSTA 3.1 takes the pi of an ``*R_NET`` to include the pins, so the reduced file is written with the nominal corner's ``inv_2`` pin capacitance and is tied to that corner.
+     - ``spef.py`` writes the ``*D_NET`` of the wire alone. ``tests/test_spef.py`` compares OpenSTA's load on a net with the wire plus the Liberty pins, and shows that a reduced file of the wire alone fails ``readers``.
    * - R5
      - none
      - The near-threshold and subthreshold corners would meet the kit reference check with no kit corner behind them.
      - No change, because a probe at 0.45 V showed that the sign-off reports the reference check there as not applicable.
-     - Not built yet: derived corners, whose first sign-off run must show N/A with its reason.
+     - The first sign-off run with the derived corners printed "corner tt_025C_0v82 was not compared: the kit ships none of its cells at tt, 0.82 V, 25 C", and the same at 0.49 V.
    * - R6
      - high
      - One process per transient (8,704 a corner at about 0.6 s each) puts four corners at about 170 minutes on two cores.
-     - One ngspice process per arc and side state loops over the grid, with breakpoints and a slew-based maximum step. Side states are screened at five grid points, and the budget comes from measurement.
-     - One deck per table and the screening in ``characterise.py``, timed by ``ulv-netdelay bench``.
+     - One ngspice process per pin and input edge loops over its side states and the grid, with breakpoints and a slew-based maximum step. Side states are screened at five grid points, and the budget comes from measurement.
+     - The side states of one pin and edge share a deck, and are screened at five grid points (``characterise.py``). ``ulv-netdelay bench`` times the characterisation from an empty cache.
    * - R7
      - high
      - Playing back every table at every unseen slew into every net at every corner costs about 230 minutes of CPU time.
@@ -56,12 +56,12 @@ The design review of the plan found the faults below. Each was shown with a fail
      - medium
      - Characterising all of ``a222oi_1`` again for a planted fault (70 minutes of CPU time) and running playback for the pi swap overrun the sign-off budget.
      - The rebuilt-netlist fault builds ``a222oi_1`` at the nominal corner only, and the pi swap is caught by ``drivingpoint``.
-     - Not built yet: planted faults.
+     - The ``a222oi_rebuilt`` fault characterises ``a222oi_1`` at ``tt_025C_1v80`` only, and the ``pi_swapped`` fault is caught by ``drivingpoint``.
    * - R10
      - high
      - The near-threshold supply from the named devices (about 0.82 V) lies about 70 mV below the threshold of the hd pull-ups (``pfet_01v8_hvt``), so rising edges run subthreshold.
      - The supplies still follow the named devices. The hvt threshold and each device's margin at each supply are reported beside every near-threshold figure.
-     - Not built yet: supplies (``doc/supplies.rst`` from its run).
+     - ``doc/supplies.rst``, written by ``ulv-netdelay report`` from the run of ``ulv-netdelay supplies``, gives ``pfet_01v8_hvt`` 77 mV below its threshold at 0.82 V.
    * - R11
      - high
      - The six cells hold no 2-input gate, and ``abc -liberty`` aborts or refuses to map ``adder4`` onto them.
@@ -71,35 +71,35 @@ The design review of the plan found the faults below. Each was shown with a fail
      - high
      - A cache key without the included netlists serves clean results to the planted ``a222oi_1`` fault with a rebuild, so the fault passes unseen.
      - The key covers the deck with every reached file expanded, the run folder's ``.spiceinit`` and the ngspice version line.
-     - Unit test in ``tests/test_cache.py``: editing an included netlist changes the cache key. Later the rebuilt ``a222oi_1`` fault (not built yet: planted faults).
+     - In ``tests/test_cache.py`` an edit of an included netlist changes the key, also when the old modification time is restored. The ``a222oi_rebuilt`` fault is caught by ``kitarcs``.
    * - R13
      - medium
      - The disabled ``Z`` capacitance of ``ebufn_4`` at 0.49 V spans 2.20 to 3.38 fF with the state of ``A`` and the ramp, beyond the sign-off's factor of 1.35.
-     - ``Z`` is measured with ``A`` low and high at the corner's middle slew. The larger is written and both are reported.
-     - Not built yet: ``ebufn_4``.
+     - ``Z`` is measured with the driver disabled at every state of ``A``, at the corner's middle slew. The larger is written, and each state's value is kept in ``build/lib/CORNER.json``.
+     - ``ebufn_4`` at every corner. ``tests/test_liberty.py`` picks the larger value given in both orders.
    * - R14
      - high
      - Magic 8.3 ``extresist`` turns a drawn met2 wire into one capacitor with no resistor, crashes on ports, and gives a flattened stage one resistor for 200 um.
      - Nets are drawn as metal-resistor-layer segments of at most 20 um joined by plain links, and ``ext2spice resistor tee on`` writes a distributed T ladder.
-     - Not built yet: nets.
+     - The nets of ``layout/nets.py``. ``tests/test_nets.py`` requires the total R within 2 % of the kit model and the total C within 2 % of the plain-drawn trunk, which it meets at -0.05 %.
 
 Cases from the second review
 ----------------------------
 
-Five further cases were found by reading the plan. No simulation was run for them, so each gives a rule rather than a measured error.
+Five further cases were found by reading the plan, and each was first given as a rule. The two that are built have since been shown by a simulation or a calculation, and the other three are listed in ``signoff/pending`` under ``build:check:paths`` and ``build:check:playback``.
 
 .. list-table:: Cases from the second review
    :header-rows: 1
-   :widths: 5 35 12 48
+   :widths: 5 30 12 53
 
    * - number
      - case
      - status
-     - rule
+     - rule and cover
    * - 1
      - No check compares OpenSTA's delay through a SPEF file with SPICE, so resistances in ohms under a kOhm header would pass every row.
      - not built yet
-     - ``paths`` also times each net's Verilog with its SPEF in OpenSTA, and compares each sink's delay with the direct ngspice run on the full net within 10 %. Listed in ``signoff/pending``.
+     - ``paths`` also times each net's Verilog with its SPEF in OpenSTA, and compares each sink's delay with the direct ngspice run on the full net within 10 %.
    * - 2
      - The timed-path gate applied at 1.8 V only.
      - not built yet
@@ -111,8 +111,8 @@ Five further cases were found by reading the plan. No simulation was run for the
    * - 4
      - One load index, ended by the weakest cell, leaves most of the range of ``buf_8`` outside its table.
      - fixed
-     - Each cell has its own load index, which ends where its slowest output edge reaches the maximum transition. That load is written as the output pin's ``max_capacitance``.
+     - Each cell has its own load index, which ends where its slowest output edge reaches the maximum transition. That load is written as the output pin's ``max_capacitance``. At ``tt_025C_1v80`` the load that brings the slowest edge to 1.5 ns is 1116 fF for ``buf_8`` against 139 fF for ``nand3_1`` (``Characteriser.max_capacitance``).
    * - 5
      - The pi-model SPEF gives wrong sink delays (a far-node Elmore delay of 0.40 RC against 0.50 RC for a uniform line) and cannot tell three sinks apart.
-     - not built yet
-     - The reduced file is written as ``*R_NET``, with the pi model for the driver and each sink's own Elmore delay in its ``*LOADS`` section.
+     - fixed
+     - The calculation holds. The pi of a uniform line has a resistance of 0.48 and a far capacitor of 0.833 of the totals, which puts the far node's Elmore delay at 0.40 RC against 0.50 RC. The reduced file is written as ``*R_NET``, with the pi model for the driver and each sink's own Elmore delay in its ``*LOADS`` section. ``tests/test_spef.py`` reads a three-sink net back through OpenSTA and finds three different sink delays, each within 5 % of its Elmore delay.
