@@ -16,14 +16,37 @@ def _totals(stats):
     }
 
 
-def bench(corner_name, cells):
-    """Characterisation of one corner from an empty cache, one cell after another."""
+def bench(corner_names, cells):
+    """Characterisation from an empty cache, corner by corner and one cell after another."""
     folder = runner.build_dir() / "bench"
     shutil.rmtree(folder, ignore_errors=True)
     os.environ["ULV_BUILD"] = str(folder)
+    from .devices import derive_supplies
+
+    started = time.perf_counter()
+    derive_supplies()
+    report = {"jobs": runner.jobs(), "supplies_wall_s": round(time.perf_counter() - started, 2), "corners": {}}
+    for corner_name in corner_names or characterise_corner_names():
+        report["corners"][corner_name] = bench_corner(corner_name, cells)
+    whole = _totals(runner.STATS)
+    wall = time.perf_counter() - started
+    report["total"] = dict(whole, wall_s=round(wall, 2),
+                           ngspice_share_of_cores=round(whole["ngspice_wall_s"] / (wall * runner.jobs()), 3))
+    (folder / "bench.json").write_text(json.dumps(report, indent=1))
+    return report
+
+
+def characterise_corner_names():
+    from .characterise import corner_names
+
+    return corner_names()
+
+
+def bench_corner(corner_name, cells):
     from . import characterise as ch
 
-    report = {"corner": corner_name, "jobs": runner.jobs(), "cells": {}}
+    report = {"corner": corner_name, "cells": {}}
+    first = len(runner.STATS)
     started = time.perf_counter()
     mark = len(runner.STATS)
     index = ch.corner_index(corner_name)
@@ -40,11 +63,9 @@ def bench(corner_name, cells):
             steps_per_transient=round(totals["time_steps"] / max(totals["transients"], 1)),
             cpu_per_step_us=round(1e6 * totals["ngspice_cpu_s"] / max(totals["time_steps"], 1), 1),
             screened=result.screened,
+            screening={key: {state: [round(delay * 1e12, 2) for delay in delays] for state, delays in states.items()}
+                       for key, states in result.screening.items()},
         )
         report["cells"][result.view.name] = totals
-    wall = time.perf_counter() - started
-    whole = _totals(runner.STATS)
-    report["total"] = dict(whole, wall_s=round(wall, 2),
-                           ngspice_share_of_cores=round(whole["ngspice_wall_s"] / (wall * runner.jobs()), 3))
-    (folder / "bench.json").write_text(json.dumps(report, indent=1))
+    report["total"] = dict(_totals(runner.STATS[first:]), wall_s=round(time.perf_counter() - started, 2))
     return report

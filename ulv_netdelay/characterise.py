@@ -271,6 +271,7 @@ class CellResult:
     leakage: list = field(default_factory=list)      # (when, W)
     max_capacitance: float = 0.0
     screened: dict = field(default_factory=dict)
+    screening: dict = field(default_factory=dict)    # arc key -> {side state: delays at the five points}
     between: list = field(default_factory=list)      # (pin, edge, kind, slew, load, table, ngspice)
     points_run: int = 0
 
@@ -289,6 +290,7 @@ class Characteriser:
         self.max_transition = max_transition
         self.arcs = arcmod.cell_arcs(self.view)
         self.store = {}      # (state, in_edge) -> {(slew, load): Measured}
+        self.screening = {}  # arc key -> {side state: delays at the five screening points}
         self.points_run = 0
 
     def jobs_for(self, states_edges, grid, estimate=None):
@@ -350,7 +352,10 @@ class Characteriser:
                 for point in points:
                     best, _ = arcmod.slowest((se, self.store[se][point].delay) for se in candidates)
                     chosen.add(best)
-                kept[(arc.pin, arc.kind, arc.sense, out_edge)] = [se for se in candidates if se in chosen]
+                key = (arc.pin, arc.kind, arc.sense, out_edge)
+                kept[key] = [se for se in candidates if se in chosen]
+                self.screening["/".join(key)] = {se[0].when() or "-": [self.store[se][point].delay for point in points]
+                                                 for se in candidates}
         return kept, points
 
     def estimate(self, corners):
@@ -404,6 +409,7 @@ class Characteriser:
         slews = list(self.slews)
         kept, corners = self.screen(loads)
         result.screened = {"/".join(key): [se[0].when() or "-" for se in states] for key, states in kept.items()}
+        result.screening = self.screening
         estimate = self.estimate(corners)
         needed = sorted({se for states in kept.values() for se in states}, key=lambda se: (se[0].pin, se[0].levels, se[1]))
 
@@ -656,7 +662,7 @@ def write_corner_library(corner_name, index=None):
         missed = [record for record in result.between if record[-1]]
         summary["cells"][result.view.name] = {
             "slews": result.slews, "loads": result.loads, "max_capacitance": result.max_capacitance,
-            "screened": result.screened, "points_run": result.points_run,
+            "screened": result.screened, "screening": result.screening, "points_run": result.points_run,
             "between_checked": len(result.between), "between_missed": missed,
             "output_capacitance": result.output_capacitance,
         }

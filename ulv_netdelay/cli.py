@@ -143,7 +143,7 @@ def main(argv=None):
     liberty.set_defaults(handler=cmd_liberty)
 
     bench = steps.add_parser("bench", help="time the characterisation from an empty cache")
-    bench.add_argument("--corner", default="tt_025C_1v80")
+    bench.add_argument("--corner", action="append")
     bench.add_argument("cells", nargs="*")
     bench.set_defaults(handler=cmd_bench)
 
