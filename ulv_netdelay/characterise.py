@@ -472,12 +472,17 @@ class Characteriser:
         view, corn, conv = self.view, self.corner, self.conv
         decks = []
         plan = []
+        disabled = arcmod.parse_function(view.three_state, view.inputs) if view.three_state else None
         for pin in view.inputs:
             others = [name for name in view.inputs if name != pin]
             for in_edge in ("rise", "fall"):
                 points = []
                 for values in itertools.product((0, 1), repeat=len(others)):
                     key = f"c_{pin}_{in_edge}_" + "".join(map(str, values))
+                    levels = dict(zip(others, values))
+                    # an output that is disabled before and after the edge floats, so it is not asked to settle
+                    floating = disabled and disabled({**levels, pin: 0}) and disabled({**levels, pin: 1})
+                    settle = 10 * corn.vdd if floating else SETTLE * corn.vdd
                     point = Point(key, slew, FIRST_LOAD)
                     t_start, t_end = _ramp(point, conv)
                     tstop = t_end + 40 * corn.r_guess * 10e-15
@@ -488,7 +493,7 @@ class Characteriser:
                                        t_start=f"{t_start:.6e}", t_end=f"{t_end:.6e}", tstop=f"{tstop:.6e}",
                                        t_late=f"{0.8 * tstop:.6e}",
                                        tmax=f"{max((t_end - t_start) / 50, tstop / 1000):.4e}", output=view.output.lower(),
-                                       vdd=corn.vdd, settle=SETTLE * corn.vdd, key=key))
+                                       vdd=corn.vdd, settle=settle, key=key))
                     plan.append((pin, in_edge, key))
                 v_start, v_end = _levels(in_edge, corn.vdd)
                 t_start, t_end = _ramp(Point("x", slew, 0), conv)

@@ -54,9 +54,11 @@ def cmd_study(arguments):
 
 
 def cmd_report(arguments):
-    from .report import write_supplies
+    from .report import write_nets, write_supplies
 
     print(write_supplies())
+    if (build_dir() / "nets" / "reduced_tt_025C_1v80.json").is_file():
+        print(write_nets())
 
 
 def cmd_kitarcs(arguments):
@@ -114,6 +116,7 @@ def cmd_run(arguments):
     cmd_study(arguments)
     cmd_nets(arguments)
     cmd_reduce(arguments)
+    cmd_report(arguments)
 
 
 def main(argv=None):
@@ -153,7 +156,7 @@ def main(argv=None):
     kit_corner.add_argument("--corner", default="ss_n40C_1v28")
     kit_corner.set_defaults(handler=cmd_study)
 
-    report = steps.add_parser("report", help="write doc/supplies.rst from the last supplies run")
+    report = steps.add_parser("report", help="write doc/supplies.rst and doc/nets.rst from the last runs")
     report.set_defaults(handler=cmd_report)
 
     check = steps.add_parser("check", help="the project's own checks")
