@@ -480,8 +480,9 @@ class Characteriser:
                 for values in itertools.product((0, 1), repeat=len(others)):
                     key = f"c_{pin}_{in_edge}_" + "".join(map(str, values))
                     levels = dict(zip(others, values))
-                    # an output that is disabled before and after the edge floats, so it is not asked to settle
-                    floating = disabled and disabled({**levels, pin: 0}) and disabled({**levels, pin: 1})
+                    # an output that is disabled after the edge floats, so it is not asked to settle
+                    final = 1 if in_edge == "rise" else 0
+                    floating = disabled and disabled({**levels, pin: final})
                     settle = 10 * corn.vdd if floating else SETTLE * corn.vdd
                     point = Point(key, slew, FIRST_LOAD)
                     t_start, t_end = _ramp(point, conv)

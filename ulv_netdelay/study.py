@@ -20,11 +20,14 @@ def kit_corner_rows(corner_name, cells=BUILT_CELLS):
         tables = kit.kit_timing(cell, corner_name)
         plan = []
         for arc in characteriser.arcs:
+            if arc.kind == "three_state_disable":
+                continue
             for out_edge in ("rise", "fall"):
                 delay_name, slew_name = TABLES[out_edge]
-                slews, loads, delays = tables[(arc.pin, "combinational", arc.sense, delay_name)]
-                kit_slews = tables[(arc.pin, "combinational", arc.sense, slew_name)][2]
-                candidates = [(state, arcmod.input_edge(state, out_edge)) for state in arc.states]
+                slews, loads, delays = tables[(arc.pin, arc.kind, arc.sense, delay_name)]
+                kit_slews = tables[(arc.pin, arc.kind, arc.sense, slew_name)][2]
+                candidates = [(state, arcmod.input_edge(state, out_edge)) for state in arc.states
+                              if arcmod.input_edge(state, out_edge)]
                 points = [(i, j, slews[i] * conv.time_unit, loads[j] * conv.cap_unit)
                           for i in KIT_POINTS for j in KIT_POINTS]
                 plan.append((arc.pin, out_edge, candidates, points, delays, kit_slews))
