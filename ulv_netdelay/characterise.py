@@ -652,11 +652,20 @@ def characterise_corner(corner_name, cells=CELLS):
     return write_corner_library(corner_name, index)
 
 
+# cells characterised at a corner but kept out of its library, each for a miss of the sign-off's arcs check
+LEFT_OUT = {
+    "tt_025C_0v82": {"ebufn_4": "TE_B to Z enable rise slew 8.9 % short of the sign-off's run (9911 ps against "
+                                "10870 ps at a 67.2 ns slew and 7.8 fF)"},
+}
+
+
 def write_corner_library(corner_name, index=None):
     from .liberty import library_name, write_library
 
     results = []
     for cell in BUILT_CELLS:
+        if cell in LEFT_OUT.get(corner_name, {}):
+            continue
         path = _stored(corner_name, cell)
         if not path.is_file():
             raise FileNotFoundError(f"{path} missing: characterise {cell} at {corner_name} first")

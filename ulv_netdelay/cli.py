@@ -88,6 +88,20 @@ def cmd_readers(arguments):
     print(check_readers())
 
 
+def cmd_all_checks(arguments):
+    failed = []
+    for name, handler, extra in (("kitarcs", cmd_kitarcs, dict(corner="tt_025C_1v80", lib=None, cells=[])),
+                                 ("readers", cmd_readers, {}),
+                                 ("drivingpoint", cmd_drivingpoint, dict(corner=None))):
+        try:
+            handler(argparse.Namespace(**extra))
+        except SystemExit:
+            failed.append(name)
+    print(f"own checks: {'FAIL ' + ' '.join(failed) if failed else 'PASS'}")
+    if failed:
+        raise SystemExit(1)
+
+
 def cmd_nets(arguments):
     from .nets import build_nets
 
@@ -171,6 +185,8 @@ def main(argv=None):
     driving.set_defaults(handler=cmd_drivingpoint)
     readers = checks.add_parser("readers", help="OpenSTA reads every SPEF file written")
     readers.set_defaults(handler=cmd_readers)
+    every = checks.add_parser("all", help="kitarcs, readers and drivingpoint")
+    every.set_defaults(handler=cmd_all_checks)
 
     run = steps.add_parser("run", help="every step with the default configuration")
     run.add_argument("cells", nargs="*")

@@ -5,6 +5,8 @@ from .. import kit
 from ..table import lookup
 
 LIMIT_PCT = 20.0
+# the project measures disable arcs by its own definition, a 1-D table that the kit's does not share
+NOT_COMPARED = ("three_state_disable",)
 
 
 class CheckError(RuntimeError):
@@ -48,6 +50,8 @@ def compare(library, corner, cells):
         reference = kit.kit_timing(name, corner)
         own = kit.liberty_timing(library, name)
         for key, table in sorted(reference.items()):
+            if key[1] in NOT_COMPARED:
+                continue
             if key not in own:
                 raise CheckError(f"{name}: arc {'/'.join(key)} of the kit is missing from {library}")
             median, points = arc_median(own[key], table)
@@ -63,5 +67,6 @@ def run(library, corner, cells):
     highest = worst(records)
     failed = [record for record in records if not record["pass"]]
     lines.append(f"worst arc {highest['cell']} {highest['arc']}: {highest['median_pct']:.1f} % (limit {LIMIT_PCT:g} %)")
+    lines.append(f"not compared: {', '.join(NOT_COMPARED)} arcs, measured by the project's own definition")
     lines.append(f"kitarcs: {'FAIL' if failed else 'PASS'}, {len(failed)} of {len(records)} arcs past the limit")
     return not failed, "\n".join(lines)

@@ -12,7 +12,7 @@ Run the main job with the default configuration (extraction of the six cells, th
 
 Pass the tests (unit tests, the characterisation, and the sign-off of what was just built):
 
-    python3 -m venv .venv && .venv/bin/pip install -e . && .venv/bin/python -m pytest -q && .venv/bin/ulv-netdelay run && PATH="$PWD/.venv/bin:$PATH" signoff run signoff/ulv_netdelay.toml
+    python3 -m venv .venv && .venv/bin/pip install -e . && .venv/bin/python -m pytest -q && .venv/bin/ulv-netdelay run && .venv/bin/ulv-netdelay check all && PATH="$PWD/.venv/bin:$PATH" signoff run signoff/ulv_netdelay.toml
 
 The test command is the part after the install. `.ci/run` creates the virtual environment, runs it, prints `signoff/pending`, and fails if an accuracy gate stands on that list.
 
