@@ -78,7 +78,7 @@ def test_layouts_drawn_again_are_identical(fresh):
 
 def test_extraction_twice_is_identical(fresh):
     first = netlayout.extract_nets(fresh / "mag", fresh / "first")
-    second = netlayout.extract_nets(fresh / "mag", fresh / "second", list(reversed(NAMES)))
+    netlayout.extract_nets(fresh / "mag", fresh / "second", list(reversed(NAMES)))
     assert [path.name for path in first] == [f"{name}.spice" for name in NAMES]
     for name in NAMES:
         text = (fresh / "first" / f"{name}.spice").read_text()

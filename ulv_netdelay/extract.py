@@ -30,26 +30,35 @@ def extract_cells(cells, out_dir):
     if shutil.which("magic") is None:
         raise ExtractionError("magic not found on PATH")
     with tempfile.TemporaryDirectory(prefix="ulv_extract_") as work:
-        environment = dict(os.environ, CELLS=" ".join(cells), OUTDIR=work)
-        process = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(magicrc()), str(SCRIPT)],
-                                 cwd=work, env=environment, capture_output=True, text=True,
-                                 stdin=subprocess.DEVNULL)
-        log = process.stdout + process.stderr
-        if process.returncode != 0:
-            raise ExtractionError(f"magic exited with {process.returncode}:\n{log[-2000:]}")
-        written = []
-        for cell in cells:
-            name = kit.cell_name(cell)
-            raw = Path(work) / f"{name}.raw"
-            if not raw.is_file():
-                raise ExtractionError(f"magic wrote no netlist for {name}:\n{log[-2000:]}")
-            text = canonical(raw.read_text())
-            check_netlist(name, text)
-            target = out_dir / f"{name}.spice"
-            target.write_text(HEADER + text)
-            if target.stat().st_size > SIZE_LIMIT:
-                raise ExtractionError(f"{target} is over {SIZE_LIMIT} bytes")
-            written.append(target)
+        log = run_magic(SCRIPT, work, CELLS=" ".join(cells), OUTDIR=work)
+        return write_netlists(work, [kit.cell_name(cell) for cell in cells], out_dir, HEADER, check_netlist, log)
+
+
+def run_magic(script, work, **variables):
+    """Magic in batch in the work folder; its log, or an error on a non-zero exit."""
+    process = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(magicrc()), str(script)],
+                             cwd=work, env=dict(os.environ, **variables), capture_output=True, text=True,
+                             stdin=subprocess.DEVNULL)
+    log = process.stdout + process.stderr
+    if process.returncode != 0:
+        raise ExtractionError(f"magic exited with {process.returncode}:\n{log[-2000:]}")
+    return log
+
+
+def write_netlists(work, names, out_dir, header, check, log):
+    """Magic's netlists with their capacitors in order, checked, each under the size limit."""
+    written = []
+    for name in names:
+        raw = Path(work) / f"{name}.raw"
+        if not raw.is_file():
+            raise ExtractionError(f"magic wrote no netlist for {name}:\n{log[-2000:]}")
+        text = canonical(raw.read_text())
+        check(name, text)
+        target = Path(out_dir) / f"{name}.spice"
+        target.write_text(header + text)
+        if target.stat().st_size > SIZE_LIMIT:
+            raise ExtractionError(f"{target} is over {SIZE_LIMIT} bytes")
+        written.append(target)
     return written
 
 

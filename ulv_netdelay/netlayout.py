@@ -1,15 +1,13 @@
 import argparse
 import functools
 import importlib.util
-import os
 import re
 import shutil
-import subprocess
 import tempfile
 from pathlib import Path
 
 from . import kit
-from .extract import SIZE_LIMIT, ExtractionError, canonical, magicrc
+from .extract import ExtractionError, run_magic, write_netlists
 from .runner import fill, simulate
 
 LAYOUT = Path(__file__).resolve().parent.parent / "layout"
@@ -67,30 +65,12 @@ def extract_nets(mag_folder, out_folder, names=None):
     out_folder.mkdir(parents=True, exist_ok=True)
 
     with tempfile.TemporaryDirectory(prefix="ulv_nets_") as work:
-        environment = dict(os.environ, NETS=" ".join(names), MAGDIR=str(mag_folder), OUTDIR=work)
-        process = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(magicrc()), str(SCRIPT)],
-                                 cwd=work, env=environment, capture_output=True, text=True,
-                                 stdin=subprocess.DEVNULL)
-        log = process.stdout + process.stderr
-        if process.returncode != 0:
-            raise ExtractionError(f"magic exited with {process.returncode}:\n{log[-2000:]}")
+        log = run_magic(SCRIPT, work, NETS=" ".join(names), MAGDIR=str(mag_folder), OUTDIR=work)
         trouble = [line.strip() for line in log.splitlines() if MAGIC_TROUBLE.search(line)]
         if trouble:
             raise ExtractionError("magic could not read every layout: " + " / ".join(trouble))
 
-        written = []
-        for name in names:
-            raw = Path(work) / f"{name}.raw"
-            if not raw.is_file():
-                raise ExtractionError(f"magic wrote no netlist for {name}:\n{log[-2000:]}")
-            text = canonical(raw.read_text())
-            check_netlist(name, text)
-            target = out_folder / f"{name}.spice"
-            target.write_text(HEADER + text)
-            if target.stat().st_size > SIZE_LIMIT:
-                raise ExtractionError(f"{target} is over {SIZE_LIMIT} bytes")
-            written.append(target)
-    return written
+        return write_netlists(work, names, out_folder, HEADER, check_netlist, log)
 
 
 def check_netlist(name, text):

@@ -27,7 +27,7 @@ def supplies_rst(report):
         "",
         "The near-threshold and subthreshold supplies are derived from DC sweeps of the kit's devices through the",
         "``tt`` section of the combined model library at 25 C. Each device is swept at W = 1 um and L = 0.15 um",
-        f"with VSB = 0, and its threshold is the gate voltage at which \\|ID\\| = 100 nA x W/L, found by",
+        "with VSB = 0, and its threshold is the gate voltage at which \\|ID\\| = 100 nA x W/L, found by",
         "interpolation in log current between sweep points 2 mV apart. A sweep that never crosses that current,",
         "or crosses it more than once, stops the run.",
         "",
