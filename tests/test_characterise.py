@@ -107,3 +107,12 @@ def test_internal_energy_edges_not_swapped(energies):
 ], ids=["inside 2 %", "past 2 %", "inside 1 ps", "past 1 ps"])
 def test_misses(table_value, true_value, expected):
     assert misses(table_value, true_value) is expected
+
+
+def test_disabled_output_capacitance_is_the_linear_value(monkeypatch):
+    monkeypatch.setenv("ULV_CELL_NETLISTS", str(CASES / "lincell"))
+    characteriser = Characteriser("ebufn_4", "tt_025C_1v80", [50e-12], 1.5e-9)
+    capacitance = characteriser.output_capacitance(50e-12)
+    assert set(capacitance) == {"!A&TE_B", "A&TE_B"}
+    for value in capacitance.values():
+        assert value == pytest.approx(4e-15, rel=0.01, abs=0)

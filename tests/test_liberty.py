@@ -80,3 +80,8 @@ def test_pin_energy_follows_the_slower_arc(order):
     tables = [fast, slow]
     result.tables = {arcs[0]: tables[order[0]], arcs[1]: tables[order[1]]}
     assert pin_energy(result, "A", "rise") == [[7.0] * 3] * 2
+
+
+def test_output_carries_its_own_max_capacitance(library):
+    output = pin(library.get_groups("cell")[0], "Y")
+    assert float(output["max_capacitance"]) == pytest.approx(0.05, abs=0)

@@ -1,0 +1,231 @@
+Results
+=======
+
+The figures below come from the runs named with each table, on the eight-core development machine unless a
+table says otherwise. The libraries were written by ``ulv-netdelay run`` at commit ``9810d3b`` and signed off
+by ``signoff run signoff/ulv_netdelay.toml`` on them. Generated tables for the supplies and the nets are in
+``supplies.rst`` and ``nets.rst``.
+
+Libraries
+---------
+
+Each cell has its own load index, from 0.5 fF to the load at which its slowest output edge reaches the
+corner's maximum transition at the middle slew. That load is written as the output's ``max_capacitance``.
+
+.. list-table:: Corner index and maximum load (``ulv-netdelay run``)
+   :header-rows: 1
+
+   * - corner
+     - slews (ns)
+     - inv_2 (fF)
+     - nand3_1 (fF)
+     - a222oi_1 (fF)
+     - mux2i_2 (fF)
+     - ebufn_4 (fF)
+     - buf_8 (fF)
+   * - ``tt_025C_1v80``
+     - 0.0144 to 1.50
+     - 283.5
+     - 138.7
+     - 41.9
+     - 135.8
+     - 273.5
+     - 1114.0
+   * - ``ss_n40C_1v28``
+     - 0.0267 to 6.20
+     - 185.3
+     - 89.9
+     - 20.2
+     - 73.6
+     - 149.8
+     - 735.0
+   * - ``tt_025C_0v82``
+     - 0.223 to 75.9
+     - 139.5
+     - 67.3
+     - 16.3
+     - 57.5
+     - 122.8
+     - 560.5
+   * - ``tt_025C_0v49``
+     - 115 to 23200
+     - 148.5
+     - 71.7
+     - 16.9
+     - 60.8
+     - 133.8
+     - 595.6
+
+.. list-table:: Grid after refinement, points run, and between-point checks past 2 % and 1 ps (``ulv-netdelay run``)
+   :header-rows: 1
+
+   * - cell
+     - ``tt_025C_1v80``
+     - ``ss_n40C_1v28``
+     - ``tt_025C_0v82``
+     - ``tt_025C_0v49``
+   * - inv_2
+     - 14 x 17, 1040, 0
+     - 16 x 14, 932, 0
+     - 26 x 23, 2532, 1
+     - 23 x 21, 1930, 0
+   * - nand3_1
+     - 11 x 11, 1494, 0
+     - 14 x 12, 2184, 0
+     - 14 x 13, 2364, 0
+     - 14 x 12, 2202, 0
+   * - a222oi_1
+     - 13 x 9, 4056, 0
+     - 11 x 11, 4318, 0
+     - 12 x 10, 4032, 0
+     - 13 x 9, 5742, 0
+   * - mux2i_2
+     - 14 x 10, 2576, 0
+     - 14 x 14, 3416, 1
+     - 17 x 13, 4120, 0
+     - 16 x 15, 4104, 0
+   * - ebufn_4
+     - 9 x 11, 828, 0
+     - 11 x 10, 1012, 1
+     - 14 x 8, 1060, 0
+     - 12 x 10, 1048, 0
+   * - buf_8
+     - 10 x 10, 420, 0
+     - 10 x 9, 396, 0
+     - 11 x 8, 422, 0
+     - 10 x 9, 406, 0
+
+The three between-point misses are what is left after the third refinement round. They are the project's
+2 % target, which is tighter than the specification's 5 % or 2 ps, and the sign-off's own between-point
+items passed.
+
+The ``ebufn_4`` disabled-output capacitance at ``tt_025C_1v80`` is 9.73 fF with ``A`` high and 8.81 fF with
+``A`` low, and the larger is written. At ``tt_025C_0v49`` the two states give 6.68 fF and 7.19 fF.
+
+Sign-off
+--------
+
+.. list-table:: Sign-off on the libraries above (``signoff run signoff/ulv_netdelay.toml``, SIGNOFF OPEN)
+   :header-rows: 1
+
+   * - check
+     - result
+   * - reference
+     - kit median 6.83 % at ``tt_025C_1v80`` over 8132 entries, ``ebufn_4`` furthest at 10.6 %
+   * - arcs
+     - 514 of 514 items passed at the three signed-off corners
+   * - logic, liberty, rebuilt
+     - passed, but for the two left-out items below
+   * - faults
+     - 5 of 5 caught
+   * - open
+     - ``ss_n40C_1v28`` and ``ebufn_4`` at ``tt_025C_0v82``, both left out and listed in ``signoff/pending``
+
+The largest excess of a delay table over the slowest side state that the sign-off simulated was +4.9 % at
+``tt_025C_1v80`` (``ebufn_4`` TE_B to Z enable rise between grid points, 62.4 ps against 59.5 ps), +4.6 % at
+``tt_025C_0v82`` (``a222oi_1`` C1 to Y rise) and +4.4 % at ``tt_025C_0v49`` (``a222oi_1`` A2 to Y rise). All
+three lie close to the 5 % limit. The ``a222oi_1`` figures are rising edges of its three-high pull-up stack at a
+low supply.
+
+``ebufn_4`` is left out of the ``tt_025C_0v82`` library because the sign-off found its TE_B to Z enable rise
+slew 8.9 % short (9911 ps against 10870 ps at a 67.2 ns input slew and 7.8 fF). The enable decks start Z from a
+DC operating point with ``.ic`` and hold it at the rail until the edge, while the sign-off drives and
+disables the output, pulls it to the rail and then lets it float before the edge. A floating output leaks
+towards the other rail, so the sign-off's edge starts with a head start that grows with the input slew and
+falls with the supply. A run of the nominal enable point with a 10 GOhm pull in place of ``.ic`` gave 57.3 ps
+against 62.5 ps held, which shows the size of the effect. The enable delays therefore run 2 to 5 % slow
+against the sign-off.
+
+Kit corner
+----------
+
+With its library in place, the sign-off's kit median at ``ss_n40C_1v28`` is 13.97 % over the six cells
+(``buf_8`` furthest at 19.5 %), against the 10 % limit, so the corner is left out. ``ulv-netdelay study
+kit-corner`` runs ngspice directly at the kit's own grid points (rows and columns 0, 3 and 6 of its 7 x 7
+grid) and compares with the kit's tables.
+
+.. list-table:: Median error of direct runs against the kit's tables (``ulv-netdelay study kit-corner``)
+   :header-rows: 1
+
+   * - corner and edge
+     - delay
+     - slew
+   * - ``ss_n40C_1v28`` fall
+     - -16.8 %
+     - -12.2 %
+   * - ``ss_n40C_1v28`` rise
+     - +7.6 %
+     - +12.9 %
+   * - ``tt_025C_1v80`` fall
+     - +2.4 %
+     - +3.3 %
+   * - ``tt_025C_1v80`` rise
+     - +6.6 %
+     - +5.4 %
+
+At the kit's nominal corner both edges of the models run a few percent slow against the tables. At
+``ss_n40C_1v28`` the edges part in sign: falling edges run 15 to 26 % fast (``inv_2`` -25.9 %, ``nand3_1``
+-23.8 %, ``mux2i_2`` -20.0 % in delay) and most rising edges slow (``inv_2`` +17.7 %, ``a222oi_1`` +14.5 %). The
+split is widest at the fast input slews (falling delay -20.4 % at the lowest kit slew against -16.0 % at the
+highest). The models' ss devices at -40 C keep 36 % of the nominal ``nfet_01v8`` on current (171 uA against
+477 uA) but only 11 % of the ``pfet_01v8_hvt`` current (14.6 uA against 134 uA), so the kit's tables at that
+corner evidently came from devices whose n and p corners moved less apart. ``buf_8`` and ``mux2i_2`` are fast on
+both edges at ss, which the on-current ratio alone does not explain.
+
+Nets
+----
+
+Totals, pi models, Elmore and D2M delays of the twelve nets are in ``nets.rst``. The uniform long trunk
+reduces to the textbook pi (``met2_2000_fo1``: 26.0 fF, 1160 ohm, 130.0 fF, that is 0.48 R and 0.833 C at the far
+end). Its Elmore delay with an ``inv_2`` pin at the sink is 199.8 ps, equal to R (C / 2 + Cpin) from the
+totals.
+
+.. list-table:: Driving-point delay of the pi against the full net, ``buf_8`` into ``met2_2000_fo1`` and ``met2_2000_fo3`` (``ulv-netdelay check drivingpoint``)
+   :header-rows: 1
+
+   * - corner
+     - input edge
+     - full net
+     - pi
+     - error
+   * - ``tt_025C_1v80``
+     - rise
+     - 159.73 ps, 159.73 ps
+     - 157.33 ps, 158.35 ps
+     - -1.51 %, -0.86 %
+   * - ``tt_025C_1v80``
+     - fall
+     - 178.07 ps, 178.05 ps
+     - 179.26 ps, 180.73 ps
+     - +0.67 %, +1.50 %
+   * - ``tt_025C_0v82``
+     - rise
+     - 19003.6 ps, 21726.2 ps
+     - equal to six digits
+     - 0.00 %
+   * - ``tt_025C_0v82``
+     - fall
+     - 13568.4 ps, 13794.2 ps
+     - equal to six digits
+     - 0.00 %
+   * - ``tt_025C_0v49``
+     - rise
+     - 5.99602 us, 6.78250 us
+     - equal to six digits
+     - 0.00 %
+   * - ``tt_025C_0v49``
+     - fall
+     - 4.42101 us, 4.53072 us
+     - equal to six digits
+     - 0.00 %
+
+Over all 144 stages of the check the worst error was -2.34 % (``inv_2``, input rising, ``met1_2000_fo3`` at
+``tt_025C_1v80``). At the two low supplies the driver's own resistance is so large that the pi and the full net
+give the same driver-pin delay to the printed six digits, which is the first sign that wiring stops mattering
+there. The wire-share runs that answer this properly are not built yet.
+
+Cost
+----
+
+``ulv-netdelay bench`` and CI's wall time on two cores are given in the table below once measured on the
+commit that CI runs.
