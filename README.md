@@ -36,13 +36,20 @@ Python packages are pinned in `pyproject.toml` (numpy, scipy, pandas, matplotlib
 | command | writes |
 |---|---|
 | `ulv-netdelay extract [--out DIR] [CELL ...]` | one netlist a cell, `build/cells/` by default |
-| `ulv-netdelay characterise [--corner NAME] [CELL ...]` | `build/lib/ulv_netdelay_CORNER.lib` and `build/lib/CORNER.json` |
+| `ulv-netdelay supplies` | thresholds and the two low supplies, `build/supplies.json` |
+| `ulv-netdelay characterise [--corner NAME] [CELL ...]` | `build/lib/ulv_netdelay_CORNER.lib`, `build/lib/CORNER.json`, stored cell results |
+| `ulv-netdelay liberty [--corner NAME]` | each library again from the stored cell results |
+| `ulv-netdelay study kit-corner [--corner NAME]` | direct runs against the kit's tables, `build/study/kit_corner.csv` |
+| `ulv-netdelay nets` | the twelve test nets drawn and extracted again, `build/nets/drawn/` |
+| `ulv-netdelay reduce` | pi, Elmore and D2M of each net, `build/spef/NET.spef`, `NET_pi.spef`, `NET.v` |
+| `ulv-netdelay report` | `doc/supplies.rst` and `doc/nets.rst` from the last runs |
+| `ulv-netdelay check kitarcs`, `readers`, `drivingpoint`, `all` | the project's own checks; a miss exits 1 |
 | `ulv-netdelay bench [--corner NAME]` | `build/bench/bench.json`, from an empty cache |
-| `ulv-netdelay run` | every step |
+| `ulv-netdelay run` | every step but the checks and the bench |
 
-The committed cell netlists in `tests/cases/cells/` are written by `ulv-netdelay extract --out tests/cases/cells`. CI extracts again into `build/cells/`, and the sign-off compares the two.
+The committed cell netlists in `tests/cases/cells/` are written by `ulv-netdelay extract --out tests/cases/cells`, and the committed nets in `tests/cases/nets/` by `python -m ulv_netdelay.netlayout tests/cases/nets`. CI draws and extracts both again into `build/`, and the sign-off compares them with the committed files.
 
-`ULV_JOBS` sets the number of ngspice processes (default: the number of cores), and `ULV_BUILD` the build folder.
+`ULV_JOBS` sets the number of ngspice processes (default: the cores the process may use), and `ULV_BUILD` the build folder.
 
 ## Pending list
 
