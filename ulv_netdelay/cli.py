@@ -16,10 +16,21 @@ def cmd_extract(arguments):
 
 
 def cmd_characterise(arguments):
-    for corner_name in arguments.corner or ch.corner_names():
+    from concurrent.futures import ThreadPoolExecutor
+
+    corners = arguments.corner or ch.corner_names()
+    cells = tuple(arguments.cells or ch.BUILT_CELLS)
+
+    # corners run side by side, so the workers stay busy while one corner's last cell finishes
+    def one(corner_name):
         started = time.perf_counter()
-        _, summary = ch.characterise_corner(corner_name, tuple(arguments.cells or ch.BUILT_CELLS))
-        print(f"{corner_name}: {len(summary['cells'])} cells in {time.perf_counter() - started:.1f} s")
+        _, summary = ch.characterise_corner(corner_name, cells)
+        return summary, time.perf_counter() - started
+
+    with ThreadPoolExecutor(max_workers=len(corners)) as threads:
+        done = list(threads.map(one, corners))
+    for corner_name, (summary, seconds) in zip(corners, done):
+        print(f"{corner_name}: {len(summary['cells'])} cells in {seconds:.1f} s")
         for name, cell in summary["cells"].items():
             missed = len(cell["between_missed"])
             print(f"  {name}: {len(cell['slews'])} x {len(cell['loads'])} grid, {cell['points_run']} points, "
