@@ -27,13 +27,30 @@ def ngspice_version():
 
 
 def _file_digest(path, stack=()):
-    """Digest of a file with its own includes expanded; read every time, because a coarse file
-    clock can give an edited file its old modification time."""
+    """Digest of a file with its own includes expanded. Project files are read every time, because a coarse
+    file clock can give an edited file its old modification time; the kit's files are read once a process."""
     path = str(Path(path).resolve())
     if path in stack:
         raise CacheError(f"include loop through {path}")
+    if path.startswith(_kit_root()):
+        return _kit_digest(path, stack)
+    return _digest(path, stack)
+
+
+def _digest(path, stack):
     return hashlib.sha256(_expand(Path(path).read_text(errors="replace"),
                                   Path(path).parent, stack + (path,)).encode()).hexdigest()
+
+
+@functools.lru_cache(maxsize=None)
+def _kit_digest(path, stack):
+    return _digest(path, stack)
+
+
+@functools.lru_cache(maxsize=1)
+def _kit_root():
+    root = Path(os.environ.get("PDK_ROOT", "/opt/pdk")).resolve()
+    return str(root) + os.sep
 
 
 def _expand(text, directory, stack=()):
