@@ -23,10 +23,6 @@ BETWEEN_S = 1e-12
 FIRST_LOAD = 0.5e-15
 
 
-def TMAX_RULE(slew, ramp, span):
-    return min(slew, ramp) / 20
-
-
 @dataclass(frozen=True)
 class Corner:
     name: str
@@ -125,7 +121,7 @@ def _point_text(view, corn, conv, state, in_edge, point, tstop_scale):
     guess_slew = point.slew_guess or corn.r_guess * (point.load + 5e-15) * math.log(4)
     guess_delay = max(point.delay_guess, 0.0) or guess_slew
     tstop = (max(t_end, t_in_mid + guess_delay) + 4 * guess_slew + 2e-12) * tstop_scale
-    tmax = TMAX_RULE(guess_slew, t_end - t_start, tstop - t_start) if point.slew_guess else (tstop - t_start) / 400
+    tmax = min(guess_slew, t_end - t_start) / 20 if point.slew_guess else (tstop - t_start) / 400
     first, second = conv.slew_lower * vdd, conv.slew_upper * vdd
     if out_edge == "fall":
         first, second = second, first
@@ -272,7 +268,7 @@ class CellResult:
     max_capacitance: float = 0.0
     screened: dict = field(default_factory=dict)
     screening: dict = field(default_factory=dict)    # arc key -> {side state: delays at the five points}
-    between: list = field(default_factory=list)      # (pin, edge, kind, slew, load, table, ngspice)
+    between: list = field(default_factory=list)      # (arc key, quantity, slew, load, table, ngspice, miss)
     points_run: int = 0
 
 
