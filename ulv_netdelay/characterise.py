@@ -128,9 +128,12 @@ def _point_text(view, corn, conv, state, in_edge, point, tstop_scale):
     in_first, in_second = conv.slew_lower * vdd, conv.slew_upper * vdd
     if in_edge == "fall":
         in_first, in_second = in_second, in_first
+    alters = [f"alter @v{state.pin.lower()}[pwl] = [ 0 {v_start} {t_start:.6e} {v_start} {t_end:.6e} {v_end} ]"]
+    alters += [f"alter @v{name.lower()}[pwl] = [ 0 {vdd if level else 0} 1 {vdd if level else 0} ]"
+               for name, level in state.levels]
     return fill(
-        "arc_point.sp", key=point.key, load=f"{point.load:.6e}", v_start=v_start, v_end=v_end,
-        t_start=f"{t_start:.6e}", t_end=f"{t_end:.6e}", tmax=f"{tmax:.4e}", tstop=f"{tstop:.6e}",
+        "arc_point.sp", key=point.key, load=f"{point.load:.6e}", alters="\n".join(alters),
+        tmax=f"{tmax:.4e}", tstop=f"{tstop:.6e}",
         output=view.output.lower(), pin=state.pin.lower(), v_final=_levels(out_edge, vdd)[1],
         settle=SETTLE * vdd, v_in_mid=conv.input_threshold * vdd, v_out_mid=conv.output_threshold * vdd,
         in_edge=in_edge, out_edge=out_edge, v_slew_first=first, v_slew_second=second,
@@ -166,31 +169,28 @@ def measure_arc_points(view, corn, conv, jobs, section=None, seed=None):
         groups = {}
         for index, (state, in_edge, _, _) in pending.items():
             # an enable deck sets its output's start with .ic, which cannot change between points
-            alone = state if state.kind == "three_state_enable" else None
-            groups.setdefault((state.pin, in_edge, state.kind, alone), []).append(index)
+            alone = (state, in_edge) if state.kind == "three_state_enable" else None
+            groups.setdefault(alone, []).append(index)
         decks, plans = [], []
-        for (pin, in_edge, _, _), members in groups.items():
+        for members in groups.values():
             texts, times, owners = [], {}, {}
             for index in members:
-                state, _, points, scale = pending[index]
-                texts.append("\n".join(f"alter v{name.lower()} = {corn.vdd if level else 0}"
-                                       for name, level in state.levels))
+                state, in_edge, points, scale = pending[index]
                 for point in points:
                     key = f"j{index}_{point.key}"
                     text, times[key] = _point_text(view, corn, conv, state, in_edge, replace(point, key=key), scale)
                     texts.append(text)
                     owners[key] = (index, point)
-            first = pending[members[0]][0]
-            v_start, v_end = _levels(in_edge, corn.vdd)
+            first, first_edge = pending[members[0]][:2]
             initial = ""
             if first.kind == "three_state_enable":
                 # the disabled output starts at the rail opposite to the one it is enabled to
-                start_level = _levels(arcmod.output_edge(first, in_edge), corn.vdd)[0]
+                start_level = _levels(arcmod.output_edge(first, first_edge), corn.vdd)[0]
                 initial = f".ic v({view.output.lower()})={start_level}"
-            title = f"{view.name} {pin} {in_edge} {len(members)} side states {corn.name}"
-            head = _deck_head(view, corn, title, "arc.sp", section=section, seed=seed, pin=pin.lower(),
-                              v_start=v_start, v_end=v_end, sides=_sides(first, corn.vdd), initial=initial,
-                              points="\n".join(texts))
+            title = f"{view.name} {len(members)} arc states {corn.name}"
+            sources = "\n".join(f"v{name.lower()} {name.lower()} 0 pwl(0 0 1 0)" for name in view.inputs)
+            head = _deck_head(view, corn, title, "arc.sp", section=section, seed=seed, sources=sources,
+                              initial=initial, points="\n".join(texts))
             decks.append((fill("arc.sp", **head), list(owners)))
             plans.append((times, owners))
         still = {}

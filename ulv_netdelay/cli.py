@@ -137,8 +137,6 @@ def cmd_run(arguments):
     cmd_supplies(arguments)
     cmd_report(arguments)
     cmd_characterise(arguments)
-    arguments.corner = "ss_n40C_1v28"
-    cmd_study(arguments)
     cmd_nets(arguments)
     cmd_reduce(arguments)
     cmd_report(arguments)

@@ -1,5 +1,5 @@
 alter cl = {load}
-alter @vin[pwl] = [ 0 {v_start} {t_start} {v_start} {t_end} {v_end} ]
+{alters}
 tran {tmax} {tstop} 0 {tmax}
 let vend = v({output})[length(v({output})) - 1]
 if abs(vend - {v_final}) < {settle}
@@ -13,3 +13,4 @@ if abs(vend - {v_final}) < {settle}
 else
   echo "ulv {key} unsettled"
 end
+destroy all

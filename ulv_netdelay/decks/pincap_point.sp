@@ -9,3 +9,4 @@ if abs(vend - late) < {settle}
 else
   echo "ulv {key} unsettled"
 end
+destroy all

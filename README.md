@@ -45,7 +45,7 @@ Python packages are pinned in `pyproject.toml` (numpy, scipy, pandas, matplotlib
 | `ulv-netdelay report` | `doc/supplies.rst` and `doc/nets.rst` from the last runs |
 | `ulv-netdelay check kitarcs`, `readers`, `drivingpoint`, `all` | the project's own checks; a miss exits 1 |
 | `ulv-netdelay bench [--corner NAME]` | `build/bench/bench.json`, from an empty cache |
-| `ulv-netdelay run` | every step but the checks and the bench |
+| `ulv-netdelay run` | every step but the study, the checks and the bench |
 
 The committed cell netlists in `tests/cases/cells/` are written by `ulv-netdelay extract --out tests/cases/cells`, and the committed nets in `tests/cases/nets/` by `python -m ulv_netdelay.netlayout tests/cases/nets`. CI draws and extracts both again into `build/`, and the sign-off compares them with the committed files.
 
