@@ -137,7 +137,7 @@ Deck templates are plain ngspice decks in ``ulv_netdelay/decks/``, each with a t
      - one deck holds
      - analysis
    * - ``arc.sp`` with ``arc_point.sp``
-     - one input pin and input edge, with every side state of one arc type switched by ``alter``, at every grid point asked for
+     - every arc, side state and input edge of one cell in one step of the characterisation, the input sources switched by ``alter`` between points
      - ``tran`` per point
    * - ``disable.sp`` with ``disable_point.sp``
      - one side state of a three-state disable arc, at every slew of the index
@@ -166,7 +166,7 @@ Deck templates are plain ngspice decks in ``ulv_netdelay/decks/``, each with a t
 
 A deck begins with its title, the model header and an ``.include`` of the cell netlist. The model header is every line of one section of the kit's combined model library, its ``.param`` lines and its ``.include`` lines in their order, with the include paths made absolute. The characterisation uses the corner's section (``tt`` or ``ss``). A mismatch deck uses ``tt_mm`` and adds ``.option seed=N``, and a ``_mm`` section without a seed is refused. The ``.include`` lines must not be copied alone, because ``MC_MM_SWITCH`` is set only by the section's own ``.param`` lines.
 
-``VPWR`` and ``VPB`` are tied to the supply source, and ``VGND`` and ``VNB`` to ground. The pin under test is driven by a PWL source, each other input by a DC source, and the output is loaded by one capacitor. Each point in the ``.control`` block alters the load and the sources, runs its analysis and prints one line ``ulv KEY values``. A deck therefore pays one process start and one model parse for all its points.
+``VPWR`` and ``VPB`` are tied to the supply source, and ``VGND`` and ``VNB`` to ground. Every input is driven by a PWL source. Each point in the ``.control`` block sets the pin under test to its ramp and every other input to its side-state level with ``alter``, alters the load, runs its analysis, prints one line ``ulv KEY values`` and then drops its plot with ``destroy all``. Without that last step the plots pile up: ``a222oi_1`` at the nominal corner took 499 s of CPU time without it and 239 s with it. A deck therefore pays one process start and one model parse for all its points.
 
 The runner writes each deck to ``build/decks/`` under the first 16 digits of its key, with its log beside it. It runs ``ngspice -b`` in a run folder per worker (``build/run/workerPID``), whose ``.spiceinit`` holds ``set num_threads=1``, with ``OMP_NUM_THREADS=1``. ``ULV_JOBS`` worker processes run decks side by side. A run fails, naming the deck, when ngspice exits with an error, when a line of the log matches one of the patterns below, when a result line is repeated, empty, unparsed or not finite, or when an expected result is missing. Nothing is defaulted, and nothing from a failed run is cached.
 
@@ -251,7 +251,7 @@ Each input pin gets one timing group per sense, as the kit writes them. A pin wh
 
 Side states are screened first. Every state, with both input edges, is simulated at the four corners of the grid and at its centre (the middle slew and the middle load). For each timing group and output edge, the states that are slowest at any of those five points are kept, and only they are run on the whole grid. At each grid point the table takes the slowest kept state by delay, and its slew and energy come from that same state. Ties keep the first state. Taking the slowest of the input combinations that switch the output follows the thesis, section 3.5.1 (Gate Delay Estimation). The tables are written without ``when``, and ``build/lib/CORNER.json`` lists the kept states of each group.
 
-The side states of one pin, input edge and arc type share one deck and are switched by ``alter``, so a deck pays one model parse for all of them. An enable deck of a three-state arc holds one state only, because it sets the output's start with ``.ic``, which cannot change between points.
+All the side states and input edges of one cell that a step of the characterisation asks for share one deck, so a cell pays one model parse a step. An enable deck of a three-state arc holds one state only, because it sets the output's start with ``.ic``, which cannot change between points.
 
 Three-state cell
 ----------------
@@ -345,7 +345,7 @@ Liberty file
 Kit corner study
 ----------------
 
-The sign-off's kit median at ``ss_n40C_1v28`` was 17.6 % against the limit of 10 %. ``ulv-netdelay study kit-corner`` shows where it comes from. It runs the slowest side state of every arc directly at rows and columns 0, 3 and 6 of the kit's 7 x 7 grid, at ``ss_n40C_1v28`` and at ``tt_025C_1v80``, writes each point beside the kit's value to ``build/study/kit_corner.csv``, and prints the median errors by edge, cell, slew and load together with the on currents.
+The sign-off's kit median at ``ss_n40C_1v28`` is 13.97 % over the six cells against the limit of 10 % (17.6 % when only ``inv_2`` and ``nand3_1`` were built). ``ulv-netdelay study kit-corner`` shows where it comes from. It runs the slowest side state of every arc directly at rows and columns 0, 3 and 6 of the kit's 7 x 7 grid, at ``ss_n40C_1v28`` and at ``tt_025C_1v80``, writes each point beside the kit's value to ``build/study/kit_corner.csv``, and prints the median errors by edge, cell, slew and load together with the on currents.
 
 .. list-table:: Direct runs against the kit's tables (``inv_2`` and ``nand3_1``)
    :header-rows: 1
@@ -505,7 +505,7 @@ Command-line steps
    * - ``ulv-netdelay check readers``
      - the ``readers`` check
    * - ``ulv-netdelay run``
-     - ``extract``, ``supplies``, ``report``, ``characterise`` at every corner, ``study kit-corner``, ``nets`` and ``reduce``
+     - ``extract``, ``supplies``, ``report``, ``characterise`` at every corner, ``nets``, ``reduce`` and ``report`` again
 
 ``kitarcs`` and ``drivingpoint`` print one line per item, the worst item and a last line ``NAME: PASS`` or ``NAME: FAIL``. ``readers`` stops at the first file that fails and names it. Every check exits with 1 on a failure.
 
@@ -593,10 +593,10 @@ These limits are the specification's and are never widened. The project's tighte
      - kit median (limit 10 %)
      - state
    * - ``tt_025C_1v80``
-     - 8.7 %, from the run with ``inv_2`` and ``nand3_1``
+     - 6.83 % over the six cells (8.7 % with ``inv_2`` and ``nand3_1`` alone)
      - in the signed-off configuration
    * - ``ss_n40C_1v28``
-     - 17.6 %
+     - 13.97 % over the six cells, run with the corner's library put back in a copy of the configuration
      - left out, listed in ``signoff/pending``
    * - ``tt_025C_0v82``, ``tt_025C_0v49``
      - not compared, because the kit ships none of its cells at these supplies

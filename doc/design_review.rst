@@ -41,7 +41,7 @@ The design review of the plan found the faults below. Each was shown with a fail
      - high
      - One process per transient (8,704 a corner at about 0.6 s each) puts four corners at about 170 minutes on two cores.
      - One ngspice process per pin and input edge loops over its side states and the grid, with breakpoints and a slew-based maximum step. Side states are screened at five grid points, and the budget comes from measurement.
-     - The side states of one pin and edge share a deck, and are screened at five grid points (``characterise.py``). ``ulv-netdelay bench`` times the characterisation from an empty cache.
+     - The side states and edges of one cell share a deck in each step, each point drops its plot, and side states are screened at five grid points (``characterise.py``). ``ulv-netdelay bench`` times the characterisation from an empty cache.
    * - R7
      - high
      - Playing back every table at every unseen slew into every net at every corner costs about 230 minutes of CPU time.

@@ -3,7 +3,9 @@ Results
 
 The figures below come from the runs named with each table, on the eight-core development machine unless a
 table says otherwise. The libraries were written by ``ulv-netdelay run`` at commit ``9810d3b`` and signed off
-by ``signoff run signoff/ulv_netdelay.toml`` on them. Generated tables for the supplies and the nets are in
+by ``signoff run signoff/ulv_netdelay.toml`` on them. A run of the later deck layout gave the same grids and
+point counts, and the same table values where they were compared (``nand3_1``, ``ebufn_4`` and ``a222oi_1`` at
+the nominal corner). Generated tables for the supplies and the nets are in
 ``supplies.rst`` and ``nets.rst``.
 
 Libraries
@@ -227,5 +229,58 @@ there. The wire-share runs that answer this properly are not built yet.
 Cost
 ----
 
-``ulv-netdelay bench`` and CI's wall time on two cores are given in the table below once measured on the
-commit that CI runs.
+``ulv-netdelay bench`` with two workers on two cores (``ULV_JOBS=2 taskset -c 2,3``) at commit ``9810d3b``
+characterised every cell at every corner from an empty cache, one cell after another. That layout ran one deck
+for each pin and input edge.
+
+.. list-table:: ngspice CPU time by corner and cell, in seconds (``ulv-netdelay bench``, commit ``9810d3b``)
+   :header-rows: 1
+
+   * - cell
+     - ``tt_025C_1v80``
+     - ``ss_n40C_1v28``
+     - ``tt_025C_0v82``
+     - ``tt_025C_0v49``
+   * - inv_2
+     - 32
+     - 36
+     - 88
+     - 58
+   * - nand3_1
+     - 65
+     - 109
+     - 105
+     - 100
+   * - a222oi_1
+     - 369
+     - 514
+     - 503
+     - 482
+   * - mux2i_2
+     - 226
+     - 473
+     - 446
+     - 454
+   * - ebufn_4
+     - 107
+     - 218
+     - 159
+     - 151
+   * - buf_8
+     - 63
+     - 89
+     - 90
+     - 72
+
+The whole bench took 5060 s of ngspice CPU time in 1721 decks and 54977 transients (25.8 million time steps,
+470 steps a transient), 2887 s of wall time, and ngspice held 88 % of the two cores. A time step cost 61 to
+97 us for ``inv_2``, 165 to 284 us for ``a222oi_1`` and ``mux2i_2`` and 219 to 343 us for ``ebufn_4`` and
+``buf_8``, whose extracted netlists are the largest. ``a222oi_1`` and ``mux2i_2`` took 69 % of the time.
+
+CI (``.ci/run`` in a fresh clone with an empty HOME, ``taskset -c 0,1``) took 54 min 35 s at commit
+``97ab26f``, of which the characterisation of the four corners was 42 min and the sign-off with its five
+planted faults 8 min (the faults alone 374 s). That is 9.6 min past the 45-minute target and within the
+60-minute limit. The characterisation then changed in two ways that left the compared table values unchanged:
+the states of one cell share a deck in each step, and each point drops its plot with ``destroy all``. With them
+``a222oi_1`` at the nominal corner took 239 s of CPU time against 368 s in the bench above, and
+``nand3_1`` 47 s against 65 s.

@@ -6,7 +6,7 @@ The design is described in `doc/design.rst`. Open items are listed in `signoff/p
 
 ## Set-up on a fresh machine
 
-Run the main job with the default configuration (extraction of the six cells, then every corner and cell that is built so far into `build/lib/`):
+Run the main job with the default configuration (the six cells extracted, the supplies derived, every cell characterised at every corner into `build/lib/`, and the test nets drawn, extracted and reduced to SPEF in `build/spef/`):
 
     python3 -m venv .venv && .venv/bin/pip install -e . && .venv/bin/ulv-netdelay run
 
@@ -14,7 +14,7 @@ Pass the tests (unit tests, the characterisation, and the sign-off of what was j
 
     python3 -m venv .venv && .venv/bin/pip install -e . && .venv/bin/python -m pytest -q && .venv/bin/ulv-netdelay run && .venv/bin/ulv-netdelay check all && PATH="$PWD/.venv/bin:$PATH" signoff run signoff/ulv_netdelay.toml
 
-The test command is the part after the install. `.ci/run` creates the virtual environment, runs it, prints `signoff/pending`, and fails if an accuracy gate stands on that list.
+The test command is the part after the install. The sign-off's planted faults run `python -m ulv_netdelay.cli` in a copy of the project, so the virtual environment must come first on PATH, as the command sets it. `.ci/run` creates the virtual environment, runs the test command, prints `signoff/pending`, and fails if an accuracy gate stands on that list.
 
 ## Tools
 
@@ -22,7 +22,7 @@ The test command is the part after the install. `.ci/run` creates the virtual en
 |---|---|
 | ngspice 45 | every simulation, one thread a run |
 | Magic 8.3 | C-only extraction of the cells from the kit's `.mag` views |
-| OpenSTA (`sta`) | reading the Liberty, later SPEF and SDF |
+| OpenSTA (`sta`) | reading the Liberty and the SPEF, later SDF |
 | Yosys | reading the Liberty, later mapping the adder |
 | `signoff` | the project's sign-off, installed on the machine |
 | sky130A | the process kit at `$PDK_ROOT/$PDK` |
