@@ -116,3 +116,52 @@ def test_disabled_output_capacitance_is_the_linear_value(monkeypatch):
     assert set(capacitance) == {"!A&TE_B", "A&TE_B"}
     for value in capacitance.values():
         assert value == pytest.approx(4e-15, rel=0.01, abs=0)
+
+
+def test_one_cell_writes_the_library_from_every_stored_cell(tmp_path, monkeypatch, capsys):
+    import pickle
+
+    from liberty.parser import parse_liberty
+    from test_liberty import NOMINAL, inverter, stand_in
+
+    from ulv_netdelay import characterise
+
+    monkeypatch.chdir(tmp_path)
+    monkeypatch.setenv("ULV_BUILD", str(tmp_path / "build"))
+    (tmp_path / "signoff").mkdir()
+    (tmp_path / "signoff" / "pending").write_text("build:adder   not built yet\n")
+    monkeypatch.setattr(characterise, "corner", lambda name: NOMINAL)
+    monkeypatch.setattr(characterise, "corner_index", lambda name: {"slews": [2e-11, 1e-10], "max_transition": 1e-10})
+
+    def characterised(self):
+        result = stand_in(self.view.name)
+        result.points_run, result.ngspice_s = 1234, 321.4
+        return result
+
+    monkeypatch.setattr(Characteriser, "characterise", characterised)
+    stored = characterise._stored(CORNER, "inv_2")
+    stored.parent.mkdir(parents=True)
+    stored.write_bytes(pickle.dumps(inverter()))
+
+    _, summary = characterise.characterise_corner(CORNER, ("nand3_1",))
+    library = tmp_path / "build" / "lib" / f"ulv_netdelay_{CORNER}.lib"
+    assert summary["library"] == str(library)
+    names = [cell.args[0] for cell in parse_liberty(library.read_text()).get_groups("cell")]
+    assert names == ["sky130_fd_sc_hd__inv_2", "sky130_fd_sc_hd__nand3_1"] == list(summary["cells"])
+    assert summary["missing"] == ["a222oi_1", "mux2i_2", "ebufn_4", "buf_8"]
+    assert (summary["left_out"], summary["corner_left_out"]) == ({}, None)
+    assert (tmp_path / "build" / "lib" / f"{CORNER}.json").is_file()
+    assert capsys.readouterr().err == (f"{CORNER}: nand3_1 done, 4 tables on a 2 x 3 grid, 1234 points run, "
+                                       "321 s of ngspice CPU\n")
+
+
+def test_garbled_pending_list_stops_the_corner_before_any_run(tmp_path, monkeypatch):
+    from ulv_netdelay import characterise
+    from ulv_netdelay.liberty import PendingError
+
+    monkeypatch.chdir(tmp_path)
+    (tmp_path / "signoff").mkdir()
+    (tmp_path / "signoff" / "pending").write_text("ulv_netdelay:liberty:tt_025C_1v80/present\n")
+    monkeypatch.setattr(characterise, "corner_index", lambda name: pytest.fail("corner index run"))
+    with pytest.raises(PendingError, match="has no reason"):
+        characterise.characterise_corner(CORNER, ("inv_2",))

@@ -1,5 +1,8 @@
+import subprocess
+
 import pytest
 
+from ulv_netdelay import extract, kit
 from ulv_netdelay.extract import ExtractionError, canonical
 
 HEAD = """* NGSPICE file created from sky130_fd_sc_hd__inv_2.ext - technology: sky130A
@@ -36,3 +39,26 @@ def test_canonical_ignores_capacitor_order():
 def test_canonical_rejects_garbled_capacitor(line):
     with pytest.raises(ExtractionError):
         canonical(FIRST.replace("C2 VGND Y 0.1547f", line))
+
+
+def test_magic_sees_the_kit_variables(monkeypatch, tmp_path):
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+    monkeypatch.delenv("PDK", raising=False)
+    started = []
+
+    def run(command, **options):
+        started.append((command, options["env"]))
+        return subprocess.CompletedProcess(command, 0, "", "")
+
+    monkeypatch.setattr(extract.subprocess, "run", run)
+    extract.run_magic(extract.SCRIPT, tmp_path, CELLS="inv_2")
+    (command, environment), = started
+    assert environment["PDK_ROOT"] == "/opt/pdk" and environment["PDK"] == "sky130A"
+    assert command[command.index("-rcfile") + 1] == "/opt/pdk/sky130A/libs.tech/magic/sky130A.magicrc"
+
+
+def test_extract_without_kit(monkeypatch, tmp_path):
+    monkeypatch.setenv("PDK_ROOT", "/nokit")
+    with pytest.raises(kit.KitError, match="PDK_ROOT=/nokit"):
+        extract.extract_cells(["inv_2"], tmp_path / "cells")
+    assert not (tmp_path / "cells").exists()

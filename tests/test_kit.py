@@ -39,3 +39,17 @@ def test_mismatch_section_switches_mismatch_on():
 
 def test_typical_section_keeps_mismatch_off():
     assert ".param MC_MM_SWITCH=0" in kit.model_header("tt").splitlines()
+
+
+def test_missing_kit_names_the_variable(monkeypatch):
+    monkeypatch.setenv("PDK_ROOT", "/nokit")
+    monkeypatch.delenv("PDK", raising=False)
+    message = "process kit not found at /nokit/sky130A (PDK_ROOT=/nokit, PDK=sky130A by default)"
+    with pytest.raises(kit.KitError, match=re.escape(message)):
+        kit.pdk_path()
+
+
+def test_kit_defaults(monkeypatch):
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+    monkeypatch.setenv("PDK", "")
+    assert kit.kit_environment() == {"PDK_ROOT": "/opt/pdk", "PDK": "sky130A"}

@@ -53,13 +53,17 @@ def bench_corner(corner_name, cells):
     report["index"] = dict(_totals(runner.STATS[mark:]), wall_s=round(time.perf_counter() - started, 2))
     for cell in cells:
         mark, cell_started = len(runner.STATS), time.perf_counter()
-        result = ch.Characteriser(cell, corner_name, index["slews"], index["max_transition"]).characterise()
+        characteriser = ch.Characteriser(cell, corner_name, index["slews"], index["max_transition"])
+        result = characteriser.characterise()
         totals = _totals(runner.STATS[mark:])
+        parse = parse_cpu(characteriser)
         tables = 2 * len(result.tables)
         totals.update(
             wall_s=round(time.perf_counter() - cell_started, 2), grid=f"{len(result.slews)}x{len(result.loads)}",
             tables=tables, points=result.points_run,
+            cpu_per_point_ms=round(1e3 * totals["ngspice_cpu_s"] / result.points_run, 2),
             cpu_per_table_s=round(totals["ngspice_cpu_s"] / tables, 3),
+            parse_cpu_s=round(parse, 3), parse_share=round(parse * totals["decks"] / totals["ngspice_cpu_s"], 3),
             steps_per_transient=round(totals["time_steps"] / max(totals["transients"], 1)),
             cpu_per_step_us=round(1e6 * totals["ngspice_cpu_s"] / max(totals["time_steps"], 1), 1),
             screened=result.screened,
@@ -69,3 +73,13 @@ def bench_corner(corner_name, cells):
         report["cells"][result.view.name] = totals
     report["total"] = dict(_totals(runner.STATS[first:]), wall_s=round(time.perf_counter() - started, 2))
     return report
+
+
+def parse_cpu(characteriser):
+    """CPU of one deck that reads the models and the cell and runs nothing, the fixed cost of every deck."""
+    from .characterise import _deck_head
+
+    head = _deck_head(characteriser.view, characteriser.corner, f"{characteriser.view.name} parse only "
+                      f"{characteriser.corner.name}", "parse.sp")
+    output = runner.simulate(runner.fill("parse.sp", **head), ["parsed"])
+    return output["_stats"]["cpu"]

@@ -49,8 +49,9 @@ def _kit_digest(path, stack):
 
 @functools.lru_cache(maxsize=1)
 def _kit_root():
-    root = Path(os.environ.get("PDK_ROOT", "/opt/pdk")).resolve()
-    return str(root) + os.sep
+    from .kit import pdk_root
+
+    return str(pdk_root().resolve()) + os.sep
 
 
 def _expand(text, directory, stack=()):

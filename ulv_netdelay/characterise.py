@@ -112,6 +112,25 @@ def _ramp(point, conv):
     return start, start + full
 
 
+STEPS_PER_SLEW = 20
+RAMP_BREAKS = 8
+
+
+def _time_steps(t_start, t_end, tstop, slew_guess):
+    """Largest time step, and the breakpoints that refine an input ramp much shorter than the output edge.
+
+    The step is a twentieth of the expected output slew, and of the input ramp where that is shorter. A fast
+    ramp into a large load would then take the ramp's fine step for the whole output edge, so the step follows
+    the output alone and breakpoints across the ramp keep it fine there: ngspice cuts its step to a tenth of
+    the gap at each breakpoint and doubles it from there, which gives steps of at most a twentieth of the ramp."""
+    ramp = t_end - t_start
+    if not slew_guess:
+        return (tstop - t_start) / 400, []
+    if ramp >= slew_guess / 2:
+        return min(slew_guess, ramp) / STEPS_PER_SLEW, []
+    return slew_guess / STEPS_PER_SLEW, [t_start + ramp * number / RAMP_BREAKS for number in range(1, RAMP_BREAKS)]
+
+
 def _point_text(view, corn, conv, state, in_edge, point, tstop_scale):
     out_edge = arcmod.output_edge(state, in_edge)
     vdd = corn.vdd
@@ -121,7 +140,7 @@ def _point_text(view, corn, conv, state, in_edge, point, tstop_scale):
     guess_slew = point.slew_guess or corn.r_guess * (point.load + 5e-15) * math.log(4)
     guess_delay = max(point.delay_guess, 0.0) or guess_slew
     tstop = (max(t_end, t_in_mid + guess_delay) + 4 * guess_slew + 2e-12) * tstop_scale
-    tmax = min(guess_slew, t_end - t_start) / 20 if point.slew_guess else (tstop - t_start) / 400
+    tmax, steps = _time_steps(t_start, t_end, tstop, point.slew_guess)
     first, second = conv.slew_lower * vdd, conv.slew_upper * vdd
     if out_edge == "fall":
         first, second = second, first
@@ -133,7 +152,7 @@ def _point_text(view, corn, conv, state, in_edge, point, tstop_scale):
                for name, level in state.levels]
     return fill(
         "arc_point.sp", key=point.key, load=f"{point.load:.6e}", alters="\n".join(alters),
-        tmax=f"{tmax:.4e}", tstop=f"{tstop:.6e}",
+        steps=" ".join(f"{time:.9e} 0" for time in steps), tmax=f"{tmax:.4e}", tstop=f"{tstop:.6e}",
         output=view.output.lower(), pin=state.pin.lower(), v_final=_levels(out_edge, vdd)[1],
         settle=SETTLE * vdd, v_in_mid=conv.input_threshold * vdd, v_out_mid=conv.output_threshold * vdd,
         in_edge=in_edge, out_edge=out_edge, v_slew_first=first, v_slew_second=second,
@@ -158,7 +177,7 @@ def _deck_head(view, corn, title, template, section=None, seed=None, **extra):
     )
 
 
-def measure_arc_points(view, corn, conv, jobs, section=None, seed=None):
+def measure_arc_points(view, corn, conv, jobs, section=None, seed=None, simulate=simulate_many):
     """jobs: (state, input edge, [Point]); the side states of one pin and edge share a deck and are
     switched by alter, so a deck pays one model parse; unsettled points run again longer."""
     pending = {index: (state, in_edge, list(points), 1.0) for index, (state, in_edge, points) in enumerate(jobs)}
@@ -194,7 +213,7 @@ def measure_arc_points(view, corn, conv, jobs, section=None, seed=None):
             decks.append((fill("arc.sp", **head), list(owners)))
             plans.append((times, owners))
         still = {}
-        for output, (times, owners) in zip(simulate_many(decks), plans):
+        for output, (times, owners) in zip(simulate(decks), plans):
             for key, (index, point) in owners.items():
                 state, in_edge, _, scale = pending[index]
                 values = output[key]
@@ -270,6 +289,7 @@ class CellResult:
     screening: dict = field(default_factory=dict)    # arc key -> {side state: delays at the five points}
     between: list = field(default_factory=list)      # (arc key, quantity, slew, load, table, ngspice, miss)
     points_run: int = 0
+    ngspice_s: float = 0.0                           # CPU of the decks run afresh, cache hits excluded
 
 
 def _key(prefix, slew, load):
@@ -288,6 +308,12 @@ class Characteriser:
         self.store = {}      # (state, in_edge) -> {(slew, load): Measured}
         self.screening = {}  # arc key -> {side state: delays at the five screening points}
         self.points_run = 0
+        self.ngspice_s = 0.0
+
+    def simulate(self, decks):
+        outputs = simulate_many(decks)
+        self.ngspice_s += sum(output["_stats"]["cpu"] for output in outputs if output["_stats"].get("fresh"))
+        return outputs
 
     def jobs_for(self, states_edges, grid, estimate=None):
         jobs = []
@@ -307,7 +333,7 @@ class Characteriser:
 
     def run(self, states_edges, grid, estimate=None):
         jobs = self.jobs_for(states_edges, grid, estimate)
-        results = measure_arc_points(self.view, self.corner, self.conv, jobs, self.section, self.seed)
+        results = measure_arc_points(self.view, self.corner, self.conv, jobs, self.section, self.seed, self.simulate)
         for (state, in_edge, points), measured in zip(jobs, results):
             for point in points:
                 self.store[(state, in_edge)][(point.slew, point.load)] = measured[point.key]
@@ -462,27 +488,56 @@ class Characteriser:
         result.capacitance = self.pin_capacitance(slews[len(slews) // 2])
         result.leakage = self.leakage()
         result.points_run = self.points_run
+        result.ngspice_s = self.ngspice_s
         return result
 
     def pin_capacitance(self, slew):
+        """Charge over swing of each input at every side state, the larger of the states on each edge."""
+        view, corn = self.view, self.corner
+        plan = [(pin, in_edge, values) for pin in view.inputs for in_edge in ("rise", "fall")
+                for values in itertools.product((0, 1), repeat=len(view.inputs) - 1)]
+        settle = self.settle_time(slew)
+        # the output settles within twice the slowest arc measured here; a point that has not is run again
+        # for the longer time that holds without any arc measured
+        merged = self.pin_charges(slew, plan, 2 * settle if settle else 0.0)
+        again = [entry for entry in plan if merged[entry] == "unsettled"]
+        if again and settle:
+            merged.update(self.pin_charges(slew, again, 0.0))
+        capacitance = {}
+        for pin, in_edge, values in plan:
+            if merged[(pin, in_edge, values)] == "unsettled":
+                raise SimulationError(f"{view.name}: pin capacitance of {pin} {in_edge} at side state {values} "
+                                      f"never settled")
+            charge = abs(merged[(pin, in_edge, values)][0])
+            entry = capacitance.setdefault(pin, {})
+            entry[in_edge] = max(entry.get(in_edge, 0.0), charge / corn.vdd)
+        return capacitance
+
+    def settle_time(self, slew):
+        """Input threshold to the end of the slowest output edge measured at this slew and the first load."""
+        known = [measured for points in self.store.values() for (x, y), measured in points.items()
+                 if x == slew and y == FIRST_LOAD]
+        return max((measured.delay + 4 * measured.slew for measured in known), default=0.0)
+
+    def pin_charges(self, slew, plan, settle):
         view, corn, conv = self.view, self.corner, self.conv
-        decks = []
-        plan = []
         disabled = arcmod.parse_function(view.three_state, view.inputs) if view.three_state else None
+        decks, keys = [], {}
         for pin in view.inputs:
             others = [name for name in view.inputs if name != pin]
             for in_edge in ("rise", "fall"):
                 points = []
-                for values in itertools.product((0, 1), repeat=len(others)):
+                for values in [values for name, edge, values in plan if (name, edge) == (pin, in_edge)]:
                     key = f"c_{pin}_{in_edge}_" + "".join(map(str, values))
                     levels = dict(zip(others, values))
                     # an output that is disabled after the edge floats, so it is not asked to settle
                     final = 1 if in_edge == "rise" else 0
                     floating = disabled and disabled({**levels, pin: final})
-                    settle = 10 * corn.vdd if floating else SETTLE * corn.vdd
+                    tolerance = 10 * corn.vdd if floating else SETTLE * corn.vdd
                     point = Point(key, slew, FIRST_LOAD)
                     t_start, t_end = _ramp(point, conv)
-                    tstop = t_end + 40 * corn.r_guess * 10e-15
+                    t_in_mid = t_start + (t_end - t_start) * conv.input_threshold
+                    tstop = max(t_end, t_in_mid + settle) if settle else t_end + 40 * corn.r_guess * 10e-15
                     alters = "\n".join(f"alter v{name.lower()} = {corn.vdd if level else 0}"
                                        for name, level in zip(others, values))
                     v_start, v_end = _levels(in_edge, corn.vdd)
@@ -490,8 +545,10 @@ class Characteriser:
                                        t_start=f"{t_start:.6e}", t_end=f"{t_end:.6e}", tstop=f"{tstop:.6e}",
                                        t_late=f"{0.8 * tstop:.6e}",
                                        tmax=f"{max((t_end - t_start) / 50, tstop / 1000):.4e}", output=view.output.lower(),
-                                       vdd=corn.vdd, settle=settle, key=key))
-                    plan.append((pin, in_edge, key))
+                                       vdd=corn.vdd, settle=tolerance, key=key))
+                    keys[key] = (pin, in_edge, values)
+                if not points:
+                    continue
                 v_start, v_end = _levels(in_edge, corn.vdd)
                 t_start, t_end = _ramp(Point("x", slew, 0), conv)
                 head = _deck_head(view, corn, f"{view.name} {pin} capacitance {in_edge} {corn.name}", "pincap.sp",
@@ -501,16 +558,11 @@ class Characteriser:
                                   sides="\n".join(f"v{name.lower()} {name.lower()} 0 0" for name in others),
                                   points="\n".join(points))
                 decks.append((fill("pincap.sp", **head), []))
-        outputs = simulate_many(decks)
-        merged = {key: value for output in outputs for key, value in output.items()}
-        capacitance = {}
-        for pin, in_edge, key in plan:
-            if key not in merged or merged[key] == "unsettled":
-                raise SimulationError(f"{self.view.name}: pin capacitance point {key} gave no result")
-            charge = abs(merged[key][0])
-            entry = capacitance.setdefault(pin, {})
-            entry[in_edge] = max(entry.get(in_edge, 0.0), charge / corn.vdd)
-        return capacitance
+        merged = {key: value for output in self.simulate(decks) for key, value in output.items()}
+        missing = [key for key in keys if key not in merged]
+        if missing:
+            raise SimulationError(f"{view.name}: pin capacitance points gave no result: {' '.join(missing)}")
+        return {keys[key]: merged[key] for key in keys}
 
     def disable_tables(self, slews):
         """Disable delay: input threshold to the output driver's holding current falling to half."""
@@ -542,7 +594,7 @@ class Characteriser:
                 decks.append((fill("disable.sp", **head), [f"d{number}" for number in range(len(slews))]))
                 plan.append((arc, out_edge))
         tables = {}
-        for (arc, out_edge), output in zip(plan, simulate_many(decks)):
+        for (arc, out_edge), output in zip(plan, self.simulate(decks)):
             delays = [output[f"d{number}"][0] for number in range(len(slews))]
             key = (arc.pin, arc.kind, arc.sense, out_edge)
             tables[key] = [max(old, new) for old, new in zip(tables[key], delays)] if key in tables else delays
@@ -571,7 +623,7 @@ class Characteriser:
                               section=self.section, seed=self.seed, sides=sides, points="\n".join(points))
             decks.append((fill("zcap.sp", **head), ["rise", "fall"]))
         capacitance = {}
-        for levels, output in zip(states, simulate_many(decks)):
+        for levels, output in zip(states, self.simulate(decks)):
             when = "&".join(name if level else f"!{name}" for name, level in levels.items())
             capacitance[when] = max(abs(output[edge][0]) for edge in ("rise", "fall")) / corn.vdd
         return capacitance
@@ -589,7 +641,7 @@ class Characteriser:
                           section=self.section, seed=self.seed,
                           sources="\n".join(f"v{name.lower()} {name.lower()} 0 0" for name in view.inputs),
                           points="\n".join(points))
-        output = simulate_many([(fill("leakage.sp", **head), [key for _, key in plan])])[0]
+        output = self.simulate([(fill("leakage.sp", **head), [key for _, key in plan])])[0]
         leakage = []
         for values, key in plan:
             current = output[key][0]
@@ -634,41 +686,73 @@ def _stored(corner_name, cell):
 
 def characterise_corner(corner_name, cells=CELLS):
     """Characterise the cells named and write the corner's library from every cell stored for it."""
+    import sys
     from concurrent.futures import ThreadPoolExecutor
 
+    from .liberty import left_out
+
+    # a garbled pending list stops the corner here rather than after hours of ngspice
+    left_out()
     index = corner_index(corner_name)
-    with ThreadPoolExecutor(max_workers=len(cells)) as threads:
-        results = list(threads.map(
-            lambda cell: Characteriser(cell, corner_name, index["slews"], index["max_transition"]).characterise(),
-            cells))
-    for cell, result in zip(cells, results):
+
+    def one(cell):
+        result = Characteriser(cell, corner_name, index["slews"], index["max_transition"]).characterise()
         path = _stored(corner_name, cell)
         path.parent.mkdir(parents=True, exist_ok=True)
-        path.write_bytes(pickle.dumps(result))
+
+        # written aside and renamed, so the liberty step never reads half a result
+        partial = path.with_suffix(".part")
+        partial.write_bytes(pickle.dumps(result))
+        partial.replace(path)
+        short = kit.cell_name(cell).removeprefix(kit.LIBRARY + "__")
+        print(f"{corner_name}: {short} done, {2 * len(result.tables)} tables on a {len(result.slews)} x "
+              f"{len(result.loads)} grid, {result.points_run} points run, {result.ngspice_s:.0f} s of ngspice CPU",
+              file=sys.stderr, flush=True)
+
+    with ThreadPoolExecutor(max_workers=max(1, len(cells))) as threads:
+        list(threads.map(one, cells))
     return write_corner_library(corner_name, index)
 
 
-# cells characterised at a corner but kept out of its library, each for a miss of the sign-off's arcs check
-LEFT_OUT = {
-    "tt_025C_0v82": {"ebufn_4": "TE_B to Z enable rise slew 8.9 % short of the sign-off's run (9911 ps against "
-                                "10870 ps at a 67.2 ns slew and 7.8 fF)"},
-}
-
-
 def write_corner_library(corner_name, index=None):
-    from .liberty import library_name, write_library
+    """The corner's library from every stored cell that signoff/pending does not leave out.
 
-    results = []
+    A corner that the list leaves out is written under build/study/CORNER for its study, headed by its reason,
+    and any copy in build/lib is removed. Without an index, the one in the corner's last summary is kept.
+    """
+    from .liberty import left_out, library_name, write_library
+
+    listed = left_out()
+    corner_reason = listed.corners.get(corner_name)
+    cells_out = {cell: reason for (name, cell), reason in listed.cells.items() if name == corner_name}
+    study = build_dir() / "study" / corner_name
+    signed = (build_dir() / "lib" / f"{library_name(corner_name)}.lib", build_dir() / "lib" / f"{corner_name}.json")
+    unsigned = (study / f"unsigned_{library_name(corner_name)}.lib", study / f"{corner_name}.json")
+    (library, summary_path), (other_library, other_summary) = (unsigned, signed) if corner_reason else (signed, unsigned)
+
+    results, missing = [], []
     for cell in BUILT_CELLS:
-        if cell in LEFT_OUT.get(corner_name, {}):
-            continue
         path = _stored(corner_name, cell)
         if not path.is_file():
-            raise FileNotFoundError(f"{path} missing: characterise {cell} at {corner_name} first")
-        results.append(pickle.loads(path.read_bytes()))
-    folder = build_dir() / "lib"
-    write_library(folder / f"{library_name(corner_name)}.lib", corner(corner_name), results)
-    summary = {"corner": corner_name, "index": index, "cells": {}}
+            missing.append(cell)
+        elif cell not in cells_out:
+            results.append(pickle.loads(path.read_bytes()))
+
+    if index is None:
+        earlier = [path for path in (summary_path, other_summary) if path.is_file()]
+        index = json.loads(earlier[0].read_text())["index"] if earlier else None
+
+    if results:
+        comment = f"not signed off: {corner_reason}" if corner_reason else None
+        write_library(library, corner(corner_name), results, comment=comment)
+    else:
+        library.unlink(missing_ok=True)
+    other_library.unlink(missing_ok=True)
+    other_summary.unlink(missing_ok=True)
+
+    summary = {"corner": corner_name, "index": index, "library": str(library) if results else None,
+               "summary": str(summary_path) if index is not None else None, "cells": {}, "missing": missing,
+               "left_out": cells_out, "corner_left_out": corner_reason}
     for result in results:
         missed = [record for record in result.between if record[-1]]
         summary["cells"][result.view.name] = {
@@ -678,5 +762,6 @@ def write_corner_library(corner_name, index=None):
             "output_capacitance": result.output_capacitance,
         }
     if index is not None:
-        (folder / f"{corner_name}.json").write_text(json.dumps(summary, indent=1))
+        summary_path.parent.mkdir(parents=True, exist_ok=True)
+        summary_path.write_text(json.dumps(summary, indent=1))
     return results, summary

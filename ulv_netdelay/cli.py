@@ -1,18 +1,65 @@
 import argparse
 import json
+import re
 import sys
 import time
+from pathlib import Path
 
 from . import characterise as ch
+from . import kit
 from .runner import build_dir
+
+
+def shown(path):
+    path = Path(path).resolve()
+    return str(path.relative_to(Path.cwd())) if path.is_relative_to(Path.cwd()) else str(path)
+
+
+def brief(reason):
+    """A pending row's reason up to its first aside; signoff/pending holds the whole text."""
+    return re.split(r" \(|; ", reason.removeprefix("left out:").strip(), maxsplit=1)[0]
+
+
+def signed_corners(left=None):
+    """The corners that signoff/pending does not leave out."""
+    from .liberty import left_out
+
+    dropped = (left_out() if left is None else left).corners
+    corners = [name for name in ch.corner_names() if name not in dropped]
+    if not corners:
+        raise ValueError("signoff/pending leaves every corner out")
+    return corners
 
 
 def cmd_extract(arguments):
     from .extract import extract_cells
 
     out = arguments.out or build_dir() / "cells"
-    for path in extract_cells(arguments.cells or ch.CELLS, out):
+    written = extract_cells(arguments.cells or ch.CELLS, out)
+    for path in written:
         print(path)
+    return written
+
+
+def corner_report(corner_name, summary, seconds=None):
+    count = len(summary["cells"])
+    lines = [f"{corner_name}: {count} {'cell' if count == 1 else 'cells'}"
+             + (f" in {seconds:.1f} s" if seconds is not None else "")]
+    library = summary["library"]
+    if summary["corner_left_out"]:
+        lines.append(f"  corner left out: {brief(summary['corner_left_out'])}")
+        lines.append(f"  study copy: {shown(library)}" if library else "  study copy: none written")
+    else:
+        lines.append(f"  library: {shown(library)}" if library else "  library: none written")
+    for name, cell in summary["cells"].items():
+        missed = len(cell["between_missed"])
+        lines.append(f"  {name}: {len(cell['slews'])} x {len(cell['loads'])} grid, {cell['points_run']} points, "
+                     f"{missed} of {cell['between_checked']} between-point checks missed")
+    for name, reason in summary["left_out"].items():
+        lines.append(f"  left out: {name}, {brief(reason)}")
+    if summary["missing"]:
+        lines.append(f"  missing: {' '.join(summary['missing'])}")
+    return "\n".join(lines)
 
 
 def cmd_characterise(arguments):
@@ -29,18 +76,23 @@ def cmd_characterise(arguments):
 
     with ThreadPoolExecutor(max_workers=len(corners)) as threads:
         done = list(threads.map(one, corners))
+
+    asked = {kit.cell_name(cell).removeprefix(kit.LIBRARY + "__") for cell in cells}
+    written, unfinished = [], []
     for corner_name, (summary, seconds) in zip(corners, done):
-        print(f"{corner_name}: {len(summary['cells'])} cells in {seconds:.1f} s")
-        for name, cell in summary["cells"].items():
-            missed = len(cell["between_missed"])
-            print(f"  {name}: {len(cell['slews'])} x {len(cell['loads'])} grid, {cell['points_run']} points, "
-                  f"{missed} of {cell['between_checked']} between-point checks missed")
+        print(corner_report(corner_name, summary, seconds))
+        written += [Path(summary[key]) for key in ("library", "summary") if summary.get(key)]
+        unfinished += [f"{cell} at {corner_name}" for cell in summary["missing"] if cell in asked]
+    if unfinished:
+        print(f"ulv-netdelay characterise: no stored result for {', '.join(unfinished)}", file=sys.stderr)
+        raise SystemExit(1)
+    return written
 
 
 def cmd_liberty(arguments):
     for corner_name in arguments.corner or ch.corner_names():
-        ch.write_corner_library(corner_name)
-        print(f"{corner_name}: library written from the stored cells")
+        _, summary = ch.write_corner_library(corner_name)
+        print(corner_report(corner_name, summary))
 
 
 def cmd_bench(arguments):
@@ -56,6 +108,7 @@ def cmd_supplies(arguments):
     report = derive_supplies()
     print(f"Vtn {report['vtn']} V, |Vtp| {report['vtp']} V: near-threshold {report['supplies']['near']} V, "
           f"subthreshold {report['supplies']['sub']} V")
+    return [build_dir() / "supplies.json"]
 
 
 def cmd_study(arguments):
@@ -67,9 +120,12 @@ def cmd_study(arguments):
 def cmd_report(arguments):
     from .report import write_nets, write_supplies
 
-    print(write_supplies())
+    written = [write_supplies()]
     if (build_dir() / "nets" / "reduced_tt_025C_1v80.json").is_file():
-        print(write_nets())
+        written.append(write_nets())
+    for path in written:
+        print(path)
+    return [Path(path) for path in written]
 
 
 def cmd_kitarcs(arguments):
@@ -86,7 +142,7 @@ def cmd_kitarcs(arguments):
 def cmd_drivingpoint(arguments):
     from .checks import drivingpoint
 
-    corners = arguments.corner or [name for name in ch.corner_names() if name != "ss_n40C_1v28"]
+    corners = arguments.corner or signed_corners()
     passed, text = drivingpoint.run(corners)
     print(text)
     if not passed:
@@ -116,30 +172,72 @@ def cmd_all_checks(arguments):
 def cmd_nets(arguments):
     from .nets import build_nets
 
-    for path in build_nets():
+    written = build_nets()
+    for path in written:
         print(path)
+    return written
 
 
 def cmd_reduce(arguments):
     from .nets import reduce_nets
 
     summary = reduce_nets()
+    folder = build_dir() / "spef"
+    written = [build_dir() / "nets" / f"reduced_{summary['corner']}.json"]
     for name, net in summary["nets"].items():
         near, resistance, far = net["pi_wire"]
         print(f"{name}: R {net['resistance']:.1f} ohm, C {net['wire_capacitance'] * 1e15:.2f} fF, "
               f"pi {near * 1e15:.2f} fF / {resistance:.1f} ohm / {far * 1e15:.2f} fF")
+        written += [folder / f"{name}.spef", folder / f"{name}_pi.spef", folder / f"{name}.v"]
+    return written
+
+
+KINDS = (("libraries", (".lib",)), ("summaries", (".json",)), ("SPEF", (".spef",)),
+         ("netlists", (".spice", ".v")), ("docs", (".rst",)))
+
+
+def listing(paths):
+    """File names, or a count for a folder that holds more than three of them."""
+    folders = {}
+    for path in paths:
+        folders.setdefault(path.parent, []).append(path)
+    parts = []
+    for folder, files in folders.items():
+        parts += [f"{len(files)} in {shown(folder)}/"] if len(files) > 3 else [shown(path) for path in files]
+    return ", ".join(parts)
+
+
+def run_summary(written, left):
+    unique = list(dict.fromkeys(Path(path).resolve() for path in written))
+    lines = ["written:"]
+    for kind, suffixes in KINDS:
+        paths = [path for path in unique if path.suffix in suffixes]
+        if paths:
+            lines.append(f"  {kind}: {listing(paths)}")
+    parts = [(corner_name, reason) for corner_name, reason in left.corners.items()]
+    parts += [(f"{cell} at {corner_name}", reason) for (corner_name, cell), reason in left.cells.items()]
+    lines.append("left out (signoff/pending):" + ("" if parts else " none"))
+    lines += [f"  {name}: {brief(reason)}" for name, reason in parts]
+    return "\n".join(lines)
 
 
 def cmd_run(arguments):
+    from .liberty import left_out
+
+    # the pending list is read before the work, so a garbled row stops the run at once
+    left = left_out()
     arguments.out = None
     arguments.corner = None
-    cmd_extract(arguments)
-    cmd_supplies(arguments)
-    cmd_report(arguments)
-    cmd_characterise(arguments)
-    cmd_nets(arguments)
-    cmd_reduce(arguments)
-    cmd_report(arguments)
+    written = cmd_extract(arguments)
+    written += cmd_supplies(arguments)
+    written += cmd_report(arguments)
+    if arguments.signed:
+        arguments.corner = signed_corners(left)
+    written += cmd_characterise(arguments)
+    written += cmd_nets(arguments)
+    written += cmd_reduce(arguments)
+    written += cmd_report(arguments)
+    print(run_summary(written, left))
 
 
 def main(argv=None):
@@ -198,6 +296,8 @@ def main(argv=None):
     every.set_defaults(handler=cmd_all_checks)
 
     run = steps.add_parser("run", help="every step with the default configuration")
+    run.add_argument("--signed", action="store_true",
+                     help="characterise only the corners that signoff/pending does not leave out")
     run.add_argument("cells", nargs="*")
     run.set_defaults(handler=cmd_run)
 

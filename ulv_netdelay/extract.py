@@ -17,7 +17,8 @@ class ExtractionError(RuntimeError):
 
 
 def magicrc():
-    path = kit.pdk_path() / "libs.tech" / "magic" / f"{kit.pdk_path().name}.magicrc"
+    folder = kit.pdk_path()
+    path = folder / "libs.tech" / "magic" / f"{folder.name}.magicrc"
     if not path.is_file():
         raise kit.KitError(f"Magic start-up file missing: {path}")
     return path
@@ -25,10 +26,12 @@ def magicrc():
 
 def extract_cells(cells, out_dir):
     """Magic extraction of kit cells into one netlist a cell, in the kit's port order."""
-    out_dir = Path(out_dir)
-    out_dir.mkdir(parents=True, exist_ok=True)
+    # kit and tool before any output
+    magicrc()
     if shutil.which("magic") is None:
         raise ExtractionError("magic not found on PATH")
+    out_dir = Path(out_dir)
+    out_dir.mkdir(parents=True, exist_ok=True)
     with tempfile.TemporaryDirectory(prefix="ulv_extract_") as work:
         log = run_magic(SCRIPT, work, CELLS=" ".join(cells), OUTDIR=work)
         return write_netlists(work, [kit.cell_name(cell) for cell in cells], out_dir, HEADER, check_netlist, log)
@@ -36,8 +39,11 @@ def extract_cells(cells, out_dir):
 
 def run_magic(script, work, **variables):
     """Magic in batch in the work folder; its log, or an error on a non-zero exit."""
+    # the kit's magicrc loads its tech file from $PDK_ROOT and falls back to a folder under the home
+    # folder when the variable is unset, so both variables are always passed
+    environment = dict(os.environ, **kit.kit_environment(), **variables)
     process = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(magicrc()), str(script)],
-                             cwd=work, env=dict(os.environ, **variables), capture_output=True, text=True,
+                             cwd=work, env=environment, capture_output=True, text=True,
                              stdin=subprocess.DEVNULL)
     log = process.stdout + process.stderr
     if process.returncode != 0:

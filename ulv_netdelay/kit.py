@@ -14,11 +14,28 @@ class KitError(RuntimeError):
     pass
 
 
+# kit location
+DEFAULT_PDK_ROOT = "/opt/pdk"
+DEFAULT_PDK = "sky130A"
+
+
+def kit_environment():
+    """PDK_ROOT and PDK as the flow uses them, an unset or empty variable taking its default."""
+    return {"PDK_ROOT": os.environ.get("PDK_ROOT") or DEFAULT_PDK_ROOT,
+            "PDK": os.environ.get("PDK") or DEFAULT_PDK}
+
+
+def pdk_root():
+    return Path(kit_environment()["PDK_ROOT"])
+
+
 def pdk_path():
-    root = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
-    path = root / os.environ.get("PDK", "sky130A")
+    variables = kit_environment()
+    path = Path(variables["PDK_ROOT"]) / variables["PDK"]
     if not path.is_dir():
-        raise KitError(f"process kit not found: {path}")
+        named = ", ".join(f"{name}={value}" + ("" if os.environ.get(name) else " by default")
+                          for name, value in variables.items())
+        raise KitError(f"process kit not found at {path} ({named})")
     return path
 
 
@@ -234,6 +251,21 @@ def cell_view(cell, path=None):
     output, function, three_state = outputs[0]
     return CellView(name, tuple(inputs), output, function, three_state,
                     kit_ports(name), lef_area(name))
+
+
+@functools.lru_cache(maxsize=None)
+def cell_footprint(cell):
+    """cell_footprint of a cell in the kit's nominal Liberty."""
+    name = cell_name(cell)
+    path = kit_liberty(NOMINAL_CORNER)
+    text = _kit_text(path)
+    match = re.search(r'^\s*cell\s*\(\s*"?' + re.escape(name) + r'"?\s*\)', text, re.M)
+    if not match:
+        raise KitError(f"{path}: no cell {name}")
+    footprint = re.search(r'^\s*cell_footprint\s*:\s*"?(\w+)"?\s*;', _group(text, match.start()), re.M)
+    if not footprint:
+        raise KitError(f"{path}: cell {name} has no cell_footprint")
+    return footprint.group(1)
 
 
 @functools.lru_cache(maxsize=None)

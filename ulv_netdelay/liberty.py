@@ -1,9 +1,16 @@
+import re
+from dataclasses import dataclass
 from pathlib import Path
 
-from . import kit
+from . import characterise, kit
 
 EDGE_TABLES = {"rise": ("cell_rise", "rise_transition", "rise_power"),
                "fall": ("cell_fall", "fall_transition", "fall_power")}
+
+# supply and body pins as the kit writes them: (pin, pg_type, related_bias_pin, physical_connection)
+PG_PINS = (("VGND", "primary_ground", "VNB", None), ("VNB", "pwell", None, "device_layer"),
+           ("VPB", "nwell", None, "device_layer"), ("VPWR", "primary_power", "VPB", None))
+POWER_DOWN = "(!VPWR + VGND)"
 
 
 def _numbers(values, scale):
@@ -20,21 +27,106 @@ def _table(name, template, slews, loads, values, conv, scale, indent):
             f"{pad}}}\n")
 
 
+PENDING = Path("signoff/pending")
+LIBERTY_KEY = "ulv_netdelay:liberty:"
+CORNER_NAME = re.compile(r"[a-z]{2}_(?:n\d{2,3}|\d{3})C_\d+v\d{2}")
+
+
+class PendingError(ValueError):
+    pass
+
+
+@dataclass(frozen=True)
+class PendingRow:
+    key: str
+    reason: str
+    line: int
+
+
+@dataclass(frozen=True)
+class LeftOut:
+    corners: dict       # corner -> reason
+    cells: dict         # (corner, short cell name) -> reason
+
+
+def _left_out_part(key):
+    """(corner, short cell name or None) of a library row; raises ValueError on any other form."""
+    parts = key[len(LIBERTY_KEY):].split("/")
+    if len(parts) == 2 and parts[1] == "present":
+        corner_name, cell = parts[0], None
+    elif len(parts) == 3 and parts[2] == "present":
+        cell_name, corner_name = parts[:2]
+        cell = cell_name.removeprefix(kit.LIBRARY + "__")
+        if cell == cell_name or cell not in characterise.CELLS:
+            known = ", ".join(kit.cell_name(name) for name in characterise.CELLS)
+            raise ValueError(f"{cell_name} is none of the cells characterised ({known})")
+    else:
+        raise ValueError(f"{key} is neither {LIBERTY_KEY}CORNER/present nor "
+                         f"{LIBERTY_KEY}{kit.LIBRARY}__CELL/CORNER/present")
+    if not CORNER_NAME.fullmatch(corner_name):
+        raise ValueError(f"{corner_name} is not a corner name (process_temperatureC_supply, as tt_025C_1v80)")
+    return corner_name, cell
+
+
+def read_pending(path=PENDING):
+    path = Path(path)
+    if not path.is_file():
+        raise PendingError(f"pending list missing: {path}")
+    try:
+        lines = path.read_text(encoding="utf-8").splitlines()
+    except UnicodeDecodeError as error:
+        raise PendingError(f"{path}: not UTF-8 text: {error}") from None
+    rows, seen = [], {}
+    for number, line in enumerate(lines, 1):
+        words = line.split(None, 1)
+        if not words:
+            continue
+        key = words[0]
+        if len(words) < 2:
+            raise PendingError(f"{path}:{number}: {key} has no reason")
+        if key in seen:
+            raise PendingError(f"{path}:{number}: {key} is listed again (first on line {seen[key]})")
+        if key.startswith(LIBERTY_KEY):
+            try:
+                _left_out_part(key)
+            except ValueError as error:
+                raise PendingError(f"{path}:{number}: {error}") from None
+        seen[key] = number
+        rows.append(PendingRow(key, words[1].strip(), number))
+    return rows
+
+
+def left_out(path=PENDING):
+    """Corners and cells that the pending list keeps out of the libraries, each with its reason."""
+    corners, cells = {}, {}
+    for row in read_pending(path):
+        if not row.key.startswith(LIBERTY_KEY):
+            continue
+        corner_name, cell = _left_out_part(row.key)
+        if cell is None:
+            corners[corner_name] = row.reason
+        else:
+            cells[(corner_name, cell)] = row.reason
+    return LeftOut(corners, cells)
+
+
 def library_name(corner_name):
     return f"ulv_netdelay_{corner_name}"
 
 
-def write_library(path, corner, results, conv=None):
+def write_library(path, corner, results, conv=None, comment=None):
     """One Liberty file: the corner's operating conditions and every characterised cell."""
     conv = conv or kit.conventions()
     units = conv.unit_text
     name = library_name(corner.name)
     shapes = sorted({(len(result.slews), len(result.loads)) for result in results})
     rows_only = sorted({len(result.slews) for result in results if result.disable})
-    lines = [
+    lines = [f"/* {comment.replace('*/', '* /')} */"] if comment else []
+    lines += [
         f"library ({name}) {{",
         "  technology (cmos);",
         "  delay_model : table_lookup;",
+        "  in_place_swap_mode : match_footprint;",
         f'  time_unit : "{units["time_unit"]}";',
         f'  voltage_unit : "{units["voltage_unit"]}";',
         f'  current_unit : "{units["current_unit"]}";',
@@ -106,14 +198,21 @@ def _cell(result, conv):
     if not result.leakage:
         raise ValueError(f"{view.name}: no leakage state measured")
     average = sum(value for _, value in result.leakage) / len(result.leakage)
+    absent = [pg for pg, _, _, _ in PG_PINS if pg not in view.ports]
+    if absent:
+        raise ValueError(f"{view.name}: no {' '.join(absent)} among the ports {' '.join(view.ports)}")
     out = [f"  cell ({view.name}) {{",
            f"    area : {view.area:g};",
+           f'    cell_footprint : "{kit.cell_footprint(view.name)}";',
            f"    cell_leakage_power : {average / conv.leakage_unit:.7g};"]
     for when, value in result.leakage:
         out += ["    leakage_power () {", f'      when : "{when}";',
                 f"      value : {value / conv.leakage_unit:.7g};", "    }"]
-    for pg, kind in (("VGND", "primary_ground"), ("VNB", "pwell"), ("VPB", "nwell"), ("VPWR", "primary_power")):
-        out += [f"    pg_pin ({pg}) {{", f"      pg_type : {kind};", f"      voltage_name : {pg};", "    }"]
+    for pg, kind, bias, connection in PG_PINS:
+        out += [f"    pg_pin ({pg}) {{", f"      pg_type : {kind};", f"      voltage_name : {pg};"]
+        out += [f"      related_bias_pin : {bias};"] if bias else []
+        out += [f"      physical_connection : {connection};"] if connection else []
+        out.append("    }")
     for pin in view.inputs:
         cap = result.capacitance[pin]
         out += [f"    pin ({pin}) {{", "      direction : input;",
@@ -127,6 +226,7 @@ def _cell(result, conv):
         out += [f'      three_state : "{view.three_state}";', f"      capacitance : {largest / conv.cap_unit:.7g};"]
     out += [f"      max_capacitance : {result.max_capacitance / conv.cap_unit:.7g};",
             f"      max_transition : {result.slews[-1] / conv.time_unit:.7g};",
+            f'      power_down_function : "{POWER_DOWN}";',
             "      related_power_pin : VPWR;", "      related_ground_pin : VGND;"]
     text = "\n".join(out) + "\n"
 

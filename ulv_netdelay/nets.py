@@ -1,4 +1,6 @@
 import json
+import sys
+import time
 from pathlib import Path
 
 from .characterise import corner
@@ -10,20 +12,34 @@ from .runner import build_dir
 from .spef import write_reduced_spef, write_spef
 
 
+def progress(step, count, what, started):
+    print(f"{step}: {count} nets {what} in {time.perf_counter() - started:.1f} s", file=sys.stderr, flush=True)
+
+
 def build_nets():
     """Draw and extract every net again into build/nets, beside the committed ones."""
     folder = build_dir() / "nets" / "drawn"
-    draw_nets(folder)
-    return extract_nets(folder, folder)
+    started = time.perf_counter()
+    layouts = draw_nets(folder)
+    progress("nets", len(layouts), f"drawn into {folder}", started)
+
+    started = time.perf_counter()
+    netlists = extract_nets(folder, folder)
+    progress("nets", len(netlists), "extracted with Magic", started)
+    return netlists
 
 
 def reduce_nets(corner_name="tt_025C_1v80", nets=NETS):
     """Pi, Elmore and D2M of every net, a detailed and a reduced SPEF file each, and a summary."""
+    started = time.perf_counter()
     settings = corner(corner_name)
     pin_cap = pin_capacitance(corner_name, RECEIVER)
     folder = build_dir() / "spef"
+    netlists = sorted(Path(nets).glob("*.spice"))
+    if not netlists:
+        raise FileNotFoundError(f"no net netlist in {Path(nets).resolve()}")
     summary = {"corner": corner_name, "receiver_pin_capacitance": pin_cap, "nets": {}}
-    for path in sorted(Path(nets).glob("*.spice")):
+    for path in netlists:
         net = read_net(path, resistor_values(path, settings.temp))
         loaded = net.loaded(pin_cap)
         write_spef(net, folder / f"{net.name}.spef", net.name)
@@ -39,6 +55,7 @@ def reduce_nets(corner_name="tt_025C_1v80", nets=NETS):
         }
     (build_dir() / "nets").mkdir(parents=True, exist_ok=True)
     (build_dir() / "nets" / f"reduced_{corner_name}.json").write_text(json.dumps(summary, indent=1))
+    progress("reduce", len(summary["nets"]), f"reduced at {corner_name} into {folder}", started)
     return summary
 
 

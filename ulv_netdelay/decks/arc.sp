@@ -6,6 +6,7 @@
 vpwr vpwr 0 {vdd}
 vgnd vgnd 0 0
 {sources}
+vsteps steps 0 pwl(0 0 1 0)
 xdut {ports} {cell}
 cl {output} 0 1e-15
 {initial}

@@ -1,5 +1,6 @@
 alter cl = {load}
 {alters}
+alter @vsteps[pwl] = [ 0 0 {steps} 1 0 ]
 tran {tmax} {tstop} 0 {tmax}
 let vend = v({output})[length(v({output})) - 1]
 if abs(vend - {v_final}) < {settle}

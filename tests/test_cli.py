@@ -1,0 +1,106 @@
+from types import SimpleNamespace
+
+import pytest
+
+from ulv_netdelay import characterise, cli, liberty
+
+CORNERS = ["tt_025C_1v80", "ss_n40C_1v28", "tt_025C_0v82", "tt_025C_0v49"]
+LEFT_OUT = SimpleNamespace(
+    corners={"ss_n40C_1v28": "left out: kit median 13.97 % against 10 % (six cells); see the study"},
+    cells={("tt_025C_0v82", "ebufn_4"): "left out: enable rise slew 8.9 % short (9911 ps against 10870 ps)"},
+)
+
+
+def summary(corner_name, cells, build):
+    cell = {"slews": [1e-11] * 7, "loads": [1e-15] * 7, "points_run": 98, "between_checked": 4,
+            "between_missed": []}
+    return {"library": build / "lib" / f"ulv_netdelay_{corner_name}.lib",
+            "summary": build / "lib" / f"{corner_name}.json",
+            "cells": {f"sky130_fd_sc_hd__{name}": cell for name in cells},
+            "missing": [name for name in characterise.BUILT_CELLS if name not in cells],
+            "left_out": {}, "corner_left_out": None}
+
+
+@pytest.fixture
+def stand_ins(monkeypatch, tmp_path):
+    monkeypatch.setattr(characterise, "corner_names", lambda: list(CORNERS))
+    monkeypatch.setattr(liberty, "left_out", lambda path=None: LEFT_OUT)
+    asked = []
+
+    def characterise_corner(corner_name, cells):
+        asked.append((corner_name, tuple(cells)))
+        return [], summary(corner_name, cells, tmp_path)
+
+    monkeypatch.setattr(characterise, "characterise_corner", characterise_corner)
+    return asked
+
+
+def test_characterise_one_cell(stand_ins, capsys):
+    assert cli.main(["characterise", "--corner", "tt_025C_1v80", "nand3_1"]) == 0
+    assert stand_ins == [("tt_025C_1v80", ("nand3_1",))]
+    out = capsys.readouterr().out
+    assert "library: " in out and "ulv_netdelay_tt_025C_1v80.lib" in out
+    assert "missing: inv_2 a222oi_1 mux2i_2 ebufn_4 buf_8" in out
+
+
+def test_characterise_fails_on_a_cell_asked_for_and_missing(monkeypatch, tmp_path, capsys):
+    def characterise_corner(corner_name, cells):
+        result = summary(corner_name, [], tmp_path)
+        return [], dict(result, library=None)
+
+    monkeypatch.setattr(characterise, "characterise_corner", characterise_corner)
+    assert cli.main(["characterise", "--corner", "tt_025C_1v80", "nand3_1"]) == 1
+    assert "nand3_1 at tt_025C_1v80" in capsys.readouterr().err
+
+
+def test_characterise_names_left_out_corner_and_cell(monkeypatch, tmp_path, capsys):
+    def characterise_corner(corner_name, cells):
+        result = summary(corner_name, cells, tmp_path)
+        result.update(library=tmp_path / "study" / f"ulv_netdelay_{corner_name}.lib",
+                      left_out={"ebufn_4": LEFT_OUT.cells[("tt_025C_0v82", "ebufn_4")]},
+                      corner_left_out=LEFT_OUT.corners["ss_n40C_1v28"])
+        return [], result
+
+    monkeypatch.setattr(characterise, "characterise_corner", characterise_corner)
+    assert cli.main(["characterise", "--corner", "ss_n40C_1v28"]) == 0
+    out = capsys.readouterr().out
+    assert "corner left out: kit median 13.97 % against 10 %\n" in out
+    assert "study copy: " in out and "ulv_netdelay_ss_n40C_1v28.lib" in out
+    assert "left out: ebufn_4, enable rise slew 8.9 % short\n" in out
+
+
+@pytest.mark.parametrize("options, corners", [
+    (["--signed"], ["tt_025C_1v80", "tt_025C_0v82", "tt_025C_0v49"]),
+    ([], CORNERS),
+])
+def test_run_corners(stand_ins, monkeypatch, capsys, options, corners):
+    for step in ("cmd_extract", "cmd_supplies", "cmd_report", "cmd_nets", "cmd_reduce"):
+        monkeypatch.setattr(cli, step, lambda arguments: [])
+    assert cli.main(["run", *options]) == 0
+    assert [corner_name for corner_name, _ in stand_ins] == corners
+    out = capsys.readouterr().out
+    assert "left out (signoff/pending):\n  ss_n40C_1v28: kit median" in out
+    assert "ebufn_4 at tt_025C_0v82: enable rise slew 8.9 % short" in out
+
+
+def test_drivingpoint_defaults_to_signed_corners(stand_ins, monkeypatch):
+    from ulv_netdelay.checks import drivingpoint
+
+    judged = []
+
+    def run(corners):
+        judged.append(corners)
+        return True, "drivingpoint: PASS"
+
+    monkeypatch.setattr(drivingpoint, "run", run)
+    assert cli.main(["check", "drivingpoint"]) == 0
+    assert judged == [["tt_025C_1v80", "tt_025C_0v82", "tt_025C_0v49"]]
+
+
+def test_run_summary_lists_files(tmp_path):
+    written = [tmp_path / "lib" / f"ulv_netdelay_{name}.lib" for name in CORNERS[:2]]
+    written += [tmp_path / "spef" / f"net{index}.spef" for index in range(6)]
+    text = cli.run_summary(written, SimpleNamespace(corners={}, cells={}))
+    assert f"libraries: {written[0]}, {written[1]}" in text
+    assert f"SPEF: 6 in {tmp_path / 'spef'}/" in text
+    assert text.endswith("left out (signoff/pending): none")

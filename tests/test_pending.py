@@ -1,0 +1,114 @@
+import pickle
+import re
+
+import pytest
+from liberty.parser import parse_liberty
+from test_liberty import NOMINAL, inverter, stand_in
+
+from ulv_netdelay import characterise
+from ulv_netdelay.liberty import LeftOut, PendingError, PendingRow, left_out, read_pending
+
+CORNER = "tt_025C_1v80"
+CELL_ROW = "ulv_netdelay:liberty:sky130_fd_sc_hd__buf_8/tt_025C_1v80/present   buf_8 slew 9 % short"
+CORNER_ROW = "ulv_netdelay:liberty:tt_025C_1v80/present   kit median 14 % against 10 %"
+
+
+def test_rows_and_what_they_leave_out(tmp_path):
+    path = tmp_path / "pending"
+    path.write_text(f"build:adder   not built yet\n\n{CELL_ROW}\n"
+                    "ulv_netdelay:liberty:ss_n40C_1v28/present   kit median 14 %\nmiss:spef:mesh   OpenSTA drops a loop\n")
+    rows = read_pending(path)
+    assert rows[0] == PendingRow("build:adder", "not built yet", 1)
+    assert [row.line for row in rows] == [1, 3, 4, 5]
+    assert left_out(path) == LeftOut({"ss_n40C_1v28": "kit median 14 %"},
+                                     {(CORNER, "buf_8"): "buf_8 slew 9 % short"})
+
+
+@pytest.mark.parametrize("row, says", [
+    ("ulv_netdelay:liberty:tt_025C_1v80/present", "has no reason"),
+    ("ulv_netdelay:liberty:tt_025C_1v80/absent   reason", "is neither"),
+    ("ulv_netdelay:liberty:sky130_fd_sc_hd__inv_2/present   reason", "is not a corner name"),
+    ("ulv_netdelay:liberty:sky130_fd_sc_hd__nor2_1/tt_025C_1v80/present   reason", "none of the cells"),
+    ("ulv_netdelay:liberty:inv_2/tt_025C_1v80/present   reason", "none of the cells"),
+    ("ulv_netdelay:liberty:tt_25C_1v8/present   reason", "is not a corner name"),
+    ("build:adder   listed twice", "listed again"),
+], ids=["no reason", "neither form", "cell as corner", "unknown cell", "short cell name", "corner name",
+        "repeated key"])
+def test_garbled_row_names_file_and_line(tmp_path, row, says):
+    path = tmp_path / "pending"
+    path.write_text(f"build:adder   not built yet\n{row}\n")
+    with pytest.raises(PendingError, match=f"{re.escape(str(path))}:2: .*{says}"):
+        left_out(path)
+
+
+@pytest.mark.parametrize("reader", [read_pending, left_out])
+def test_missing_list_raises(tmp_path, reader):
+    with pytest.raises(PendingError, match=re.escape(str(tmp_path / "pending"))):
+        reader(tmp_path / "pending")
+
+
+@pytest.fixture
+def project(tmp_path, monkeypatch):
+    """A project root with its pending list, and inv_2 and buf_8 stored at the nominal corner."""
+    monkeypatch.chdir(tmp_path)
+    monkeypatch.setenv("ULV_BUILD", str(tmp_path / "build"))
+    monkeypatch.setattr(characterise, "corner", lambda name: NOMINAL)
+    (tmp_path / "signoff").mkdir()
+    for cell, result in (("inv_2", inverter()), ("buf_8", stand_in("buf_8"))):
+        path = characterise._stored(CORNER, cell)
+        path.parent.mkdir(parents=True, exist_ok=True)
+        path.write_bytes(pickle.dumps(result))
+
+    def pending(*rows):
+        (tmp_path / "signoff" / "pending").write_text("".join(f"{row}\n" for row in ("build:adder   not built",) + rows))
+    return pending
+
+
+def cells_in(path):
+    return [cell.args[0] for cell in parse_liberty(path.read_text()).get_groups("cell")]
+
+
+def test_left_out_cell_is_not_written_until_its_row_goes(project, tmp_path):
+    library = tmp_path / "build" / "lib" / f"ulv_netdelay_{CORNER}.lib"
+    project(CELL_ROW)
+    _, summary = characterise.write_corner_library(CORNER, {"slews": [1e-11]})
+    assert cells_in(library) == ["sky130_fd_sc_hd__inv_2"]
+    assert summary["left_out"] == {"buf_8": "buf_8 slew 9 % short"}
+    assert summary["corner_left_out"] is None
+    assert summary["missing"] == ["nand3_1", "a222oi_1", "mux2i_2", "ebufn_4"]
+
+    project()
+    _, summary = characterise.write_corner_library(CORNER)
+    assert cells_in(library) == ["sky130_fd_sc_hd__inv_2", "sky130_fd_sc_hd__buf_8"]
+    assert summary["left_out"] == {}
+
+
+def test_left_out_corner_is_written_for_its_study_only(project, tmp_path):
+    signed = tmp_path / "build" / "lib"
+    study = tmp_path / "build" / "study" / CORNER
+    project()
+    characterise.write_corner_library(CORNER, {"slews": [1e-11]})
+    assert (signed / f"ulv_netdelay_{CORNER}.lib").is_file() and (signed / f"{CORNER}.json").is_file()
+
+    project(CORNER_ROW)
+    _, summary = characterise.write_corner_library(CORNER)
+    unsigned = study / f"unsigned_ulv_netdelay_{CORNER}.lib"
+    assert summary["library"] == str(unsigned)
+    assert summary["corner_left_out"] == "kit median 14 % against 10 %"
+    assert not (signed / f"ulv_netdelay_{CORNER}.lib").exists() and not (signed / f"{CORNER}.json").exists()
+    assert unsigned.read_text().splitlines()[0] == "/* not signed off: kit median 14 % against 10 % */"
+    assert len(cells_in(unsigned)) == 2
+    assert (study / f"{CORNER}.json").is_file() and summary["index"] == {"slews": [1e-11]}
+
+    project()
+    _, summary = characterise.write_corner_library(CORNER)
+    assert summary["library"] == str(signed / f"ulv_netdelay_{CORNER}.lib")
+    assert (signed / f"{CORNER}.json").is_file()
+    assert not unsigned.exists() and not (study / f"{CORNER}.json").exists()
+
+
+def test_library_is_not_written_over_a_garbled_list(project, tmp_path):
+    project("ulv_netdelay:liberty:tt_025C_1v80/present")
+    with pytest.raises(PendingError, match="signoff/pending:2: .*has no reason"):
+        characterise.write_corner_library(CORNER)
+    assert not (tmp_path / "build" / "lib" / f"ulv_netdelay_{CORNER}.lib").exists()

@@ -6,30 +6,42 @@ The design is described in `doc/design.rst`. Open items are listed in `signoff/p
 
 ## Set-up on a fresh machine
 
-Run the main job with the default configuration (the six cells extracted, the supplies derived, every cell characterised at every corner into `build/lib/`, and the test nets drawn, extracted and reduced to SPEF in `build/spef/`):
+The main job is `ulv-netdelay run` with the default configuration. It extracts the six cells, derives the supplies, characterises every cell at every corner, writes the libraries to `build/lib/`, draws, extracts and reduces the test nets to SPEF in `build/spef/`, and writes `doc/supplies.rst` and `doc/nets.rst` again:
 
     python3 -m venv .venv && .venv/bin/pip install -e . && .venv/bin/ulv-netdelay run
 
-Pass the tests (unit tests, the characterisation, and the sign-off of what was just built):
+The tests are the unit tests, the characterisation of the signed corners, the project's own checks and the sign-off of what was just built. They are passed with:
 
-    python3 -m venv .venv && .venv/bin/pip install -e . && .venv/bin/python -m pytest -q && .venv/bin/ulv-netdelay run && .venv/bin/ulv-netdelay check all && PATH="$PWD/.venv/bin:$PATH" signoff run signoff/ulv_netdelay.toml
+    python3 -m venv .venv && .venv/bin/pip install -e . && .venv/bin/python -m pytest -q && .venv/bin/ulv-netdelay run --signed && .venv/bin/ulv-netdelay check all && PATH="$PWD/.venv/bin:$PATH" signoff run signoff/ulv_netdelay.toml
 
-The test command is the part after the install. The sign-off's planted faults run `python -m ulv_netdelay.cli` in a copy of the project, so the virtual environment must come first on PATH, as the command sets it. `.ci/run` creates the virtual environment, runs the test command, prints `signoff/pending`, and fails if an accuracy gate stands on that list.
+The test command is the part after the install. It uses `run --signed`, so a corner that `signoff/pending` leaves out (at present `ss_n40C_1v28`) is not characterised in CI. The sign-off's planted faults run `python -m ulv_netdelay.cli` in a copy of the project, so the virtual environment must come first on PATH, as the command sets it. `.ci/run` checks the tools, creates the virtual environment, runs exactly the test command, prints `signoff/pending`, and fails if an accuracy gate stands on that list.
 
-## Tools
+## Prerequisites
 
-| tool | use |
+| prerequisite | use |
 |---|---|
+| Python 3.11 or newer | the package and its tests |
 | ngspice 45 | every simulation, one thread a run |
-| Magic 8.3 | C-only extraction of the cells from the kit's `.mag` views |
+| Magic 8.3 | C-only extraction of the cells from the kit's `.mag` views, and of the drawn test nets |
 | OpenSTA (`sta`) | reading the Liberty and the SPEF, later SDF |
 | Yosys | reading the Liberty, later mapping the adder |
-| `signoff` | the project's sign-off, installed on the machine |
+| `signoff` | the project's sign-off, installed as a command on the machine |
 | sky130A | the process kit at `$PDK_ROOT/$PDK` |
 
-The sign-off is `signoff run signoff/ulv_netdelay.toml`. Only a last line of SIGNOFF PASS means signed off. SIGNOFF OPEN means that everything that failed stands on the pending list.
+A kit that is not found stops the step with one line that names `PDK_ROOT`, `PDK` and the path tried. Magic is started with `PDK_ROOT` and `PDK` set in its environment, because the kit's Magic start-up file looks for its technology file under `$PDK_ROOT`.
 
-Python packages are pinned in `pyproject.toml` (numpy, scipy, pandas, matplotlib, pytest, liberty-parser, klayout), all served by PyPI as named.
+Python packages are pinned in `pyproject.toml` (numpy, scipy, liberty-parser and pytest), all served by PyPI as named. Every package listed is imported by the package or its tests, and a package is added with the first step that imports it.
+
+| variable | default | sets |
+|---|---|---|
+| `PDK_ROOT` | `/opt/pdk` | the folder that holds the process kit |
+| `PDK` | `sky130A` | the process kit's folder under `PDK_ROOT` |
+| `ULV_JOBS` | the cores the process may use | the number of ngspice processes run side by side |
+| `ULV_BUILD` | `build` | the build folder |
+
+## Sign-off
+
+The sign-off is `signoff run signoff/ulv_netdelay.toml`. Only a last line of SIGNOFF PASS means signed off. SIGNOFF OPEN means that everything that failed stands on the pending list.
 
 ## Steps
 
@@ -43,13 +55,15 @@ Python packages are pinned in `pyproject.toml` (numpy, scipy, pandas, matplotlib
 | `ulv-netdelay nets` | the twelve test nets drawn and extracted again, `build/nets/drawn/` |
 | `ulv-netdelay reduce` | pi, Elmore and D2M of each net, `build/spef/NET.spef`, `NET_pi.spef`, `NET.v` |
 | `ulv-netdelay report` | `doc/supplies.rst` and `doc/nets.rst` from the last runs |
-| `ulv-netdelay check kitarcs`, `readers`, `drivingpoint`, `all` | the project's own checks; a miss exits 1 |
+| `ulv-netdelay check kitarcs`, `readers`, `drivingpoint`, `all` | the project's own checks, where a miss exits 1 |
 | `ulv-netdelay bench [--corner NAME]` | `build/bench/bench.json`, from an empty cache |
-| `ulv-netdelay run` | every step but the study, the checks and the bench |
+| `ulv-netdelay run [--signed] [CELL ...]` | every step but the study, the checks and the bench |
+
+`ulv-netdelay run` characterises every corner, including a corner that `signoff/pending` leaves out, whose library is written to `build/study/` for study and not to `build/lib/`. With `--signed` only the corners that `signoff/pending` does not leave out are characterised. `check drivingpoint` judges the same signed corners unless `--corner` is given. `run` regenerates `doc/supplies.rst` and `doc/nets.rst`, which are committed.
+
+`characterise` prints for each corner the library written, or the reason that the corner is left out and where its study copy went. It also names each cell left out of the library with its reason and each cell that has no stored result at that corner yet. It exits 0 when every cell asked for was characterised. `nets` and `reduce` print a line on standard error as each set of nets is drawn, extracted or reduced, with the number of nets and the time taken. `run` ends with a short list of the libraries, summaries, SPEF files, netlists and documents written, and of each corner and cell that `signoff/pending` leaves out, with the head of its reason.
 
 The committed cell netlists in `tests/cases/cells/` are written by `ulv-netdelay extract --out tests/cases/cells`, and the committed nets in `tests/cases/nets/` by `python -m ulv_netdelay.netlayout tests/cases/nets`. CI draws and extracts both again into `build/`, and the sign-off compares them with the committed files.
-
-`ULV_JOBS` sets the number of ngspice processes (default: the cores the process may use), and `ULV_BUILD` the build folder.
 
 ## Pending list
 
