@@ -114,6 +114,7 @@ def _ramp(point, conv):
 
 STEPS_PER_SLEW = 20
 RAMP_BREAKS = 8
+DECK_POINTS = 200
 
 
 def _time_steps(t_start, t_end, tstop, slew_guess):
@@ -198,7 +199,7 @@ def measure_arc_points(view, corn, conv, jobs, section=None, seed=None, simulate
                 for point in points:
                     key = f"j{index}_{point.key}"
                     text, times[key] = _point_text(view, corn, conv, state, in_edge, replace(point, key=key), scale)
-                    texts.append(text)
+                    texts.append((key, text))
                     owners[key] = (index, point)
             first, first_edge = pending[members[0]][:2]
             initial = ""
@@ -206,12 +207,17 @@ def measure_arc_points(view, corn, conv, jobs, section=None, seed=None, simulate
                 # the disabled output starts at the rail opposite to the one it is enabled to
                 start_level = _levels(arcmod.output_edge(first, first_edge), corn.vdd)[0]
                 initial = f".ic v({view.output.lower()})={start_level}"
-            title = f"{view.name} {len(members)} arc states {corn.name}"
             sources = "\n".join(f"v{name.lower()} {name.lower()} 0 pwl(0 0 1 0)" for name in view.inputs)
-            head = _deck_head(view, corn, title, "arc.sp", section=section, seed=seed, sources=sources,
-                              initial=initial, points="\n".join(texts))
-            decks.append((fill("arc.sp", **head), list(owners)))
-            plans.append((times, owners))
+
+            # a long step is dealt out over several decks, so its last deck does not leave a core idle
+            parts = math.ceil(len(texts) / DECK_POINTS)
+            for part in range(parts):
+                share = texts[part::parts]
+                title = f"{view.name} {len(members)} arc states {corn.name} part {part + 1} of {parts}"
+                head = _deck_head(view, corn, title, "arc.sp", section=section, seed=seed, sources=sources,
+                                  initial=initial, points="\n".join(text for _, text in share))
+                decks.append((fill("arc.sp", **head), [key for key, _ in share]))
+                plans.append((times, {key: owners[key] for key, _ in share}))
         still = {}
         for output, (times, owners) in zip(simulate(decks), plans):
             for key, (index, point) in owners.items():
@@ -520,49 +526,36 @@ class Characteriser:
         return max((measured.delay + 4 * measured.slew for measured in known), default=0.0)
 
     def pin_charges(self, slew, plan, settle):
+        """Input charge of each (pin, edge, side levels) in one deck, the sources switched by alter."""
         view, corn, conv = self.view, self.corner, self.conv
         disabled = arcmod.parse_function(view.three_state, view.inputs) if view.three_state else None
-        decks, keys = [], {}
-        for pin in view.inputs:
+        point = Point("c", slew, FIRST_LOAD)
+        t_start, t_end = _ramp(point, conv)
+        t_in_mid = t_start + (t_end - t_start) * conv.input_threshold
+        tstop = max(t_end, t_in_mid + settle) if settle else t_end + 40 * corn.r_guess * 10e-15
+        points, keys = [], {}
+        for pin, in_edge, values in plan:
             others = [name for name in view.inputs if name != pin]
-            for in_edge in ("rise", "fall"):
-                points = []
-                for values in [values for name, edge, values in plan if (name, edge) == (pin, in_edge)]:
-                    key = f"c_{pin}_{in_edge}_" + "".join(map(str, values))
-                    levels = dict(zip(others, values))
-                    # an output that is disabled after the edge floats, so it is not asked to settle
-                    final = 1 if in_edge == "rise" else 0
-                    floating = disabled and disabled({**levels, pin: final})
-                    tolerance = 10 * corn.vdd if floating else SETTLE * corn.vdd
-                    point = Point(key, slew, FIRST_LOAD)
-                    t_start, t_end = _ramp(point, conv)
-                    t_in_mid = t_start + (t_end - t_start) * conv.input_threshold
-                    tstop = max(t_end, t_in_mid + settle) if settle else t_end + 40 * corn.r_guess * 10e-15
-                    alters = "\n".join(f"alter v{name.lower()} = {corn.vdd if level else 0}"
-                                       for name, level in zip(others, values))
-                    v_start, v_end = _levels(in_edge, corn.vdd)
-                    points.append(fill("pincap_point.sp", alters=alters, v_start=v_start, v_end=v_end,
-                                       t_start=f"{t_start:.6e}", t_end=f"{t_end:.6e}", tstop=f"{tstop:.6e}",
-                                       t_late=f"{0.8 * tstop:.6e}",
-                                       tmax=f"{max((t_end - t_start) / 50, tstop / 1000):.4e}", output=view.output.lower(),
-                                       vdd=corn.vdd, settle=tolerance, key=key))
-                    keys[key] = (pin, in_edge, values)
-                if not points:
-                    continue
-                v_start, v_end = _levels(in_edge, corn.vdd)
-                t_start, t_end = _ramp(Point("x", slew, 0), conv)
-                head = _deck_head(view, corn, f"{view.name} {pin} capacitance {in_edge} {corn.name}", "pincap.sp",
-                                  section=self.section, seed=self.seed,
-                                  pin=pin.lower(), v_start=v_start, v_end=v_end, t_start=f"{t_start:.6e}",
-                                  t_end=f"{t_end:.6e}", load=f"{FIRST_LOAD:.3e}",
-                                  sides="\n".join(f"v{name.lower()} {name.lower()} 0 0" for name in others),
-                                  points="\n".join(points))
-                decks.append((fill("pincap.sp", **head), []))
-        merged = {key: value for output in self.simulate(decks) for key, value in output.items()}
-        missing = [key for key in keys if key not in merged]
-        if missing:
-            raise SimulationError(f"{view.name}: pin capacitance points gave no result: {' '.join(missing)}")
-        return {keys[key]: merged[key] for key in keys}
+            key = f"c_{pin}_{in_edge}_" + "".join(map(str, values))
+            levels = dict(zip(others, values))
+            # an output that is disabled after the edge floats, so it is not asked to settle
+            final = 1 if in_edge == "rise" else 0
+            floating = disabled and disabled({**levels, pin: final})
+            v_start, v_end = _levels(in_edge, corn.vdd)
+            alters = [f"alter @v{pin.lower()}[pwl] = [ 0 {v_start} {t_start:.6e} {v_start} {t_end:.6e} {v_end} ]"]
+            alters += [f"alter @v{name.lower()}[pwl] = [ 0 {corn.vdd if level else 0} 1 {corn.vdd if level else 0} ]"
+                       for name, level in levels.items()]
+            points.append(fill("pincap_point.sp", alters="\n".join(alters), pin=pin.lower(), tstop=f"{tstop:.6e}",
+                               t_late=f"{0.8 * tstop:.6e}", tmax=f"{max((t_end - t_start) / 50, tstop / 1000):.4e}",
+                               output=view.output.lower(), settle=10 * corn.vdd if floating else SETTLE * corn.vdd,
+                               key=key))
+            keys[key] = (pin, in_edge, values)
+        head = _deck_head(view, corn, f"{view.name} input capacitance {corn.name}", "pincap.sp",
+                          section=self.section, seed=self.seed, load=f"{FIRST_LOAD:.3e}",
+                          sources="\n".join(f"v{name.lower()} {name.lower()} 0 pwl(0 0 1 0)" for name in view.inputs),
+                          points="\n".join(points))
+        output = self.simulate([(fill("pincap.sp", **head), list(keys))])[0]
+        return {keys[key]: output[key] for key in keys}
 
     def disable_tables(self, slews):
         """Disable delay: input threshold to the output driver's holding current falling to half."""

@@ -1,10 +1,9 @@
 {alters}
-alter @vin[pwl] = [ 0 {v_start} {t_start} {v_start} {t_end} {v_end} ]
 tran {tmax} {tstop} 0 {tmax}
 meas tran late find v({output}) at={t_late}
 let vend = v({output})[length(v({output})) - 1]
 if abs(vend - late) < {settle}
-  meas tran charge integ i(vin) from=0 to={tstop}
+  meas tran charge integ i(v{pin}) from=0 to={tstop}
   echo "ulv {key} $&charge"
 else
   echo "ulv {key} unsettled"
