@@ -10,7 +10,7 @@ Every figure comes from the project's own ngspice 45 runs on netlists that the p
 
 The package is written in Python. It fills SPICE deck templates, runs ngspice in batch mode from a process pool on one machine, reads the result lines that each deck prints, and caches each result under a hash of the deck and of every file that the deck reaches. Timing and sign-off are left to OpenSTA, Yosys and the machine's ``signoff`` command.
 
-All six cells are characterised at all four corners. The twelve test nets are drawn, extracted and reduced, and each is written as a detailed and a reduced SPEF file. Three of the project's own checks are built (``kitarcs``, ``drivingpoint`` and ``readers``), and five planted faults run in the sign-off. The driver models and playback, wire share, Monte Carlo and sigma, the adder, SDF and timed paths, the RC extraction study and the reports are not built yet, nor are the level shifters and the ranking of the next release. Each stands in ``signoff/pending`` as a row, and a row is removed by the change that builds it.
+All six cells are characterised at all four corners, and a library is written for each corner that ``signoff/pending`` does not leave out. The twelve test nets are drawn, extracted and reduced, and each is written as a detailed and a reduced SPEF file. Three of the project's own checks are built (``kitarcs``, ``drivingpoint`` and ``readers``), and five planted faults run in the sign-off. The driver models and playback, wire share, Monte Carlo and sigma, the adder, SDF and timed paths, the RC extraction study and the reports are not built yet, nor are the level shifters and the ranking of the next release. Each stands in ``signoff/pending`` as a row, and a row is removed by the change that builds it.
 
 Data flow
 ---------
@@ -37,11 +37,11 @@ Data flow
      - Python
    * - ``characterise``
      - ``tests/cases/cells/`` netlists, one section of the combined model library, ``build/supplies.json``, the kit's ``tt_025C_1v80`` Liberty (header and functions), the kit's LEF (area), the kit's SPICE netlist (port order)
-     - ``build/lib/CORNER/CELL.pickle``, ``build/lib/ulv_netdelay_CORNER.lib``, ``build/lib/CORNER.json``
+     - ``build/lib/CORNER/CELL.pickle``, ``build/lib/ulv_netdelay_CORNER.lib``, ``build/lib/CORNER.json``, or for a corner left out ``build/study/CORNER/unsigned_ulv_netdelay_CORNER.lib`` and ``build/study/CORNER/CORNER.json``
      - ngspice 45
    * - ``liberty``
-     - ``build/lib/CORNER/*.pickle``
-     - ``build/lib/ulv_netdelay_CORNER.lib``
+     - ``build/lib/CORNER/*.pickle``, ``signoff/pending``
+     - ``build/lib/ulv_netdelay_CORNER.lib``, or the study copy of a corner left out
      - Python
    * - ``study kit-corner``
      - as ``characterise``, and the kit's Liberty of the corner
@@ -113,7 +113,7 @@ The maximum transitions are those that ``ulv-netdelay characterise`` writes to `
 
 The two low supplies come from constant-current thresholds (\|ID\| = 100 nA x W/L) of ``nfet_01v8`` and ``pfet_01v8`` at W = 1 um, L = 0.15 um, \|VDS\| = 50 mV, VSB = 0, tt and 25 C. Vnear is max(Vtn, \|Vtp\|) + 0.05 V rounded up to 10 mV, and Vsub is min(Vtn, \|Vtp\|) - 0.20 V rounded down to 10 mV. ``ulv-netdelay supplies`` sweeps the gate in 2 mV steps (``sweep.sp``), interpolates the crossing in log current, and fails when a sweep does not cross the target current exactly once. It gave Vtn = 0.6941 V and \|Vtp\| = 0.7663 V, so Vnear = 0.82 V and Vsub = 0.49 V. The same sweep gives \|Vtp,hvt\| = 0.8970 V for ``pfet_01v8_hvt``, which every pull-up of the hd cells uses. At 0.82 V the pull-ups therefore run 77 mV below their own threshold. ``doc/supplies.rst``, which ``ulv-netdelay report`` writes from ``build/supplies.json``, gives every threshold, margin and on current.
 
-``ss_n40C_1v28`` is the lowest-voltage corner that the kit ships. It is characterised at exactly that corner's process, supply and temperature and compared with that corner's tables. Its library is written, but the corner stands in ``signoff/ulv_netdelay.toml`` without a library and is listed in ``signoff/pending``, because its kit median misses 10 % (see Kit corner study). The derived corners have no kit tables, so the sign-off reports its reference check there as not compared, with the reason.
+``ss_n40C_1v28`` is the lowest-voltage corner that the kit ships. It is characterised at exactly that corner's process, supply and temperature and compared with that corner's tables. Its kit median misses 10 % (see Kit corner study), so the corner stands in ``signoff/ulv_netdelay.toml`` without a library and is listed in ``signoff/pending``. ``ulv-netdelay run`` still characterises it for the study, and its library is written only as ``build/study/ss_n40C_1v28/unsigned_ulv_netdelay_ss_n40C_1v28.lib``, whose first line says that it is not signed off and why. CI runs ``ulv-netdelay run --signed``, which leaves the corner out. The derived corners have no kit tables, so the sign-off reports its reference check there as not compared, with the reason.
 
 Library names follow the kit (``ulv_netdelay_tt_025C_1v80``), and cell names keep the kit's names so that the sign-off can compare them with the kit's tables.
 
@@ -146,7 +146,7 @@ Deck templates are plain ngspice decks in ``ulv_netdelay/decks/``, each with a t
      - one state of the data inputs with the output disabled, both edges of a ramp on the output
      - ``tran`` per edge
    * - ``pincap.sp`` with ``pincap_point.sp``
-     - one input pin and edge, at every state of the other inputs
+     - every input pin and edge of one cell, at every state of the other inputs
      - ``tran`` per state
    * - ``leakage.sp`` with ``leakage_point.sp``
      - every input state of one cell
@@ -204,15 +204,17 @@ The runner writes each deck to ``build/decks/`` under the first 16 digits of its
    * - ``itl4``
      - 200
    * - breakpoints
-     - the two corners of the input ramp
+     - the two corners of the input ramp, and seven more that cut the ramp into eight equal parts where the ramp is shorter than half the expected output slew
    * - maximum step
-     - one twentieth of the expected output slew, or of the input ramp when that is shorter. A point with no expected slew yet takes one four-hundredth of its stop time.
+     - one twentieth of the expected output slew, or of the input ramp when the ramp is between half and one expected slew long. A point with no expected slew yet takes one four-hundredth of its stop time.
    * - stop time
      - the later of the ramp's end and the input's 50 % point plus the expected delay, plus four expected slews and 2 ps
    * - settled
      - at the stop time the output lies within 1 % of VDD of its final rail
    * - unsettled point
      - run again with four times the stop time, at most four times, after which the cell fails
+
+A fast ramp into a large load used to take a twentieth of the ramp as its step for the whole output edge, up to 8600 steps a transient at ``tt_025C_0v82``. ngspice cuts its step at a breakpoint to a tenth of the distance to the next one and then doubles it, so the seven extra breakpoints hold the step to at most a twentieth of the ramp while the input moves, and the output's own step applies after it. The breakpoints are the corners of a source ``vsteps`` that drives nothing. A slow ramp into a small load still takes the output's step for the whole ramp. A window around the expected output edge would avoid that, but the expected delay of such points, from the screening runs, lay up to 15 output slews from the measured one for ``a222oi_1`` at ``tt_025C_1v80`` (12 at the 95th percentile, read from the decks of one characterisation of the cell), so a window would often miss the edge.
 
 The expected delay and slew of a grid point come from the screening runs at the four grid corners, looked up as in ``table.py``. Before screening they come from a drive resistance of 1.5 x VDD over the same smaller on current, into the load plus 5 fF, which only seeds the stop time. Limits are counts (steps, iterations, reruns), never seconds.
 
@@ -251,7 +253,7 @@ Each input pin gets one timing group per sense, as the kit writes them. A pin wh
 
 Side states are screened first. Every state, with both input edges, is simulated at the four corners of the grid and at its centre (the middle slew and the middle load). For each timing group and output edge, the states that are slowest at any of those five points are kept, and only they are run on the whole grid. At each grid point the table takes the slowest kept state by delay, and its slew and energy come from that same state. Ties keep the first state. Taking the slowest of the input combinations that switch the output follows the thesis, section 3.5.1 (Gate Delay Estimation). The tables are written without ``when``, and ``build/lib/CORNER.json`` lists the kept states of each group.
 
-All the side states and input edges of one cell that a step of the characterisation asks for share one deck, so a cell pays one model parse a step. An enable deck of a three-state arc holds one state only, because it sets the output's start with ``.ic``, which cannot change between points.
+All the side states and input edges of one cell that a step of the characterisation asks for share decks of at most 200 points, dealt out in turn, so a step pays one model parse for every 200 points and a long step keeps both cores busy when it is the last one running. An enable deck of a three-state arc holds one state only, because it sets the output's start with ``.ic``, which cannot change between points.
 
 Three-state cell
 ----------------
@@ -325,7 +327,7 @@ Capacitance, leakage and energy
    * - quantity
      - definition
    * - pin capacitance
-     - charge delivered by the input source over the run, divided by VDD, with the input ramp at the middle slew of the index and 0.5 fF on the output. Every state of the other inputs is run, the output must settle, and the largest charge for each pin and input edge is kept. ``rise_capacitance`` and ``fall_capacitance`` are written with their mean as ``capacitance``.
+     - charge delivered by the input source over the run, divided by VDD, with the input ramp at the middle slew of the index and 0.5 fF on the output. Every state of the other inputs is run, the output must settle, and the largest charge for each pin and input edge is kept. The run ends after the input's 50 % point by twice the longest delay plus four slews that the cell's arcs gave at that slew and load, and a point whose output has not settled by then is run again for the drive-resistance estimate (40 x 1.5 x VDD over the smaller on current x 10 fF), which used to be every point's stop time. ``rise_capacitance`` and ``fall_capacitance`` are written with their mean as ``capacitance``.
    * - leakage
      - VDD times the current from ``VPWR`` at the DC operating point of each input state, written as ``leakage_power`` with a ``when`` for the state. ``cell_leakage_power`` is the mean over the states.
    * - internal energy
@@ -338,9 +340,9 @@ The load's whole C_load x VDD² is taken from the rising edge, so the sum of ris
 Liberty file
 ------------
 
-``ulv-netdelay characterise`` stores each cell's results as ``build/lib/CORNER/CELL.pickle`` and then writes the corner's library from every stored cell. ``ulv-netdelay characterise --corner C CELL`` characterises one cell again and rewrites the library, and ``ulv-netdelay liberty`` rewrites a corner's library from the stored cells without simulating.
+``ulv-netdelay characterise`` stores each cell's results as ``build/lib/CORNER/CELL.pickle``, written aside and renamed, and then writes the corner's library from every stored cell that ``signoff/pending`` does not leave out. A line on standard error reports each cell as it finishes, with its tables, grid, points run and ngspice CPU time. ``ulv-netdelay characterise --corner C CELL`` characterises one cell again and rewrites the library, and ``ulv-netdelay liberty`` rewrites a corner's library from the stored cells without simulating.
 
-``liberty.py`` writes one library per corner. The header holds the units, thresholds and derate of the kit header, one ``operating_conditions`` group for the corner, a ``voltage_map`` for each supply pin, one delay and one energy template for each grid shape, and one ``disable_N`` template for each disable table length. Each cell holds its area, its leakage, its four supply pins, each input pin with its capacitances, and the output pin with its function, ``max_capacitance`` and ``max_transition``, and for a three-state output also ``three_state`` and ``capacitance``. Each timing group carries ``related_pin``, ``timing_sense``, ``timing_type``, ``cell_rise``, ``cell_fall``, ``rise_transition`` and ``fall_transition``. ``index_1`` is the input slew and ``index_2`` the total output capacitance.
+``liberty.py`` writes one library per corner. The header holds the units, thresholds and derate of the kit header, one ``operating_conditions`` group for the corner, a ``voltage_map`` for each supply pin, one delay and one energy template for each grid shape, and one ``disable_N`` template for each disable table length. Each cell holds its area, its ``cell_footprint`` (read from the kit's own Liberty), its leakage, a ``pg_pin`` group for each of ``VPWR``, ``VGND``, ``VPB`` and ``VNB`` in the kit's form (``pg_type``, ``voltage_name``, and ``related_bias_pin`` on ``VPWR`` and ``VGND``), each input pin with its capacitances, and the output pin with its function, ``power_down_function`` (``(!VPWR + VGND)``), ``max_capacitance`` and ``max_transition``, and for a three-state output also ``three_state`` and ``capacitance``. Every signal pin carries ``related_power_pin : VPWR`` and ``related_ground_pin : VGND``, and the header sets ``in_place_swap_mode : match_footprint``. Each timing group carries ``related_pin``, ``timing_sense``, ``timing_type``, ``cell_rise``, ``cell_fall``, ``rise_transition`` and ``fall_transition``. ``index_1`` is the input slew and ``index_2`` the total output capacitance.
 
 Kit corner study
 ----------------
@@ -487,7 +489,7 @@ Command-line steps
    * - ``ulv-netdelay report``
      - writes ``doc/supplies.rst`` from ``build/supplies.json``
    * - ``ulv-netdelay characterise [--corner NAME] [CELL ...]``
-     - characterises the six cells, or those named, at every corner or those named, and writes each corner's library and ``build/lib/CORNER.json``. The derived corners are known once ``build/supplies.json`` exists.
+     - characterises the six cells, or those named, at every corner or those named, stores each cell, and writes each corner's library and summary from every cell stored for it. It names the cells left out and those not stored yet, and exits 0 when every cell asked for is stored. The derived corners are known once ``build/supplies.json`` exists.
    * - ``ulv-netdelay liberty [--corner NAME]``
      - rewrites the libraries from the stored cells
    * - ``ulv-netdelay bench [--corner NAME] [CELL ...]``
@@ -501,11 +503,11 @@ Command-line steps
    * - ``ulv-netdelay check kitarcs [--corner NAME] [--lib FILE] [CELL ...]``
      - the ``kitarcs`` check
    * - ``ulv-netdelay check drivingpoint [--corner NAME ...]``
-     - the ``drivingpoint`` check, by default at every corner but ``ss_n40C_1v28``
+     - the ``drivingpoint`` check, by default at every corner that ``signoff/pending`` does not leave out
    * - ``ulv-netdelay check readers``
      - the ``readers`` check
-   * - ``ulv-netdelay run``
-     - ``extract``, ``supplies``, ``report``, ``characterise`` at every corner, ``nets``, ``reduce`` and ``report`` again
+   * - ``ulv-netdelay run [--signed]``
+     - ``extract``, ``supplies``, ``report``, ``characterise`` at every corner (with ``--signed`` only those that ``signoff/pending`` does not leave out), ``nets``, ``reduce`` and ``report`` again, and a list of the files written and of the parts left out
 
 ``kitarcs`` and ``drivingpoint`` print one line per item, the worst item and a last line ``NAME: PASS`` or ``NAME: FAIL``. ``readers`` stops at the first file that fails and names it. Every check exits with 1 on a failure.
 
@@ -582,6 +584,8 @@ The sign-off is the machine's ``signoff`` command, run as ``signoff run signoff/
      - The committed netlists and layouts equal those built again.
    * - faults
      - Each planted fault turns a passing item into a failing one.
+
+``signoff/pending`` is the one record of what is left out, and the library writer reads it (``liberty.left_out``). A row ``ulv_netdelay:liberty:CELL/CORNER/present`` keeps the cell out of that corner's library, and a row ``ulv_netdelay:liberty:CORNER/present`` keeps the corner's library out of ``build/lib/`` and writes it as a study copy under ``build/study/CORNER/``. Removing a row puts the part back at the next ``characterise`` or ``liberty``. A row without a reason, a repeated key, or a library row that names no known cell or no corner of the form ``tt_025C_1v80`` stops the step with the file and line.
 
 These limits are the specification's and are never widened. The project's tighter bound for pin capacitance, leakage and energy is not set yet. A cell, arc or corner that misses an accuracy gate is left out of the signed-off configuration and listed in ``signoff/pending`` with its measured error, and an accuracy gate itself is never listed as pending. Rows whose key starts with ``ulv_netdelay:`` are the sign-off's, rows that start with ``build:`` name parts that are not built yet, and rows that start with ``miss:`` name a known fault of a tool that the design avoids.
 

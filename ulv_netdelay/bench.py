@@ -76,10 +76,12 @@ def bench_corner(corner_name, cells):
 
 
 def parse_cpu(characteriser):
-    """CPU of one deck that reads the models and the cell and runs nothing, the fixed cost of every deck."""
+    """CPU of a deck that reads the models and the cell and solves one operating point, the fixed cost of
+    every deck; ngspice refuses a batch run with no analysis."""
     from .characterise import _deck_head
 
-    head = _deck_head(characteriser.view, characteriser.corner, f"{characteriser.view.name} parse only "
-                      f"{characteriser.corner.name}", "parse.sp")
+    view = characteriser.view
+    head = _deck_head(view, characteriser.corner, f"{view.name} parse only {characteriser.corner.name}", "parse.sp",
+                      sources="\n".join(f"v{name.lower()} {name.lower()} 0 0" for name in view.inputs))
     output = runner.simulate(runner.fill("parse.sp", **head), ["parsed"])
     return output["_stats"]["cpu"]
