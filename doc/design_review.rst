@@ -83,6 +83,26 @@ The design review of the plan found the faults below. Each was shown with a fail
      - Nets are drawn as metal-resistor-layer segments of at most 20 um joined by plain links, and ``ext2spice resistor tee on`` writes a distributed T ladder.
      - The nets of ``layout/nets.py``. ``tests/test_nets.py`` requires the total R within 2 % of the kit model and the total C within 2 % of the plain-drawn trunk, which it meets at -0.05 %.
 
+Second round on the later steps
+-------------------------------
+
+A second round took the steps of the plan that were not built yet, and the ones that had changed, across the whole design. Each finding is entered here by the change that covers it.
+
+.. list-table:: Findings of the second round
+   :header-rows: 1
+   :widths: 5 8 32 32 23
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - covered by
+   * - R19
+     - medium
+     - The CI budget. The characterisation took 5060 s of one-thread ngspice CPU, which needs at least 42 minutes on two cores, and the three signed corners held 77 % of the points run. The characterisation alone would take at least 32 minutes, and CI at least 54 with the later steps still to come.
+     - CI runs ``ulv-netdelay run --signed``, so the corner that ``signoff/pending`` leaves out is not characterised there. A fast input ramp into a slow output edge takes the output's own step, with breakpoints that keep the step fine across the ramp. The input capacitance of a cell is one deck, whose runs stop twice the slowest arc after the edge instead of at a fixed drive-resistance estimate. A long step is dealt out over decks of at most 200 points, so the last deck of a step does not leave a core idle. No point and no target changed.
+     - ``ulv-netdelay bench`` on the three signed corners (``ULV_JOBS=2 taskset -c 2,3``) took 3030 s of ngspice CPU and 19.3 million time steps at commit ``fa07f6e``, and 2149 s and 10.6 million at commit ``78d0806``, with the same grids and points for every cell. CI (``.ci/run`` in a fresh clone with an empty HOME, ``taskset -c 0,1``) took 44 min 6 s at ``fa07f6e``, of which 36 min 5 s were characterisation, and 25 min 26 s at ``0b243bb``, of which 17 min 35 s were characterisation. ``tests/test_timestep.py`` holds the new layout's delays and slews of ``nand3_1`` and ``ebufn_4`` within 0.5 % of the old layout's, and their energies within 2 %.
+
 Cases from the second review
 ----------------------------
 

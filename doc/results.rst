@@ -229,58 +229,119 @@ there. The wire-share runs that answer this properly are not built yet.
 Cost
 ----
 
-``ulv-netdelay bench`` with two workers on two cores (``ULV_JOBS=2 taskset -c 2,3``) at commit ``9810d3b``
-characterised every cell at every corner from an empty cache, one cell after another. That layout ran one deck
-for each pin and input edge.
+``ulv-netdelay bench`` characterised every cell at the three signed corners from an empty cache, one cell after
+another, with two workers on two cores (``ULV_JOBS=2 taskset -c 2,3 ulv-netdelay bench --corner tt_025C_1v80
+--corner tt_025C_0v82 --corner tt_025C_0v49``). It was run at commit ``fa07f6e``, before the deck changes of
+the second review's finding R19, and at commit ``78d0806``, after them. Every cell kept its grid and its count
+of points run at every corner, and the whole bench went from 3030 s to 2149 s of ngspice CPU time, from 19.3
+to 10.6 million time steps, and from 2756 s to 1471 s of wall time. The parse share is the CPU time of a deck
+that only reads the models and the cell and solves one operating point (0.36 s for ``a222oi_1``), times the
+number of decks, over the cell's ngspice CPU time.
 
-.. list-table:: ngspice CPU time by corner and cell, in seconds (``ulv-netdelay bench``, commit ``9810d3b``)
+.. list-table:: ngspice CPU time per point run, in ms, before and after (``ulv-netdelay bench``, commits ``fa07f6e`` and ``78d0806``)
    :header-rows: 1
 
    * - cell
      - ``tt_025C_1v80``
-     - ``ss_n40C_1v28``
+     - ``tt_025C_0v82``
+     - ``tt_025C_0v49``
+     - points run (all three)
+   * - inv_2
+     - 28.4 to 26.2
+     - 24.7 to 17.6
+     - 24.5 to 18.4
+     - 5502
+   * - nand3_1
+     - 42.0 to 26.1
+     - 29.8 to 23.4
+     - 35.4 to 22.6
+     - 6060
+   * - a222oi_1
+     - 73.6 to 56.4
+     - 105.6 to 59.5
+     - 61.4 to 39.5
+     - 13830
+   * - mux2i_2
+     - 83.6 to 59.9
+     - 114.8 to 74.8
+     - 62.4 to 57.2
+     - 10800
+   * - ebufn_4
+     - 131.1 to 90.2
+     - 200.8 to 141.7
+     - 127.5 to 95.2
+     - 2936
+   * - buf_8
+     - 119.7 to 117.7
+     - 173.6 to 136.9
+     - 125.8 to 111.9
+     - 1248
+
+.. list-table:: Time steps a transient before and after, and the share of model parsing after (``ulv-netdelay bench``, commits ``fa07f6e`` and ``78d0806``)
+   :header-rows: 1
+
+   * - cell
+     - ``tt_025C_1v80``
      - ``tt_025C_0v82``
      - ``tt_025C_0v49``
    * - inv_2
-     - 32
-     - 36
-     - 88
-     - 58
+     - 312 to 260 steps, parse 30 %
+     - 571 to 212 steps, parse 22 %
+     - 367 to 190 steps, parse 23 %
    * - nand3_1
-     - 65
-     - 109
-     - 105
-     - 100
+     - 358 to 189 steps, parse 17 %
+     - 458 to 205 steps, parse 18 %
+     - 370 to 186 steps, parse 20 %
    * - a222oi_1
-     - 369
-     - 514
-     - 503
-     - 482
+     - 371 to 232 steps, parse 5 %
+     - 680 to 308 steps, parse 6 %
+     - 427 to 242 steps, parse 8 %
    * - mux2i_2
-     - 226
-     - 473
-     - 446
-     - 454
+     - 314 to 228 steps, parse 7 %
+     - 488 to 276 steps, parse 5 %
+     - 424 to 220 steps, parse 4 %
    * - ebufn_4
-     - 107
-     - 218
-     - 159
-     - 151
+     - 405 to 299 steps, parse 22 %
+     - 660 to 405 steps, parse 22 %
+     - 462 to 344 steps, parse 14 %
    * - buf_8
-     - 63
-     - 89
-     - 90
-     - 72
+     - 436 to 388 steps, parse 13 %
+     - 755 to 485 steps, parse 15 %
+     - 533 to 375 steps, parse 21 %
 
-The whole bench took 5060 s of ngspice CPU time in 1721 decks and 54977 transients (25.8 million time steps,
-470 steps a transient), 2887 s of wall time, and ngspice held 88 % of the two cores. A time step cost 61 to
-97 us for ``inv_2``, 165 to 284 us for ``a222oi_1`` and ``mux2i_2`` and 219 to 343 us for ``ebufn_4`` and
-``buf_8``, whose extracted netlists are the largest. ``a222oi_1`` and ``mux2i_2`` took 69 % of the time.
+Most of the saving comes from fast input ramps into large loads, which used to take a twentieth of the ramp as
+their step for the whole output edge (up to 8600 steps a transient at ``tt_025C_0v82``). The time per step rose
+from 157 us to 203 us over the whole bench. ``buf_8`` gained least. Slow ramps into small loads still take the output's step across the whole ramp
+(see Decks and runs in the design). ``inv_2`` keeps a parse share of 22 % to 30 %, because its points are cheap
+and the refinement steps run one after another.
 
-CI (``.ci/run`` in a fresh clone with an empty HOME, ``taskset -c 0,1``) took 54 min 35 s at commit
-``97ab26f``, of which the characterisation of the four corners was 42 min and the sign-off with its five
-planted faults 8 min (the faults alone 374 s). That is 9.6 min past the 45-minute target and within the
-60-minute limit. The characterisation then changed in two ways that left the compared table values unchanged:
-the states of one cell share a deck in each step, and each point drops its plot with ``destroy all``. With them
-``a222oi_1`` at the nominal corner took 239 s of CPU time against 368 s in the bench above, and
-``nand3_1`` 47 s against 65 s.
+The table values did not move beyond the runner's own step error. The full tables of ``nand3_1`` and
+``ebufn_4`` at ``tt_025C_1v80`` from the two layouts agree within 0.10 % and 0.30 % in delay, 0.13 % and
+0.20 % in slew, and 1.2 % and 1.4 % in internal energy, and their pin capacitances within 0.4 %. For
+comparison, a step eight times finer moved the old layout's delays and slews of ``a222oi_1`` by up to 0.28 %.
+``tests/test_timestep.py`` keeps this as a test at the grid corners of both cells.
+
+.. list-table:: CI on two cores (``.ci/run`` in a fresh clone with an empty HOME, ``taskset -c 0,1``)
+   :header-rows: 1
+
+   * - part
+     - commit ``fa07f6e``
+     - commit ``0b243bb``
+   * - install and unit tests
+     - 1 min 44 s
+     - 1 min 27 s
+   * - characterisation
+     - 36 min 5 s (four corners)
+     - 17 min 35 s (the three signed corners)
+   * - own checks
+     - 1 min 15 s
+     - 1 min 0 s
+   * - sign-off
+     - 4 min 43 s, of which the faults 240 s
+     - 5 min 10 s, of which the faults 268 s
+   * - total
+     - 44 min 6 s
+     - 25 min 26 s
+
+The main job, ``ulv-netdelay run`` at all four corners, took 25 min 5 s on two cores (``taskset -c 4,5``,
+commit ``0b243bb``, install included).
