@@ -10,7 +10,7 @@ Every figure comes from the project's own ngspice 45 runs on netlists that the p
 
 The package is written in Python. It fills SPICE deck templates, runs ngspice in batch mode from a process pool on one machine, reads the result lines that each deck prints, and caches each result under a hash of the deck and of every file that the deck reaches. Timing and sign-off are left to OpenSTA, Yosys and the machine's ``signoff`` command.
 
-All six cells are characterised at all four corners, and a library is written for each corner that ``signoff/pending`` does not leave out. The twelve test nets are drawn, extracted and reduced, and each is written as a detailed and a reduced SPEF file. Three of the project's own checks are built (``kitarcs``, ``drivingpoint`` and ``readers``), and five planted faults run in the sign-off. The driver models and playback, wire share, Monte Carlo and sigma, the adder, SDF and timed paths, the RC extraction study and the reports are not built yet, nor are the level shifters and the ranking of the next release. Each stands in ``signoff/pending`` as a row, and a row is removed by the change that builds it.
+All six cells are characterised at all four corners, and a library is written for each corner that ``signoff/pending`` does not leave out. The twelve test nets are drawn, extracted and reduced, and each is written for each driver cell as a detailed SPEF file and, at each signed corner, a reduced one. Four of the project's own checks are built (``kitarcs``, ``drivingpoint``, ``readers`` and ``stages``), and six planted faults run in the sign-off. The driver models and playback, wire share, Monte Carlo and sigma, the adder, SDF and timed paths, the RC extraction study and the reports are not built yet, nor are the level shifters and the ranking of the next release. Each stands in ``signoff/pending`` as a row, and a row is removed by the change that builds it.
 
 Data flow
 ---------
@@ -52,8 +52,8 @@ Data flow
      - ``build/nets/drawn/NET.mag``, ``build/nets/drawn/NET.spice``
      - Magic 8.3
    * - ``reduce``
-     - ``tests/cases/nets/NET.spice``, the kit's resistor models, the nominal library
-     - ``build/spef/NET.spef``, ``build/spef/NET_pi.spef``, ``build/spef/NET.v``, ``build/nets/reduced_tt_025C_1v80.json``
+     - ``tests/cases/nets/NET.spice``, the kit's resistor models, the libraries of the signed corners, ``signoff/pending``
+     - ``build/spef/DRIVER/NET.spef``, ``build/spef/DRIVER/NET.v``, ``build/spef/DRIVER/CORNER/NET_reduced.spef``, ``build/nets/reduced_CORNER.json``
      - ngspice 45, scipy
    * - ``check``
      - the libraries, the nets, the SPEF files
@@ -152,7 +152,7 @@ Deck templates are plain ngspice decks in ``ulv_netdelay/decks/``, each with a t
      - every input state of one cell
      - ``op`` per state
    * - ``stage.sp`` with ``stage_probe.sp``
-     - many instances of one driver cell from one input ramp, each with its own load
+     - many driver instances, each with its own driver cell, input edge and load, fed from one rising and one falling input ramp
      - one ``tran``
    * - ``sweep.sp``
      - one device at one \|VDS\|
@@ -433,36 +433,43 @@ Reduction and SPEF
      - minus the first moment of each sink's voltage transfer function
    * - D2M
      - ln 2 x m1² / sqrt(m2) for each sink
+   * - star
+     - the pi of the wire alone, and from its far node one resistor to each sink k, R_k = (T_k - R (C_far + ΣC_pin)) / C_pin,k, where T_k is the Elmore delay of sink k in the whole net with a pin capacitance C_pin at every sink
 
 For the uniform long trunk the pi's resistance is 0.48 of the total resistance, and its far capacitor holds 0.833 of the total capacitance. ``ulv-netdelay reduce`` gives 26.0 fF, 1160 ohm and 130.0 fF for the wire of ``met2_2000_fo1``.
 
-``spef.py`` writes two IEEE 1481 files per net, in the Liberty's units (1 NS, 1 PF, 1 KOHM), with a small Verilog netlist (``build/spef/NET.v``) in which an ``inv_2`` named ``drv`` drives the net and an ``inv_2`` named ``snkN`` receives it at each sink. Internal nodes are renamed ``NET:k``.
+``spef.py`` writes IEEE 1481 files in the Liberty's units (1 NS, 1 PF, 1 KOHM). A file names the driver's output pin (``Y`` of ``inv_2``, ``X`` of ``buf_8``), so every file is written once for each driver cell, together with a Verilog testbench (``build/spef/DRIVER/NET.v``) in which the driver is the instance ``drv`` and an ``inv_2`` named ``snkN`` receives the net at each sink. Internal nodes are renamed ``NET:k``.
 
 .. list-table:: SPEF files
    :header-rows: 1
-   :widths: 20 12 48 20
+   :widths: 30 44 26
 
    * - file
-     - net
      - holds
-     - ``PIN_CAP``
-   * - ``NET.spef``
-     - ``*D_NET``
-     - every resistor and grounded capacitor of the wire alone
-     - ``NONE``
-   * - ``NET_pi.spef``
-     - ``*R_NET``
-     - ``*C2_R1_C1`` pi model of the net loaded at each sink, and each sink's Elmore delay as ``*RC`` in ``*LOADS``
-     - ``INPUT_ONLY``
+     - written for
+   * - ``build/spef/DRIVER/NET.spef``
+     - every resistor and every grounded capacitor of the extracted wire, with the resistances at the nominal corner's temperature
+     - every corner
+   * - ``build/spef/DRIVER/CORNER/NET_reduced.spef``
+     - the star: C_near on the driver pin, the pi resistance to a star node that holds C_far, and one resistor from the star node to each sink pin
+     - each signed corner, with that corner's resistances and ``inv_2`` input capacitance
 
-OpenSTA 3.1 takes the pi model of an ``*R_NET`` to include the receivers' pin capacitance. It subtracts the Liberty pins from a pi of the wire alone, and drops one that is smaller without a message. The reduced file is therefore written with the ``inv_2`` pin capacitance of the nominal library at every sink, and is tied to ``tt_025C_1v80``. This departs from the plan, in which both files held the wire alone and did not depend on the supply. The detailed file still holds the wire alone, and OpenSTA adds the Liberty pins to it.
+Both files are ``*D_NET`` nets of the wire alone, with ``*DESIGN_FLOW "PIN_CAP NONE"``. OpenSTA adds the receivers' Liberty pins itself, with the rise capacitance on a rising output and the fall capacitance on a falling one, and reduces each file to a pi and a set of Elmore delays on both edges. A capacitor of zero value, such as Magic writes on the plain-metal links, is left out, and ``*DATE`` holds the time of writing in UTC.
+
+Each star resistor is sized so that the sink's Elmore delay through the star, with the pins in place, equals the Elmore delay of the whole net. The sizing depends on the pin capacitance, so the reduced file is written for each signed corner with the ``capacitance`` of the ``inv_2`` input pin in that corner's library. A star element that would come out zero or negative is a miss of the reduction for that net and corner, and it is never clipped. ``reduce`` then writes no reduced file for the net at that corner and records the miss with its value in ``build/nets/reduced_CORNER.json``. A star misses when the pins outweigh the wire and a sink lies much closer to the driver than the pi's resistance, as in the three-sink case ``tests/cases/rc/fanout3.spice``. No drawn net misses at the three signed corners.
+
+A row ``spef:reduced/CORNER/present`` in ``signoff/pending`` keeps the reduced files of that corner from being written, and a row ``spef:detailed/CORNER/present`` keeps the detailed files out of the checks at that corner. A reduced file that misses a check at a corner is listed under that key with its worst error.
+
+The reduced file was first written as an ``*R_NET``, with the pi at the driver and each sink's Elmore delay under ``*LOADS``. OpenSTA 3.1 saves the one reduced parasitic of an ``*R_NET`` under the rise transition only, as a comment in its SPEF reader says, and ``report_dcalc`` shows no pi for a falling output, only the pin capacitance. Nets that the project never drew were extracted, reduced and written with the project's code, and timed in OpenSTA from the ``tt_025C_1v80`` library against direct ngspice runs of the same stages. The ``*R_NET`` files were right at every rising output and 11 % to 93 % early at every falling one, while the detailed files with OpenSTA's default calculator (``dmp_ceff_elmore``) lay within -5.2 % to +2.6 % at every sink. The star is a ``*D_NET``, so OpenSTA reduces it as it does the detailed file. ``tests/test_spef.py`` times it through OpenSTA on both output edges against each sink's Elmore delay, and ``readers`` fails a file for which OpenSTA shows no pi at the driver on one of the two edges.
 
 OpenSTA 3.1 reads a ``*D_NET`` mesh as a tree and drops the resistor that closes each loop. ``tests/test_spef.py`` keeps this as a strict expected failure, and ``signoff/pending`` lists it as ``miss:spef:mesh``. Every drawn net is a tree.
 
 Stage decks
 -----------
 
-``stage.py`` puts many instances of one driver cell into one transient, all fed by the same input ramp, each driving its own load (a lumped capacitor, a pi, or a full extracted net with its pin loads). Each instance measures delay and slew at its output pin and at any probe node. A deck whose output has not settled is run again with four times the stop time, at most four times. ``tests/test_stage.py`` requires a stage delay and slew within 1 % of the arc deck's at the same slew and load.
+``stage.py`` puts many driver instances into one transient, each driving its own load (a lumped capacitor, a pi, or a full extracted net with pin loads or with real receiving cells). Each stage names its driver cell and input edge, or takes the deck's. A deck holds one input source for each edge in use (``in_rise`` and ``in_fall``), both with the same ramp, and includes the netlist of every driver cell and of every other cell placed in the loads. Each instance measures delay and slew at its output pin and at any probe node. A deck whose output has not settled is run again with four times the stop time, at most four times. ``tests/test_stage.py`` requires a stage delay and slew within 1 % of the arc deck's at the same slew and load, and ``tests/test_stages.py`` requires a deck with both drivers and both edges to give each stage's delay within 0.1 % of a deck of that stage alone.
+
+The largest time step is a twentieth of the input ramp, but at least the stop time over 5000, as ``drivingpoint`` uses it. When every stage of a deck gives its expected output slew, the step is instead the fastest of these slews over a count that the caller sets (20 in the arc decks), with the breakpoints of the arc decks across a short input ramp.
 
 Cache
 -----
@@ -499,17 +506,19 @@ Command-line steps
    * - ``ulv-netdelay nets``
      - draws and extracts the twelve nets into ``build/nets/drawn/``
    * - ``ulv-netdelay reduce``
-     - pi, Elmore and D2M of every net at ``tt_025C_1v80``, and its SPEF files
+     - pi, Elmore and D2M of every net at each signed corner, and its SPEF files
    * - ``ulv-netdelay check kitarcs [--corner NAME] [--lib FILE] [CELL ...]``
      - the ``kitarcs`` check
    * - ``ulv-netdelay check drivingpoint [--corner NAME ...]``
      - the ``drivingpoint`` check, by default at every corner that ``signoff/pending`` does not leave out
    * - ``ulv-netdelay check readers``
      - the ``readers`` check
+   * - ``ulv-netdelay check stages [--corner NAME ...] [--calculator NAME]``
+     - the ``stages`` check, by default at every corner that ``signoff/pending`` does not leave out. With ``--calculator arnoldi`` or ``dmp_ceff_two_pole`` the same table is printed for that OpenSTA delay calculator and is not judged.
    * - ``ulv-netdelay run [--signed]``
      - ``extract``, ``supplies``, ``report``, ``characterise`` at every corner (with ``--signed`` only those that ``signoff/pending`` does not leave out), ``nets``, ``reduce`` and ``report`` again, and a list of the files written and of the parts left out
 
-``kitarcs`` and ``drivingpoint`` print one line per item, the worst item and a last line ``NAME: PASS`` or ``NAME: FAIL``. ``readers`` stops at the first file that fails and names it. Every check exits with 1 on a failure.
+``kitarcs``, ``drivingpoint`` and ``stages`` print one line per item, the worst item and a last line ``NAME: PASS`` or ``NAME: FAIL``. ``stages`` also prints the worst sink for each corner, driver, SPEF form and input edge, and a check that cannot run prints ``stages: FAIL`` with the reason. ``readers`` stops at the first file that fails and names it. Every check exits with 1 on a failure.
 
 .. list-table:: Environment
    :header-rows: 1
@@ -552,10 +561,70 @@ The project's own checks are in ``ulv_netdelay/checks/``.
      - ``inv_2`` and ``buf_8`` driving each full extracted net, with the receivers' pin capacitance at every sink, against the same driver into the net's loaded pi. The driver-pin delay is compared at the corner's middle slew, for both input edges, at ``tt_025C_1v80``, ``tt_025C_0v82`` and ``tt_025C_0v49``. All stages of one driver and edge share one transient.
      - a delay differs by more than 5 % and by more than 2 ps
    * - ``readers``
-     - OpenSTA reading every SPEF file in ``build/spef/`` with its Verilog and the nominal library (``sta/read_spef.tcl``). OpenSTA's net capacitance must match the file's declared capacitance within 1 % (plus the rise to fall pin spread for the reduced file), and every sink must have an arrival.
-     - any warning or error line, an unannotated driver, or a capacitance or arrival missing
+     - OpenSTA reading every SPEF file of the signed corners with its testbench (``sta/read_spef.tcl``), a detailed file with the nominal library and a reduced file with its own corner's. On each output edge the driver's pi must hold the wire and the pins within 1 %, OpenSTA's wire capacitance must match the file's within 1 %, and every sink must have a rising and a falling arrival.
+     - any warning or error line, an unannotated driver, or a pi, capacitance or arrival missing or off
+   * - ``stages``
+     - OpenSTA's arrival at every sink pin (``snkK/A``) of each net's testbench, with ``inv_2`` and with ``buf_8`` as the driver, from each SPEF form and the corner's library with the default calculator (``dmp_ceff_elmore``), against a direct ngspice run of the same stage with real ``inv_2`` receivers. Both input edges are run at the index's first slew (the ``inv_2`` fan-out-of-one slew) and at its middle slew, at every signed corner. It is an accuracy gate.
+     - an arrival differs by more than 10 % at any sink and edge, or a SPEF, testbench, library or index file, ``sta`` or an arrival is missing, or OpenSTA prints a warning, an error or a line that the parser does not understand
 
 The receivers' pin capacitance in ``drivingpoint`` is the ``inv_2`` input capacitance of the corner's own library. At ``tt_025C_1v80`` the worst stage was -2.34 % (``inv_2``, input rising, ``met1_2000_fo3``), from ``ulv-netdelay check drivingpoint --corner tt_025C_1v80``.
+
+The direct run of a stage holds the driver's extracted netlist, the full extracted net with the kit's resistor values at the corner's temperature, and an ``inv_2`` from its extracted netlist at every sink with its output unloaded. The input is the straight ramp that the library assumes, and the delay runs from the input's 50 % point to the sink's 50 % point. A SPEF form that ``signoff/pending`` leaves out at a corner is not timed there.
+
+OpenSTA runs ``sta/stage_arrivals.tcl`` once for each SPEF file and corner. The script sets an input delay of 0 on ``din`` and each slew with ``set_input_transition``, and prints the rise and fall arrival of every sink pin with ``report_arrival``, of which the max column is taken. Every other line must belong to the ``report_parasitic_annotation`` listing, in which the driver pin must not appear. Each process uses one delay calculator, because OpenSTA 3.1 kept the reduction of ``arnoldi`` when ``set_delay_calculator`` switched to ``dmp_ceff_two_pole`` in the same process, and then reported the driver pin's arrival at every sink.
+
+The stages are sorted by their expected time and dealt out over decks of at most 16 stages and about 1200 time steps. The expected delay and output slew come from the driver's own tables at the lumped load, and the largest time step is a fortieth of the deck's fastest expected slew. One deck for all 48 stages of a corner and slew took 162 s at ``tt_025C_1v80`` and the fan-out-of-one slew. ngspice's expansion of the kit's transistor subcircuits grows faster than their count (30 s for that deck, 6.5 s for half of it), and every stage ran at the step of the fastest and to the stop time of the slowest. With the step at a twentieth of the slew, as in the arc decks, a ``buf_8`` sink at ``tt_025C_0v82`` came out 1.2 % early against the value that finer steps converge to, and at a fortieth it came out 0.5 % early. At every sink of the check a fortieth lies within 0.21 % of an eightieth.
+
+.. list-table:: Worst sink error of ``stages`` (OpenSTA against ngspice)
+   :header-rows: 1
+   :widths: 20 12 17 17 17 17
+
+   * - corner
+     - driver
+     - detailed, input rising
+     - detailed, input falling
+     - reduced, input rising
+     - reduced, input falling
+   * - ``tt_025C_1v80``
+     - ``inv_2``
+     - +13.89 %
+     - +5.80 %
+     - +13.90 %
+     - +5.80 %
+   * - ``tt_025C_1v80``
+     - ``buf_8``
+     - -5.33 %
+     - +1.73 %
+     - -5.15 %
+     - +1.74 %
+   * - ``tt_025C_0v82``
+     - ``inv_2``
+     - +10.09 %
+     - +14.98 %
+     - +10.09 %
+     - +14.98 %
+   * - ``tt_025C_0v82``
+     - ``buf_8``
+     - +7.06 %
+     - -1.12 %
+     - +7.06 %
+     - -1.12 %
+   * - ``tt_025C_0v49``
+     - ``inv_2``
+     - +8.95 %
+     - +15.36 %
+     - +8.95 %
+     - +15.36 %
+   * - ``tt_025C_0v49``
+     - ``buf_8``
+     - +5.81 %
+     - -1.01 %
+     - +5.81 %
+     - -1.01 %
+
+The figures are from ``ulv-netdelay check stages`` on a build of the three signed corners, which took 1 min 27 s on two cores with the resistor values already cached. ngspice took about 150 s of CPU time over 49 decks, and the 144 OpenSTA runs took 8 s. The check fails, with 42 of 1152 sinks past 10 %. Every miss is ``inv_2`` driving one of the two 20 um fan-out-3 nets at the fan-out-of-one slew, where OpenSTA is 10 % to 15 % late at all three sinks. With the ``inv_2`` input capacitance of the library placed as a capacitor at each sink instead of the receiving cells, the direct run agrees with OpenSTA within 1 % (40.12 ps against 40.13 ps for ``met2_20_fo3`` at ``tt_025C_1v80``, 1.758 us against 1.774 us at ``tt_025C_0v49``), while with real receivers it gives 35.2 ps and 1.538 us. The library's pin capacitance, which is the whole charge of an input edge at the middle slew, thus exceeds the charge that the receivers draw before the sink reaches 50 % on a fast edge.
+
+The reference calculators gave 86 sinks past 10 % with ``arnoldi`` (worst +24.5 %, ``inv_2`` with its input rising into ``met2_2000_fo3`` at ``tt_025C_1v80``) and 60 with ``dmp_ceff_two_pole`` (worst -11.5 %, ``buf_8`` with its input rising into ``met1_2000_fo3`` at ``tt_025C_1v80``). At the two low supplies the wire is too short against the drivers for the calculators to differ.
 
 The SDF and Yosys parts of ``readers``, ``playback``, ``paths`` and ``sigma`` are not built yet.
 
@@ -564,7 +633,7 @@ Sign-off
 
 The sign-off is the machine's ``signoff`` command, run as ``signoff run signoff/ulv_netdelay.toml`` from the project's root with the project's ``.venv/bin`` first on ``PATH``, as the README's test command sets it. Only a last line of SIGNOFF PASS means signed off. SIGNOFF OPEN means that everything that failed stands in ``signoff/pending``.
 
-``signoff/ulv_netdelay.toml`` includes the locked ``signoff/ulv_netdelay.limits.toml`` (kind ``models``, kit ``sky130hd``), names the four corners with their libraries (``ss_n40C_1v28`` without one), lists the six cells, points ``netlist`` at ``tests/cases/cells/{cell}.spice``, and declares three ``[[rebuilt]]`` entries (cell netlists, net netlists and net layouts) and five ``[[fault]]`` entries. The sign-off therefore simulates the same netlists that the characterisation used.
+``signoff/ulv_netdelay.toml`` includes the locked ``signoff/ulv_netdelay.limits.toml`` (kind ``models``, kit ``sky130hd``), names the four corners with their libraries (``ss_n40C_1v28`` without one), lists the six cells, points ``netlist`` at ``tests/cases/cells/{cell}.spice``, and declares three ``[[rebuilt]]`` entries (cell netlists, net netlists and net layouts) and six ``[[fault]]`` entries. The sign-off therefore simulates the same netlists that the characterisation used.
 
 .. list-table:: Sign-off checks
    :header-rows: 1
@@ -585,9 +654,9 @@ The sign-off is the machine's ``signoff`` command, run as ``signoff run signoff/
    * - faults
      - Each planted fault turns a passing item into a failing one.
 
-``signoff/pending`` is the one record of what is left out, and the library writer reads it (``liberty.left_out``). A row ``ulv_netdelay:liberty:CELL/CORNER/present`` keeps the cell out of that corner's library, and a row ``ulv_netdelay:liberty:CORNER/present`` keeps the corner's library out of ``build/lib/`` and writes it as a study copy under ``build/study/CORNER/``. Removing a row puts the part back at the next ``characterise`` or ``liberty``. A row without a reason, a repeated key, or a library row that names no known cell or no corner of the form ``tt_025C_1v80`` stops the step with the file and line.
+``signoff/pending`` is the one record of what is left out, and the library writer and ``reduce`` read it (``liberty.left_out``). A row ``ulv_netdelay:liberty:CELL/CORNER/present`` keeps the cell out of that corner's library, and a row ``ulv_netdelay:liberty:CORNER/present`` keeps the corner's library out of ``build/lib/`` and writes it as a study copy under ``build/study/CORNER/``. Removing a row puts the part back at the next ``characterise`` or ``liberty``. A row ``spef:FORM/CORNER/present`` leaves a SPEF form out at a corner, as described under Reduction and SPEF. A row without a reason, a repeated key, a library row that names no known cell, a SPEF row whose form is neither ``detailed`` nor ``reduced``, or a row with a corner not of the form ``tt_025C_1v80`` stops the step with the file and line.
 
-These limits are the specification's and are never widened. The project's tighter bound for pin capacitance, leakage and energy is not set yet. A cell, arc or corner that misses an accuracy gate is left out of the signed-off configuration and listed in ``signoff/pending`` with its measured error, and an accuracy gate itself is never listed as pending. Rows whose key starts with ``ulv_netdelay:`` are the sign-off's, rows that start with ``build:`` name parts that are not built yet, and rows that start with ``miss:`` name a known fault of a tool that the design avoids.
+These limits are the specification's and are never widened. The project's tighter bound for pin capacitance, leakage and energy is not set yet. A cell, arc or corner that misses an accuracy gate is left out of the signed-off configuration and listed in ``signoff/pending`` with its measured error, and an accuracy gate itself is never listed as pending. Rows whose key starts with ``ulv_netdelay:`` are the sign-off's, rows that start with ``spef:`` name a SPEF form left out at a corner with its measured error, rows that start with ``build:`` name parts that are not built yet, and rows that start with ``miss:`` name a known fault of a tool that the design avoids.
 
 .. list-table:: Reference check by corner
    :header-rows: 1
@@ -632,5 +701,8 @@ Each fault is a patch under ``tests/faults/`` whose first lines say that it is a
    * - ``wire_cap_scale``
      - every wire capacitance read 1000 times too large
      - ``drivingpoint`` at ``tt_025C_1v80``
+   * - ``spef_resistance_ohms``
+     - the SPEF writer writes resistances in ohms under the KOHM header. The SPEF files are written again.
+     - ``stages`` at ``tt_025C_1v80``
 
 The cache key covers the included netlists, so the rebuilt ``a222oi_1`` can never be served a clean cached result.

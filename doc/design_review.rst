@@ -30,8 +30,8 @@ The design review of the plan found the faults below. Each was shown with a fail
    * - R4
      - high
      - A pi SPEF that already holds the receiving pins is loaded twice by OpenSTA (the short met1 fan-out-3 net read as 29.7 fF against 16.3 fF), and one file per net cannot hold a pi that changes with the supply.
-     - The detailed SPEF file holds the wire alone, and OpenSTA adds the Liberty pins to it. OpenSTA 3.1 takes the pi of an ``*R_NET`` to include the pins, so the reduced file is written with the nominal corner's ``inv_2`` pin capacitance and is tied to that corner.
-     - ``spef.py`` writes the ``*D_NET`` of the wire alone. ``tests/test_spef.py`` compares OpenSTA's load on a net with the wire plus the Liberty pins, and shows that a reduced file of the wire alone fails ``readers``.
+     - Both SPEF files hold the wire alone, and OpenSTA adds the Liberty pins to them. The reduced file is a star ``*D_NET`` whose sink resistors are sized with the ``inv_2`` pin capacitance of one corner, so it is written for each signed corner.
+     - ``spef.py`` writes both files as ``*D_NET`` nets of the wire alone. ``tests/test_spef.py`` compares OpenSTA's load on a net with the wire plus the Liberty pins, and the driver's pi on each output edge with the same total.
    * - R5
      - none
      - The near-threshold and subthreshold corners would meet the kit reference check with no kit corner behind them.
@@ -135,4 +135,4 @@ Five further cases were found by reading the plan, and each was first given as a
    * - 5
      - The pi-model SPEF gives wrong sink delays (a far-node Elmore delay of 0.40 RC against 0.50 RC for a uniform line) and cannot tell three sinks apart.
      - fixed
-     - The calculation holds. The pi of a uniform line has a resistance of 0.48 and a far capacitor of 0.833 of the totals, which puts the far node's Elmore delay at 0.40 RC against 0.50 RC. The reduced file is written as ``*R_NET``, with the pi model for the driver and each sink's own Elmore delay in its ``*LOADS`` section. ``tests/test_spef.py`` reads a three-sink net back through OpenSTA and finds three different sink delays, each within 5 % of its Elmore delay.
+     - The calculation holds. The pi of a uniform line has a resistance of 0.48 and a far capacitor of 0.833 of the totals, which puts the far node's Elmore delay at 0.40 RC against 0.50 RC. The reduced file is a star ``*D_NET``, the pi of the wire with one resistor from its far node to each sink, sized so that each sink keeps its own Elmore delay with the pins in place. ``tests/test_spef.py`` reads a three-sink star back through OpenSTA and finds three different sink delays on each output edge, each within 5 % of its Elmore delay.

@@ -165,3 +165,36 @@ def test_garbled_pending_list_stops_the_corner_before_any_run(tmp_path, monkeypa
     monkeypatch.setattr(characterise, "corner_index", lambda name: pytest.fail("corner index run"))
     with pytest.raises(PendingError, match="has no reason"):
         characterise.characterise_corner(CORNER, ("inv_2",))
+
+
+@pytest.fixture(scope="module")
+def receivers():
+    """inv_2 into three real inv_2 receivers and into their library capacitance, both input edges."""
+    from ulv_netdelay.stage import Stage, cell_line, run_stages
+
+    slew, wire = 147e-12, 3e-15
+    capacitance = Characteriser("inv_2", CORNER, [slew], 1.5e-9).pin_capacitance(slew)["A"]
+    real = [cell_line("inv_2", f"r{k}_{{pin}}", ["{pin}", f"o{k}_{{pin}}"]) for k in range(3)]
+    results = {}
+    for in_edge, sink_edge in (("rise", "fall"), ("fall", "rise")):
+        lumped = {"whole": 3 * capacitance[sink_edge] + wire,
+                  "swapped": 3 * capacitance["rise" if sink_edge == "fall" else "fall"] + wire}
+        stages = [Stage("real", real + [f"cw_{{pin}} {{pin}} 0 {wire:.3e}"], expected=300e-12)]
+        stages += [Stage(name, [f"c_{{pin}} {{pin}} 0 {value:.4e}"], expected=300e-12) for name, value in lumped.items()]
+        output = run_stages([dict(driver="inv_2", corner_name=CORNER, in_edge=in_edge, slew=slew, stages=stages,
+                                  cells=("inv_2",))])[0]
+        results[in_edge] = {name: output[f"{name}__pin"][0] for name in ("real", "whole", "swapped")}
+    return results, capacitance
+
+
+@pytest.mark.parametrize("in_edge", ["rise", "fall"])
+def test_pin_capacitance_gives_the_delay_of_real_receivers(receivers, in_edge):
+    delays, _ = receivers
+    assert delays[in_edge]["whole"] == pytest.approx(delays[in_edge]["real"], rel=0.03)
+
+
+@pytest.mark.parametrize("in_edge", ["rise", "fall"])
+def test_pin_capacitance_edges_not_swapped(receivers, in_edge):
+    delays, capacitance = receivers
+    assert abs(capacitance["rise"] - capacitance["fall"]) > 0.1 * capacitance["fall"]
+    assert delays[in_edge]["swapped"] != pytest.approx(delays[in_edge]["real"], rel=0.03)

@@ -8,6 +8,7 @@ CORNERS = ["tt_025C_1v80", "ss_n40C_1v28", "tt_025C_0v82", "tt_025C_0v49"]
 LEFT_OUT = SimpleNamespace(
     corners={"ss_n40C_1v28": "left out: kit median 13.97 % against 10 % (six cells); see the study"},
     cells={("tt_025C_0v82", "ebufn_4"): "left out: enable rise slew 8.9 % short (9911 ps against 10870 ps)"},
+    spef={},
 )
 
 
@@ -100,7 +101,10 @@ def test_drivingpoint_defaults_to_signed_corners(stand_ins, monkeypatch):
 def test_run_summary_lists_files(tmp_path):
     written = [tmp_path / "lib" / f"ulv_netdelay_{name}.lib" for name in CORNERS[:2]]
     written += [tmp_path / "spef" / f"net{index}.spef" for index in range(6)]
-    text = cli.run_summary(written, SimpleNamespace(corners={}, cells={}))
+    text = cli.run_summary(written, SimpleNamespace(corners={}, cells={}, spef={}))
     assert f"libraries: {written[0]}, {written[1]}" in text
     assert f"SPEF: 6 in {tmp_path / 'spef'}/" in text
     assert text.endswith("left out (signoff/pending): none")
+    left = SimpleNamespace(corners={}, cells={}, spef={("tt_025C_0v49", "reduced"): "met2_2000_fo3 -7.1 % (stages)"})
+    assert cli.run_summary(written, left).endswith("left out (signoff/pending):\n"
+                                                   "  reduced SPEF at tt_025C_0v49: met2_2000_fo3 -7.1 %")

@@ -24,6 +24,16 @@ def test_rows_and_what_they_leave_out(tmp_path):
                                      {(CORNER, "buf_8"): "buf_8 slew 9 % short"})
 
 
+def test_spef_rows_leave_a_form_out_at_a_corner(tmp_path):
+    path = tmp_path / "pending"
+    path.write_text(f"{CELL_ROW}\nspef:reduced/tt_025C_0v49/present   met2_2000_fo3 -7.1 %\n"
+                    "spef:detailed/tt_025C_0v82/present   met1_2000_fo1 +6 %\n")
+    left = left_out(path)
+    assert left.spef == {("tt_025C_0v49", "reduced"): "met2_2000_fo3 -7.1 %",
+                         ("tt_025C_0v82", "detailed"): "met1_2000_fo1 +6 %"}
+    assert left.cells == {(CORNER, "buf_8"): "buf_8 slew 9 % short"} and left.corners == {}
+
+
 @pytest.mark.parametrize("row, says", [
     ("ulv_netdelay:liberty:tt_025C_1v80/present", "has no reason"),
     ("ulv_netdelay:liberty:tt_025C_1v80/absent   reason", "is neither"),
@@ -32,8 +42,12 @@ def test_rows_and_what_they_leave_out(tmp_path):
     ("ulv_netdelay:liberty:inv_2/tt_025C_1v80/present   reason", "none of the cells"),
     ("ulv_netdelay:liberty:tt_25C_1v8/present   reason", "is not a corner name"),
     ("build:adder   listed twice", "listed again"),
+    ("spef:reduced/tt_025C_1v80   reason", "is not spef:FORM/CORNER/present"),
+    ("spef:pi/tt_025C_1v80/present   reason", "FORM one of detailed, reduced"),
+    ("spef:reduced/tt_25C_1v8/present   reason", "is not a corner name"),
+    ("spef:reduced/tt_025C_1v80/present", "has no reason"),
 ], ids=["no reason", "neither form", "cell as corner", "unknown cell", "short cell name", "corner name",
-        "repeated key"])
+        "repeated key", "spef without present", "spef form", "spef corner name", "spef without reason"])
 def test_garbled_row_names_file_and_line(tmp_path, row, says):
     path = tmp_path / "pending"
     path.write_text(f"build:adder   not built yet\n{row}\n")

@@ -4,7 +4,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from ulv_netdelay.rcnet import NetError, parse_number, read_net
+from ulv_netdelay.rcnet import NetError, ReductionMiss, parse_number, read_net
 
 RC = Path(__file__).resolve().parent / "cases" / "rc"
 FANOUT3 = {"X0": 100.0, "X1": 50.0, "X2": 300.0, "X3": 50.0, "X4": 600.0, "X5": 50.0}
@@ -147,6 +147,35 @@ def test_loaded_adds_capacitance_at_sinks_only():
     assert every.pin_caps == {"SNK1": 2e-15, "SNK2": 2e-15, "SNK3": 2e-15}
     with pytest.raises(NetError, match="not sinks"):
         net.loaded({"a_100_200#": 1e-15})
+
+
+def test_star_keeps_each_sink_elmore_delay():
+    net = read_net(RC / "trunk3.spice")
+    pins = {"SNK1": 4.7e-15, "SNK2": 2e-15, "SNK3": 3.5e-15}
+    star = net.star(pins)
+    assert star.pin_caps == {}
+    assert tuple(star.pi_model()) == close(tuple(net.pi_model()), rel=1e-9)
+    assert star.wire_capacitance == close(net.wire_capacitance, rel=1e-12)
+    branches = [ohms for _, sink, ohms in star.resistors if sink in star.sinks]
+    assert len(set(branches)) == 3 and min(branches) > 0
+    elmore = net.loaded(pins).elmore()
+    assert len(set(elmore.values())) == 3
+    assert star.loaded(pins).elmore() == close(elmore, rel=1e-9)
+
+
+def test_star_with_a_sink_near_the_driver_misses(tmp_path):
+    path = tmp_path / "near.spice"
+    path.write_text(".subckt near DRV SNK1 SNK2\nR1 DRV SNK1 10\nR2 DRV n1 1k\nR3 n1 SNK2 1k\n"
+                    "C1 n1 0 50f\nC2 SNK2 0 50f\n.ends\n")
+    with pytest.raises(ReductionMiss, match="near: the star's resistor to SNK1 would be -") as miss:
+        read_net(path).star(4.7e-15)
+    assert (miss.value.net, miss.value.part) == ("near", "SNK1") and miss.value.value < 0
+    with pytest.raises(ReductionMiss, match="fanout3: the star's resistor to SNK1"):
+        read_net(RC / "fanout3.spice", FANOUT3).star(4.7e-15)
+    with pytest.raises(NetError, match="pin capacitance above zero at SNK2"):
+        read_net(path).star({"SNK1": 4.7e-15})
+    with pytest.raises(NetError, match="wire alone"):
+        read_net(path).loaded(1e-15).star(4.7e-15)
 
 
 @pytest.mark.parametrize("text, value", [("0.1547f", 0.1547e-15), ("1e-15", 1e-15), ("2.5meg", 2.5e6), ("3M", 3e-3),

@@ -1,5 +1,3 @@
-import itertools
-
 import pytest
 
 from ulv_netdelay import characterise
@@ -75,20 +73,3 @@ def test_step_limit_around_the_switch(ramp, slew, expected):
 
 def test_no_guess_takes_a_fixed_share_of_the_transient():
     assert _time_steps(10e-12, 34e-12, 4.01e-9, 0.0) == (pytest.approx(1e-11), [])
-
-
-@pytest.mark.parametrize("cell", ["nand3_1", "ebufn_4"])
-def test_pin_charge_settles_within_twice_the_slowest_arc(cell):
-    slew = 147e-12
-    characteriser = Characteriser(cell, CORNER, [slew], 1.5e-9)
-    characteriser.run(characteriser.all_states_edges(), [(slew, characterise.FIRST_LOAD)])
-    settle = characteriser.settle_time(slew)
-    assert settle > 0
-    view = characteriser.view
-    plan = [(pin, edge, values) for pin in view.inputs for edge in ("rise", "fall")
-            for values in itertools.product((0, 1), repeat=len(view.inputs) - 1)]
-    short = characteriser.pin_charges(slew, plan, 2 * settle)
-    long = characteriser.pin_charges(slew, plan, 0.0)
-    for entry in plan:
-        assert short[entry] != "unsettled", entry
-        assert short[entry][0] == pytest.approx(long[entry][0], rel=0.01), entry

@@ -498,64 +498,40 @@ class Characteriser:
         return result
 
     def pin_capacitance(self, slew):
-        """Charge over swing of each input at every side state, the larger of the states on each edge."""
-        view, corn = self.view, self.corner
-        plan = [(pin, in_edge, values) for pin in view.inputs for in_edge in ("rise", "fall")
-                for values in itertools.product((0, 1), repeat=len(view.inputs) - 1)]
-        settle = self.settle_time(slew)
-        # the output settles within twice the slowest arc measured here; a point that has not is run again
-        # for the longer time that holds without any arc measured
-        merged = self.pin_charges(slew, plan, 2 * settle if settle else 0.0)
-        again = [entry for entry in plan if merged[entry] == "unsettled"]
-        if again and settle:
-            merged.update(self.pin_charges(slew, again, 0.0))
-        capacitance = {}
-        for pin, in_edge, values in plan:
-            if merged[(pin, in_edge, values)] == "unsettled":
-                raise SimulationError(f"{view.name}: pin capacitance of {pin} {in_edge} at side state {values} "
-                                      f"never settled")
-            charge = abs(merged[(pin, in_edge, values)][0])
-            entry = capacitance.setdefault(pin, {})
-            entry[in_edge] = max(entry.get(in_edge, 0.0), charge / corn.vdd)
-        return capacitance
+        """Charge that each input takes from its source up to the input threshold, over the voltage it has moved
+        by then, the largest over the side states on each edge.
 
-    def settle_time(self, slew):
-        """Input threshold to the end of the slowest output edge measured at this slew and the first load."""
-        known = [measured for points in self.store.values() for (x, y), measured in points.items()
-                 if x == slew and y == FIRST_LOAD]
-        return max((measured.delay + 4 * measured.slew for measured in known), default=0.0)
-
-    def pin_charges(self, slew, plan, settle):
-        """Input charge of each (pin, edge, side levels) in one deck, the sources switched by alter."""
+        The charge over the whole edge also holds the Miller charge that flows while the cell's output switches,
+        which a driving stage has not delivered when its own output passes the threshold. With that charge in,
+        OpenSTA put the sinks of short fan-out-3 nets up to 15 % late against real receivers.
+        """
         view, corn, conv = self.view, self.corner, self.conv
-        disabled = arcmod.parse_function(view.three_state, view.inputs) if view.three_state else None
-        point = Point("c", slew, FIRST_LOAD)
-        t_start, t_end = _ramp(point, conv)
-        t_in_mid = t_start + (t_end - t_start) * conv.input_threshold
-        tstop = max(t_end, t_in_mid + settle) if settle else t_end + 40 * corn.r_guess * 10e-15
+        t_start, t_end = _ramp(Point("c", slew, FIRST_LOAD), conv)
+        t_mid = t_start + (t_end - t_start) * conv.input_threshold
+        moved = {"rise": conv.input_threshold * corn.vdd, "fall": (1 - conv.input_threshold) * corn.vdd}
         points, keys = [], {}
-        for pin, in_edge, values in plan:
+        for pin in view.inputs:
             others = [name for name in view.inputs if name != pin]
-            key = f"c_{pin}_{in_edge}_" + "".join(map(str, values))
-            levels = dict(zip(others, values))
-            # an output that is disabled after the edge floats, so it is not asked to settle
-            final = 1 if in_edge == "rise" else 0
-            floating = disabled and disabled({**levels, pin: final})
-            v_start, v_end = _levels(in_edge, corn.vdd)
-            alters = [f"alter @v{pin.lower()}[pwl] = [ 0 {v_start} {t_start:.6e} {v_start} {t_end:.6e} {v_end} ]"]
-            alters += [f"alter @v{name.lower()}[pwl] = [ 0 {corn.vdd if level else 0} 1 {corn.vdd if level else 0} ]"
-                       for name, level in levels.items()]
-            points.append(fill("pincap_point.sp", alters="\n".join(alters), pin=pin.lower(), tstop=f"{tstop:.6e}",
-                               t_late=f"{0.8 * tstop:.6e}", tmax=f"{max((t_end - t_start) / 50, tstop / 1000):.4e}",
-                               output=view.output.lower(), settle=10 * corn.vdd if floating else SETTLE * corn.vdd,
-                               key=key))
-            keys[key] = (pin, in_edge, values)
+            for in_edge in ("rise", "fall"):
+                v_start, v_end = _levels(in_edge, corn.vdd)
+                for values in itertools.product((0, 1), repeat=len(others)):
+                    key = f"c_{pin}_{in_edge}_" + "".join(map(str, values))
+                    alters = [f"alter @v{pin.lower()}[pwl] = [ 0 {v_start} {t_start:.6e} {v_start} {t_end:.6e} {v_end} ]"]
+                    alters += [f"alter @v{name.lower()}[pwl] = [ 0 {corn.vdd if level else 0} 1 {corn.vdd if level else 0} ]"
+                               for name, level in zip(others, values)]
+                    points.append(fill("pincap_point.sp", alters="\n".join(alters), pin=pin.lower(),
+                                       tmax=f"{(t_end - t_start) / 50:.4e}", t_mid=f"{t_mid:.6e}", key=key))
+                    keys[key] = (pin, in_edge)
         head = _deck_head(view, corn, f"{view.name} input capacitance {corn.name}", "pincap.sp",
                           section=self.section, seed=self.seed, load=f"{FIRST_LOAD:.3e}",
                           sources="\n".join(f"v{name.lower()} {name.lower()} 0 pwl(0 0 1 0)" for name in view.inputs),
                           points="\n".join(points))
         output = self.simulate([(fill("pincap.sp", **head), list(keys))])[0]
-        return {keys[key]: output[key] for key in keys}
+        capacitance = {}
+        for key, (pin, in_edge) in keys.items():
+            entry = capacitance.setdefault(pin, {})
+            entry[in_edge] = max(entry.get(in_edge, 0.0), abs(output[key][0]) / moved[in_edge])
+        return capacitance
 
     def disable_tables(self, slews):
         """Disable delay: input threshold to the output driver's holding current falling to half."""

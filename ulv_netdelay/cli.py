@@ -149,6 +149,21 @@ def cmd_drivingpoint(arguments):
         raise SystemExit(1)
 
 
+def cmd_stages(arguments):
+    from .checks import stages
+
+    calculator = arguments.calculator or stages.CALCULATOR
+    # a check that cannot run fails with its reason, so check all still runs the checks after it
+    try:
+        passed, text = stages.run(arguments.corner or signed_corners(), calculator)
+    except Exception as error:
+        print(f"stages: FAIL, {error}")
+        raise SystemExit(1) from None
+    print(text)
+    if not passed:
+        raise SystemExit(1)
+
+
 def cmd_readers(arguments):
     from .nets import check_readers
 
@@ -159,7 +174,8 @@ def cmd_all_checks(arguments):
     failed = []
     for name, handler, extra in (("kitarcs", cmd_kitarcs, dict(corner="tt_025C_1v80", lib=None, cells=[])),
                                  ("readers", cmd_readers, {}),
-                                 ("drivingpoint", cmd_drivingpoint, dict(corner=None))):
+                                 ("drivingpoint", cmd_drivingpoint, dict(corner=None)),
+                                 ("stages", cmd_stages, dict(corner=None, calculator=None))):
         try:
             handler(argparse.Namespace(**extra))
         except SystemExit:
@@ -179,16 +195,21 @@ def cmd_nets(arguments):
 
 
 def cmd_reduce(arguments):
-    from .nets import reduce_nets
+    from .nets import reduce_nets, spef_files
 
-    summary = reduce_nets()
-    folder = build_dir() / "spef"
-    written = [build_dir() / "nets" / f"reduced_{summary['corner']}.json"]
-    for name, net in summary["nets"].items():
-        near, resistance, far = net["pi_wire"]
-        print(f"{name}: R {net['resistance']:.1f} ohm, C {net['wire_capacitance'] * 1e15:.2f} fF, "
-              f"pi {near * 1e15:.2f} fF / {resistance:.1f} ohm / {far * 1e15:.2f} fF")
-        written += [folder / f"{name}.spef", folder / f"{name}_pi.spef", folder / f"{name}.v"]
+    summaries = reduce_nets()
+    written = []
+    for corner_name, summary in summaries.items():
+        written.append(build_dir() / "nets" / f"reduced_{corner_name}.json")
+        if corner_name == kit.NOMINAL_CORNER:
+            for name, net in summary["nets"].items():
+                near, resistance, far = net["pi_wire"]
+                print(f"{name}: R {net['resistance']:.1f} ohm, C {net['wire_capacitance'] * 1e15:.2f} fF, "
+                      f"pi {near * 1e15:.2f} fF / {resistance:.1f} ohm / {far * 1e15:.2f} fF")
+        for name, miss in summary["misses"].items():
+            print(f"{corner_name}: no reduced file for {name}: {miss['reason']}")
+        for record in spef_files(corner_name):
+            written += [record.spef, record.verilog]
     return written
 
 
@@ -216,6 +237,7 @@ def run_summary(written, left):
             lines.append(f"  {kind}: {listing(paths)}")
     parts = [(corner_name, reason) for corner_name, reason in left.corners.items()]
     parts += [(f"{cell} at {corner_name}", reason) for (corner_name, cell), reason in left.cells.items()]
+    parts += [(f"{form} SPEF at {corner_name}", reason) for (corner_name, form), reason in left.spef.items()]
     lines.append("left out (signoff/pending):" + ("" if parts else " none"))
     lines += [f"  {name}: {brief(reason)}" for name, reason in parts]
     return "\n".join(lines)
@@ -292,7 +314,12 @@ def main(argv=None):
     driving.set_defaults(handler=cmd_drivingpoint)
     readers = checks.add_parser("readers", help="OpenSTA reads every SPEF file written")
     readers.set_defaults(handler=cmd_readers)
-    every = checks.add_parser("all", help="kitarcs, readers and drivingpoint")
+    stage_check = checks.add_parser("stages", help="OpenSTA's sink arrivals against direct runs of each stage")
+    stage_check.add_argument("--corner", action="append")
+    stage_check.add_argument("--calculator", choices=["dmp_ceff_elmore", "arnoldi", "dmp_ceff_two_pole"],
+                             help="report another delay calculator against the same runs, without judging it")
+    stage_check.set_defaults(handler=cmd_stages)
+    every = checks.add_parser("all", help="kitarcs, readers, drivingpoint and stages")
     every.set_defaults(handler=cmd_all_checks)
 
     run = steps.add_parser("run", help="every step with the default configuration")

@@ -1,5 +1,5 @@
 import re
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from pathlib import Path
 
 from . import characterise, kit
@@ -29,6 +29,8 @@ def _table(name, template, slews, loads, values, conv, scale, indent):
 
 PENDING = Path("signoff/pending")
 LIBERTY_KEY = "ulv_netdelay:liberty:"
+SPEF_KEY = "spef:"
+SPEF_FORMS = ("detailed", "reduced")
 CORNER_NAME = re.compile(r"[a-z]{2}_(?:n\d{2,3}|\d{3})C_\d+v\d{2}")
 
 
@@ -47,6 +49,7 @@ class PendingRow:
 class LeftOut:
     corners: dict       # corner -> reason
     cells: dict         # (corner, short cell name) -> reason
+    spef: dict = field(default_factory=dict)    # (corner, SPEF form) -> reason
 
 
 def _left_out_part(key):
@@ -68,6 +71,16 @@ def _left_out_part(key):
     return corner_name, cell
 
 
+def _spef_part(key):
+    """(corner, form) of a SPEF row; raises ValueError on any other form."""
+    parts = key[len(SPEF_KEY):].split("/")
+    if len(parts) != 3 or parts[0] not in SPEF_FORMS or parts[2] != "present":
+        raise ValueError(f"{key} is not {SPEF_KEY}FORM/CORNER/present with FORM one of {', '.join(SPEF_FORMS)}")
+    if not CORNER_NAME.fullmatch(parts[1]):
+        raise ValueError(f"{parts[1]} is not a corner name (process_temperatureC_supply, as tt_025C_1v80)")
+    return parts[1], parts[0]
+
+
 def read_pending(path=PENDING):
     path = Path(path)
     if not path.is_file():
@@ -86,28 +99,31 @@ def read_pending(path=PENDING):
             raise PendingError(f"{path}:{number}: {key} has no reason")
         if key in seen:
             raise PendingError(f"{path}:{number}: {key} is listed again (first on line {seen[key]})")
-        if key.startswith(LIBERTY_KEY):
-            try:
+        try:
+            if key.startswith(LIBERTY_KEY):
                 _left_out_part(key)
-            except ValueError as error:
-                raise PendingError(f"{path}:{number}: {error}") from None
+            elif key.startswith(SPEF_KEY):
+                _spef_part(key)
+        except ValueError as error:
+            raise PendingError(f"{path}:{number}: {error}") from None
         seen[key] = number
         rows.append(PendingRow(key, words[1].strip(), number))
     return rows
 
 
 def left_out(path=PENDING):
-    """Corners and cells that the pending list keeps out of the libraries, each with its reason."""
-    corners, cells = {}, {}
+    """Corners and cells that the pending list keeps out of the libraries, and SPEF forms left out at a corner."""
+    corners, cells, spef = {}, {}, {}
     for row in read_pending(path):
-        if not row.key.startswith(LIBERTY_KEY):
-            continue
-        corner_name, cell = _left_out_part(row.key)
-        if cell is None:
-            corners[corner_name] = row.reason
-        else:
-            cells[(corner_name, cell)] = row.reason
-    return LeftOut(corners, cells)
+        if row.key.startswith(SPEF_KEY):
+            spef[_spef_part(row.key)] = row.reason
+        elif row.key.startswith(LIBERTY_KEY):
+            corner_name, cell = _left_out_part(row.key)
+            if cell is None:
+                corners[corner_name] = row.reason
+            else:
+                cells[(corner_name, cell)] = row.reason
+    return LeftOut(corners, cells, spef)
 
 
 def library_name(corner_name):

@@ -1,19 +1,35 @@
 import json
+import shutil
 import sys
 import time
+from dataclasses import dataclass
 from pathlib import Path
 
-from .characterise import corner
-from .checks.drivingpoint import NETS, RECEIVER, pin_capacitance
-from .liberty import library_name
+from . import kit
+from .characterise import corner, corner_names
+from .checks.drivingpoint import DRIVERS, NETS, RECEIVER, pin_capacitance
+from .liberty import left_out, library_name
 from .netlayout import draw_nets, extract_nets, resistor_values
-from .rcnet import read_net
+from .rcnet import ReductionMiss, read_net
 from .runner import build_dir
-from .spef import write_reduced_spef, write_spef
+from .spef import driver_pin, write_spef, write_verilog
+
+
+@dataclass(frozen=True)
+class SpefFile:
+    net: str
+    driver: str         # short cell name, inv_2 or buf_8
+    form: str           # detailed or reduced
+    spef: Path
+    verilog: Path
 
 
 def progress(step, count, what, started):
     print(f"{step}: {count} nets {what} in {time.perf_counter() - started:.1f} s", file=sys.stderr, flush=True)
+
+
+def spef_folder():
+    return build_dir() / "spef"
 
 
 def build_nets():
@@ -29,22 +45,12 @@ def build_nets():
     return netlists
 
 
-def reduce_nets(corner_name="tt_025C_1v80", nets=NETS):
-    """Pi, Elmore and D2M of every net, a detailed and a reduced SPEF file each, and a summary."""
-    started = time.perf_counter()
-    settings = corner(corner_name)
+def _corner_summary(corner_name, netlists, wire, write_reduced):
     pin_cap = pin_capacitance(corner_name, RECEIVER)
-    folder = build_dir() / "spef"
-    netlists = sorted(Path(nets).glob("*.spice"))
-    if not netlists:
-        raise FileNotFoundError(f"no net netlist in {Path(nets).resolve()}")
-    summary = {"corner": corner_name, "receiver_pin_capacitance": pin_cap, "nets": {}}
+    summary = {"corner": corner_name, "receiver_pin_capacitance": pin_cap, "nets": {}, "misses": {}}
     for path in netlists:
-        net = read_net(path, resistor_values(path, settings.temp))
+        net = wire(path, corner(corner_name).temp)
         loaded = net.loaded(pin_cap)
-        write_spef(net, folder / f"{net.name}.spef", net.name)
-        # OpenSTA takes an *R_NET pi to hold the receivers' pins, so the reduced file carries this corner's
-        write_reduced_spef(net, folder / f"{net.name}_pi.spef", net.name, pin_caps=pin_cap)
         summary["nets"][net.name] = {
             "resistance": sum(ohms for _, _, ohms in net.resistors),
             "wire_capacitance": net.wire_capacitance,
@@ -53,24 +59,111 @@ def reduce_nets(corner_name="tt_025C_1v80", nets=NETS):
             "elmore": loaded.elmore(),
             "d2m": loaded.d2m(),
         }
-    (build_dir() / "nets").mkdir(parents=True, exist_ok=True)
-    (build_dir() / "nets" / f"reduced_{corner_name}.json").write_text(json.dumps(summary, indent=1))
-    progress("reduce", len(summary["nets"]), f"reduced at {corner_name} into {folder}", started)
+        try:
+            star = net.star(pin_cap)
+        except ReductionMiss as miss:
+            summary["misses"][net.name] = {"part": miss.part, "value": miss.value, "reason": str(miss)}
+            continue
+        summary["nets"][net.name]["star"] = {sink: ohms for _, sink, ohms in star.resistors if sink in star.sinks}
+        if write_reduced:
+            for driver in DRIVERS:
+                spef = spef_folder() / driver / corner_name / f"{net.name}_reduced.spef"
+                write_spef(star, spef, net.name, kit.cell_name(driver))
     return summary
 
 
-def check_readers(corner_name="tt_025C_1v80"):
-    """OpenSTA reads every SPEF file written, with its netlist and the corner's library."""
-    from .checks.readers import check_spef
+def reduce_nets(nets=NETS, corners=None):
+    """Pi, Elmore and D2M of every net at each signed corner, and its SPEF files for each driver cell.
 
-    library = build_dir() / "lib" / f"{library_name(corner_name)}.lib"
-    files = sorted((build_dir() / "spef").glob("*.spef"))
-    if not files:
-        raise FileNotFoundError(f"no SPEF file in {build_dir() / 'spef'}: run ulv-netdelay reduce first")
-    lines = []
-    for spef in files:
-        name = spef.stem.removesuffix("_pi")
-        report = check_spef(library, spef.parent / f"{name}.v", spef)
-        lines.append(f"{spef.name}: read with no warning, driver load {report['load'] * 1e15:.3f} fF")
-    lines.append(f"readers: PASS, {len(files)} SPEF files")
+    The detailed file of a net holds the wire at the nominal corner's temperature and serves every corner. The
+    reduced file is written for each signed corner with that corner's receiver pin capacitance, unless
+    signoff/pending leaves the reduced form out there or the net's star misses. Returns the summary of each corner,
+    which is also written to build/nets/reduced_CORNER.json.
+    """
+    from .cli import signed_corners
+
+    left = left_out()
+    corners = list(corners or signed_corners(left))
+    netlists = sorted(Path(nets).glob("*.spice"))
+    if not netlists:
+        raise FileNotFoundError(f"no net netlist in {Path(nets).resolve()}")
+    values = {}
+
+    def wire(path, temp):
+        if (path, temp) not in values:
+            values[(path, temp)] = resistor_values(path, temp)
+        return read_net(path, values[(path, temp)])
+
+    # every file is written again, so a net or corner that has lost its file keeps no old one
+    folder = spef_folder()
+    if folder.exists():
+        shutil.rmtree(folder)
+
+    started = time.perf_counter()
+    for path in netlists:
+        net = wire(path, corner(kit.NOMINAL_CORNER).temp)
+        for driver in DRIVERS:
+            write_spef(net, folder / driver / f"{net.name}.spef", net.name, kit.cell_name(driver))
+            write_verilog(net, folder / driver / f"{net.name}.v", net.name, kit.cell_name(driver))
+    progress("reduce", len(netlists), f"written as detailed SPEF into {folder}", started)
+
+    summaries = {}
+    (build_dir() / "nets").mkdir(parents=True, exist_ok=True)
+    for corner_name in corners:
+        started = time.perf_counter()
+        reason = left.spef.get((corner_name, "reduced"))
+        summary = _corner_summary(corner_name, netlists, wire, reason is None)
+        summary["reduced_left_out"] = reason
+        (build_dir() / "nets" / f"reduced_{corner_name}.json").write_text(json.dumps(summary, indent=1))
+        summaries[corner_name] = summary
+        written = "reduced files left out (signoff/pending)" if reason else f"{len(summary['misses'])} misses"
+        progress("reduce", len(summary["nets"]), f"reduced at {corner_name}, {written},", started)
+    return summaries
+
+
+def spef_files(corner_name):
+    """Every SPEF file that stands for the corner, with its testbench netlist; raises if there is none.
+
+    The detailed files serve every corner. A form that signoff/pending leaves out at the corner is not listed.
+    """
+    if corner_name not in corner_names():
+        raise ValueError(f"unknown corner {corner_name}; known: {' '.join(corner_names())}")
+    left = left_out().spef
+    records = []
+    for driver in DRIVERS:
+        folder = spef_folder() / driver
+        detailed = {path.stem: path for path in folder.glob("*.spef")}
+        reduced = {path.stem.removesuffix("_reduced"): path for path in (folder / corner_name).glob("*_reduced.spef")}
+        for name in sorted(set(detailed) | set(reduced)):
+            verilog = folder / f"{name}.v"
+            if not verilog.is_file():
+                raise FileNotFoundError(f"testbench netlist missing: {verilog}")
+            for form, paths in (("detailed", detailed), ("reduced", reduced)):
+                if name in paths and (corner_name, form) not in left:
+                    records.append(SpefFile(name, driver, form, paths[name], verilog))
+    if not records:
+        raise FileNotFoundError(f"no SPEF file for {corner_name} in {spef_folder()}: run ulv-netdelay reduce first")
+    return records
+
+
+def check_readers(corners=None):
+    """OpenSTA reads every SPEF file of each signed corner with its netlist and library.
+
+    A detailed file is read with the nominal library, and a reduced file with its own corner's.
+    """
+    from .checks.readers import check_spef
+    from .cli import signed_corners
+
+    lines, read = [], set()
+    for corner_name in corners or signed_corners():
+        for record in spef_files(corner_name):
+            if record.spef in read:
+                continue
+            read.add(record.spef)
+            library_corner = kit.NOMINAL_CORNER if record.form == "detailed" else corner_name
+            library = build_dir() / "lib" / f"{library_name(library_corner)}.lib"
+            report = check_spef(library, record.verilog, record.spef, driver_pin(kit.cell_name(record.driver)))
+            lines.append(f"{record.spef.relative_to(spef_folder())} at {library_corner}: read with no warning, "
+                         f"driver load {report['load'] * 1e15:.3f} fF")
+    lines.append(f"readers: PASS, {len(read)} SPEF files")
     return "\n".join(lines)

@@ -17,11 +17,23 @@ NUMBER = re.compile(r"([+-]?(?:\d+\.?\d*|\.\d+)(?:[eE][+-]?\d+)?)(meg|mil|[tgkmu
 SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "": 1.0, "m": 1e-3, "mil": 25.4e-6, "u": 1e-6, "n": 1e-9,
          "p": 1e-12, "f": 1e-15, "a": 1e-18}
 
+STAR = "STAR"
+
 Pi = namedtuple("Pi", "c_near resistance c_far")
 
 
 class NetError(ValueError):
     pass
+
+
+class ReductionMiss(NetError):
+    """A star element that would not be positive; part is a sink name or a pi element (c_near, resistance, c_far)."""
+
+    def __init__(self, net, part, value):
+        self.net, self.part, self.value = net, part, value
+        what = f"resistor to {part}" if SINK.fullmatch(part) else f"pi {part}"
+        unit = "F" if part.startswith("c_") else "ohm"
+        super().__init__(f"{net}: the star's {what} would be {value:.4g} {unit}")
 
 
 def parse_number(text):
@@ -179,6 +191,33 @@ class RCNet:
                 raise NetError(f"{self.path}: second moment at {sink} is {second:g}, so D2M is undefined")
             delays[sink] = math.log(2) * first ** 2 / math.sqrt(second) if first else 0.0
         return delays
+
+    def star(self, pin_caps):
+        """The pi of the wire alone, with one resistor from its far node to each sink.
+
+        Each sink resistor is sized so that the sink's Elmore delay, with the pin capacitance given at every sink,
+        equals that of the whole net loaded the same way. The result holds the wire alone, as the net does.
+        """
+        if self.pin_caps:
+            raise NetError(f"{self.path}: the star is built from the wire alone, not from a loaded net")
+        loaded = self.loaded(pin_caps)
+        for sink in self.sinks:
+            if not loaded.pin_caps.get(sink, 0.0) > 0:
+                raise NetError(f"{self.path}: the star needs a pin capacitance above zero at {sink}")
+        c_near, resistance, c_far = self.pi_model()
+        for part, value in (("c_near", c_near), ("resistance", resistance), ("c_far", c_far)):
+            if not value > 0:
+                raise ReductionMiss(self.name, part, value)
+
+        # sink k: T_k = R (C_far + every pin) + R_k C_pin,k
+        trunk = resistance * (c_far + sum(loaded.pin_caps.values()))
+        resistors = [(self.driver, STAR, resistance)]
+        for sink, delay in loaded.elmore().items():
+            ohms = (delay - trunk) / loaded.pin_caps[sink]
+            if not ohms > 0:
+                raise ReductionMiss(self.name, sink, ohms)
+            resistors.append((STAR, sink, ohms))
+        return RCNet(self.name, self.path, self.ports, resistors, [(self.driver, c_near), (STAR, c_far)])
 
 
 def _resistor_table(resistor_values, path):

@@ -1,4 +1,5 @@
 import re
+import time
 from importlib.metadata import version
 from pathlib import Path
 
@@ -6,11 +7,11 @@ from pathlib import Path
 TIME_UNIT, CAP_UNIT, RES_UNIT = 1e-9, 1e-12, 1e3
 HEADER = """*SPEF "IEEE 1481-1998"
 *DESIGN "{design}"
-*DATE ""
+*DATE "{date}"
 *VENDOR "ulv-netdelay"
 *PROGRAM "ulv-netdelay"
 *VERSION "{version}"
-*DESIGN_FLOW "PIN_CAP {pin_cap}" "NAME_SCOPE LOCAL"
+*DESIGN_FLOW "PIN_CAP NONE" "NAME_SCOPE LOCAL"
 *DIVIDER /
 *DELIMITER :
 *BUS_DELIMITER [ ]
@@ -40,15 +41,24 @@ def _check_name(name):
         raise SpefError(f"net name {name!r} clashes with a name of the testbench netlist")
 
 
+def _driver_pins(driver_cell):
+    if driver_cell not in DRIVER_CELLS:
+        raise SpefError(f"no driver pins known for {driver_cell}")
+    return DRIVER_CELLS[driver_cell]
+
+
 def top_module(name):
     return f"{name}_top"
 
 
+def driver_pin(driver_cell=DRIVER_CELL):
+    """OpenSTA's name of the driver's output pin in the testbench (drv/Y)."""
+    return f"drv/{_driver_pins(driver_cell)[1]}"
+
+
 def pin_names(net, driver_cell=DRIVER_CELL):
     """SPEF names of the driver pin and the sink pins, by node."""
-    if driver_cell not in DRIVER_CELLS:
-        raise SpefError(f"no driver pins known for {driver_cell}")
-    names = {net.driver: f"drv:{DRIVER_CELLS[driver_cell][1]}"}
+    names = {net.driver: f"drv:{_driver_pins(driver_cell)[1]}"}
     for sink in net.sinks:
         names[sink] = f"snk{sink[3:]}:A"
     return names
@@ -65,9 +75,7 @@ def _node_names(net, name, driver_cell):
 def write_verilog(net, path, name, driver_cell=DRIVER_CELL):
     """Testbench netlist: the driver cell's output is the net, and an inverter receives it at each sink."""
     _check_name(name)
-    if driver_cell not in DRIVER_CELLS:
-        raise SpefError(f"no driver pins known for {driver_cell}")
-    driver_input, driver_output = DRIVER_CELLS[driver_cell]
+    driver_input, driver_output = _driver_pins(driver_cell)
     outputs = [f"dout{sink[3:]}" for sink in net.sinks]
     lines = [f"module {top_module(name)} (din, {', '.join(outputs)});", "  input din;"]
     lines += [f"  output {output};" for output in outputs]
@@ -77,56 +85,36 @@ def write_verilog(net, path, name, driver_cell=DRIVER_CELL):
         lines.append(f"  {RECEIVER_CELL} snk{sink[3:]} (.A({name}), .Y({output}));")
     lines.append("endmodule")
     path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text("\n".join(lines) + "\n")
     return path
 
 
-def _write(net, path, name, driver_cell, body, pin_cap="NONE"):
-    _check_name(name)
-    path = Path(path)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(HEADER.format(design=top_module(name), version=version("ulv-netdelay"), pin_cap=pin_cap) + body)
-    return write_verilog(net, path.parent / f"{name}.v", name, driver_cell)
-
-
 def write_spef(net, path, name, driver_cell=DRIVER_CELL):
-    """The wire alone as a *D_NET with every resistor and grounded capacitor; returns the Verilog path.
+    """The net as a *D_NET with every resistor and every grounded capacitor that is not zero.
 
-    Pin capacitance of a loaded net is left out, because the reader adds it from the Liberty.
+    The net is an extracted wire or its star (RCNet.star). Pin capacitance of a loaded net is left out, because
+    the reader adds it from the Liberty.
     """
+    _check_name(name)
     names = _node_names(net, name, driver_cell)
     lines = [f"*D_NET {name} {_number(net.wire_capacitance / CAP_UNIT)}", "", "*CONN",
              f"*I {names[net.driver]} O"]
     lines += [f"*I {names[sink]} I" for sink in net.sinks]
+
     lines += ["", "*CAP"]
-    for k, (node, farads) in enumerate(net.capacitors, 1):
+    capacitors = [(node, farads) for node, farads in net.capacitors if farads != 0]
+    for k, (node, farads) in enumerate(capacitors, 1):
         lines.append(f"{k} {names[node]} {_number(farads / CAP_UNIT)}")
+
     lines += ["", "*RES"]
     for k, (a, b, ohms) in enumerate(net.resistors, 1):
         lines.append(f"{k} {names[a]} {names[b]} {_number(ohms / RES_UNIT)}")
     lines += ["*END", ""]
-    return _write(net, path, name, driver_cell, "\n".join(lines))
 
-
-def write_reduced_spef(net, path, name, driver_cell=DRIVER_CELL, pin_caps=None):
-    """The net as an *R_NET: a pi model at the driver and an Elmore delay a sink; returns the Verilog path.
-
-    Without pin_caps the file holds the wire alone. OpenSTA takes an *R_NET pi model to include the receivers'
-    pin capacitance, so a file for OpenSTA should be written with pin_caps (one value or a dict by sink, as for
-    RCNet.loaded), which then enter both the pi model and the sink delays.
-    """
-    names = pin_names(net, driver_cell)
-    reduced = net if pin_caps is None else net.loaded(pin_caps)
-    pi = reduced.pi_model()
-    delays = reduced.elmore()
-    # the standard's C2 is the capacitor at the driver pin and C1 the far one
-    lines = [f"*R_NET {name} {_number(reduced.total_capacitance / CAP_UNIT)}",
-             f"*DRIVER {names[net.driver]}",
-             f"*CELL {driver_cell}",
-             f"*C2_R1_C1 {_number(pi.c_near / CAP_UNIT)} {_number(pi.resistance / RES_UNIT)} "
-             f"{_number(pi.c_far / CAP_UNIT)}",
-             "*LOADS"]
-    lines += [f"*RC {names[sink]} {_number(delays[sink] / TIME_UNIT)}" for sink in net.sinks]
-    lines += ["*END", ""]
-    return _write(net, path, name, driver_cell, "\n".join(lines),
-                  "INPUT_ONLY" if reduced.pin_caps else "NONE")
+    header = HEADER.format(design=top_module(name), version=version("ulv-netdelay"),
+                           date=time.strftime("%a %b %d %H:%M:%S %Y", time.gmtime()))
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(header + "\n".join(lines))
+    return path

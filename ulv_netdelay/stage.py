@@ -2,73 +2,129 @@ from dataclasses import dataclass, field
 
 from . import arcs as arcmod
 from . import kit
-from .characterise import RETRIES, SETTLE, Point, _levels, _node, _ramp, corner, netlist_path
+from .characterise import (RETRIES, SETTLE, STEPS_PER_SLEW, Point, _levels, _node, _ramp, _time_steps, corner,
+                           netlist_path)
 from .runner import SimulationError, fill, simulate_many
+
+EDGES = ("rise", "fall")
 
 
 @dataclass
 class Stage:
-    """One driver instance and its load; the driver's output node is p_NAME."""
+    """One driver instance and its load; the driver's output node is p_NAME.
+
+    A stage that names no driver or input edge takes the deck's.
+    """
     name: str
     load: list
     probes: dict = field(default_factory=dict)     # probe name -> node
     expected: float = 0.0                          # s, a rough delay plus slew for the stop time
+    slew: float = 0.0                              # s, the expected output slew for the time step
+    driver: str | None = None
+    in_edge: str | None = None
 
     @property
     def pin(self):
         return f"p_{self.name}"
 
 
-def driver_line(view, stage):
+def input_node(in_edge):
+    return f"in_{in_edge}"
+
+
+def driver_line(view, stage, in_edge):
     nodes = []
     for port in view.ports:
         if port == view.output:
             nodes.append(stage.pin)
         elif port in view.inputs:
-            nodes.append("in")
+            nodes.append(input_node(in_edge))
         else:
             nodes.append(_node(port))
     return f"x{stage.name} {' '.join(nodes)} {view.name}"
 
 
-def stage_deck(driver, corner_name, in_edge, slew, stages, includes=(), section=None, seed=None, scale=1.0):
+def cell_line(cell, name, nodes):
+    """An instance of a single-input cell, with its supply pins tied to the rails."""
+    view = kit.cell_view(cell)
+    if len(view.inputs) != 1:
+        raise ValueError(f"{view.name}: only a cell with one input is placed here")
+    pins = {view.inputs[0]: nodes[0], view.output: nodes[1]}
+    return f"x{name} {' '.join(pins.get(port, _node(port)) for port in view.ports)} {view.name}"
+
+
+def output_edge(driver, in_edge):
     view = kit.cell_view(driver)
     if len(view.inputs) != 1:
         raise ValueError(f"{view.name}: a stage driver has one input")
+    return arcmod.output_edge(arcmod.cell_arcs(view)[0].states[0], in_edge)
+
+
+def stage_deck(driver, corner_name, in_edge, slew, stages, includes=(), section=None, seed=None, scale=1.0,
+               cells=(), steps_per_slew=STEPS_PER_SLEW):
+    """One transient for every stage; cells names further cells (receivers) whose netlists are included.
+
+    When every stage gives its expected output slew, the largest time step is the fastest of them over
+    steps_per_slew, with breakpoints across a short input ramp as in the arc decks. Otherwise it is a twentieth
+    of the input ramp, or of the stop time over 5000.
+    """
     corn = corner(corner_name)
     conv = kit.conventions()
-    state = arcmod.cell_arcs(view)[0].states[0]
-    out_edge = arcmod.output_edge(state, in_edge)
     vdd = corn.vdd
-    v_start, v_end = _levels(in_edge, vdd)
     t_start, t_end = _ramp(Point("ramp", slew, 0.0), conv)
     expected = max(stage.expected for stage in stages)
     tstop = (t_end + 4 * expected) * scale
-    tmax = max(min(t_end - t_start, expected) / 20, tstop / 5000)
-    first, second = conv.slew_lower * vdd, conv.slew_upper * vdd
-    if out_edge == "fall":
-        first, second = second, first
-    body, measures = [], []
+    if all(stage.slew > 0 for stage in stages):
+        tmax, breaks = _time_steps(t_start, t_end, tstop, min(stage.slew for stage in stages))
+        tmax *= STEPS_PER_SLEW / steps_per_slew
+    else:
+        tmax, breaks = max(min(t_end - t_start, expected) / 20, tstop / 5000), []
+
+    plan = []
     for stage in stages:
-        body.append(driver_line(view, stage))
+        stage_driver, stage_edge = stage.driver or driver, stage.in_edge or in_edge
+        if stage_driver is None or stage_edge not in EDGES:
+            raise ValueError(f"stage {stage.name} has no driver or input edge")
+        plan.append((stage, kit.cell_view(stage_driver), stage_edge, output_edge(stage_driver, stage_edge)))
+    edges = [edge for edge in EDGES if any(stage_edge == edge for _, _, stage_edge, _ in plan)]
+    drivers = list(dict.fromkeys(view.name for _, view, _, _ in plan))
+    netlists = list(dict.fromkeys([netlist_path(name) for name in drivers] + [netlist_path(cell) for cell in cells]))
+
+    sources = []
+    for edge in edges:
+        v_start, v_end = _levels(edge, vdd)
+        sources.append(f"vin_{edge} {input_node(edge)} 0 pwl(0 {v_start} {t_start:.6e} {v_start} {t_end:.6e} {v_end})")
+    if breaks:
+        # breakpoints across a short ramp, on a source that drives nothing
+        sources.append(f"vsteps steps 0 pwl(0 0 {' '.join(f'{time:.9e} 0' for time in breaks)} 1 0)")
+
+    body, measures = [], []
+    for stage, view, stage_edge, out_edge in plan:
+        first, second = conv.slew_lower * vdd, conv.slew_upper * vdd
+        if out_edge == "fall":
+            first, second = second, first
+        body.append(driver_line(view, stage, stage_edge))
         body += [line.format(pin=stage.pin) for line in stage.load]
         probes = {"pin": stage.pin, **stage.probes}
         for probe, node in probes.items():
             measures.append(fill("stage_probe.sp", name=f"{stage.name}__{probe}", node=node,
-                                 v_final=_levels(out_edge, vdd)[1], settle=SETTLE * vdd,
-                                 v_in_mid=conv.input_threshold * vdd, v_out_mid=conv.output_threshold * vdd,
-                                 in_edge=in_edge, out_edge=out_edge, v_slew_first=first, v_slew_second=second))
+                                 input=input_node(stage_edge), v_final=_levels(out_edge, vdd)[1],
+                                 settle=SETTLE * vdd, v_in_mid=conv.input_threshold * vdd,
+                                 v_out_mid=conv.output_threshold * vdd, in_edge=stage_edge, out_edge=out_edge,
+                                 v_slew_first=first, v_slew_second=second))
+
     section = section or corn.process
     if section.endswith("_mm") and seed is None:
         raise ValueError(f"section {section} draws mismatch and needs a fixed seed")
     header = kit.model_header(section) + (f".option seed={seed}\n" if seed is not None else "")
-    text = fill("stage.sp", title=f"{view.name} stages {in_edge} {corn.name}", header=header,
-                driver_netlist=netlist_path(view.name), includes="\n".join(f".include {path}" for path in includes),
+    text = fill("stage.sp", title=f"{' '.join(drivers)} stages {' '.join(edges)} {corn.name}", header=header,
+                netlists="\n".join(f".include {path}" for path in netlists),
+                includes="\n".join(f".include {path}" for path in includes),
                 temp=corn.temp, abstol=f"{corn.abstol:.3e}", vntol=f"{corn.vntol:.3e}", vdd=vdd,
-                v_start=v_start, v_end=v_end, t_start=f"{t_start:.6e}", t_end=f"{t_end:.6e}",
-                stages="\n".join(body), tmax=f"{tmax:.4e}", tstop=f"{tstop:.6e}", measures="\n".join(measures))
+                sources="\n".join(sources), stages="\n".join(body), tmax=f"{tmax:.4e}", tstop=f"{tstop:.6e}",
+                measures="\n".join(measures))
     keys = [f"{stage.name}__{probe}" for stage in stages for probe in ["pin", *stage.probes]]
-    return text, keys, out_edge
+    return text, keys, {stage.name: out_edge for stage, _, _, out_edge in plan}
 
 
 def run_stages(jobs):

@@ -12,11 +12,14 @@ PROBLEM = re.compile(r"^\s*(warning|error)\b", re.I)
 FOUND = re.compile(r"^Found (\d+) (unannotated|partially unannotated) drivers\.$")
 NUMBER = r"-?\d+(?:\.\d*)?(?:[eE][-+]?\d+)?"
 CAPACITANCE = re.compile(rf"^\s*(Pin|Wire|Total) capacitance: ({NUMBER})(?:-({NUMBER}))?\s*$")
-PATH_PIN = re.compile(rf"^\s*((?:{NUMBER}\s+)+)[\^v]\s+(\S+)\s+\(")
+PATH_PIN = re.compile(rf"^\s*((?:{NUMBER}\s+)+)([\^v])\s+(\S+)\s+\(")
+ARC = re.compile(r"^\S+ [\^v] -> \S+ ([\^v])$")
+PI_MODEL = re.compile(rf"^Pi model C2=({NUMBER}) Rpi=({NUMBER}) C1=({NUMBER})")
+EDGES = {"^": "rise", "v": "fall"}
 MODULE = re.compile(r"^\s*module\s+(\S+?)\s*[(;]", re.M)
-SPEF_NET = re.compile(r"^\*([DR])_NET\s+\S+\s+(\S+)", re.M)
-SPEF_PIN_CAP = re.compile(r'"PIN_CAP\s+(\w+)"')
-CAP_UNIT, TIME_UNIT = 1e-12, 1e-9
+SPEF_NET = re.compile(r"^\*D_NET\s+\S+\s+(\S+)", re.M)
+SPEF_SINK = re.compile(r"^\*I\s+([^:\s]+):(\S+)\s+I\b", re.M)
+CAP_UNIT, TIME_UNIT, RES_UNIT = 1e-12, 1e-9, 1e3
 
 
 def _top(verilog_path):
@@ -49,10 +52,15 @@ def run_sta(lib_path, verilog_path, spef_path, driver="drv/Y"):
 
 
 def parse_report(output):
-    """Unannotated drivers, the driver net's capacitance (min, max) in farads and each sink's wire delay."""
-    result = {"unannotated": [], "partially unannotated": [], "capacitance": {}, "wire_delay": {}}
+    """Unannotated drivers, the net's capacitance, the driver's pi by output edge and each sink's wire delay.
+
+    Capacitance entries are (min, max) in farads, "pi" maps "rise" and "fall" to (c_near, resistance, c_far) in
+    farads and ohms, and "wire_delay" maps each sink pin to its wire delay in seconds by the edge at the sink.
+    """
+    result = {"unannotated": [], "partially unannotated": [], "capacitance": {}, "pi": {}, "wire_delay": {}}
     listing = None
     sink = None
+    arc_edge = None
     for line in output.splitlines():
         found = FOUND.match(line)
         if found:
@@ -71,42 +79,51 @@ def parse_report(output):
             high = float(capacitance.group(3)) * CAP_UNIT if capacitance.group(3) else low
             result["capacitance"][capacitance.group(1).lower()] = (low, high)
             continue
+        arc = ARC.match(line)
+        if arc:
+            arc_edge = EDGES[arc.group(1)]
+            continue
+        pi = PI_MODEL.match(line)
+        if pi and arc_edge is not None:
+            c_near, resistance, c_far = (float(value) for value in pi.groups())
+            result["pi"][arc_edge] = (c_near * CAP_UNIT, resistance * RES_UNIT, c_far * CAP_UNIT)
+            arc_edge = None
+            continue
         pin = PATH_PIN.match(line)
-        if pin and sink is not None and pin.group(2) == sink:
-            result["wire_delay"][sink] = float(pin.group(1).split()[-2]) * TIME_UNIT
+        if pin and sink is not None and pin.group(3) == sink:
+            edge = EDGES[pin.group(2)]
+            result["wire_delay"].setdefault(sink, {})[edge] = float(pin.group(1).split()[-2]) * TIME_UNIT
     return result
 
 
-def _compare_capacitance(spef_path, report):
-    """OpenSTA's capacitance on the net against the total the file declares.
+def _compare_load(spef_path, report):
+    """The driver's pi on each edge against wire plus pins, and OpenSTA's wire capacitance against the file's."""
+    # pi on each output edge
+    low, high = report["capacitance"]["total"]
+    for edge in ("rise", "fall"):
+        if edge not in report["pi"]:
+            raise CheckError(f"{spef_path}: OpenSTA shows no pi model at the driver for the {edge} output")
+        c_near, _, c_far = report["pi"][edge]
+        if not 0.99 * low <= c_near + c_far <= 1.01 * high:
+            raise CheckError(f"{spef_path}: OpenSTA's pi for the {edge} output holds {c_near + c_far:.4g} F, "
+                             f"against {low:.4g} F to {high:.4g} F of wire and pins")
 
-    OpenSTA takes an *R_NET pi model to include the pin capacitance. It subtracts the Liberty pin capacitance from
-    a pi model of the wire alone, and drops one smaller than that without a word, so both cases are caught here.
-    """
-    text = Path(spef_path).read_text()
-    nets = SPEF_NET.findall(text)
+    # wire against the file
+    nets = SPEF_NET.findall(Path(spef_path).read_text())
     if len(nets) != 1:
-        raise CheckError(f"{spef_path}: expected one *D_NET or *R_NET, found {len(nets)}")
-    kind, declared = nets[0][0], float(nets[0][1]) * CAP_UNIT
-    flow = SPEF_PIN_CAP.search(text)
-    pins_included = kind == "R" and flow is not None and flow.group(1) != "NONE"
-    entry = "total" if pins_included else "wire"
-    seen = report["capacitance"][entry][1]
-    # the pi model is kept under the rise transition, so the total may move by the rise to fall pin spread
-    pin_low, pin_high = report["capacitance"]["pin"]
-    allowed = 0.01 * declared + (pin_high - pin_low if pins_included else 0.0)
-    if not abs(seen - declared) <= allowed:
-        hint = " (an *R_NET for OpenSTA must include the receivers' pin capacitance)" if kind == "R" else ""
-        raise CheckError(f"{spef_path}: OpenSTA's {entry} capacitance {seen:.4g} F differs from the "
-                         f"{declared:.4g} F in the file{hint}")
+        raise CheckError(f"{spef_path}: expected one *D_NET, found {len(nets)}")
+    declared = float(nets[0]) * CAP_UNIT
+    seen = report["capacitance"]["wire"][1]
+    if not abs(seen - declared) <= 0.01 * declared:
+        raise CheckError(f"{spef_path}: OpenSTA's wire capacitance {seen:.4g} F differs from the "
+                         f"{declared:.4g} F in the file")
 
 
 def check_spef(lib_path, verilog_path, spef_path, driver="drv/Y"):
     """Read the SPEF file with OpenSTA and fail on any warning or error, or if the driver stays unannotated.
 
-    Returns the parsed report. Its "load" is OpenSTA's largest total capacitance on the driver pin in farads,
-    "capacitance" holds the pin, wire and total values as (min, max) and "wire_delay" each sink's wire delay in
-    seconds on the worst path through it.
+    Returns the parsed report (parse_report) with "load", OpenSTA's largest total capacitance on the driver pin
+    in farads, and "output", the text that OpenSTA printed.
     """
     output = run_sta(lib_path, verilog_path, spef_path, driver)
     problems = [line for line in output.splitlines() if PROBLEM.match(line)]
@@ -118,9 +135,14 @@ def check_spef(lib_path, verilog_path, spef_path, driver="drv/Y"):
             raise CheckError(f"{spef_path}: driver {driver} is {kind} after read_spef")
     if set(report["capacitance"]) != {"pin", "wire", "total"}:
         raise CheckError(f"{spef_path}: no net capacitance in the OpenSTA report:\n{output}")
-    _compare_capacitance(spef_path, report)
-    if not report["wire_delay"]:
-        raise CheckError(f"{spef_path}: no sink arrival in the OpenSTA report:\n{output}")
+    _compare_load(spef_path, report)
+    sinks = [f"{instance}/{pin}" for instance, pin in SPEF_SINK.findall(Path(spef_path).read_text())]
+    if not sinks:
+        raise CheckError(f"{spef_path}: no sink pin in *CONN")
+    for sink in sinks:
+        edges = report["wire_delay"].get(sink, {})
+        if set(edges) != {"rise", "fall"}:
+            raise CheckError(f"{spef_path}: no rise and fall arrival at {sink} in the OpenSTA report:\n{output}")
     report["load"] = report["capacitance"]["total"][1]
     report["output"] = output
     return report

@@ -1,0 +1,196 @@
+import json
+import math
+import re
+import shutil
+from pathlib import Path
+from types import SimpleNamespace
+
+import pytest
+
+from ulv_netdelay import kit
+from ulv_netdelay.checks import stages
+from ulv_netdelay.checks.kitarcs import CheckError
+from ulv_netdelay.nets import SpefFile
+from ulv_netdelay.rcnet import read_net
+from ulv_netdelay.spef import write_spef, write_verilog
+from ulv_netdelay.stage import Stage, run_stages
+
+CASES = Path(__file__).resolve().parent / "cases"
+CAPTURED = CASES / "sta" / "stage_arrivals.txt"
+NET = CASES / "nets" / "met1_20_fo1.spice"
+CORNER = "tt_025C_1v80"
+SLEWS = [1.44e-11, 3.13e-11, 6.78e-11, 1.47e-10, 3.19e-10, 6.92e-10, 1.5e-9]
+
+
+def record(net, spice, sta):
+    return {"net": net, "spice": spice, "sta": sta}
+
+
+def test_just_inside_and_past_ten_percent():
+    assert not stages.misses(109.99e-12, 100e-12)
+    assert stages.misses(110.01e-12, 100e-12)
+    assert stages.misses(89.99e-12, 100e-12)
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_worst_sink_in_both_orders(order):
+    records = [record("early", 100e-12, 93e-12), record("late", 200e-12, 216e-12)]
+    assert stages.worst([records[index] for index in order])["net"] == "late"
+
+
+def test_no_record_fails():
+    with pytest.raises(CheckError):
+        stages.worst([])
+
+
+def captured():
+    return "\n".join(CAPTURED.read_text().splitlines()[1:]) + "\n"
+
+
+def test_parser_reads_the_captured_report():
+    arrivals, unannotated = stages.parse_arrivals(captured())
+    assert unannotated == {"unannotated": ["din", "snk1/Y", "snk2/Y", "snk3/Y"], "partially unannotated": []}
+    assert set(arrivals) == {(slew, f"snk{k}/A") for slew in ("0.0144125", "0.14703316") for k in (1, 2, 3)}
+    assert arrivals[("0.0144125", "snk2/A")]["rise"] == pytest.approx(0.085163e-9)
+    assert arrivals[("0.14703316", "snk1/A")]["fall"] == pytest.approx(0.084837e-9)
+
+
+@pytest.mark.parametrize("change", [
+    (" r 0.085163:0.085163 f 0.040522:0.040522", " r 0.085163 f 0.040522"),
+    ("Found 0 partially", "Warning: 1551 met1_20_fo3.spef line 20, pin snk1:A not found.\nFound 0 partially"),
+    ("ulv arrival 0.0144125 snk3/A\n", "ulv arrival 0.0144125 snk3/A\nulv arrival 0.0144125 snk3/B\n"),
+    (" snk3/Y\n", " snk3/Y\nslack (MET)\n"),
+    (" snk3/Y\n", ""),
+])
+def test_garbled_report_fails(change):
+    text = captured()
+    assert change[0] in text
+    with pytest.raises(CheckError):
+        stages.parse_arrivals(text.replace(change[0], change[1], 1))
+
+
+def test_missing_arrival_at_the_end_fails():
+    with pytest.raises(CheckError, match="no arrival"):
+        stages.parse_arrivals(captured() + "ulv arrival 0.5 snk1/A\n")
+
+
+def files_for(folder, driver="inv_2"):
+    return SpefFile("met1_20_fo1", driver, "detailed", folder / "met1_20_fo1.spef", folder / "met1_20_fo1.v")
+
+
+def test_missing_spef_file_fails(tmp_path):
+    (tmp_path / "met1_20_fo1.v").write_text("module met1_20_fo1_top (din, dout1);\nendmodule\n")
+    listed = [files_for(tmp_path, driver) for driver in ("inv_2", "buf_8")]
+    with pytest.raises(CheckError, match="file missing"):
+        stages.spef_table(listed, ["met1_20_fo1"], ("detailed",))
+
+
+def test_missing_spef_record_fails(tmp_path):
+    with pytest.raises(CheckError, match="no SPEF file for met1_20_fo1 buf_8 detailed"):
+        stages.spef_table([files_for(tmp_path)], ["met1_20_fo1"], ("detailed",))
+
+
+def test_missing_or_garbled_index_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("ULV_BUILD", str(tmp_path))
+    with pytest.raises(CheckError, match="index missing"):
+        stages.index_slews(CORNER)
+    (tmp_path / "lib").mkdir()
+    (tmp_path / "lib" / f"{CORNER}.json").write_text(json.dumps({"index": {"slews": [2e-11, 1e-11, 3e-11]}}))
+    with pytest.raises(CheckError, match="rising"):
+        stages.index_slews(CORNER)
+
+
+def test_missing_sta_fails(tmp_path, monkeypatch):
+    for name in ("lib.lib", "met1_20_fo1.spef", "met1_20_fo1.v"):
+        (tmp_path / name).write_text("")
+    monkeypatch.setenv("PATH", str(tmp_path))
+    with pytest.raises(CheckError, match="not found"):
+        stages.run_sta(tmp_path / "lib.lib", files_for(tmp_path), stages.CALCULATOR, ["0.01"])
+
+
+def test_cli_judges_the_signed_corners_and_fails_when_the_check_cannot_run(monkeypatch, capsys):
+    from ulv_netdelay import cli
+
+    monkeypatch.setattr(cli, "signed_corners", lambda: [CORNER, "tt_025C_0v49"])
+    judged = []
+
+    def run(corners, calculator):
+        judged.append((corners, calculator))
+        return False, "stages: FAIL, 1 of 8 sinks past 10 %"
+
+    monkeypatch.setattr(stages, "run", run)
+    assert cli.main(["check", "stages"]) == 1
+    assert judged == [([CORNER, "tt_025C_0v49"], "dmp_ceff_elmore")]
+
+    def broken(corners, calculator):
+        raise CheckError("library missing: lib.lib")
+
+    monkeypatch.setattr(stages, "run", broken)
+    assert cli.main(["check", "stages", "--corner", CORNER]) == 1
+    assert capsys.readouterr().out.splitlines()[-1] == "stages: FAIL, library missing: lib.lib"
+
+
+def test_check_all_runs_stages(monkeypatch, capsys):
+    from ulv_netdelay import cli
+
+    for name in ("cmd_kitarcs", "cmd_readers", "cmd_drivingpoint"):
+        monkeypatch.setattr(cli, name, lambda arguments: None)
+    monkeypatch.setattr(cli, "signed_corners", lambda: [CORNER])
+    monkeypatch.setattr(stages, "run", lambda corners, calculator: (False, "stages: FAIL"))
+    assert cli.main(["check", "all"]) == 1
+    assert capsys.readouterr().out.splitlines()[-1] == "own checks: FAIL stages"
+
+
+def test_one_deck_holds_both_drivers_and_edges():
+    loads = [f"c_{{pin}} {{pin}} 0 {10e-15:.3e}"]
+    mixed = [Stage(f"{driver}_{edge}", list(loads), expected=300e-12, driver=driver, in_edge=edge)
+             for driver, edge in (("inv_2", "rise"), ("buf_8", "fall"))]
+    alone = [dict(driver=driver, corner_name=CORNER, in_edge=edge, slew=50e-12,
+                  stages=[Stage(f"{driver}_{edge}", list(loads), expected=300e-12)])
+             for driver, edge in (("inv_2", "rise"), ("buf_8", "fall"))]
+    results = run_stages([dict(driver=None, corner_name=CORNER, in_edge=None, slew=50e-12, stages=mixed)] + alone)
+    for key in ("inv_2_rise__pin", "buf_8_fall__pin"):
+        single = next(result for result in results[1:] if key in result)
+        assert results[0][key][0] == pytest.approx(single[key][0], rel=1e-3)
+
+
+def stand_in_library(path):
+    """The kit's nominal Liberty cut to the two driver cells, standing in for the project's library."""
+    text = kit.kit_liberty(CORNER).read_text()
+    cells = []
+    for cell in stages.DRIVERS:
+        start = re.search(r'^\s*cell\s*\(\s*"?' + kit.cell_name(cell) + r'"?\s*\)', text, re.M).start()
+        cells.append(kit._group(text, start))
+    header = text[:re.search(r"^\s*cell\s*\(", text, re.M).start()]
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(header + "\n".join(cells) + "\n}\n")
+
+
+def test_short_net_end_to_end(tmp_path, monkeypatch):
+    from ulv_netdelay.netlayout import resistor_values
+
+    monkeypatch.setenv("ULV_BUILD", str(tmp_path / "build"))
+    stand_in_library(tmp_path / "build" / "lib" / f"ulv_netdelay_{CORNER}.lib")
+    (tmp_path / "build" / "lib" / f"{CORNER}.json").write_text(json.dumps({"index": {"slews": SLEWS}}))
+    nets = tmp_path / "nets"
+    nets.mkdir()
+    shutil.copy(NET, nets)
+    net = read_net(NET, resistor_values(NET, 25.0))
+    listed = []
+    for driver in stages.DRIVERS:
+        folder = tmp_path / "spef" / driver
+        write_spef(net, folder / "met1_20_fo1.spef", net.name, kit.cell_name(driver))
+        write_verilog(net, folder / "met1_20_fo1.v", net.name, kit.cell_name(driver))
+        listed.append(files_for(folder, driver))
+    options = dict(nets=nets, files=lambda _: listed, forms=("detailed",), left=SimpleNamespace(spef={}))
+
+    records = stages.compare([CORNER], **options)
+    assert len(records) == 2 * 2 * 2
+    assert {(item["driver"], item["slew"], item["input_edge"]) for item in records} == {
+        (driver, slew, edge) for driver in stages.DRIVERS for slew in ("fo1", "middle") for edge in ("rise", "fall")}
+    for item in records:
+        assert math.isfinite(item["sta"]) and item["spice"] > 0
+        assert abs(stages.error_pct(item)) < 30
+
+    passed, text = stages.run([CORNER], "arnoldi", **options)
+    assert passed and text.splitlines()[-1].startswith("stages: reported only")
