@@ -327,13 +327,15 @@ Capacitance, leakage and energy
    * - quantity
      - definition
    * - pin capacitance
-     - charge delivered by the input source over the run, divided by VDD, with the input ramp at the middle slew of the index and 0.5 fF on the output. Every state of the other inputs is run, the output must settle, and the largest charge for each pin and input edge is kept. The run ends after the input's 50 % point by twice the longest delay plus four slews that the cell's arcs gave at that slew and load, and a point whose output has not settled by then is run again for the drive-resistance estimate (40 x 1.5 x VDD over the smaller on current x 10 fF), which used to be every point's stop time. ``rise_capacitance`` and ``fall_capacitance`` are written with their mean as ``capacitance``.
+     - charge delivered by the input source from the start of its ramp to the input's 50 % point, divided by the half swing it has moved by then, with the input ramp at the middle slew of the cell's grid and 0.5 fF on the output. Every state of the other inputs is run, and the largest value for each pin and input edge is kept. ``rise_capacitance`` and ``fall_capacitance`` are written with their mean as ``capacitance``. The deck stops at the 50 % point, so no output has to settle.
    * - leakage
      - VDD times the current from ``VPWR`` at the DC operating point of each input state, written as ``leakage_power`` with a ``when`` for the state. ``cell_leakage_power`` is the mean over the states.
    * - internal energy
      - VDD times the charge drawn from ``VPWR`` from time zero to the stop time, less leakage over that window, less C_load x VDD² for a rising output. Leakage is taken as the current before the input edge until the input's 50 % point, and as the current at the stop time from then on.
    * - energy table
      - the internal energy of the table's state at each grid point, written as ``rise_power`` and ``fall_power`` in ``internal_power`` per related pin, in pF x V² (pJ). A pin with two timing groups takes, at each point, the energy of the group whose delay is larger. Disable arcs carry no energy.
+
+The charge over the whole edge, the sign-off's own measure, also holds the Miller charge that flows while the cell's output switches, after the input has passed its threshold. A driving stage has not delivered that charge when its own output crosses 50 %, so a library that carried it made every receiver look too heavy. With it, ``ulv-netdelay check stages`` put the sinks of the 20 um fan-out-3 nets driven by ``inv_2`` at the fan-out-of-one slew 13.9 % late at ``tt_025C_1v80`` and 15.4 % late at ``tt_025C_0v49`` against real receivers. ``inv_2`` at ``tt_025C_1v80`` takes 4.70 fF over its whole edge on both edges, and 4.47 fF (rise) and 3.76 fF (fall) up to its threshold. In a direct run of ``inv_2`` into three real ``inv_2`` receivers and 3 fF of wire at the middle slew, those values as lumped loads gave the real delays within 0.3 % on both edges, while 4.70 fF made them 2 % to 9 % late. ``tests/test_characterise.py`` repeats that comparison. The sign-off still compares the written ``capacitance`` with its charge over the whole edge within a factor of 1.35.
 
 The load's whole C_load x VDD² is taken from the rising edge, so the sum of rise and fall energy equals the kit's split between internal and switching energy. That sum is what the sign-off compares.
 
@@ -575,56 +577,7 @@ OpenSTA runs ``sta/stage_arrivals.tcl`` once for each SPEF file and corner. The 
 
 The stages are sorted by their expected time and dealt out over decks of at most 16 stages and about 1200 time steps. The expected delay and output slew come from the driver's own tables at the lumped load, and the largest time step is a fortieth of the deck's fastest expected slew. One deck for all 48 stages of a corner and slew took 162 s at ``tt_025C_1v80`` and the fan-out-of-one slew. ngspice's expansion of the kit's transistor subcircuits grows faster than their count (30 s for that deck, 6.5 s for half of it), and every stage ran at the step of the fastest and to the stop time of the slowest. With the step at a twentieth of the slew, as in the arc decks, a ``buf_8`` sink at ``tt_025C_0v82`` came out 1.2 % early against the value that finer steps converge to, and at a fortieth it came out 0.5 % early. At every sink of the check a fortieth lies within 0.21 % of an eightieth.
 
-.. list-table:: Worst sink error of ``stages`` (OpenSTA against ngspice)
-   :header-rows: 1
-   :widths: 20 12 17 17 17 17
-
-   * - corner
-     - driver
-     - detailed, input rising
-     - detailed, input falling
-     - reduced, input rising
-     - reduced, input falling
-   * - ``tt_025C_1v80``
-     - ``inv_2``
-     - +13.89 %
-     - +5.80 %
-     - +13.90 %
-     - +5.80 %
-   * - ``tt_025C_1v80``
-     - ``buf_8``
-     - -5.33 %
-     - +1.73 %
-     - -5.15 %
-     - +1.74 %
-   * - ``tt_025C_0v82``
-     - ``inv_2``
-     - +10.09 %
-     - +14.98 %
-     - +10.09 %
-     - +14.98 %
-   * - ``tt_025C_0v82``
-     - ``buf_8``
-     - +7.06 %
-     - -1.12 %
-     - +7.06 %
-     - -1.12 %
-   * - ``tt_025C_0v49``
-     - ``inv_2``
-     - +8.95 %
-     - +15.36 %
-     - +8.95 %
-     - +15.36 %
-   * - ``tt_025C_0v49``
-     - ``buf_8``
-     - +5.81 %
-     - -1.01 %
-     - +5.81 %
-     - -1.01 %
-
-The figures are from ``ulv-netdelay check stages`` on a build of the three signed corners, which took 1 min 27 s on two cores with the resistor values already cached. ngspice took about 150 s of CPU time over 49 decks, and the 144 OpenSTA runs took 8 s. The check fails, with 42 of 1152 sinks past 10 %. Every miss is ``inv_2`` driving one of the two 20 um fan-out-3 nets at the fan-out-of-one slew, where OpenSTA is 10 % to 15 % late at all three sinks. With the ``inv_2`` input capacitance of the library placed as a capacitor at each sink instead of the receiving cells, the direct run agrees with OpenSTA within 1 % (40.12 ps against 40.13 ps for ``met2_20_fo3`` at ``tt_025C_1v80``, 1.758 us against 1.774 us at ``tt_025C_0v49``), while with real receivers it gives 35.2 ps and 1.538 us. The library's pin capacitance, which is the whole charge of an input edge at the middle slew, thus exceeds the charge that the receivers draw before the sink reaches 50 % on a fast edge.
-
-The reference calculators gave 86 sinks past 10 % with ``arnoldi`` (worst +24.5 %, ``inv_2`` with its input rising into ``met2_2000_fo3`` at ``tt_025C_1v80``) and 60 with ``dmp_ceff_two_pole`` (worst -11.5 %, ``buf_8`` with its input rising into ``met1_2000_fo3`` at ``tt_025C_1v80``). At the two low supplies the wire is too short against the drivers for the calculators to differ.
+The check's results, sink by sink, are in the results document. Its first run failed at the 20 um fan-out-3 nets driven by ``inv_2`` at the fan-out-of-one slew, 13.9 % to 15.4 % late, because the library's pin capacitance then held the whole charge of the input edge (see Capacitance, leakage and energy).
 
 The SDF and Yosys parts of ``readers``, ``playback``, ``paths`` and ``sigma`` are not built yet.
 

@@ -97,6 +97,11 @@ A second round took the steps of the plan that were not built yet, and the ones 
      - failing case
      - fix
      - covered by
+   * - R16
+     - high
+     - OpenSTA 3.1 keeps the pi of an ``*R_NET`` for rising outputs only, because its SPEF reader saves the one reduced parasitic under the rise transition. ``inv_2`` falling into ``met2_200_fo1`` arrived at 31.7 ps against about 61 ps, and 8 of the 12 reduced files missed 10 % at every corner.
+     - The reduced file is a small ``*D_NET``: C1 at the driver, the pi resistance to a star node that holds C2, and one resistor from the star to each sink, sized so that the sink's Elmore delay with the corner's pin capacitance equals the full net's. It is written for each signed corner, and a resistor that would come out negative is a miss of the reduction for that net, never clipped.
+     - ``ulv-netdelay check stages`` on both input edges at every sink of every net, with both SPEF files, at the three signed corners (every sink within 10 %, worst +5.40 %). ``tests/test_spef.py`` reads a star back through OpenSTA and checks each sink's arrival on each output edge against its Elmore delay, and ``tests/test_rcnet.py`` checks the star's resistors and a case that must miss.
    * - R19
      - medium
      - The CI budget. The characterisation took 5060 s of one-thread ngspice CPU, which needs at least 42 minutes on two cores, and the three signed corners held 77 % of the points run. The characterisation alone would take at least 32 minutes, and CI at least 54 with the later steps still to come.
@@ -106,7 +111,7 @@ A second round took the steps of the plan that were not built yet, and the ones 
 Cases from the second review
 ----------------------------
 
-Five further cases were found by reading the plan, and each was first given as a rule. The two that are built have since been shown by a simulation or a calculation, and the other three are listed in ``signoff/pending`` under ``build:check:paths`` and ``build:check:playback``.
+Five further cases were found by reading the plan, and each was first given as a rule. The three that are built have since been shown by a simulation or a calculation, and the other two are listed in ``signoff/pending`` under ``build:check:paths`` and ``build:check:playback``.
 
 .. list-table:: Cases from the second review
    :header-rows: 1
@@ -118,8 +123,8 @@ Five further cases were found by reading the plan, and each was first given as a
      - rule and cover
    * - 1
      - No check compares OpenSTA's delay through a SPEF file with SPICE, so resistances in ohms under a kOhm header would pass every row.
-     - not built yet
-     - ``paths`` also times each net's Verilog with its SPEF in OpenSTA, and compares each sink's delay with the direct ngspice run on the full net within 10 %.
+     - fixed
+     - ``stages`` times each net's Verilog with each SPEF file in OpenSTA, and compares each sink's arrival with the direct ngspice run on the full net and real receivers within 10 %. The planted fault ``spef_resistance_ohms`` writes the resistances in ohms under the kOhm header, and ``stages`` must fail on it.
    * - 2
      - The timed-path gate applied at 1.8 V only.
      - not built yet

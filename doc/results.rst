@@ -226,6 +226,327 @@ Over all 144 stages of the check the worst error was -2.34 % (``inv_2``, input r
 give the same driver-pin delay to the printed six digits, which is the first sign that wiring stops mattering
 there. The wire-share runs that answer this properly are not built yet.
 
+Stage timing
+------------
+
+``ulv-netdelay check stages`` timed every net with ``inv_2`` and with ``buf_8`` as the driver, from the detailed
+and the reduced SPEF file and the library of each signed corner, at the index's first and middle slews and on both
+input edges, and compared OpenSTA's arrival at each of the 1152 sinks with the direct ngspice run of the same
+stage. The run was made on a build of commit ``6932177`` with eight workers, and ``--calculator arnoldi`` and
+``--calculator dmp_ceff_two_pole`` repeated the OpenSTA half against the same direct runs. With the default
+calculator every sink lay within 10 %. The worst was +5.40 % (``inv_2`` into ``met2_20_fo1`` at
+``tt_025C_1v80``, fan-out-of-one slew, input falling), and no sink came within one point of the limit. For every
+stage, the error of its worst sink from the reduced file lay within 1.2 points of the one from the detailed file. ``arnoldi`` put 32 sinks past 10 % (worst
++21.7 %, ``inv_2`` into ``met1_2000_fo3`` at ``tt_025C_1v80``), and ``dmp_ceff_two_pole`` put 12 past it (worst
+-11.5 %, ``buf_8`` into ``met1_2000_fo3``), so the check stays with the default calculator.
+
+.. list-table:: Worst sink error of OpenSTA against the direct runs, in %, over both drivers, both slews and every sink (``ulv-netdelay check stages``, with ``--calculator`` for the reference calculators)
+   :header-rows: 1
+
+   * - net
+     - corner
+     - detailed, input rise
+     - detailed, input fall
+     - reduced, input rise
+     - reduced, input fall
+     - ``arnoldi``, detailed
+     - ``dmp_ceff_two_pole``, detailed
+   * - ``met1_20_fo1``
+     - ``tt_025C_1v80``
+     - +1.4
+     - +5.3
+     - +1.5
+     - +5.3
+     - +5.3
+     - +5.3
+   * - ``met1_20_fo1``
+     - ``tt_025C_0v82``
+     - +0.7
+     - +0.7
+     - +0.7
+     - +0.7
+     - +0.7
+     - +0.7
+   * - ``met1_20_fo1``
+     - ``tt_025C_0v49``
+     - +0.3
+     - +0.5
+     - +0.3
+     - +0.5
+     - +0.5
+     - +0.5
+   * - ``met1_20_fo3``
+     - ``tt_025C_1v80``
+     - +2.3
+     - +3.3
+     - +2.3
+     - +3.4
+     - +3.3
+     - +3.3
+   * - ``met1_20_fo3``
+     - ``tt_025C_0v82``
+     - +1.2
+     - -0.8
+     - +1.2
+     - -0.8
+     - +1.2
+     - +1.2
+   * - ``met1_20_fo3``
+     - ``tt_025C_0v49``
+     - +0.7
+     - -0.7
+     - +0.7
+     - -0.7
+     - -0.7
+     - -0.7
+   * - ``met1_200_fo1``
+     - ``tt_025C_1v80``
+     - +0.7
+     - +1.0
+     - +0.8
+     - +1.1
+     - +1.1
+     - +1.0
+   * - ``met1_200_fo1``
+     - ``tt_025C_0v82``
+     - -0.8
+     - -1.3
+     - -0.8
+     - -1.3
+     - -1.3
+     - -1.3
+   * - ``met1_200_fo1``
+     - ``tt_025C_0v49``
+     - -0.5
+     - -1.1
+     - -0.5
+     - -1.1
+     - -1.1
+     - -1.1
+   * - ``met1_200_fo3``
+     - ``tt_025C_1v80``
+     - +1.6
+     - +0.5
+     - +1.7
+     - +0.6
+     - +2.2
+     - +1.6
+   * - ``met1_200_fo3``
+     - ``tt_025C_0v82``
+     - +0.5
+     - -1.2
+     - +0.5
+     - -1.2
+     - -1.2
+     - -1.2
+   * - ``met1_200_fo3``
+     - ``tt_025C_0v49``
+     - -0.5
+     - -1.2
+     - -0.5
+     - -1.2
+     - -1.2
+     - -1.2
+   * - ``met1_2000_fo1``
+     - ``tt_025C_1v80``
+     - -4.9
+     - -2.8
+     - -4.0
+     - -2.2
+     - +19.4
+     - -8.0
+   * - ``met1_2000_fo1``
+     - ``tt_025C_0v82``
+     - -1.8
+     - -0.3
+     - -1.8
+     - -0.3
+     - -2.0
+     - -1.8
+   * - ``met1_2000_fo1``
+     - ``tt_025C_0v49``
+     - -1.9
+     - -0.4
+     - -1.9
+     - -0.4
+     - -1.9
+     - -1.9
+   * - ``met1_2000_fo3``
+     - ``tt_025C_1v80``
+     - -5.4
+     - -4.8
+     - -4.2
+     - -4.3
+     - +21.7
+     - -11.5
+   * - ``met1_2000_fo3``
+     - ``tt_025C_0v82``
+     - -2.3
+     - -0.5
+     - -2.3
+     - -0.5
+     - -2.6
+     - -2.3
+   * - ``met1_2000_fo3``
+     - ``tt_025C_0v49``
+     - -2.5
+     - -0.7
+     - -2.5
+     - -0.7
+     - -2.5
+     - -2.5
+   * - ``met2_20_fo1``
+     - ``tt_025C_1v80``
+     - +1.5
+     - +5.4
+     - +1.5
+     - +5.4
+     - +5.4
+     - +5.4
+   * - ``met2_20_fo1``
+     - ``tt_025C_0v82``
+     - +0.7
+     - +0.7
+     - +0.7
+     - +0.7
+     - +0.7
+     - +0.7
+   * - ``met2_20_fo1``
+     - ``tt_025C_0v49``
+     - +0.3
+     - +0.5
+     - +0.3
+     - +0.5
+     - +0.5
+     - +0.5
+   * - ``met2_20_fo3``
+     - ``tt_025C_1v80``
+     - +2.3
+     - +3.4
+     - +2.3
+     - +3.4
+     - +3.4
+     - +3.4
+   * - ``met2_20_fo3``
+     - ``tt_025C_0v82``
+     - +1.2
+     - -0.8
+     - +1.2
+     - -0.8
+     - +1.2
+     - +1.2
+   * - ``met2_20_fo3``
+     - ``tt_025C_0v49``
+     - +0.7
+     - -0.7
+     - +0.7
+     - -0.7
+     - +0.7
+     - +0.7
+   * - ``met2_200_fo1``
+     - ``tt_025C_1v80``
+     - +0.7
+     - +1.1
+     - +0.8
+     - +1.2
+     - +1.1
+     - +1.1
+   * - ``met2_200_fo1``
+     - ``tt_025C_0v82``
+     - -0.8
+     - -1.2
+     - -0.8
+     - -1.2
+     - -1.2
+     - -1.2
+   * - ``met2_200_fo1``
+     - ``tt_025C_0v49``
+     - -0.5
+     - -1.0
+     - -0.5
+     - -1.0
+     - -1.0
+     - -1.0
+   * - ``met2_200_fo3``
+     - ``tt_025C_1v80``
+     - +1.6
+     - +0.6
+     - +1.8
+     - +0.8
+     - +2.1
+     - +1.7
+   * - ``met2_200_fo3``
+     - ``tt_025C_0v82``
+     - +0.6
+     - -1.2
+     - +0.6
+     - -1.2
+     - -1.2
+     - -1.2
+   * - ``met2_200_fo3``
+     - ``tt_025C_0v49``
+     - -0.4
+     - -1.2
+     - -0.4
+     - -1.2
+     - -1.2
+     - -1.2
+   * - ``met2_2000_fo1``
+     - ``tt_025C_1v80``
+     - -4.8
+     - -2.8
+     - -3.8
+     - -2.2
+     - +19.3
+     - -7.8
+   * - ``met2_2000_fo1``
+     - ``tt_025C_0v82``
+     - -1.5
+     - -0.5
+     - -1.5
+     - -0.4
+     - -1.7
+     - -1.5
+   * - ``met2_2000_fo1``
+     - ``tt_025C_0v49``
+     - -1.6
+     - -0.4
+     - -1.6
+     - -0.4
+     - -1.6
+     - -1.6
+   * - ``met2_2000_fo3``
+     - ``tt_025C_1v80``
+     - -5.3
+     - -4.9
+     - -4.1
+     - -4.3
+     - +21.6
+     - -11.4
+   * - ``met2_2000_fo3``
+     - ``tt_025C_0v82``
+     - -2.0
+     - -0.5
+     - -2.0
+     - -0.5
+     - -2.3
+     - -2.0
+   * - ``met2_2000_fo3``
+     - ``tt_025C_0v49``
+     - -2.2
+     - -0.6
+     - -2.2
+     - -0.6
+     - -2.2
+     - -2.2
+
+The same check with the library's pin capacitance taken as the whole charge of the input edge put the sinks of
+the 20 um fan-out-3 nets driven by ``inv_2`` at the fan-out-of-one slew up to 13.9 % late at ``tt_025C_1v80``,
+15.0 % at ``tt_025C_0v82`` and 15.4 % at ``tt_025C_0v49``, with 42 sinks past the limit. With the library
+capacitance placed as a capacitor at each sink in place of the receivers, the direct run agreed with OpenSTA
+within 1 % (40.12 ps against 40.13 ps for ``met2_20_fo3`` at ``tt_025C_1v80``), which located the error in the
+capacitance that stood for the receivers.
+
 Cost
 ----
 
