@@ -565,6 +565,9 @@ The project's own checks are in ``ulv_netdelay/checks/``.
    * - ``readers``
      - OpenSTA reading every SPEF file of the signed corners with its testbench (``sta/read_spef.tcl``), a detailed file with the nominal library and a reduced file with its own corner's. On each output edge the driver's pi must hold the wire and the pins within 1 %, OpenSTA's wire capacitance must match the file's within 1 %, and every sink must have a rising and a falling arrival.
      - any warning or error line, an unannotated driver, or a pi, capacitance or arrival missing or off
+   * - ``capacitance``
+     - for every cell, input pin and receiving edge at every signed corner, ``inv_2`` at the middle slew of the index driving three receivers of that pin, their other inputs in the state that gave the written capacitance and their outputs unloaded, against ``inv_2`` driving three times the written ``rise_capacitance`` or ``fall_capacitance`` as one capacitor. It stands in for the sign-off's capacitance comparison, which measures the whole charge of the edge (see Sign-off).
+     - a delay differs by more than 5 % and by more than 2 ps
    * - ``stages``
      - OpenSTA's arrival at every sink pin (``snkK/A``) of each net's testbench, with ``inv_2`` and with ``buf_8`` as the driver, from each SPEF form and the corner's library with the default calculator (``dmp_ceff_elmore``), against a direct ngspice run of the same stage with real ``inv_2`` receivers. Both input edges are run at the index's first slew (the ``inv_2`` fan-out-of-one slew) and at its middle slew, at every signed corner. It is an accuracy gate.
      - an arrival differs by more than 10 % at any sink and edge, or a SPEF, testbench, library or index file, ``sta`` or an arrival is missing, or OpenSTA prints a warning, an error or a line that the parser does not understand
@@ -599,7 +602,7 @@ The sign-off is the machine's ``signoff`` command, run as ``signoff run signoff/
    * - liberty
      - OpenSTA reads the library with no warning, and Yosys reads it. Voltage, temperature, pins and area agree with the other views, and the senses fit the function.
    * - arcs
-     - Each delay and slew table lies within 5 % or 2 ps of ngspice at a grid point and between points, by the library's thresholds and a straight ramp. Pin capacitance, leakage and rise plus fall energy lie within a factor of 1.35. Disable arcs are not simulated.
+     - Each delay and slew table lies within 5 % or 2 ps of ngspice at a grid point and between points, by the library's thresholds and a straight ramp. Leakage and rise plus fall energy lie within a factor of 1.35. Pin capacitance is declared as differing (``[models] differs``) and not compared, because the library's is the charge up to the input threshold and the sign-off's the charge over the whole edge. Disable arcs are not simulated.
    * - reference
      - The median error of delays and slews against the kit's tables of the same corner is at most 10 % (extracted netlists). A corner that the kit does not ship is reported as not compared.
    * - rebuilt
@@ -609,7 +612,7 @@ The sign-off is the machine's ``signoff`` command, run as ``signoff run signoff/
 
 ``signoff/pending`` is the one record of what is left out, and the library writer and ``reduce`` read it (``liberty.left_out``). A row ``ulv_netdelay:liberty:CELL/CORNER/present`` keeps the cell out of that corner's library, and a row ``ulv_netdelay:liberty:CORNER/present`` keeps the corner's library out of ``build/lib/`` and writes it as a study copy under ``build/study/CORNER/``. Removing a row puts the part back at the next ``characterise`` or ``liberty``. A row ``spef:FORM/CORNER/present`` leaves a SPEF form out at a corner, as described under Reduction and SPEF. A row without a reason, a repeated key, a library row that names no known cell, a SPEF row whose form is neither ``detailed`` nor ``reduced``, or a row with a corner not of the form ``tt_025C_1v80`` stops the step with the file and line.
 
-These limits are the specification's and are never widened. The project's tighter bound for pin capacitance, leakage and energy is not set yet. A cell, arc or corner that misses an accuracy gate is left out of the signed-off configuration and listed in ``signoff/pending`` with its measured error, and an accuracy gate itself is never listed as pending. Rows whose key starts with ``ulv_netdelay:`` are the sign-off's, rows that start with ``spef:`` name a SPEF form left out at a corner with its measured error, rows that start with ``build:`` name parts that are not built yet, and rows that start with ``miss:`` name a known fault of a tool that the design avoids.
+These limits are the specification's and are never widened. The project's own bound for pin capacitance is the ``capacitance`` check's 5 % or 2 ps on the delay that the written value gives against real receivers. Its bound for leakage and energy is not set yet. A cell, arc or corner that misses an accuracy gate is left out of the signed-off configuration and listed in ``signoff/pending`` with its measured error, and an accuracy gate itself is never listed as pending. Rows whose key starts with ``ulv_netdelay:`` are the sign-off's, rows that start with ``spef:`` name a SPEF form left out at a corner with its measured error, rows that start with ``build:`` name parts that are not built yet, and rows that start with ``miss:`` name a known fault of a tool that the design avoids.
 
 .. list-table:: Reference check by corner
    :header-rows: 1

@@ -289,6 +289,7 @@ class CellResult:
     disable: dict = field(default_factory=dict)      # (pin, sense, out_edge) -> delay a slew
     output_capacitance: dict = field(default_factory=dict)  # side state -> F, driver disabled
     capacitance: dict = field(default_factory=dict)  # pin -> {"rise": F, "fall": F}
+    capacitance_state: dict = field(default_factory=dict)  # pin -> {"rise": when, "fall": when}, the largest
     leakage: list = field(default_factory=list)      # (when, W)
     max_capacitance: float = 0.0
     screened: dict = field(default_factory=dict)
@@ -315,6 +316,7 @@ class Characteriser:
         self.screening = {}  # arc key -> {side state: delays at the five screening points}
         self.points_run = 0
         self.ngspice_s = 0.0
+        self.capacitance_state = {}
 
     def simulate(self, decks):
         outputs = simulate_many(decks)
@@ -492,6 +494,7 @@ class Characteriser:
             result.output_capacitance = self.output_capacitance(slews[len(slews) // 2])
         result.max_capacitance = max_load
         result.capacitance = self.pin_capacitance(slews[len(slews) // 2])
+        result.capacitance_state = self.capacitance_state
         result.leakage = self.leakage()
         result.points_run = self.points_run
         result.ngspice_s = self.ngspice_s
@@ -521,16 +524,20 @@ class Characteriser:
                                for name, level in zip(others, values)]
                     points.append(fill("pincap_point.sp", alters="\n".join(alters), pin=pin.lower(),
                                        tmax=f"{(t_end - t_start) / 50:.4e}", t_mid=f"{t_mid:.6e}", key=key))
-                    keys[key] = (pin, in_edge)
+                    keys[key] = (pin, in_edge, "&".join(name if level else f"!{name}"
+                                                         for name, level in zip(others, values)) or "-")
         head = _deck_head(view, corn, f"{view.name} input capacitance {corn.name}", "pincap.sp",
                           section=self.section, seed=self.seed, load=f"{FIRST_LOAD:.3e}",
                           sources="\n".join(f"v{name.lower()} {name.lower()} 0 pwl(0 0 1 0)" for name in view.inputs),
                           points="\n".join(points))
         output = self.simulate([(fill("pincap.sp", **head), list(keys))])[0]
-        capacitance = {}
-        for key, (pin, in_edge) in keys.items():
+        capacitance, self.capacitance_state = {}, {}
+        for key, (pin, in_edge, state) in keys.items():
+            value = abs(output[key][0]) / moved[in_edge]
             entry = capacitance.setdefault(pin, {})
-            entry[in_edge] = max(entry.get(in_edge, 0.0), abs(output[key][0]) / moved[in_edge])
+            if value > entry.get(in_edge, 0.0):
+                entry[in_edge] = value
+                self.capacitance_state.setdefault(pin, {})[in_edge] = state
         return capacitance
 
     def disable_tables(self, slews):
@@ -728,7 +735,7 @@ def write_corner_library(corner_name, index=None):
             "slews": result.slews, "loads": result.loads, "max_capacitance": result.max_capacitance,
             "screened": result.screened, "screening": result.screening, "points_run": result.points_run,
             "between_checked": len(result.between), "between_missed": missed,
-            "output_capacitance": result.output_capacitance,
+            "output_capacitance": result.output_capacitance, "capacitance_state": result.capacitance_state,
         }
     if index is not None:
         summary_path.parent.mkdir(parents=True, exist_ok=True)

@@ -149,6 +149,15 @@ def cmd_drivingpoint(arguments):
         raise SystemExit(1)
 
 
+def cmd_capacitance(arguments):
+    from .checks import capacitance
+
+    passed, text = capacitance.run(arguments.corner or signed_corners())
+    print(text)
+    if not passed:
+        raise SystemExit(1)
+
+
 def cmd_stages(arguments):
     from .checks import stages
 
@@ -175,6 +184,7 @@ def cmd_all_checks(arguments):
     for name, handler, extra in (("kitarcs", cmd_kitarcs, dict(corner="tt_025C_1v80", lib=None, cells=[])),
                                  ("readers", cmd_readers, {}),
                                  ("drivingpoint", cmd_drivingpoint, dict(corner=None)),
+                                 ("capacitance", cmd_capacitance, dict(corner=None)),
                                  ("stages", cmd_stages, dict(corner=None, calculator=None))):
         try:
             handler(argparse.Namespace(**extra))
@@ -314,12 +324,15 @@ def main(argv=None):
     driving.set_defaults(handler=cmd_drivingpoint)
     readers = checks.add_parser("readers", help="OpenSTA reads every SPEF file written")
     readers.set_defaults(handler=cmd_readers)
+    capacitance = checks.add_parser("capacitance", help="library pin capacitance against real receivers")
+    capacitance.add_argument("--corner", action="append")
+    capacitance.set_defaults(handler=cmd_capacitance)
     stage_check = checks.add_parser("stages", help="OpenSTA's sink arrivals against direct runs of each stage")
     stage_check.add_argument("--corner", action="append")
     stage_check.add_argument("--calculator", choices=["dmp_ceff_elmore", "arnoldi", "dmp_ceff_two_pole"],
                              help="report another delay calculator against the same runs, without judging it")
     stage_check.set_defaults(handler=cmd_stages)
-    every = checks.add_parser("all", help="kitarcs, readers, drivingpoint and stages")
+    every = checks.add_parser("all", help="kitarcs, readers, drivingpoint, capacitance and stages")
     every.set_defaults(handler=cmd_all_checks)
 
     run = steps.add_parser("run", help="every step with the default configuration")

@@ -57,7 +57,7 @@ The sign-off is `signoff run signoff/ulv_netdelay.toml`. Only a last line of SIG
 | `ulv-netdelay nets` | the twelve test nets drawn and extracted again, `build/nets/drawn/` |
 | `ulv-netdelay reduce` | pi, Elmore and D2M of each net at each signed corner, `build/nets/reduced_CORNER.json`, and for each driver cell (`inv_2`, `buf_8`) `build/spef/DRIVER/NET.spef`, `NET.v` and `CORNER/NET_reduced.spef` |
 | `ulv-netdelay report` | `doc/supplies.rst` and `doc/nets.rst` from the last runs |
-| `ulv-netdelay check kitarcs`, `readers`, `drivingpoint`, `stages`, `all` | the project's own checks, where a miss exits 1 |
+| `ulv-netdelay check kitarcs`, `readers`, `drivingpoint`, `capacitance`, `stages`, `all` | the project's own checks, where a miss exits 1 |
 | `ulv-netdelay check stages [--corner NAME] [--calculator NAME]` | a table of OpenSTA's arrival at every sink of every SPEF file against a direct ngspice run of the same stage, `build/nets/CORNER/NET.spice`. It is an accuracy gate with a limit of 10 % at every sink and edge. |
 | `ulv-netdelay bench [--corner NAME]` | `build/bench/bench.json`, from an empty cache |
 | `ulv-netdelay run [--signed] [CELL ...]` | every step but the study, the checks and the bench |
