@@ -190,6 +190,9 @@ def cmd_all_checks(arguments):
             handler(argparse.Namespace(**extra))
         except SystemExit:
             failed.append(name)
+        except Exception as error:
+            print(f"{name}: FAIL, {error}")
+            failed.append(name)
     print(f"own checks: {'FAIL ' + ' '.join(failed) if failed else 'PASS'}")
     if failed:
         raise SystemExit(1)
