@@ -2,11 +2,10 @@ Results
 =======
 
 The figures below come from the runs named with each table, on the eight-core development machine unless a
-table says otherwise. The libraries were written by ``ulv-netdelay run`` at commit ``9810d3b`` and signed off
-by ``signoff run signoff/ulv_netdelay.toml`` on them. A run of the later deck layout gave the same grids and
-point counts, and the same table values where they were compared (``nand3_1``, ``ebufn_4`` and ``a222oi_1`` at
-the nominal corner). Generated tables for the supplies and the nets are in
-``supplies.rst`` and ``nets.rst``.
+table says otherwise. The libraries were written by ``ulv-netdelay run`` at commit ``cd426f0``, the first with
+the pin capacitance taken up to the input threshold. That changed the load of the ``inv_2`` fan-out-of-one run
+and with it every slew index and grid, so figures from earlier commits that are quoted below name their own
+commit. Generated tables for the supplies and the nets are in ``supplies.rst`` and ``nets.rst``.
 
 Libraries
 ---------
@@ -14,7 +13,7 @@ Libraries
 Each cell has its own load index, from 0.5 fF to the load at which its slowest output edge reaches the
 corner's maximum transition at the middle slew. That load is written as the output's ``max_capacitance``.
 
-.. list-table:: Corner index and maximum load (``ulv-netdelay run``)
+.. list-table:: Corner index and maximum load (``ulv-netdelay run``, commit ``cd426f0``)
    :header-rows: 1
 
    * - corner
@@ -26,39 +25,39 @@ corner's maximum transition at the middle slew. That load is written as the outp
      - ebufn_4 (fF)
      - buf_8 (fF)
    * - ``tt_025C_1v80``
-     - 0.0144 to 1.50
+     - 0.0122 to 1.5
      - 283.5
      - 138.7
      - 41.9
      - 135.8
-     - 273.5
-     - 1114.0
+     - 273.2
+     - 1111.2
    * - ``ss_n40C_1v28``
-     - 0.0267 to 6.20
-     - 185.3
-     - 89.9
-     - 20.2
-     - 73.6
-     - 149.8
-     - 735.0
+     - 0.0233 to 6.36
+     - 190.2
+     - 92.4
+     - 20.9
+     - 75.7
+     - 153.8
+     - 754.9
    * - ``tt_025C_0v82``
-     - 0.223 to 75.9
-     - 139.5
-     - 67.3
-     - 16.3
-     - 57.5
-     - 122.8
-     - 560.5
+     - 0.195 to 76.9
+     - 141.4
+     - 68.2
+     - 16.5
+     - 58.3
+     - left out
+     - 567.7
    * - ``tt_025C_0v49``
-     - 115 to 23200
-     - 148.5
-     - 71.7
-     - 16.9
-     - 60.8
-     - 133.8
-     - 595.6
+     - 99.2 to 23447
+     - 149.9
+     - 72.4
+     - 17.1
+     - 61.4
+     - 135.1
+     - 599.1
 
-.. list-table:: Grid after refinement, points run, and between-point checks past 2 % and 1 ps (``ulv-netdelay run``)
+.. list-table:: Grid after refinement, points run, and between-point checks past 2 % and 1 ps (``ulv-netdelay run``, commit ``cd426f0``)
    :header-rows: 1
 
    * - cell
@@ -67,37 +66,37 @@ corner's maximum transition at the middle slew. That load is written as the outp
      - ``tt_025C_0v82``
      - ``tt_025C_0v49``
    * - inv_2
-     - 14 x 17, 1040, 0
-     - 16 x 14, 932, 0
-     - 26 x 23, 2532, 1
-     - 23 x 21, 1930, 0
+     - 13 x 18, 1034, 0
+     - 17 x 15, 1074, 0
+     - 26 x 25, 2814, 2
+     - 24 x 23, 2266, 2
    * - nand3_1
      - 11 x 11, 1494, 0
-     - 14 x 12, 2184, 0
-     - 14 x 13, 2364, 0
+     - 14 x 13, 2322, 0
+     - 15 x 14, 2718, 0
      - 14 x 12, 2202, 0
    * - a222oi_1
-     - 13 x 9, 4056, 0
-     - 11 x 11, 4318, 0
-     - 12 x 10, 4032, 0
-     - 13 x 9, 5742, 0
+     - 13 x 10, 4332, 0
+     - 11 x 12, 4542, 0
+     - 12 x 9, 3840, 0
+     - 14 x 10, 6805, 0
    * - mux2i_2
      - 14 x 10, 2576, 0
-     - 14 x 14, 3416, 1
-     - 17 x 13, 4120, 0
-     - 16 x 15, 4104, 0
+     - 14 x 15, 3720, 1
+     - 17 x 14, 4472, 0
+     - 15 x 13, 3432, 0
    * - ebufn_4
-     - 9 x 11, 828, 0
-     - 11 x 10, 1012, 1
-     - 14 x 8, 1060, 0
+     - 9 x 10, 764, 0
+     - 10 x 9, 800, 0
+     - left out of the library
      - 12 x 10, 1048, 0
    * - buf_8
-     - 10 x 10, 420, 0
+     - 10 x 8, 356, 0
      - 10 x 9, 396, 0
-     - 11 x 8, 422, 0
+     - 11 x 8, 426, 0
      - 10 x 9, 406, 0
 
-The three between-point misses are what is left after the third refinement round. They are the project's
+The five between-point misses are what is left after the third refinement round. They are the project's
 2 % target, which is tighter than the specification's 5 % or 2 ps, and the sign-off's own between-point
 items passed.
 
@@ -107,23 +106,23 @@ The ``ebufn_4`` disabled-output capacitance at ``tt_025C_1v80`` is 9.73 fF with 
 Sign-off
 --------
 
-.. list-table:: Sign-off on the libraries above (``signoff run signoff/ulv_netdelay.toml``, SIGNOFF OPEN)
+.. list-table:: Sign-off on the libraries of CI at commit ``cd426f0`` (``signoff run signoff/ulv_netdelay.toml``, SIGNOFF OPEN)
    :header-rows: 1
 
    * - check
      - result
    * - reference
-     - kit median 6.83 % at ``tt_025C_1v80`` over 8132 entries, ``ebufn_4`` furthest at 10.6 %
+     - kit median 6.79 % at ``tt_025C_1v80``
    * - arcs
-     - 514 of 514 items passed at the three signed-off corners
+     - 468 of 468 items passed at the three signed-off corners. Pin capacitance is declared as differing and is not compared (see the design, Sign-off), so 46 capacitance items of the earlier runs are gone.
    * - logic, liberty, rebuilt
      - passed, but for the two left-out items below
    * - faults
-     - 5 of 5 caught
+     - 6 of 6 caught
    * - open
      - ``ss_n40C_1v28`` and ``ebufn_4`` at ``tt_025C_0v82``, both left out and listed in ``signoff/pending``
 
-The largest excess of a delay table over the slowest side state that the sign-off simulated was +4.9 % at
+In the sign-off of commit ``fa07f6e``, the largest excess of a delay table over the slowest side state that the sign-off simulated was +4.9 % at
 ``tt_025C_1v80`` (``ebufn_4`` TE_B to Z enable rise between grid points, 62.4 ps against 59.5 ps), +4.6 % at
 ``tt_025C_0v82`` (``a222oi_1`` C1 to Y rise) and +4.4 % at ``tt_025C_0v49`` (``a222oi_1`` A2 to Y rise). All
 three lie close to the 5 % limit. The ``a222oi_1`` figures are rising edges of its three-high pull-up stack at a
@@ -648,21 +647,27 @@ comparison, a step eight times finer moved the old layout's delays and slews of 
    * - part
      - commit ``fa07f6e``
      - commit ``0b243bb``
+     - commit ``cd426f0``
    * - install and unit tests
      - 1 min 44 s
      - 1 min 27 s
+     - 1 min 45 s
    * - characterisation
      - 36 min 5 s (four corners)
      - 17 min 35 s (the three signed corners)
-   * - own checks
-     - 1 min 15 s
-     - 1 min 0 s
+     - 16 min 47 s (the three signed corners)
+   * - nets, reduction and own checks
+     - 1 min 25 s
+     - 1 min 8 s
+     - 3 min 43 s, of which ``capacitance`` 48 s and ``stages`` 1 min 30 s
    * - sign-off
      - 4 min 43 s, of which the faults 240 s
      - 5 min 10 s, of which the faults 268 s
+     - 5 min 2 s, of which the six faults 259 s
    * - total
      - 44 min 6 s
      - 25 min 26 s
+     - 27 min 25 s
 
 The main job, ``ulv-netdelay run`` at all four corners, took 25 min 5 s on two cores (``taskset -c 4,5``,
 commit ``0b243bb``, install included).
