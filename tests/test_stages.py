@@ -101,8 +101,10 @@ def test_missing_or_garbled_index_fails(tmp_path, monkeypatch):
 
 
 def test_missing_sta_fails(tmp_path, monkeypatch):
-    for name in ("lib.lib", "met1_20_fo1.spef", "met1_20_fo1.v"):
+    for name in ("lib.lib", "met1_20_fo1.spef"):
         (tmp_path / name).write_text("")
+    (tmp_path / "met1_20_fo1.v").write_text("module met1_20_fo1_top (din);\n"
+                                            "  sky130_fd_sc_hd__inv_2 drv (.A(din));\nendmodule\n")
     monkeypatch.setenv("PATH", str(tmp_path))
     with pytest.raises(CheckError, match="not found"):
         stages.run_sta(tmp_path / "lib.lib", files_for(tmp_path), stages.CALCULATOR, ["0.01"])

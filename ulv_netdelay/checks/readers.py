@@ -29,26 +29,34 @@ def _top(verilog_path):
     return modules[0]
 
 
-def run_sta(lib_path, verilog_path, spef_path, driver="drv/Y"):
-    """OpenSTA's output for the SPEF file; raises on a missing file, a missing sta or a non-zero exit."""
-    paths = [Path(lib_path), Path(verilog_path), Path(spef_path), SCRIPT]
-    for path in paths:
+def run_script(script, library, verilog, spef, **variables):
+    """OpenSTA's output for one Tcl script on a testbench and its SPEF file, the paths and settings passed as
+    ULV_STA_* variables; raises on a missing file, a missing sta or a non-zero exit."""
+    paths = {"LIBERTY": Path(library), "VERILOG": Path(verilog), "SPEF": Path(spef)}
+    for path in [*paths.values(), Path(script)]:
         if not path.is_file():
             raise CheckError(f"file missing: {path}")
     sta = shutil.which("sta")
     if sta is None:
         raise CheckError("OpenSTA (sta) not found on PATH")
-    environment = dict(os.environ, ULV_STA_LIBERTY=str(paths[0]), ULV_STA_VERILOG=str(paths[1]),
-                       ULV_STA_SPEF=str(paths[2]), ULV_STA_TOP=_top(paths[1]), ULV_STA_DRIVER=driver)
+    environment = dict(os.environ, **{f"ULV_STA_{name}": str(value) for name, value in paths.items()},
+                       **{f"ULV_STA_{name.upper()}": str(value) for name, value in variables.items()})
     try:
-        process = subprocess.run([sta, "-no_init", "-no_splash", "-exit", str(SCRIPT)], env=environment,
+        process = subprocess.run([sta, "-no_init", "-no_splash", "-exit", str(script)], env=environment,
                                  stdin=subprocess.DEVNULL, capture_output=True, text=True, timeout=TIMEOUT)
     except subprocess.TimeoutExpired:
-        raise CheckError(f"{spef_path}: OpenSTA did not finish in {TIMEOUT} s") from None
+        raise CheckError(f"{spef}: OpenSTA did not finish in {TIMEOUT} s") from None
     output = process.stdout + process.stderr
     if process.returncode != 0:
-        raise CheckError(f"{spef_path}: OpenSTA exited with {process.returncode}:\n{output}")
+        raise CheckError(f"{spef}: OpenSTA exited with {process.returncode}:\n{output}")
     return output
+
+
+def run_sta(lib_path, verilog_path, spef_path, driver="drv/Y"):
+    """OpenSTA's output for the SPEF file; raises on a missing file, a missing sta or a non-zero exit."""
+    if not Path(verilog_path).is_file():
+        raise CheckError(f"file missing: {verilog_path}")
+    return run_script(SCRIPT, lib_path, verilog_path, spef_path, top=_top(Path(verilog_path)), driver=driver)
 
 
 def parse_report(output):

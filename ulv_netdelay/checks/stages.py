@@ -1,9 +1,7 @@
 import json
 import math
-import os
 import re
 import shutil
-import subprocess
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -17,13 +15,13 @@ from ..stage import EDGES, Stage, cell_line, output_edge, run_stages
 from ..table import lookup
 from .drivingpoint import DRIVERS, NETS, RECEIVER, full_subcircuit, pin_capacitance
 from .kitarcs import CheckError
+from .readers import run_script
 
 LIMIT_PCT = 10.0
 FORMS = ("detailed", "reduced")
 CALCULATOR = "dmp_ceff_elmore"
 REFERENCES = ("arnoldi", "dmp_ceff_two_pole")
 SCRIPT = Path(__file__).resolve().parents[2] / "sta" / "stage_arrivals.tcl"
-TIMEOUT = 300
 DECK_STAGES = 16
 DECK_STEPS = 1200
 STEPS_PER_SLEW = 40
@@ -157,25 +155,11 @@ def parse_arrivals(output):
 
 def run_sta(library_path, record, calculator, slews):
     """OpenSTA's output for one SPEF file, its testbench and one delay calculator at the given slews (ns text)."""
-    for path in (Path(library_path), Path(record.spef), Path(record.verilog), SCRIPT):
-        if not path.is_file():
-            raise CheckError(f"file missing: {path}")
-    sta = shutil.which("sta")
-    if sta is None:
-        raise CheckError("OpenSTA (sta) not found on PATH")
-    driver = f"drv/{kit.cell_view(record.driver).output}"
-    environment = dict(os.environ, ULV_STA_LIBERTY=str(library_path), ULV_STA_VERILOG=str(record.verilog),
-                       ULV_STA_SPEF=str(record.spef), ULV_STA_TOP=testbench_top(record.verilog, record.driver),
-                       ULV_STA_DRIVER=driver, ULV_STA_CALCULATOR=calculator, ULV_STA_SLEWS=" ".join(slews))
-    try:
-        process = subprocess.run([sta, "-no_init", "-no_splash", "-exit", str(SCRIPT)], env=environment,
-                                 stdin=subprocess.DEVNULL, capture_output=True, text=True, timeout=TIMEOUT)
-    except subprocess.TimeoutExpired:
-        raise CheckError(f"{record.spef}: OpenSTA did not finish in {TIMEOUT} s") from None
-    output = process.stdout + process.stderr
-    if process.returncode != 0:
-        raise CheckError(f"{record.spef}: OpenSTA exited with {process.returncode}:\n{output}")
-    return output
+    if not Path(record.verilog).is_file():
+        raise CheckError(f"file missing: {record.verilog}")
+    return run_script(SCRIPT, library_path, record.verilog, record.spef,
+                      top=testbench_top(record.verilog, record.driver),
+                      driver=f"drv/{kit.cell_view(record.driver).output}", calculator=calculator, slews=" ".join(slews))
 
 
 def sta_arrivals(library_path, record, calculator, slews, sinks):
