@@ -217,7 +217,7 @@ def test_reduce_writes_a_file_set_for_each_driver_and_corner(tmp_path, monkeypat
     monkeypatch.setenv("ULV_BUILD", str(tmp_path / "build"))
     monkeypatch.setattr(nets, "resistor_values", lambda path, temp: {})
     monkeypatch.setattr(nets, "corner", lambda name: SimpleNamespace(temp=25.0))
-    monkeypatch.setattr(nets, "pin_capacitance", lambda name, cell: {nominal: 4.7e-15, near: 3.7e-15}[name])
+    monkeypatch.setattr(nets, "receiver_capacitance", lambda name: {"capacitance": {nominal: 4.7e-15, near: 3.7e-15}[name]})
     monkeypatch.setattr(nets, "corner_names", lambda: [nominal, near])
     (tmp_path / "signoff").mkdir()
     (tmp_path / "signoff" / "pending").write_text(f"spef:reduced/{near}/present   stages miss\n")

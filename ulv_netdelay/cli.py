@@ -174,9 +174,9 @@ def cmd_stages(arguments):
 
 
 def cmd_readers(arguments):
-    from .nets import check_readers
+    from .checks import readers
 
-    print(check_readers())
+    print(readers.run(signed_corners()))
 
 
 def cmd_all_checks(arguments):

@@ -296,3 +296,32 @@ def pin_energy(result, pin, edge):
         return None
     return [[max(tables, key=lambda table: table["delay"][i][j])["energy"][i][j] for j in range(len(result.loads))]
             for i in range(len(result.slews))]
+
+
+def read_capacitance(path):
+    """capacitance, rise_capacitance and fall_capacitance of every input pin of a library, in farads:
+    {(cell, pin): {"capacitance": F, "rise": F, "fall": F}}."""
+    from liberty.parser import parse_liberty
+
+    path = Path(path)
+    if not path.is_file():
+        raise FileNotFoundError(f"library missing: {path}")
+    try:
+        library = parse_liberty(path.read_text())
+    except Exception as error:
+        raise ValueError(f"{path}: does not parse: {error}") from None
+    unit = kit.conventions().cap_unit
+    found = {}
+    for cell in library.get_groups("cell"):
+        for pin in cell.get_groups("pin"):
+            if str(pin["direction"]).strip('"') != "input":
+                continue
+            key = (str(cell.args[0]).strip('"'), str(pin.args[0]).strip('"'))
+            values = {name: pin[attribute] for name, attribute in
+                      (("capacitance", "capacitance"), ("rise", "rise_capacitance"), ("fall", "fall_capacitance"))}
+            if any(value is None for value in values.values()):
+                raise ValueError(f"{path}: {key[0]} pin {key[1]} lacks a capacitance, rise or fall")
+            found[key] = {name: float(value) * unit for name, value in values.items()}
+    if not found:
+        raise ValueError(f"{path}: no input pin")
+    return found

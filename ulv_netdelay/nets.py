@@ -7,12 +7,15 @@ from pathlib import Path
 
 from . import kit
 from .characterise import corner, corner_names
-from .checks.drivingpoint import DRIVERS, NETS, RECEIVER, pin_capacitance
-from .liberty import left_out, library_name
+from .liberty import left_out, library_name, read_capacitance
 from .netlayout import draw_nets, extract_nets, resistor_values
 from .rcnet import ReductionMiss, read_net
 from .runner import build_dir
 from .spef import driver_pin, write_spef, write_verilog
+
+DRIVERS = ("inv_2", "buf_8")
+RECEIVER = "inv_2"
+NETS = Path("tests/cases/nets")
 
 
 @dataclass(frozen=True)
@@ -46,7 +49,7 @@ def build_nets():
 
 
 def _corner_summary(corner_name, netlists, wire, write_reduced):
-    pin_cap = pin_capacitance(corner_name, RECEIVER)
+    pin_cap = receiver_capacitance(corner_name)["capacitance"]
     summary = {"corner": corner_name, "receiver_pin_capacitance": pin_cap, "nets": {}, "misses": {}}
     for path in netlists:
         net = wire(path, corner(corner_name).temp)
@@ -146,24 +149,10 @@ def spef_files(corner_name):
     return records
 
 
-def check_readers(corners=None):
-    """OpenSTA reads every SPEF file of each signed corner with its netlist and library.
-
-    A detailed file is read with the nominal library, and a reduced file with its own corner's.
-    """
-    from .checks.readers import check_spef
-    from .cli import signed_corners
-
-    lines, read = [], set()
-    for corner_name in corners or signed_corners():
-        for record in spef_files(corner_name):
-            if record.spef in read:
-                continue
-            read.add(record.spef)
-            library_corner = kit.NOMINAL_CORNER if record.form == "detailed" else corner_name
-            library = build_dir() / "lib" / f"{library_name(library_corner)}.lib"
-            report = check_spef(library, record.verilog, record.spef, driver_pin(kit.cell_name(record.driver)))
-            lines.append(f"{record.spef.relative_to(spef_folder())} at {library_corner}: read with no warning, "
-                         f"driver load {report['load'] * 1e15:.3f} fF")
-    lines.append(f"readers: PASS, {len(read)} SPEF files")
-    return "\n".join(lines)
+def receiver_capacitance(corner_name, cell=RECEIVER):
+    """The input capacitance of a receiving cell in the corner's library, in farads, by edge and as the mean."""
+    path = build_dir() / "lib" / f"{library_name(corner_name)}.lib"
+    found = [values for (name, _), values in read_capacitance(path).items() if name == kit.cell_name(cell)]
+    if len(found) != 1:
+        raise ValueError(f"{path}: {cell} has {len(found)} input pins, one is expected")
+    return found[0]

@@ -24,27 +24,12 @@ def worst(records):
 
 def library_capacitance(corner_name):
     """rise_capacitance and fall_capacitance of every input pin: {(cell, pin): {"rise": F, "fall": F}}."""
-    from liberty.parser import parse_liberty
+    from ..liberty import read_capacitance
 
-    path = _library(corner_name)
     try:
-        library = parse_liberty(path.read_text())
-    except Exception as error:
-        raise CheckError(f"{path}: does not parse: {error}") from None
-    unit = kit.conventions().cap_unit
-    found = {}
-    for cell in library.get_groups("cell"):
-        name = str(cell.args[0]).strip('"')
-        for pin in cell.get_groups("pin"):
-            if str(pin["direction"]).strip('"') != "input":
-                continue
-            values = {edge: pin[f"{edge}_capacitance"] for edge in ("rise", "fall")}
-            if any(value is None for value in values.values()):
-                raise CheckError(f"{path}: {name} pin {pin.args[0]} has no rise and fall capacitance")
-            found[(name, str(pin.args[0]).strip('"'))] = {edge: float(value) * unit for edge, value in values.items()}
-    if not found:
-        raise CheckError(f"{path}: no input pin")
-    return found
+        return read_capacitance(_library(corner_name))
+    except ValueError as error:
+        raise CheckError(str(error)) from None
 
 
 def receiver_lines(view, pin, levels, name):

@@ -4,6 +4,7 @@ from pathlib import Path
 from .. import kit
 from ..characterise import corner
 from ..liberty import library_name
+from ..nets import DRIVERS, NETS, RECEIVER, receiver_capacitance
 from ..netlayout import resistor_values
 from ..rcnet import read_net
 from ..runner import build_dir
@@ -13,9 +14,6 @@ from .kitarcs import CheckError
 
 LIMIT_PCT = 5.0
 LIMIT_S = 2e-12
-DRIVERS = ("inv_2", "buf_8")
-RECEIVER = "inv_2"
-NETS = Path("tests/cases/nets")
 
 
 def misses(reduced, full):
@@ -37,16 +35,11 @@ def _library(corner_name):
 
 
 def pin_capacitance(corner_name, cell=RECEIVER):
-    from liberty.parser import parse_liberty
-
-    text = _library(corner_name).read_text()
-    library = parse_liberty(text)
-    for group in library.get_groups("cell"):
-        if str(group.args[0]).strip('"') == kit.cell_name(cell):
-            for pin in group.get_groups("pin"):
-                if pin["direction"] == "input":
-                    return float(pin["capacitance"]) * kit.conventions().cap_unit
-    raise CheckError(f"{cell} has no input capacitance in {_library(corner_name)}")
+    _library(corner_name)
+    try:
+        return receiver_capacitance(corner_name, cell)["capacitance"]
+    except ValueError as error:
+        raise CheckError(str(error)) from None
 
 
 def middle_slew(corner_name):

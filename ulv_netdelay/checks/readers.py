@@ -4,6 +4,9 @@ import shutil
 import subprocess
 from pathlib import Path
 
+from .. import kit
+from ..liberty import library_name
+from ..runner import build_dir
 from .kitarcs import CheckError
 
 SCRIPT = Path(__file__).resolve().parents[2] / "sta" / "read_spef.tcl"
@@ -154,3 +157,25 @@ def check_spef(lib_path, verilog_path, spef_path, driver="drv/Y"):
     report["load"] = report["capacitance"]["total"][1]
     report["output"] = output
     return report
+
+
+def run(corners):
+    """OpenSTA reads every SPEF file of each signed corner with its netlist and library.
+
+    A detailed file is read with the nominal library, and a reduced file with its own corner's.
+    """
+    from ..nets import spef_files, spef_folder
+
+    lines, read = [], set()
+    for corner_name in corners:
+        for record in spef_files(corner_name):
+            if record.spef in read:
+                continue
+            read.add(record.spef)
+            library_corner = kit.NOMINAL_CORNER if record.form == "detailed" else corner_name
+            library = build_dir() / "lib" / f"{library_name(library_corner)}.lib"
+            report = check_spef(library, record.verilog, record.spef, f"drv/{kit.cell_view(record.driver).output}")
+            lines.append(f"{record.spef.relative_to(spef_folder())} at {library_corner}: read with no warning, "
+                         f"driver load {report['load'] * 1e15:.3f} fF")
+    lines.append(f"readers: PASS, {len(read)} SPEF files")
+    return "\n".join(lines)

@@ -13,7 +13,8 @@ from ..rcnet import is_ground, read_net
 from ..runner import build_dir, jobs
 from ..stage import EDGES, Stage, cell_line, output_edge, run_stages
 from ..table import lookup
-from .drivingpoint import DRIVERS, NETS, RECEIVER, full_subcircuit, pin_capacitance
+from ..nets import DRIVERS, NETS, RECEIVER
+from .drivingpoint import full_subcircuit, pin_capacitance
 from .kitarcs import CheckError
 from .readers import run_script
 
