@@ -10,7 +10,7 @@ Every figure comes from the project's own ngspice 45 runs on netlists that the p
 
 The package is written in Python. It fills SPICE deck templates, runs ngspice in batch mode from a process pool on one machine, reads the result lines that each deck prints, and caches each result under a hash of the deck and of every file that the deck reaches. Timing and sign-off are left to OpenSTA, Yosys and the machine's ``signoff`` command.
 
-All six cells are characterised at all four corners, and a library is written for each corner that ``signoff/pending`` does not leave out. The twelve test nets are drawn, extracted and reduced, and each is written for each driver cell as a detailed SPEF file and, at each signed corner, a reduced one. Four of the project's own checks are built (``kitarcs``, ``drivingpoint``, ``readers`` and ``stages``), and six planted faults run in the sign-off. The driver models and playback, wire share, Monte Carlo and sigma, the adder, SDF and timed paths, the RC extraction study and the reports are not built yet, nor are the level shifters and the ranking of the next release. Each stands in ``signoff/pending`` as a row, and a row is removed by the change that builds it.
+All six cells are characterised at all four corners, and a library is written for each corner that ``signoff/pending`` does not leave out. The twelve test nets are drawn, extracted and reduced, and each is written for each driver cell as a detailed SPEF file and, at each signed corner, a reduced one. Six of the project's own checks are built (``kitarcs``, ``drivingpoint``, ``readers``, ``capacitance``, ``playback`` and ``stages``), and six planted faults run in the sign-off. Driver models are fitted for every arc at the signed corners and played back against direct runs. Wire share, Monte Carlo and sigma, the adder, SDF and timed paths, the RC extraction study and the reports are not built yet, nor are the level shifters and the ranking of the next release. Each stands in ``signoff/pending`` as a row, and a row is removed by the change that builds it.
 
 Data flow
 ---------
@@ -466,6 +466,30 @@ The reduced file was first written as an ``*R_NET``, with the pi at the driver a
 
 OpenSTA 3.1 reads a ``*D_NET`` mesh as a tree and drops the resistor that closes each loop. ``tests/test_spef.py`` keeps this as a strict expected failure, and ``signoff/pending`` lists it as ``miss:spef:mesh``. Every drawn net is a tree.
 
+Driver models
+-------------
+
+``driver.py`` fits a Thevenin driver to each arc, output edge, signed corner and input slew: a ramp of the full swing that starts ``t0`` after the input's 50 % point and lasts ``dt``, behind a resistance ``Rd``. The library written for the corner is the only source, read through ``table.py``.
+
+.. list-table:: Fit
+   :header-rows: 1
+   :widths: 18 82
+
+   * - quantity
+     - rule
+   * - ``Rd``
+     - the slope of the output slew against load in the table at the input slew, over the load interval that holds the effective capacitance, times the slew derate and divided by ln((1 - l) / (1 - u)) with the slew thresholds l and u (ln 4 for 20 % and 80 %), because a step behind ``Rd`` into C takes ``Rd`` C ln 4 between them
+   * - ``t0``, ``dt``
+     - the ramp behind ``Rd`` into the effective capacitance gives the table's delay and slew at that capacitance. The ramp's response has a closed form (Lambert's W inside the ramp, a logarithm after it), so only ``dt`` is searched. A table slew shorter than the step behind ``Rd`` has no ramp and fails the fit.
+   * - effective capacitance
+     - as Qian, Pullela and Pillage: the charge that the source has put on the pi load when the output crosses its threshold equals the charge that the effective capacitance holds then. The pi is the net's loaded pi with the receiving ``inv_2`` pin capacitance of the output edge, and the charge comes from the exact solution of the pi behind ``Rd`` under the ramp. The iteration starts at the total capacitance, stops when the value moves by less than 0.1 %, and fails after 50 passes.
+
+Playback compares the fitted driver with a direct run of the cell's extracted netlist into the full extracted net with the same pin capacitance at every sink, in the side states that the table was built from, of which the slowest at the pin is taken. The driver into the net's pi is compared at the pin, and the same driver at its effective capacitance into the full linear net is compared at every sink, for delay and for slew. The limit is 5 % or 2 ps, whichever is larger. The held-out slews lie at 0.3 and 0.7 of each interval of the corner's slew index in log scale, which the refinement never simulates, and the nets are loads that the fit never saw. An enable arc is played back with the output held at the opposite rail by ``.ic`` until the edge. A ``three_state_disable`` arc gets no model, because its table has no load axis and the released output drives no net. A cell is not played into a net whose total load with the pins is past the cell's ``max_capacitance``, because the tables that the model is fitted to end there.
+
+The direct runs of one slew share decks as the stage timing check's do, each net with its own driver instance. The fitted drivers run in a small deck each, with no device models, at a fortieth of the slew at the effective capacitance.
+
+``ulv-netdelay drivers`` plays back every arc at every held-out slew into every net at each signed corner and writes ``build/drivers/CORNER.json``. An arc that misses anywhere, or whose fit fails anywhere, stops the step with its worst point and the ``signoff/pending`` row that would leave it out. A row ``drivers:CELL/PIN/SENSE/EDGE/CORNER/present`` leaves the arc out of the file and out of the playback check at that corner. ``ulv-netdelay check playback`` runs the fixed set named in ``checks/playback.py``: ``inv_2`` and ``buf_8`` into every net, and every arc of the other cells into ``met2_200_fo1``, ``met2_200_fo3``, ``met2_2000_fo1`` and ``met2_2000_fo3``, each at the lowest and the highest held-out slew of the corner. It is an accuracy gate.
+
 Stage decks
 -----------
 
@@ -565,6 +589,9 @@ The project's own checks are in ``ulv_netdelay/checks/``.
    * - ``readers``
      - OpenSTA reading every SPEF file of the signed corners with its testbench (``sta/read_spef.tcl``), a detailed file with the nominal library and a reduced file with its own corner's. On each output edge the driver's pi must hold the wire and the pins within 1 %, OpenSTA's wire capacitance must match the file's within 1 %, and every sink must have a rising and a falling arrival.
      - any warning or error line, an unannotated driver, or a pi, capacitance or arrival missing or off
+   * - ``playback``
+     - the fitted drivers of the fixed set (see Driver models) against direct runs of the cells into the full nets, at the pin and at every sink, for delay and slew, at every signed corner. It is an accuracy gate.
+     - a figure differs by more than 5 % and by more than 2 ps, a fit fails, or a file is missing
    * - ``capacitance``
      - for every cell, input pin and receiving edge at every signed corner, ``inv_2`` at the middle slew of the index driving three receivers of that pin, their other inputs in the state that gave the written capacitance and their outputs unloaded, against ``inv_2`` driving three times the written ``rise_capacitance`` or ``fall_capacitance`` as one capacitor. It stands in for the sign-off's capacitance comparison, which measures the whole charge of the edge (see Sign-off).
      - a delay differs by more than 5 % and by more than 2 ps
@@ -582,7 +609,7 @@ The stages are sorted by their expected time and dealt out over decks of at most
 
 The check's results, sink by sink, are in the results document. Its first run failed at the 20 um fan-out-3 nets driven by ``inv_2`` at the fan-out-of-one slew, 13.9 % to 15.4 % late, because the library's pin capacitance then held the whole charge of the input edge (see Capacitance, leakage and energy).
 
-The SDF and Yosys parts of ``readers``, ``playback``, ``paths`` and ``sigma`` are not built yet.
+The SDF and Yosys parts of ``readers``, ``paths`` and ``sigma`` are not built yet.
 
 Sign-off
 --------

@@ -102,6 +102,16 @@ A second round took the steps of the plan that were not built yet, and the ones 
      - OpenSTA 3.1 keeps the pi of an ``*R_NET`` for rising outputs only, because its SPEF reader saves the one reduced parasitic under the rise transition. ``inv_2`` falling into ``met2_200_fo1`` arrived at 31.7 ps against about 61 ps, and 8 of the 12 reduced files missed 10 % at every corner.
      - The reduced file is a small ``*D_NET``: C1 at the driver, the pi resistance to a star node that holds C2, and one resistor from the star to each sink, sized so that the sink's Elmore delay with the corner's pin capacitance equals the full net's. It is written for each signed corner, and a resistor that would come out negative is a miss of the reduction for that net, never clipped.
      - ``ulv-netdelay check stages`` on both input edges at every sink of every net, with both SPEF files, at the three signed corners (every sink within 10 %, worst +5.40 %). ``tests/test_spef.py`` reads a star back through OpenSTA and checks each sink's arrival on each output edge against its Elmore delay, and ``tests/test_rcnet.py`` checks the star's resistors and a case that must miss.
+   * - R17
+     - medium
+     - Playback of the ``three_state_disable`` arcs of ``ebufn_4``: their table has no load axis, so no drive resistance can be read from it, and a released output drives no net, so the direct run's measurement would fail and stop CI.
+     - Disable arcs get no driver model and no playback, and the playback check names them with the reason. Enable arcs are played back with the net held at the opposite rail until the edge, by ``.ic`` in the direct run and by the source's own start level in the model.
+     - ``tests/test_driver.py`` builds a three-state library and finds no disable arc among the arcs that get drivers. ``ulv-netdelay check playback`` prints the disable arcs as not played back, with the reason.
+   * - R18
+     - medium
+     - Held-out slews at the geometric midpoints of the index are the very points that the refinement simulates and accepts, so the slew axis would not be held out at all.
+     - The held-out slews lie at 0.3 and 0.7 of each interval of the corner's slew index in log scale. The refinement probes geometric midpoints and halves again from there, so it never reaches them.
+     - ``tests/test_driver.py`` refines a seven-point index four times over and finds every held-out slew more than 0.1 % away from every index slew and probe.
    * - R19
      - medium
      - The CI budget. The characterisation took 5060 s of one-thread ngspice CPU, which needs at least 42 minutes on two cores, and the three signed corners held 77 % of the points run. The characterisation alone would take at least 32 minutes, and CI at least 54 with the later steps still to come.

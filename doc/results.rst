@@ -546,6 +546,64 @@ capacitance placed as a capacitor at each sink in place of the receivers, the di
 within 1 % (40.12 ps against 40.13 ps for ``met2_20_fo3`` at ``tt_025C_1v80``), which located the error in the
 capacitance that stood for the receivers.
 
+Driver models
+-------------
+
+``ulv-netdelay drivers`` fitted and played back every arc at every held-out slew (twelve a corner) into every
+net at the three signed corners, on the libraries of commit ``cd426f0`` with the code of commit ``4d0a3f1``
+and six workers. A cell was not played into a net whose load is past its ``max_capacitance``, which keeps
+``nand3_1``, ``a222oi_1`` and ``mux2i_2`` off the 2 mm nets at every corner, and ``inv_2`` and ``ebufn_4`` off
+them at the two low supplies. The figures are the worst over delay and slew.
+
+.. list-table:: Playback of the full sweep (``ulv-netdelay drivers``), beside OpenSTA's stage timing
+   :header-rows: 1
+
+   * - corner
+     - arcs kept
+     - arcs left out
+     - worst at the pin
+     - worst at a sink
+     - OpenSTA, worst sink (``check stages``)
+   * - ``tt_025C_1v80``
+     - 26
+     - 8
+     - +1.37 % (``mux2i_2`` A0 fall slew, 47.8 ps, ``met2_20_fo1``)
+     - +1.37 % (the same point)
+     - +5.40 % (``inv_2``, ``met2_20_fo1``)
+   * - ``tt_025C_0v82``
+     - 30
+     - 0
+     - -3.21 % (``buf_8`` fall slew, 1928 ps, ``met2_2000_fo3``)
+     - -3.30 % (the same point)
+     - -2.31 % (``inv_2``, ``met1_2000_fo3``)
+   * - ``tt_025C_0v49``
+     - 34
+     - 0
+     - +2.95 % (``buf_8`` fall slew, 2.00 us, ``met2_200_fo1``)
+     - +2.95 % (the same point)
+     - -2.46 % (``inv_2``, ``met1_2000_fo3``)
+
+The eight arcs left out at ``tt_025C_1v80`` are both arcs of ``inv_2``, ``buf_8`` and ``ebufn_4`` (``A`` and
+the ``TE_B`` enable), and each misses only on the 2 mm nets, where the wire's resistance (1.4 kOhm in the pi)
+is as large as the driver's. There the single ramp behind ``Rd`` puts the pin's slew up to 35 % long
+(``buf_8`` rise at 21.5 ps into ``met1_2000_fo3``, 331 ps against 245 ps) and the sinks' slews up to 10 % long,
+and for ``inv_2`` the effective capacitance does not settle within 50 passes at some slews. Each is listed in
+``signoff/pending`` with its worst point. The misses were told apart from errors of the tables by where they
+lie: the same arcs pass at every short and medium net and at both low supplies, the 2 mm loads lie inside
+their tables, and the tables lie within 2 % of ngspice between points (refinement) and within 5 % in the
+sign-off's own runs, so the model is at fault and the arcs stay in the library. OpenSTA's own effective
+capacitance stays within 5.4 % on those nets, so the driver model is the better estimate on short and medium
+nets at 1.8 V and at both low supplies, and OpenSTA's is the one to use for the 2 mm nets at 1.8 V.
+
+D2M and Elmore were set beside the direct runs at every sink: the direct pin delay plus the sink's Elmore
+delay came within 0.1 % of the direct sink delay at every kept point, and plus D2M within 1.3 %, because the
+kept points are short and medium nets at 1.8 V and nets of any length at the low supplies, where the wire
+delay is a small share of the stage. They gate nothing.
+
+``ulv-netdelay check playback`` ran its fixed set (``inv_2`` and ``buf_8`` into every net, the other cells
+into the medium and long met2 nets, the lowest and the highest held-out slew) on the same build and passed,
+with 2352 figures and the worst -3.27 % (``buf_8`` fall, ``met2_2000_fo3`` at ``tt_025C_0v82``).
+
 Cost
 ----
 

@@ -1,6 +1,7 @@
 import pytest
 
 from ulv_netdelay.checks import drivingpoint
+from ulv_netdelay import nets
 from ulv_netdelay.checks.drivingpoint import misses, worst
 from ulv_netdelay.checks.kitarcs import CheckError
 
@@ -44,6 +45,6 @@ def test_full_subcircuit_writes_plain_resistors(tmp_path):
     netlist = tmp_path / "wire.spice"
     netlist.write_text(".subckt wire DRV SNK1\nR0A DRV m SNK sky130_fd_pr__res_generic_m2 w=0.14 l=10\n"
                        "C0 0 m 1f\n.ends\n".replace(" m SNK", " m"))
-    written = drivingpoint.full_subcircuit(netlist, {"R0A": 121.5}, tmp_path / "out")
+    written = nets.full_subcircuit(netlist, {"R0A": 121.5}, tmp_path / "out")
     assert "RR0A DRV m 121.5" in written.read_text()
     assert "res_generic" not in written.read_text()

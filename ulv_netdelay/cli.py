@@ -158,6 +158,31 @@ def cmd_capacitance(arguments):
         raise SystemExit(1)
 
 
+def cmd_playback(arguments):
+    from .checks import playback
+
+    passed, text = playback.run(arguments.corner or signed_corners())
+    print(text)
+    if not passed:
+        raise SystemExit(1)
+
+
+def cmd_drivers(arguments):
+    from .driver import build_drivers
+
+    written = []
+    for corner_name in arguments.corner or signed_corners():
+        path, summary = build_drivers(corner_name)
+        arcs = summary["arcs"]
+        print(f"{corner_name}: {len(arcs)} arcs played back, {len(summary['left_out'])} left out, {shown(path)}")
+        for arc, entry in summary["left_out"].items():
+            print(f"  left out: {arc}, {brief(entry['reason'])}")
+        for arc in summary["listed_but_passing"]:
+            print(f"  {arc} passes everywhere but is left out by signoff/pending; its row can go")
+        written.append(path)
+    return written
+
+
 def cmd_stages(arguments):
     from .checks import stages
 
@@ -185,6 +210,7 @@ def cmd_all_checks(arguments):
                                  ("readers", cmd_readers, {}),
                                  ("drivingpoint", cmd_drivingpoint, dict(corner=None)),
                                  ("capacitance", cmd_capacitance, dict(corner=None)),
+                                 ("playback", cmd_playback, dict(corner=None)),
                                  ("stages", cmd_stages, dict(corner=None, calculator=None))):
         try:
             handler(argparse.Namespace(**extra))
@@ -271,6 +297,9 @@ def cmd_run(arguments):
     written += cmd_characterise(arguments)
     written += cmd_nets(arguments)
     written += cmd_reduce(arguments)
+    if not arguments.no_sweep:
+        arguments.corner = signed_corners(left)
+        written += cmd_drivers(arguments)
     written += cmd_report(arguments)
     print(run_summary(written, left))
 
@@ -296,6 +325,10 @@ def main(argv=None):
     nets.set_defaults(handler=cmd_nets)
     reduce = steps.add_parser("reduce", help="pi, Elmore and D2M of each net, and its SPEF files")
     reduce.set_defaults(handler=cmd_reduce)
+
+    drivers = steps.add_parser("drivers", help="fit and play back every driver model at the signed corners")
+    drivers.add_argument("--corner", action="append")
+    drivers.set_defaults(handler=cmd_drivers)
 
     liberty = steps.add_parser("liberty", help="write each corner's library from the stored cell results")
     liberty.add_argument("--corner", action="append")
@@ -327,6 +360,9 @@ def main(argv=None):
     driving.set_defaults(handler=cmd_drivingpoint)
     readers = checks.add_parser("readers", help="OpenSTA reads every SPEF file written")
     readers.set_defaults(handler=cmd_readers)
+    played = checks.add_parser("playback", help="driver models against direct runs on the fixed set")
+    played.add_argument("--corner", action="append")
+    played.set_defaults(handler=cmd_playback)
     capacitance = checks.add_parser("capacitance", help="library pin capacitance against real receivers")
     capacitance.add_argument("--corner", action="append")
     capacitance.set_defaults(handler=cmd_capacitance)
@@ -335,12 +371,14 @@ def main(argv=None):
     stage_check.add_argument("--calculator", choices=["dmp_ceff_elmore", "arnoldi", "dmp_ceff_two_pole"],
                              help="report another delay calculator against the same runs, without judging it")
     stage_check.set_defaults(handler=cmd_stages)
-    every = checks.add_parser("all", help="kitarcs, readers, drivingpoint, capacitance and stages")
+    every = checks.add_parser("all", help="kitarcs, readers, drivingpoint, capacitance, playback and stages")
     every.set_defaults(handler=cmd_all_checks)
 
     run = steps.add_parser("run", help="every step with the default configuration")
     run.add_argument("--signed", action="store_true",
                      help="characterise only the corners that signoff/pending does not leave out")
+    run.add_argument("--no-sweep", action="store_true",
+                     help="leave out the full playback sweep, whose fixed sample check playback runs")
     run.add_argument("cells", nargs="*")
     run.set_defaults(handler=cmd_run)
 

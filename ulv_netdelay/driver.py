@@ -6,6 +6,7 @@ from pathlib import Path
 import numpy as np
 from scipy.linalg import expm
 from scipy.optimize import brentq
+from scipy.special import lambertw
 
 from . import kit
 from .liberty import library_name
@@ -84,33 +85,43 @@ def ramp_response(time, tau, duration):
     if time <= 0:
         return 0.0
     if duration <= 0:
-        return 1 - math.exp(-time / tau)
+        return -math.expm1(-time / tau)
     if time <= duration:
         return (time - tau * -math.expm1(-time / tau)) / duration
     return 1 - tau / duration * math.expm1(duration / tau) * math.exp(-time / tau)
 
 
 def crossing(level, tau, duration):
-    """Time after the ramp's start at which the response reaches level."""
-    end = duration + 60 * tau
-    return brentq(lambda time: ramp_response(time, tau, duration) - level, 0.0, end, xtol=1e-18, rtol=1e-12)
+    """Time after the ramp's start at which the response reaches level, in closed form: within the ramp
+    x - 1 + exp(-x) = level r with x the time and r the duration over tau, solved by Lambert's W."""
+    if duration <= 0:
+        return -tau * math.log1p(-level)
+    ratio = duration / tau
+    shifted = level * ratio + 1
+    within = shifted + lambertw(-math.exp(-shifted)).real
+    if within <= ratio:
+        return tau * within
+    return tau * math.log(math.expm1(ratio) / (ratio * (1 - level)))
 
 
 def fit_ramp(delay, slew, tau, conv):
     """Start (after the input's 50 % point) and duration of the ramp that, behind tau, gives the table's delay
     and slew; the slew is the library slew, so the thresholds are apart by slew times the derate."""
     width = slew * conv.slew_derate
+    step = tau * slew_factor(conv)
+    # a table of a pure RC edge puts the step's width on the table's to the last digits
+    if step > width * (1 + 1e-6):
+        raise DriverError(f"a step behind the drive resistance is already slower than the table's slew "
+                          f"({step:.4g} s against {width:.4g} s)")
 
+    # the width between the thresholds grows with the duration, from the step's to (u - l) of the duration
     def excess(duration):
         return crossing(conv.slew_upper, tau, duration) - crossing(conv.slew_lower, tau, duration) - width
 
-    if excess(0.0) > 0:
-        raise DriverError(f"a step behind the drive resistance is already slower than the table's slew "
-                          f"({tau * slew_factor(conv):.4g} s against {width:.4g} s)")
-    longest = width / (conv.slew_upper - conv.slew_lower) + 10 * tau
+    longest = width / (conv.slew_upper - conv.slew_lower) + 4 * tau
     while excess(longest) < 0:
         longest *= 2
-    duration = brentq(excess, 0.0, longest, xtol=1e-18, rtol=1e-12)
+    duration = 0.0 if step >= width else brentq(excess, 0.0, longest, xtol=1e-15 * longest, rtol=1e-13)
     return delay - crossing(conv.output_threshold, tau, duration), duration
 
 
@@ -184,3 +195,377 @@ def library_path(corner_name):
 
 def as_dict(driver):
     return asdict(driver)
+
+
+@dataclass(frozen=True)
+class Arc:
+    cell: str          # short name
+    pin: str
+    kind: str
+    sense: str
+    edge: str          # output edge
+
+    @property
+    def name(self):
+        return f"{self.cell}/{self.pin}/{self.sense}/{self.edge}"
+
+
+def library_arcs(library, cell):
+    """Every arc and output edge of a cell that gets a driver model. A three_state_disable arc gets none: its
+    table has no load axis, so it gives no drive resistance, and the released output drives no net."""
+    timing = kit.liberty_timing(Path(library), kit.cell_name(cell))
+    arcs = set()
+    for pin, kind, sense, name in timing:
+        if kind == "three_state_disable":
+            continue
+        for edge, names in EDGE_TABLES.items():
+            if name == names[0]:
+                arcs.add(Arc(cell, pin, kind, sense, edge))
+    return sorted(arcs, key=lambda arc: (arc.pin, arc.kind, arc.sense, arc.edge))
+
+
+def arc_states(corner_name, arc):
+    """The side states that the library's table was built from (the screened ones), with their input edge."""
+    from . import arcs as arcmod
+
+    path = build_dir() / "lib" / f"{corner_name}.json"
+    if not path.is_file():
+        raise DriverError(f"summary missing: {path}")
+    summary = json.loads(path.read_text())
+    key = f"{arc.pin}/{arc.kind}/{arc.sense}/{arc.edge}"
+    try:
+        kept = summary["cells"][kit.cell_name(arc.cell)]["screened"][key]
+    except KeyError:
+        raise DriverError(f"{path}: no screened states for {arc.cell} {key}") from None
+    view = kit.cell_view(arc.cell)
+    states = []
+    for timing_arc in arcmod.cell_arcs(view):
+        if (timing_arc.pin, timing_arc.kind, timing_arc.sense) != (arc.pin, arc.kind, arc.sense):
+            continue
+        for state in timing_arc.states:
+            in_edge = arcmod.input_edge(state, arc.edge)
+            if in_edge and (state.when() or "-") in kept:
+                states.append((dict(state.levels), in_edge))
+    if not states:
+        raise DriverError(f"{arc.cell} {key}: none of the screened states {kept} drives this edge")
+    return states
+
+
+@dataclass(frozen=True)
+class Point:
+    """One playback: an arc at a held-out input slew into a net."""
+    arc: Arc
+    slew: float
+    net: str
+
+
+LIMIT_PCT = 5.0
+LIMIT_S = 2e-12
+MODEL_STEPS_PER_SLEW = 40
+
+
+def misses(model, direct):
+    """Off by more than 5 % and more than 2 ps."""
+    return abs(model - direct) > max(LIMIT_PCT / 100 * abs(direct), LIMIT_S)
+
+
+def _nets(corner_name, names, folder):
+    from .netlayout import resistor_values
+    from .nets import full_subcircuit
+    from .rcnet import read_net
+
+    temp = kit_corner(corner_name).temp
+    found = {}
+    for name in names:
+        path = Path(folder) / f"{name}.spice"
+        if not path.is_file():
+            raise DriverError(f"net netlist missing: {path}")
+        values = resistor_values(path, temp)
+        found[name] = (read_net(path, values), full_subcircuit(path, values, build_dir() / "nets" / corner_name))
+    return found
+
+
+def kit_corner(corner_name):
+    from .characterise import corner
+
+    return corner(corner_name)
+
+
+def _port_nodes(netlist, pin):
+    import re
+
+    from .rcnet import is_ground
+
+    text = Path(netlist).read_text()
+    match = re.search(r"^\.subckt\s+(\S+)\s+(.*)$", text, re.M | re.I)
+    if not match:
+        raise DriverError(f"{netlist}: no subcircuit")
+    nodes, sinks = [], []
+    for port in match.group(2).split():
+        if port == "DRV":
+            nodes.append(pin)
+        elif re.fullmatch(r"SNK\d", port):
+            nodes.append(f"s{port[3:]}_{pin}")
+            sinks.append(port.lower())
+        elif is_ground(port):
+            nodes.append("0")
+        else:
+            raise DriverError(f"{netlist}: port {port} is neither DRV, a sink nor ground")
+    return match.group(1), nodes, sinks
+
+
+def _full_load(net, netlist, pin_cap):
+    """Load lines of the full net with the pin capacitance at every sink, and the sink probes."""
+    name, nodes, sinks = _port_nodes(netlist, "{pin}")
+    lines = [f"xnet_{{pin}} {' '.join(nodes)} {name}"]
+    lines += [f"c{sink}_{{pin}} s{sink[3:]}_{{pin}} 0 {pin_cap:.6e}" for sink in sinks]
+    return lines, {sink: f"s{sink[3:]}_{{pin}}" for sink in sinks}
+
+
+def playback(corner_name, points, nets_folder=None):
+    """Each point played back with its fitted driver (into the pi at the pin, at its Ceff into the full linear
+    net at every sink) and run directly (the cell's netlist into the full net with the pins), one record a
+    probe: {"point", "probe", "quantity", "model", "direct", "driver", "state"}."""
+    from . import arcs as arcmod
+    from .characterise import Point as RampPoint
+    from .characterise import _levels, _ramp
+    from .nets import NETS, receiver_capacitance
+    from .runner import fill, simulate_many
+    from .stage import Stage, deck_groups, run_stages
+
+    conv = kit.conventions()
+    corn = kit_corner(corner_name)
+    library = library_path(corner_name)
+    capacitance = receiver_capacitance(corner_name)
+    nets = _nets(corner_name, sorted({point.net for point in points}), nets_folder or NETS)
+    tables = {}
+
+    # fits
+    fitted, failed = {}, []
+    for point in points:
+        arc = point.arc
+        key = (arc.cell, arc.pin, arc.kind, arc.sense, arc.edge)
+        if key not in tables:
+            tables[key] = arc_tables(library, arc.cell, (arc.pin, arc.kind, arc.sense), arc.edge, conv)
+        net, _ = nets[point.net]
+        pi = tuple(net.loaded(capacitance[arc.edge]).pi_model())
+        try:
+            fitted[point] = (fit(tables[key], point.slew, pi, conv), pi)
+        except DriverError as error:
+            # a point with no model is a miss of its arc, never a skip
+            failed.append({"corner": corner_name, "arc": arc.name, "slew": point.slew, "net": point.net,
+                           "probe": "fit", "quantity": "model", "model": None, "direct": None, "pass": False,
+                           "reason": str(error)})
+
+    records = list(failed)
+    for slew in sorted({point.slew for point in fitted}):
+        members = [point for point in fitted if point.slew == slew]
+        t_start, t_end = _ramp(RampPoint("ramp", slew, 0.0), conv)
+        t_in_mid = t_start + (t_end - t_start) * conv.input_threshold
+        direct_stages, model_parts, plan = [], [], []
+        for number, point in enumerate(members):
+            arc, (driver, pi) = point.arc, fitted[point]
+            net, netlist = nets[point.net]
+            pin_cap = capacitance[arc.edge]
+            delay, out_slew = tables[(arc.cell, arc.pin, arc.kind, arc.sense, arc.edge)].at(slew, pi[0] + pi[2])
+            wire = 3 * max(net.loaded(pin_cap).elmore().values())
+            expected = max(delay, 0.0) + 4 * out_slew + wire
+            load, probes = _full_load(net, netlist, pin_cap)
+            states = arc_states(corner_name, arc)
+            for index, (levels, in_edge) in enumerate(states):
+                start = _levels(arc.edge, corn.vdd)[0] if arc.kind == "three_state_enable" else None
+                name = f"d{number}_{index}"
+                direct_stages.append(Stage(name, list(load), expected=expected,
+                                           probes={sink: node.format(pin=f"p_{name}") for sink, node in probes.items()},
+                                           slew=out_slew, driver=arc.cell, in_edge=in_edge, switching=arc.pin,
+                                           levels=levels, out_edge=arc.edge, start=start))
+            fastest = tables[(arc.cell, arc.pin, arc.kind, arc.sense, arc.edge)].at(slew, driver.ceff)[1]
+            model_parts.append((number, point, driver, pi, load, probes, states[0][1], expected, fastest))
+            plan.append((number, point, states))
+
+        # direct runs, stages of like speed sharing a deck
+        jobs = [dict(driver=None, corner_name=corner_name, in_edge=None, slew=slew, stages=group,
+                     includes=sorted({str(nets[point.net][1]) for point in members}), steps_per_slew=40)
+                for group in deck_groups(direct_stages)]
+        direct = {}
+        for result in run_stages(jobs):
+            direct.update(result)
+
+        # the fitted sources into the pi and into the full linear net, in decks without device models
+        includes = sorted({str(nets[point.net][1]) for point in members})
+        model = {}
+        # one small deck a point, so that each runs at its own step
+        for outputs in simulate_many([_model_deck(corn, conv, slew, t_start, t_end, t_in_mid, [part], includes)
+                                      for part in model_parts]):
+            model.update(outputs)
+
+        for number, point, states in plan:
+            driver, pi = fitted[point]
+            # the table is the slowest state at the pin, so the direct run takes the same
+            runs = [(index, direct[f"d{number}_{index}__pin"]) for index in range(len(states))]
+            index, pin = max(runs, key=lambda run: run[1][0])
+            state = "&".join(name if level else f"!{name}" for name, level in states[index][0].items()) or "-"
+            entries = [("pin", model[f"pi{number}__pin"], pin)]
+            entries += [(sink, model[f"full{number}__{sink}"], direct[f"d{number}_{index}__{sink}"])
+                        for sink in sorted(key.split("__")[1] for key in model if key.startswith(f"full{number}__snk"))]
+            for probe, modelled, measured in entries:
+                if modelled == "unsettled" or measured == "unsettled":
+                    raise DriverError(f"{corner_name} {point.arc.name} {point.net} {probe}: a run did not settle")
+                for quantity, model_value, direct_value in zip(("delay", "slew"), modelled, measured):
+                    records.append({"corner": corner_name, "arc": point.arc.name, "slew": slew, "net": point.net,
+                                    "probe": probe, "quantity": quantity, "model": model_value,
+                                    "direct": direct_value, "state": state, "ceff": driver.ceff, "rd": driver.rd,
+                                    "pass": not misses(model_value, direct_value)})
+    return records
+
+
+def _model_deck(corn, conv, slew, t_start, t_end, t_in_mid, parts, includes):
+    from .characterise import SETTLE, _levels
+    from .runner import fill
+
+    vdd = corn.vdd
+    # the fitted ramp may start before the input's 50 % point, so the reference ramp moves late enough
+    shift = max(0.0, max(-(t_in_mid + driver.t0) for _, _, driver, *_ in parts) + (t_end - t_start))
+    sources, body, measures, keys = [], [], [], []
+    for edge in ("rise", "fall"):
+        v_start, v_end = _levels(edge, vdd)
+        sources.append(f"vin_{edge} in_{edge} 0 pwl(0 {v_start} {t_start + shift:.6e} {v_start} "
+                       f"{t_end + shift:.6e} {v_end})")
+    expected, fastest = 0.0, math.inf
+    for number, point, driver, pi, load, probes, in_edge, stage_expected, out_slew in parts:
+        edge = point.arc.edge
+        v_start, v_end = _levels(edge, vdd)
+        begin = t_in_mid + shift + driver.t0
+        # the linear net settles within a few time constants of the whole load behind the source
+        settle = 6 * (driver.rd + pi[1]) * (pi[0] + pi[2])
+        expected = max(expected, driver.t0 + driver.dt + settle)
+        fastest = min(fastest, out_slew)
+        for kind, pin in (("pi", f"pi{number}"), ("full", f"full{number}")):
+            body.append(f"vth_{pin} th_{pin} 0 pwl(0 {v_start} {begin:.6e} {v_start} "
+                        f"{begin + max(driver.dt, 1e-15):.6e} {v_end})")
+            body.append(f"rth_{pin} th_{pin} p_{pin} {driver.rd:.6e}")
+            if kind == "pi":
+                c_near, resistance, c_far = pi
+                if resistance > 0 and c_far > 0:
+                    body += [f"c1_{pin} p_{pin} 0 {c_near:.6e}", f"r_{pin} p_{pin} far_{pin} {resistance:.6e}",
+                             f"c2_{pin} far_{pin} 0 {c_far:.6e}"]
+                else:
+                    body.append(f"c_{pin} p_{pin} 0 {c_near + c_far:.6e}")
+                nodes = {"pin": f"p_{pin}"}
+            else:
+                body += [line.format(pin=f"p_{pin}") for line in load]
+                nodes = {sink: node.format(pin=f"p_{pin}") for sink, node in probes.items()}
+            first, second = conv.slew_lower * vdd, conv.slew_upper * vdd
+            if edge == "fall":
+                first, second = second, first
+            for probe, node in nodes.items():
+                name = f"{pin}__{probe}"
+                measures.append(fill("stage_probe.sp", name=name, node=node, input=f"in_{in_edge}",
+                                     v_final=v_end, settle=SETTLE * vdd, v_in_mid=conv.input_threshold * vdd,
+                                     v_out_mid=conv.output_threshold * vdd, in_edge=in_edge, out_edge=edge,
+                                     v_slew_first=first, v_slew_second=second))
+                keys.append(name)
+    tstop = t_in_mid + shift + expected
+    tmax = fastest / MODEL_STEPS_PER_SLEW
+    text = fill("model.sp", title=f"fitted driver {parts[0][1].arc.name} {parts[0][1].net} at {slew:.4g} s {corn.name}",
+                includes="\n".join(f".include {path}" for path in includes), abstol=f"{corn.abstol:.3e}",
+                vntol=f"{corn.vntol:.3e}", vdd=vdd, sources="\n".join(sources), stages="\n".join(body),
+                tmax=f"{tmax:.4e}", tstop=f"{tstop:.6e}", measures="\n".join(measures))
+    return text, keys
+
+
+def worst(records):
+    """The record furthest past its limit, as a share of the limit."""
+    if not records:
+        raise DriverError("no playback record to judge")
+    return max(records, key=lambda record: math.inf if record.get("reason") else
+               abs(record["model"] - record["direct"]) / max(LIMIT_PCT / 100 * abs(record["direct"]), LIMIT_S))
+
+
+def describe(record):
+    if record.get("reason"):
+        return f"{record['arc']} at {record['slew'] * 1e12:.4g} ps into {record['net']}: no model, {record['reason']}"
+    error = 100 * (record["model"] - record["direct"]) / abs(record["direct"])
+    return (f"{record['arc']} at {record['slew'] * 1e12:.4g} ps into {record['net']}, {record['probe']} "
+            f"{record['quantity']} {error:+.2f} % (model {record['model'] * 1e12:.4g} ps, direct "
+            f"{record['direct'] * 1e12:.4g} ps)")
+
+
+def pending_key(corner_name, arc_name):
+    cell, *rest = arc_name.split("/")
+    return f"drivers:{kit.cell_name(cell)}/{'/'.join(rest)}/{corner_name}/present"
+
+
+def sweep_points(corner_name, nets=None):
+    """Every arc of every cell in the corner's library, at every held-out slew, into every net."""
+    from .characterise import BUILT_CELLS
+    from .nets import NETS
+
+    library = library_path(corner_name)
+    names = sorted(path.stem for path in Path(nets or NETS).glob("*.spice"))
+    if not names:
+        raise DriverError(f"no net netlist in {nets or NETS}")
+    text = library.read_text()
+    points = []
+    for cell in BUILT_CELLS:
+        if f"cell ({kit.cell_name(cell)})" not in text:
+            continue
+        for arc in library_arcs(library, cell):
+            points += [Point(arc, slew, net) for slew in held_out_slews(corner_index(corner_name)) for net in names]
+    return points
+
+
+def build_drivers(corner_name, nets=None):
+    """The full playback sweep of a corner: every driver fitted and played back, written to
+    build/drivers/CORNER.json without the arcs that signoff/pending leaves out. An arc that misses anywhere
+    and is not left out stops the step, naming its worst point and the row that would leave it out."""
+    from .liberty import left_out
+
+    listed = {arc: reason for (name, arc), reason in left_out().drivers.items() if name == corner_name}
+    points, outside = within_range(corner_name, sweep_points(corner_name, nets), nets)
+    records = playback(corner_name, points, nets)
+    by_arc = {}
+    for record in records:
+        by_arc.setdefault(record["arc"], []).append(record)
+    unlisted = {arc: worst(group) for arc, group in by_arc.items()
+                if arc not in listed and not all(record["pass"] for record in group)}
+    if unlisted:
+        raise DriverError("arcs miss 5 % or 2 ps in playback and are not left out:\n" + "\n".join(
+            f"  {pending_key(corner_name, arc)}   worst {describe(record)}" for arc, record in unlisted.items()))
+    kept = {arc: group for arc, group in by_arc.items() if arc not in listed}
+    summary = {"corner": corner_name, "held_out_slews": held_out_slews(corner_index(corner_name)),
+               "beyond_max_capacitance": sorted({f"{point.arc.cell} {point.net}" for point in outside}),
+               "left_out": {arc: {"reason": reason, "worst": describe(worst(by_arc[arc])) if arc in by_arc else None}
+                            for arc, reason in listed.items()},
+               "listed_but_passing": sorted(arc for arc in listed if arc in by_arc
+                                            and all(record["pass"] for record in by_arc[arc])),
+               "arcs": {arc: {"worst": describe(worst(group)), "records": group} for arc, group in kept.items()}}
+    path = build_dir() / "drivers" / f"{corner_name}.json"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    temporary = path.with_suffix(".part")
+    temporary.write_text(json.dumps(summary, indent=1))
+    temporary.replace(path)
+    return path, summary
+
+
+def net_loads(corner_name, names, nets=None):
+    """Total capacitance of each net with the receiving pins at every sink, the larger pin edge."""
+    from .nets import NETS, receiver_capacitance
+
+    capacitance = receiver_capacitance(corner_name)
+    pin = max(capacitance["rise"], capacitance["fall"])
+    return {name: net.loaded(pin).total_capacitance
+            for name, (net, _) in _nets(corner_name, names, nets or NETS).items()}
+
+
+def within_range(corner_name, points, nets=None):
+    """The points whose net the cell may drive (its total load within the cell's max_capacitance), and the
+    others: a driver model is fitted to tables that end at max_capacitance, so beyond it there is nothing to
+    hold it to."""
+    from .liberty import read_max_capacitance
+
+    limits = read_max_capacitance(library_path(corner_name))
+    loads = net_loads(corner_name, sorted({point.net for point in points}), nets)
+    inside = [point for point in points if loads[point.net] <= limits[kit.cell_name(point.arc.cell)]]
+    outside = [point for point in points if loads[point.net] > limits[kit.cell_name(point.arc.cell)]]
+    return inside, outside

@@ -31,6 +31,8 @@ PENDING = Path("signoff/pending")
 LIBERTY_KEY = "ulv_netdelay:liberty:"
 SPEF_KEY = "spef:"
 SPEF_FORMS = ("detailed", "reduced")
+DRIVERS_KEY = "drivers:"
+SENSES = ("positive_unate", "negative_unate", "non_unate")
 CORNER_NAME = re.compile(r"[a-z]{2}_(?:n\d{2,3}|\d{3})C_\d+v\d{2}")
 
 
@@ -50,6 +52,7 @@ class LeftOut:
     corners: dict       # corner -> reason
     cells: dict         # (corner, short cell name) -> reason
     spef: dict = field(default_factory=dict)    # (corner, SPEF form) -> reason
+    drivers: dict = field(default_factory=dict)  # (corner, "cell/pin/sense/edge") -> reason
 
 
 def _left_out_part(key):
@@ -81,6 +84,20 @@ def _spef_part(key):
     return parts[1], parts[0]
 
 
+def _drivers_part(key):
+    """(corner, "cell/pin/sense/edge") of a driver-model row; raises ValueError on any other form."""
+    parts = key[len(DRIVERS_KEY):].split("/")
+    shape = f"{DRIVERS_KEY}{kit.LIBRARY}__CELL/PIN/SENSE/EDGE/CORNER/present"
+    if len(parts) != 6 or parts[5] != "present" or parts[2] not in SENSES or parts[3] not in ("rise", "fall"):
+        raise ValueError(f"{key} is not {shape}")
+    cell = parts[0].removeprefix(kit.LIBRARY + "__")
+    if cell == parts[0] or cell not in characterise.CELLS:
+        raise ValueError(f"{parts[0]} is none of the cells characterised")
+    if not CORNER_NAME.fullmatch(parts[4]):
+        raise ValueError(f"{parts[4]} is not a corner name (process_temperatureC_supply, as tt_025C_1v80)")
+    return parts[4], "/".join([cell, *parts[1:4]])
+
+
 def read_pending(path=PENDING):
     path = Path(path)
     if not path.is_file():
@@ -104,6 +121,8 @@ def read_pending(path=PENDING):
                 _left_out_part(key)
             elif key.startswith(SPEF_KEY):
                 _spef_part(key)
+            elif key.startswith(DRIVERS_KEY):
+                _drivers_part(key)
         except ValueError as error:
             raise PendingError(f"{path}:{number}: {error}") from None
         seen[key] = number
@@ -112,18 +131,21 @@ def read_pending(path=PENDING):
 
 
 def left_out(path=PENDING):
-    """Corners and cells that the pending list keeps out of the libraries, and SPEF forms left out at a corner."""
-    corners, cells, spef = {}, {}, {}
+    """Corners and cells that the pending list keeps out of the libraries, SPEF forms left out at a corner, and
+    driver models left out of a corner."""
+    corners, cells, spef, drivers = {}, {}, {}, {}
     for row in read_pending(path):
         if row.key.startswith(SPEF_KEY):
             spef[_spef_part(row.key)] = row.reason
+        elif row.key.startswith(DRIVERS_KEY):
+            drivers[_drivers_part(row.key)] = row.reason
         elif row.key.startswith(LIBERTY_KEY):
             corner_name, cell = _left_out_part(row.key)
             if cell is None:
                 corners[corner_name] = row.reason
             else:
                 cells[(corner_name, cell)] = row.reason
-    return LeftOut(corners, cells, spef)
+    return LeftOut(corners, cells, spef, drivers)
 
 
 def library_name(corner_name):
@@ -324,4 +346,25 @@ def read_capacitance(path):
             found[key] = {name: float(value) * unit for name, value in values.items()}
     if not found:
         raise ValueError(f"{path}: no input pin")
+    return found
+
+
+def read_max_capacitance(path):
+    """max_capacitance of every cell's output in a library, in farads: {cell: F}."""
+    from liberty.parser import parse_liberty
+
+    path = Path(path)
+    if not path.is_file():
+        raise FileNotFoundError(f"library missing: {path}")
+    try:
+        library = parse_liberty(path.read_text())
+    except Exception as error:
+        raise ValueError(f"{path}: does not parse: {error}") from None
+    found = {}
+    for cell in library.get_groups("cell"):
+        for pin in cell.get_groups("pin"):
+            if str(pin["direction"]).strip('"') == "output":
+                if pin["max_capacitance"] is None:
+                    raise ValueError(f"{path}: {cell.args[0]} has no max_capacitance")
+                found[str(cell.args[0]).strip('"')] = float(pin["max_capacitance"]) * kit.conventions().cap_unit
     return found

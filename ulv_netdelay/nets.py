@@ -156,3 +156,17 @@ def receiver_capacitance(corner_name, cell=RECEIVER):
     if len(found) != 1:
         raise ValueError(f"{path}: {cell} has {len(found)} input pins, one is expected")
     return found[0]
+
+
+def full_subcircuit(path, values, folder):
+    """The extracted net with each kit resistor written as a plain resistor of its value at the corner."""
+    lines = []
+    for line in Path(path).read_text().splitlines():
+        words = line.split()
+        if words and words[0] in values:
+            line = f"R{words[0]} {words[1]} {words[2]} {values[words[0]]:.6g}"
+        lines.append(line)
+    target = Path(folder) / Path(path).name
+    target.parent.mkdir(parents=True, exist_ok=True)
+    target.write_text("\n".join(lines) + "\n")
+    return target

@@ -7,6 +7,8 @@ from .characterise import (RETRIES, SETTLE, STEPS_PER_SLEW, Point, _levels, _nod
 from .runner import SimulationError, fill, simulate_many
 
 EDGES = ("rise", "fall")
+DECK_STAGES = 16
+DECK_STEPS = 1200
 
 
 @dataclass
@@ -22,6 +24,10 @@ class Stage:
     slew: float = 0.0                              # s, the expected output slew for the time step
     driver: str | None = None
     in_edge: str | None = None
+    switching: str | None = None                   # the driver's input that takes the ramp, for a cell of several
+    levels: dict = field(default_factory=dict)     # the driver's other inputs, 0 or 1
+    out_edge: str | None = None                    # the output edge, for a cell of several inputs
+    start: float | None = None                     # V, a start held by .ic on the output of a driver that floats
 
     @property
     def pin(self):
@@ -33,12 +39,17 @@ def input_node(in_edge):
 
 
 def driver_line(view, stage, in_edge):
+    switching = stage.switching or view.inputs[0]
+    if switching not in view.inputs or set(stage.levels) != set(view.inputs) - {switching}:
+        raise ValueError(f"stage {stage.name}: {view.name} needs its switching input and a level on every other")
     nodes = []
     for port in view.ports:
         if port == view.output:
             nodes.append(stage.pin)
-        elif port in view.inputs:
+        elif port == switching:
             nodes.append(input_node(in_edge))
+        elif port in stage.levels:
+            nodes.append("vpwr" if stage.levels[port] else "vgnd")
         else:
             nodes.append(_node(port))
     return f"x{stage.name} {' '.join(nodes)} {view.name}"
@@ -85,7 +96,8 @@ def stage_deck(driver, corner_name, in_edge, slew, stages, includes=(), section=
         stage_driver, stage_edge = stage.driver or driver, stage.in_edge or in_edge
         if stage_driver is None or stage_edge not in EDGES:
             raise ValueError(f"stage {stage.name} has no driver or input edge")
-        plan.append((stage, kit.cell_view(stage_driver), stage_edge, output_edge(stage_driver, stage_edge)))
+        plan.append((stage, kit.cell_view(stage_driver), stage_edge,
+                     stage.out_edge or output_edge(stage_driver, stage_edge)))
     edges = [edge for edge in EDGES if any(stage_edge == edge for _, _, stage_edge, _ in plan)]
     drivers = list(dict.fromkeys(view.name for _, view, _, _ in plan))
     netlists = list(dict.fromkeys([netlist_path(name) for name in drivers] + [netlist_path(cell) for cell in cells]))
@@ -98,8 +110,10 @@ def stage_deck(driver, corner_name, in_edge, slew, stages, includes=(), section=
         # breakpoints across a short ramp, on a source that drives nothing
         sources.append(f"vsteps steps 0 pwl(0 0 {' '.join(f'{time:.9e} 0' for time in breaks)} 1 0)")
 
-    body, measures = [], []
+    body, measures, initial = [], [], []
     for stage, view, stage_edge, out_edge in plan:
+        if stage.start is not None:
+            initial.append(f"v({stage.pin})={stage.start:g}")
         first, second = conv.slew_lower * vdd, conv.slew_upper * vdd
         if out_edge == "fall":
             first, second = second, first
@@ -121,7 +135,8 @@ def stage_deck(driver, corner_name, in_edge, slew, stages, includes=(), section=
                 netlists="\n".join(f".include {path}" for path in netlists),
                 includes="\n".join(f".include {path}" for path in includes),
                 temp=corn.temp, abstol=f"{corn.abstol:.3e}", vntol=f"{corn.vntol:.3e}", vdd=vdd,
-                sources="\n".join(sources), stages="\n".join(body), tmax=f"{tmax:.4e}", tstop=f"{tstop:.6e}",
+                sources="\n".join(sources), stages="\n".join(body),
+                initial=f".ic {' '.join(initial)}" if initial else "", tmax=f"{tmax:.4e}", tstop=f"{tstop:.6e}",
                 measures="\n".join(measures))
     keys = [f"{stage.name}__{probe}" for stage in stages for probe in ["pin", *stage.probes]]
     return text, keys, {stage.name: out_edge for stage, _, _, out_edge in plan}
@@ -146,3 +161,20 @@ def run_stages(jobs):
     if pending:
         raise SimulationError(f"stages never settled after {RETRIES} longer runs: {sorted(pending)}")
     return results
+
+
+def deck_steps(stages, steps_per_slew=40):
+    """Time steps that a deck of these stages is expected to take: its stop time over its largest step."""
+    return 4 * max(stage.expected for stage in stages) / (min(stage.slew for stage in stages) / steps_per_slew)
+
+
+def deck_groups(stages, steps_per_slew=40):
+    """Stages by expected time, each deck holding at most DECK_STAGES and about DECK_STEPS time steps."""
+    groups = []
+    for stage in sorted(stages, key=lambda stage: (stage.expected, stage.name)):
+        if (groups and len(groups[-1]) < DECK_STAGES
+                and deck_steps(groups[-1] + [stage], steps_per_slew) <= DECK_STEPS):
+            groups[-1].append(stage)
+        else:
+            groups.append([stage])
+    return groups

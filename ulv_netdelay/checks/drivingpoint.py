@@ -4,7 +4,7 @@ from pathlib import Path
 from .. import kit
 from ..characterise import corner
 from ..liberty import library_name
-from ..nets import DRIVERS, NETS, RECEIVER, receiver_capacitance
+from ..nets import DRIVERS, NETS, RECEIVER, full_subcircuit, receiver_capacitance
 from ..netlayout import resistor_values
 from ..rcnet import read_net
 from ..runner import build_dir
@@ -58,20 +58,6 @@ def expected_time(corner_name, driver, load, slew):
     for (_, _, _, name), (slews, loads, values) in tables.items():
         longest = max(longest, lookup(slews, loads, values, slew / conv.time_unit, load / conv.cap_unit))
     return 2 * longest * conv.time_unit
-
-
-def full_subcircuit(path, values, folder):
-    """The extracted net with each kit resistor written as a plain resistor of its value at the corner."""
-    lines = []
-    for line in Path(path).read_text().splitlines():
-        words = line.split()
-        if words and words[0] in values:
-            line = f"R{words[0]} {words[1]} {words[2]} {values[words[0]]:.6g}"
-        lines.append(line)
-    target = Path(folder) / Path(path).name
-    target.parent.mkdir(parents=True, exist_ok=True)
-    target.write_text("\n".join(lines) + "\n")
-    return target
 
 
 def stages_for(corner_name, driver, slew, nets=None):

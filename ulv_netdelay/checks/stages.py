@@ -11,10 +11,10 @@ from ..liberty import library_name
 from ..netlayout import resistor_values
 from ..rcnet import is_ground, read_net
 from ..runner import build_dir, jobs
-from ..stage import EDGES, Stage, cell_line, output_edge, run_stages
+from ..stage import EDGES, Stage, cell_line, deck_groups, deck_steps, output_edge, run_stages
 from ..table import lookup
-from ..nets import DRIVERS, NETS, RECEIVER
-from .drivingpoint import full_subcircuit, pin_capacitance
+from ..nets import DRIVERS, NETS, RECEIVER, full_subcircuit
+from .drivingpoint import pin_capacitance
 from .kitarcs import CheckError
 from .readers import run_script
 
@@ -23,8 +23,6 @@ FORMS = ("detailed", "reduced")
 CALCULATOR = "dmp_ceff_elmore"
 REFERENCES = ("arnoldi", "dmp_ceff_two_pole")
 SCRIPT = Path(__file__).resolve().parents[2] / "sta" / "stage_arrivals.tcl"
-DECK_STAGES = 16
-DECK_STEPS = 1200
 STEPS_PER_SLEW = 40
 TIME_UNIT = 1e-9
 
@@ -243,22 +241,6 @@ def direct_stages(corner_name, slew, nets):
     return stages, includes
 
 
-def deck_steps(stages):
-    """Time steps that a deck of these stages is expected to take: its stop time over its largest step."""
-    return 4 * max(stage.expected for stage in stages) / (min(stage.slew for stage in stages) / STEPS_PER_SLEW)
-
-
-def deck_groups(stages):
-    """Stages by expected time, each deck holding at most DECK_STAGES and about DECK_STEPS time steps."""
-    groups = []
-    for stage in sorted(stages, key=lambda stage: (stage.expected, stage.name)):
-        if groups and len(groups[-1]) < DECK_STAGES and deck_steps(groups[-1] + [stage]) <= DECK_STEPS:
-            groups[-1].append(stage)
-        else:
-            groups.append([stage])
-    return groups
-
-
 def read_nets(corner_name, nets=None):
     folder = Path(nets or NETS)
     paths = sorted(folder.glob("*.spice"))
@@ -331,11 +313,11 @@ def compare(corner_names, calculator=CALCULATOR, nets=None, files=spef_files, fo
     for corner_name in corner_names:
         for label, slew in plans[corner_name][1].items():
             stages, includes = direct_stages(corner_name, slew, nets_by_corner[corner_name])
-            for group in deck_groups(stages):
+            for group in deck_groups(stages, STEPS_PER_SLEW):
                 runs.append(((corner_name, label), dict(driver=None, corner_name=corner_name, in_edge=None,
                                                         slew=slew, stages=group, includes=includes,
                                                         cells=(RECEIVER,), steps_per_slew=STEPS_PER_SLEW)))
-    runs.sort(key=lambda run: -len(run[1]["stages"]) * deck_steps(run[1]["stages"]))
+    runs.sort(key=lambda run: -len(run[1]["stages"]) * deck_steps(run[1]["stages"], STEPS_PER_SLEW))
     direct = {}
     for (key, _), result in zip(runs, run_stages([job for _, job in runs])):
         direct.setdefault(key, {}).update(result)

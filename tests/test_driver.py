@@ -1,0 +1,191 @@
+import math
+
+import numpy as np
+import pytest
+from scipy.integrate import solve_ivp
+
+from ulv_netdelay import driver, kit
+from ulv_netdelay.characterise import midpoint
+from ulv_netdelay.runner import simulate
+
+CONV = kit.conventions()
+# the stand-in's output is an RC edge wherever RC is far above the ramp, which these points keep
+SLEWS = (5e-12, 10e-12)
+LOADS = (50e-15, 100e-15, 200e-15)
+R_STAND_IN = 2000.0
+
+# a linear stand-in driver: the input ramp itself behind a resistor, run in ngspice
+STAND_IN = """* ramp behind a resistor
+vin in 0 pwl(0 0 {t_start:.6e} 0 {t_end:.6e} 1)
+r1 in out {resistance}
+c1 out 0 {load:.6e}
+.control
+tran {step:.4e} {tstop:.6e} 0 {step:.4e}
+meas tran delay trig v(in) val=0.5 rise=1 targ v(out) val=0.5 rise=1
+meas tran slew trig v(out) val={lower} rise=1 targ v(out) val={upper} rise=1
+echo "ulv point $&delay $&slew"
+.endc
+.end
+"""
+
+
+def stand_in_point(slew, load, resistance=R_STAND_IN):
+    full = slew * CONV.slew_derate / (CONV.slew_upper - CONV.slew_lower)
+    t_start = 10e-12
+    tstop = t_start + full + 12 * resistance * load
+    step = min(full, resistance * load) / 200
+    output = simulate(STAND_IN.format(t_start=t_start, t_end=t_start + full, resistance=resistance, load=load,
+                                      step=step, tstop=tstop, lower=CONV.slew_lower, upper=CONV.slew_upper),
+                      ["point"])
+    delay, slew_time = output["point"]
+    return delay, slew_time / CONV.slew_derate
+
+
+@pytest.fixture(scope="module")
+def stand_in_tables():
+    points = {(slew, load): stand_in_point(slew, load) for slew in SLEWS for load in LOADS}
+    return driver.Tables(SLEWS, LOADS,
+                         tuple(tuple(points[(slew, load)][0] for load in LOADS) for slew in SLEWS),
+                         tuple(tuple(points[(slew, load)][1] for load in LOADS) for slew in SLEWS))
+
+
+@pytest.fixture
+def intrinsic_tables():
+    """A driver whose slew has an intrinsic part on top of the RC edge, so that ramps of some length fit."""
+    delay = tuple(tuple(20e-12 + 0.1 * slew + R_STAND_IN * load * math.log(2) for load in LOADS) for slew in SLEWS)
+    slew = tuple(tuple(30e-12 + 0.2 * slew + R_STAND_IN * load * math.log(4) for load in LOADS) for slew in SLEWS)
+    return driver.Tables(SLEWS, LOADS, delay, slew)
+
+
+def test_drive_resistance_of_a_linear_stand_in(stand_in_tables):
+    for slew in SLEWS:
+        assert driver.drive_resistance(stand_in_tables, slew, 150e-15, CONV) == pytest.approx(R_STAND_IN, rel=0.01)
+
+
+def test_drive_resistance_without_the_log_factor_misses(stand_in_tables):
+    slope = stand_in_tables.slope(SLEWS[0], 150e-15)
+    assert CONV.slew_derate * slope != pytest.approx(R_STAND_IN, rel=0.01)
+    assert CONV.slew_derate * slope / R_STAND_IN == pytest.approx(math.log(4), rel=0.01)
+
+
+def test_effective_capacitance_of_a_lumped_load(intrinsic_tables):
+    fitted = driver.fit(intrinsic_tables, 7e-12, (120e-15, 0.0, 0.0), CONV)
+    assert fitted.ceff == pytest.approx(120e-15, rel=1e-3)
+    assert fitted.passes <= 2
+
+
+def test_fitted_ramp_gives_the_table_at_its_effective_capacitance(intrinsic_tables):
+    pi = (40e-15, 2000.0, 120e-15)
+    fitted = driver.fit(intrinsic_tables, 7e-12, pi, CONV)
+    assert fitted.rd == pytest.approx(R_STAND_IN, rel=1e-9)
+    delay, slew = intrinsic_tables.at(7e-12, fitted.ceff)
+    tau = fitted.rd * fitted.ceff
+    assert fitted.t0 + driver.crossing(CONV.output_threshold, tau, fitted.dt) == pytest.approx(delay, rel=1e-9)
+    width = driver.crossing(CONV.slew_upper, tau, fitted.dt) - driver.crossing(CONV.slew_lower, tau, fitted.dt)
+    assert width == pytest.approx(slew * CONV.slew_derate, rel=1e-9)
+    assert pi[0] < fitted.ceff < pi[0] + pi[2]
+
+
+def test_charge_on_the_pi_against_a_second_integration():
+    rd, t0, dt, pi, until = 1500.0, 3e-12, 80e-12, (34e-15, 1400.0, 172e-15), 100e-12
+
+    def source(time):
+        return min(max((time - t0) / dt, 0.0), 1.0)
+
+    def derivative(time, state):
+        near, far = state
+        current = (source(time) - near) / rd
+        return [(current - (near - far) / pi[1]) / pi[0], (near - far) / pi[1] / pi[2]]
+
+    solution = solve_ivp(derivative, (0, until), [0, 0], max_step=1e-14, rtol=1e-10, atol=1e-14)
+    near, far = solution.y[:, -1]
+    assert driver.pi_charge(rd, t0, dt, pi, until) == pytest.approx(pi[0] * near + pi[2] * far, rel=1e-6)
+
+
+@pytest.mark.parametrize("level", [0.2, 0.5, 0.8])
+@pytest.mark.parametrize("duration", [0.0, 0.3, 4.0])
+def test_crossing_against_a_root_search(level, duration):
+    from scipy.optimize import brentq
+
+    found = brentq(lambda time: driver.ramp_response(time, 1.0, duration) - level, 0, duration + 60, xtol=1e-14)
+    assert driver.crossing(level, 1.0, duration) == pytest.approx(found, rel=1e-9)
+
+
+def test_iteration_that_never_settles_stops_at_fifty_passes(intrinsic_tables, monkeypatch):
+    monkeypatch.setattr(driver, "CEFF_TOLERANCE", -1.0)
+    with pytest.raises(driver.DriverError, match="50 passes"):
+        driver.fit(intrinsic_tables, 7e-12, (40e-15, 2000.0, 120e-15), CONV)
+
+
+def test_step_already_slower_than_the_table_fails():
+    # a slew that grows by 1 ps a femtofarad from below zero: the step behind Rd takes longer than the table
+    loads = (20e-15, 100e-15, 200e-15)
+    steep = driver.Tables(SLEWS, loads, ((1e-11,) * 3,) * 2, ((10e-12, 90e-12, 190e-12),) * 2)
+    with pytest.raises(driver.DriverError, match="already slower"):
+        driver.fit(steep, 7e-12, (100e-15, 0.0, 0.0), CONV)
+
+
+@pytest.mark.parametrize("model, direct, expected", [
+    (104.9e-12, 100e-12, False),
+    (105.1e-12, 100e-12, True),
+    (94.9e-12, 100e-12, True),
+    (21.9e-12, 20e-12, False),
+    (22.1e-12, 20e-12, True),
+], ids=["inside 5 %", "past 5 %", "past 5 % low", "inside 2 ps", "past 2 ps"])
+def test_misses(model, direct, expected):
+    assert driver.misses(model, direct) is expected
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_worst_takes_the_furthest_past_its_limit(order):
+    records = [{"model": 104e-12, "direct": 100e-12}, {"model": 23e-12, "direct": 20e-12}]
+    assert driver.worst([records[index] for index in order])["direct"] == 20e-12
+
+
+def test_no_record_fails():
+    with pytest.raises(driver.DriverError):
+        driver.worst([])
+
+
+def test_held_out_slews_are_never_simulated():
+    index = list(np.geomspace(14.4e-12, 1.5e-9, 7))
+    simulated = set(index)
+    slews = list(index)
+    for _ in range(4):
+        probes = [midpoint(low, high) for low, high in zip(slews, slews[1:])]
+        simulated.update(probes)
+        slews = sorted(set(slews) | set(probes))
+    held = driver.held_out_slews(index)
+    assert len(held) == 2 * (len(index) - 1)
+    for slew in held:
+        assert min(abs(math.log(slew / other)) for other in simulated) > 1e-3
+
+
+def test_missing_arc_table_fails(tmp_path):
+    from test_liberty import NOMINAL, inverter
+
+    from ulv_netdelay.liberty import write_library
+
+    path = tmp_path / "inv.lib"
+    write_library(path, NOMINAL, [inverter()])
+    with pytest.raises(driver.DriverError, match="no cell_rise"):
+        driver.arc_tables(path, "inv_2", ("A", "combinational", "positive_unate"), "rise")
+
+
+def test_disable_arcs_get_no_driver(tmp_path):
+    from test_liberty import NOMINAL, three_state
+
+    from ulv_netdelay.liberty import write_library
+
+    path = tmp_path / "ebufn.lib"
+    write_library(path, NOMINAL, [three_state()])
+    arcs = driver.library_arcs(path, "ebufn_4")
+    assert {arc.kind for arc in arcs} == {"combinational", "three_state_enable"}
+    assert {(arc.pin, arc.edge) for arc in arcs if arc.kind == "three_state_enable"} == {("TE_B", "rise"),
+                                                                                         ("TE_B", "fall")}
+
+
+def test_garbled_net_fails(tmp_path, build_folder):
+    (tmp_path / "broken.spice").write_text(".subckt broken DRV SNK1\nR1 DRV SNK1 nonsense\n.ends\n")
+    with pytest.raises(Exception):
+        driver._nets("tt_025C_1v80", ["broken"], tmp_path)

@@ -12,9 +12,9 @@ The main job is `ulv-netdelay run` with the default configuration. It extracts t
 
 The tests are the unit tests, the characterisation of the signed corners, the project's own checks and the sign-off of what was just built. They are passed with:
 
-    python3 -m venv .venv && .venv/bin/pip install -e . && .venv/bin/python -m pytest -q && .venv/bin/ulv-netdelay run --signed && .venv/bin/ulv-netdelay check all && PATH="$PWD/.venv/bin:$PATH" signoff run signoff/ulv_netdelay.toml
+    python3 -m venv .venv && .venv/bin/pip install -e . && .venv/bin/python -m pytest -q && .venv/bin/ulv-netdelay run --signed --no-sweep && .venv/bin/ulv-netdelay check all && PATH="$PWD/.venv/bin:$PATH" signoff run signoff/ulv_netdelay.toml
 
-The test command is the part after the install. It uses `run --signed`, so a corner that `signoff/pending` leaves out (at present `ss_n40C_1v28`) is not characterised in CI. The sign-off's planted faults run `python -m ulv_netdelay.cli` in a copy of the project, so the virtual environment must come first on PATH, as the command sets it. `.ci/run` checks the tools, creates the virtual environment, runs exactly the test command, prints `signoff/pending`, and fails if an accuracy gate stands on that list.
+The test command is the part after the install. It uses `run --signed --no-sweep`, so a corner that `signoff/pending` leaves out (at present `ss_n40C_1v28`) is not characterised in CI, and the full playback sweep of the driver models is left to the main job while `check playback` runs its fixed set. The sign-off's planted faults run `python -m ulv_netdelay.cli` in a copy of the project, so the virtual environment must come first on PATH, as the command sets it. `.ci/run` checks the tools, creates the virtual environment, runs exactly the test command, prints `signoff/pending`, and fails if an accuracy gate stands on that list.
 
 From a fresh clone with the install included, the main job took 25 min 5 s on two cores (`taskset -c 4,5`) and 8 min 0 s on eight cores (`ULV_JOBS=8`, with other work sharing two of them), all at commit `0b243bb`. `.ci/run` took 27 min 25 s on two cores (`taskset -c 0,1`) at commit `cd426f0`, with the stage timing and capacitance checks. `doc/results.rst` gives the parts.
 
@@ -57,12 +57,13 @@ The sign-off is `signoff run signoff/ulv_netdelay.toml`. Only a last line of SIG
 | `ulv-netdelay nets` | the twelve test nets drawn and extracted again, `build/nets/drawn/` |
 | `ulv-netdelay reduce` | pi, Elmore and D2M of each net at each signed corner, `build/nets/reduced_CORNER.json`, and for each driver cell (`inv_2`, `buf_8`) `build/spef/DRIVER/NET.spef`, `NET.v` and `CORNER/NET_reduced.spef` |
 | `ulv-netdelay report` | `doc/supplies.rst` and `doc/nets.rst` from the last runs |
-| `ulv-netdelay check kitarcs`, `readers`, `drivingpoint`, `capacitance`, `stages`, `all` | the project's own checks, where a miss exits 1 |
+| `ulv-netdelay drivers [--corner NAME]` | every driver model fitted and played back at every held-out slew into every net, `build/drivers/CORNER.json` |
+| `ulv-netdelay check kitarcs`, `readers`, `drivingpoint`, `capacitance`, `playback`, `stages`, `all` | the project's own checks, where a miss exits 1 |
 | `ulv-netdelay check stages [--corner NAME] [--calculator NAME]` | a table of OpenSTA's arrival at every sink of every SPEF file against a direct ngspice run of the same stage, `build/nets/CORNER/NET.spice`. It is an accuracy gate with a limit of 10 % at every sink and edge. |
 | `ulv-netdelay bench [--corner NAME]` | `build/bench/bench.json`, from an empty cache |
-| `ulv-netdelay run [--signed] [CELL ...]` | every step but the study, the checks and the bench |
+| `ulv-netdelay run [--signed] [--no-sweep] [CELL ...]` | every step but the study, the checks and the bench |
 
-`ulv-netdelay run` characterises every corner, including a corner that `signoff/pending` leaves out, whose library is written to `build/study/` for study and not to `build/lib/`. With `--signed` only the corners that `signoff/pending` does not leave out are characterised. `check drivingpoint` and `check stages` judge the same signed corners unless `--corner` is given. `check stages --calculator arnoldi` or `dmp_ceff_two_pole` prints the same table for that OpenSTA delay calculator and is never judged. `run` regenerates `doc/supplies.rst` and `doc/nets.rst`, which are committed.
+`ulv-netdelay run` characterises every corner, including a corner that `signoff/pending` leaves out, whose library is written to `build/study/` for study and not to `build/lib/`. With `--signed` only the corners that `signoff/pending` does not leave out are characterised. `run` also plays back every driver model at the signed corners (`ulv-netdelay drivers`), which `--no-sweep` leaves out. The sweep stops on an arc that misses 5 % or 2 ps anywhere unless `signoff/pending` leaves that arc out, and it does not play a cell into a net whose load is past the cell's `max_capacitance`. `check drivingpoint` and `check stages` judge the same signed corners unless `--corner` is given. `check stages --calculator arnoldi` or `dmp_ceff_two_pole` prints the same table for that OpenSTA delay calculator and is never judged. `run` regenerates `doc/supplies.rst` and `doc/nets.rst`, which are committed.
 
 `characterise` prints for each corner the library written, or the reason that the corner is left out and where its study copy went. It also names each cell left out of the library with its reason and each cell that has no stored result at that corner yet. It exits 0 when every cell asked for was characterised. `nets` and `reduce` print a line on standard error as each set of nets is drawn, extracted or reduced, with the number of nets and the time taken. `run` ends with a short list of the libraries, summaries, SPEF files, netlists and documents written, and of each corner, cell and SPEF form that `signoff/pending` leaves out, with the head of its reason.
 
@@ -70,4 +71,4 @@ The committed cell netlists in `tests/cases/cells/` are written by `ulv-netdelay
 
 ## Pending list
 
-Each row of `signoff/pending` is a key and its reason. Keys that start with the configuration's name (`ulv_netdelay:`) are the sign-off's, for a cell or corner left out of a library with its measured error. Keys that start with `spef:` (`spef:reduced/CORNER/present`) leave a SPEF form out at a corner, with its measured error. Keys that start with `build:` name a part of the specification that is not built yet. A row for an accuracy gate (the sign-off's `reference` and `arcs`, the project's `playback`, `paths`, `sigma` and `stages` checks) is never allowed, and `.ci/run` fails on one.
+Each row of `signoff/pending` is a key and its reason. Keys that start with the configuration's name (`ulv_netdelay:`) are the sign-off's, for a cell or corner left out of a library with its measured error. Keys that start with `spef:` (`spef:reduced/CORNER/present`) leave a SPEF form out at a corner, with its measured error. Keys that start with `build:` name a part of the specification that is not built yet. Keys that start with `drivers:` (`drivers:CELL/PIN/SENSE/EDGE/CORNER/present`) leave a driver model out of a corner, with its worst playback error. A row for an accuracy gate (the sign-off's `reference` and `arcs`, the project's `playback`, `paths`, `sigma` and `stages` checks) is never allowed, and `.ci/run` fails on one.
