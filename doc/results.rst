@@ -550,7 +550,7 @@ Driver models
 -------------
 
 ``ulv-netdelay drivers`` fitted and played back every arc at every held-out slew (twelve a corner) into every
-net at the three signed corners, on the libraries of commit ``cd426f0`` with the code of commit ``4d0a3f1``
+net at the three signed corners, on the libraries of commit ``cd426f0`` with the driver code of commit ``32924c0``
 and six workers. A cell was not played into a net whose load is past its ``max_capacitance``, which keeps
 ``nand3_1``, ``a222oi_1`` and ``mux2i_2`` off the 2 mm nets at every corner, and ``inv_2`` and ``ebufn_4`` off
 them at the two low supplies. The figures are the worst over delay and slew.
