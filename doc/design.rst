@@ -541,8 +541,10 @@ Command-line steps
      - the ``readers`` check
    * - ``ulv-netdelay check stages [--corner NAME ...] [--calculator NAME]``
      - the ``stages`` check, by default at every corner that ``signoff/pending`` does not leave out. With ``--calculator arnoldi`` or ``dmp_ceff_two_pole`` the same table is printed for that OpenSTA delay calculator and is not judged.
-   * - ``ulv-netdelay run [--signed]``
-     - ``extract``, ``supplies``, ``report``, ``characterise`` at every corner (with ``--signed`` only those that ``signoff/pending`` does not leave out), ``nets``, ``reduce`` and ``report`` again, and a list of the files written and of the parts left out
+   * - ``ulv-netdelay drivers [--corner NAME ...]``
+     - the full playback sweep of the driver models at the signed corners, ``build/drivers/CORNER.json``
+   * - ``ulv-netdelay run [--signed] [--no-sweep]``
+     - ``extract``, ``supplies``, ``report``, ``characterise`` at every corner (with ``--signed`` only those that ``signoff/pending`` does not leave out), ``nets``, ``reduce``, ``drivers`` (left out with ``--no-sweep``, as CI does) and ``report`` again, and a list of the files written and of the parts left out
 
 ``kitarcs``, ``drivingpoint`` and ``stages`` print one line per item, the worst item and a last line ``NAME: PASS`` or ``NAME: FAIL``. ``stages`` also prints the worst sink for each corner, driver, SPEF form and input edge, and a check that cannot run prints ``stages: FAIL`` with the reason. ``readers`` stops at the first file that fails and names it. Every check exits with 1 on a failure.
 

@@ -320,9 +320,8 @@ def pin_energy(result, pin, edge):
             for i in range(len(result.slews))]
 
 
-def read_capacitance(path):
-    """capacitance, rise_capacitance and fall_capacitance of every input pin of a library, in farads:
-    {(cell, pin): {"capacitance": F, "rise": F, "fall": F}}."""
+def _pins(path, direction):
+    """(cell name, pin group) of every pin of a direction in a written library."""
     from liberty.parser import parse_liberty
 
     path = Path(path)
@@ -332,18 +331,22 @@ def read_capacitance(path):
         library = parse_liberty(path.read_text())
     except Exception as error:
         raise ValueError(f"{path}: does not parse: {error}") from None
+    return [(str(cell.args[0]).strip('"'), pin) for cell in library.get_groups("cell")
+            for pin in cell.get_groups("pin") if str(pin["direction"]).strip('"') == direction]
+
+
+def read_capacitance(path):
+    """capacitance, rise_capacitance and fall_capacitance of every input pin of a library, in farads:
+    {(cell, pin): {"capacitance": F, "rise": F, "fall": F}}."""
     unit = kit.conventions().cap_unit
     found = {}
-    for cell in library.get_groups("cell"):
-        for pin in cell.get_groups("pin"):
-            if str(pin["direction"]).strip('"') != "input":
-                continue
-            key = (str(cell.args[0]).strip('"'), str(pin.args[0]).strip('"'))
-            values = {name: pin[attribute] for name, attribute in
-                      (("capacitance", "capacitance"), ("rise", "rise_capacitance"), ("fall", "fall_capacitance"))}
-            if any(value is None for value in values.values()):
-                raise ValueError(f"{path}: {key[0]} pin {key[1]} lacks a capacitance, rise or fall")
-            found[key] = {name: float(value) * unit for name, value in values.items()}
+    for cell, pin in _pins(path, "input"):
+        key = (cell, str(pin.args[0]).strip('"'))
+        values = {name: pin[attribute] for name, attribute in
+                  (("capacitance", "capacitance"), ("rise", "rise_capacitance"), ("fall", "fall_capacitance"))}
+        if any(value is None for value in values.values()):
+            raise ValueError(f"{path}: {key[0]} pin {key[1]} lacks a capacitance, rise or fall")
+        found[key] = {name: float(value) * unit for name, value in values.items()}
     if not found:
         raise ValueError(f"{path}: no input pin")
     return found
@@ -351,20 +354,9 @@ def read_capacitance(path):
 
 def read_max_capacitance(path):
     """max_capacitance of every cell's output in a library, in farads: {cell: F}."""
-    from liberty.parser import parse_liberty
-
-    path = Path(path)
-    if not path.is_file():
-        raise FileNotFoundError(f"library missing: {path}")
-    try:
-        library = parse_liberty(path.read_text())
-    except Exception as error:
-        raise ValueError(f"{path}: does not parse: {error}") from None
     found = {}
-    for cell in library.get_groups("cell"):
-        for pin in cell.get_groups("pin"):
-            if str(pin["direction"]).strip('"') == "output":
-                if pin["max_capacitance"] is None:
-                    raise ValueError(f"{path}: {cell.args[0]} has no max_capacitance")
-                found[str(cell.args[0]).strip('"')] = float(pin["max_capacitance"]) * kit.conventions().cap_unit
+    for cell, pin in _pins(path, "output"):
+        if pin["max_capacitance"] is None:
+            raise ValueError(f"{path}: {cell} has no max_capacitance")
+        found[cell] = float(pin["max_capacitance"]) * kit.conventions().cap_unit
     return found
