@@ -10,7 +10,7 @@ Every figure comes from the project's own ngspice 45 runs on netlists that the p
 
 The package is written in Python. It fills SPICE deck templates, runs ngspice in batch mode from a process pool on one machine, reads the result lines that each deck prints, and caches each result under a hash of the deck and of every file that the deck reaches. Timing and sign-off are left to OpenSTA, Yosys and the machine's ``signoff`` command.
 
-All six cells are characterised at all four corners, and a library is written for each corner that ``signoff/pending`` does not leave out. The twelve test nets are drawn, extracted and reduced, and each is written for each driver cell as a detailed SPEF file and, at each signed corner, a reduced one. Six of the project's own checks are built (``kitarcs``, ``drivingpoint``, ``readers``, ``capacitance``, ``playback`` and ``stages``), and six planted faults run in the sign-off. Driver models are fitted for every arc at the signed corners and played back against direct runs. Wire share, Monte Carlo and sigma, the adder, SDF and timed paths, the RC extraction study and the reports are not built yet, nor are the level shifters and the ranking of the next release. Each stands in ``signoff/pending`` as a row, and a row is removed by the change that builds it.
+All six cells are characterised at all four corners, and a library is written for each corner that ``signoff/pending`` does not leave out. The twelve test nets are drawn, extracted and reduced, and each is written for each driver cell as a detailed SPEF file and, at each signed corner, a reduced one. Seven of the project's own checks are built (``kitarcs``, ``drivingpoint``, ``readers``, ``capacitance``, ``disable``, ``playback`` and ``stages``), and six planted faults run in the sign-off. Driver models are fitted for every arc at the signed corners and played back against direct runs. Wire share, Monte Carlo and sigma, the adder, SDF and timed paths, the RC extraction study and the reports are not built yet, nor are the level shifters and the ranking of the next release. Each stands in ``signoff/pending`` as a row, and a row is removed by the change that builds it.
 
 Data flow
 ---------
@@ -253,7 +253,7 @@ Each input pin gets one timing group per sense, as the kit writes them. A pin wh
 
 Side states are screened first. Every state, with both input edges, is simulated at the four corners of the grid and at its centre (the middle slew and the middle load). For each timing group and output edge, the states that are slowest at any of those five points are kept, and only they are run on the whole grid. At each grid point the table takes the slowest kept state by delay, and its slew and energy come from that same state. Ties keep the first state. Taking the slowest of the input combinations that switch the output follows the thesis, section 3.5.1 (Gate Delay Estimation). The tables are written without ``when``, and ``build/lib/CORNER.json`` lists the kept states of each group.
 
-All the side states and input edges of one cell that a step of the characterisation asks for share decks of at most 200 points, dealt out in turn, so a step pays one model parse for every 200 points and a long step keeps both cores busy when it is the last one running. An enable deck of a three-state arc holds one state only, because it sets the output's start with ``.ic``, which cannot change between points.
+All the side states and input edges of one cell that a step of the characterisation asks for share decks of at most 200 points, dealt out in turn, so a step pays one model parse for every 200 points and a long step keeps both cores busy when it is the last one running. Every source of an enable point is a ``pwl`` set by ``alter``, so enable points share the decks of the other arcs.
 
 Three-state cell
 ----------------
@@ -275,13 +275,19 @@ Three-state cell
    * - ``TE_B``
      - ``three_state_enable``
      - ``negative_unate``
-     - delay and slew of ``Z`` driven to the level of ``A`` as ``TE_B`` falls. Each deck starts ``Z`` at the opposite rail with ``.ic``.
+     - delay and slew of ``Z`` driven to the level of ``A`` as ``TE_B`` falls, from the state that a disable leaves (see below)
    * - ``TE_B``
      - ``three_state_disable``
      - ``positive_unate``
      - delay from the ``TE_B`` threshold crossing to the driver's holding current falling to half, with ``Z`` held 10 % of VDD inside its driven rail by a DC source. ``cell_rise`` is the output leaving 0 for high impedance, and ``cell_fall`` the output leaving 1.
 
-The disable delay is written as a one-dimensional table over the input slew (template ``disable_N``), the slowest side state at each slew, with scalar zero ``rise_transition`` and ``fall_transition``. The sign-off does not simulate disable arcs, so this definition is the project's own.
+An enable point starts from the state that a real disable leaves, in the same transient. With ``TE_B`` low and ``A`` at the opposite level, the cell drives ``Z`` to the rail opposite the enabled level. ``TE_B`` rises, and a conductance of 1 mS to that rail is switched on so that ``Z`` stays there while ``A`` moves to the side state. The conductance is switched off, ``Z`` floats for 4 of the index's first slews, and ``TE_B`` then falls with the point's own ramp. The other waits are a quarter, a half and one maximum transition of the corner, and the ramps before the measured one are as fast as the index's first slew. The conductance is a behavioural current source (``bpull``) whose control voltages are ``pwl`` sources, so every point sets them by ``alter``. The float time is a count of the index's first slew and not of the maximum transition, because a floating output at 0.49 V drifts by leakage and the sign-off lets ``Z`` float only briefly before the edge. The energy of an enable point is integrated from the middle of the float, with the leakage before the edge taken there. A point fails when ``Z`` has crossed its 50 % level before the edge.
+
+The first enable decks held ``Z`` at the opposite rail with ``.ic`` until the edge. The internal node between the output transistors then started from a DC operating point with ``Z`` forced, not from the charge that the cell's own drive and a release leave, and the enable delays ran 2 % to 5 % slow against the sign-off at every supply. At 0.82 V the ``TE_B`` to ``Z`` enable rise slew was 8.9 % short, so ``ebufn_4`` was left out there.
+
+The disable delay runs from the ``TE_B`` threshold crossing to the moment when the driver's current into ``Z``, held 10 % of VDD inside its driven rail by a DC source, has fallen to half its value before the edge. It is written as a one-dimensional table over the input slew (template ``disable_N``), the slowest side state at each slew, with scalar zero ``rise_transition`` and ``fall_transition``. The definition measures the driver letting go and needs no load, no pull and no threshold on ``Z``, none of which Liberty's disable arc states. Its table has no load axis, which is how OpenSTA reads it. It differs from the kit's own definition, which is not published. At the nominal corner the medians against the kit's disable tables are 26.5 % for ``cell_rise`` and 213.9 % for ``cell_fall``, where the kit's table goes from +41 ps to -94 ps and the project's from +13 ps to -374 ps. The gap is reported by ``kitarcs`` beside the other arcs and not judged.
+
+The sign-off does not simulate disable arcs, so ``ulv-netdelay check disable`` measures the same release another way at the largest slew of each signed corner, where the release is slowest. ``Z`` hangs on a resistor to the opposite rail, sized in the same deck from an operating point so that the driven cell holds ``Z`` 10 % inside its rail, as the DC source does. The delay runs from the ``TE_B`` threshold crossing to ``Z`` leaving its rail by the lower slew threshold (20 %). In a driver whose current falls slowly against the input, ``Z`` passes that level when the driver's conductance has fallen to 44 % of its start, against 50 % for the definition, so the two agree at slow slews. At fast slews the resistor's own time constant with the output's capacitance adds to the pulled figure, so fast slews are not compared. The limit is 20 %, which a factor of 2 or a swapped edge exceeds many times over (at 1.5 ns and 1.8 V the two edges are -374 ps and +79 ps).
 
 The capacitance of ``Z`` is measured with the driver disabled at every state of ``A``, as the charge that a ramp source on ``Z`` delivers divided by VDD, at the corner's middle slew. Each state keeps the larger of its two edges, the larger over the states of ``A`` is written as the ``capacitance`` of ``Z``, and every state's value is kept in ``build/lib/CORNER.json`` (``output_capacitance``).
 
@@ -484,7 +490,7 @@ Driver models
    * - effective capacitance
      - as Qian, Pullela and Pillage: the charge that the source has put on the pi load when the output crosses its threshold equals the charge that the effective capacitance holds then. The pi is the net's loaded pi with the receiving ``inv_2`` pin capacitance of the output edge, and the charge comes from the exact solution of the pi behind ``Rd`` under the ramp. The iteration starts at the total capacitance, stops when the value moves by less than 0.1 %, and fails after 50 passes.
 
-Playback compares the fitted driver with a direct run of the cell's extracted netlist into the full extracted net with the same pin capacitance at every sink, in the side states that the table was built from, of which the slowest at the pin is taken. The driver into the net's pi is compared at the pin, and the same driver at its effective capacitance into the full linear net is compared at every sink, for delay and for slew. The limit is 5 % or 2 ps, whichever is larger. The held-out slews lie at 0.3 and 0.7 of each interval of the corner's slew index in log scale, which the refinement never simulates, and the nets are loads that the fit never saw. An enable arc is played back with the output held at the opposite rail by ``.ic`` until the edge. A ``three_state_disable`` arc gets no model, because its table has no load axis and the released output drives no net. A cell is not played into a net whose total load with the pins is past the cell's ``max_capacitance``, because the tables that the model is fitted to end there.
+Playback compares the fitted driver with a direct run of the cell's extracted netlist into the full extracted net with the same pin capacitance at every sink, in the side states that the table was built from, of which the slowest at the pin is taken. The driver into the net's pi is compared at the pin, and the same driver at its effective capacitance into the full linear net is compared at every sink, for delay and for slew. The limit is 5 % or 2 ps, whichever is larger. The held-out slews lie at 0.3 and 0.7 of each interval of the corner's slew index in log scale, which the refinement never simulates, and the nets are loads that the fit never saw. An enable arc is played back with the output held at the opposite rail by ``.ic`` until the edge, in the model and in the direct run alike. A ``three_state_disable`` arc gets no model, because its table has no load axis and the released output drives no net. A cell is not played into a net whose total load with the pins is past the cell's ``max_capacitance``, because the tables that the model is fitted to end there.
 
 The direct runs of one slew share decks as the stage timing check's do, each net with its own driver instance. The fitted drivers run in a small deck each, with no device models, at a fortieth of the slew at the effective capacitance.
 
@@ -529,6 +535,10 @@ Command-line steps
      - characterises from an empty cache under ``build/bench/``, one cell after another, and writes ``build/bench/bench.json``
    * - ``ulv-netdelay study kit-corner [--corner NAME]``
      - direct runs against the kit's tables at a kit corner (default ``ss_n40C_1v28``) and at the nominal corner
+   * - ``ulv-netdelay study states CELL PIN EDGE --slew PS --load FF [--corner NAME]``
+     - every side state of a pin's arcs to one output edge at one point, slowest first
+   * - ``ulv-netdelay study closest [--report FILE] [--count N]``
+     - the sign-off's arcs items nearest their limit: a delay against the slowest side state that the sign-off ran, a slew against the nearest end of the range of its states, as a share of 5 % or 2 ps
    * - ``ulv-netdelay nets``
      - draws and extracts the twelve nets into ``build/nets/drawn/``
    * - ``ulv-netdelay reduce``
@@ -539,6 +549,8 @@ Command-line steps
      - the ``drivingpoint`` check, by default at every corner that ``signoff/pending`` does not leave out
    * - ``ulv-netdelay check readers``
      - the ``readers`` check
+   * - ``ulv-netdelay check disable [--corner NAME ...]``
+     - the ``disable`` check, by default at every corner that ``signoff/pending`` does not leave out
    * - ``ulv-netdelay check stages [--corner NAME ...] [--calculator NAME]``
      - the ``stages`` check, by default at every corner that ``signoff/pending`` does not leave out. With ``--calculator arnoldi`` or ``dmp_ceff_two_pole`` the same table is printed for that OpenSTA delay calculator and is not judged.
    * - ``ulv-netdelay drivers [--corner NAME ...]``
@@ -597,6 +609,9 @@ The project's own checks are in ``ulv_netdelay/checks/``.
    * - ``capacitance``
      - for every cell, input pin and receiving edge at every signed corner, ``inv_2`` at the middle slew of the index driving three receivers of that pin, their other inputs in the state that gave the written capacitance and their outputs unloaded, against ``inv_2`` driving three times the written ``rise_capacitance`` or ``fall_capacitance`` as one capacitor. It stands in for the sign-off's capacitance comparison, which measures the whole charge of the edge (see Sign-off).
      - a delay differs by more than 5 % and by more than 2 ps
+   * - ``disable``
+     - each disable table's value at its largest slew, at every signed corner, against a second simulation of the same release with ``Z`` on a resistor to the opposite rail (see Three-state cell)
+     - a value differs by more than 20 %, a library or a disable table is missing, or the pulled output does not start 10 % inside its rail
    * - ``stages``
      - OpenSTA's arrival at every sink pin (``snkK/A``) of each net's testbench, with ``inv_2`` and with ``buf_8`` as the driver, from each SPEF form and the corner's library with the default calculator (``dmp_ceff_elmore``), against a direct ngspice run of the same stage with real ``inv_2`` receivers. Both input edges are run at the index's first slew (the ``inv_2`` fan-out-of-one slew) and at its middle slew, at every signed corner. It is an accuracy gate.
      - an arrival differs by more than 10 % at any sink and edge, or a SPEF, testbench, library or index file, ``sta`` or an arrival is missing, or OpenSTA prints a warning, an error or a line that the parser does not understand

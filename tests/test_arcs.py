@@ -82,3 +82,31 @@ def test_three_state_buffer_arcs():
     assert disable.sense == "positive_unate"
     # rise is the output leaving 0 for z
     assert {state.when(): input_edge(state, "rise") for state in disable.states} == {"!A": "rise", "A": None}
+
+
+def test_enable_states_drive_the_opposite_level_first():
+    from ulv_netdelay.arcs import cell_arcs
+    from ulv_netdelay.kit import CellView
+
+    view = CellView("ebufn", ("A", "TE_B"), "Z", "(A)", "(TE_B)", (), 1.0)
+    enable = next(arc for arc in cell_arcs(view) if arc.kind == "three_state_enable")
+    assert {state.when(): state.driving for state in enable.states} == {"!A": (("A", 1),), "A": (("A", 0),)}
+
+
+@pytest.mark.parametrize("function", ["A | B", "B | A"])
+def test_driving_state_changes_the_fewest_inputs(function):
+    from ulv_netdelay.arcs import opposite_state, parse_function
+
+    pins = ("A", "B", "EN")
+    levels = {"A": 1, "B": 1}
+    driving = opposite_state(parse_function(function, pins), parse_function("EN", pins), ["A", "B"], "EN", 0,
+                             levels, True)
+    assert driving == (("A", 0), ("B", 0))
+
+
+def test_no_driving_state_raises():
+    from ulv_netdelay.arcs import FunctionError, opposite_state, parse_function
+
+    pins = ("A", "EN")
+    with pytest.raises(FunctionError, match="no input state"):
+        opposite_state(parse_function("A | !A", pins), parse_function("EN", pins), ["A"], "EN", 0, {"A": 1}, True)

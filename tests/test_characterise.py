@@ -198,3 +198,44 @@ def test_pin_capacitance_edges_not_swapped(receivers, in_edge):
     delays, capacitance = receivers
     assert abs(capacitance["rise"] - capacitance["fall"]) > 0.1 * capacitance["fall"]
     assert delays[in_edge]["swapped"] != pytest.approx(delays[in_edge]["real"], rel=0.03)
+
+
+def test_enable_starts_from_a_released_output(monkeypatch):
+    """A follower behind a switch with a bleed on Z: the pull holds Z at the opposite rail, Z decays through the
+    bleed from the pull's release to the switch closing, and is then pulled to the enabled level with the
+    switch's time constant."""
+    import math
+
+    from ulv_netdelay.characterise import FLOAT_SLEWS, PULL_S, Point, _ramp
+
+    monkeypatch.setenv("ULV_CELL_NETLISTS", str(CASES / "tristate"))
+    characteriser = Characteriser("ebufn_4", CORNER, [SLEW], 1.5e-9)
+    states = [(state, edge) for arc in characteriser.arcs if arc.kind == "three_state_enable"
+              for state in arc.states for edge, _ in state.edges]
+    load = 10e-15
+    characteriser.run(states, [(SLEW, load)])
+
+    start, end = _ramp(Point("hand", SLEW, 0.0), characteriser.conv)
+    floated = FLOAT_SLEWS * SLEW + (end - start) / 2
+    capacitance = 4e-15 + load
+    bleed, switch = 100e3, 1e3
+    driven = VDD * bleed / (bleed + switch)
+    parallel = 1 / (1 / switch + 1 / bleed)
+    for state, edge in states:
+        measured = characteriser.store[(state, edge)][(SLEW, load)].delay
+        if dict(state.levels)["A"]:
+            hand = parallel * capacitance * math.log(driven / (driven - VDD / 2))
+        else:
+            held = VDD * PULL_S / (PULL_S + 1 / bleed)
+            level = held * math.exp(-floated / (bleed * capacitance))
+            hand = parallel * capacitance * math.log(level / (VDD / 2))
+        assert measured == pytest.approx(hand, rel=0.02)
+
+
+def test_enable_points_need_a_float_time():
+    from ulv_netdelay.characterise import measure_arc_points
+
+    characteriser = Characteriser("ebufn_4", CORNER, [SLEW], 0.0)
+    state = next(state for arc in characteriser.arcs if arc.kind == "three_state_enable" for state in arc.states)
+    with pytest.raises(ValueError, match="float time"):
+        measure_arc_points(characteriser.view, characteriser.corner, characteriser.conv, [(state, "fall", [])])

@@ -59,3 +59,22 @@ def test_own_library_without_the_kit_arc_fails(tmp_path):
     library.write_text('library (own) {\n  cell (sky130_fd_sc_hd__inv_2) {\n    area : 1;\n  }\n}\n')
     with pytest.raises((kit.KitError, CheckError)):
         kitarcs.compare(library, "tt_025C_1v80", ["inv_2"])
+
+
+def test_disable_median_holds_the_own_value_at_every_load():
+    from ulv_netdelay.checks.kitarcs import disable_median
+
+    kit_table = (SLEWS, LOADS, [[10.0, 10.5, 11.0], [20.0, 21.0, 22.0], [40.0, 42.0, 44.0]])
+    median, points = disable_median((SLEWS, [10.5, 21.0, 42.0]), kit_table)
+    assert points == 9
+    # each row is off by 5 %, 0 and 4.55 % over its three loads
+    assert median == pytest.approx(100 * 0.5 / 11.0)
+
+
+def test_disable_median_between_own_slews():
+    from ulv_netdelay.checks.kitarcs import disable_median
+
+    kit_table = ([0.1], LOADS, [[11.0, 11.0, 11.0]])
+    # linear in slew between 10 at 0.01 and 32 at 1.0 gives 12 at 0.1
+    median, _ = disable_median(([0.01, 1.0], [10.0, 32.0]), kit_table)
+    assert median == pytest.approx(100 * 1.0 / 11.0)

@@ -32,3 +32,27 @@ def test_pi_without_resistance_is_the_lumped_load(stages):
 
 def test_rise_and_fall_differ(stages):
     assert stages[0]["lumped__pin"][0] != pytest.approx(stages[1]["lumped__pin"][0], rel=0.05)
+
+
+def test_enabling_stage_matches_the_arc_deck(monkeypatch):
+    """The stand-in three-state follower with its bleed: the stage deck's release pre-phase gives the arc deck's
+    enable delay and slew, where a start held by .ic would not."""
+    from pathlib import Path
+
+    cases = Path(__file__).resolve().parent / "cases"
+    monkeypatch.setenv("ULV_CELL_NETLISTS", str(cases / "tristate"))
+    characteriser = Characteriser("ebufn_4", "tt_025C_1v80", [SLEW], 1.5e-9)
+    chosen = [(state, edge) for arc in characteriser.arcs if arc.kind == "three_state_enable"
+              for state in arc.states for edge, _ in state.edges]
+    characteriser.run(chosen, [(SLEW, LOAD)])
+
+    unit = characteriser.float_unit()
+    stages = [Stage(f"en{index}", [f"c_{{pin}} {{pin}} 0 {LOAD:.3e}"], expected=200e-12, driver="ebufn_4",
+                    in_edge=edge, switching="TE_B", levels=dict(state.levels), out_edge=state.edges[0][1],
+                    release=(unit, tuple(sorted(dict(state.driving).items()))))
+              for index, (state, edge) in enumerate(chosen)]
+    result = run_stages([dict(driver=None, corner_name="tt_025C_1v80", in_edge=None, slew=SLEW, stages=stages)])[0]
+    for index, key in enumerate(chosen):
+        measured = characteriser.store[key][(SLEW, LOAD)]
+        assert result[f"en{index}__pin"][0] == pytest.approx(measured.delay, rel=0.01)
+        assert result[f"en{index}__pin"][1] == pytest.approx(measured.slew, rel=0.01)

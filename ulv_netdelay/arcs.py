@@ -98,6 +98,7 @@ class SideState:
     positive: bool         # output follows the pin in this state
     edges: tuple = ()      # (input edge, output edge) pairs that this state gives
     kind: str = "combinational"
+    driving: tuple = ()    # enable arcs: (pin, level) of the other inputs that drive the opposite level first
 
     def __post_init__(self):
         if not self.edges:
@@ -179,7 +180,9 @@ def three_state_arcs(function, disabled, inputs, pin):
         level = function({**levels, pin: on_level})
         out = "rise" if level else "fall"
         pairs = tuple(zip(others, values))
-        enable.append(SideState(pin, pairs, positive=edge_on == out, edges=((edge_on, out),), kind="three_state_enable"))
+        driving = opposite_state(function, disabled, others, pin, on_level, levels, level)
+        enable.append(SideState(pin, pairs, positive=edge_on == out, edges=((edge_on, out),), kind="three_state_enable",
+                                driving=driving))
         # a disable arc's rise is the output leaving 0 for z, its fall leaving 1
         disable.append(SideState(pin, pairs, positive=edge_off == out, edges=((edge_off, "fall" if level else "rise"),),
                                  kind="three_state_disable"))
@@ -189,6 +192,21 @@ def three_state_arcs(function, disabled, inputs, pin):
     disable_sense = "negative_unate" if enable_edge == "rise" else "positive_unate"
     return [Arc(pin, tuple(enable), "three_state_enable", enable_sense),
             Arc(pin, tuple(disable), "three_state_disable", disable_sense)]
+
+
+def opposite_state(function, disabled, others, pin, on_level, levels, level):
+    """Levels of the other inputs, closest to the side state, that drive the enabled output to the other level."""
+    best = None
+    for values in itertools.product((0, 1), repeat=len(others)):
+        trial = dict(zip(others, values))
+        if disabled({**trial, pin: on_level}) or function({**trial, pin: on_level}) == level:
+            continue
+        changed = sum(trial[name] != levels[name] for name in others)
+        if best is None or changed < best[0]:
+            best = (changed, tuple(zip(others, values)))
+    if best is None:
+        raise FunctionError(f"no input state drives the output to {int(not level)} with {pin} enabling it")
+    return best[1]
 
 
 def parse_pins(text):

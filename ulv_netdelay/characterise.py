@@ -132,15 +132,81 @@ def _time_steps(t_start, t_end, tstop, slew_guess):
     return slew_guess / STEPS_PER_SLEW, [t_start + ramp * number / RAMP_BREAKS for number in range(1, RAMP_BREAKS)]
 
 
-def _point_text(view, corn, conv, state, in_edge, point, tstop_scale):
+PULL_S = 1e-3          # conductance that holds a released output at its rail, siemens
+FLOAT_SLEWS = 4        # the float from the pull's release to the enabling edge, in the index's first slew
+
+
+def _pull_alters(on=None):
+    """Pull controls of a three-state output: both off, or one pwl (low or high, its corners)."""
+    alters = {"low": "[ 0 0 1 0 ]", "high": "[ 0 0 1 0 ]"}
+    if on:
+        side, corners = on
+        alters[side] = "[ " + " ".join(f"{time:.6e} {value:g}" for time, value in corners) + " ]"
+    return [f"alter @vpull_{side}[pwl] = {text}" for side, text in alters.items()]
+
+
+def release_times(unit):
+    """Times of the pre-phase before an enabling edge, from the settling wait, the fast ramp and the index's first
+    slew: the disabling ramp, the pull switched on, the data inputs moved, the pull switched off, and the start of
+    the enabling ramp."""
+    settle, fast, first_slew = unit
+    pull_off = 4 * fast + 3 * settle / 2
+    return {"off": fast, "pull_on": 2 * fast + settle / 4, "data": 3 * fast + settle / 2, "pull_off": pull_off,
+            "start": pull_off + fast + FLOAT_SLEWS * first_slew}
+
+
+def release_unit(max_transition, first_slew, conv):
+    """Times of the enable points' pre-phase: the settling wait (the corner's maximum transition), the ramp of
+    the index's first slew, and that slew."""
+    start, end = _ramp(Point("fast", first_slew, 0.0), conv)
+    return max_transition, end - start, first_slew
+
+
+def pull_corners(times, fast, end):
+    return [(0, 0), (times["pull_on"], 0), (times["pull_on"] + fast, PULL_S), (times["pull_off"], PULL_S),
+            (times["pull_off"] + fast, 0), (end + 1, 0)]
+
+
+def _enable_sources(state, in_edge, out_edge, vdd, ramp, unit):
+    """Sources of an enable point and the start of its measured ramp. The output is driven to the opposite level
+    by the cell, the control pin disables it, a pull holds it at that rail while the data inputs move to the side
+    state, the pull lets go, and after a short float the control pin enables it again."""
+    fast = unit[1]
+    times = release_times(unit)
+    on_level, off_level = _levels(in_edge, vdd)[1], _levels(in_edge, vdd)[0]
+    start = times["start"]
+    end = start + ramp
+    alters = [f"alter @v{state.pin.lower()}[pwl] = [ 0 {on_level} {times['off']:.6e} {on_level} "
+              f"{times['off'] + fast:.6e} {off_level} {start:.6e} {off_level} {end:.6e} {on_level} ]"]
+    before = dict(state.driving)
+    data = times["data"]
+    for name, level in state.levels:
+        first, last = vdd if before[name] else 0, vdd if level else 0
+        alters.append(f"alter @v{name.lower()}[pwl] = [ 0 {first} {data:.6e} {first} {data + fast:.6e} {last} ]")
+    side = "low" if out_edge == "rise" else "high"
+    alters += _pull_alters((side, pull_corners(times, fast, end)))
+    return alters, start, end
+
+
+def _point_text(view, corn, conv, state, in_edge, point, tstop_scale, unit=None):
     out_edge = arcmod.output_edge(state, in_edge)
     vdd = corn.vdd
     v_start, v_end = _levels(in_edge, vdd)
     t_start, t_end = _ramp(point, conv)
+    t_from, t_quiet = 0.0, t_start / 2
+    if state.kind == "three_state_enable":
+        alters, t_start, t_end = _enable_sources(state, in_edge, out_edge, vdd, t_end - t_start, unit)
+        t_from = t_quiet = t_start - FLOAT_SLEWS * unit[2] / 2
+    else:
+        alters = [f"alter @v{state.pin.lower()}[pwl] = [ 0 {v_start} {t_start:.6e} {v_start} {t_end:.6e} {v_end} ]"]
+        alters += [f"alter @v{name.lower()}[pwl] = [ 0 {vdd if level else 0} 1 {vdd if level else 0} ]"
+                   for name, level in state.levels]
+        if view.three_state:
+            alters += _pull_alters()
     t_in_mid = t_start + (t_end - t_start) * conv.input_threshold
     guess_slew = point.slew_guess or corn.r_guess * (point.load + 5e-15) * math.log(4)
     guess_delay = max(point.delay_guess, 0.0) or guess_slew
-    tstop = (max(t_end, t_in_mid + guess_delay) + 4 * guess_slew + 2e-12) * tstop_scale
+    tstop = t_from + (max(t_end, t_in_mid + guess_delay) + 4 * guess_slew + 2e-12 - t_from) * tstop_scale
     tmax, steps = _time_steps(t_start, t_end, tstop, point.slew_guess)
     first, second = conv.slew_lower * vdd, conv.slew_upper * vdd
     if out_edge == "fall":
@@ -148,17 +214,15 @@ def _point_text(view, corn, conv, state, in_edge, point, tstop_scale):
     in_first, in_second = conv.slew_lower * vdd, conv.slew_upper * vdd
     if in_edge == "fall":
         in_first, in_second = in_second, in_first
-    alters = [f"alter @v{state.pin.lower()}[pwl] = [ 0 {v_start} {t_start:.6e} {v_start} {t_end:.6e} {v_end} ]"]
-    alters += [f"alter @v{name.lower()}[pwl] = [ 0 {vdd if level else 0} 1 {vdd if level else 0} ]"
-               for name, level in state.levels]
     return fill(
         "arc_point.sp", key=point.key, load=f"{point.load:.6e}", alters="\n".join(alters),
         steps=" ".join(f"{time:.9e} 0" for time in steps), tmax=f"{tmax:.4e}", tstop=f"{tstop:.6e}",
         output=view.output.lower(), pin=state.pin.lower(), v_final=_levels(out_edge, vdd)[1],
         settle=SETTLE * vdd, v_in_mid=conv.input_threshold * vdd, v_out_mid=conv.output_threshold * vdd,
         in_edge=in_edge, out_edge=out_edge, v_slew_first=first, v_slew_second=second,
-        v_in_first=in_first, v_in_second=in_second, t_quiet=f"{t_start / 2:.6e}",
-    ), (t_start, t_end, t_in_mid, tstop)
+        v_in_first=in_first, v_in_second=in_second, t_quiet=f"{t_quiet:.6e}", t_from=f"{t_from:.6e}" if t_from else "0",
+        t_start=f"{t_start:.6e}",
+    ), (t_from, t_start, t_end, t_in_mid, tstop)
 
 
 def _sides(state, vdd):
@@ -178,46 +242,42 @@ def _deck_head(view, corn, title, template, section=None, seed=None, **extra):
     )
 
 
-def measure_arc_points(view, corn, conv, jobs, section=None, seed=None, simulate=simulate_many):
-    """jobs: (state, input edge, [Point]); the side states of one pin and edge share a deck and are
-    switched by alter, so a deck pays one model parse; unsettled points run again longer."""
+def measure_arc_points(view, corn, conv, jobs, section=None, seed=None, simulate=simulate_many, unit=None):
+    """jobs: (state, input edge, [Point]); the side states of a cell share its decks and are switched by alter,
+    so a deck pays one model parse; unsettled points run again longer. unit: the float time and the fast ramp
+    of the enable points' pre-phase."""
+    if unit is None and any(state.kind == "three_state_enable" for state, _, _ in jobs):
+        raise ValueError(f"{view.name}: enable points need the corner's float time")
     pending = {index: (state, in_edge, list(points), 1.0) for index, (state, in_edge, points) in enumerate(jobs)}
     results = [dict() for _ in jobs]
     for _ in range(RETRIES + 1):
         if not pending:
             break
-        groups = {}
-        for index, (state, in_edge, _, _) in pending.items():
-            # an enable deck sets its output's start with .ic, which cannot change between points
-            alone = (state, in_edge) if state.kind == "three_state_enable" else None
-            groups.setdefault(alone, []).append(index)
         decks, plans = [], []
-        for members in groups.values():
-            texts, times, owners = [], {}, {}
-            for index in members:
-                state, in_edge, points, scale = pending[index]
-                for point in points:
-                    key = f"j{index}_{point.key}"
-                    text, times[key] = _point_text(view, corn, conv, state, in_edge, replace(point, key=key), scale)
-                    texts.append((key, text))
-                    owners[key] = (index, point)
-            first, first_edge = pending[members[0]][:2]
-            initial = ""
-            if first.kind == "three_state_enable":
-                # the disabled output starts at the rail opposite to the one it is enabled to
-                start_level = _levels(arcmod.output_edge(first, first_edge), corn.vdd)[0]
-                initial = f".ic v({view.output.lower()})={start_level}"
-            sources = "\n".join(f"v{name.lower()} {name.lower()} 0 pwl(0 0 1 0)" for name in view.inputs)
+        texts, times, owners = [], {}, {}
+        for index, (state, in_edge, points, scale) in pending.items():
+            for point in points:
+                key = f"j{index}_{point.key}"
+                text, times[key] = _point_text(view, corn, conv, state, in_edge, replace(point, key=key), scale, unit)
+                texts.append((key, text))
+                owners[key] = (index, point)
+        sources = [f"v{name.lower()} {name.lower()} 0 pwl(0 0 1 0)" for name in view.inputs]
+        if view.three_state:
+            # a conductance to either rail, set by its control voltage, holds a released output for enable points
+            output = view.output.lower()
+            sources += ["vpull_low pull_low 0 pwl(0 0 1 0)", "vpull_high pull_high 0 pwl(0 0 1 0)",
+                        f"bpull {output} 0 i=v(pull_low)*v({output})+v(pull_high)*(v({output})-{corn.vdd:g})"]
+        sources = "\n".join(sources)
 
-            # a long step is dealt out over several decks, so its last deck does not leave a core idle
-            parts = math.ceil(len(texts) / DECK_POINTS)
-            for part in range(parts):
-                share = texts[part::parts]
-                title = f"{view.name} {len(members)} arc states {corn.name} part {part + 1} of {parts}"
-                head = _deck_head(view, corn, title, "arc.sp", section=section, seed=seed, sources=sources,
-                                  initial=initial, points="\n".join(text for _, text in share))
-                decks.append((fill("arc.sp", **head), [key for key, _ in share]))
-                plans.append((times, {key: owners[key] for key, _ in share}))
+        # a long step is dealt out over several decks, so its last deck does not leave a core idle
+        parts = math.ceil(len(texts) / DECK_POINTS)
+        for part in range(parts):
+            share = texts[part::parts]
+            title = f"{view.name} {len(pending)} arc states {corn.name} part {part + 1} of {parts}"
+            head = _deck_head(view, corn, title, "arc.sp", section=section, seed=seed, sources=sources,
+                              points="\n".join(text for _, text in share))
+            decks.append((fill("arc.sp", **head), [key for key, _ in share]))
+            plans.append((times, {key: owners[key] for key, _ in share}))
         still = {}
         for output, (times, owners) in zip(simulate(decks), plans):
             for key, (index, point) in owners.items():
@@ -227,7 +287,7 @@ def measure_arc_points(view, corn, conv, jobs, section=None, seed=None, simulate
                     still.setdefault(index, (state, in_edge, [], scale * 4))[2].append(point)
                     continue
                 results[index][point.key] = _measured(point, values, times[key], corn, conv,
-                                                      arcmod.output_edge(state, in_edge))
+                                                      arcmod.output_edge(state, in_edge), state.kind)
         pending = still
     if pending:
         names = [f"{jobs[index][0].pin}/{jobs[index][1]}" for index in pending]
@@ -235,17 +295,23 @@ def measure_arc_points(view, corn, conv, jobs, section=None, seed=None, simulate
     return results
 
 
-def _measured(point, values, times, corn, conv, out_edge):
-    if len(values) != 6:
-        raise SimulationError(f"point {point.key}: expected six results, got {values}")
-    delay, slew, in_slew, charge, i_start, i_end = values
-    t_start, t_end, t_in_mid, tstop = times
+def _measured(point, values, times, corn, conv, out_edge, kind="combinational"):
+    if len(values) != 7:
+        raise SimulationError(f"point {point.key}: expected seven results, got {values}")
+    delay, slew, in_slew, charge, i_start, i_end, out_start = values
+    t_from, t_start, t_end, t_in_mid, tstop = times
     asked = point.slew * conv.slew_derate
     if abs(in_slew - asked) > 0.005 * asked + 0.1e-12:
         raise SimulationError(f"point {point.key}: input ramp measured {in_slew:.4e} s, asked {asked:.4e} s")
     vdd = corn.vdd
+    # a floating output may have moved while its data inputs changed, but must not have crossed the threshold
+    rail = _levels(out_edge, vdd)[0]
+    moved = abs(out_start - rail)
+    limit = conv.output_threshold * vdd if kind == "three_state_enable" else SETTLE * vdd
+    if moved >= limit:
+        raise SimulationError(f"point {point.key}: output {moved:.4g} V off its start level at the input edge")
     supplied = -vdd * charge
-    leakage = -vdd * (i_start * t_in_mid + i_end * (tstop - t_in_mid))
+    leakage = -vdd * (i_start * (t_in_mid - t_from) + i_end * (tstop - t_in_mid))
     load_charge = point.load * vdd * vdd if out_edge == "rise" else 0.0
     return Measured(delay=delay, slew=slew / conv.slew_derate, energy=supplied - leakage - load_charge, tstop=tstop)
 
@@ -341,11 +407,17 @@ class Characteriser:
 
     def run(self, states_edges, grid, estimate=None):
         jobs = self.jobs_for(states_edges, grid, estimate)
-        results = measure_arc_points(self.view, self.corner, self.conv, jobs, self.section, self.seed, self.simulate)
+        results = measure_arc_points(self.view, self.corner, self.conv, jobs, self.section, self.seed, self.simulate,
+                                     self.float_unit())
         for (state, in_edge, points), measured in zip(jobs, results):
             for point in points:
                 self.store[(state, in_edge)][(point.slew, point.load)] = measured[point.key]
                 self.points_run += 1
+
+    def float_unit(self):
+        if self.max_transition <= 0 or not self.slews:
+            return None
+        return release_unit(self.max_transition, self.slews[0], self.conv)
 
     def all_states_edges(self):
         """Every state and input edge whose output moves between rails."""

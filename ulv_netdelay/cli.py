@@ -117,6 +117,25 @@ def cmd_study(arguments):
     print(format_summary(kit_corner(arguments.corner)))
 
 
+def cmd_states(arguments):
+    from .study import side_states
+
+    rows = side_states(arguments.cell, arguments.corner, arguments.pin, arguments.edge, arguments.slew * 1e-12,
+                       arguments.load * 1e-15)
+    print(f"{arguments.cell} {arguments.pin} to an output {arguments.edge} at {arguments.corner}, "
+          f"slew {arguments.slew:g} ps, load {arguments.load:g} fF, slowest first")
+    for when, delay, slew in rows:
+        print(f"  {when:24s} delay {delay * 1e12:10.4g} ps  slew {slew * 1e12:10.4g} ps")
+
+
+def cmd_closest(arguments):
+    from .report import closest_items
+
+    path = arguments.report or Path("build/signoff/ulv_netdelay/report.json")
+    for name, share, error, text in closest_items(path, arguments.count):
+        print(f"{name}: {error:+.2f} %, {100 * share:.0f} % of the limit\n  {text}")
+
+
 def cmd_report(arguments):
     from .report import write_nets, write_supplies
 
@@ -153,6 +172,19 @@ def cmd_capacitance(arguments):
     from .checks import capacitance
 
     passed, text = capacitance.run(arguments.corner or signed_corners())
+    print(text)
+    if not passed:
+        raise SystemExit(1)
+
+
+def cmd_disable(arguments):
+    from .checks import disable
+
+    try:
+        passed, text = disable.run(arguments.corner or signed_corners())
+    except Exception as error:
+        print(f"disable: FAIL, {error}")
+        raise SystemExit(1) from None
     print(text)
     if not passed:
         raise SystemExit(1)
@@ -210,6 +242,7 @@ def cmd_all_checks(arguments):
                                  ("readers", cmd_readers, {}),
                                  ("drivingpoint", cmd_drivingpoint, dict(corner=None)),
                                  ("capacitance", cmd_capacitance, dict(corner=None)),
+                                 ("disable", cmd_disable, dict(corner=None)),
                                  ("playback", cmd_playback, dict(corner=None)),
                                  ("stages", cmd_stages, dict(corner=None, calculator=None))):
         try:
@@ -344,6 +377,18 @@ def main(argv=None):
     kit_corner = studies.add_parser("kit-corner", help="direct runs against the kit's tables at a kit corner")
     kit_corner.add_argument("--corner", default="ss_n40C_1v28")
     kit_corner.set_defaults(handler=cmd_study)
+    states = studies.add_parser("states", help="every side state of a pin's arcs at one point, slowest first")
+    states.add_argument("cell")
+    states.add_argument("pin")
+    states.add_argument("edge", choices=["rise", "fall"], help="the output edge")
+    states.add_argument("--corner", default="tt_025C_1v80")
+    states.add_argument("--slew", type=float, required=True, help="input slew, ps")
+    states.add_argument("--load", type=float, required=True, help="load, fF")
+    states.set_defaults(handler=cmd_states)
+    closest = studies.add_parser("closest", help="the sign-off's arcs items nearest their limit")
+    closest.add_argument("--report", type=Path)
+    closest.add_argument("--count", type=int, default=3)
+    closest.set_defaults(handler=cmd_closest)
 
     report = steps.add_parser("report", help="write doc/supplies.rst and doc/nets.rst from the last runs")
     report.set_defaults(handler=cmd_report)
@@ -366,12 +411,16 @@ def main(argv=None):
     capacitance = checks.add_parser("capacitance", help="library pin capacitance against real receivers")
     capacitance.add_argument("--corner", action="append")
     capacitance.set_defaults(handler=cmd_capacitance)
+    released = checks.add_parser("disable", help="each disable table's slowest point against a pulled release")
+    released.add_argument("--corner", action="append")
+    released.set_defaults(handler=cmd_disable)
     stage_check = checks.add_parser("stages", help="OpenSTA's sink arrivals against direct runs of each stage")
     stage_check.add_argument("--corner", action="append")
     stage_check.add_argument("--calculator", choices=["dmp_ceff_elmore", "arnoldi", "dmp_ceff_two_pole"],
                              help="report another delay calculator against the same runs, without judging it")
     stage_check.set_defaults(handler=cmd_stages)
-    every = checks.add_parser("all", help="kitarcs, readers, drivingpoint, capacitance, playback and stages")
+    every = checks.add_parser("all", help="kitarcs, readers, drivingpoint, capacitance, disable, playback and "
+                                                 "stages")
     every.set_defaults(handler=cmd_all_checks)
 
     run = steps.add_parser("run", help="every step with the default configuration")

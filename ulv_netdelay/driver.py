@@ -179,11 +179,15 @@ def held_out_slews(index):
     return slews
 
 
-def corner_index(corner_name):
+def summary_index(corner_name):
     path = build_dir() / "lib" / f"{corner_name}.json"
     if not path.is_file():
         raise DriverError(f"summary missing: {path}")
-    return json.loads(path.read_text())["index"]["slews"]
+    return json.loads(path.read_text())["index"]
+
+
+def corner_index(corner_name):
+    return summary_index(corner_name)["slews"]
 
 
 def library_path(corner_name):
@@ -225,7 +229,8 @@ def library_arcs(library, cell):
 
 
 def arc_states(corner_name, arc):
-    """The side states that the library's table was built from (the screened ones), with their input edge."""
+    """The side states that the library's table was built from (the screened ones), with their input edge and,
+    for an enable arc, the levels that drive the opposite level first."""
     from . import arcs as arcmod
 
     path = build_dir() / "lib" / f"{corner_name}.json"
@@ -245,7 +250,7 @@ def arc_states(corner_name, arc):
         for state in timing_arc.states:
             in_edge = arcmod.input_edge(state, arc.edge)
             if in_edge and (state.when() or "-") in kept:
-                states.append((dict(state.levels), in_edge))
+                states.append((dict(state.levels), in_edge, dict(state.driving)))
     if not states:
         raise DriverError(f"{arc.cell} {key}: none of the screened states {kept} drives this edge")
     return states
@@ -326,15 +331,16 @@ def playback(corner_name, points, nets_folder=None):
     """Each point played back with its fitted driver (into the pi at the pin, at its Ceff into the full linear
     net at every sink) and run directly (the cell's netlist into the full net with the pins), one record a
     probe: {"point", "probe", "quantity", "model", "direct", "driver", "state"}."""
-    from . import arcs as arcmod
     from .characterise import Point as RampPoint
-    from .characterise import _levels, _ramp
+    from .characterise import _ramp, release_unit
     from .nets import NETS, receiver_capacitance
-    from .runner import fill, simulate_many
+    from .runner import simulate_many
     from .stage import Stage, deck_groups, run_stages
 
     conv = kit.conventions()
     corn = kit_corner(corner_name)
+    index = summary_index(corner_name)
+    unit = release_unit(index["max_transition"], index["slews"][0], conv)
     library = library_path(corner_name)
     capacitance = receiver_capacitance(corner_name)
     nets = _nets(corner_name, sorted({point.net for point in points}), nets_folder or NETS)
@@ -372,21 +378,24 @@ def playback(corner_name, points, nets_folder=None):
             expected = max(delay, 0.0) + 4 * out_slew + wire
             load, probes = _full_load(net, netlist, pin_cap)
             states = arc_states(corner_name, arc)
-            for index, (levels, in_edge) in enumerate(states):
-                start = _levels(arc.edge, corn.vdd)[0] if arc.kind == "three_state_enable" else None
+            for index, (levels, in_edge, driving) in enumerate(states):
+                release = (unit, tuple(sorted(driving.items()))) if arc.kind == "three_state_enable" else None
                 name = f"d{number}_{index}"
                 direct_stages.append(Stage(name, list(load), expected=expected,
                                            probes={sink: node.format(pin=f"p_{name}") for sink, node in probes.items()},
                                            slew=out_slew, driver=arc.cell, in_edge=in_edge, switching=arc.pin,
-                                           levels=levels, out_edge=arc.edge, start=start))
+                                           levels=levels, out_edge=arc.edge, release=release))
             fastest = tables[(arc.cell, arc.pin, arc.kind, arc.sense, arc.edge)].at(slew, driver.ceff)[1]
             model_parts.append((number, point, driver, pi, load, probes, states[0][1], expected, fastest))
             plan.append((number, point, states))
 
-        # direct runs, stages of like speed sharing a deck
+        # direct runs, stages of like speed sharing a deck; enabling drivers have decks of their own because
+        # their pre-phase moves every ramp of a deck
+        groups = (deck_groups([stage for stage in direct_stages if stage.release])
+                  + deck_groups([stage for stage in direct_stages if not stage.release]))
         jobs = [dict(driver=None, corner_name=corner_name, in_edge=None, slew=slew, stages=group,
                      includes=sorted({str(nets[point.net][1]) for point in members}), steps_per_slew=40)
-                for group in deck_groups(direct_stages)]
+                for group in groups]
         direct = {}
         for result in run_stages(jobs):
             direct.update(result)

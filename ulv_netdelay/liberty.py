@@ -360,3 +360,25 @@ def read_max_capacitance(path):
             raise ValueError(f"{path}: {cell} has no max_capacitance")
         found[cell] = float(pin["max_capacitance"]) * kit.conventions().cap_unit
     return found
+
+
+def read_disable(path):
+    """three_state_disable tables of every cell of a library, in seconds: {(cell, related pin, edge): (slews,
+    delays)}, edge being that of the output's last driven level leaving (rise: from low)."""
+    unit = kit.conventions().time_unit
+    found = {}
+    for cell, pin in _pins(path, "output"):
+        for timing in pin.get_groups("timing"):
+            if str(timing["timing_type"]).strip('"') != "three_state_disable":
+                continue
+            related = str(timing["related_pin"]).strip('"')
+            for edge in ("rise", "fall"):
+                tables = timing.get_groups(f"cell_{edge}")
+                if len(tables) != 1 or tables[0]["index_1"] is None:
+                    raise ValueError(f"{path}: {cell} disable from {related} has no one-axis cell_{edge}")
+                slews = [float(value) * unit for value in str(tables[0]["index_1"][0]).strip('"').split(",")]
+                delays = [float(value) * unit for value in str(tables[0]["values"][0]).strip('"').split(",")]
+                if len(slews) != len(delays):
+                    raise ValueError(f"{path}: {cell} disable cell_{edge} has {len(slews)} slews, {len(delays)} values")
+                found[(cell, related, edge)] = (slews, delays)
+    return found

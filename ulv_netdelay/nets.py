@@ -11,7 +11,7 @@ from .liberty import left_out, library_name, read_capacitance
 from .netlayout import draw_nets, extract_nets, resistor_values
 from .rcnet import ReductionMiss, read_net
 from .runner import build_dir
-from .spef import driver_pin, write_spef, write_verilog
+from .spef import write_spef, write_verilog
 
 DRIVERS = ("inv_2", "buf_8")
 RECEIVER = "inv_2"

@@ -137,3 +137,40 @@ def write_nets(path="doc/nets.rst", corner_name="tt_025C_1v80"):
         raise FileNotFoundError(f"{source} missing: run ulv-netdelay reduce first")
     Path(path).write_text(nets_rst(json.loads(source.read_text())))
     return path
+
+
+def signoff_excess(item):
+    """How far a sign-off arcs item lies toward its limit, as a share of 5 % or 2 ps of its reference: a delay
+    against the slowest side state that the sign-off ran, a slew against the nearest end of their range."""
+    try:
+        table = float(item["table_ps"])
+        low, high = min(item["ngspice_ps"]), max(item["ngspice_ps"])
+        kind = item["name"].split("/")[2]
+    except (KeyError, IndexError, TypeError, ValueError) as error:
+        raise ValueError(f"sign-off item {item.get('name', '?')}: {error!r}") from None
+    if kind == "delay":
+        reference = high
+    elif kind == "slew":
+        reference = min(max(table, low), high)
+    else:
+        raise ValueError(f"sign-off item {item['name']}: neither a delay nor a slew")
+    return abs(table - reference) / max(0.05 * abs(reference), 2.0), 100 * (table - reference) / abs(reference)
+
+
+def closest_items(report_path, count=3):
+    """The sign-off's arcs items nearest their limit, nearest first: [(name, share of limit, error %, text)]."""
+    path = Path(report_path)
+    if not path.is_file():
+        raise FileNotFoundError(f"sign-off report missing: {path}")
+    try:
+        items = json.loads(path.read_text())["checks"]["arcs"]["items"]
+    except (ValueError, KeyError, TypeError) as error:
+        raise ValueError(f"{path}: no arcs items ({error!r})") from None
+    rows = []
+    for item in items:
+        if "table_ps" in item:
+            share, error = signoff_excess(item)
+            rows.append((item["name"], share, error, item.get("text", "")))
+    if not rows:
+        raise ValueError(f"{path}: no arcs item has a table value")
+    return sorted(rows, key=lambda row: -row[1])[:count]

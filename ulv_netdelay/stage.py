@@ -3,7 +3,7 @@ from dataclasses import dataclass, field
 from . import arcs as arcmod
 from . import kit
 from .characterise import (RETRIES, SETTLE, STEPS_PER_SLEW, Point, _levels, _node, _ramp, _time_steps, corner,
-                           netlist_path)
+                           netlist_path, pull_corners, release_times)
 from .runner import SimulationError, fill, simulate_many
 
 EDGES = ("rise", "fall")
@@ -27,7 +27,7 @@ class Stage:
     switching: str | None = None                   # the driver's input that takes the ramp, for a cell of several
     levels: dict = field(default_factory=dict)     # the driver's other inputs, 0 or 1
     out_edge: str | None = None                    # the output edge, for a cell of several inputs
-    start: float | None = None                     # V, a start held by .ic on the output of a driver that floats
+    release: tuple | None = None                   # an enabling driver: its pre-phase unit and driving levels
 
     @property
     def pin(self):
@@ -47,9 +47,12 @@ def driver_line(view, stage, in_edge):
         if port == view.output:
             nodes.append(stage.pin)
         elif port == switching:
-            nodes.append(input_node(in_edge))
+            nodes.append(f"ctl_{stage.name}" if stage.release else input_node(in_edge))
         elif port in stage.levels:
-            nodes.append("vpwr" if stage.levels[port] else "vgnd")
+            if stage.release:
+                nodes.append(f"lvl_{stage.name}_{port.lower()}")
+            else:
+                nodes.append("vpwr" if stage.levels[port] else "vgnd")
         else:
             nodes.append(_node(port))
     return f"x{stage.name} {' '.join(nodes)} {view.name}"
@@ -83,6 +86,13 @@ def stage_deck(driver, corner_name, in_edge, slew, stages, includes=(), section=
     conv = kit.conventions()
     vdd = corn.vdd
     t_start, t_end = _ramp(Point("ramp", slew, 0.0), conv)
+    units = {stage.release[0] for stage in stages if stage.release}
+    if len(units) > 1:
+        raise ValueError("the enabling stages of one deck need one pre-phase")
+    if units:
+        # every ramp of the deck moves behind the pre-phase, so the shared ramps stay the enabling edges' triggers
+        times = release_times(next(iter(units)))
+        t_start, t_end = times["start"], times["start"] + t_end - t_start
     expected = max(stage.expected for stage in stages)
     tstop = (t_end + 4 * expected) * scale
     if all(stage.slew > 0 for stage in stages):
@@ -110,10 +120,10 @@ def stage_deck(driver, corner_name, in_edge, slew, stages, includes=(), section=
         # breakpoints across a short ramp, on a source that drives nothing
         sources.append(f"vsteps steps 0 pwl(0 0 {' '.join(f'{time:.9e} 0' for time in breaks)} 1 0)")
 
-    body, measures, initial = [], [], []
+    body, measures = [], []
     for stage, view, stage_edge, out_edge in plan:
-        if stage.start is not None:
-            initial.append(f"v({stage.pin})={stage.start:g}")
+        if stage.release:
+            body += release_sources(stage, stage_edge, out_edge, vdd, t_start, t_end)
         first, second = conv.slew_lower * vdd, conv.slew_upper * vdd
         if out_edge == "fall":
             first, second = second, first
@@ -136,10 +146,31 @@ def stage_deck(driver, corner_name, in_edge, slew, stages, includes=(), section=
                 includes="\n".join(f".include {path}" for path in includes),
                 temp=corn.temp, abstol=f"{corn.abstol:.3e}", vntol=f"{corn.vntol:.3e}", vdd=vdd,
                 sources="\n".join(sources), stages="\n".join(body),
-                initial=f".ic {' '.join(initial)}" if initial else "", tmax=f"{tmax:.4e}", tstop=f"{tstop:.6e}",
+                tmax=f"{tmax:.4e}", tstop=f"{tstop:.6e}",
                 measures="\n".join(measures))
     keys = [f"{stage.name}__{probe}" for stage in stages for probe in ["pin", *stage.probes]]
     return text, keys, {stage.name: out_edge for stage, _, _, out_edge in plan}
+
+
+def release_sources(stage, in_edge, out_edge, vdd, t_start, t_end):
+    """The enabling driver's own control, data and pull sources, as in the enable points of the characterisation:
+    driven to the opposite level, disabled, held by the pull while the data inputs move, released, and enabled
+    by the deck's ramp."""
+    unit, driving = stage.release[0], dict(stage.release[1])
+    fast = unit[1]
+    times = release_times(unit)
+    on_level, off_level = _levels(in_edge, vdd)[1], _levels(in_edge, vdd)[0]
+    lines = [f"vctl_{stage.name} ctl_{stage.name} 0 pwl(0 {on_level} {times['off']:.6e} {on_level} "
+             f"{times['off'] + fast:.6e} {off_level} {t_start:.6e} {off_level} {t_end:.6e} {on_level})"]
+    for pin, level in stage.levels.items():
+        first, last = vdd if driving[pin] else 0, vdd if level else 0
+        lines.append(f"vlvl_{stage.name}_{pin.lower()} lvl_{stage.name}_{pin.lower()} 0 pwl(0 {first} "
+                     f"{times['data']:.6e} {first} {times['data'] + fast:.6e} {last})")
+    rail = 0 if out_edge == "rise" else vdd
+    corners = " ".join(f"{time:.6e} {value:g}" for time, value in pull_corners(times, fast, t_end))
+    lines += [f"vpull_{stage.name} pull_{stage.name} 0 pwl({corners})",
+              f"bpull_{stage.name} {stage.pin} 0 i=v(pull_{stage.name})*(v({stage.pin})-{rail:g})"]
+    return lines
 
 
 def run_stages(jobs):

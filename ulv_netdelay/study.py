@@ -3,7 +3,7 @@ import statistics
 
 from . import arcs as arcmod
 from . import kit
-from .characterise import BUILT_CELLS, Characteriser
+from .characterise import BUILT_CELLS, Characteriser, corner_index
 from .devices import on_currents
 from .runner import build_dir
 
@@ -14,9 +14,11 @@ TABLES = {"rise": ("cell_rise", "rise_transition"), "fall": ("cell_fall", "fall_
 def kit_corner_rows(corner_name, cells=BUILT_CELLS):
     """Direct ngspice runs at the kit's own grid points, beside the kit's table values there."""
     conv = kit.conventions()
+    # the enable points float their output for the corner's maximum transition
+    index = corner_index(corner_name)
     rows = []
     for cell in cells:
-        characteriser = Characteriser(cell, corner_name, [], 0.0)
+        characteriser = Characteriser(cell, corner_name, index["slews"], index["max_transition"])
         tables = kit.kit_timing(cell, corner_name)
         plan = []
         for arc in characteriser.arcs:
@@ -95,3 +97,18 @@ def format_summary(study):
     for name, currents in study["on_currents"].items():
         lines.append(f"  {name}: " + ", ".join(f"{device} {value * 1e6:.1f} uA" for device, value in currents.items()))
     return "\n".join(lines)
+
+
+def side_states(cell, corner_name, pin, out_edge, slew, load):
+    """Delay and slew of every side state of a pin's arcs to one output edge at one point, slowest first:
+    [(when, delay, slew)]."""
+    index = corner_index(corner_name)
+    characteriser = Characteriser(cell, corner_name, index["slews"], index["max_transition"])
+    chosen = [(state, arcmod.input_edge(state, out_edge)) for arc in characteriser.arcs
+              if arc.pin == pin and arc.kind != "three_state_disable" for state in arc.states
+              if arcmod.input_edge(state, out_edge)]
+    if not chosen:
+        raise ValueError(f"{cell} has no arc from {pin} to an output {out_edge}")
+    characteriser.run(chosen, [(slew, load)])
+    rows = [(state.when(), characteriser.store[(state, in_edge)][(slew, load)]) for state, in_edge in chosen]
+    return sorted(((when, measured.delay, measured.slew) for when, measured in rows), key=lambda row: -row[1])

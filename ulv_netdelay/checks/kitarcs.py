@@ -5,8 +5,9 @@ from .. import kit
 from ..table import lookup
 
 LIMIT_PCT = 20.0
-# the project measures disable arcs by its own definition, a 1-D table that the kit's does not share
-NOT_COMPARED = ("three_state_disable",)
+# disable arcs are measured by the project's own definition on a slew axis alone, so their median is printed
+# beside the others and not judged
+NOT_JUDGED = ("three_state_disable",)
 
 
 class CheckError(RuntimeError):
@@ -33,6 +34,15 @@ def arc_median(own, reference):
     return statistics.median(errors), len(errors)
 
 
+def disable_median(own, reference):
+    """Median error of a one-axis disable table against the kit's, at every kit point whose slew lies inside the
+    own index; the own value holds for every load."""
+    own_slews, own_values = own
+    slews, loads, values = reference
+    return arc_median((own_slews, [loads[0], loads[-1]], [[value, value] for value in own_values]),
+                      (slews, loads, values))
+
+
 def worst(records):
     """The record with the largest median error."""
     if not records:
@@ -41,32 +51,48 @@ def worst(records):
 
 
 def compare(library, corner, cells):
+    from ..liberty import read_disable
+
     library = Path(library)
     if not library.is_file():
         raise CheckError(f"library missing: {library}")
+    try:
+        disable = read_disable(library)
+    except ValueError as error:
+        raise CheckError(str(error)) from None
     records = []
     for cell in cells:
         name = kit.cell_name(cell)
         reference = kit.kit_timing(name, corner)
         own = kit.liberty_timing(library, name)
         for key, table in sorted(reference.items()):
-            if key[1] in NOT_COMPARED:
+            if key[1] in NOT_JUDGED:
+                edge = key[3].split("_")[-1]
+                if (name, key[0], edge) not in disable:
+                    raise CheckError(f"{name}: disable arc {'/'.join(key)} of the kit is missing from {library}")
+                unit = kit.conventions().time_unit
+                slews, delays = disable[(name, key[0], edge)]
+                median, points = disable_median(([slew / unit for slew in slews], [delay / unit for delay in delays]),
+                                                table)
+                records.append({"cell": name, "arc": "/".join(key), "median_pct": median, "points": points,
+                                "pass": True, "judged": False})
                 continue
             if key not in own:
                 raise CheckError(f"{name}: arc {'/'.join(key)} of the kit is missing from {library}")
             median, points = arc_median(own[key], table)
             records.append({"cell": name, "arc": "/".join(key), "median_pct": median, "points": points,
-                            "pass": median <= LIMIT_PCT})
+                            "pass": median <= LIMIT_PCT, "judged": True})
     return records
 
 
 def run(library, corner, cells):
     records = compare(library, corner, cells)
     lines = [f"{record['cell']} {record['arc']}: median {record['median_pct']:.1f} % over {record['points']} points"
-             f"{'' if record['pass'] else ' FAIL'}" for record in records]
-    highest = worst(records)
-    failed = [record for record in records if not record["pass"]]
+             f"{'' if record['judged'] else ' (not judged)'}{'' if record['pass'] else ' FAIL'}" for record in records]
+    judged = [record for record in records if record["judged"]]
+    highest = worst(judged)
+    failed = [record for record in judged if not record["pass"]]
     lines.append(f"worst arc {highest['cell']} {highest['arc']}: {highest['median_pct']:.1f} % (limit {LIMIT_PCT:g} %)")
-    lines.append(f"not compared: {', '.join(NOT_COMPARED)} arcs, measured by the project's own definition")
-    lines.append(f"kitarcs: {'FAIL' if failed else 'PASS'}, {len(failed)} of {len(records)} arcs past the limit")
+    lines.append(f"not judged: {', '.join(NOT_JUDGED)} arcs, measured by the project's own definition")
+    lines.append(f"kitarcs: {'FAIL' if failed else 'PASS'}, {len(failed)} of {len(judged)} judged arcs past the limit")
     return not failed, "\n".join(lines)

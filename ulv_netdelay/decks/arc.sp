@@ -9,7 +9,6 @@ vgnd vgnd 0 0
 vsteps steps 0 pwl(0 0 1 0)
 xdut {ports} {cell}
 cl {output} 0 1e-15
-{initial}
 .control
 {points}
 .endc

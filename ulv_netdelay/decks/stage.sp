@@ -8,7 +8,6 @@ vpwr vpwr 0 {vdd}
 vgnd vgnd 0 0
 {sources}
 {stages}
-{initial}
 .control
 tran {tmax} {tstop} 0 {tmax}
 {measures}

@@ -54,11 +54,13 @@ The sign-off is `signoff run signoff/ulv_netdelay.toml`. Only a last line of SIG
 | `ulv-netdelay characterise [--corner NAME] [CELL ...]` | `build/lib/ulv_netdelay_CORNER.lib`, `build/lib/CORNER.json`, stored cell results |
 | `ulv-netdelay liberty [--corner NAME]` | each library again from the stored cell results |
 | `ulv-netdelay study kit-corner [--corner NAME]` | direct runs against the kit's tables, `build/study/kit_corner.csv` |
+| `ulv-netdelay study states CELL PIN EDGE --slew PS --load FF [--corner NAME]` | every side state of a pin's arcs to that output edge at one point, slowest first, on standard output |
+| `ulv-netdelay study closest [--report FILE] [--count N]` | the sign-off's arcs items nearest their 5 % or 2 ps limit, from its `report.json` |
 | `ulv-netdelay nets` | the twelve test nets drawn and extracted again, `build/nets/drawn/` |
 | `ulv-netdelay reduce` | pi, Elmore and D2M of each net at each signed corner, `build/nets/reduced_CORNER.json`, and for each driver cell (`inv_2`, `buf_8`) `build/spef/DRIVER/NET.spef`, `NET.v` and `CORNER/NET_reduced.spef` |
 | `ulv-netdelay report` | `doc/supplies.rst` and `doc/nets.rst` from the last runs |
 | `ulv-netdelay drivers [--corner NAME]` | every driver model fitted and played back at every held-out slew into every net, `build/drivers/CORNER.json` |
-| `ulv-netdelay check kitarcs`, `readers`, `drivingpoint`, `capacitance`, `playback`, `stages`, `all` | the project's own checks, where a miss exits 1 |
+| `ulv-netdelay check kitarcs`, `readers`, `drivingpoint`, `capacitance`, `disable`, `playback`, `stages`, `all` | the project's own checks, where a miss exits 1 |
 | `ulv-netdelay check stages [--corner NAME] [--calculator NAME]` | a table of OpenSTA's arrival at every sink of every SPEF file against a direct ngspice run of the same stage, `build/nets/CORNER/NET.spice`. It is an accuracy gate with a limit of 10 % at every sink and edge. |
 | `ulv-netdelay bench [--corner NAME]` | `build/bench/bench.json`, from an empty cache |
 | `ulv-netdelay run [--signed] [--no-sweep] [CELL ...]` | every step but the study, the checks and the bench |
