@@ -10,7 +10,7 @@ Every figure comes from the project's own ngspice 45 runs on netlists that the p
 
 The package is written in Python. It fills SPICE deck templates, runs ngspice in batch mode from a process pool on one machine, reads the result lines that each deck prints, and caches each result under a hash of the deck and of every file that the deck reaches. Timing and sign-off are left to OpenSTA, Yosys and the machine's ``signoff`` command.
 
-All six cells are characterised at all four corners, and a library is written for each corner that ``signoff/pending`` does not leave out. The twelve test nets are drawn, extracted and reduced, and each is written for each driver cell as a detailed SPEF file and, at each signed corner, a reduced one. Seven of the project's own checks are built (``kitarcs``, ``drivingpoint``, ``readers``, ``capacitance``, ``disable``, ``playback`` and ``stages``), and six planted faults run in the sign-off. Driver models are fitted for every arc at the signed corners and played back against direct runs. Wire share, Monte Carlo and sigma, the adder, SDF and timed paths, the RC extraction study and the reports are not built yet, nor are the level shifters and the ranking of the next release. Each stands in ``signoff/pending`` as a row, and a row is removed by the change that builds it.
+All six cells are characterised at all four corners, and a library is written for each corner that ``signoff/pending`` does not leave out. The twelve test nets are drawn, extracted and reduced, and each is written for each driver cell as a detailed SPEF file and, at each signed corner, a reduced one. Eight more fan-out-1 trunks are drawn for the wire-share length sweep. Seven of the project's own checks are built (``kitarcs``, ``drivingpoint``, ``readers``, ``capacitance``, ``disable``, ``playback`` and ``stages``), and six planted faults run in the sign-off. Driver models are fitted for every arc at the signed corners and played back against direct runs, and the wire share of every stage is measured at the three supplies. Monte Carlo and sigma, the adder, SDF and timed paths, the RC extraction study and the reports are not built yet, nor are the level shifters and the ranking of the next release. Each stands in ``signoff/pending`` as a row, and a row is removed by the change that builds it.
 
 Data flow
 ---------
@@ -32,8 +32,8 @@ Data flow
      - ``build/supplies.json``
      - ngspice 45
    * - ``report``
-     - ``build/supplies.json``
-     - ``doc/supplies.rst``
+     - ``build/supplies.json``, ``build/nets/reduced_tt_025C_1v80.json``, ``build/wireshare/CORNER.json``
+     - ``doc/supplies.rst``, ``doc/nets.rst``, ``doc/wireshare.rst``
      - Python
    * - ``characterise``
      - ``tests/cases/cells/`` netlists, one section of the combined model library, ``build/supplies.json``, the kit's ``tt_025C_1v80`` Liberty (header and functions), the kit's LEF (area), the kit's SPICE netlist (port order)
@@ -55,6 +55,10 @@ Data flow
      - ``tests/cases/nets/NET.spice``, the kit's resistor models, the libraries of the signed corners, ``signoff/pending``
      - ``build/spef/DRIVER/NET.spef``, ``build/spef/DRIVER/NET.v``, ``build/spef/DRIVER/CORNER/NET_reduced.spef``, ``build/nets/reduced_CORNER.json``
      - ngspice 45, scipy
+   * - ``wireshare``
+     - ``tests/cases/nets/NET.spice``, the kit's resistor models, the libraries and summaries of the signed corners, ``signoff/pending`` (driver models left out)
+     - ``build/wireshare/CORNER.json``, ``build/report/resistive_share.png``, ``doc/resistive_share.png``, ``doc/wireshare.rst``
+     - ngspice 45, matplotlib
    * - ``check``
      - the libraries, the nets, the SPEF files
      - a report on standard output, ``build/nets/CORNER/NET.spice`` (nets with plain resistors)
@@ -376,7 +380,7 @@ The on currents of the same run are 171 uA (``nfet_01v8``) and 14.6 uA (``pfet_0
 Test nets
 ---------
 
-Twelve nets are drawn by ``layout/nets.py``: metal 1 and metal 2, three lengths, and one or three sinks. A net is named ``LAYER_LENGTH_foN`` (for example ``met2_2000_fo1``). The driver pad is labelled ``DRV`` and each sink pad ``SNK1`` to ``SNK3``. A fan-out-3 net forks at the trunk's far pad into one branch straight on and one to each side.
+Twelve nets are drawn by ``layout/nets.py``: metal 1 and metal 2, three lengths, and one or three sinks. The same generator draws fan-out-1 trunks of 50, 100, 500 and 1000 um on both layers for the wire-share length sweep. These eight are committed and rebuilt like the others, but the SPEF files and the checks take only the twelve (``nets.net_paths``). A net is named ``LAYER_LENGTH_foN`` (for example ``met2_2000_fo1``). The driver pad is labelled ``DRV`` and each sink pad ``SNK1`` to ``SNK3``. A fan-out-3 net forks at the trunk's far pad into one branch straight on and one to each side.
 
 .. list-table:: Test nets
    :header-rows: 1
@@ -399,7 +403,7 @@ Twelve nets are drawn by ``layout/nets.py``: metal 1 and metal 2, three lengths,
      - 3 x 100 um
      - 0.14 um
 
-Every trunk and branch is cut into equal segments of at most 20 um on the metal resistor layer (``rmetal1``, ``rmetal2``), joined by plain-metal links 0.01 um long. Plain metal extracts without resistance, so the segments carry the whole length. ``layout/extract_net.tcl`` extracts with ``extract no resistance``, ``ext2spice lvs``, ``ext2spice resistor tee on`` and ``ext2spice cthresh 0``, with the substrate named ``0``. Magic then writes each segment as two ``sky130_fd_pr__res_generic_m1`` or ``_m2`` halves with the segment's capacitance at the middle node, a distributed T ladder. ``netlayout.py`` rejects a netlist whose subcircuit or ports differ from the generator's, whose count of resistor halves is not twice the count of segments, that holds no capacitance to ground, or that exceeds 50,000 bytes.
+Every trunk and branch is cut into the fewest equal segments of at most 20 um that fit the grid on the metal resistor layer (``rmetal1``, ``rmetal2``), joined by plain-metal links 0.01 um long. Plain metal extracts without resistance, so the segments carry the whole length. ``layout/extract_net.tcl`` extracts with ``extract no resistance``, ``ext2spice lvs``, ``ext2spice resistor tee on`` and ``ext2spice cthresh 0``, with the substrate named ``0``. Magic then writes each segment as two ``sky130_fd_pr__res_generic_m1`` or ``_m2`` halves with the segment's capacitance at the middle node, a distributed T ladder. ``netlayout.py`` rejects a netlist whose subcircuit or ports differ from the generator's, whose count of resistor halves is not twice the count of segments, that holds no capacitance to ground, or that exceeds 50,000 bytes.
 
 The kit's ``res_generic`` models carry ``tref = 30``, which ngspice 45 ignores with a warning and replaces by its own nominal temperature. ``resistor_values`` therefore copies the kit's ``.model`` line with ``tref`` written as ``tnom``, and reads the resistance of every instance at the corner's temperature from one operating point. Stage decks replace each kit resistor with a plain resistor of that value.
 
@@ -490,16 +494,29 @@ Driver models
    * - effective capacitance
      - as Qian, Pullela and Pillage: the charge that the source has put on the pi load when the output crosses its threshold equals the charge that the effective capacitance holds then. The pi is the net's loaded pi with the receiving ``inv_2`` pin capacitance of the output edge, and the charge comes from the exact solution of the pi behind ``Rd`` under the ramp. The iteration starts at the total capacitance, stops when the value moves by less than 0.1 %, and fails after 50 passes.
 
-Playback compares the fitted driver with a direct run of the cell's extracted netlist into the full extracted net with the same pin capacitance at every sink, in the side states that the table was built from, of which the slowest at the pin is taken. The driver into the net's pi is compared at the pin, and the same driver at its effective capacitance into the full linear net is compared at every sink, for delay and for slew. The limit is 5 % or 2 ps, whichever is larger. The held-out slews lie at 0.3 and 0.7 of each interval of the corner's slew index in log scale, which the refinement never simulates, and the nets are loads that the fit never saw. An enable arc is played back with the output held at the opposite rail by ``.ic`` until the edge, in the model and in the direct run alike. A ``three_state_disable`` arc gets no model, because its table has no load axis and the released output drives no net. A cell is not played into a net whose total load with the pins is past the cell's ``max_capacitance``, because the tables that the model is fitted to end there.
+Playback compares the fitted driver with a direct run of the cell's extracted netlist into the full extracted net with the same pin capacitance at every sink, in the side states that the table was built from, of which the slowest at the pin is taken. The driver into the net's pi is compared at the pin, and the same driver at its effective capacitance into the full linear net is compared at every sink, for delay and for slew. The limit is 5 % or 2 ps, whichever is larger. The held-out slews lie at 0.3 and 0.7 of each interval of the corner's slew index in log scale, which the refinement never simulates, and the nets are loads that the fit never saw. An enable arc is played back from the state that a disable leaves: the direct run has the pre-phase of the enable points (see Three-state cell) in decks of its own, and the model's linear net starts at the opposite rail. A ``three_state_disable`` arc gets no model, because its table has no load axis and the released output drives no net. A cell is not played into a net whose total load with the pins is past the cell's ``max_capacitance``, because the tables that the model is fitted to end there.
 
 The direct runs of one slew share decks as the stage timing check's do, each net with its own driver instance. The fitted drivers run in a small deck each, with no device models, at a fortieth of the slew at the effective capacitance.
 
 ``ulv-netdelay drivers`` plays back every arc at every held-out slew into every net at each signed corner and writes ``build/drivers/CORNER.json``. An arc that misses anywhere, or whose fit fails anywhere, stops the step with its worst point and the ``signoff/pending`` row that would leave it out. A row ``drivers:CELL/PIN/SENSE/EDGE/CORNER/present`` leaves the arc out of the file and out of the playback check at that corner. ``ulv-netdelay check playback`` runs the fixed set named in ``checks/playback.py``: ``inv_2`` and ``buf_8`` into every net, and every arc of the other cells into ``met2_200_fo1``, ``met2_200_fo3``, ``met2_2000_fo1`` and ``met2_2000_fo3``, each at the lowest and the highest held-out slew of the corner. It is an accuracy gate.
 
+Wire share
+----------
+
+``ulv_netdelay/wireshare.py`` runs each stage three times in one transient, each run with its own driver instance on the same input ramp: the full extracted net with a real ``inv_2`` at every sink (Dfull), the net's wire capacitance lumped at the driver pin with the receivers there (Dc), and the receivers alone at the pin (Dpins). At each sink the wire share is (Dfull - Dpins) / Dfull and the resistive share (Dfull - Dc) / Dfull. The stages are every net, the twelve and the eight sweep trunks, driven by ``inv_2`` and by ``buf_8`` on both input edges, at the middle slew of each signed corner's index.
+
+At 0.49 V a stage takes microseconds while a 2 mm wire delays its sink by about 0.2 ns, and ngspice prints six digits. The differences are therefore timed inside the transient, from one node's 50 % point to another's (``stage_span.sp``): Dfull - Dc from the lumped instance's pin to the sink, Dfull - Dpins from the pins-only instance's pin to the sink, and the wire delay from the full instance's own pin to the sink. Each difference is printed to six digits of its own. Every deck is run at 40 and at 80 steps per expected output slew, and a share's resolution is its change between the two, at least 1e-5 for the six digits of Dfull. A share below its resolution is written as an upper bound, never as a number.
+
+For each layer, driver, input edge and corner, the fan-out-1 trunks at 20, 50, 100, 200, 500, 1000 and 2000 um give the length at which the resistive share first passes 5 % and the wire share first passes 50 %, interpolated in log length between the drawn lengths on each side. A share that never passes is reported as beyond the longest drawn length, one that passes at the shortest as at or below it, and a crossing next to a share whose resolution exceeds the limit as undecided.
+
+The same shares are taken from the driver model: the Thevenin ramp fitted to the net's loaded pi at its effective capacitance drives the full linear net with the pin capacitance at every sink, the lumped load and the pins alone, in one linear deck run at the same two step counts. An arc that ``signoff/pending`` leaves out of the driver models, or whose fit fails there, has no model figures.
+
+``ulv-netdelay wireshare`` writes ``build/wireshare/CORNER.json``, ``build/report/resistive_share.png`` and its copy ``doc/resistive_share.png``, and ``doc/wireshare.rst`` through the report step. ``--sample`` runs only the fixed sample that CI runs (``inv_2`` and ``buf_8``, input rising, into the seven fan-out-1 met2 trunks at every signed corner) and writes ``build/wireshare/sample/CORNER.json``. ``ulv-netdelay run`` runs every stage, and ``run --no-sweep`` the sample.
+
 Stage decks
 -----------
 
-``stage.py`` puts many driver instances into one transient, each driving its own load (a lumped capacitor, a pi, or a full extracted net with pin loads or with real receiving cells). Each stage names its driver cell and input edge, or takes the deck's. A deck holds one input source for each edge in use (``in_rise`` and ``in_fall``), both with the same ramp, and includes the netlist of every driver cell and of every other cell placed in the loads. Each instance measures delay and slew at its output pin and at any probe node. A deck whose output has not settled is run again with four times the stop time, at most four times. ``tests/test_stage.py`` requires a stage delay and slew within 1 % of the arc deck's at the same slew and load, and ``tests/test_stages.py`` requires a deck with both drivers and both edges to give each stage's delay within 0.1 % of a deck of that stage alone.
+``stage.py`` puts many driver instances into one transient, each driving its own load (a lumped capacitor, a pi, or a full extracted net with pin loads or with real receiving cells). Each stage names its driver cell and input edge, or takes the deck's. A deck holds one input source for each edge in use (``in_rise`` and ``in_fall``), both with the same ramp, and includes the netlist of every driver cell and of every other cell placed in the loads. Each instance measures delay and slew at its output pin and at any probe node, and a span measures the time between two nodes' 50 % points, which may belong to different instances of the deck. A deck whose output has not settled is run again with four times the stop time, at most four times. ``tests/test_stage.py`` requires a stage delay and slew within 1 % of the arc deck's at the same slew and load, and ``tests/test_stages.py`` requires a deck with both drivers and both edges to give each stage's delay within 0.1 % of a deck of that stage alone.
 
 The largest time step is a twentieth of the input ramp, but at least the stop time over 5000, as ``drivingpoint`` uses it. When every stage of a deck gives its expected output slew, the step is instead the fastest of these slews over a count that the caller sets (20 in the arc decks), with the breakpoints of the arc decks across a short input ramp.
 
@@ -540,7 +557,9 @@ Command-line steps
    * - ``ulv-netdelay study closest [--report FILE] [--count N]``
      - the sign-off's arcs items nearest their limit: a delay against the slowest side state that the sign-off ran, a slew against the nearest end of the range of its states, as a share of 5 % or 2 ps
    * - ``ulv-netdelay nets``
-     - draws and extracts the twelve nets into ``build/nets/drawn/``
+     - draws and extracts the twelve nets and the eight sweep trunks into ``build/nets/drawn/``
+   * - ``ulv-netdelay wireshare [--corner NAME ...] [--sample]``
+     - the wire and resistive share of every stage, or of the CI sample, at the signed corners
    * - ``ulv-netdelay reduce``
      - pi, Elmore and D2M of every net at each signed corner, and its SPEF files
    * - ``ulv-netdelay check kitarcs [--corner NAME] [--lib FILE] [CELL ...]``

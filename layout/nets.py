@@ -17,6 +17,8 @@ SEGMENT = 4000
 LINK = 2
 
 TRUNKS = {20: 5, 200: 20, 2000: 100}
+# fan-out-1 trunks between the test nets' lengths, for the wire-share length sweep
+SWEEP = (50, 100, 500, 1000)
 LAYERS = {"met1": ("metal1", "rmetal1"), "met2": ("metal2", "rmetal2")}
 
 
@@ -40,16 +42,17 @@ class Net:
 
 
 def nets():
-    return {net.name: net for net in (Net(layer, length, fanout)
-                                      for layer in LAYERS for length in TRUNKS for fanout in (1, 3))}
+    drawn = [Net(layer, length, fanout) for layer in LAYERS for length in TRUNKS for fanout in (1, 3)]
+    drawn += [Net(layer, length, 1) for layer in LAYERS for length in SWEEP]
+    return {net.name: net for net in drawn}
 
 
 def split(length):
-    """Equal resistor segments of at most 20 um covering the length, in internal units."""
+    """The fewest equal resistor segments of at most 20 um covering the length, in internal units."""
     total = round(length / UNIT)
     count = math.ceil(total / SEGMENT)
-    if total % count:
-        raise ValueError(f"{length} um does not split into {count} equal segments on the grid")
+    while total % count:
+        count += 1
     return [total // count] * count
 
 

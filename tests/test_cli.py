@@ -75,12 +75,14 @@ def test_characterise_names_left_out_corner_and_cell(monkeypatch, tmp_path, caps
     ([], CORNERS),
 ])
 def test_run_corners(stand_ins, monkeypatch, capsys, options, corners):
-    swept = []
+    swept, shared = [], []
     for step in ("cmd_extract", "cmd_supplies", "cmd_report", "cmd_nets", "cmd_reduce"):
         monkeypatch.setattr(cli, step, lambda arguments: [])
     monkeypatch.setattr(cli, "cmd_drivers", lambda arguments: swept.append(arguments.corner) or [])
+    monkeypatch.setattr(cli, "cmd_wireshare", lambda arguments: shared.append(arguments.sample) or [])
     assert cli.main(["run", *options]) == 0
     assert swept == [["tt_025C_1v80", "tt_025C_0v82", "tt_025C_0v49"]]
+    assert shared == [False]
     assert [corner_name for corner_name, _ in stand_ins] == corners
     out = capsys.readouterr().out
     assert "left out (signoff/pending):\n  ss_n40C_1v28: kit median" in out
@@ -94,8 +96,11 @@ def test_run_without_the_sweep(stand_ins, monkeypatch):
     def sweep(arguments):
         raise AssertionError("the sweep ran")
 
+    shared = []
     monkeypatch.setattr(cli, "cmd_drivers", sweep)
+    monkeypatch.setattr(cli, "cmd_wireshare", lambda arguments: shared.append(arguments.sample) or [])
     assert cli.main(["run", "--signed", "--no-sweep"]) == 0
+    assert shared == [True]
 
 
 def test_drivingpoint_defaults_to_signed_corners(stand_ins, monkeypatch):

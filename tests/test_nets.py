@@ -32,9 +32,23 @@ def fresh(tmp_path_factory):
     return folder
 
 
-def test_twelve_nets():
-    assert len(NAMES) == 12
-    assert {"met1_20_fo1", "met2_2000_fo3"} <= set(NAMES)
+def test_twelve_nets_and_the_sweep():
+    from ulv_netdelay import nets
+
+    assert len(NAMES) == 20
+    checked = [path.stem for path in nets.net_paths(NETS)]
+    assert len(checked) == 12 and {"met1_20_fo1", "met2_2000_fo3"} <= set(checked)
+    assert "met2_500_fo1" not in checked
+    sweep = nets.sweep_paths("met2", NETS)
+    assert [length for length, _ in sweep] == [20, 50, 100, 200, 500, 1000, 2000]
+    assert all(path.stem == f"met2_{length}_fo1" for length, path in sweep)
+
+
+def test_sweep_of_an_undrawn_layer_fails():
+    from ulv_netdelay import nets
+
+    with pytest.raises(ValueError, match="met3"):
+        nets.sweep_paths("met3", NETS)
 
 
 @pytest.mark.parametrize("name", NAMES)

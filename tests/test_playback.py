@@ -30,7 +30,9 @@ def test_fixed_set(corner_files):
     held = driver.held_out_slews(INDEX)
     assert {point.slew for point in points} == {held[0], held[-1]}
     assert not any(point.arc.kind == "three_state_disable" for point in points)
-    every = {path.stem for path in NETS.glob("*.spice")}
+    every = {path.stem for path in NETS.glob("*.spice") if "_fo3" in path.stem or path.stem.split("_")[1] in
+             ("20", "200", "2000")}
+    assert len(every) == 12
     assert {point.net for point in points if point.arc.cell == "inv_2"} == every
     assert {point.net for point in points if point.arc.cell == "ebufn_4"} == set(playback.OTHER_NETS)
     assert set(skipped) == {"nand3_1", "a222oi_1", "mux2i_2"}

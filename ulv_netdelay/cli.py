@@ -137,11 +137,15 @@ def cmd_closest(arguments):
 
 
 def cmd_report(arguments):
-    from .report import write_nets, write_supplies
+    from .report import write_nets, write_supplies, write_wireshare
+    from .wireshare import result_path
 
     written = [write_supplies()]
     if (build_dir() / "nets" / "reduced_tt_025C_1v80.json").is_file():
         written.append(write_nets())
+    corners = [corner_name for corner_name in signed_corners() if result_path(corner_name).is_file()]
+    if corners:
+        written.append(write_wireshare(corner_names=corners))
     for path in written:
         print(path)
     return [Path(path) for path in written]
@@ -212,6 +216,24 @@ def cmd_drivers(arguments):
         for arc in summary["listed_but_passing"]:
             print(f"  {arc} passes everywhere but is left out by signoff/pending; its row can go")
         written.append(path)
+    return written
+
+
+def cmd_wireshare(arguments):
+    from .report import write_wireshare
+    from .wireshare import build_wireshare, format_summary, resistive_figure
+
+    corners = arguments.corner or signed_corners()
+    results = build_wireshare(corners, sample=arguments.sample)
+    written = []
+    for path, summary in results:
+        print(format_summary(summary))
+        written.append(path)
+    if not arguments.sample:
+        summaries = [summary for _, summary in results]
+        written.append(resistive_figure(summaries, build_dir() / "report" / "resistive_share.png"))
+        written.append(resistive_figure(summaries, Path("doc") / "resistive_share.png"))
+        written.append(Path(write_wireshare(corner_names=corners)))
     return written
 
 
@@ -286,7 +308,7 @@ def cmd_reduce(arguments):
 
 
 KINDS = (("libraries", (".lib",)), ("summaries", (".json",)), ("SPEF", (".spef",)),
-         ("netlists", (".spice", ".v")), ("docs", (".rst",)))
+         ("netlists", (".spice", ".v")), ("docs", (".rst",)), ("figures", (".png",)))
 
 
 def listing(paths):
@@ -330,9 +352,11 @@ def cmd_run(arguments):
     written += cmd_characterise(arguments)
     written += cmd_nets(arguments)
     written += cmd_reduce(arguments)
+    arguments.corner = signed_corners(left)
     if not arguments.no_sweep:
-        arguments.corner = signed_corners(left)
         written += cmd_drivers(arguments)
+    arguments.sample = arguments.no_sweep
+    written += cmd_wireshare(arguments)
     written += cmd_report(arguments)
     print(run_summary(written, left))
 
@@ -362,6 +386,11 @@ def main(argv=None):
     drivers = steps.add_parser("drivers", help="fit and play back every driver model at the signed corners")
     drivers.add_argument("--corner", action="append")
     drivers.set_defaults(handler=cmd_drivers)
+
+    wire = steps.add_parser("wireshare", help="wire and resistive share of every stage at the signed corners")
+    wire.add_argument("--corner", action="append")
+    wire.add_argument("--sample", action="store_true", help="only the fixed sample that CI runs")
+    wire.set_defaults(handler=cmd_wireshare)
 
     liberty = steps.add_parser("liberty", help="write each corner's library from the stored cell results")
     liberty.add_argument("--corner", action="append")

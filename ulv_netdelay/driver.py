@@ -296,32 +296,14 @@ def kit_corner(corner_name):
     return corner(corner_name)
 
 
-def _port_nodes(netlist, pin):
-    import re
-
-    from .rcnet import is_ground
-
-    text = Path(netlist).read_text()
-    match = re.search(r"^\.subckt\s+(\S+)\s+(.*)$", text, re.M | re.I)
-    if not match:
-        raise DriverError(f"{netlist}: no subcircuit")
-    nodes, sinks = [], []
-    for port in match.group(2).split():
-        if port == "DRV":
-            nodes.append(pin)
-        elif re.fullmatch(r"SNK\d", port):
-            nodes.append(f"s{port[3:]}_{pin}")
-            sinks.append(port.lower())
-        elif is_ground(port):
-            nodes.append("0")
-        else:
-            raise DriverError(f"{netlist}: port {port} is neither DRV, a sink nor ground")
-    return match.group(1), nodes, sinks
-
-
 def _full_load(net, netlist, pin_cap):
     """Load lines of the full net with the pin capacitance at every sink, and the sink probes."""
-    name, nodes, sinks = _port_nodes(netlist, "{pin}")
+    from .nets import port_nodes
+
+    try:
+        name, nodes, sinks = port_nodes(netlist, "{pin}")
+    except ValueError as error:
+        raise DriverError(str(error)) from None
     lines = [f"xnet_{{pin}} {' '.join(nodes)} {name}"]
     lines += [f"c{sink}_{{pin}} s{sink[3:]}_{{pin}} 0 {pin_cap:.6e}" for sink in sinks]
     return lines, {sink: f"s{sink[3:]}_{{pin}}" for sink in sinks}
@@ -404,7 +386,7 @@ def playback(corner_name, points, nets_folder=None):
         includes = sorted({str(nets[point.net][1]) for point in members})
         model = {}
         # one small deck a point, so that each runs at its own step
-        for outputs in simulate_many([_model_deck(corn, conv, slew, t_start, t_end, t_in_mid, [part], includes)
+        for outputs in simulate_many([model_deck(corn, conv, slew, t_start, t_end, t_in_mid, [part], includes)
                                       for part in model_parts]):
             model.update(outputs)
 
@@ -428,7 +410,7 @@ def playback(corner_name, points, nets_folder=None):
     return records
 
 
-def _model_deck(corn, conv, slew, t_start, t_end, t_in_mid, parts, includes):
+def model_deck(corn, conv, slew, t_start, t_end, t_in_mid, parts, includes, steps_per_slew=MODEL_STEPS_PER_SLEW):
     from .characterise import SETTLE, _levels
     from .runner import fill
 
@@ -475,7 +457,7 @@ def _model_deck(corn, conv, slew, t_start, t_end, t_in_mid, parts, includes):
                                      v_slew_first=first, v_slew_second=second))
                 keys.append(name)
     tstop = t_in_mid + shift + expected
-    tmax = fastest / MODEL_STEPS_PER_SLEW
+    tmax = fastest / steps_per_slew
     text = fill("model.sp", title=f"fitted driver {parts[0][1].arc.name} {parts[0][1].net} at {slew:.4g} s {corn.name}",
                 includes="\n".join(f".include {path}" for path in includes), abstol=f"{corn.abstol:.3e}",
                 vntol=f"{corn.vntol:.3e}", vdd=vdd, sources="\n".join(sources), stages="\n".join(body),
@@ -508,12 +490,13 @@ def pending_key(corner_name, arc_name):
 def sweep_points(corner_name, nets=None):
     """Every arc of every cell in the corner's library, at every held-out slew, into every net."""
     from .characterise import BUILT_CELLS
-    from .nets import NETS
+    from .nets import NETS, net_paths
 
     library = library_path(corner_name)
-    names = sorted(path.stem for path in Path(nets or NETS).glob("*.spice"))
-    if not names:
-        raise DriverError(f"no net netlist in {nets or NETS}")
+    try:
+        names = [path.stem for path in net_paths(nets or NETS)]
+    except FileNotFoundError as error:
+        raise DriverError(str(error)) from None
     text = library.read_text()
     points = []
     for cell in BUILT_CELLS:

@@ -1,4 +1,5 @@
 import json
+import re
 import shutil
 import sys
 import time
@@ -9,7 +10,7 @@ from . import kit
 from .characterise import corner, corner_names
 from .liberty import left_out, library_name, read_capacitance
 from .netlayout import draw_nets, extract_nets, resistor_values
-from .rcnet import ReductionMiss, read_net
+from .rcnet import ReductionMiss, is_ground, read_net
 from .runner import build_dir
 from .spef import write_spef, write_verilog
 
@@ -25,6 +26,40 @@ class SpefFile:
     form: str           # detailed or reduced
     spef: Path
     verilog: Path
+
+
+def net_paths(folder=NETS):
+    """The nets of a folder that the SPEF files and the checks use: every one but the fan-out-1 trunks that the
+    generator draws only for the wire-share length sweep."""
+    generator = netlayout_generator()
+    sweep_only = {name for name, net in generator.nets().items() if net.length in generator.SWEEP}
+    paths = [path for path in sorted(Path(folder).glob("*.spice")) if path.stem not in sweep_only]
+    if not paths:
+        raise FileNotFoundError(f"no net netlist in {Path(folder).resolve()}")
+    return paths
+
+
+def sweep_paths(layer, folder=NETS):
+    """The fan-out-1 nets of one layer at every drawn length, shortest first: [(length um, path)]."""
+    found = sorted((net.length, name) for name, net in netlayout_generator().nets().items()
+                   if net.layer == layer and net.fanout == 1)
+    if not found:
+        raise ValueError(f"no fan-out-1 net drawn on {layer}")
+    return list(zip([length for length, _ in found], _paths(folder, [name for _, name in found])))
+
+
+def _paths(folder, names):
+    paths = [Path(folder) / f"{name}.spice" for name in names]
+    missing = [str(path) for path in paths if not path.is_file()]
+    if missing:
+        raise FileNotFoundError(f"net netlist missing: {' '.join(missing)}")
+    return paths
+
+
+def netlayout_generator():
+    from .netlayout import generator
+
+    return generator()
 
 
 def progress(step, count, what, started):
@@ -87,9 +122,7 @@ def reduce_nets(nets=NETS, corners=None):
 
     left = left_out()
     corners = list(corners or signed_corners(left))
-    netlists = sorted(Path(nets).glob("*.spice"))
-    if not netlists:
-        raise FileNotFoundError(f"no net netlist in {Path(nets).resolve()}")
+    netlists = net_paths(nets)
     values = {}
 
     def wire(path, temp):
@@ -170,3 +203,24 @@ def full_subcircuit(path, values, folder):
     target.parent.mkdir(parents=True, exist_ok=True)
     target.write_text("\n".join(lines) + "\n")
     return target
+
+
+def port_nodes(netlist, pin):
+    """Deck nodes of a net's ports in its own port order, DRV on the pin and SNKk on sk_PIN, with its subcircuit
+    name and its sinks."""
+    text = Path(netlist).read_text()
+    match = re.search(r"^\.subckt\s+(\S+)\s+(.*)$", text, re.M | re.I)
+    if not match:
+        raise ValueError(f"{netlist}: no subcircuit")
+    nodes, sinks = [], []
+    for port in match.group(2).split():
+        if port == "DRV":
+            nodes.append(pin)
+        elif re.fullmatch(r"SNK\d", port):
+            nodes.append(f"s{port[3:]}_{pin}")
+            sinks.append(port.lower())
+        elif is_ground(port):
+            nodes.append("0")
+        else:
+            raise ValueError(f"{netlist}: port {port} is neither DRV, a sink nor ground")
+    return match.group(1), nodes, sinks

@@ -28,6 +28,7 @@ class Stage:
     levels: dict = field(default_factory=dict)     # the driver's other inputs, 0 or 1
     out_edge: str | None = None                    # the output edge, for a cell of several inputs
     release: tuple | None = None                   # an enabling driver: its pre-phase unit and driving levels
+    spans: dict = field(default_factory=dict)      # name -> (node, node), output threshold to output threshold
 
     @property
     def pin(self):
@@ -136,6 +137,11 @@ def stage_deck(driver, corner_name, in_edge, slew, stages, includes=(), section=
                                  settle=SETTLE * vdd, v_in_mid=conv.input_threshold * vdd,
                                  v_out_mid=conv.output_threshold * vdd, in_edge=stage_edge, out_edge=out_edge,
                                  v_slew_first=first, v_slew_second=second))
+        # a span is timed between two nodes of one transient, so it keeps its digits when the delays are long
+        for span, (start_node, end_node) in stage.spans.items():
+            measures.append(fill("stage_span.sp", name=f"{stage.name}__{span}", first=start_node, second=end_node,
+                                 v_final=_levels(out_edge, vdd)[1], settle=SETTLE * vdd,
+                                 v_out_mid=conv.output_threshold * vdd, out_edge=out_edge))
 
     section = section or corn.process
     if section.endswith("_mm") and seed is None:
@@ -148,7 +154,7 @@ def stage_deck(driver, corner_name, in_edge, slew, stages, includes=(), section=
                 sources="\n".join(sources), stages="\n".join(body),
                 tmax=f"{tmax:.4e}", tstop=f"{tstop:.6e}",
                 measures="\n".join(measures))
-    keys = [f"{stage.name}__{probe}" for stage in stages for probe in ["pin", *stage.probes]]
+    keys = [f"{stage.name}__{probe}" for stage in stages for probe in ["pin", *stage.probes, *stage.spans]]
     return text, keys, {stage.name: out_edge for stage, _, _, out_edge in plan}
 
 

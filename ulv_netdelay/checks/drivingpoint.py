@@ -1,10 +1,9 @@
 import json
-from pathlib import Path
 
 from .. import kit
 from ..characterise import corner
 from ..liberty import library_name
-from ..nets import DRIVERS, NETS, RECEIVER, full_subcircuit, receiver_capacitance
+from ..nets import DRIVERS, NETS, RECEIVER, full_subcircuit, net_paths, receiver_capacitance
 from ..netlayout import resistor_values
 from ..rcnet import read_net
 from ..runner import build_dir
@@ -65,7 +64,11 @@ def stages_for(corner_name, driver, slew, nets=None):
     pin_cap = pin_capacitance(corner_name)
     folder = build_dir() / "nets" / corner_name
     stages, includes, reduced = [], [], {}
-    for path in sorted(Path(nets or NETS).glob("*.spice")):
+    try:
+        paths = net_paths(nets or NETS)
+    except FileNotFoundError as error:
+        raise CheckError(str(error)) from None
+    for path in paths:
         values = resistor_values(path, corn.temp)
         net = read_net(path, values).loaded(pin_cap)
         pi = net.pi_model()

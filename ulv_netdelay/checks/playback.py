@@ -3,7 +3,7 @@ from pathlib import Path
 from .. import kit
 from ..driver import (DriverError, LIMIT_PCT, LIMIT_S, Point, corner_index, describe, held_out_slews, library_arcs,
                       library_path, playback, within_range, worst)
-from ..nets import NETS
+from ..nets import NETS, net_paths
 from .kitarcs import CheckError
 
 # the fixed set: both single-input drivers into every net, every other arc into the medium and long met2 nets,
@@ -26,9 +26,10 @@ def playback_set(corner_name, nets=None, left=None):
     slews = held_out_slews(corner_index(corner_name))
     chosen = (slews[0], slews[-1])
     folder = Path(nets or NETS)
-    every = sorted(path.stem for path in folder.glob("*.spice"))
-    if not every:
-        raise CheckError(f"no net netlist in {folder}")
+    try:
+        every = [path.stem for path in net_paths(folder)]
+    except FileNotFoundError as error:
+        raise CheckError(str(error)) from None
     missing = [name for name in OTHER_NETS if name not in every]
     if missing:
         raise CheckError(f"nets of the fixed set missing in {folder}: {' '.join(missing)}")

@@ -9,11 +9,11 @@ from .. import kit
 from ..characterise import corner
 from ..liberty import library_name
 from ..netlayout import resistor_values
-from ..rcnet import is_ground, read_net
+from ..rcnet import read_net
 from ..runner import build_dir, jobs
 from ..stage import EDGES, Stage, cell_line, deck_groups, deck_steps, output_edge, run_stages
 from ..table import lookup
-from ..nets import DRIVERS, NETS, RECEIVER, full_subcircuit
+from ..nets import DRIVERS, NETS, RECEIVER, full_subcircuit, net_paths, port_nodes
 from .drivingpoint import pin_capacitance
 from .kitarcs import CheckError
 from .readers import run_script
@@ -34,7 +34,6 @@ HEADER = re.compile(r"^ulv arrival (\S+) (\S+)$")
 ARRIVAL = re.compile(rf"^ r ({VALUE}):({VALUE}) f ({VALUE}):({VALUE})$")
 PROBLEM = re.compile(r"^\s*(warning|error)\b", re.I)
 MODULE = re.compile(r"^\s*module\s+(\S+?)\s*[(;]", re.M)
-SUBCIRCUIT = re.compile(r"^\.subckt\s+(\S+)\s+(.*)$", re.M | re.I)
 
 
 def misses(sta, spice):
@@ -179,24 +178,6 @@ def sta_arrivals(library_path, record, calculator, slews, sinks):
     return {(label, sink): arrivals[(texts[label], f"{sink}/A")] for label in slews for sink in sinks}
 
 
-def port_nodes(netlist, stage_pin):
-    """Deck nodes of the net's ports in its own port order: DRV on the driver pin, SNKk on s{k}_PIN."""
-    match = SUBCIRCUIT.search(Path(netlist).read_text())
-    if not match:
-        raise CheckError(f"{netlist}: no subcircuit")
-    nodes = []
-    for port in match.group(2).split():
-        if port == "DRV":
-            nodes.append(stage_pin)
-        elif re.fullmatch(r"SNK\d", port):
-            nodes.append(f"s{port[3:]}_{stage_pin}")
-        elif is_ground(port):
-            nodes.append("0")
-        else:
-            raise CheckError(f"{netlist}: port {port} is neither DRV, a sink nor ground")
-    return match.group(1), nodes
-
-
 def table_times(corner_name, driver, load, slew, out_edge):
     """Delay and output slew of one output edge from the driver's own tables at the lumped load, in seconds.
 
@@ -223,7 +204,10 @@ def direct_stages(corner_name, slew, nets):
             raise CheckError(f"{path}: subcircuit {net.name} is not named after its file")
         full = full_subcircuit(path, values, build_dir() / "nets" / corner_name)
         includes.append(full)
-        name, nodes = port_nodes(full, "{pin}")
+        try:
+            name, nodes, _ = port_nodes(full, "{pin}")
+        except ValueError as error:
+            raise CheckError(str(error)) from None
         sinks = [sink.lower() for sink in net.sinks]
         wire = 3 * max(net.elmore().values())
         for driver in DRIVERS:
@@ -242,10 +226,10 @@ def direct_stages(corner_name, slew, nets):
 
 
 def read_nets(corner_name, nets=None):
-    folder = Path(nets or NETS)
-    paths = sorted(folder.glob("*.spice"))
-    if not paths:
-        raise CheckError(f"no net netlist in {folder}")
+    try:
+        paths = net_paths(nets or NETS)
+    except FileNotFoundError as error:
+        raise CheckError(str(error)) from None
     temp = corner(corner_name).temp
     return [(path, resistor_values(path, temp)) for path in paths]
 
@@ -273,9 +257,10 @@ def compare(corner_names, calculator=CALCULATOR, nets=None, files=spef_files, fo
         raise CheckError("no corner to check")
     if calculator not in (CALCULATOR, *REFERENCES):
         raise CheckError(f"unknown delay calculator {calculator}; known: {CALCULATOR} {' '.join(REFERENCES)}")
-    net_names = [path.stem for path in sorted(Path(nets or NETS).glob("*.spice"))]
-    if not net_names:
-        raise CheckError(f"no net netlist in {nets or NETS}")
+    try:
+        net_names = [path.stem for path in net_paths(nets or NETS)]
+    except FileNotFoundError as error:
+        raise CheckError(str(error)) from None
 
     # every input is found before the first run
     plans = {}

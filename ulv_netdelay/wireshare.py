@@ -1,0 +1,371 @@
+import json
+import math
+import sys
+import time
+from pathlib import Path
+
+from . import kit
+from .characterise import Point as RampPoint
+from .characterise import _ramp
+from .driver import (Arc, DriverError, Point, arc_tables, fit, library_arcs, library_path, model_deck,
+                     summary_index)
+from .netlayout import resistor_values
+from .nets import DRIVERS, NETS, RECEIVER, full_subcircuit, net_paths, port_nodes, receiver_capacitance, sweep_paths
+from .rcnet import read_net
+from .runner import build_dir, simulate_many
+from .stage import EDGES, DECK_STEPS, Stage, cell_line, deck_steps, output_edge, run_stages
+
+RESISTIVE_LIMIT = 0.05
+WIRE_LIMIT = 0.5
+STEPS = (40, 80)           # steps per output slew of the two runs; a share's resolution is their difference
+PRINTED = 1e-5             # a share's floor: two delays printed to six digits
+DECK_TRIPLES = 5
+LAYERS = ("met1", "met2")
+FORMS = ("full", "lumped", "pins")
+
+# the fixed sample that CI runs: inv_2 and buf_8, input rising, into every fan-out-1 met2 trunk at every signed corner
+SAMPLE_DRIVERS = (("inv_2", "rise"), ("buf_8", "rise"))
+SAMPLE_LAYERS = ("met2",)
+
+
+class WireShareError(RuntimeError):
+    pass
+
+
+def share(difference, total, resolution):
+    """A share and its resolution; below its resolution it is no number."""
+    if not total > 0:
+        raise WireShareError(f"stage delay {total} is not positive")
+    value = difference / total
+    return {"value": value if abs(value) >= resolution else None, "resolution": resolution}
+
+
+def triple(tag, driver, edge, path, values, pin_cap, expected, out_slew, folder):
+    """The three driver instances of one stage: the full net with real receivers at its sinks, the net's wire
+    capacitance lumped at the pin with the receivers there, and the receivers alone at the pin."""
+    net = read_net(path, values)
+    full = full_subcircuit(path, values, folder)
+    name, nodes, sinks = port_nodes(full, "{pin}")
+    stages = {form: Stage(f"{tag}_{form}", [], expected=expected, slew=out_slew, driver=driver, in_edge=edge)
+              for form in FORMS}
+    stages["full"].load.append(f"xnet_{{pin}} {' '.join(nodes)} {name}")
+    stages["lumped"].load.append(f"cwire_{{pin}} {{pin}} 0 {net.wire_capacitance:.6e}")
+    for sink in sinks:
+        node = f"s{sink[3:]}_{{pin}}"
+        stages["full"].load.append(cell_line(RECEIVER, f"{sink}_{{pin}}", (node, f"y{sink[3:]}_{{pin}}")))
+        stages["full"].probes[sink] = node.format(pin=stages["full"].pin)
+        for form in ("lumped", "pins"):
+            stages[form].load.append(cell_line(RECEIVER, f"{sink}_{{pin}}", ("{pin}", f"y{sink[3:]}_{{pin}}")))
+        sink_node = stages["full"].probes[sink]
+        stages["full"].spans[f"wire_{sink}"] = (stages["full"].pin, sink_node)
+        for form in ("lumped", "pins"):
+            stages["full"].spans[f"{form}_{sink}"] = (stages[form].pin, sink_node)
+    return [stages[form] for form in FORMS], full, sinks, net
+
+
+def stage_plan(corner_name, pairs, paths):
+    """Every (driver, edge) pair into every net at the corner's middle slew: the triples, grouped into decks."""
+    index = summary_index(corner_name)["slews"]
+    slew = index[len(index) // 2]
+    library = library_path(corner_name)
+    pin_cap = receiver_capacitance(corner_name)["capacitance"]
+    folder = build_dir() / "nets" / corner_name
+    temp = kit_temperature(corner_name)
+    plans = []
+    for path in paths:
+        values = resistor_values(path, temp)
+        loaded = read_net(path, values).loaded(pin_cap)
+        wire_time = 3 * max(loaded.elmore().values())
+        for driver, edge in pairs:
+            out_edge = output_edge(driver, edge)
+            arc = library_arcs(library, driver)[0]
+            tables = arc_tables(library, driver, (arc.pin, arc.kind, arc.sense), out_edge)
+            delay, out_slew = tables.at(slew, loaded.total_capacitance)
+            tag = f"{driver}_{edge}_{path.stem}"
+            stages, full, sinks, net = triple(tag, driver, edge, path, values, pin_cap,
+                                              max(delay, 0.0) + out_slew + wire_time, out_slew, folder)
+            plans.append({"tag": tag, "driver": driver, "edge": edge, "net": path.stem, "stages": stages,
+                          "full": full, "sinks": sinks, "wire_capacitance": net.wire_capacitance,
+                          "arc": Arc(driver, arc.pin, arc.kind, arc.sense, out_edge), "tables": tables,
+                          "loaded": loaded, "netlist": full})
+    return slew, plans
+
+
+def kit_temperature(corner_name):
+    from .characterise import corner
+
+    return corner(corner_name).temp
+
+
+def deck_plan(plans):
+    """Triples of like speed share a deck, at most DECK_TRIPLES of them and about DECK_STEPS time steps."""
+    groups = []
+    for plan in sorted(plans, key=lambda plan: (plan["stages"][0].expected, plan["tag"])):
+        stages = plan["stages"]
+        if (groups and len(groups[-1]) < DECK_TRIPLES
+                and deck_steps([stage for member in groups[-1] for stage in member["stages"]] + stages)
+                <= DECK_STEPS):
+            groups[-1].append(plan)
+        else:
+            groups.append([plan])
+    return groups
+
+
+def direct_runs(corner_name, slew, plans, steps_per_slew):
+    groups = deck_plan(plans)
+    jobs = [dict(driver=None, corner_name=corner_name, in_edge=None, slew=slew,
+                 stages=[stage for plan in group for stage in plan["stages"]],
+                 includes=sorted({str(plan["full"]) for plan in group}), cells=(RECEIVER,),
+                 steps_per_slew=steps_per_slew) for group in groups]
+    found = {}
+    for result in run_stages(jobs):
+        found.update(result)
+    return found
+
+
+def figures(plan, runs):
+    """Per sink: Dfull, Dc, Dpins, the wire delay and both shares, with resolutions from the two step sizes."""
+    tag = plan["tag"]
+    rows = {}
+    for sink in plan["sinks"]:
+        values = []
+        for found in runs:
+            keys = {"dfull": f"{tag}_full__{sink}", "dc": f"{tag}_lumped__pin", "dpins": f"{tag}_pins__pin",
+                    "wire": f"{tag}_full__wire_{sink}", "over_lumped": f"{tag}_full__lumped_{sink}",
+                    "over_pins": f"{tag}_full__pins_{sink}"}
+            try:
+                row = {name: float(found[key][0]) for name, key in keys.items()}
+                if not all(math.isfinite(value) for value in row.values()):
+                    raise ValueError("a value is not finite")
+                values.append(row)
+            except (KeyError, IndexError, TypeError, ValueError) as error:
+                raise WireShareError(f"{tag} {sink}: stage result missing or garbled ({error!r})") from None
+        coarse, fine = values
+        dfull = fine["dfull"]
+        wire_resolution = abs(fine["wire"] - coarse["wire"])
+        rows[sink] = {
+            "dfull": dfull, "dc": fine["dc"], "dpins": fine["dpins"],
+            "wire_delay": {"value": fine["wire"] if abs(fine["wire"]) >= wire_resolution else None,
+                           "resolution": wire_resolution},
+            "wire_share": share(fine["over_pins"], dfull,
+                                max(abs(fine["over_pins"] / dfull - coarse["over_pins"] / coarse["dfull"]), PRINTED)),
+            "resistive_share": share(fine["over_lumped"], dfull,
+                                     max(abs(fine["over_lumped"] / dfull - coarse["over_lumped"] / coarse["dfull"]),
+                                         PRINTED)),
+        }
+    return rows
+
+
+def model_figures(corner_name, slew, plan, left):
+    """The same shares from the driver model: the Thevenin ramp at its effective capacitance into the full linear
+    net with the pins, into the lumped load and into the pins alone."""
+    arc = plan["arc"]
+    if arc.name in left:
+        return {"left_out": left[arc.name]}
+    conv = kit.conventions()
+    from .characterise import corner
+
+    corn = corner(corner_name)
+    loaded = plan["loaded"]
+    pin_cap = receiver_capacitance(corner_name)[arc.edge]
+    pi = tuple(loaded.pi_model())
+    try:
+        model = fit(plan["tables"], slew, pi, conv)
+    except DriverError as error:
+        return {"left_out": f"no model: {error}"}
+    name, nodes, sinks = port_nodes(plan["netlist"], "{pin}")
+    load = [f"xnet_{{pin}} {' '.join(nodes)} {name}"]
+    load += [f"c{sink}_{{pin}} s{sink[3:]}_{{pin}} 0 {pin_cap:.6e}" for sink in sinks]
+    probes = {sink: f"s{sink[3:]}_{{pin}}" for sink in sinks}
+    pins = pin_cap * len(sinks)
+    delay, out_slew = plan["tables"].at(slew, model.ceff)
+    expected = max(delay, 0.0) + 4 * out_slew
+    point = Point(arc, slew, plan["net"])
+    t_start, t_end = _ramp(RampPoint("ramp", slew, 0.0), conv)
+    t_in_mid = t_start + (t_end - t_start) * conv.input_threshold
+    parts = [(0, point, model, (plan["wire_capacitance"] + pins, 0.0, 0.0), load, probes, plan["edge"], expected,
+              out_slew),
+             (1, point, model, (pins, 0.0, 0.0), load, probes, plan["edge"], expected, out_slew)]
+    runs = []
+    for steps in STEPS:
+        text, keys = model_deck(corn, conv, slew, t_start, t_end, t_in_mid, parts, [str(plan["netlist"])], steps)
+        output = simulate_many([(text, keys)])[0]
+        if any(output[key] == "unsettled" for key in keys):
+            raise WireShareError(f"{plan['tag']}: a model run did not settle")
+        runs.append(output)
+    rows = {}
+    for sink in sinks:
+        shares = []
+        for output in runs:
+            dfull, dc, dpins = output[f"full0__{sink}"][0], output["pi0__pin"][0], output["pi1__pin"][0]
+            shares.append(((dfull - dpins) / dfull, (dfull - dc) / dfull, dfull))
+        (coarse_wire, coarse_resistive, _), (wire, resistive, dfull) = shares
+        rows[sink] = {"dfull": dfull,
+                      "wire_share": share(wire * dfull, dfull, max(abs(wire - coarse_wire), PRINTED)),
+                      "resistive_share": share(resistive * dfull, dfull, max(abs(resistive - coarse_resistive),
+                                                                             PRINTED))}
+    return {"ceff": model.ceff, "rd": model.rd, "sinks": rows}
+
+
+def crossing(lengths, shares, limit):
+    """The length at which a share first exceeds the limit, interpolated in log length between the drawn lengths
+    on each side. shares: {"value": float or None, "resolution": float} a length, shortest first. A share below
+    its resolution counts as under the limit only when its resolution is."""
+    if len(lengths) != len(shares) or len(lengths) < 2 or list(lengths) != sorted(lengths):
+        raise WireShareError(f"crossing needs two or more lengths in order and one share each, got {lengths}")
+    previous = None
+    for length, found in zip(lengths, shares):
+        value = found["value"]
+        if value is None:
+            if found["resolution"] >= limit:
+                return {"status": "undecided", "at": length,
+                        "reason": f"share at {length} um below a resolution of {found['resolution']:.3g}"}
+            value = 0.0
+        if value > limit:
+            if previous is None:
+                return {"status": "at or below shortest", "above": length}
+            low_length, low_value = previous
+            position = (limit - low_value) / (value - low_value)
+            at = math.exp(math.log(low_length) + position * (math.log(length) - math.log(low_length)))
+            return {"status": "crossed", "length": at, "below": low_length, "above": length}
+        previous = (length, value)
+    return {"status": "beyond longest", "below": lengths[-1]}
+
+
+def describe_crossing(found):
+    if found["status"] == "crossed":
+        return f"{found['length']:.0f} um (between {found['below']} and {found['above']} um)"
+    if found["status"] == "beyond longest":
+        return f"beyond the longest drawn, {found['below']} um"
+    if found["status"] == "at or below shortest":
+        return f"at or below the shortest drawn, {found['above']} um"
+    return f"undecided: {found['reason']}"
+
+
+def sweep_crossings(records, pairs, layers, lengths_of, key="direct"):
+    """Crossing lengths per layer, driver and edge from the fan-out-1 records of a corner."""
+    found = {}
+    for layer in layers:
+        lengths, names = zip(*lengths_of[layer])
+        for driver, edge in pairs:
+            rows = [records.get(f"{driver}/{edge}/{name}") for name in names]
+            if any(row is None for row in rows):
+                raise WireShareError(f"{layer} {driver} {edge}: a sweep net has no record")
+            if key == "model" and any("left_out" in row["model"] for row in rows):
+                found[f"{layer}/{driver}/{edge}"] = {"left_out": next(row["model"]["left_out"] for row in rows
+                                                                      if "left_out" in row["model"])}
+                continue
+            shares = [(row["sinks"] if key == "direct" else row["model"]["sinks"])["snk1"] for row in rows]
+            found[f"{layer}/{driver}/{edge}"] = {
+                "resistive": crossing(lengths, [row["resistive_share"] for row in shares], RESISTIVE_LIMIT),
+                "wire": crossing(lengths, [row["wire_share"] for row in shares], WIRE_LIMIT)}
+    return found
+
+
+def result_path(corner_name, sample=False):
+    folder = build_dir() / "wireshare" / ("sample" if sample else "")
+    return folder / f"{corner_name}.json"
+
+
+def run_corner(corner_name, pairs, layers, every_net, nets=NETS):
+    from .liberty import left_out
+
+    started = time.perf_counter()
+    lengths_of = {layer: [(length, path.stem) for length, path in sweep_paths(layer, nets)] for layer in layers}
+    paths = {path.stem: path for path in (net_paths(nets) if every_net else [])}
+    for layer in layers:
+        paths.update({path.stem: path for _, path in sweep_paths(layer, nets)})
+    slew, plans = stage_plan(corner_name, pairs, [paths[name] for name in sorted(paths)])
+    runs = [direct_runs(corner_name, slew, plans, steps) for steps in STEPS]
+    left = {arc: reason for (name, arc), reason in left_out().drivers.items() if name == corner_name}
+    records = {}
+    for plan in plans:
+        records[f"{plan['driver']}/{plan['edge']}/{plan['net']}"] = {
+            "sinks": figures(plan, runs), "model": model_figures(corner_name, slew, plan, left)}
+    summary = {"corner": corner_name, "slew": slew, "steps_per_slew": STEPS, "records": records,
+               "crossings": sweep_crossings(records, pairs, layers, lengths_of),
+               "model_crossings": sweep_crossings(records, pairs, layers, lengths_of, key="model"),
+               "lengths": {layer: [length for length, _ in lengths_of[layer]] for layer in layers}}
+    path = result_path(corner_name, sample=not every_net)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    partial = path.with_suffix(".part")
+    partial.write_text(json.dumps(summary, indent=1))
+    partial.replace(path)
+    print(f"wireshare: {corner_name}, {len(plans)} stages in {time.perf_counter() - started:.1f} s", file=sys.stderr,
+          flush=True)
+    return path, summary
+
+
+def build_wireshare(corner_names, sample=False):
+    pairs = SAMPLE_DRIVERS if sample else tuple((driver, edge) for driver in DRIVERS for edge in EDGES)
+    layers = SAMPLE_LAYERS if sample else LAYERS
+    return [run_corner(corner_name, pairs, layers, every_net=not sample) for corner_name in corner_names]
+
+
+def shown_share(found):
+    if found["value"] is None:
+        return f"< {found['resolution']:.2g}"
+    return f"{100 * found['value']:.3g} %"
+
+
+def format_summary(summary):
+    lines = [f"{summary['corner']}: middle slew {summary['slew'] * 1e12:.4g} ps, shares at sink snk1"]
+    for key, record in sorted(summary["records"].items()):
+        row = record["sinks"]["snk1"]
+        wire = row["wire_delay"]
+        wire_text = f"{wire['value'] * 1e12:.4g} ps" if wire["value"] is not None else f"< {wire['resolution']:.2g} s"
+        lines.append(f"  {key}: stage {row['dfull'] * 1e12:.5g} ps, wire delay {wire_text}, wire share "
+                     f"{shown_share(row['wire_share'])}, resistive {shown_share(row['resistive_share'])}")
+    for title, crossings in (("direct", summary["crossings"]), ("driver model", summary["model_crossings"])):
+        for key, found in sorted(crossings.items()):
+            if "left_out" in found:
+                lines.append(f"  {title} {key}: {found['left_out'][:100]}")
+                continue
+            lines.append(f"  {title} {key}: resistive share past {100 * RESISTIVE_LIMIT:g} % at "
+                         f"{describe_crossing(found['resistive'])}; wire share past {100 * WIRE_LIMIT:g} % at "
+                         f"{describe_crossing(found['wire'])}")
+    return "\n".join(lines)
+
+
+def resistive_figure(summaries, path):
+    """Resistive share at the far sink against length, one curve per supply and driver, the larger of both input
+    edges. An open marker is a share below its resolution, drawn at the resolution."""
+    import matplotlib
+
+    matplotlib.use("Agg")
+    from matplotlib import pyplot
+
+    figure, axes = pyplot.subplots(1, 2, figsize=(8, 3.2), sharey=True)
+    for axis, layer in zip(axes, LAYERS):
+        for summary in summaries:
+            lengths = summary["lengths"].get(layer)
+            if not lengths:
+                continue
+            for driver in DRIVERS:
+                points = []
+                for length in lengths:
+                    values = [record["sinks"]["snk1"]["resistive_share"] for key, record in summary["records"].items()
+                              if key.startswith(f"{driver}/") and key.endswith(f"/{layer}_{length}_fo1")]
+                    if values:
+                        bound = max(found["value"] if found["value"] is not None else found["resolution"]
+                                    for found in values)
+                        points.append((length, 100 * bound, all(found["value"] is None for found in values)))
+                if not points:
+                    continue
+                line, = axis.plot([length for length, _, _ in points], [value for _, value, _ in points],
+                                  label=f"{driver} {summary['corner'][-4:]}")
+                for length, value, below in points:
+                    axis.plot(length, value, marker="o", color=line.get_color(),
+                              markerfacecolor="none" if below else line.get_color())
+        axis.axhline(100 * RESISTIVE_LIMIT, color="grey", linestyle="--", linewidth=0.8)
+        axis.set_xscale("log")
+        axis.set_yscale("log")
+        axis.set_xlabel(f"{layer} trunk length (um)")
+        axis.grid(True, which="both", linewidth=0.3)
+    axes[0].set_ylabel("resistive share (%)")
+    axes[-1].legend(fontsize=7)
+    figure.tight_layout()
+    Path(path).parent.mkdir(parents=True, exist_ok=True)
+    figure.savefig(path, dpi=72)
+    pyplot.close(figure)
+    return Path(path)

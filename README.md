@@ -6,7 +6,7 @@ The design is described in `doc/design.rst`. Open items are listed in `signoff/p
 
 ## Set-up on a fresh machine
 
-The main job is `ulv-netdelay run` with the default configuration. It extracts the six cells, derives the supplies, characterises every cell at every corner, writes the libraries to `build/lib/`, draws, extracts and reduces the test nets to SPEF in `build/spef/`, and writes `doc/supplies.rst` and `doc/nets.rst` again:
+The main job is `ulv-netdelay run` with the default configuration. It extracts the six cells, derives the supplies, characterises every cell at every corner, writes the libraries to `build/lib/`, draws, extracts and reduces the test nets to SPEF in `build/spef/`, plays back the driver models, measures the wire share of every stage, and writes `doc/supplies.rst`, `doc/nets.rst`, `doc/wireshare.rst` and `doc/resistive_share.png` again:
 
     python3 -m venv .venv && .venv/bin/pip install -e . && .venv/bin/ulv-netdelay run
 
@@ -32,7 +32,7 @@ From a fresh clone with the install included, the main job took 25 min 5 s on tw
 
 A kit that is not found stops the step with one line that names `PDK_ROOT`, `PDK` and the path tried. Magic is started with `PDK_ROOT` and `PDK` set in its environment, because the kit's Magic start-up file looks for its technology file under `$PDK_ROOT`.
 
-Python packages are pinned in `pyproject.toml` (numpy, scipy, liberty-parser and pytest), all served by PyPI as named. Every package listed is imported by the package or its tests, and a package is added with the first step that imports it.
+Python packages are pinned in `pyproject.toml` (numpy, scipy, liberty-parser, matplotlib and pytest), all served by PyPI as named. Every package listed is imported by the package or its tests, and a package is added with the first step that imports it.
 
 | variable | default | sets |
 |---|---|---|
@@ -56,16 +56,17 @@ The sign-off is `signoff run signoff/ulv_netdelay.toml`. Only a last line of SIG
 | `ulv-netdelay study kit-corner [--corner NAME]` | direct runs against the kit's tables, `build/study/kit_corner.csv` |
 | `ulv-netdelay study states CELL PIN EDGE --slew PS --load FF [--corner NAME]` | every side state of a pin's arcs to that output edge at one point, slowest first, on standard output |
 | `ulv-netdelay study closest [--report FILE] [--count N]` | the sign-off's arcs items nearest their 5 % or 2 ps limit, from its `report.json` |
-| `ulv-netdelay nets` | the twelve test nets drawn and extracted again, `build/nets/drawn/` |
+| `ulv-netdelay nets` | the twelve test nets and the eight sweep trunks drawn and extracted again, `build/nets/drawn/` |
 | `ulv-netdelay reduce` | pi, Elmore and D2M of each net at each signed corner, `build/nets/reduced_CORNER.json`, and for each driver cell (`inv_2`, `buf_8`) `build/spef/DRIVER/NET.spef`, `NET.v` and `CORNER/NET_reduced.spef` |
-| `ulv-netdelay report` | `doc/supplies.rst` and `doc/nets.rst` from the last runs |
+| `ulv-netdelay report` | `doc/supplies.rst`, `doc/nets.rst` and `doc/wireshare.rst` from the last runs |
+| `ulv-netdelay wireshare [--corner NAME] [--sample]` | the wire and resistive share of every stage at the signed corners, `build/wireshare/CORNER.json`, `build/report/resistive_share.png`, `doc/resistive_share.png`, `doc/wireshare.rst`; `--sample` runs the fixed CI sample into `build/wireshare/sample/` |
 | `ulv-netdelay drivers [--corner NAME]` | every driver model fitted and played back at every held-out slew into every net, `build/drivers/CORNER.json` |
 | `ulv-netdelay check kitarcs`, `readers`, `drivingpoint`, `capacitance`, `disable`, `playback`, `stages`, `all` | the project's own checks, where a miss exits 1 |
 | `ulv-netdelay check stages [--corner NAME] [--calculator NAME]` | a table of OpenSTA's arrival at every sink of every SPEF file against a direct ngspice run of the same stage, `build/nets/CORNER/NET.spice`. It is an accuracy gate with a limit of 10 % at every sink and edge. |
 | `ulv-netdelay bench [--corner NAME]` | `build/bench/bench.json`, from an empty cache |
 | `ulv-netdelay run [--signed] [--no-sweep] [CELL ...]` | every step but the study, the checks and the bench |
 
-`ulv-netdelay run` characterises every corner, including a corner that `signoff/pending` leaves out, whose library is written to `build/study/` for study and not to `build/lib/`. With `--signed` only the corners that `signoff/pending` does not leave out are characterised. `run` also plays back every driver model at the signed corners (`ulv-netdelay drivers`), which `--no-sweep` leaves out. The sweep stops on an arc that misses 5 % or 2 ps anywhere unless `signoff/pending` leaves that arc out, and it does not play a cell into a net whose load is past the cell's `max_capacitance`. `check drivingpoint` and `check stages` judge the same signed corners unless `--corner` is given. `check stages --calculator arnoldi` or `dmp_ceff_two_pole` prints the same table for that OpenSTA delay calculator and is never judged. `run` regenerates `doc/supplies.rst` and `doc/nets.rst`, which are committed.
+`ulv-netdelay run` characterises every corner, including a corner that `signoff/pending` leaves out, whose library is written to `build/study/` for study and not to `build/lib/`. With `--signed` only the corners that `signoff/pending` does not leave out are characterised. `run` also plays back every driver model at the signed corners (`ulv-netdelay drivers`), which `--no-sweep` leaves out, and measures the wire share of every stage (`ulv-netdelay wireshare`), of which `--no-sweep` runs only the fixed sample. The sweep stops on an arc that misses 5 % or 2 ps anywhere unless `signoff/pending` leaves that arc out, and it does not play a cell into a net whose load is past the cell's `max_capacitance`. `check drivingpoint` and `check stages` judge the same signed corners unless `--corner` is given. `check stages --calculator arnoldi` or `dmp_ceff_two_pole` prints the same table for that OpenSTA delay calculator and is never judged. `run` regenerates `doc/supplies.rst`, `doc/nets.rst`, `doc/wireshare.rst` and `doc/resistive_share.png`, which are committed; `run --no-sweep` leaves the last two as they are.
 
 `characterise` prints for each corner the library written, or the reason that the corner is left out and where its study copy went. It also names each cell left out of the library with its reason and each cell that has no stored result at that corner yet. It exits 0 when every cell asked for was characterised. `nets` and `reduce` print a line on standard error as each set of nets is drawn, extracted or reduced, with the number of nets and the time taken. `run` ends with a short list of the libraries, summaries, SPEF files, netlists and documents written, and of each corner, cell and SPEF form that `signoff/pending` leaves out, with the head of its reason.
 
