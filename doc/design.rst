@@ -172,24 +172,34 @@ A deck begins with its title, the model header and an ``.include`` of the cell n
 
 ``VPWR`` and ``VPB`` are tied to the supply source, and ``VGND`` and ``VNB`` to ground. Every input is driven by a PWL source. Each point in the ``.control`` block sets the pin under test to its ramp and every other input to its side-state level with ``alter``, alters the load, runs its analysis, prints one line ``ulv KEY values`` and then drops its plot with ``destroy all``. Without that last step the plots pile up: ``a222oi_1`` at the nominal corner took 499 s of CPU time without it and 239 s with it. A deck therefore pays one process start and one model parse for all its points.
 
-The runner writes each deck to ``build/decks/`` under the first 16 digits of its key, with its log beside it. It runs ``ngspice -b`` in a run folder per worker (``build/run/workerPID``), whose ``.spiceinit`` holds ``set num_threads=1``, with ``OMP_NUM_THREADS=1``. ``ULV_JOBS`` worker processes run decks side by side. A run fails, naming the deck, when ngspice exits with an error, when a line of the log matches one of the patterns below, when a result line is repeated, empty, unparsed or not finite, or when an expected result is missing. Nothing is defaulted, and nothing from a failed run is cached.
+The runner writes each deck to ``build/decks/`` under the first 16 digits of its key, with its log beside it. It runs ``ngspice -b`` in a run folder per worker (``build/run/workerPID``), whose ``.spiceinit`` holds ``set num_threads=1``, with ``OMP_NUM_THREADS=1``. ``ULV_JOBS`` worker processes run decks side by side, and a value that is not a positive whole number stops the step with an error that names the variable.
 
-.. list-table:: Log lines that fail a run
+Every line of an ngspice log must be a result line (``ulv KEY ...``) or one of the known messages below. Any other line fails the run, naming the deck and quoting the line, so a message that ngspice prints and then carries on from (``unsupported integration method`` for a misspelt ``method=``, which falls back to the default method and exits 0) is never taken as a good run. A run also fails when ngspice exits with an error, quoting the first line of its log that is not a known message, when a result line is repeated, empty, unparsed or not finite, or when an expected result is missing. Nothing is defaulted, and nothing from a failed run is cached. ``tests/test_runner.py`` feeds each known message, and sets every option that the deck templates use to a probe value that must show in ngspice's own option listing, because ngspice takes an unknown option (``.option bogusopt=1``) without a word.
+
+.. list-table:: Known messages of an ngspice log
    :header-rows: 1
-   :widths: 40 60
+   :widths: 45 55
 
-   * - pattern
-     - typical cause
-   * - a line that begins with ``error``, ``fatal`` or ``warning``
-     - any complaint of ngspice, including a model parameter that it drops
-   * - ``ignored``, ``not a valid``
-     - an option, parameter or instance that ngspice skips
-   * - ``failed!``, ``no such vector``, ``no such variable``
-     - a measurement that found no crossing
-   * - ``singular matrix``, ``timestep too small``
-     - a run that did not converge
-   * - ``unknown model``, ``unknown subckt``, ``unknown device``, ``could not find``
-     - a missing model or netlist
+   * - line
+     - why it is harmless
+   * - ``Circuit: TITLE``
+     - the deck's title echoed
+   * - ``Doing analysis at TEMP = ... and TNOM = ...``, ``Using SPARSE 1.3 as Direct Linear Solver``
+     - the temperatures and the default matrix solver of an analysis
+   * - ``Initial Transient Solution``, its rules, ``Node Voltage`` and one ``NODE VALUE`` line a node or branch
+     - the operating point printed before each transient
+   * - ``No. of Data Rows : N``, ``Reference value : T``
+     - the points a transient kept, and its progress
+   * - ``NAME = VALUE`` with ``targ=``, ``trig=``, ``from=`` or ``to=``
+     - a measurement that succeeded; a failed one prints ``failed``
+   * - ``Note: Simulation executed from .control section``, ``Note: No compatibility mode selected!``
+     - the run ends as the deck asks; the kit's models need no compatibility mode
+
+A netlist that a deck includes from the project (a cell, a net, or a stand-in of the tests) is read before the deck runs, while its key is made. It may hold comments, ``.subckt`` and ``.ends``, element lines and, inside a subcircuit, ``.model`` and ``.param``. A control block, a ``shell`` or ``.exec`` line, or any other line is refused with the file and line, so an included file cannot run a command or change the deck. The kit's files are trusted and not read this way.
+
+An unreadable cache entry is named on standard error, moved aside as ``KEY.unreadable``, and its deck is run again. Stored cell results, libraries, summaries and SPEF files are written under a temporary name and renamed into place. A stored cell result carries a digest of its inputs: the cell's netlist, the kit's model section, the ngspice version, the deck templates, and ``characterise.py``, ``arcs.py`` and ``table.py``. ``ulv-netdelay liberty`` and every library write refuse a stored result that cannot be read or whose inputs have changed, naming the cell and corner, and never build a library from it.
+
+SIGINT or SIGTERM to a step kills its worker processes at once, and their ngspice runs with them (each worker and each ngspice run asks the kernel for ``SIGKILL`` when its parent ends, so neither outlives a killed parent). The step then prints one line with the signal, the count of decks stored in the cache since it started and the cell results it stored, and exits with 128 plus the signal number, without a traceback. What was stored is complete, so a rerun continues from it and gives the same library text as a run that was never interrupted.
 
 .. list-table:: Numerics
    :header-rows: 1

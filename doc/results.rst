@@ -106,7 +106,7 @@ The ``ebufn_4`` disabled-output capacitance at ``tt_025C_1v80`` is 9.73 fF with 
 Sign-off
 --------
 
-.. list-table:: Sign-off on the libraries of CI at commit ``cd426f0`` (``signoff run signoff/ulv_netdelay.toml``, SIGNOFF OPEN)
+.. list-table:: Sign-off on the libraries of CI at commit ``addef06`` (``signoff run signoff/ulv_netdelay.toml``, SIGNOFF OPEN)
    :header-rows: 1
 
    * - check
@@ -114,28 +114,108 @@ Sign-off
    * - reference
      - kit median 6.79 % at ``tt_025C_1v80``
    * - arcs
-     - 468 of 468 items passed at the three signed-off corners. Pin capacitance is declared as differing and is not compared (see the design, Sign-off), so 46 capacitance items of the earlier runs are gone.
+     - 488 of 488 items passed at the three signed-off corners, ``ebufn_4`` at ``tt_025C_0v82`` among them. Pin capacitance is declared as differing and is not compared (see the design, Sign-off).
    * - logic, liberty, rebuilt
-     - passed, but for the two left-out items below
+     - passed, but for the left-out corner below
    * - faults
      - 6 of 6 caught
    * - open
-     - ``ss_n40C_1v28`` and ``ebufn_4`` at ``tt_025C_0v82``, both left out and listed in ``signoff/pending``
+     - ``ss_n40C_1v28``, left out and listed in ``signoff/pending``
 
-In the sign-off of commit ``fa07f6e``, the largest excess of a delay table over the slowest side state that the sign-off simulated was +4.9 % at
-``tt_025C_1v80`` (``ebufn_4`` TE_B to Z enable rise between grid points, 62.4 ps against 59.5 ps), +4.6 % at
-``tt_025C_0v82`` (``a222oi_1`` C1 to Y rise) and +4.4 % at ``tt_025C_0v49`` (``a222oi_1`` A2 to Y rise). All
-three lie close to the 5 % limit. The ``a222oi_1`` figures are rising edges of its three-high pull-up stack at a
-low supply.
+Enable arcs
+~~~~~~~~~~~
 
-``ebufn_4`` is left out of the ``tt_025C_0v82`` library because the sign-off found its TE_B to Z enable rise
-slew 8.9 % short (9911 ps against 10870 ps at a 67.2 ns input slew and 7.8 fF). The enable decks start Z from a
-DC operating point with ``.ic`` and hold it at the rail until the edge, while the sign-off drives and
-disables the output, pulls it to the rail and then lets it float before the edge. A floating output leaks
-towards the other rail, so the sign-off's edge starts with a head start that grows with the input slew and
-falls with the supply. A run of the nominal enable point with a 10 GOhm pull in place of ``.ic`` gave 57.3 ps
-against 62.5 ps held, which shows the size of the effect. The enable delays therefore run 2 to 5 % slow
-against the sign-off.
+The enable points start from the state that a disable leaves (see the design, Three-state cell). The
+sign-off's enable items of ``ebufn_4``, eight at each corner, moved as follows, each figure the item furthest
+toward the 5 % limit as ``ulv-netdelay study closest`` measures it (a delay against the slowest side state,
+a slew against the range of the states).
+
+.. list-table:: Worst ``ebufn_4`` enable item of the sign-off
+   :header-rows: 1
+
+   * - corner
+     - ``.ic`` start (CI at ``34d516b``)
+     - released start (CI at ``addef06``)
+   * - ``tt_025C_1v80``
+     - +4.72 % (delay, rise, between points, 60.98 ps against 58.23 ps)
+     - -0.49 % (delay, fall, between points, 559.9 ps against 562.6 ps)
+   * - ``tt_025C_0v82``
+     - not in the library; the run of ``fa07f6e`` put the rise slew 8.9 % short (9911 ps against 10870 ps)
+     - -1.09 % (slew, fall, 1292 ps against 1306 ps)
+   * - ``tt_025C_0v49``
+     - +2.86 % (delay, rise, 1.623 us against 1.578 us)
+     - -0.53 % (delay, fall, 4.091 us against 4.113 us)
+
+At the point of the old 0.82 V miss (67.2 ns, 7.8 fF) the new table gives a rise slew of 10746 ps against the
+sign-off's 10870 ps, -1.1 %, so ``ebufn_4`` is back in that library and its pending row is gone. Both edges of
+both arcs into ``met2_200`` and ``met2_2000`` nets passed playback there, the worst -0.05 %.
+
+Disable arcs
+~~~~~~~~~~~~
+
+``ulv-netdelay check disable`` on the build of commit ``addef06`` compared each disable table at the largest
+slew of its corner with ``Z`` released against a resistor to the opposite rail. The holding-current definition
+and the pulled release agree within the 20 % limit on both edges at every corner.
+
+.. list-table:: Disable delay at the largest slew, table against the pulled release
+   :header-rows: 1
+
+   * - corner
+     - slew
+     - ``cell_rise`` (from 0)
+     - ``cell_fall`` (from 1)
+   * - ``tt_025C_1v80``
+     - 1.5 ns
+     - 79.35 ps against 85.62 ps (-7.3 %)
+     - -373.9 ps against -378.8 ps (+1.3 %)
+   * - ``tt_025C_0v82``
+     - 76.9 ns
+     - 24.89 ns against 23.63 ns (+5.3 %)
+     - -52.12 ns against -55.57 ns (+6.2 %)
+   * - ``tt_025C_0v49``
+     - 23.4 us
+     - 5.532 us against 4.665 us (+18.6 %)
+     - -15.85 us against -16.89 us (+6.1 %)
+
+The rising edge at 0.49 V comes closest to the limit. There the pull-down holds ``Z`` at 49 mV, about two
+thermal voltages, where the driver's current is no longer proportional to its drain voltage, so the two
+definitions part further than at the higher supplies. Against the kit's own disable tables at the nominal
+corner, ``kitarcs`` gives medians of 26.5 % for ``cell_rise`` and 213.9 % for ``cell_fall`` (not judged).
+
+Items closest to the limit
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``ulv-netdelay study closest`` on the sign-off of ``addef06`` names these three items, and ``ulv-netdelay study
+states`` ran every side state of each at the item's own point.
+
+.. list-table:: The three sign-off items closest to the limit
+   :header-rows: 1
+
+   * - item
+     - point
+     - sign-off's states
+     - slowest state of the project
+   * - ``a222oi_1`` C2 to Y rise delay, ``tt_025C_1v80``, +4.60 %
+     - grid point, 1005 ps, 9.571 fF
+     - 4 of 9, 624.3 to 765.4 ps
+     - ``A1&!A2&B1&!B2&C1``, 801 ps, table 800.6 ps
+   * - ``a222oi_1`` A1 to Y fall delay, ``tt_025C_1v80``, +3.89 %
+     - grid point, 27.28 ps, 6.617 fF
+     - 4 of 9, 87.19 to 97.22 ps
+     - ``A2&!B1&!B2&!C1&!C2``, 100.9 ps, table 101.0 ps
+   * - ``a222oi_1`` C2 to Y rise slew, ``tt_025C_0v49``, +3.37 %
+     - between points, 13.35 us, 6.165 fF
+     - 4 of 9, 9.156 to 11.18 us
+     - ``A1&!A2&B1&!B2&C1``, slew 11.55 us, table 11.56 us
+
+The cause is the same for all three. The sign-off samples four of the nine side states of a wide cell, and here
+its sample leaves out the project's slowest state, so the table, which holds that state, lies above every state
+that the sign-off ran. The project's own runs of the sign-off's states match the sign-off's figures (765.3 ps
+against 765.4 ps, 97.06 ps against 97.22 ps, 87.04 ps against 87.19 ps, 9.146 us against 9.156 us, within
+0.2 %), so the two decks measure the same state alike. The table is right to hold the slowest state, which is
+the bound that a library without ``when`` conditions must give, and no target was changed. The three items
+closest to the limit in the sign-off of ``fa07f6e`` (``ebufn_4`` enable rise at +4.9 %, ``a222oi_1`` C1 rise at
++4.6 % and A2 rise at +4.4 %) came from the ``.ic`` start and from the same sampling, and the first is gone.
 
 Kit corner
 ----------
@@ -583,6 +663,11 @@ them at the two low supplies. The figures are the worst over delay and slew.
      - +2.95 % (the same point)
      - -2.46 % (``inv_2``, ``met1_2000_fo3``)
 
+With the enable points started from a released output, ``ulv-netdelay drivers --corner tt_025C_0v82`` on the
+build of the working tree of commit ``addef06`` kept all 34 arcs of the corner, ``ebufn_4`` now among them, over
+16704 figures. The worst was unchanged, -3.30 % (``buf_8`` fall slew, ``met2_2000_fo3``), and the worst of
+``ebufn_4`` was +1.39 % (``TE_B`` enable rise, pin slew, ``met1_20_fo1``).
+
 The eight arcs left out at ``tt_025C_1v80`` are both arcs of ``inv_2``, ``buf_8`` and ``ebufn_4`` (``A`` and
 the ``TE_B`` enable), and each misses only on the 2 mm nets, where the wire's resistance (1.4 kOhm in the pi)
 is as large as the driver's. There the single ramp behind ``Rd`` puts the pin's slew up to 35 % long
@@ -603,6 +688,75 @@ delay is a small share of the stage. They gate nothing.
 ``ulv-netdelay check playback`` ran its fixed set (``inv_2`` and ``buf_8`` into every net, the other cells
 into the medium and long met2 nets, the lowest and the highest held-out slew) on the same build and passed,
 with 2352 figures and the worst -3.27 % (``buf_8`` fall, ``met2_2000_fo3`` at ``tt_025C_0v82``).
+
+Wire share
+----------
+
+``ulv-netdelay wireshare`` runs every stage of the design (twenty nets, ``inv_2`` and ``buf_8``, both input
+edges, the middle slew of each index) at the three signed corners. Its first full run took 2 min 34 s on six
+cores, on the working tree that became commit ``e5bac39``, with only the CI sample's stages in the cache, and a
+run at ``e5bac39`` gave the same files. The tables per net and supply are in ``wireshare.rst``, and
+``resistive_share.png`` plots the resistive share of the fan-out-1 trunks against length. The input edges below
+are those of the driver's input.
+
+.. list-table:: Length of a fan-out-1 trunk at which a share passes its limit (met1 / met2, um)
+   :header-rows: 1
+   :widths: 14 22 32 32
+
+   * - supply
+     - driver, input
+     - resistive share past 5 %
+     - wire share past 50 %
+   * - 1.8 V
+     - ``inv_2`` rise
+     - 524 / 531
+     - 162 / 176
+   * - 1.8 V
+     - ``inv_2`` fall
+     - 741 / 749
+     - 250 / 270
+   * - 1.8 V
+     - ``buf_8`` rise
+     - 441 / 459
+     - 916 / 983
+   * - 1.8 V
+     - ``buf_8`` fall
+     - 520 / 530
+     - 1533 / 1612
+   * - 0.82 V
+     - ``inv_2`` rise, fall
+     - beyond 2000 (largest 1.5 % at 2 mm)
+     - 1084 / 1175, 157 / 170
+   * - 0.82 V
+     - ``buf_8`` rise, fall
+     - beyond 2000
+     - 622 / 675, beyond 2000
+   * - 0.49 V
+     - ``inv_2`` rise, fall
+     - beyond 2000 (at most 0.004 % at 2 mm)
+     - 893 / 974, 184 / 200
+   * - 0.49 V
+     - ``buf_8`` rise, fall
+     - beyond 2000
+     - 814 / 885, beyond 2000
+
+At 1.8 V the wire's resistance starts to count at about half a millimetre: the resistive share passes 5 %
+between the 200 um and 1000 um trunks on both layers, earliest for ``buf_8`` with a rising input (441 um on
+met1). At 0.82 V the resistance never reaches 5 % on the drawn nets, the largest being 1.5 % (``inv_2``,
+rising input, 2 mm met2), and the wire counts through its capacitance alone. At 0.49 V the resistance is
+lost in the stage delay: at most 0.004 % on the 2 mm trunks, and below the 1e-5 resolution on most trunks of
+500 um and less, while the capacitance of a trunk of about 200 um already takes half the delay of ``inv_2`` with a
+falling input. The direct wire delay of a 2 mm met2 trunk, from the driver pin to the sink, is 195 ps at both
+low supplies and 169 ps to 214 ps at 1.8 V, against stage delays of 3.2 us to 18 us at 0.49 V.
+
+The driver models give no figures at 1.8 V, where the four ``inv_2`` and ``buf_8`` arcs are left out of the
+driver models, nor for ``inv_2`` with a rising input at 0.82 V, where the fit at the middle slew into the 2 mm
+nets fails (a step behind the drive resistance is already slower than the table's slew). Where they exist,
+they agree that the resistive share stays below 5 % up to 2 mm, but they put the wire-share crossings 1.5 to 2
+times further out (``inv_2`` falling input at 0.49 V: 347 / 376 um against 184 / 200 um). The source is fitted
+at the full net's effective capacitance, and its ramp does not speed up when the same source drives the pins
+alone, so the model overstates Dpins and understates the wire share. The fast model answers whether
+resistance matters, but not how much of the delay the wire's capacitance takes.
 
 Cost
 ----

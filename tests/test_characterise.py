@@ -141,7 +141,9 @@ def test_one_cell_writes_the_library_from_every_stored_cell(tmp_path, monkeypatc
     monkeypatch.setattr(Characteriser, "characterise", characterised)
     stored = characterise._stored(CORNER, "inv_2")
     stored.parent.mkdir(parents=True)
-    stored.write_bytes(pickle.dumps(inverter()))
+    earlier = inverter()
+    earlier.inputs = characterise.inputs_digest("inv_2", CORNER)
+    stored.write_bytes(pickle.dumps(earlier))
 
     _, summary = characterise.characterise_corner(CORNER, ("nand3_1",))
     library = tmp_path / "build" / "lib" / f"ulv_netdelay_{CORNER}.lib"

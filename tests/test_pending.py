@@ -1,5 +1,6 @@
 import pickle
 import re
+from pathlib import Path
 
 import pytest
 from liberty.parser import parse_liberty
@@ -69,6 +70,7 @@ def project(tmp_path, monkeypatch):
     monkeypatch.setattr(characterise, "corner", lambda name: NOMINAL)
     (tmp_path / "signoff").mkdir()
     for cell, result in (("inv_2", inverter()), ("buf_8", stand_in("buf_8"))):
+        result.inputs = characterise.inputs_digest(cell, CORNER)
         path = characterise._stored(CORNER, cell)
         path.parent.mkdir(parents=True, exist_ok=True)
         path.write_bytes(pickle.dumps(result))
@@ -126,3 +128,42 @@ def test_library_is_not_written_over_a_garbled_list(project, tmp_path):
     with pytest.raises(PendingError, match="signoff/pending:2: .*has no reason"):
         characterise.write_corner_library(CORNER)
     assert not (tmp_path / "build" / "lib" / f"ulv_netdelay_{CORNER}.lib").exists()
+
+
+def test_truncated_stored_result_is_refused_with_its_cell(project):
+    project()
+    path = characterise._stored(CORNER, "inv_2")
+    path.write_bytes(path.read_bytes()[:40])
+    with pytest.raises(ValueError, match=f"stored result of inv_2 at {CORNER} unreadable"):
+        characterise.write_corner_library(CORNER)
+
+
+def test_stale_stored_result_is_refused_with_its_cell(project):
+    project()
+    path = characterise._stored(CORNER, "buf_8")
+    result = pickle.loads(path.read_bytes())
+    result.inputs = "made from another netlist"
+    path.write_bytes(pickle.dumps(result))
+    with pytest.raises(ValueError, match=f"stored result of buf_8 at {CORNER} was made from other inputs"):
+        characterise.write_corner_library(CORNER)
+
+
+def test_edited_netlist_makes_the_stored_result_stale(project, monkeypatch, tmp_path):
+    import shutil
+
+    project()
+    folder = tmp_path / "cells"
+    shutil.copytree(Path(__file__).resolve().parent / "cases" / "cells", folder)
+    monkeypatch.setenv("ULV_CELL_NETLISTS", str(folder))
+    characterise.write_corner_library(CORNER)
+    netlist = folder / "sky130_fd_sc_hd__inv_2.spice"
+    netlist.write_text(netlist.read_text().replace("w=1 l=0.15", "w=1 l=0.18", 1))
+    with pytest.raises(ValueError, match=f"stored result of inv_2 at {CORNER} was made from other inputs"):
+        characterise.write_corner_library(CORNER)
+
+
+@pytest.mark.parametrize("row", ["build:adder", "build:adder   left out:", "build:adder   not built yet:  "])
+def test_row_without_a_reason_is_refused(tmp_path, row):
+    (tmp_path / "pending").write_text(f"{row}\n")
+    with pytest.raises(PendingError, match="has no reason"):
+        read_pending(tmp_path / "pending")

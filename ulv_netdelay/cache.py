@@ -4,6 +4,7 @@ import json
 import os
 import re
 import subprocess
+import sys
 from pathlib import Path
 
 INCLUDE = re.compile(r"^\s*\.(include|inc|lib)\s+(\S+)(\s+\S+)?\s*$", re.I)
@@ -11,6 +12,39 @@ INCLUDE = re.compile(r"^\s*\.(include|inc|lib)\s+(\S+)(\s+\S+)?\s*$", re.I)
 
 class CacheError(RuntimeError):
     pass
+
+
+class NetlistError(CacheError):
+    pass
+
+
+# the dot commands that a project netlist may hold inside a subcircuit
+SUBCIRCUIT_COMMANDS = (".model", ".param")
+
+
+def check_netlist(path, text):
+    """A project netlist that a deck includes holds subcircuits only: comments, .subckt, its elements, .model and
+    .param lines and .ends. A control block, a shell or exec line, or any other line is refused, so an included
+    file cannot run commands or change the deck."""
+    inside = None
+    for number, line in enumerate(text.splitlines(), 1):
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        first = words[0].lower()
+        if first == ".subckt" and inside is None and len(words) >= 2:
+            inside = number
+        elif first == ".ends" and inside is not None:
+            inside = None
+        elif inside is not None and (first.startswith("+") or first in SUBCIRCUIT_COMMANDS
+                                     or (first[0].isalpha() and first not in ("shell", "exec"))):
+            continue
+        else:
+            where = "inside" if inside is not None else "outside"
+            raise NetlistError(f"{path} line {number}: {line.strip()!r} is not part of a subcircuit definition "
+                               f"({where} .subckt)")
+    if inside is not None:
+        raise NetlistError(f"{path} line {inside}: .subckt is never closed by .ends")
 
 
 @functools.lru_cache(maxsize=1)
@@ -37,14 +71,16 @@ def _file_digest(path, stack=()):
     return _digest(path, stack)
 
 
-def _digest(path, stack):
-    return hashlib.sha256(_expand(Path(path).read_text(errors="replace"),
-                                  Path(path).parent, stack + (path,)).encode()).hexdigest()
+def _digest(path, stack, project=True):
+    text = Path(path).read_text(errors="replace")
+    if project:
+        check_netlist(path, text)
+    return hashlib.sha256(_expand(text, Path(path).parent, stack + (path,)).encode()).hexdigest()
 
 
 @functools.lru_cache(maxsize=None)
 def _kit_digest(path, stack):
-    return _digest(path, stack)
+    return _digest(path, stack, project=False)
 
 
 @functools.lru_cache(maxsize=1)
@@ -87,10 +123,24 @@ class Cache:
         return self.folder / key[:2] / f"{key}.json"
 
     def get(self, key):
+        """The stored results, or None. An entry that cannot be read is moved aside, so its deck runs again."""
         path = self._path(key)
         if not path.is_file():
             return None
-        return json.loads(path.read_text())
+        try:
+            value = json.loads(path.read_text())
+            if not isinstance(value, dict) or "_stats" not in value:
+                raise ValueError("not a result record")
+            return value
+        except (ValueError, UnicodeDecodeError) as error:
+            aside = path.with_suffix(".unreadable")
+            try:
+                path.replace(aside)
+            except FileNotFoundError:
+                pass
+            print(f"cache: {path} unreadable ({error}), moved to {aside.name} and run again", file=sys.stderr,
+                  flush=True)
+            return None
 
     def put(self, key, value):
         path = self._path(key)

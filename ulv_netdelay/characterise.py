@@ -9,7 +9,7 @@ from pathlib import Path
 
 from . import arcs as arcmod
 from . import kit
-from .runner import SimulationError, build_dir, fill, simulate_many
+from .runner import SimulationError, build_dir, fill, simulate_many, write_atomic
 from .table import geometric, lookup, midpoint
 
 CELLS = ("inv_2", "nand3_1", "a222oi_1", "mux2i_2", "ebufn_4", "buf_8")
@@ -363,6 +363,46 @@ class CellResult:
     between: list = field(default_factory=list)      # (arc key, quantity, slew, load, table, ngspice, miss)
     points_run: int = 0
     ngspice_s: float = 0.0                           # CPU of the decks run afresh, cache hits excluded
+    inputs: str = ""                                 # digest of what made it, see inputs_digest
+
+
+# the code that turns decks into tables; an edit to any of them makes the stored results stale
+MAKERS = ("characterise.py", "arcs.py", "table.py")
+
+
+def inputs_digest(cell, corner_name, section=None):
+    """Digest of what a stored cell result is made from: the cell's netlist, the kit's model section, the ngspice
+    version, the deck templates and the code that measures them."""
+    import hashlib
+
+    from .cache import ngspice_version
+    from .runner import DECKS
+
+    digest = hashlib.sha256()
+    digest.update(netlist_path(cell).read_bytes())
+    digest.update(kit.model_header(section or corner(corner_name).process).encode())
+    digest.update(ngspice_version().encode())
+    package = Path(__file__).parent
+    for path in sorted(DECKS.glob("*.sp")) + [package / name for name in MAKERS]:
+        digest.update(path.name.encode() + b"\0" + path.read_bytes())
+    return digest.hexdigest()
+
+
+def load_stored(corner_name, cell):
+    """A stored cell result, refused when it cannot be read or was made from other inputs than today's."""
+    path = _stored(corner_name, cell)
+    try:
+        result = pickle.loads(path.read_bytes())
+        if not isinstance(result, CellResult):
+            raise TypeError("not a stored cell result")
+    except Exception as error:
+        raise ValueError(f"stored result of {cell} at {corner_name} unreadable ({path}: {error}); run characterise "
+                         f"--corner {corner_name} {cell} again") from None
+    if result.inputs != inputs_digest(cell, corner_name):
+        raise ValueError(f"stored result of {cell} at {corner_name} was made from other inputs (its netlist, the "
+                         f"kit's models, ngspice or the characterisation code changed since); run characterise "
+                         f"--corner {corner_name} {cell} again")
+    return result
 
 
 def _key(prefix, slew, load):
@@ -745,13 +785,9 @@ def characterise_corner(corner_name, cells=CELLS):
 
     def one(cell):
         result = Characteriser(cell, corner_name, index["slews"], index["max_transition"]).characterise()
-        path = _stored(corner_name, cell)
-        path.parent.mkdir(parents=True, exist_ok=True)
-
+        result.inputs = inputs_digest(cell, corner_name)
         # written aside and renamed, so the liberty step never reads half a result
-        partial = path.with_suffix(".part")
-        partial.write_bytes(pickle.dumps(result))
-        partial.replace(path)
+        write_atomic(_stored(corner_name, cell), pickle.dumps(result))
         short = kit.cell_name(cell).removeprefix(kit.LIBRARY + "__")
         print(f"{corner_name}: {short} done, {2 * len(result.tables)} tables on a {len(result.slews)} x "
               f"{len(result.loads)} grid, {result.points_run} points run, {result.ngspice_s:.0f} s of ngspice CPU",
@@ -784,7 +820,7 @@ def write_corner_library(corner_name, index=None):
         if not path.is_file():
             missing.append(cell)
         elif cell not in cells_out:
-            results.append(pickle.loads(path.read_bytes()))
+            results.append(load_stored(corner_name, cell))
 
     if index is None:
         earlier = [path for path in (summary_path, other_summary) if path.is_file()]
@@ -810,6 +846,5 @@ def write_corner_library(corner_name, index=None):
             "output_capacitance": result.output_capacitance, "capacitance_state": result.capacitance_state,
         }
     if index is not None:
-        summary_path.parent.mkdir(parents=True, exist_ok=True)
-        summary_path.write_text(json.dumps(summary, indent=1))
+        write_atomic(summary_path, json.dumps(summary, indent=1))
     return results, summary

@@ -1,6 +1,8 @@
 import argparse
 import json
+import os
 import re
+import signal
 import sys
 import time
 from pathlib import Path
@@ -461,14 +463,58 @@ def main(argv=None):
     run.set_defaults(handler=cmd_run)
 
     arguments = parser.parse_args(argv)
+    started = time.time()
+    previous = {signum: signal.signal(signum, _interrupted) for signum in (signal.SIGINT, signal.SIGTERM)}
     try:
         arguments.handler(arguments)
+    except Interrupted as interrupt:
+        _stop_now(arguments.step, interrupt.signum, started)
     except SystemExit as stop:
         return stop.code
     except Exception as error:
         print(f"ulv-netdelay {arguments.step}: {error}", file=sys.stderr)
         return 1
+    finally:
+        for signum, handler in previous.items():
+            signal.signal(signum, handler)
     return 0
+
+
+class Interrupted(BaseException):
+    def __init__(self, signum):
+        super().__init__(signum)
+        self.signum = signum
+
+
+def _interrupted(signum, frame):
+    from .runner import stop_pool
+
+    # the workers die first, so no deck starts after the signal; their ngspice runs die with them
+    signal.signal(signal.SIGINT, signal.SIG_IGN)
+    signal.signal(signal.SIGTERM, signal.SIG_IGN)
+    stop_pool()
+    raise Interrupted(signum)
+
+
+def stored_since(started):
+    """Cache entries and stored cell results written since the run started."""
+    decks = sum(1 for path in (build_dir() / "cache").glob("*/*.json") if path.stat().st_mtime >= started)
+    cells = sorted(f"{path.parent.name}/{path.stem.removeprefix('sky130_fd_sc_hd__')}"
+                   for path in (build_dir() / "lib").glob("*/*.pickle") if path.stat().st_mtime >= started)
+    return decks, cells
+
+
+def _stop_now(step, signum, started):
+    """One line on what was finished and stored, then out at once: the pool's threads may still be waiting on
+    killed workers, and an ordinary exit would wait for them."""
+    try:
+        decks, cells = stored_since(started)
+        stored = f"{decks} decks stored in the cache, cell results stored: {' '.join(cells) or 'none'}"
+    except OSError as error:
+        stored = f"what was stored is unknown ({error})"
+    print(f"ulv-netdelay {step}: stopped by {signal.Signals(signum).name}; {stored}", file=sys.stderr, flush=True)
+    sys.stdout.flush()
+    os._exit(128 + signum)
 
 
 if __name__ == "__main__":

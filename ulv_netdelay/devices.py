@@ -3,7 +3,7 @@ import math
 from dataclasses import dataclass
 
 from . import kit
-from .runner import build_dir, fill, simulate_many
+from .runner import build_dir, fill, simulate_many, write_atomic
 
 WIDTH_UM = 1.0
 LENGTH_UM = 0.15
@@ -133,7 +133,5 @@ def derive_supplies():
         "margins": margins,
         "on_currents": currents,
     }
-    path = build_dir() / "supplies.json"
-    path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(json.dumps(report, indent=1))
+    write_atomic(build_dir() / "supplies.json", json.dumps(report, indent=1))
     return report

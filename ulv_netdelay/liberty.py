@@ -3,6 +3,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from . import characterise, kit
+from .runner import write_atomic
 
 EDGE_TABLES = {"rise": ("cell_rise", "rise_transition", "rise_power"),
                "fall": ("cell_fall", "fall_transition", "fall_power")}
@@ -98,6 +99,10 @@ def _drivers_part(key):
     return parts[4], "/".join([cell, *parts[1:4]])
 
 
+# a reason may open with one of these heads, but must say more than its head
+REASON_HEAD = re.compile(r"^\s*(left out|not built yet|tool)\s*:", re.I)
+
+
 def read_pending(path=PENDING):
     path = Path(path)
     if not path.is_file():
@@ -112,7 +117,7 @@ def read_pending(path=PENDING):
         if not words:
             continue
         key = words[0]
-        if len(words) < 2:
+        if len(words) < 2 or not REASON_HEAD.sub("", words[1]).strip():
             raise PendingError(f"{path}:{number}: {key} has no reason")
         if key in seen:
             raise PendingError(f"{path}:{number}: {key} is listed again (first on line {seen[key]})")
@@ -220,8 +225,7 @@ def write_library(path, corner, results, conv=None, comment=None):
     for result in results:
         text += _cell(result, conv)
     text += "}\n"
-    Path(path).parent.mkdir(parents=True, exist_ok=True)
-    Path(path).write_text(text)
+    write_atomic(path, text)
     return text
 
 

@@ -11,7 +11,7 @@ from .characterise import corner, corner_names
 from .liberty import left_out, library_name, read_capacitance
 from .netlayout import draw_nets, extract_nets, resistor_values
 from .rcnet import ReductionMiss, is_ground, read_net
-from .runner import build_dir
+from .runner import build_dir, write_atomic
 from .spef import write_spef, write_verilog
 
 DRIVERS = ("inv_2", "buf_8")
@@ -150,7 +150,7 @@ def reduce_nets(nets=NETS, corners=None):
         reason = left.spef.get((corner_name, "reduced"))
         summary = _corner_summary(corner_name, netlists, wire, reason is None)
         summary["reduced_left_out"] = reason
-        (build_dir() / "nets" / f"reduced_{corner_name}.json").write_text(json.dumps(summary, indent=1))
+        write_atomic(build_dir() / "nets" / f"reduced_{corner_name}.json", json.dumps(summary, indent=1))
         summaries[corner_name] = summary
         written = "reduced files left out (signoff/pending)" if reason else f"{len(summary['misses'])} misses"
         progress("reduce", len(summary["nets"]), f"reduced at {corner_name}, {written},", started)
@@ -199,10 +199,7 @@ def full_subcircuit(path, values, folder):
         if words and words[0] in values:
             line = f"R{words[0]} {words[1]} {words[2]} {values[words[0]]:.6g}"
         lines.append(line)
-    target = Path(folder) / Path(path).name
-    target.parent.mkdir(parents=True, exist_ok=True)
-    target.write_text("\n".join(lines) + "\n")
-    return target
+    return write_atomic(Path(folder) / Path(path).name, "\n".join(lines) + "\n")
 
 
 def port_nodes(netlist, pin):

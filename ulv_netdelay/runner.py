@@ -1,7 +1,9 @@
+import ctypes
 import math
 import os
 import re
 import resource
+import signal
 import subprocess
 import threading
 import time
@@ -14,8 +16,31 @@ DECKS = Path(__file__).parent / "decks"
 SPICEINIT = "set num_threads=1\n"
 RESULT = re.compile(r"^ulv\s+(\S+)\s+(.*)$")
 ROWS = re.compile(r"^No\. of Data Rows\s*:\s*(\d+)", re.M)
-ERROR = re.compile(r"^\s*(error|fatal|warning)\b|\bfailed!|no such (variable|vector)|singular matrix|"
-                   r"timestep too small|not a valid|ignored|unknown (model|subckt|device)|could not find", re.I)
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+
+# every line of an ngspice log is a result line or one of these, or the run fails
+BENIGN = (
+    (r"^\s*$", "blank", ""),
+    (r"^Circuit: .*$", "the deck's title echoed", "Circuit: * inv_2 A rise"),
+    (rf"^Doing analysis at TEMP = {NUMBER} and TNOM = {NUMBER}$", "the temperatures of an analysis",
+     "Doing analysis at TEMP = 25.000000 and TNOM = 27.000000"),
+    (r"^Using SPARSE 1\.3 as Direct Linear Solver$", "the matrix solver, the default one",
+     "Using SPARSE 1.3 as Direct Linear Solver"),
+    (r"^Initial Transient Solution$", "heading of the operating point before a transient",
+     "Initial Transient Solution"),
+    (r"^-+(\s+-+)?$", "rules under that heading", "----                                   -------"),
+    (r"^Node\s+Voltage$", "column names under that heading", "Node                                   Voltage"),
+    (rf"^\S+\s+{NUMBER}$", "one node or branch of that operating point", "vpwr#branch              -7.59156e-05"),
+    (r"^No\. of Data Rows : \d+$", "the points a transient kept", "No. of Data Rows : 312"),
+    (rf"^\s*Reference value :\s+{NUMBER}$", "progress of a long transient", " Reference value :  2.25256e-10"),
+    (rf"^\s*\w+\s*=\s*{NUMBER}(\s+(targ|trig|from|to)=\s*{NUMBER})*\s*$", "a measurement that succeeded",
+     "delay               =  7.344779e-10 targ=  1.234478e-09 trig=  5.000000e-10"),
+    (r"^Note: Simulation executed from \.control section\s*$", "the run ends as the deck asks",
+     "Note: Simulation executed from .control section "),
+    (r"^Note: No compatibility mode selected!$", "the kit's models need no compatibility mode",
+     "Note: No compatibility mode selected!"),
+)
+BENIGN_LINES = [re.compile(pattern) for pattern, _, _ in BENIGN]
 
 
 class SimulationError(RuntimeError):
@@ -27,7 +52,29 @@ def build_dir():
 
 
 def jobs():
-    return int(os.environ.get("ULV_JOBS", len(os.sched_getaffinity(0))))
+    text = os.environ.get("ULV_JOBS")
+    if text is None:
+        return len(os.sched_getaffinity(0))
+    try:
+        count = int(text)
+    except ValueError:
+        count = 0
+    if count < 1:
+        raise ValueError(f"ULV_JOBS must be a positive whole number, not {text!r}")
+    return count
+
+
+def write_atomic(path, data):
+    """Write a file under a temporary name and rename it into place, so no reader sees half of it."""
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    partial = path.with_name(f".{path.name}.{os.getpid()}.part")
+    if isinstance(data, bytes):
+        partial.write_bytes(data)
+    else:
+        partial.write_text(data)
+    partial.replace(path)
+    return path
 
 
 def template(file_name):
@@ -38,14 +85,22 @@ def fill(file_name, **values):
     return template(file_name).format(**values)
 
 
+def first_unknown(log):
+    """The first line of a log that is neither a result line nor a known benign message, or None."""
+    for line in log.splitlines():
+        if not RESULT.match(line) and not any(pattern.match(line) for pattern in BENIGN_LINES):
+            return line
+    return None
+
+
 def parse_results(log, deck_path):
-    """Result lines 'ulv KEY v1 v2 ...' as numbers; anything doubtful raises."""
+    """Result lines 'ulv KEY v1 v2 ...' as numbers; any other line that is not a known benign message raises."""
     results = {}
     for line in log.splitlines():
-        if ERROR.search(line):
-            raise SimulationError(f"{deck_path}: ngspice reported: {line.strip()}")
         match = RESULT.match(line)
         if not match:
+            if not any(pattern.match(line) for pattern in BENIGN_LINES):
+                raise SimulationError(f"{deck_path}: ngspice printed: {line.strip()}")
             continue
         key, fields = match.group(1), match.group(2).split()
         if key in results:
@@ -93,13 +148,14 @@ def simulate(text, expect=()):
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     started = time.perf_counter()
     process = subprocess.run(["ngspice", "-b", str(deck_path)], cwd=folder, env=environment,
-                             capture_output=True, text=True, stdin=subprocess.DEVNULL)
+                             capture_output=True, text=True, stdin=subprocess.DEVNULL, preexec_fn=_ngspice_start)
     wall = time.perf_counter() - started
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     log = process.stdout + process.stderr
     deck_path.with_suffix(".log").write_text(log)
     if process.returncode != 0:
-        raise SimulationError(f"{deck_path}: ngspice exited with {process.returncode}")
+        raise SimulationError(f"{deck_path}: ngspice exited with {process.returncode}: "
+                              f"{(first_unknown(log) or 'no message').strip()}")
     results = parse_results(log, deck_path)
     missing = [name for name in expect if name not in results]
     if missing:
@@ -116,6 +172,27 @@ def _simulate_job(job):
     return simulate(*job)
 
 
+PR_SET_PDEATHSIG = 1
+
+
+def die_with_parent(signum):
+    """Linux: this process receives signum when the thread that started it ends."""
+    if ctypes.CDLL(None, use_errno=True).prctl(PR_SET_PDEATHSIG, int(signum), 0, 0, 0) != 0:
+        raise OSError(ctypes.get_errno(), "prctl(PR_SET_PDEATHSIG) failed")
+
+
+def _ngspice_start():
+    die_with_parent(signal.SIGKILL)
+
+
+def _worker_start():
+    # a worker ends with its parent, and leaves interrupts to it: the parent stops the pool itself
+    die_with_parent(signal.SIGKILL)
+    signal.signal(signal.SIGINT, signal.SIG_IGN)
+    if os.getppid() == 1:
+        os._exit(1)
+
+
 _pool = None
 _pool_lock = threading.Lock()
 STATS = []
@@ -125,8 +202,20 @@ def _shared_pool():
     global _pool
     with _pool_lock:
         if _pool is None:
-            _pool = ProcessPoolExecutor(max_workers=jobs())
+            _pool = ProcessPoolExecutor(max_workers=jobs(), initializer=_worker_start)
         return _pool
+
+
+def stop_pool():
+    """Kill every worker at once; their ngspice runs die with them. Safe in a signal handler: it takes no lock."""
+    pool = _pool
+    if pool is None:
+        return
+    for process in list(getattr(pool, "_processes", {}).values()):
+        try:
+            process.kill()
+        except (OSError, ValueError):
+            pass
 
 
 def simulate_many(decks):

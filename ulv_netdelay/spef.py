@@ -1,7 +1,8 @@
 import re
 import time
 from importlib.metadata import version
-from pathlib import Path
+
+from .runner import write_atomic
 
 # the units of the project's Liberty
 TIME_UNIT, CAP_UNIT, RES_UNIT = 1e-9, 1e-12, 1e3
@@ -84,10 +85,7 @@ def write_verilog(net, path, name, driver_cell=DRIVER_CELL):
     for sink, output in zip(net.sinks, outputs):
         lines.append(f"  {RECEIVER_CELL} snk{sink[3:]} (.A({name}), .Y({output}));")
     lines.append("endmodule")
-    path = Path(path)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text("\n".join(lines) + "\n")
-    return path
+    return write_atomic(path, "\n".join(lines) + "\n")
 
 
 def write_spef(net, path, name, driver_cell=DRIVER_CELL):
@@ -114,7 +112,4 @@ def write_spef(net, path, name, driver_cell=DRIVER_CELL):
 
     header = HEADER.format(design=top_module(name), version=version("ulv-netdelay"),
                            date=time.strftime("%a %b %d %H:%M:%S %Y", time.gmtime()))
-    path = Path(path)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(header + "\n".join(lines))
-    return path
+    return write_atomic(path, header + "\n".join(lines))
