@@ -183,17 +183,23 @@ def cmd_capacitance(arguments):
         raise SystemExit(1)
 
 
-def cmd_disable(arguments):
-    from .checks import disable
-
+def verdict(name, run):
+    """Print a check's table and exit 1 on a miss. A check that cannot run fails with its reason on one line, so
+    check all still runs the checks after it."""
     try:
-        passed, text = disable.run(arguments.corner or signed_corners())
+        passed, text = run()
     except Exception as error:
-        print(f"disable: FAIL, {error}")
+        print(f"{name}: FAIL, {error}")
         raise SystemExit(1) from None
     print(text)
     if not passed:
         raise SystemExit(1)
+
+
+def cmd_disable(arguments):
+    from .checks import disable
+
+    verdict("disable", lambda: disable.run(arguments.corner or signed_corners()))
 
 
 def cmd_playback(arguments):
@@ -243,15 +249,7 @@ def cmd_stages(arguments):
     from .checks import stages
 
     calculator = arguments.calculator or stages.CALCULATOR
-    # a check that cannot run fails with its reason, so check all still runs the checks after it
-    try:
-        passed, text = stages.run(arguments.corner or signed_corners(), calculator)
-    except Exception as error:
-        print(f"stages: FAIL, {error}")
-        raise SystemExit(1) from None
-    print(text)
-    if not passed:
-        raise SystemExit(1)
+    verdict("stages", lambda: stages.run(arguments.corner or signed_corners(), calculator))
 
 
 def cmd_readers(arguments):

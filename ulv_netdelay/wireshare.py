@@ -6,7 +6,7 @@ from pathlib import Path
 
 from . import kit
 from .characterise import Point as RampPoint
-from .characterise import _ramp
+from .characterise import _ramp, corner
 from .driver import (Arc, DriverError, Point, arc_tables, fit, library_arcs, library_path, model_deck,
                      summary_index)
 from .netlayout import resistor_values
@@ -70,7 +70,7 @@ def stage_plan(corner_name, pairs, paths):
     library = library_path(corner_name)
     pin_cap = receiver_capacitance(corner_name)["capacitance"]
     folder = build_dir() / "nets" / corner_name
-    temp = kit_temperature(corner_name)
+    temp = corner(corner_name).temp
     plans = []
     for path in paths:
         values = resistor_values(path, temp)
@@ -89,12 +89,6 @@ def stage_plan(corner_name, pairs, paths):
                           "arc": Arc(driver, arc.pin, arc.kind, arc.sense, out_edge), "tables": tables,
                           "loaded": loaded, "netlist": full})
     return slew, plans
-
-
-def kit_temperature(corner_name):
-    from .characterise import corner
-
-    return corner(corner_name).temp
 
 
 def deck_plan(plans):
@@ -163,8 +157,6 @@ def model_figures(corner_name, slew, plan, left):
     if arc.name in left:
         return {"left_out": left[arc.name]}
     conv = kit.conventions()
-    from .characterise import corner
-
     corn = corner(corner_name)
     loaded = plan["loaded"]
     pin_cap = receiver_capacitance(corner_name)[arc.edge]
