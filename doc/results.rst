@@ -860,26 +860,34 @@ comparison, a step eight times finer moved the old layout's delays and slews of 
      - commit ``fa07f6e``
      - commit ``0b243bb``
      - commit ``cd426f0``
+     - commit ``eaf602e``
    * - install and unit tests
      - 1 min 44 s
      - 1 min 27 s
      - 1 min 45 s
+     - unit tests 1 min 25 s (pytest's own count), the install not timed apart
    * - characterisation
      - 36 min 5 s (four corners)
      - 17 min 35 s (the three signed corners)
      - 16 min 47 s (the three signed corners)
+     - 10 min 33 s (the three signed corners side by side, the slowest corner's own count)
    * - nets, reduction and own checks
      - 1 min 25 s
      - 1 min 8 s
      - 3 min 43 s, of which ``capacitance`` 48 s and ``stages`` 1 min 30 s
+     - not timed apart; the wire-share sample took 56 s
    * - sign-off
      - 4 min 43 s, of which the faults 240 s
      - 5 min 10 s, of which the faults 268 s
      - 5 min 2 s, of which the six faults 259 s
+     - the six faults 171 s
    * - total
      - 44 min 6 s
      - 25 min 26 s
      - 27 min 25 s
+     - 21 min 18 s
 
 The main job, ``ulv-netdelay run`` at all four corners, took 25 min 5 s on two cores (``taskset -c 4,5``,
-commit ``0b243bb``, install included).
+commit ``0b243bb``, install included). At commit ``eaf602e``, with the full driver sweep and the whole wire
+share added, it took 19 min 27 s on six cores (``ULV_JOBS=6``, ``taskset -c 2-7``, install included), while CI
+ran on the other two; its wire share took 168 s of that. It was not timed on two cores at that commit.

@@ -16,7 +16,7 @@ The tests are the unit tests, the characterisation of the signed corners, the pr
 
 The test command is the part after the install. It uses `run --signed --no-sweep`, so a corner that `signoff/pending` leaves out (at present `ss_n40C_1v28`) is not characterised in CI, and the full playback sweep of the driver models is left to the main job while `check playback` runs its fixed set. The sign-off's planted faults run `python -m ulv_netdelay.cli` in a copy of the project, so the virtual environment must come first on PATH, as the command sets it. `.ci/run` checks the tools, creates the virtual environment, runs exactly the test command, prints `signoff/pending`, and fails if an accuracy gate stands on that list.
 
-From a fresh clone with the install included, the main job took 25 min 5 s on two cores (`taskset -c 4,5`) and 8 min 0 s on eight cores (`ULV_JOBS=8`, with other work sharing two of them), all at commit `0b243bb`. `.ci/run` took 27 min 25 s on two cores (`taskset -c 0,1`) at commit `cd426f0`, with the stage timing and capacitance checks. `doc/results.rst` gives the parts.
+From a fresh clone with the install included, the main job took 19 min 27 s on six cores (`ULV_JOBS=6`, `taskset -c 2-7`) at commit `eaf602e`, with the driver sweep and the whole wire share, while CI ran on the other two cores. `.ci/run` took 21 min 18 s on two cores (`taskset -c 0,1`) at the same commit: 1 min 25 s of unit tests, 10.6 min to characterise the three signed corners (which run side by side), 56 s for the wire-share sample, the project's own checks, and 2 min 51 s of the sign-off's planted faults. `doc/results.rst` gives the parts.
 
 ## Prerequisites
 
