@@ -136,13 +136,17 @@ PULL_S = 1e-3          # conductance that holds a released output at its rail, s
 FLOAT_SLEWS = 4        # the float from the pull's release to the enabling edge, in the index's first slew
 
 
+def pwl(corners):
+    return " ".join(f"{time:.6e} {value:g}" for time, value in corners)
+
+
 def _pull_alters(on=None):
-    """Pull controls of a three-state output: both off, or one pwl (low or high, its corners)."""
-    alters = {"low": "[ 0 0 1 0 ]", "high": "[ 0 0 1 0 ]"}
+    """Pull controls of a three-state output: both off, or one side ("low" or "high") with its corners."""
+    alters = {"low": "0 0 1 0", "high": "0 0 1 0"}
     if on:
         side, corners = on
-        alters[side] = "[ " + " ".join(f"{time:.6e} {value:g}" for time, value in corners) + " ]"
-    return [f"alter @vpull_{side}[pwl] = {text}" for side, text in alters.items()]
+        alters[side] = pwl(corners)
+    return [f"alter @vpull_{side}[pwl] = [ {text} ]" for side, text in alters.items()]
 
 
 def release_times(unit):
@@ -162,30 +166,34 @@ def release_unit(max_transition, first_slew, conv):
     return max_transition, end - start, first_slew
 
 
-def pull_corners(times, fast, end):
-    return [(0, 0), (times["pull_on"], 0), (times["pull_on"] + fast, PULL_S), (times["pull_off"], PULL_S),
-            (times["pull_off"] + fast, 0), (end + 1, 0)]
-
-
-def _enable_sources(state, in_edge, out_edge, vdd, ramp, unit):
-    """Sources of an enable point and the start of its measured ramp. The output is driven to the opposite level
-    by the cell, the control pin disables it, a pull holds it at that rail while the data inputs move to the side
-    state, the pull lets go, and after a short float the control pin enables it again."""
+def release_waveforms(levels, driving, in_edge, out_edge, vdd, unit, ramp):
+    """The sources of an enabling edge that starts from the state a disable leaves, as pwl corners. The cell drives
+    the output to the opposite level (the data inputs at driving), the control pin disables it, a pull holds it at
+    that rail while the data inputs move to levels, the pull lets go, and after a short float the control pin
+    enables it again with the measured ramp. Returns the control's corners, each data input's corners, the pull's
+    side and corners, and the start and end of the measured ramp."""
     fast = unit[1]
     times = release_times(unit)
     on_level, off_level = _levels(in_edge, vdd)[1], _levels(in_edge, vdd)[0]
-    start = times["start"]
-    end = start + ramp
-    alters = [f"alter @v{state.pin.lower()}[pwl] = [ 0 {on_level} {times['off']:.6e} {on_level} "
-              f"{times['off'] + fast:.6e} {off_level} {start:.6e} {off_level} {end:.6e} {on_level} ]"]
-    before = dict(state.driving)
-    data = times["data"]
-    for name, level in state.levels:
-        first, last = vdd if before[name] else 0, vdd if level else 0
-        alters.append(f"alter @v{name.lower()}[pwl] = [ 0 {first} {data:.6e} {first} {data + fast:.6e} {last} ]")
-    side = "low" if out_edge == "rise" else "high"
-    alters += _pull_alters((side, pull_corners(times, fast, end)))
-    return alters, start, end
+    start, end = times["start"], times["start"] + ramp
+    control = [(0, on_level), (times["off"], on_level), (times["off"] + fast, off_level), (start, off_level),
+               (end, on_level)]
+    data = {}
+    for name, level in levels.items():
+        first = vdd if driving[name] else 0
+        data[name] = [(0, first), (times["data"], first), (times["data"] + fast, vdd if level else 0)]
+    pull = [(0, 0), (times["pull_on"], 0), (times["pull_on"] + fast, PULL_S), (times["pull_off"], PULL_S),
+            (times["pull_off"] + fast, 0), (end + 1, 0)]
+    return control, data, ("low" if out_edge == "rise" else "high", pull), start, end
+
+
+def _enable_sources(state, in_edge, out_edge, vdd, ramp, unit):
+    """Alters of an enable point's sources, and the start and end of its measured ramp."""
+    control, data, pull, start, end = release_waveforms(dict(state.levels), dict(state.driving), in_edge, out_edge,
+                                                        vdd, unit, ramp)
+    alters = [f"alter @v{state.pin.lower()}[pwl] = [ {pwl(control)} ]"]
+    alters += [f"alter @v{name.lower()}[pwl] = [ {pwl(corners)} ]" for name, corners in data.items()]
+    return alters + _pull_alters(pull), start, end
 
 
 def _point_text(view, corn, conv, state, in_edge, point, tstop_scale, unit=None):
@@ -244,8 +252,8 @@ def _deck_head(view, corn, title, template, section=None, seed=None, **extra):
 
 def measure_arc_points(view, corn, conv, jobs, section=None, seed=None, simulate=simulate_many, unit=None):
     """jobs: (state, input edge, [Point]); the side states of a cell share its decks and are switched by alter,
-    so a deck pays one model parse; unsettled points run again longer. unit: the float time and the fast ramp
-    of the enable points' pre-phase."""
+    so a deck pays one model parse; unsettled points run again longer. unit: the pre-phase of the enable points
+    (release_unit)."""
     if unit is None and any(state.kind == "three_state_enable" for state, _, _ in jobs):
         raise ValueError(f"{view.name}: enable points need the corner's float time")
     pending = {index: (state, in_edge, list(points), 1.0) for index, (state, in_edge, points) in enumerate(jobs)}

@@ -9,7 +9,7 @@ from pathlib import Path
 from . import kit
 from .characterise import corner, corner_names
 from .liberty import left_out, library_name, read_capacitance
-from .netlayout import draw_nets, extract_nets, resistor_values
+from .netlayout import draw_nets, extract_nets, generator, resistor_values
 from .rcnet import ReductionMiss, is_ground, read_net
 from .runner import build_dir, write_atomic
 from .spef import write_spef, write_verilog
@@ -31,8 +31,8 @@ class SpefFile:
 def net_paths(folder=NETS):
     """The nets of a folder that the SPEF files and the checks use: every one but the fan-out-1 trunks that the
     generator draws only for the wire-share length sweep."""
-    generator = netlayout_generator()
-    sweep_only = {name for name, net in generator.nets().items() if net.length in generator.SWEEP}
+    layout = generator()
+    sweep_only = {name for name, net in layout.nets().items() if net.length in layout.SWEEP}
     paths = [path for path in sorted(Path(folder).glob("*.spice")) if path.stem not in sweep_only]
     if not paths:
         raise FileNotFoundError(f"no net netlist in {Path(folder).resolve()}")
@@ -41,7 +41,7 @@ def net_paths(folder=NETS):
 
 def sweep_paths(layer, folder=NETS):
     """The fan-out-1 nets of one layer at every drawn length, shortest first: [(length um, path)]."""
-    found = sorted((net.length, name) for name, net in netlayout_generator().nets().items()
+    found = sorted((net.length, name) for name, net in generator().nets().items()
                    if net.layer == layer and net.fanout == 1)
     if not found:
         raise ValueError(f"no fan-out-1 net drawn on {layer}")
@@ -54,12 +54,6 @@ def _paths(folder, names):
     if missing:
         raise FileNotFoundError(f"net netlist missing: {' '.join(missing)}")
     return paths
-
-
-def netlayout_generator():
-    from .netlayout import generator
-
-    return generator()
 
 
 def progress(step, count, what, started):

@@ -85,10 +85,14 @@ def fill(file_name, **values):
     return template(file_name).format(**values)
 
 
+def known(line):
+    return any(pattern.match(line) for pattern in BENIGN_LINES)
+
+
 def first_unknown(log):
     """The first line of a log that is neither a result line nor a known benign message, or None."""
     for line in log.splitlines():
-        if not RESULT.match(line) and not any(pattern.match(line) for pattern in BENIGN_LINES):
+        if not RESULT.match(line) and not known(line):
             return line
     return None
 
@@ -99,7 +103,7 @@ def parse_results(log, deck_path):
     for line in log.splitlines():
         match = RESULT.match(line)
         if not match:
-            if not any(pattern.match(line) for pattern in BENIGN_LINES):
+            if not known(line):
                 raise SimulationError(f"{deck_path}: ngspice printed: {line.strip()}")
             continue
         key, fields = match.group(1), match.group(2).split()

@@ -3,7 +3,7 @@ from dataclasses import dataclass, field
 from . import arcs as arcmod
 from . import kit
 from .characterise import (RETRIES, SETTLE, STEPS_PER_SLEW, Point, _levels, _node, _ramp, _time_steps, corner,
-                           netlist_path, pull_corners, release_times)
+                           netlist_path, pwl, release_times, release_waveforms)
 from .runner import SimulationError, fill, simulate_many
 
 EDGES = ("rise", "fall")
@@ -159,22 +159,18 @@ def stage_deck(driver, corner_name, in_edge, slew, stages, includes=(), section=
 
 
 def release_sources(stage, in_edge, out_edge, vdd, t_start, t_end):
-    """The enabling driver's own control, data and pull sources, as in the enable points of the characterisation:
-    driven to the opposite level, disabled, held by the pull while the data inputs move, released, and enabled
-    by the deck's ramp."""
+    """The enabling driver's own control, data and pull sources, the pre-phase of the characterisation's enable
+    points ending in the deck's ramp."""
     unit, driving = stage.release[0], dict(stage.release[1])
-    fast = unit[1]
-    times = release_times(unit)
-    on_level, off_level = _levels(in_edge, vdd)[1], _levels(in_edge, vdd)[0]
-    lines = [f"vctl_{stage.name} ctl_{stage.name} 0 pwl(0 {on_level} {times['off']:.6e} {on_level} "
-             f"{times['off'] + fast:.6e} {off_level} {t_start:.6e} {off_level} {t_end:.6e} {on_level})"]
-    for pin, level in stage.levels.items():
-        first, last = vdd if driving[pin] else 0, vdd if level else 0
-        lines.append(f"vlvl_{stage.name}_{pin.lower()} lvl_{stage.name}_{pin.lower()} 0 pwl(0 {first} "
-                     f"{times['data']:.6e} {first} {times['data'] + fast:.6e} {last})")
-    rail = 0 if out_edge == "rise" else vdd
-    corners = " ".join(f"{time:.6e} {value:g}" for time, value in pull_corners(times, fast, t_end))
-    lines += [f"vpull_{stage.name} pull_{stage.name} 0 pwl({corners})",
+    control, data, (side, pull), start, end = release_waveforms(stage.levels, driving, in_edge, out_edge, vdd, unit,
+                                                                t_end - t_start)
+    if abs(start - t_start) > 1e-15:
+        raise ValueError(f"stage {stage.name}: the deck's ramp does not start where its pre-phase ends")
+    rail = 0 if side == "low" else vdd
+    lines = [f"vctl_{stage.name} ctl_{stage.name} 0 pwl({pwl(control)})"]
+    lines += [f"vlvl_{stage.name}_{pin.lower()} lvl_{stage.name}_{pin.lower()} 0 pwl({pwl(corners)})"
+              for pin, corners in data.items()]
+    lines += [f"vpull_{stage.name} pull_{stage.name} 0 pwl({pwl(pull)})",
               f"bpull_{stage.name} {stage.pin} 0 i=v(pull_{stage.name})*(v({stage.pin})-{rail:g})"]
     return lines
 

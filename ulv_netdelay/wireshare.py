@@ -150,9 +150,10 @@ def figures(plan, runs):
     return rows
 
 
-def model_figures(corner_name, slew, plan, left):
-    """The same shares from the driver model: the Thevenin ramp at its effective capacitance into the full linear
-    net with the pins, into the lumped load and into the pins alone."""
+def model_decks(corner_name, slew, plan, left):
+    """The decks of the same shares from the driver model, one a step count: the Thevenin ramp at its effective
+    capacitance into the full linear net with the pins, into the lumped load and into the pins alone. An arc
+    without a model gives its reason instead."""
     arc = plan["arc"]
     if arc.name in left:
         return {"left_out": left[arc.name]}
@@ -178,15 +179,18 @@ def model_figures(corner_name, slew, plan, left):
     parts = [(0, point, model, (plan["wire_capacitance"] + pins, 0.0, 0.0), load, probes, plan["edge"], expected,
               out_slew),
              (1, point, model, (pins, 0.0, 0.0), load, probes, plan["edge"], expected, out_slew)]
-    runs = []
-    for steps in STEPS:
-        text, keys = model_deck(corn, conv, slew, t_start, t_end, t_in_mid, parts, [str(plan["netlist"])], steps)
-        output = simulate_many([(text, keys)])[0]
+    decks = [model_deck(corn, conv, slew, t_start, t_end, t_in_mid, parts, [str(plan["netlist"])], steps)
+             for steps in STEPS]
+    return {"model": model, "sinks": sinks, "decks": decks}
+
+
+def model_figures(tag, prepared, runs):
+    """Shares of the model runs of one stage, with resolutions from the two step counts."""
+    for (_, keys), output in zip(prepared["decks"], runs):
         if any(output[key] == "unsettled" for key in keys):
-            raise WireShareError(f"{plan['tag']}: a model run did not settle")
-        runs.append(output)
-    rows = {}
-    for sink in sinks:
+            raise WireShareError(f"{tag}: a model run did not settle")
+    model, rows = prepared["model"], {}
+    for sink in prepared["sinks"]:
         shares = []
         for output in runs:
             dfull, dc, dpins = output[f"full0__{sink}"][0], output["pi0__pin"][0], output["pi1__pin"][0]
@@ -270,10 +274,14 @@ def run_corner(corner_name, pairs, layers, every_net, nets=NETS):
     slew, plans = stage_plan(corner_name, pairs, [paths[name] for name in sorted(paths)])
     runs = [direct_runs(corner_name, slew, plans, steps) for steps in STEPS]
     left = {arc: reason for (name, arc), reason in left_out().drivers.items() if name == corner_name}
+    prepared = [model_decks(corner_name, slew, plan, left) for plan in plans]
+
+    # every model deck of the corner runs side by side
+    outputs = iter(simulate_many([deck for entry in prepared if "decks" in entry for deck in entry["decks"]]))
     records = {}
-    for plan in plans:
-        records[f"{plan['driver']}/{plan['edge']}/{plan['net']}"] = {
-            "sinks": figures(plan, runs), "model": model_figures(corner_name, slew, plan, left)}
+    for plan, entry in zip(plans, prepared):
+        model = model_figures(plan["tag"], entry, [next(outputs) for _ in STEPS]) if "decks" in entry else entry
+        records[f"{plan['driver']}/{plan['edge']}/{plan['net']}"] = {"sinks": figures(plan, runs), "model": model}
     summary = {"corner": corner_name, "slew": slew, "steps_per_slew": STEPS, "records": records,
                "crossings": sweep_crossings(records, pairs, layers, lengths_of),
                "model_crossings": sweep_crossings(records, pairs, layers, lengths_of, key="model"),

@@ -36,7 +36,7 @@ def release_deck(view, corn, conv, state, slew, key):
     head = _deck_head(view, corn, f"{view.name} {state.pin} release {state.when()} {corn.name}", "release.sp",
                       pin=state.pin.lower(), v_start=v_start, v_end=v_end, t_start=f"{t_start:.6e}",
                       t_end=f"{t_end:.6e}", sides=_sides(state, vdd), v_held=v_held, v_across=(1 - HELD) * vdd,
-                      v_opposite=0.0 if driven_high else vdd, tmax=f"{min(ramp, tstop) / 200:.4e}",
+                      v_opposite=0.0 if driven_high else vdd, tmax=f"{ramp / 200:.4e}",
                       tstop=f"{tstop:.6e}", v_in_mid=conv.input_threshold * vdd, in_edge=in_edge, v_leave=v_leave,
                       out_move="fall" if driven_high else "rise", t_quiet=f"{t_start / 2:.6e}", key=key)
     return fill("release.sp", **head)
