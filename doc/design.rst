@@ -70,6 +70,73 @@ Data flow
 
 The kit is found at ``$PDK_ROOT/$PDK`` (default ``/opt/pdk/sky130A``). The characterisation and the checks read the committed netlists in ``tests/cases/cells/`` and ``tests/cases/nets/``. The cell netlists are written by ``ulv-netdelay extract --out tests/cases/cells``, and the nets by ``python -m ulv_netdelay.netlayout tests/cases/nets``. ``ulv-netdelay run`` and ``ulv-netdelay nets`` write the same files again into ``build/``, and the sign-off's ``rebuilt`` check compares the two.
 
+Package
+-------
+
+Each module of ``ulv_netdelay`` is one step of the flow or a part that several steps share. A step never imports a check or ``cli.py``, a check never imports another check, and the imports form no circle. Imports stand at the head of a file, except matplotlib, which is loaded only when a figure is drawn. ``tests/test_imports.py`` reads every import with ``ast`` and fails on a breach of these rules.
+
+.. list-table:: Modules
+   :header-rows: 1
+   :widths: 16 50 34
+
+   * - module
+     - owns
+     - may import
+   * - ``kit.py``
+     - the process kit's paths, cell views, header conventions and timing tables
+     - none
+   * - ``cache.py``
+     - deck keys and stored ngspice results
+     - ``kit``
+   * - ``runner.py``
+     - ngspice runs, the worker pool, the deck templates and the build folder
+     - ``cache``
+   * - ``table.py``, ``arcs.py``
+     - table lookup and index grids; cell functions, side states and arcs
+     - none
+   * - ``devices.py``
+     - device sweeps, thresholds and the two low supplies
+     - ``kit``, ``runner``
+   * - ``corners.py``
+     - the corners and cells that exist, ``signoff/pending`` and the signed corners
+     - ``kit``, ``runner``, ``devices``
+   * - ``deck.py``
+     - deck heads, ramps, time steps and the enable pre-phase, shared by every deck
+     - ``kit``
+   * - ``timing.py``, ``capacitance.py``, ``leakage.py``
+     - arc points and disable delays; pin and disabled-output capacitance; leakage states
+     - ``arcs``, ``deck``, ``runner``
+   * - ``liberty.py``
+     - writing and reading the project's libraries (a corner's library, pin capacitance, a table at a point)
+     - ``kit``, ``runner``, ``table``
+   * - ``characterise.py``
+     - grid, screening and refinement, stored cell results, the corner's library and summary
+     - the modules above
+   * - ``extract.py``, ``netlayout.py``
+     - Magic extraction of the cells and of the drawn nets
+     - ``kit``, ``runner``, ``extract``
+   * - ``rcnet.py``, ``spef.py``, ``nets.py``
+     - net reading and reduction, SPEF writing, the nets and reduce steps
+     - ``kit``, ``corners``, ``liberty``, ``runner``, ``netlayout`` and each other in that order
+   * - ``sta.py``
+     - running OpenSTA scripts and parsing what they print
+     - none
+   * - ``stage.py``
+     - decks of many driver instances and their loads
+     - ``arcs``, ``kit``, ``corners``, ``deck``, ``runner``
+   * - ``driver.py``, ``wireshare.py``
+     - Thevenin driver models and their playback; wire and resistive share
+     - every step above
+   * - ``report.py``, ``study.py``, ``bench.py``
+     - documents, the kit corner study and the cost bench
+     - every step above
+   * - ``checks/``
+     - the project's own checks, with ``CheckError`` in the package's ``__init__.py``
+     - every step and the ``checks`` package
+   * - ``cli.py``
+     - the command line
+     - everything
+
 Corners and supplies
 --------------------
 
@@ -197,7 +264,7 @@ Every line of an ngspice log must be a result line (``ulv KEY ...``) or one of t
 
 A netlist that a deck includes from the project (a cell, a net, or a stand-in of the tests) is read before the deck runs, while its key is made. It may hold comments, ``.subckt`` and ``.ends``, element lines and, inside a subcircuit, ``.model`` and ``.param``. A control block, a ``shell`` or ``.exec`` line, or any other line is refused with the file and line, so an included file cannot run a command or change the deck. The kit's files are trusted and not read this way.
 
-An unreadable cache entry is named on standard error, moved aside as ``KEY.unreadable``, and its deck is run again. Stored cell results, libraries, summaries and SPEF files are written under a temporary name and renamed into place. A stored cell result carries a digest of its inputs: the cell's netlist, the kit's model section, the ngspice version, the deck templates, and ``characterise.py``, ``arcs.py`` and ``table.py``. ``ulv-netdelay liberty`` and every library write refuse a stored result that cannot be read or whose inputs have changed, naming the cell and corner, and never build a library from it.
+An unreadable cache entry is named on standard error, moved aside as ``KEY.unreadable``, and its deck is run again. Stored cell results, libraries, summaries and SPEF files are written under a temporary name and renamed into place. A stored cell result carries a digest of its inputs: the cell's netlist, the kit's model section, the ngspice version, the deck templates, and the modules that turn decks into tables (``characterise.py``, ``corners.py``, ``deck.py``, ``timing.py``, ``capacitance.py``, ``leakage.py``, ``arcs.py`` and ``table.py``). ``ulv-netdelay liberty`` and every library write refuse a stored result that cannot be read or whose inputs have changed, naming the cell and corner, and never build a library from it.
 
 SIGINT or SIGTERM to a step kills its worker processes at once, and their ngspice runs with them (each worker and each ngspice run asks the kernel for ``SIGKILL`` when its parent ends, so neither outlives a killed parent). The step then prints one line with the signal, the count of decks stored in the cache since it started and the cell results it stored, and exits with 128 plus the signal number, without a traceback. What was stored is complete, so a rerun continues from it and gives the same library text as a run that was never interrupted.
 
@@ -683,7 +750,7 @@ The sign-off is the machine's ``signoff`` command, run as ``signoff run signoff/
    * - faults
      - Each planted fault turns a passing item into a failing one.
 
-``signoff/pending`` is the one record of what is left out, and the library writer and ``reduce`` read it (``liberty.left_out``). A row ``ulv_netdelay:liberty:CELL/CORNER/present`` keeps the cell out of that corner's library, and a row ``ulv_netdelay:liberty:CORNER/present`` keeps the corner's library out of ``build/lib/`` and writes it as a study copy under ``build/study/CORNER/``. Removing a row puts the part back at the next ``characterise`` or ``liberty``. A row ``spef:FORM/CORNER/present`` leaves a SPEF form out at a corner, as described under Reduction and SPEF. A row without a reason, a repeated key, a library row that names no known cell, a SPEF row whose form is neither ``detailed`` nor ``reduced``, or a row with a corner not of the form ``tt_025C_1v80`` stops the step with the file and line.
+``signoff/pending`` is the one record of what is left out, and the library writer and ``reduce`` read it (``corners.left_out``). A row ``ulv_netdelay:liberty:CELL/CORNER/present`` keeps the cell out of that corner's library, and a row ``ulv_netdelay:liberty:CORNER/present`` keeps the corner's library out of ``build/lib/`` and writes it as a study copy under ``build/study/CORNER/``. Removing a row puts the part back at the next ``characterise`` or ``liberty``. A row ``spef:FORM/CORNER/present`` leaves a SPEF form out at a corner, as described under Reduction and SPEF. A row without a reason, a repeated key, a library row that names no known cell, a SPEF row whose form is neither ``detailed`` nor ``reduced``, or a row with a corner not of the form ``tt_025C_1v80`` stops the step with the file and line.
 
 These limits are the specification's and are never widened. The project's own bound for pin capacitance is the ``capacitance`` check's 5 % or 2 ps on the delay that the written value gives against real receivers. Its bound for leakage and energy is not set yet. A cell, arc or corner that misses an accuracy gate is left out of the signed-off configuration and listed in ``signoff/pending`` with its measured error, and an accuracy gate itself is never listed as pending. Rows whose key starts with ``ulv_netdelay:`` are the sign-off's, rows that start with ``spef:`` name a SPEF form left out at a corner with its measured error, rows that start with ``build:`` name parts that are not built yet, and rows that start with ``miss:`` name a known fault of a tool that the design avoids.
 

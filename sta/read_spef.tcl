@@ -1,4 +1,4 @@
-# file paths come from the ULV_STA_* variables that ulv_netdelay.checks.readers sets
+# file paths come from the ULV_STA_* variables that ulv_netdelay.sta sets
 
 read_liberty $::env(ULV_STA_LIBERTY)
 read_verilog $::env(ULV_STA_VERILOG)

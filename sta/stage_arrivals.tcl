@@ -1,4 +1,4 @@
-# file paths and settings come from the ULV_STA_* variables that ulv_netdelay.checks.stages sets
+# file paths and settings come from the ULV_STA_* variables that ulv_netdelay.sta sets
 
 read_liberty $::env(ULV_STA_LIBERTY)
 read_verilog $::env(ULV_STA_VERILOG)

@@ -3,7 +3,7 @@ import json
 import pytest
 
 from ulv_netdelay.checks import capacitance
-from ulv_netdelay.checks.kitarcs import CheckError
+from ulv_netdelay.checks import CheckError
 
 
 @pytest.mark.parametrize("lumped, real, expected", [

@@ -159,7 +159,7 @@ def test_one_cell_writes_the_library_from_every_stored_cell(tmp_path, monkeypatc
 
 def test_garbled_pending_list_stops_the_corner_before_any_run(tmp_path, monkeypatch):
     from ulv_netdelay import characterise
-    from ulv_netdelay.liberty import PendingError
+    from ulv_netdelay.corners import PendingError
 
     monkeypatch.chdir(tmp_path)
     (tmp_path / "signoff").mkdir()
@@ -208,7 +208,7 @@ def test_enable_starts_from_a_released_output(monkeypatch):
     switch's time constant."""
     import math
 
-    from ulv_netdelay.characterise import FLOAT_SLEWS, PULL_S, Point, _ramp
+    from ulv_netdelay.deck import FLOAT_SLEWS, PULL_S, Point, ramp_times
 
     monkeypatch.setenv("ULV_CELL_NETLISTS", str(CASES / "tristate"))
     characteriser = Characteriser("ebufn_4", CORNER, [SLEW], 1.5e-9)
@@ -217,7 +217,7 @@ def test_enable_starts_from_a_released_output(monkeypatch):
     load = 10e-15
     characteriser.run(states, [(SLEW, load)])
 
-    start, end = _ramp(Point("hand", SLEW, 0.0), characteriser.conv)
+    start, end = ramp_times(Point("hand", SLEW, 0.0), characteriser.conv)
     floated = FLOAT_SLEWS * SLEW + (end - start) / 2
     capacitance = 4e-15 + load
     bleed, switch = 100e3, 1e3
@@ -235,7 +235,7 @@ def test_enable_starts_from_a_released_output(monkeypatch):
 
 
 def test_enable_points_need_a_float_time():
-    from ulv_netdelay.characterise import measure_arc_points
+    from ulv_netdelay.timing import measure_arc_points
 
     characteriser = Characteriser("ebufn_4", CORNER, [SLEW], 0.0)
     state = next(state for arc in characteriser.arcs if arc.kind == "three_state_enable" for state in arc.states)

@@ -2,7 +2,7 @@ from types import SimpleNamespace
 
 import pytest
 
-from ulv_netdelay import characterise, cli, liberty
+from ulv_netdelay import characterise, cli, corners
 
 CORNERS = ["tt_025C_1v80", "ss_n40C_1v28", "tt_025C_0v82", "tt_025C_0v49"]
 LEFT_OUT = SimpleNamespace(
@@ -18,14 +18,14 @@ def summary(corner_name, cells, build):
     return {"library": build / "lib" / f"ulv_netdelay_{corner_name}.lib",
             "summary": build / "lib" / f"{corner_name}.json",
             "cells": {f"sky130_fd_sc_hd__{name}": cell for name in cells},
-            "missing": [name for name in characterise.BUILT_CELLS if name not in cells],
+            "missing": [name for name in corners.BUILT_CELLS if name not in cells],
             "left_out": {}, "corner_left_out": None}
 
 
 @pytest.fixture
 def stand_ins(monkeypatch, tmp_path):
-    monkeypatch.setattr(characterise, "corner_names", lambda: list(CORNERS))
-    monkeypatch.setattr(liberty, "left_out", lambda path=None: LEFT_OUT)
+    monkeypatch.setattr(corners, "corner_names", lambda: list(CORNERS))
+    monkeypatch.setattr(corners, "left_out", lambda path=None: LEFT_OUT)
     asked = []
 
     def characterise_corner(corner_name, cells):
@@ -70,11 +70,11 @@ def test_characterise_names_left_out_corner_and_cell(monkeypatch, tmp_path, caps
     assert "left out: ebufn_4, enable rise slew 8.9 % short\n" in out
 
 
-@pytest.mark.parametrize("options, corners", [
+@pytest.mark.parametrize("options, names", [
     (["--signed"], ["tt_025C_1v80", "tt_025C_0v82", "tt_025C_0v49"]),
     ([], CORNERS),
 ])
-def test_run_corners(stand_ins, monkeypatch, capsys, options, corners):
+def test_run_corners(stand_ins, monkeypatch, capsys, options, names):
     swept, shared = [], []
     for step in ("cmd_extract", "cmd_supplies", "cmd_report", "cmd_nets", "cmd_reduce"):
         monkeypatch.setattr(cli, step, lambda arguments: [])
@@ -83,7 +83,8 @@ def test_run_corners(stand_ins, monkeypatch, capsys, options, corners):
     assert cli.main(["run", *options]) == 0
     assert swept == [["tt_025C_1v80", "tt_025C_0v82", "tt_025C_0v49"]]
     assert shared == [False]
-    assert [corner_name for corner_name, _ in stand_ins] == corners
+    # the corners run side by side, so they may start in any order
+    assert sorted(stand_ins) == sorted((name, tuple(corners.BUILT_CELLS)) for name in names)
     out = capsys.readouterr().out
     assert "left out (signoff/pending):\n  ss_n40C_1v28: kit median" in out
     assert "ebufn_4 at tt_025C_0v82: enable rise slew 8.9 % short" in out

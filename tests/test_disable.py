@@ -2,7 +2,7 @@ import pytest
 
 from ulv_netdelay.characterise import Characteriser
 from ulv_netdelay.checks import disable
-from ulv_netdelay.checks.kitarcs import CheckError
+from ulv_netdelay.checks import CheckError
 
 CORNER = "tt_025C_1v80"
 

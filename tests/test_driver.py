@@ -5,7 +5,7 @@ import pytest
 from scipy.integrate import solve_ivp
 
 from ulv_netdelay import driver, kit
-from ulv_netdelay.characterise import midpoint
+from ulv_netdelay.table import midpoint
 from ulv_netdelay.runner import simulate
 
 CONV = kit.conventions()

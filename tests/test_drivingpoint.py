@@ -1,9 +1,11 @@
+import json
+
 import pytest
 
 from ulv_netdelay.checks import drivingpoint
 from ulv_netdelay import nets
 from ulv_netdelay.checks.drivingpoint import misses, worst
-from ulv_netdelay.checks.kitarcs import CheckError
+from ulv_netdelay.checks import CheckError
 
 
 def test_just_inside_and_past_five_percent():
@@ -29,16 +31,18 @@ def test_no_record_fails():
         worst([])
 
 
+def test_missing_summary_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("ULV_BUILD", str(tmp_path))
+    with pytest.raises(CheckError, match="summary missing"):
+        drivingpoint.compare(["tt_025C_1v80"])
+
+
 def test_missing_library_fails(tmp_path, monkeypatch):
     monkeypatch.setenv("ULV_BUILD", str(tmp_path))
-    with pytest.raises(CheckError, match="missing"):
-        drivingpoint.pin_capacitance("tt_025C_1v80")
-
-
-def test_missing_index_fails(tmp_path, monkeypatch):
-    monkeypatch.setenv("ULV_BUILD", str(tmp_path))
-    with pytest.raises(CheckError, match="missing"):
-        drivingpoint.middle_slew("tt_025C_1v80")
+    (tmp_path / "lib").mkdir()
+    (tmp_path / "lib" / "tt_025C_1v80.json").write_text(json.dumps({"index": {"slews": [1e-11, 2e-11, 4e-11]}}))
+    with pytest.raises(CheckError, match="library missing"):
+        drivingpoint.compare(["tt_025C_1v80"])
 
 
 def test_full_subcircuit_writes_plain_resistors(tmp_path):

@@ -1,6 +1,6 @@
 import pytest
 
-from ulv_netdelay.characterise import load_for_slew
+from ulv_netdelay.timing import load_for_slew
 from ulv_netdelay.runner import SimulationError
 
 

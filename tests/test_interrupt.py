@@ -33,22 +33,42 @@ def library(build):
     return (build / "lib" / "ulv_netdelay_tt_025C_1v80.lib").read_text()
 
 
+def wait_for_ngspice(build):
+    for _ in range(1200):
+        if processes_naming(f"ngspice -b {build}"):
+            return
+        time.sleep(0.05)
+    pytest.fail("no ngspice run started")
+
+
+def gone(build):
+    """Polled rather than slept on, so a loaded machine only makes the wait longer."""
+    for _ in range(200):
+        if not processes_naming(str(build)):
+            return True
+        time.sleep(0.05)
+    return False
+
+
+def finish(run, seconds):
+    try:
+        return run.communicate(timeout=seconds)
+    except subprocess.TimeoutExpired:
+        # the child and its ngspice runs would otherwise load the rest of the suite
+        run.kill()
+        run.communicate()
+        raise
+
+
 def interrupt(build, signum):
     run = characterise(build)
-    # interrupt once the first decks are running
-    for _ in range(600):
-        if processes_naming(f"ngspice -b {build}"):
-            break
-        time.sleep(0.05)
-    else:
-        pytest.fail("no ngspice run started")
+    wait_for_ngspice(build)
     run.send_signal(signum)
-    out, err = run.communicate(timeout=30)
+    out, err = finish(run, 30)
     assert run.returncode == 128 + signum
     assert "Traceback" not in err
     assert err.strip().splitlines()[-1].startswith(f"ulv-netdelay characterise: stopped by {signum.name}; ")
-    time.sleep(0.5)
-    assert processes_naming(str(build)) == []
+    assert gone(build), processes_naming(str(build))
 
 
 def test_terminate_stops_every_run(tmp_path):
@@ -59,10 +79,10 @@ def test_interrupt_stops_every_run_and_a_rerun_matches(tmp_path):
     build = tmp_path / "interrupted"
     interrupt(build, signal.SIGINT)
     rerun = characterise(build)
-    rerun.communicate(timeout=600)
+    finish(rerun, 600)
     assert rerun.returncode == 0
     fresh = characterise(tmp_path / "fresh")
-    fresh.communicate(timeout=600)
+    finish(fresh, 600)
     assert fresh.returncode == 0
     assert library(build) == library(tmp_path / "fresh")
 
@@ -70,14 +90,7 @@ def test_interrupt_stops_every_run_and_a_rerun_matches(tmp_path):
 def test_workers_and_runs_die_with_a_killed_parent(tmp_path):
     build = tmp_path / "killed"
     run = characterise(build)
-    for _ in range(600):
-        if processes_naming(f"ngspice -b {build}"):
-            break
-        time.sleep(0.05)
+    wait_for_ngspice(build)
     run.kill()
-    run.communicate(timeout=30)
-    for _ in range(40):
-        if not processes_naming(str(build)):
-            break
-        time.sleep(0.05)
-    assert processes_naming(str(build)) == []
+    finish(run, 30)
+    assert gone(build), processes_naming(str(build))

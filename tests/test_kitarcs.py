@@ -2,7 +2,8 @@ import pytest
 
 from ulv_netdelay import kit
 from ulv_netdelay.checks import kitarcs
-from ulv_netdelay.checks.kitarcs import CheckError, arc_median, worst
+from ulv_netdelay.checks import CheckError
+from ulv_netdelay.checks.kitarcs import arc_median, worst
 
 SLEWS = [0.01, 0.1, 1.0]
 LOADS = [0.001, 0.01, 0.1]

@@ -7,7 +7,8 @@ import pytest
 from liberty.parser import parse_liberty
 
 from ulv_netdelay import kit
-from ulv_netdelay.characterise import CellResult, Corner
+from ulv_netdelay.characterise import CellResult
+from ulv_netdelay.corners import Corner
 from ulv_netdelay.kit import CellView
 from ulv_netdelay.liberty import write_library
 

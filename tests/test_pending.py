@@ -7,7 +7,7 @@ from liberty.parser import parse_liberty
 from test_liberty import NOMINAL, inverter, stand_in
 
 from ulv_netdelay import characterise
-from ulv_netdelay.liberty import LeftOut, PendingError, PendingRow, left_out, read_pending
+from ulv_netdelay.corners import LeftOut, PendingError, PendingRow, left_out, read_pending
 
 CORNER = "tt_025C_1v80"
 CELL_ROW = "ulv_netdelay:liberty:sky130_fd_sc_hd__buf_8/tt_025C_1v80/present   buf_8 slew 9 % short"

@@ -5,8 +5,9 @@ import pytest
 
 from ulv_netdelay import driver
 from ulv_netdelay.checks import playback
-from ulv_netdelay.checks.kitarcs import CheckError
-from ulv_netdelay.liberty import LeftOut, write_library
+from ulv_netdelay.checks import CheckError
+from ulv_netdelay.corners import LeftOut
+from ulv_netdelay.liberty import write_library
 
 NETS = Path(__file__).resolve().parent / "cases" / "nets"
 INDEX = [14.4e-12, 31e-12, 68e-12, 147e-12, 319e-12, 692e-12, 1.5e-9]

@@ -126,7 +126,7 @@ def template_options():
     from ulv_netdelay.runner import DECKS
 
     names = set()
-    for path in list(DECKS.glob("*.sp")) + [Path(__file__).resolve().parents[1] / "ulv_netdelay" / "characterise.py",
+    for path in list(DECKS.glob("*.sp")) + [Path(__file__).resolve().parents[1] / "ulv_netdelay" / "deck.py",
                                             Path(__file__).resolve().parents[1] / "ulv_netdelay" / "stage.py"]:
         for match in OPTIONS.finditer(path.read_text()):
             names |= {setting.split("=")[0].lower() for setting in match.group(1).split() if "=" in setting}

@@ -7,8 +7,9 @@ from types import SimpleNamespace
 import pytest
 
 from ulv_netdelay import nets
-from ulv_netdelay.characterise import CellResult, Corner
-from ulv_netdelay.checks.kitarcs import CheckError
+from ulv_netdelay.characterise import CellResult
+from ulv_netdelay.corners import Corner
+from ulv_netdelay.checks import CheckError
 from ulv_netdelay.checks.readers import check_spef
 from ulv_netdelay.kit import CellView
 from ulv_netdelay.liberty import write_library
@@ -217,7 +218,8 @@ def test_reduce_writes_a_file_set_for_each_driver_and_corner(tmp_path, monkeypat
     monkeypatch.setenv("ULV_BUILD", str(tmp_path / "build"))
     monkeypatch.setattr(nets, "resistor_values", lambda path, temp: {})
     monkeypatch.setattr(nets, "corner", lambda name: SimpleNamespace(temp=25.0))
-    monkeypatch.setattr(nets, "receiver_capacitance", lambda name: {"capacitance": {nominal: 4.7e-15, near: 3.7e-15}[name]})
+    monkeypatch.setattr(nets, "pin_capacitance",
+                        lambda name, cell: {"capacitance": {nominal: 4.7e-15, near: 3.7e-15}[name]})
     monkeypatch.setattr(nets, "corner_names", lambda: [nominal, near])
     (tmp_path / "signoff").mkdir()
     (tmp_path / "signoff" / "pending").write_text(f"spef:reduced/{near}/present   stages miss\n")

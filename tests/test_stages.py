@@ -7,12 +7,13 @@ from types import SimpleNamespace
 
 import pytest
 
-from ulv_netdelay import kit
+from ulv_netdelay import corners, kit
 from ulv_netdelay.checks import stages
-from ulv_netdelay.checks.kitarcs import CheckError
+from ulv_netdelay.checks import CheckError
 from ulv_netdelay.nets import SpefFile
 from ulv_netdelay.rcnet import read_net
 from ulv_netdelay.spef import write_spef, write_verilog
+from ulv_netdelay.sta import StaError, parse_arrivals
 from ulv_netdelay.stage import Stage, run_stages
 
 CASES = Path(__file__).resolve().parent / "cases"
@@ -48,7 +49,7 @@ def captured():
 
 
 def test_parser_reads_the_captured_report():
-    arrivals, unannotated = stages.parse_arrivals(captured())
+    arrivals, unannotated = parse_arrivals(captured())
     assert unannotated == {"unannotated": ["din", "snk1/Y", "snk2/Y", "snk3/Y"], "partially unannotated": []}
     assert set(arrivals) == {(slew, f"snk{k}/A") for slew in ("0.0144125", "0.14703316") for k in (1, 2, 3)}
     assert arrivals[("0.0144125", "snk2/A")]["rise"] == pytest.approx(0.085163e-9)
@@ -65,13 +66,13 @@ def test_parser_reads_the_captured_report():
 def test_garbled_report_fails(change):
     text = captured()
     assert change[0] in text
-    with pytest.raises(CheckError):
-        stages.parse_arrivals(text.replace(change[0], change[1], 1))
+    with pytest.raises(StaError):
+        parse_arrivals(text.replace(change[0], change[1], 1))
 
 
 def test_missing_arrival_at_the_end_fails():
-    with pytest.raises(CheckError, match="no arrival"):
-        stages.parse_arrivals(captured() + "ulv arrival 0.5 snk1/A\n")
+    with pytest.raises(StaError, match="no arrival"):
+        parse_arrivals(captured() + "ulv arrival 0.5 snk1/A\n")
 
 
 def files_for(folder, driver="inv_2"):
@@ -92,12 +93,12 @@ def test_missing_spef_record_fails(tmp_path):
 
 def test_missing_or_garbled_index_fails(tmp_path, monkeypatch):
     monkeypatch.setenv("ULV_BUILD", str(tmp_path))
-    with pytest.raises(CheckError, match="index missing"):
-        stages.index_slews(CORNER)
+    with pytest.raises(CheckError, match="summary missing"):
+        stages.slew_points(CORNER)
     (tmp_path / "lib").mkdir()
     (tmp_path / "lib" / f"{CORNER}.json").write_text(json.dumps({"index": {"slews": [2e-11, 1e-11, 3e-11]}}))
     with pytest.raises(CheckError, match="rising"):
-        stages.index_slews(CORNER)
+        stages.slew_points(CORNER)
 
 
 def test_missing_sta_fails(tmp_path, monkeypatch):
@@ -113,7 +114,7 @@ def test_missing_sta_fails(tmp_path, monkeypatch):
 def test_cli_judges_the_signed_corners_and_fails_when_the_check_cannot_run(monkeypatch, capsys):
     from ulv_netdelay import cli
 
-    monkeypatch.setattr(cli, "signed_corners", lambda: [CORNER, "tt_025C_0v49"])
+    monkeypatch.setattr(corners, "signed_corners", lambda: [CORNER, "tt_025C_0v49"])
     judged = []
 
     def run(corners, calculator):
@@ -138,7 +139,7 @@ def test_check_all_runs_stages(monkeypatch, capsys):
     for name in ("cmd_kitarcs", "cmd_readers", "cmd_drivingpoint", "cmd_capacitance", "cmd_disable",
                  "cmd_playback"):
         monkeypatch.setattr(cli, name, lambda arguments: None)
-    monkeypatch.setattr(cli, "signed_corners", lambda: [CORNER])
+    monkeypatch.setattr(corners, "signed_corners", lambda: [CORNER])
     monkeypatch.setattr(stages, "run", lambda corners, calculator: (False, "stages: FAIL"))
     assert cli.main(["check", "all"]) == 1
     assert capsys.readouterr().out.splitlines()[-1] == "own checks: FAIL stages"

@@ -1,7 +1,8 @@
 import pytest
 
-from ulv_netdelay import characterise
-from ulv_netdelay.characterise import Characteriser, _time_steps
+from ulv_netdelay import timing
+from ulv_netdelay.characterise import Characteriser
+from ulv_netdelay.deck import time_steps
 
 CORNER = "tt_025C_1v80"
 SLEWS = (14.4e-12, 1.5e-9)
@@ -36,7 +37,7 @@ def layouts(request):
                for key, points in first.items()}
     new = measure(cell, guesses)
     with pytest.MonkeyPatch.context() as patch:
-        patch.setattr(characterise, "_time_steps", old_time_steps)
+        patch.setattr(timing, "time_steps", old_time_steps)
         old = measure(cell, guesses)
     return cell, new, old
 
@@ -54,7 +55,7 @@ def test_ramp_breakpoints_keep_the_old_values(layouts):
 
 
 def test_fast_ramp_into_a_slow_edge_gets_breakpoints():
-    tmax, steps = _time_steps(10e-12, 34e-12, 4e-9, 1e-9)
+    tmax, steps = time_steps(10e-12, 34e-12, 4e-9, 1e-9)
     assert tmax == pytest.approx(1e-9 / 20)
     assert len(steps) == 7
     assert steps[0] == pytest.approx(13e-12) and steps[-1] == pytest.approx(31e-12)
@@ -66,10 +67,10 @@ def test_fast_ramp_into_a_slow_edge_gets_breakpoints():
     (300e-12, 100e-12, 100e-12 / 20),
 ], ids=["just under half the slew", "just over half the slew", "slow ramp"])
 def test_step_limit_around_the_switch(ramp, slew, expected):
-    tmax, steps = _time_steps(10e-12, 10e-12 + ramp, 2e-9, slew)
+    tmax, steps = time_steps(10e-12, 10e-12 + ramp, 2e-9, slew)
     assert tmax == pytest.approx(expected)
     assert bool(steps) is (ramp < slew / 2)
 
 
 def test_no_guess_takes_a_fixed_share_of_the_transient():
-    assert _time_steps(10e-12, 34e-12, 4.01e-9, 0.0) == (pytest.approx(1e-11), [])
+    assert time_steps(10e-12, 34e-12, 4.01e-9, 0.0) == (pytest.approx(1e-11), [])

@@ -4,6 +4,10 @@ import shutil
 import time
 
 from . import runner
+from .characterise import Characteriser, corner_index
+from .corners import corner_names
+from .deck import deck_head
+from .devices import derive_supplies
 
 
 def _totals(stats):
@@ -16,17 +20,15 @@ def _totals(stats):
     }
 
 
-def bench(corner_names, cells):
+def bench(names, cells):
     """Characterisation from an empty cache, corner by corner and one cell after another."""
     folder = runner.build_dir() / "bench"
     shutil.rmtree(folder, ignore_errors=True)
     os.environ["ULV_BUILD"] = str(folder)
-    from .devices import derive_supplies
-
     started = time.perf_counter()
     derive_supplies()
     report = {"jobs": runner.jobs(), "supplies_wall_s": round(time.perf_counter() - started, 2), "corners": {}}
-    for corner_name in corner_names or characterise_corner_names():
+    for corner_name in names or corner_names():
         report["corners"][corner_name] = bench_corner(corner_name, cells)
     whole = _totals(runner.STATS)
     wall = time.perf_counter() - started
@@ -36,24 +38,16 @@ def bench(corner_names, cells):
     return report
 
 
-def characterise_corner_names():
-    from .characterise import corner_names
-
-    return corner_names()
-
-
 def bench_corner(corner_name, cells):
-    from . import characterise as ch
-
     report = {"corner": corner_name, "cells": {}}
     first = len(runner.STATS)
     started = time.perf_counter()
     mark = len(runner.STATS)
-    index = ch.corner_index(corner_name)
+    index = corner_index(corner_name)
     report["index"] = dict(_totals(runner.STATS[mark:]), wall_s=round(time.perf_counter() - started, 2))
     for cell in cells:
         mark, cell_started = len(runner.STATS), time.perf_counter()
-        characteriser = ch.Characteriser(cell, corner_name, index["slews"], index["max_transition"])
+        characteriser = Characteriser(cell, corner_name, index["slews"], index["max_transition"])
         result = characteriser.characterise()
         totals = _totals(runner.STATS[mark:])
         parse = parse_cpu(characteriser)
@@ -78,10 +72,8 @@ def bench_corner(corner_name, cells):
 def parse_cpu(characteriser):
     """CPU of a deck that reads the models and the cell and solves one operating point, the fixed cost of
     every deck; ngspice refuses a batch run with no analysis."""
-    from .characterise import _deck_head
-
     view = characteriser.view
-    head = _deck_head(view, characteriser.corner, f"{view.name} parse only {characteriser.corner.name}", "parse.sp",
-                      sources="\n".join(f"v{name.lower()} {name.lower()} 0 0" for name in view.inputs))
+    head = deck_head(view, characteriser.corner, f"{view.name} parse only {characteriser.corner.name}", "parse.sp",
+                     sources="\n".join(f"v{name.lower()} {name.lower()} 0 0" for name in view.inputs))
     output = runner.simulate(runner.fill("parse.sp", **head), ["parsed"])
     return output["_stats"]["cpu"]

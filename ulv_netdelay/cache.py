@@ -7,6 +7,8 @@ import subprocess
 import sys
 from pathlib import Path
 
+from .kit import pdk_root
+
 INCLUDE = re.compile(r"^\s*\.(include|inc|lib)\s+(\S+)(\s+\S+)?\s*$", re.I)
 
 
@@ -85,8 +87,6 @@ def _kit_digest(path, stack):
 
 @functools.lru_cache(maxsize=1)
 def _kit_root():
-    from .kit import pdk_root
-
     return str(pdk_root().resolve()) + os.sep
 
 

@@ -5,11 +5,24 @@ import re
 import signal
 import sys
 import time
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from . import characterise as ch
-from . import kit
-from .runner import build_dir
+from . import corners, kit
+from .bench import bench
+from .checks import capacitance, disable, drivingpoint, kitarcs, playback, readers, stages
+from .devices import derive_supplies
+from .driver import build_drivers
+from .extract import extract_cells
+from .liberty import library_name
+from .nets import build_nets, reduce_nets, spef_files
+from .report import closest_items, write_nets, write_supplies, write_wireshare
+from .runner import build_dir, stop_pool
+from .study import format_summary as study_summary
+from .study import kit_corner, side_states
+from .wireshare import build_wireshare, resistive_figure, result_path
+from .wireshare import format_summary as wireshare_summary
 
 
 def shown(path):
@@ -22,22 +35,9 @@ def brief(reason):
     return re.split(r" \(|; ", reason.removeprefix("left out:").strip(), maxsplit=1)[0]
 
 
-def signed_corners(left=None):
-    """The corners that signoff/pending does not leave out."""
-    from .liberty import left_out
-
-    dropped = (left_out() if left is None else left).corners
-    corners = [name for name in ch.corner_names() if name not in dropped]
-    if not corners:
-        raise ValueError("signoff/pending leaves every corner out")
-    return corners
-
-
 def cmd_extract(arguments):
-    from .extract import extract_cells
-
     out = arguments.out or build_dir() / "cells"
-    written = extract_cells(arguments.cells or ch.CELLS, out)
+    written = extract_cells(arguments.cells or corners.CELLS, out)
     for path in written:
         print(path)
     return written
@@ -65,10 +65,8 @@ def corner_report(corner_name, summary, seconds=None):
 
 
 def cmd_characterise(arguments):
-    from concurrent.futures import ThreadPoolExecutor
-
-    corners = arguments.corner or ch.corner_names()
-    cells = tuple(arguments.cells or ch.BUILT_CELLS)
+    names = arguments.corner or corners.corner_names()
+    cells = tuple(arguments.cells or corners.BUILT_CELLS)
 
     # corners run side by side, so the workers stay busy while one corner's last cell finishes
     def one(corner_name):
@@ -76,12 +74,12 @@ def cmd_characterise(arguments):
         _, summary = ch.characterise_corner(corner_name, cells)
         return summary, time.perf_counter() - started
 
-    with ThreadPoolExecutor(max_workers=len(corners)) as threads:
-        done = list(threads.map(one, corners))
+    with ThreadPoolExecutor(max_workers=len(names)) as threads:
+        done = list(threads.map(one, names))
 
     asked = {kit.cell_name(cell).removeprefix(kit.LIBRARY + "__") for cell in cells}
     written, unfinished = [], []
-    for corner_name, (summary, seconds) in zip(corners, done):
+    for corner_name, (summary, seconds) in zip(names, done):
         print(corner_report(corner_name, summary, seconds))
         written += [Path(summary[key]) for key in ("library", "summary") if summary.get(key)]
         unfinished += [f"{cell} at {corner_name}" for cell in summary["missing"] if cell in asked]
@@ -92,21 +90,17 @@ def cmd_characterise(arguments):
 
 
 def cmd_liberty(arguments):
-    for corner_name in arguments.corner or ch.corner_names():
+    for corner_name in arguments.corner or corners.corner_names():
         _, summary = ch.write_corner_library(corner_name)
         print(corner_report(corner_name, summary))
 
 
 def cmd_bench(arguments):
-    from .bench import bench
-
-    report = bench(arguments.corner, tuple(arguments.cells or ch.BUILT_CELLS))
+    report = bench(arguments.corner, tuple(arguments.cells or corners.BUILT_CELLS))
     print(json.dumps(report, indent=1))
 
 
 def cmd_supplies(arguments):
-    from .devices import derive_supplies
-
     report = derive_supplies()
     print(f"Vtn {report['vtn']} V, |Vtp| {report['vtp']} V: near-threshold {report['supplies']['near']} V, "
           f"subthreshold {report['supplies']['sub']} V")
@@ -114,14 +108,10 @@ def cmd_supplies(arguments):
 
 
 def cmd_study(arguments):
-    from .study import format_summary, kit_corner
-
-    print(format_summary(kit_corner(arguments.corner)))
+    print(study_summary(kit_corner(arguments.corner)))
 
 
 def cmd_states(arguments):
-    from .study import side_states
-
     rows = side_states(arguments.cell, arguments.corner, arguments.pin, arguments.edge, arguments.slew * 1e-12,
                        arguments.load * 1e-15)
     print(f"{arguments.cell} {arguments.pin} to an output {arguments.edge} at {arguments.corner}, "
@@ -131,53 +121,41 @@ def cmd_states(arguments):
 
 
 def cmd_closest(arguments):
-    from .report import closest_items
-
     path = arguments.report or Path("build/signoff/ulv_netdelay/report.json")
     for name, share, error, text in closest_items(path, arguments.count):
         print(f"{name}: {error:+.2f} %, {100 * share:.0f} % of the limit\n  {text}")
 
 
 def cmd_report(arguments):
-    from .report import write_nets, write_supplies, write_wireshare
-    from .wireshare import result_path
-
     written = [write_supplies()]
     if (build_dir() / "nets" / "reduced_tt_025C_1v80.json").is_file():
         written.append(write_nets())
-    corners = [corner_name for corner_name in signed_corners() if result_path(corner_name).is_file()]
-    if corners:
-        written.append(write_wireshare(corner_names=corners))
+    names = [corner_name for corner_name in corners.signed_corners() if result_path(corner_name).is_file()]
+    if names:
+        written.append(write_wireshare(corner_names=names))
     for path in written:
         print(path)
     return [Path(path) for path in written]
 
 
 def cmd_kitarcs(arguments):
-    from .checks import kitarcs
-    from .liberty import library_name
-
     library = arguments.lib or build_dir() / "lib" / f"{library_name(arguments.corner)}.lib"
-    passed, text = kitarcs.run(library, arguments.corner, arguments.cells or ch.BUILT_CELLS)
+    passed, text = kitarcs.run(library, arguments.corner, arguments.cells or corners.BUILT_CELLS)
     print(text)
     if not passed:
         raise SystemExit(1)
 
 
 def cmd_drivingpoint(arguments):
-    from .checks import drivingpoint
-
-    corners = arguments.corner or signed_corners()
-    passed, text = drivingpoint.run(corners)
+    names = arguments.corner or corners.signed_corners()
+    passed, text = drivingpoint.run(names)
     print(text)
     if not passed:
         raise SystemExit(1)
 
 
 def cmd_capacitance(arguments):
-    from .checks import capacitance
-
-    passed, text = capacitance.run(arguments.corner or signed_corners())
+    passed, text = capacitance.run(arguments.corner or corners.signed_corners())
     print(text)
     if not passed:
         raise SystemExit(1)
@@ -197,25 +175,19 @@ def verdict(name, run):
 
 
 def cmd_disable(arguments):
-    from .checks import disable
-
-    verdict("disable", lambda: disable.run(arguments.corner or signed_corners()))
+    verdict("disable", lambda: disable.run(arguments.corner or corners.signed_corners()))
 
 
 def cmd_playback(arguments):
-    from .checks import playback
-
-    passed, text = playback.run(arguments.corner or signed_corners())
+    passed, text = playback.run(arguments.corner or corners.signed_corners())
     print(text)
     if not passed:
         raise SystemExit(1)
 
 
 def cmd_drivers(arguments):
-    from .driver import build_drivers
-
     written = []
-    for corner_name in arguments.corner or signed_corners():
+    for corner_name in arguments.corner or corners.signed_corners():
         path, summary = build_drivers(corner_name)
         arcs = summary["arcs"]
         print(f"{corner_name}: {len(arcs)} arcs played back, {len(summary['left_out'])} left out, {shown(path)}")
@@ -228,34 +200,27 @@ def cmd_drivers(arguments):
 
 
 def cmd_wireshare(arguments):
-    from .report import write_wireshare
-    from .wireshare import build_wireshare, format_summary, resistive_figure
-
-    corners = arguments.corner or signed_corners()
-    results = build_wireshare(corners, sample=arguments.sample)
+    names = arguments.corner or corners.signed_corners()
+    results = build_wireshare(names, sample=arguments.sample)
     written = []
     for path, summary in results:
-        print(format_summary(summary))
+        print(wireshare_summary(summary))
         written.append(path)
     if not arguments.sample:
         summaries = [summary for _, summary in results]
         written.append(resistive_figure(summaries, build_dir() / "report" / "resistive_share.png"))
         written.append(resistive_figure(summaries, Path("doc") / "resistive_share.png"))
-        written.append(Path(write_wireshare(corner_names=corners)))
+        written.append(Path(write_wireshare(corner_names=names)))
     return written
 
 
 def cmd_stages(arguments):
-    from .checks import stages
-
     calculator = arguments.calculator or stages.CALCULATOR
-    verdict("stages", lambda: stages.run(arguments.corner or signed_corners(), calculator))
+    verdict("stages", lambda: stages.run(arguments.corner or corners.signed_corners(), calculator))
 
 
 def cmd_readers(arguments):
-    from .checks import readers
-
-    print(readers.run(signed_corners()))
+    print(readers.run(corners.signed_corners()))
 
 
 def cmd_all_checks(arguments):
@@ -280,8 +245,6 @@ def cmd_all_checks(arguments):
 
 
 def cmd_nets(arguments):
-    from .nets import build_nets
-
     written = build_nets()
     for path in written:
         print(path)
@@ -289,8 +252,6 @@ def cmd_nets(arguments):
 
 
 def cmd_reduce(arguments):
-    from .nets import reduce_nets, spef_files
-
     summaries = reduce_nets()
     written = []
     for corner_name, summary in summaries.items():
@@ -338,21 +299,19 @@ def run_summary(written, left):
 
 
 def cmd_run(arguments):
-    from .liberty import left_out
-
     # the pending list is read before the work, so a garbled row stops the run at once
-    left = left_out()
+    left = corners.left_out()
     arguments.out = None
     arguments.corner = None
     written = cmd_extract(arguments)
     written += cmd_supplies(arguments)
     written += cmd_report(arguments)
     if arguments.signed:
-        arguments.corner = signed_corners(left)
+        arguments.corner = corners.signed_corners(left)
     written += cmd_characterise(arguments)
     written += cmd_nets(arguments)
     written += cmd_reduce(arguments)
-    arguments.corner = signed_corners(left)
+    arguments.corner = corners.signed_corners(left)
     if not arguments.no_sweep:
         written += cmd_drivers(arguments)
     arguments.sample = arguments.no_sweep
@@ -485,8 +444,6 @@ class Interrupted(BaseException):
 
 
 def _interrupted(signum, frame):
-    from .runner import stop_pool
-
     # the workers die first, so no deck starts after the signal; their ngspice runs die with them
     signal.signal(signal.SIGINT, signal.SIG_IGN)
     signal.signal(signal.SIGTERM, signal.SIG_IGN)

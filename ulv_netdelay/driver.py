@@ -8,9 +8,19 @@ from scipy.linalg import expm
 from scipy.optimize import brentq
 from scipy.special import lambertw
 
+from . import arcs as arcmod
 from . import kit
-from .liberty import library_name
-from .runner import build_dir
+from .characterise import index_slews, read_summary
+from .corners import BUILT_CELLS, corner, left_out
+from .deck import SETTLE
+from .deck import Point as RampPoint
+from .deck import rail_levels, ramp_times, release_unit
+from .liberty import library_path, pin_capacitance, read_max_capacitance
+from .netlayout import resistor_values
+from .nets import NETS, RECEIVER, full_subcircuit, net_paths, port_nodes
+from .rcnet import read_net
+from .runner import build_dir, fill, simulate_many
+from .stage import Stage, deck_groups, run_stages
 from .table import lookup
 
 CEFF_TOLERANCE = 1e-3
@@ -179,24 +189,6 @@ def held_out_slews(index):
     return slews
 
 
-def summary_index(corner_name):
-    path = build_dir() / "lib" / f"{corner_name}.json"
-    if not path.is_file():
-        raise DriverError(f"summary missing: {path}")
-    return json.loads(path.read_text())["index"]
-
-
-def corner_index(corner_name):
-    return summary_index(corner_name)["slews"]
-
-
-def library_path(corner_name):
-    path = build_dir() / "lib" / f"{library_name(corner_name)}.lib"
-    if not path.is_file():
-        raise DriverError(f"library missing: {path}")
-    return path
-
-
 def as_dict(driver):
     return asdict(driver)
 
@@ -231,17 +223,12 @@ def library_arcs(library, cell):
 def arc_states(corner_name, arc):
     """The side states that the library's table was built from (the screened ones), with their input edge and,
     for an enable arc, the levels that drive the opposite level first."""
-    from . import arcs as arcmod
-
-    path = build_dir() / "lib" / f"{corner_name}.json"
-    if not path.is_file():
-        raise DriverError(f"summary missing: {path}")
-    summary = json.loads(path.read_text())
+    summary = read_summary(corner_name)
     key = f"{arc.pin}/{arc.kind}/{arc.sense}/{arc.edge}"
     try:
         kept = summary["cells"][kit.cell_name(arc.cell)]["screened"][key]
     except KeyError:
-        raise DriverError(f"{path}: no screened states for {arc.cell} {key}") from None
+        raise DriverError(f"{corner_name} summary: no screened states for {arc.cell} {key}") from None
     view = kit.cell_view(arc.cell)
     states = []
     for timing_arc in arcmod.cell_arcs(view):
@@ -275,11 +262,7 @@ def misses(model, direct):
 
 
 def _nets(corner_name, names, folder):
-    from .netlayout import resistor_values
-    from .nets import full_subcircuit
-    from .rcnet import read_net
-
-    temp = kit_corner(corner_name).temp
+    temp = corner(corner_name).temp
     found = {}
     for name in names:
         path = Path(folder) / f"{name}.spice"
@@ -290,16 +273,8 @@ def _nets(corner_name, names, folder):
     return found
 
 
-def kit_corner(corner_name):
-    from .characterise import corner
-
-    return corner(corner_name)
-
-
 def _full_load(net, netlist, pin_cap):
     """Load lines of the full net with the pin capacitance at every sink, and the sink probes."""
-    from .nets import port_nodes
-
     try:
         name, nodes, sinks = port_nodes(netlist, "{pin}")
     except ValueError as error:
@@ -313,18 +288,12 @@ def playback(corner_name, points, nets_folder=None):
     """Each point played back with its fitted driver (into the pi at the pin, at its Ceff into the full linear
     net at every sink) and run directly (the cell's netlist into the full net with the pins), one record a
     probe: {"point", "probe", "quantity", "model", "direct", "driver", "state"}."""
-    from .characterise import Point as RampPoint
-    from .characterise import _ramp, release_unit
-    from .nets import NETS, receiver_capacitance
-    from .runner import simulate_many
-    from .stage import Stage, deck_groups, run_stages
-
     conv = kit.conventions()
-    corn = kit_corner(corner_name)
-    index = summary_index(corner_name)
+    corn = corner(corner_name)
+    index = read_summary(corner_name)["index"]
     unit = release_unit(index["max_transition"], index["slews"][0], conv)
     library = library_path(corner_name)
-    capacitance = receiver_capacitance(corner_name)
+    capacitance = pin_capacitance(corner_name, RECEIVER)
     nets = _nets(corner_name, sorted({point.net for point in points}), nets_folder or NETS)
     tables = {}
 
@@ -348,7 +317,7 @@ def playback(corner_name, points, nets_folder=None):
     records = list(failed)
     for slew in sorted({point.slew for point in fitted}):
         members = [point for point in fitted if point.slew == slew]
-        t_start, t_end = _ramp(RampPoint("ramp", slew, 0.0), conv)
+        t_start, t_end = ramp_times(RampPoint("ramp", slew, 0.0), conv)
         t_in_mid = t_start + (t_end - t_start) * conv.input_threshold
         direct_stages, model_parts, plan = [], [], []
         for number, point in enumerate(members):
@@ -411,21 +380,18 @@ def playback(corner_name, points, nets_folder=None):
 
 
 def model_deck(corn, conv, slew, t_start, t_end, t_in_mid, parts, includes, steps_per_slew=MODEL_STEPS_PER_SLEW):
-    from .characterise import SETTLE, _levels
-    from .runner import fill
-
     vdd = corn.vdd
     # the fitted ramp may start before the input's 50 % point, so the reference ramp moves late enough
     shift = max(0.0, max(-(t_in_mid + driver.t0) for _, _, driver, *_ in parts) + (t_end - t_start))
     sources, body, measures, keys = [], [], [], []
     for edge in ("rise", "fall"):
-        v_start, v_end = _levels(edge, vdd)
+        v_start, v_end = rail_levels(edge, vdd)
         sources.append(f"vin_{edge} in_{edge} 0 pwl(0 {v_start} {t_start + shift:.6e} {v_start} "
                        f"{t_end + shift:.6e} {v_end})")
     expected, fastest = 0.0, math.inf
     for number, point, driver, pi, load, probes, in_edge, stage_expected, out_slew in parts:
         edge = point.arc.edge
-        v_start, v_end = _levels(edge, vdd)
+        v_start, v_end = rail_levels(edge, vdd)
         begin = t_in_mid + shift + driver.t0
         # the linear net settles within a few time constants of the whole load behind the source
         settle = 6 * (driver.rd + pi[1]) * (pi[0] + pi[2])
@@ -489,9 +455,6 @@ def pending_key(corner_name, arc_name):
 
 def sweep_points(corner_name, nets=None):
     """Every arc of every cell in the corner's library, at every held-out slew, into every net."""
-    from .characterise import BUILT_CELLS
-    from .nets import NETS, net_paths
-
     library = library_path(corner_name)
     try:
         names = [path.stem for path in net_paths(nets or NETS)]
@@ -503,7 +466,7 @@ def sweep_points(corner_name, nets=None):
         if f"cell ({kit.cell_name(cell)})" not in text:
             continue
         for arc in library_arcs(library, cell):
-            points += [Point(arc, slew, net) for slew in held_out_slews(corner_index(corner_name)) for net in names]
+            points += [Point(arc, slew, net) for slew in held_out_slews(index_slews(corner_name)) for net in names]
     return points
 
 
@@ -511,8 +474,6 @@ def build_drivers(corner_name, nets=None):
     """The full playback sweep of a corner: every driver fitted and played back, written to
     build/drivers/CORNER.json without the arcs that signoff/pending leaves out. An arc that misses anywhere
     and is not left out stops the step, naming its worst point and the row that would leave it out."""
-    from .liberty import left_out
-
     listed = {arc: reason for (name, arc), reason in left_out().drivers.items() if name == corner_name}
     points, outside = within_range(corner_name, sweep_points(corner_name, nets), nets)
     records = playback(corner_name, points, nets)
@@ -525,7 +486,7 @@ def build_drivers(corner_name, nets=None):
         raise DriverError("arcs miss 5 % or 2 ps in playback and are not left out:\n" + "\n".join(
             f"  {pending_key(corner_name, arc)}   worst {describe(record)}" for arc, record in unlisted.items()))
     kept = {arc: group for arc, group in by_arc.items() if arc not in listed}
-    summary = {"corner": corner_name, "held_out_slews": held_out_slews(corner_index(corner_name)),
+    summary = {"corner": corner_name, "held_out_slews": held_out_slews(index_slews(corner_name)),
                "beyond_max_capacitance": sorted({f"{point.arc.cell} {point.net}" for point in outside}),
                "left_out": {arc: {"reason": reason, "worst": describe(worst(by_arc[arc])) if arc in by_arc else None}
                             for arc, reason in listed.items()},
@@ -542,9 +503,7 @@ def build_drivers(corner_name, nets=None):
 
 def net_loads(corner_name, names, nets=None):
     """Total capacitance of each net with the receiving pins at every sink, the larger pin edge."""
-    from .nets import NETS, receiver_capacitance
-
-    capacitance = receiver_capacitance(corner_name)
+    capacitance = pin_capacitance(corner_name, RECEIVER)
     pin = max(capacitance["rise"], capacitance["fall"])
     return {name: net.loaded(pin).total_capacitance
             for name, (net, _) in _nets(corner_name, names, nets or NETS).items()}
@@ -554,8 +513,6 @@ def within_range(corner_name, points, nets=None):
     """The points whose net the cell may drive (its total load within the cell's max_capacitance), and the
     others: a driver model is fitted to tables that end at max_capacitance, so beyond it there is nothing to
     hold it to."""
-    from .liberty import read_max_capacitance
-
     limits = read_max_capacitance(library_path(corner_name))
     loads = net_loads(corner_name, sorted({point.net for point in points}), nets)
     inside = [point for point in points if loads[point.net] <= limits[kit.cell_name(point.arc.cell)]]

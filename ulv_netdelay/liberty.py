@@ -1,9 +1,10 @@
-import re
-from dataclasses import dataclass, field
 from pathlib import Path
 
-from . import characterise, kit
-from .runner import write_atomic
+from liberty.parser import parse_liberty
+
+from . import kit
+from .runner import build_dir, write_atomic
+from .table import lookup
 
 EDGE_TABLES = {"rise": ("cell_rise", "rise_transition", "rise_power"),
                "fall": ("cell_fall", "fall_transition", "fall_power")}
@@ -28,133 +29,16 @@ def _table(name, template, slews, loads, values, conv, scale, indent):
             f"{pad}}}\n")
 
 
-PENDING = Path("signoff/pending")
-LIBERTY_KEY = "ulv_netdelay:liberty:"
-SPEF_KEY = "spef:"
-SPEF_FORMS = ("detailed", "reduced")
-DRIVERS_KEY = "drivers:"
-SENSES = ("positive_unate", "negative_unate", "non_unate")
-CORNER_NAME = re.compile(r"[a-z]{2}_(?:n\d{2,3}|\d{3})C_\d+v\d{2}")
-
-
-class PendingError(ValueError):
-    pass
-
-
-@dataclass(frozen=True)
-class PendingRow:
-    key: str
-    reason: str
-    line: int
-
-
-@dataclass(frozen=True)
-class LeftOut:
-    corners: dict       # corner -> reason
-    cells: dict         # (corner, short cell name) -> reason
-    spef: dict = field(default_factory=dict)    # (corner, SPEF form) -> reason
-    drivers: dict = field(default_factory=dict)  # (corner, "cell/pin/sense/edge") -> reason
-
-
-def _left_out_part(key):
-    """(corner, short cell name or None) of a library row; raises ValueError on any other form."""
-    parts = key[len(LIBERTY_KEY):].split("/")
-    if len(parts) == 2 and parts[1] == "present":
-        corner_name, cell = parts[0], None
-    elif len(parts) == 3 and parts[2] == "present":
-        cell_name, corner_name = parts[:2]
-        cell = cell_name.removeprefix(kit.LIBRARY + "__")
-        if cell == cell_name or cell not in characterise.CELLS:
-            known = ", ".join(kit.cell_name(name) for name in characterise.CELLS)
-            raise ValueError(f"{cell_name} is none of the cells characterised ({known})")
-    else:
-        raise ValueError(f"{key} is neither {LIBERTY_KEY}CORNER/present nor "
-                         f"{LIBERTY_KEY}{kit.LIBRARY}__CELL/CORNER/present")
-    if not CORNER_NAME.fullmatch(corner_name):
-        raise ValueError(f"{corner_name} is not a corner name (process_temperatureC_supply, as tt_025C_1v80)")
-    return corner_name, cell
-
-
-def _spef_part(key):
-    """(corner, form) of a SPEF row; raises ValueError on any other form."""
-    parts = key[len(SPEF_KEY):].split("/")
-    if len(parts) != 3 or parts[0] not in SPEF_FORMS or parts[2] != "present":
-        raise ValueError(f"{key} is not {SPEF_KEY}FORM/CORNER/present with FORM one of {', '.join(SPEF_FORMS)}")
-    if not CORNER_NAME.fullmatch(parts[1]):
-        raise ValueError(f"{parts[1]} is not a corner name (process_temperatureC_supply, as tt_025C_1v80)")
-    return parts[1], parts[0]
-
-
-def _drivers_part(key):
-    """(corner, "cell/pin/sense/edge") of a driver-model row; raises ValueError on any other form."""
-    parts = key[len(DRIVERS_KEY):].split("/")
-    shape = f"{DRIVERS_KEY}{kit.LIBRARY}__CELL/PIN/SENSE/EDGE/CORNER/present"
-    if len(parts) != 6 or parts[5] != "present" or parts[2] not in SENSES or parts[3] not in ("rise", "fall"):
-        raise ValueError(f"{key} is not {shape}")
-    cell = parts[0].removeprefix(kit.LIBRARY + "__")
-    if cell == parts[0] or cell not in characterise.CELLS:
-        raise ValueError(f"{parts[0]} is none of the cells characterised")
-    if not CORNER_NAME.fullmatch(parts[4]):
-        raise ValueError(f"{parts[4]} is not a corner name (process_temperatureC_supply, as tt_025C_1v80)")
-    return parts[4], "/".join([cell, *parts[1:4]])
-
-
-# a reason may open with one of these heads, but must say more than its head
-REASON_HEAD = re.compile(r"^\s*(left out|not built yet|tool)\s*:", re.I)
-
-
-def read_pending(path=PENDING):
-    path = Path(path)
-    if not path.is_file():
-        raise PendingError(f"pending list missing: {path}")
-    try:
-        lines = path.read_text(encoding="utf-8").splitlines()
-    except UnicodeDecodeError as error:
-        raise PendingError(f"{path}: not UTF-8 text: {error}") from None
-    rows, seen = [], {}
-    for number, line in enumerate(lines, 1):
-        words = line.split(None, 1)
-        if not words:
-            continue
-        key = words[0]
-        if len(words) < 2 or not REASON_HEAD.sub("", words[1]).strip():
-            raise PendingError(f"{path}:{number}: {key} has no reason")
-        if key in seen:
-            raise PendingError(f"{path}:{number}: {key} is listed again (first on line {seen[key]})")
-        try:
-            if key.startswith(LIBERTY_KEY):
-                _left_out_part(key)
-            elif key.startswith(SPEF_KEY):
-                _spef_part(key)
-            elif key.startswith(DRIVERS_KEY):
-                _drivers_part(key)
-        except ValueError as error:
-            raise PendingError(f"{path}:{number}: {error}") from None
-        seen[key] = number
-        rows.append(PendingRow(key, words[1].strip(), number))
-    return rows
-
-
-def left_out(path=PENDING):
-    """Corners and cells that the pending list keeps out of the libraries, SPEF forms left out at a corner, and
-    driver models left out of a corner."""
-    corners, cells, spef, drivers = {}, {}, {}, {}
-    for row in read_pending(path):
-        if row.key.startswith(SPEF_KEY):
-            spef[_spef_part(row.key)] = row.reason
-        elif row.key.startswith(DRIVERS_KEY):
-            drivers[_drivers_part(row.key)] = row.reason
-        elif row.key.startswith(LIBERTY_KEY):
-            corner_name, cell = _left_out_part(row.key)
-            if cell is None:
-                corners[corner_name] = row.reason
-            else:
-                cells[(corner_name, cell)] = row.reason
-    return LeftOut(corners, cells, spef, drivers)
-
-
 def library_name(corner_name):
     return f"ulv_netdelay_{corner_name}"
+
+
+def library_path(corner_name):
+    """The corner's written library; raises FileNotFoundError when there is none."""
+    path = build_dir() / "lib" / f"{library_name(corner_name)}.lib"
+    if not path.is_file():
+        raise FileNotFoundError(f"library missing: {path}")
+    return path
 
 
 def write_library(path, corner, results, conv=None, comment=None):
@@ -326,8 +210,6 @@ def pin_energy(result, pin, edge):
 
 def _pins(path, direction):
     """(cell name, pin group) of every pin of a direction in a written library."""
-    from liberty.parser import parse_liberty
-
     path = Path(path)
     if not path.is_file():
         raise FileNotFoundError(f"library missing: {path}")
@@ -386,3 +268,26 @@ def read_disable(path):
                     raise ValueError(f"{path}: {cell} disable cell_{edge} has {len(slews)} slews, {len(delays)} values")
                 found[(cell, related, edge)] = (slews, delays)
     return found
+
+
+def pin_capacitance(corner_name, cell):
+    """The input capacitance of a one-input cell in the corner's library, in farads, by edge and as the mean."""
+    path = library_path(corner_name)
+    found = [values for (name, _), values in read_capacitance(path).items() if name == kit.cell_name(cell)]
+    if len(found) != 1:
+        raise ValueError(f"{path}: {cell} has {len(found)} input pins, one is expected")
+    return found[0]
+
+
+def table_times(corner_name, cell, load, slew, out_edge):
+    """Delay and output slew of a one-input cell's output edge from the corner's library at one slew and lumped
+    load, in seconds."""
+    conv = kit.conventions()
+    path = library_path(corner_name)
+    values = {}
+    for (_, _, _, name), (index_1, index_2, table) in kit.liberty_timing(path, kit.cell_name(cell)).items():
+        if name in (f"cell_{out_edge}", f"{out_edge}_transition"):
+            values[name] = lookup(index_1, index_2, table, slew / conv.time_unit, load / conv.cap_unit)
+    if len(values) != 2 or not values[f"{out_edge}_transition"] > 0:
+        raise ValueError(f"{cell} has no single {out_edge} delay and positive slew in {path}")
+    return values[f"cell_{out_edge}"] * conv.time_unit, values[f"{out_edge}_transition"] * conv.time_unit

@@ -7,8 +7,8 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from . import kit
-from .characterise import corner, corner_names
-from .liberty import left_out, library_name, read_capacitance
+from .corners import corner, corner_names, left_out, signed_corners
+from .liberty import pin_capacitance
 from .netlayout import draw_nets, extract_nets, generator, resistor_values
 from .rcnet import ReductionMiss, is_ground, read_net
 from .runner import build_dir, write_atomic
@@ -78,7 +78,7 @@ def build_nets():
 
 
 def _corner_summary(corner_name, netlists, wire, write_reduced):
-    pin_cap = receiver_capacitance(corner_name)["capacitance"]
+    pin_cap = pin_capacitance(corner_name, RECEIVER)["capacitance"]
     summary = {"corner": corner_name, "receiver_pin_capacitance": pin_cap, "nets": {}, "misses": {}}
     for path in netlists:
         net = wire(path, corner(corner_name).temp)
@@ -112,8 +112,6 @@ def reduce_nets(nets=NETS, corners=None):
     signoff/pending leaves the reduced form out there or the net's star misses. Returns the summary of each corner,
     which is also written to build/nets/reduced_CORNER.json.
     """
-    from .cli import signed_corners
-
     left = left_out()
     corners = list(corners or signed_corners(left))
     netlists = net_paths(nets)
@@ -174,15 +172,6 @@ def spef_files(corner_name):
     if not records:
         raise FileNotFoundError(f"no SPEF file for {corner_name} in {spef_folder()}: run ulv-netdelay reduce first")
     return records
-
-
-def receiver_capacitance(corner_name, cell=RECEIVER):
-    """The input capacitance of a receiving cell in the corner's library, in farads, by edge and as the mean."""
-    path = build_dir() / "lib" / f"{library_name(corner_name)}.lib"
-    found = [values for (name, _), values in read_capacitance(path).items() if name == kit.cell_name(cell)]
-    if len(found) != 1:
-        raise ValueError(f"{path}: {cell} has {len(found)} input pins, one is expected")
-    return found[0]
 
 
 def full_subcircuit(path, values, folder):

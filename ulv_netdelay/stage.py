@@ -2,8 +2,9 @@ from dataclasses import dataclass, field
 
 from . import arcs as arcmod
 from . import kit
-from .characterise import (RETRIES, SETTLE, STEPS_PER_SLEW, Point, _levels, _node, _ramp, _time_steps, corner,
-                           netlist_path, pwl, release_times, release_waveforms)
+from .corners import corner
+from .deck import (RETRIES, SETTLE, STEPS_PER_SLEW, Point, netlist_path, port_node, pwl, rail_levels, ramp_times,
+                   release_times, release_waveforms, time_steps)
 from .runner import SimulationError, fill, simulate_many
 
 EDGES = ("rise", "fall")
@@ -55,7 +56,7 @@ def driver_line(view, stage, in_edge):
             else:
                 nodes.append("vpwr" if stage.levels[port] else "vgnd")
         else:
-            nodes.append(_node(port))
+            nodes.append(port_node(port))
     return f"x{stage.name} {' '.join(nodes)} {view.name}"
 
 
@@ -65,7 +66,7 @@ def cell_line(cell, name, nodes):
     if len(view.inputs) != 1:
         raise ValueError(f"{view.name}: only a cell with one input is placed here")
     pins = {view.inputs[0]: nodes[0], view.output: nodes[1]}
-    return f"x{name} {' '.join(pins.get(port, _node(port)) for port in view.ports)} {view.name}"
+    return f"x{name} {' '.join(pins.get(port, port_node(port)) for port in view.ports)} {view.name}"
 
 
 def output_edge(driver, in_edge):
@@ -86,7 +87,7 @@ def stage_deck(driver, corner_name, in_edge, slew, stages, includes=(), section=
     corn = corner(corner_name)
     conv = kit.conventions()
     vdd = corn.vdd
-    t_start, t_end = _ramp(Point("ramp", slew, 0.0), conv)
+    t_start, t_end = ramp_times(Point("ramp", slew, 0.0), conv)
     units = {stage.release[0] for stage in stages if stage.release}
     if len(units) > 1:
         raise ValueError("the enabling stages of one deck need one pre-phase")
@@ -97,7 +98,7 @@ def stage_deck(driver, corner_name, in_edge, slew, stages, includes=(), section=
     expected = max(stage.expected for stage in stages)
     tstop = (t_end + 4 * expected) * scale
     if all(stage.slew > 0 for stage in stages):
-        tmax, breaks = _time_steps(t_start, t_end, tstop, min(stage.slew for stage in stages))
+        tmax, breaks = time_steps(t_start, t_end, tstop, min(stage.slew for stage in stages))
         tmax *= STEPS_PER_SLEW / steps_per_slew
     else:
         tmax, breaks = max(min(t_end - t_start, expected) / 20, tstop / 5000), []
@@ -115,7 +116,7 @@ def stage_deck(driver, corner_name, in_edge, slew, stages, includes=(), section=
 
     sources = []
     for edge in edges:
-        v_start, v_end = _levels(edge, vdd)
+        v_start, v_end = rail_levels(edge, vdd)
         sources.append(f"vin_{edge} {input_node(edge)} 0 pwl(0 {v_start} {t_start:.6e} {v_start} {t_end:.6e} {v_end})")
     if breaks:
         # breakpoints across a short ramp, on a source that drives nothing
@@ -133,14 +134,14 @@ def stage_deck(driver, corner_name, in_edge, slew, stages, includes=(), section=
         probes = {"pin": stage.pin, **stage.probes}
         for probe, node in probes.items():
             measures.append(fill("stage_probe.sp", name=f"{stage.name}__{probe}", node=node,
-                                 input=input_node(stage_edge), v_final=_levels(out_edge, vdd)[1],
+                                 input=input_node(stage_edge), v_final=rail_levels(out_edge, vdd)[1],
                                  settle=SETTLE * vdd, v_in_mid=conv.input_threshold * vdd,
                                  v_out_mid=conv.output_threshold * vdd, in_edge=stage_edge, out_edge=out_edge,
                                  v_slew_first=first, v_slew_second=second))
         # a span is timed between two nodes of one transient, so it keeps its digits when the delays are long
         for span, (start_node, end_node) in stage.spans.items():
             measures.append(fill("stage_span.sp", name=f"{stage.name}__{span}", first=start_node, second=end_node,
-                                 v_final=_levels(out_edge, vdd)[1], settle=SETTLE * vdd,
+                                 v_final=rail_levels(out_edge, vdd)[1], settle=SETTLE * vdd,
                                  v_out_mid=conv.output_threshold * vdd, out_edge=out_edge))
 
     section = section or corn.process

@@ -3,7 +3,8 @@ import statistics
 
 from . import arcs as arcmod
 from . import kit
-from .characterise import BUILT_CELLS, Characteriser, corner_index
+from .characterise import Characteriser, corner_index
+from .corners import BUILT_CELLS, corner
 from .devices import on_currents
 from .runner import build_dir
 
@@ -71,7 +72,6 @@ def kit_corner(corner_name="ss_n40C_1v28", cells=BUILT_CELLS):
         writer.writeheader()
         writer.writerows(rows)
 
-    from .characterise import corner
     devices = {}
     for name in (corner_name, kit.NOMINAL_CORNER):
         settings = corner(name)

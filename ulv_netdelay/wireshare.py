@@ -5,12 +5,14 @@ import time
 from pathlib import Path
 
 from . import kit
-from .characterise import Point as RampPoint
-from .characterise import _ramp, corner
-from .driver import (Arc, DriverError, Point, arc_tables, fit, library_arcs, library_path, model_deck,
-                     summary_index)
+from .characterise import index_slews
+from .corners import corner, left_out
+from .deck import Point as RampPoint
+from .deck import ramp_times
+from .driver import Arc, DriverError, Point, arc_tables, fit, library_arcs, model_deck
+from .liberty import library_path, pin_capacitance
 from .netlayout import resistor_values
-from .nets import DRIVERS, NETS, RECEIVER, full_subcircuit, net_paths, port_nodes, receiver_capacitance, sweep_paths
+from .nets import DRIVERS, NETS, RECEIVER, full_subcircuit, net_paths, port_nodes, sweep_paths
 from .rcnet import read_net
 from .runner import build_dir, simulate_many
 from .stage import EDGES, DECK_STEPS, Stage, cell_line, deck_steps, output_edge, run_stages
@@ -65,10 +67,10 @@ def triple(tag, driver, edge, path, values, pin_cap, expected, out_slew, folder)
 
 def stage_plan(corner_name, pairs, paths):
     """Every (driver, edge) pair into every net at the corner's middle slew: the triples, grouped into decks."""
-    index = summary_index(corner_name)["slews"]
+    index = index_slews(corner_name)
     slew = index[len(index) // 2]
     library = library_path(corner_name)
-    pin_cap = receiver_capacitance(corner_name)["capacitance"]
+    pin_cap = pin_capacitance(corner_name, RECEIVER)["capacitance"]
     folder = build_dir() / "nets" / corner_name
     temp = corner(corner_name).temp
     plans = []
@@ -160,7 +162,7 @@ def model_decks(corner_name, slew, plan, left):
     conv = kit.conventions()
     corn = corner(corner_name)
     loaded = plan["loaded"]
-    pin_cap = receiver_capacitance(corner_name)[arc.edge]
+    pin_cap = pin_capacitance(corner_name, RECEIVER)[arc.edge]
     pi = tuple(loaded.pi_model())
     try:
         model = fit(plan["tables"], slew, pi, conv)
@@ -174,7 +176,7 @@ def model_decks(corner_name, slew, plan, left):
     delay, out_slew = plan["tables"].at(slew, model.ceff)
     expected = max(delay, 0.0) + 4 * out_slew
     point = Point(arc, slew, plan["net"])
-    t_start, t_end = _ramp(RampPoint("ramp", slew, 0.0), conv)
+    t_start, t_end = ramp_times(RampPoint("ramp", slew, 0.0), conv)
     t_in_mid = t_start + (t_end - t_start) * conv.input_threshold
     parts = [(0, point, model, (plan["wire_capacitance"] + pins, 0.0, 0.0), load, probes, plan["edge"], expected,
               out_slew),
@@ -264,8 +266,6 @@ def result_path(corner_name, sample=False):
 
 
 def run_corner(corner_name, pairs, layers, every_net, nets=NETS):
-    from .liberty import left_out
-
     started = time.perf_counter()
     lengths_of = {layer: [(length, path.stem) for length, path in sweep_paths(layer, nets)] for layer in layers}
     paths = {path.stem: path for path in (net_paths(nets) if every_net else [])}
@@ -330,10 +330,11 @@ def format_summary(summary):
 def resistive_figure(summaries, path):
     """Resistive share at the far sink against length, one curve per supply and driver, the larger of both input
     edges. An open marker is a share below its resolution, drawn at the resolution."""
+    # matplotlib is loaded here alone, because only the figure steps draw
     import matplotlib
 
     matplotlib.use("Agg")
-    from matplotlib import pyplot
+    from matplotlib import pyplot  # after the backend is chosen
 
     figure, axes = pyplot.subplots(1, 2, figsize=(8, 3.2), sharey=True)
     for axis, layer in zip(axes, LAYERS):

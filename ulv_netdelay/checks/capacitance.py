@@ -1,9 +1,10 @@
 from .. import kit
-from ..characterise import BUILT_CELLS, _node
+from ..characterise import middle_slew, read_summary
+from ..corners import BUILT_CELLS
+from ..deck import port_node
+from ..liberty import library_path, read_capacitance, table_times
 from ..stage import Stage, run_stages
-from .drivingpoint import _library, middle_slew
-from .kitarcs import CheckError
-from .stages import table_times
+from . import CheckError, needed
 
 LIMIT_PCT = 5.0
 LIMIT_S = 2e-12
@@ -24,12 +25,7 @@ def worst(records):
 
 def library_capacitance(corner_name):
     """rise_capacitance and fall_capacitance of every input pin: {(cell, pin): {"rise": F, "fall": F}}."""
-    from ..liberty import read_capacitance
-
-    try:
-        return read_capacitance(_library(corner_name))
-    except ValueError as error:
-        raise CheckError(str(error)) from None
+    return needed(read_capacitance, needed(library_path, corner_name))
 
 
 def receiver_lines(view, pin, levels, name):
@@ -45,26 +41,19 @@ def receiver_lines(view, pin, levels, name):
             elif port == view.output:
                 nodes.append(f"o{copy}_{name}_{{pin}}")
             else:
-                nodes.append(_node(port))
+                nodes.append(port_node(port))
         lines.append(f"x{name}_{copy}_{{pin}} {' '.join(nodes)} {view.name}")
     return lines
 
 
 def largest_states(corner_name):
     """The side state that gave each pin's written capacitance: {(cell, pin): {"rise": when, "fall": when}}."""
-    import json
-
-    from ..runner import build_dir
-
-    path = build_dir() / "lib" / f"{corner_name}.json"
-    if not path.is_file():
-        raise CheckError(f"summary missing: {path}")
+    summary = needed(read_summary, corner_name)
     try:
-        cells = json.loads(path.read_text())["cells"]
-        return {(cell, pin): dict(edges) for cell, entry in cells.items()
+        return {(cell, pin): dict(edges) for cell, entry in summary["cells"].items()
                 for pin, edges in entry["capacitance_state"].items()}
     except (ValueError, KeyError, TypeError, AttributeError) as error:
-        raise CheckError(f"{path}: no capacitance states ({error!r})") from None
+        raise CheckError(f"{corner_name}: no capacitance states in the summary ({error!r})") from None
 
 
 def levels_of(when, others):
@@ -83,7 +72,7 @@ def compare(corner_names, cells=BUILT_CELLS):
     capacitance, against its delay into FANOUT times that capacitance, for every input pin and receiving edge."""
     records = []
     for corner_name in corner_names:
-        slew = middle_slew(corner_name)
+        slew = needed(middle_slew, corner_name)
         capacitance = library_capacitance(corner_name)
         states = largest_states(corner_name)
         jobs, plan = [], []
@@ -100,7 +89,7 @@ def compare(corner_names, cells=BUILT_CELLS):
                     when = states[(view.name, pin)][edge]
                     levels = levels_of(when, [name for name in view.inputs if name != pin])
                     load = FANOUT * capacitance[(view.name, pin)][edge]
-                    delay, out_slew = table_times(corner_name, DRIVER, load, slew, edge)
+                    delay, out_slew = needed(table_times, corner_name, DRIVER, load, slew, edge)
                     expected = max(delay, 0.0) + 3 * out_slew
                     stages.append(Stage(f"lumped_{pin}", [f"c_{{pin}} {{pin}} 0 {load:.6e}"], expected=expected,
                                         slew=out_slew))

@@ -1,9 +1,10 @@
 from .. import arcs as arcmod
 from .. import kit
-from ..characterise import BUILT_CELLS, Point, _deck_head, _levels, _ramp, _sides, corner
+from ..corners import BUILT_CELLS, corner
+from ..deck import Point, deck_head, rail_levels, ramp_times, side_sources
+from ..liberty import library_path, read_disable
 from ..runner import fill, simulate_many
-from .drivingpoint import _library
-from .kitarcs import CheckError
+from . import CheckError, needed
 
 LIMIT_PCT = 20.0
 HELD = 0.1          # share of the supply inside the driven rail, as in the disable decks
@@ -26,19 +27,19 @@ def release_deck(view, corn, conv, state, slew, key):
     output leaving its rail by the slew threshold."""
     in_edge, out_edge = state.edges[0]
     vdd = corn.vdd
-    v_start, v_end = _levels(in_edge, vdd)
-    t_start, t_end = _ramp(Point(key, slew, 0.0), conv)
+    v_start, v_end = rail_levels(in_edge, vdd)
+    t_start, t_end = ramp_times(Point(key, slew, 0.0), conv)
     driven_high = out_edge == "fall"
     v_held = (1 - HELD) * vdd if driven_high else HELD * vdd
     v_leave = (1 - conv.slew_lower) * vdd if driven_high else conv.slew_lower * vdd
     ramp = t_end - t_start
     tstop = t_end + SETTLE_SLEWS * ramp + 40 * corn.r_guess * 2e-15
-    head = _deck_head(view, corn, f"{view.name} {state.pin} release {state.when()} {corn.name}", "release.sp",
-                      pin=state.pin.lower(), v_start=v_start, v_end=v_end, t_start=f"{t_start:.6e}",
-                      t_end=f"{t_end:.6e}", sides=_sides(state, vdd), v_held=v_held, v_across=(1 - HELD) * vdd,
-                      v_opposite=0.0 if driven_high else vdd, tmax=f"{ramp / 200:.4e}",
-                      tstop=f"{tstop:.6e}", v_in_mid=conv.input_threshold * vdd, in_edge=in_edge, v_leave=v_leave,
-                      out_move="fall" if driven_high else "rise", t_quiet=f"{t_start / 2:.6e}", key=key)
+    head = deck_head(view, corn, f"{view.name} {state.pin} release {state.when()} {corn.name}", "release.sp",
+                     pin=state.pin.lower(), v_start=v_start, v_end=v_end, t_start=f"{t_start:.6e}",
+                     t_end=f"{t_end:.6e}", sides=side_sources(state, vdd), v_held=v_held, v_across=(1 - HELD) * vdd,
+                     v_opposite=0.0 if driven_high else vdd, tmax=f"{ramp / 200:.4e}",
+                     tstop=f"{tstop:.6e}", v_in_mid=conv.input_threshold * vdd, in_edge=in_edge, v_leave=v_leave,
+                     out_move="fall" if driven_high else "rise", t_quiet=f"{t_start / 2:.6e}", key=key)
     return fill("release.sp", **head)
 
 
@@ -65,14 +66,9 @@ def second_simulation(cell, corner_name, slew, simulate=simulate_many):
 
 
 def compare(corner_names, cells=BUILT_CELLS):
-    from ..liberty import read_disable
-
     records = []
     for corner_name in corner_names:
-        try:
-            tables = read_disable(_library(corner_name))
-        except ValueError as error:
-            raise CheckError(str(error)) from None
+        tables = needed(read_disable, needed(library_path, corner_name))
         for cell in cells:
             name = kit.cell_name(cell)
             arcs = {(pin, edge): table for (table_cell, pin, edge), table in tables.items() if table_cell == name}

@@ -1,15 +1,14 @@
-import json
-
 from .. import kit
-from ..characterise import corner
-from ..liberty import library_name
-from ..nets import DRIVERS, NETS, RECEIVER, full_subcircuit, net_paths, receiver_capacitance
+from ..characterise import middle_slew
+from ..corners import corner
+from ..liberty import library_path, pin_capacitance
 from ..netlayout import resistor_values
+from ..nets import DRIVERS, NETS, RECEIVER, full_subcircuit, net_paths
 from ..rcnet import read_net
 from ..runner import build_dir
 from ..stage import Stage, run_stages
 from ..table import lookup
-from .kitarcs import CheckError
+from . import CheckError, needed
 
 LIMIT_PCT = 5.0
 LIMIT_S = 2e-12
@@ -26,33 +25,10 @@ def worst(records):
     return max(records, key=lambda record: abs(record["reduced"] - record["full"]) / abs(record["full"]))
 
 
-def _library(corner_name):
-    path = build_dir() / "lib" / f"{library_name(corner_name)}.lib"
-    if not path.is_file():
-        raise CheckError(f"library missing: {path}")
-    return path
-
-
-def pin_capacitance(corner_name, cell=RECEIVER):
-    _library(corner_name)
-    try:
-        return receiver_capacitance(corner_name, cell)["capacitance"]
-    except ValueError as error:
-        raise CheckError(str(error)) from None
-
-
-def middle_slew(corner_name):
-    path = build_dir() / "lib" / f"{corner_name}.json"
-    if not path.is_file():
-        raise CheckError(f"index missing: {path}")
-    slews = json.loads(path.read_text())["index"]["slews"]
-    return slews[len(slews) // 2]
-
-
 def expected_time(corner_name, driver, load, slew):
     """Delay plus slew of the driver from its own table at the lumped load, for the stop time only."""
     conv = kit.conventions()
-    tables = kit.liberty_timing(_library(corner_name), kit.cell_name(driver))
+    tables = kit.liberty_timing(needed(library_path, corner_name), kit.cell_name(driver))
     longest = 0.0
     for (_, _, _, name), (slews, loads, values) in tables.items():
         longest = max(longest, lookup(slews, loads, values, slew / conv.time_unit, load / conv.cap_unit))
@@ -61,7 +37,7 @@ def expected_time(corner_name, driver, load, slew):
 
 def stages_for(corner_name, driver, slew, nets=None):
     corn = corner(corner_name)
-    pin_cap = pin_capacitance(corner_name)
+    pin_cap = needed(pin_capacitance, corner_name, RECEIVER)["capacitance"]
     folder = build_dir() / "nets" / corner_name
     stages, includes, reduced = [], [], {}
     try:
@@ -91,7 +67,7 @@ def stages_for(corner_name, driver, slew, nets=None):
 def compare(corner_names, drivers=DRIVERS, nets=None):
     records = []
     for corner_name in corner_names:
-        slew = middle_slew(corner_name)
+        slew = needed(middle_slew, corner_name)
         jobs, plan = [], []
         for driver in drivers:
             stages, includes, reduced = stages_for(corner_name, driver, slew, nets)

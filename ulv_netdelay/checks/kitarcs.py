@@ -2,16 +2,14 @@ import statistics
 from pathlib import Path
 
 from .. import kit
+from ..liberty import read_disable
 from ..table import lookup
+from . import CheckError
 
 LIMIT_PCT = 20.0
 # disable arcs are measured by the project's own definition on a slew axis alone, so their median is printed
 # beside the others and not judged
 NOT_JUDGED = ("three_state_disable",)
-
-
-class CheckError(RuntimeError):
-    pass
 
 
 def arc_median(own, reference):
@@ -51,8 +49,6 @@ def worst(records):
 
 
 def compare(library, corner, cells):
-    from ..liberty import read_disable
-
     library = Path(library)
     if not library.is_file():
         raise CheckError(f"library missing: {library}")

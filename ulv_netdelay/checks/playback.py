@@ -1,10 +1,13 @@
 from pathlib import Path
 
 from .. import kit
-from ..driver import (DriverError, LIMIT_PCT, LIMIT_S, Point, corner_index, describe, held_out_slews, library_arcs,
-                      library_path, playback, within_range, worst)
+from ..characterise import index_slews
+from ..corners import left_out
+from ..driver import (DriverError, LIMIT_PCT, LIMIT_S, Point, describe, held_out_slews, library_arcs, playback,
+                      within_range, worst)
+from ..liberty import library_path
 from ..nets import NETS, net_paths
-from .kitarcs import CheckError
+from . import CheckError, needed
 
 # the fixed set: both single-input drivers into every net, every other arc into the medium and long met2 nets,
 # each at the lowest and the highest held-out slew of the corner's index
@@ -17,13 +20,11 @@ NOT_PLAYED = {"three_state_disable": "its table has no load axis, so it gives no
 
 def playback_set(corner_name, nets=None, left=None):
     """The points of the fixed set at a corner, and the arcs that signoff/pending leaves out there."""
-    from ..liberty import left_out
-
     dropped = {arc: reason for (name, arc), reason in (left_out() if left is None else left).drivers.items()
                if name == corner_name}
-    library = library_path(corner_name)
+    library = needed(library_path, corner_name)
     text = library.read_text()
-    slews = held_out_slews(corner_index(corner_name))
+    slews = held_out_slews(needed(index_slews, corner_name))
     chosen = (slews[0], slews[-1])
     folder = Path(nets or NETS)
     try:
@@ -54,7 +55,7 @@ def run(corner_names, nets=None, left=None):
             points, skipped = playback_set(corner_name, nets, left)
             points, outside = within_range(corner_name, points, nets)
             found = playback(corner_name, points, nets) if points else []
-        except DriverError as error:
+        except (DriverError, OSError, ValueError) as error:
             raise CheckError(str(error)) from None
         for name, reason in skipped.items():
             lines.append(f"{corner_name} {name}: left out, {reason.removeprefix('left out:').strip()}")

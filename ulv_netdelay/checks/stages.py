@@ -1,39 +1,27 @@
-import json
-import math
 import re
 import shutil
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from .. import kit
-from ..characterise import corner
-from ..liberty import library_name
+from ..characterise import index_slews
+from ..corners import corner, left_out
+from ..liberty import library_path, pin_capacitance, table_times
 from ..netlayout import resistor_values
+from ..nets import DRIVERS, NETS, RECEIVER, full_subcircuit, net_paths, port_nodes, spef_files
 from ..rcnet import read_net
 from ..runner import build_dir, jobs
+from ..sta import SCRIPTS, StaError, parse_arrivals, run_script, top_module
 from ..stage import EDGES, Stage, cell_line, deck_groups, deck_steps, output_edge, run_stages
-from ..table import lookup
-from ..nets import DRIVERS, NETS, RECEIVER, full_subcircuit, net_paths, port_nodes
-from .drivingpoint import pin_capacitance
-from .kitarcs import CheckError
-from .readers import run_script
+from . import CheckError, needed
 
 LIMIT_PCT = 10.0
 FORMS = ("detailed", "reduced")
 CALCULATOR = "dmp_ceff_elmore"
 REFERENCES = ("arnoldi", "dmp_ceff_two_pole")
-SCRIPT = Path(__file__).resolve().parents[2] / "sta" / "stage_arrivals.tcl"
+SCRIPT = SCRIPTS / "stage_arrivals.tcl"
 STEPS_PER_SLEW = 40
 TIME_UNIT = 1e-9
-
-NUMBER = r"-?\d+(?:\.\d*)?(?:[eE][-+]?\d+)?"
-VALUE = rf"(?:{NUMBER}|---)"
-ANNOTATION = re.compile(r"^Found (\d+) (unannotated|partially unannotated) drivers\.$")
-LISTED = re.compile(r"^ (\S+)$")
-HEADER = re.compile(r"^ulv arrival (\S+) (\S+)$")
-ARRIVAL = re.compile(rf"^ r ({VALUE}):({VALUE}) f ({VALUE}):({VALUE})$")
-PROBLEM = re.compile(r"^\s*(warning|error)\b", re.I)
-MODULE = re.compile(r"^\s*module\s+(\S+?)\s*[(;]", re.M)
 
 
 def misses(sta, spice):
@@ -51,25 +39,10 @@ def worst(records):
     return max(records, key=lambda record: abs(error_pct(record)))
 
 
-def index_slews(corner_name):
+def slew_points(corner_name):
     """The index's first slew (the inv_2 fan-out-of-one slew) and its middle slew, in seconds."""
-    path = build_dir() / "lib" / f"{corner_name}.json"
-    if not path.is_file():
-        raise CheckError(f"index missing: {path}")
-    try:
-        slews = [float(value) for value in json.loads(path.read_text())["index"]["slews"]]
-    except (ValueError, KeyError, TypeError) as error:
-        raise CheckError(f"{path}: slew index not understood ({error!r})") from None
-    if len(slews) < 3 or not all(math.isfinite(value) and value > 0 for value in slews) or sorted(slews) != slews:
-        raise CheckError(f"{path}: slew index {slews} is not a rising list of positive slews")
+    slews = needed(index_slews, corner_name)
     return {"fo1": slews[0], "middle": slews[len(slews) // 2]}
-
-
-def library(corner_name):
-    path = build_dir() / "lib" / f"{library_name(corner_name)}.lib"
-    if not path.is_file():
-        raise CheckError(f"library missing: {path}")
-    return path
 
 
 def spef_table(records, net_names, forms=FORMS):
@@ -92,81 +65,28 @@ def spef_table(records, net_names, forms=FORMS):
 
 
 def testbench_top(verilog, driver):
-    text = Path(verilog).read_text()
-    modules = MODULE.findall(text)
-    if len(modules) != 1:
-        raise CheckError(f"{verilog}: expected one module, found {len(modules)}")
-    if not re.search(rf"^\s*{re.escape(kit.cell_name(driver))}\s+drv\s*\(", text, re.M):
+    top = needed(top_module, verilog)
+    if not re.search(rf"^\s*{re.escape(kit.cell_name(driver))}\s+drv\s*\(", Path(verilog).read_text(), re.M):
         raise CheckError(f"{verilog}: instance drv is not a {kit.cell_name(driver)}")
-    return modules[0]
+    return top
 
 
-def parse_arrivals(output):
-    """Arrivals {(slew, pin): {"rise": s, "fall": s}} and the unannotated drivers {kind: [pin]}.
-
-    Every line must be one that stage_arrivals.tcl or report_parasitic_annotation prints. An arrival is the
-    max column of report_arrival, None where OpenSTA printed ---.
-    """
-    arrivals, unannotated, counts = {}, {}, {}
-    listing, header = None, None
-    for number, line in enumerate(output.splitlines(), 1):
-        if PROBLEM.match(line):
-            raise CheckError(f"OpenSTA reported: {line.strip()}")
-        if header is not None:
-            arrival = ARRIVAL.match(line)
-            if not arrival:
-                raise CheckError(f"OpenSTA line {number} after the header of {' '.join(header)} is no arrival: "
-                                 f"{line!r}")
-            values = [None if text == "---" else float(text) * TIME_UNIT for text in arrival.groups()]
-            arrivals[header] = {"rise": values[1], "fall": values[3]}
-            header = None
-            continue
-        found = ANNOTATION.match(line)
-        if found:
-            kind = found.group(2)
-            if kind in counts:
-                raise CheckError(f"OpenSTA line {number}: the {kind} drivers are listed twice")
-            counts[kind] = int(found.group(1))
-            listing = unannotated.setdefault(kind, [])
-            continue
-        listed = LISTED.match(line)
-        if listing is not None and listed:
-            listing.append(listed.group(1))
-            continue
-        listing = None
-        started = HEADER.match(line)
-        if started:
-            header = (started.group(1), started.group(2))
-            if header in arrivals:
-                raise CheckError(f"OpenSTA line {number}: arrival of {' '.join(header)} printed twice")
-            continue
-        raise CheckError(f"OpenSTA line {number} not understood: {line!r}")
-    if header is not None:
-        raise CheckError(f"OpenSTA printed no arrival for {' '.join(header)}")
-    if set(counts) != {"unannotated", "partially unannotated"}:
-        raise CheckError("OpenSTA printed no parasitic annotation report")
-    for kind, count in counts.items():
-        if len(unannotated[kind]) != count:
-            raise CheckError(f"OpenSTA counted {count} {kind} drivers and listed {len(unannotated[kind])}")
-    return arrivals, unannotated
-
-
-def run_sta(library_path, record, calculator, slews):
+def run_sta(library, record, calculator, slews):
     """OpenSTA's output for one SPEF file, its testbench and one delay calculator at the given slews (ns text)."""
     if not Path(record.verilog).is_file():
         raise CheckError(f"file missing: {record.verilog}")
-    return run_script(SCRIPT, library_path, record.verilog, record.spef,
-                      top=testbench_top(record.verilog, record.driver),
-                      driver=f"drv/{kit.cell_view(record.driver).output}", calculator=calculator, slews=" ".join(slews))
+    return needed(run_script, SCRIPT, library, record.verilog, record.spef,
+                  top=testbench_top(record.verilog, record.driver),
+                  driver=f"drv/{kit.cell_view(record.driver).output}", calculator=calculator, slews=" ".join(slews))
 
 
-def sta_arrivals(library_path, record, calculator, slews, sinks):
+def sta_arrivals(library, record, calculator, slews, sinks):
     """Rise and fall arrival at each sink pin by slew label: {(label, "snkK"): {"rise": s, "fall": s}}."""
     texts = {label: f"{slew / TIME_UNIT:.9g}" for label, slew in slews.items()}
-    output = run_sta(library_path, record, calculator, list(texts.values()))
+    output = run_sta(library, record, calculator, list(texts.values()))
     try:
         arrivals, unannotated = parse_arrivals(output)
-    except CheckError as error:
+    except StaError as error:
         raise CheckError(f"{record.spef}: {error}") from None
     driver = f"drv/{kit.cell_view(record.driver).output}"
     for kind, pins in unannotated.items():
@@ -178,25 +98,9 @@ def sta_arrivals(library_path, record, calculator, slews, sinks):
     return {(label, sink): arrivals[(texts[label], f"{sink}/A")] for label in slews for sink in sinks}
 
 
-def table_times(corner_name, driver, load, slew, out_edge):
-    """Delay and output slew of one output edge from the driver's own tables at the lumped load, in seconds.
-
-    They set the stop time and the time step of the direct runs only.
-    """
-    conv = kit.conventions()
-    tables = kit.liberty_timing(library(corner_name), kit.cell_name(driver))
-    values = {}
-    for (_, _, _, name), (index_1, index_2, table) in tables.items():
-        if name in (f"cell_{out_edge}", f"{out_edge}_transition"):
-            values[name] = lookup(index_1, index_2, table, slew / conv.time_unit, load / conv.cap_unit)
-    if len(values) != 2 or not values[f"{out_edge}_transition"] > 0:
-        raise CheckError(f"{driver} has no single {out_edge} delay and positive slew in {library(corner_name)}")
-    return values[f"cell_{out_edge}"] * conv.time_unit, values[f"{out_edge}_transition"] * conv.time_unit
-
-
 def direct_stages(corner_name, slew, nets):
     """Every net behind each driver and input edge, with a real inv_2 at each sink."""
-    pin_cap = pin_capacitance(corner_name)
+    pin_cap = needed(pin_capacitance, corner_name, RECEIVER)["capacitance"]
     stages, includes = [], []
     for path, values in nets:
         net = read_net(path, values).loaded(pin_cap)
@@ -212,8 +116,8 @@ def direct_stages(corner_name, slew, nets):
         wire = 3 * max(net.elmore().values())
         for driver in DRIVERS:
             for edge in EDGES:
-                delay, out_slew = table_times(corner_name, driver, net.total_capacitance, slew,
-                                              output_edge(driver, edge))
+                delay, out_slew = needed(table_times, corner_name, driver, net.total_capacitance, slew,
+                                         output_edge(driver, edge))
                 stage = Stage(f"{driver}_{edge}_{net.name}", [f"xnet_{{pin}} {' '.join(nodes)} {name}"],
                               driver=driver, in_edge=edge, expected=max(delay, 0.0) + out_slew + wire,
                               slew=out_slew)
@@ -234,16 +138,8 @@ def read_nets(corner_name, nets=None):
     return [(path, resistor_values(path, temp)) for path in paths]
 
 
-def spef_files(corner_name):
-    from ..nets import spef_files as listed
-
-    return listed(corner_name)
-
-
 def standing_forms(corner_name, forms=FORMS, left=None):
     """The SPEF forms that signoff/pending does not leave out at the corner."""
-    from ..liberty import left_out
-
     dropped = (left_out() if left is None else left).spef
     standing = [form for form in forms if (corner_name, form) not in dropped]
     if not standing:
@@ -270,7 +166,7 @@ def compare(corner_names, calculator=CALCULATOR, nets=None, files=spef_files, fo
             listed = files(corner_name)
         except (OSError, ValueError) as error:
             raise CheckError(f"SPEF files at {corner_name}: {error}") from None
-        plans[corner_name] = (library(corner_name), index_slews(corner_name),
+        plans[corner_name] = (needed(library_path, corner_name), slew_points(corner_name),
                               spef_table(listed, net_names, standing))
     if shutil.which("sta") is None:
         raise CheckError("OpenSTA (sta) not found on PATH")
@@ -285,8 +181,8 @@ def compare(corner_names, calculator=CALCULATOR, nets=None, files=spef_files, fo
 
     def timed(task):
         corner_name, (net, _, _), record = task
-        library_path, slews, _ = plans[corner_name]
-        return sta_arrivals(library_path, record, calculator, slews, sinks[net])
+        library, slews, _ = plans[corner_name]
+        return sta_arrivals(library, record, calculator, slews, sinks[net])
 
     with ThreadPoolExecutor(max_workers=jobs()) as pool:
         timings = dict(zip([(corner_name, key) for corner_name, key, _ in tasks], pool.map(timed, tasks)))
