@@ -590,6 +590,40 @@ The same shares are taken from the driver model: the Thevenin ramp fitted to the
 
 ``ulv-netdelay wireshare`` writes ``build/wireshare/CORNER.json``, ``build/report/resistive_share.png`` and its copy ``doc/resistive_share.png``, and ``doc/wireshare.rst`` through the report step. ``--sample`` runs only the fixed sample that CI runs (``inv_2`` and ``buf_8``, input rising, into the seven fan-out-1 met2 trunks at every signed corner) and writes ``build/wireshare/sample/CORNER.json``. ``ulv-netdelay run`` runs every stage, and ``run --no-sweep`` the sample.
 
+Delay spread
+------------
+
+``montecarlo.py`` draws transistor mismatch from the kit's ``tt_mm`` section, copied whole with its parameters, so every transistor instance draws its own values (``nfet_01v8`` in its subcircuit's ``.param``, ``pfet_01v8_hvt`` in the ``delvto`` of its M line). ``.option seed=N`` in the deck fixes every draw of the deck. ``set rndseed`` does not, because ngspice seeds again from its process id after reading ``.spiceinit``.
+
+A stage is one driver cell (``inv_2`` or ``buf_8``) with its input ramp at the corner's fan-out-of-one slew, one of the twelve nets, and a real ``inv_2`` at every sink. Both input edges run in one transient, each on its own driver instance. Three loads hang on the same driver pin and the same receivers through switch resistors of 1 mOhm (closed) and 1 TOhm (open): the full extracted net, the reduced net read back from the reduced SPEF file that ``reduce`` wrote for the corner (``spef.read_spef``), and the net's pi with the mean pin capacitance at every sink. The first transient runs the full net. ``alter`` on the switches then connects the reduced net for a second transient, and the pi for a third, which is measured at the driver pin only. Element ``alter`` keeps every draw, while ``reset`` and ``alterparam`` would load the circuit again, so the three delays of a sample share the driver's and the receivers' draws and are paired. ``tests/test_montecarlo.py`` switches every load to the reduction and straight back, and finds the second transient's delays equal to the first's to every printed digit.
+
+One deck holds K independent copies of the stage, each with its own driver and receivers, so one parse serves K samples. A deck's seed is the stage's place among the known corners, drivers and drawn nets times 100, plus the deck's number, so no two decks of any stage or corner share a seed. A deck in which any copy has not settled is run again whole, with the same seed and K and a window four times longer, at most four times, so every copy keeps its draw. A sample run again alone would take another draw, and the slowest samples would be replaced by typical ones. A deck that still has not settled fails its stage, naming the deck and its seed, and no sample is dropped or replaced.
+
+The decks use KLU, which ran the low-supply decks about twice as fast as the default solver, and ``rshunt=1e12``, a 1 TOhm shunt at every node, so that the nets behind open switches have a defined operating point. KLU still reaches some operating points through gmin stepping, and the runner takes the notes of a stepping that completed. A stepping that fails prints a warning of its own, which fails the run. The largest time step is a twentieth of the driver's expected output slew, and the first window is half the stage decks' stop time at the nominal supply and the whole of it at the low supplies.
+
+.. list-table:: Copies a deck
+   :header-rows: 1
+   :widths: 20 20 60
+
+   * - supply
+     - K
+     - ngspice CPU a sample (inv_2 into met2_2000_fo3, buf_8 into met1_20_fo1)
+   * - 1.8 V
+     - 5
+     - K = 1: 1.71 s, 1.71 s; K = 2: 1.73 s, 1.53 s; K = 5: 1.63 s, 1.19 s; K = 10: 1.99 s, 2.27 s
+   * - 0.82 V
+     - 2
+     - K = 1: 4.06 s, 1.71 s; K = 2: 4.19 s, 1.51 s; K = 5: 5.58 s, 1.58 s; K = 10: 7.43 s, 2.44 s
+   * - 0.49 V
+     - 2
+     - K = 1: 2.70 s, 1.92 s; K = 2: 2.43 s, 1.96 s; K = 5: 3.46 s, 2.57 s; K = 10: 4.46 s, 2.88 s
+
+The CPU of a sample grows with K past a few copies, because ngspice's time per step and its expansion of the kit's subcircuits grow faster than the circuit. The table was measured with one deck of each K, 20 steps per expected output slew and KLU, six decks side by side on six cores.
+
+Every stage runs 100 samples at each signed corner. ``build/montecarlo/CORNER.csv`` holds every sample (stage, sample, deck, seed, edges, node, and the delay and slew of the full net, the reduction and, at the pin, the pi), and ``build/report/montecarlo/`` one histogram a stage with the full net and the reduction on the same axes at the far sink. ``doc/montecarlo.rst`` gives for each corner the mean, the sigma with its 95 % chi-square interval, sigma over mean for the full net and the reduction, the sigma gap and the mean gap at the far sink, and ``doc/spread.png`` sigma over mean against supply for each driver and net length, the answer to how much spread a stage must budget.
+
+The sigma of the reduction must lie within 3 ps or 8 % of the full net's, whichever is larger, at every sink and edge, and the pi's at the driver pin. ``ulv-netdelay run`` applies the limit to every stage, and a corner whose reduction misses anywhere stops the step unless ``signoff/pending`` leaves the reduced SPEF form out there, with its worst gap. ``ulv-netdelay check sigma`` runs the fixed sample named in ``checks/sigma.py``, ``inv_2`` into ``met2_2000_fo3`` and ``buf_8`` into ``met1_2000_fo3`` at ``tt_025C_1v80``, where the wire is a large share of the stage. It is an accuracy gate. Where ``signoff/pending`` leaves the reduced form out at the corner, the check prints the reduction's figures as not judged and judges the pi. At the low supplies the wire is a small share of every stage delay, so the gate there tests little, and ``doc/montecarlo.rst`` says so.
+
 Stage decks
 -----------
 

@@ -151,3 +151,21 @@ Five further cases were found by reading the plan, and each was first given as a
      - The pi-model SPEF gives wrong sink delays (a far-node Elmore delay of 0.40 RC against 0.50 RC for a uniform line) and cannot tell three sinks apart.
      - fixed
      - The calculation holds. The pi of a uniform line has a resistance of 0.48 and a far capacitor of 0.833 of the totals, which puts the far node's Elmore delay at 0.40 RC against 0.50 RC. The reduced file is a star ``*D_NET``, the pi of the wire with one resistor from its far node to each sink, sized so that each sink keeps its own Elmore delay with the pins in place. ``tests/test_spef.py`` reads a three-sink star back through OpenSTA and finds three different sink delays on each output edge, each within 5 % of its Elmore delay.
+
+Findings of the third round
+---------------------------
+
+.. list-table:: Findings of the third round
+   :header-rows: 1
+   :widths: 5 8 32 32 23
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - covered by
+   * - R24
+     - high
+     - A Monte Carlo deck holds K independent copies of a stage, and each copy's draw is set by its place in the deck under the deck's seed. A sample that has not settled, run again alone with a longer window, takes another draw, so the slowest samples would be replaced by typical ones and the 45 % sigma at 0.49 V would come out low.
+     - A deck in which any copy has not settled runs again whole, with the same seed and K and a window four times longer, at most four times, and a deck that still fails fails its stage, naming the deck and its seed. K is 5 at 1.8 V and 2 at the low supplies, where longer windows are likelier.
+     - ``tests/test_montecarlo.py``: a deck of three copies run again with a four times longer window repeats every copy's delay within 0.2 %, while the copies differ from one another, and a deck whose copy has not settled runs again whole with the longer window. ``ulv-netdelay check sigma`` and the full set in ``ulv-netdelay run``.

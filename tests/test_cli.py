@@ -75,14 +75,17 @@ def test_characterise_names_left_out_corner_and_cell(monkeypatch, tmp_path, caps
     ([], CORNERS),
 ])
 def test_run_corners(stand_ins, monkeypatch, capsys, options, names):
-    swept, shared = [], []
+    swept, shared, spread = [], [], []
     for step in ("cmd_extract", "cmd_supplies", "cmd_report", "cmd_nets", "cmd_reduce"):
         monkeypatch.setattr(cli, step, lambda arguments: [])
     monkeypatch.setattr(cli, "cmd_drivers", lambda arguments: swept.append(arguments.corner) or [])
     monkeypatch.setattr(cli, "cmd_wireshare", lambda arguments: shared.append(arguments.sample) or [])
+    monkeypatch.setattr(cli, "cmd_montecarlo", lambda arguments: spread.append((arguments.corner, arguments.sample))
+                        or [])
     assert cli.main(["run", *options]) == 0
     assert swept == [["tt_025C_1v80", "tt_025C_0v82", "tt_025C_0v49"]]
     assert shared == [False]
+    assert spread == [(["tt_025C_1v80", "tt_025C_0v82", "tt_025C_0v49"], False)]
     # the corners run side by side, so they may start in any order
     assert sorted(stand_ins) == sorted((name, tuple(corners.BUILT_CELLS)) for name in names)
     out = capsys.readouterr().out
@@ -99,6 +102,7 @@ def test_run_without_the_sweep(stand_ins, monkeypatch):
 
     shared = []
     monkeypatch.setattr(cli, "cmd_drivers", sweep)
+    monkeypatch.setattr(cli, "cmd_montecarlo", sweep)
     monkeypatch.setattr(cli, "cmd_wireshare", lambda arguments: shared.append(arguments.sample) or [])
     assert cli.main(["run", "--signed", "--no-sweep"]) == 0
     assert shared == [True]

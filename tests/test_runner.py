@@ -120,6 +120,8 @@ PROBES = {"method": ("gear", "Integration Method = GEAR"), "reltol": ("3.7e-4", 
           "abstol": ("3.7e-13", "abstol      (current) = 3.7e-13"), "vntol": ("3.7e-7", "vntol       (voltage) = 3.7e-07"),
           "itl4": ("37", "itl4 (transient iterations) = 37"), "gmin": ("3.7e-14", "gmin     (devices)  = 3.7e-14"),
           "seed": ("37", "rndseed 37")}
+# options that the listing does not show, with the value that their own test sets
+EFFECTS = {"rshunt": "1e3"}
 
 
 def template_options():
@@ -138,7 +140,7 @@ def test_every_template_option_is_one_that_ngspice_takes(tmp_path):
     that ngspice does not know would show nowhere, and has no probe here."""
     import subprocess
 
-    names = template_options()
+    names = template_options() - set(EFFECTS)
     assert {"method", "reltol", "abstol", "vntol", "itl4"} <= names
     unknown = names - set(PROBES)
     assert not unknown, f"options without a probe: {sorted(unknown)}"
@@ -149,6 +151,22 @@ def test_every_template_option_is_one_that_ngspice_takes(tmp_path):
     log = subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True, cwd=tmp_path).stdout
     for name in names:
         assert PROBES[name][1] in log, f"ngspice did not take {name}"
+
+
+def test_rshunt_is_taken(tmp_path):
+    """ngspice's option listing shows gshunt = 0 whatever rshunt is set to, so rshunt is probed by its effect: a
+    1 kOhm shunt at every node halves a divider whose lower leg is 1 TOhm."""
+    import subprocess
+
+    assert "rshunt" in template_options()
+    values = []
+    for option in (f".option rshunt={EFFECTS['rshunt']}", ""):
+        deck = tmp_path / "shunt.sp"
+        deck.write_text(f"* rshunt\n{option}\nv1 a 0 1\nr1 a b 1k\nr2 b 0 1e12\n.control\nop\n"
+                        "echo \"ulv b $&v(b)\"\n.endc\n.end\n")
+        log = subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True, cwd=tmp_path).stdout
+        values.append(float(re.search(r"^ulv b (\S+)", log, re.M).group(1)))
+    assert values[0] == pytest.approx(0.5, rel=1e-3) and values[1] == pytest.approx(1.0, rel=1e-3)
 
 
 def test_an_unknown_option_shows_nowhere(tmp_path):

@@ -11,16 +11,19 @@ from pathlib import Path
 from . import characterise as ch
 from . import corners, kit
 from .bench import bench
-from .checks import capacitance, disable, drivingpoint, kitarcs, playback, readers, stages
+from .checks import capacitance, disable, drivingpoint, kitarcs, playback, readers, sigma, stages
 from .devices import derive_supplies
 from .driver import build_drivers
 from .extract import extract_cells
 from .liberty import library_name
+from .montecarlo import build_montecarlo
+from .montecarlo import result_path as montecarlo_result
+from .montecarlo import format_summary as montecarlo_summary
 from .nets import build_nets, reduce_nets, spef_files
-from .report import closest_items, write_nets, write_supplies, write_wireshare
+from .report import closest_items, write_montecarlo, write_nets, write_supplies, write_wireshare
 from .runner import build_dir, stop_pool
 from .study import format_summary as study_summary
-from .study import kit_corner, side_states
+from .study import copies, kit_corner, side_states
 from .wireshare import build_wireshare, resistive_figure, result_path
 from .wireshare import format_summary as wireshare_summary
 
@@ -111,6 +114,13 @@ def cmd_study(arguments):
     print(study_summary(kit_corner(arguments.corner)))
 
 
+def cmd_copies(arguments):
+    print("corner        driver  net            copies  CPU a sample (s)  time steps")
+    for row in copies(arguments.corner or corners.signed_corners()):
+        print(f"{row['corner']:13s} {row['driver']:7s} {row['net']:14s} {row['copies']:6d}  "
+              f"{row['cpu_per_sample_s']:16.3f}  {row['time_steps']:10d}")
+
+
 def cmd_states(arguments):
     rows = side_states(arguments.cell, arguments.corner, arguments.pin, arguments.edge, arguments.slew * 1e-12,
                        arguments.load * 1e-15)
@@ -133,6 +143,10 @@ def cmd_report(arguments):
     names = [corner_name for corner_name in corners.signed_corners() if result_path(corner_name).is_file()]
     if names:
         written.append(write_wireshare(corner_names=names))
+    names = [corner_name for corner_name in corners.signed_corners()
+             if montecarlo_result(corner_name).is_file()]
+    if names:
+        written += write_montecarlo(corner_names=names)
     for path in written:
         print(path)
     return [Path(path) for path in written]
@@ -214,6 +228,25 @@ def cmd_wireshare(arguments):
     return written
 
 
+def cmd_montecarlo(arguments):
+    if arguments.sample:
+        names, stages = arguments.corner or [sigma.CORNER], list(sigma.SAMPLE)
+    else:
+        names, stages = arguments.corner or corners.signed_corners(), None
+    results = build_montecarlo(names, stages=stages, sample=arguments.sample)
+    written = []
+    for path, summary in results:
+        print(montecarlo_summary(summary))
+        written.append(path)
+    if not arguments.sample:
+        written += [Path(path) for path in write_montecarlo(corner_names=names)]
+    return written
+
+
+def cmd_sigma(arguments):
+    verdict("sigma", lambda: sigma.run())
+
+
 def cmd_stages(arguments):
     calculator = arguments.calculator or stages.CALCULATOR
     verdict("stages", lambda: stages.run(arguments.corner or corners.signed_corners(), calculator))
@@ -231,7 +264,8 @@ def cmd_all_checks(arguments):
                                  ("capacitance", cmd_capacitance, dict(corner=None)),
                                  ("disable", cmd_disable, dict(corner=None)),
                                  ("playback", cmd_playback, dict(corner=None)),
-                                 ("stages", cmd_stages, dict(corner=None, calculator=None))):
+                                 ("stages", cmd_stages, dict(corner=None, calculator=None)),
+                                 ("sigma", cmd_sigma, {})):
         try:
             handler(argparse.Namespace(**extra))
         except SystemExit:
@@ -268,7 +302,7 @@ def cmd_reduce(arguments):
     return written
 
 
-KINDS = (("libraries", (".lib",)), ("summaries", (".json",)), ("SPEF", (".spef",)),
+KINDS = (("libraries", (".lib",)), ("summaries", (".json",)), ("samples", (".csv",)), ("SPEF", (".spef",)),
          ("netlists", (".spice", ".v")), ("docs", (".rst",)), ("figures", (".png",)))
 
 
@@ -316,6 +350,9 @@ def cmd_run(arguments):
         written += cmd_drivers(arguments)
     arguments.sample = arguments.no_sweep
     written += cmd_wireshare(arguments)
+    if not arguments.no_sweep:
+        arguments.sample = False
+        written += cmd_montecarlo(arguments)
     written += cmd_report(arguments)
     print(run_summary(written, left))
 
@@ -351,6 +388,11 @@ def main(argv=None):
     wire.add_argument("--sample", action="store_true", help="only the fixed sample that CI runs")
     wire.set_defaults(handler=cmd_wireshare)
 
+    spread = steps.add_parser("montecarlo", help="mismatch Monte Carlo of every stage at the signed corners")
+    spread.add_argument("--corner", action="append")
+    spread.add_argument("--sample", action="store_true", help="only the fixed sample that check sigma judges")
+    spread.set_defaults(handler=cmd_montecarlo)
+
     liberty = steps.add_parser("liberty", help="write each corner's library from the stored cell results")
     liberty.add_argument("--corner", action="append")
     liberty.set_defaults(handler=cmd_liberty)
@@ -373,6 +415,9 @@ def main(argv=None):
     states.add_argument("--slew", type=float, required=True, help="input slew, ps")
     states.add_argument("--load", type=float, required=True, help="load, fF")
     states.set_defaults(handler=cmd_states)
+    counts = studies.add_parser("copies", help="Monte Carlo CPU a sample against the copies in one deck")
+    counts.add_argument("--corner", action="append")
+    counts.set_defaults(handler=cmd_copies)
     closest = studies.add_parser("closest", help="the sign-off's arcs items nearest their limit")
     closest.add_argument("--report", type=Path)
     closest.add_argument("--count", type=int, default=3)
@@ -407,8 +452,10 @@ def main(argv=None):
     stage_check.add_argument("--calculator", choices=["dmp_ceff_elmore", "arnoldi", "dmp_ceff_two_pole"],
                              help="report another delay calculator against the same runs, without judging it")
     stage_check.set_defaults(handler=cmd_stages)
-    every = checks.add_parser("all", help="kitarcs, readers, drivingpoint, capacitance, disable, playback and "
-                                                 "stages")
+    sigma_check = checks.add_parser("sigma", help="the reduction's Monte Carlo sigma against the full net's")
+    sigma_check.set_defaults(handler=cmd_sigma)
+    every = checks.add_parser("all", help="kitarcs, readers, drivingpoint, capacitance, disable, playback, "
+                                          "stages and sigma")
     every.set_defaults(handler=cmd_all_checks)
 
     run = steps.add_parser("run", help="every step with the default configuration")

@@ -92,7 +92,7 @@ def _corner_summary(corner_name, netlists, wire, write_reduced):
             "d2m": loaded.d2m(),
         }
         try:
-            star = net.star(pin_cap)
+            star = reduced_net(net, pin_cap)
         except ReductionMiss as miss:
             summary["misses"][net.name] = {"part": miss.part, "value": miss.value, "reason": str(miss)}
             continue
@@ -102,6 +102,11 @@ def _corner_summary(corner_name, netlists, wire, write_reduced):
                 spef = spef_folder() / driver / corner_name / f"{net.name}_reduced.spef"
                 write_spef(star, spef, net.name, kit.cell_name(driver))
     return summary
+
+
+def reduced_net(net, pin_cap):
+    """The reduced form of a wire that the reduced SPEF files hold, sized for pin_cap at every sink."""
+    return net.star(pin_cap)
 
 
 def reduce_nets(nets=NETS, corners=None):
@@ -183,6 +188,18 @@ def full_subcircuit(path, values, folder):
             line = f"R{words[0]} {words[1]} {words[2]} {values[words[0]]:.6g}"
         lines.append(line)
     return write_atomic(Path(folder) / Path(path).name, "\n".join(lines) + "\n")
+
+
+def write_subcircuit(net, path, name):
+    """An RC network (a net read back from its SPEF file) as a SPICE subcircuit with the net's own ports."""
+    names = {port: port for port in net.ports}
+    internal = [node for node in net.nodes if node not in names]
+    names.update({node: f"n{k}" for k, node in enumerate(internal, 1)})
+    lines = [f".subckt {name} {' '.join(net.ports)}"]
+    lines += [f"R{k} {names[a]} {names[b]} {ohms:.8g}" for k, (a, b, ohms) in enumerate(net.resistors, 1)]
+    lines += [f"C{k} {names[node]} 0 {farads:.8g}" for k, (node, farads) in enumerate(net.capacitors, 1) if farads]
+    lines.append(".ends")
+    return write_atomic(path, "\n".join(lines) + "\n")
 
 
 def port_nodes(netlist, pin):

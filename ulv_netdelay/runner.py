@@ -26,6 +26,17 @@ BENIGN = (
      "Doing analysis at TEMP = 25.000000 and TNOM = 27.000000"),
     (r"^Using SPARSE 1\.3 as Direct Linear Solver$", "the matrix solver, the default one",
      "Using SPARSE 1.3 as Direct Linear Solver"),
+    (r"^Using KLU as Direct Linear Solver$", "the matrix solver that the Monte Carlo decks ask for",
+     "Using KLU as Direct Linear Solver"),
+    (r"^Note: Starting dynamic gmin stepping$", "an operating point that KLU reaches through gmin stepping, which "
+     "some Monte Carlo decks need", "Note: Starting dynamic gmin stepping"),
+    (r"^Note: Dynamic gmin stepping completed$", "the end of that stepping, with the operating point found",
+     "Note: Dynamic gmin stepping completed"),
+    (r"^Warning: Dynamic gmin stepping failed$", "the dynamic stepping gave up and true gmin stepping follows; if that "
+     "fails too, ngspice prints another warning, which fails the run", "Warning: Dynamic gmin stepping failed"),
+    (r"^Note: Starting true gmin stepping$", "the second stepping", "Note: Starting true gmin stepping"),
+    (r"^Note: True gmin stepping completed$", "the end of the second stepping, with the operating point found",
+     "Note: True gmin stepping completed"),
     (r"^Initial Transient Solution$", "heading of the operating point before a transient",
      "Initial Transient Solution"),
     (r"^-+(\s+-+)?$", "rules under that heading", "----                                   -------"),

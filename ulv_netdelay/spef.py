@@ -1,7 +1,10 @@
+import math
 import re
 import time
 from importlib.metadata import version
+from pathlib import Path
 
+from .rcnet import RCNet
 from .runner import write_atomic
 
 # the units of the project's Liberty
@@ -113,3 +116,76 @@ def write_spef(net, path, name, driver_cell=DRIVER_CELL):
     header = HEADER.format(design=top_module(name), version=version("ulv-netdelay"),
                            date=time.strftime("%a %b %d %H:%M:%S %Y", time.gmtime()))
     return write_atomic(path, header + "\n".join(lines))
+
+
+UNITS = {"*C_UNIT": {"PF": 1e-12, "FF": 1e-15}, "*R_UNIT": {"OHM": 1.0, "KOHM": 1e3}}
+
+
+def read_spef(path):
+    """One *D_NET file as the project writes it, back into an RCNet whose driver pin is DRV and whose sinks are
+    SNK1 to SNKn in the order of *CONN. Any line that is not understood fails the read with its number."""
+    path = Path(path)
+    if not path.is_file():
+        raise SpefError(f"SPEF file missing: {path}")
+    scale, section, name, ports, nodes = {}, None, None, [], {}
+    resistors, capacitors = [], []
+
+    def fail(number, message):
+        raise SpefError(f"{path} line {number}: {message}")
+
+    def node(number, text):
+        if text not in nodes:
+            if name is None or not text.startswith(f"{name}:"):
+                fail(number, f"node {text} is neither a pin of *CONN nor an internal node of {name}")
+            nodes[text] = text
+        return nodes[text]
+
+    def value(number, text, unit):
+        try:
+            number_value = float(text) * scale[unit]
+        except (ValueError, KeyError):
+            fail(number, f"value {text!r} not understood or no {unit}")
+        if not math.isfinite(number_value) or number_value < 0:
+            fail(number, f"value {text!r} is not a finite positive number")
+        return number_value
+
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        words = line.split()
+        if not words:
+            continue
+        if words[0] in UNITS:
+            if len(words) != 3 or words[1] != "1" or words[2] not in UNITS[words[0]]:
+                fail(number, f"unit not understood: {line}")
+            scale[words[0]] = UNITS[words[0]][words[2]]
+        elif words[0] == "*D_NET":
+            if name is not None or len(words) != 3:
+                fail(number, "a second *D_NET, or one not understood")
+            name = words[1]
+        elif words[0] in ("*CONN", "*CAP", "*RES"):
+            section = words[0]
+        elif words[0] == "*END":
+            section = "end"
+        elif section is None and words[0].startswith("*"):
+            continue
+        elif section == "*CONN" and words[0] == "*I" and len(words) == 3:
+            if words[2] == "O" and not ports:
+                nodes[words[1]] = "DRV"
+            elif words[2] == "I" and ports:
+                nodes[words[1]] = f"SNK{len(ports)}"
+            else:
+                fail(number, f"pin not understood: {line}")
+            ports.append(nodes[words[1]])
+        elif section == "*CAP" and len(words) == 3:
+            capacitors.append((node(number, words[1]), value(number, words[2], "*C_UNIT")))
+        elif section == "*RES" and len(words) == 4:
+            ohms = value(number, words[3], "*R_UNIT")
+            if not ohms > 0:
+                fail(number, f"resistance must be positive: {line}")
+            resistors.append((node(number, words[1]), node(number, words[2]), ohms))
+        else:
+            fail(number, f"line not understood: {line}")
+    if name is None or section != "end":
+        raise SpefError(f"{path}: no complete *D_NET")
+    if not resistors:
+        raise SpefError(f"{path}: no resistor in {name}")
+    return RCNet(name, path, ports, resistors, capacitors)

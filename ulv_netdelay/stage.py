@@ -76,17 +76,13 @@ def output_edge(driver, in_edge):
     return arcmod.output_edge(arcmod.cell_arcs(view)[0].states[0], in_edge)
 
 
-def stage_deck(driver, corner_name, in_edge, slew, stages, includes=(), section=None, seed=None, scale=1.0,
-               cells=(), steps_per_slew=STEPS_PER_SLEW):
-    """One transient for every stage; cells names further cells (receivers) whose netlists are included.
+def deck_window(corn, conv, slew, stages, scale=1.0, steps_per_slew=STEPS_PER_SLEW):
+    """The input ramp's start and end, the stop time, the largest time step and the ramp breakpoints of a deck.
 
     When every stage gives its expected output slew, the largest time step is the fastest of them over
     steps_per_slew, with breakpoints across a short input ramp as in the arc decks. Otherwise it is a twentieth
     of the input ramp, or of the stop time over 5000.
     """
-    corn = corner(corner_name)
-    conv = kit.conventions()
-    vdd = corn.vdd
     t_start, t_end = ramp_times(Point("ramp", slew, 0.0), conv)
     units = {stage.release[0] for stage in stages if stage.release}
     if len(units) > 1:
@@ -102,7 +98,11 @@ def stage_deck(driver, corner_name, in_edge, slew, stages, includes=(), section=
         tmax *= STEPS_PER_SLEW / steps_per_slew
     else:
         tmax, breaks = max(min(t_end - t_start, expected) / 20, tstop / 5000), []
+    return t_start, t_end, tstop, tmax, breaks
 
+
+def stage_plan(stages, driver=None, in_edge=None):
+    """Each stage with its driver's view, input edge and output edge, a stage that names none taking the deck's."""
     plan = []
     for stage in stages:
         stage_driver, stage_edge = stage.driver or driver, stage.in_edge or in_edge
@@ -110,10 +110,10 @@ def stage_deck(driver, corner_name, in_edge, slew, stages, includes=(), section=
             raise ValueError(f"stage {stage.name} has no driver or input edge")
         plan.append((stage, kit.cell_view(stage_driver), stage_edge,
                      stage.out_edge or output_edge(stage_driver, stage_edge)))
-    edges = [edge for edge in EDGES if any(stage_edge == edge for _, _, stage_edge, _ in plan)]
-    drivers = list(dict.fromkeys(view.name for _, view, _, _ in plan))
-    netlists = list(dict.fromkeys([netlist_path(name) for name in drivers] + [netlist_path(cell) for cell in cells]))
+    return plan
 
+
+def input_sources(edges, vdd, t_start, t_end, breaks):
     sources = []
     for edge in edges:
         v_start, v_end = rail_levels(edge, vdd)
@@ -121,38 +121,60 @@ def stage_deck(driver, corner_name, in_edge, slew, stages, includes=(), section=
     if breaks:
         # breakpoints across a short ramp, on a source that drives nothing
         sources.append(f"vsteps steps 0 pwl(0 0 {' '.join(f'{time:.9e} 0' for time in breaks)} 1 0)")
+    return sources
+
+
+def probe_measures(name, stage, stage_edge, out_edge, vdd, conv, probes):
+    """Delay from the deck's input and slew at each probe node, measured as NAME__PROBE."""
+    first, second = conv.slew_lower * vdd, conv.slew_upper * vdd
+    if out_edge == "fall":
+        first, second = second, first
+    return [fill("stage_probe.sp", name=f"{name}__{probe}", node=node, input=input_node(stage_edge),
+                 v_final=rail_levels(out_edge, vdd)[1], settle=SETTLE * vdd, v_in_mid=conv.input_threshold * vdd,
+                 v_out_mid=conv.output_threshold * vdd, in_edge=stage_edge, out_edge=out_edge,
+                 v_slew_first=first, v_slew_second=second)
+            for probe, node in probes.items()]
+
+
+def deck_header(corn, section=None, seed=None):
+    section = section or corn.process
+    if section.endswith("_mm") and seed is None:
+        raise ValueError(f"section {section} draws mismatch and needs a fixed seed")
+    return kit.model_header(section) + (f".option seed={seed}\n" if seed is not None else "")
+
+
+def stage_deck(driver, corner_name, in_edge, slew, stages, includes=(), section=None, seed=None, scale=1.0,
+               cells=(), steps_per_slew=STEPS_PER_SLEW):
+    """One transient for every stage; cells names further cells (receivers) whose netlists are included."""
+    corn = corner(corner_name)
+    conv = kit.conventions()
+    vdd = corn.vdd
+    t_start, t_end, tstop, tmax, breaks = deck_window(corn, conv, slew, stages, scale, steps_per_slew)
+    plan = stage_plan(stages, driver, in_edge)
+    edges = [edge for edge in EDGES if any(stage_edge == edge for _, _, stage_edge, _ in plan)]
+    drivers = list(dict.fromkeys(view.name for _, view, _, _ in plan))
+    netlists = list(dict.fromkeys([netlist_path(name) for name in drivers] + [netlist_path(cell) for cell in cells]))
 
     body, measures = [], []
     for stage, view, stage_edge, out_edge in plan:
         if stage.release:
             body += release_sources(stage, stage_edge, out_edge, vdd, t_start, t_end)
-        first, second = conv.slew_lower * vdd, conv.slew_upper * vdd
-        if out_edge == "fall":
-            first, second = second, first
         body.append(driver_line(view, stage, stage_edge))
         body += [line.format(pin=stage.pin) for line in stage.load]
-        probes = {"pin": stage.pin, **stage.probes}
-        for probe, node in probes.items():
-            measures.append(fill("stage_probe.sp", name=f"{stage.name}__{probe}", node=node,
-                                 input=input_node(stage_edge), v_final=rail_levels(out_edge, vdd)[1],
-                                 settle=SETTLE * vdd, v_in_mid=conv.input_threshold * vdd,
-                                 v_out_mid=conv.output_threshold * vdd, in_edge=stage_edge, out_edge=out_edge,
-                                 v_slew_first=first, v_slew_second=second))
+        measures += probe_measures(stage.name, stage, stage_edge, out_edge, vdd, conv,
+                                   {"pin": stage.pin, **stage.probes})
         # a span is timed between two nodes of one transient, so it keeps its digits when the delays are long
         for span, (start_node, end_node) in stage.spans.items():
             measures.append(fill("stage_span.sp", name=f"{stage.name}__{span}", first=start_node, second=end_node,
                                  v_final=rail_levels(out_edge, vdd)[1], settle=SETTLE * vdd,
                                  v_out_mid=conv.output_threshold * vdd, out_edge=out_edge))
 
-    section = section or corn.process
-    if section.endswith("_mm") and seed is None:
-        raise ValueError(f"section {section} draws mismatch and needs a fixed seed")
-    header = kit.model_header(section) + (f".option seed={seed}\n" if seed is not None else "")
-    text = fill("stage.sp", title=f"{' '.join(drivers)} stages {' '.join(edges)} {corn.name}", header=header,
+    text = fill("stage.sp", title=f"{' '.join(drivers)} stages {' '.join(edges)} {corn.name}",
+                header=deck_header(corn, section, seed),
                 netlists="\n".join(f".include {path}" for path in netlists),
                 includes="\n".join(f".include {path}" for path in includes),
                 temp=corn.temp, abstol=f"{corn.abstol:.3e}", vntol=f"{corn.vntol:.3e}", vdd=vdd,
-                sources="\n".join(sources), stages="\n".join(body),
+                sources="\n".join(input_sources(edges, vdd, t_start, t_end, breaks)), stages="\n".join(body),
                 tmax=f"{tmax:.4e}", tstop=f"{tstop:.6e}",
                 measures="\n".join(measures))
     keys = [f"{stage.name}__{probe}" for stage in stages for probe in ["pin", *stage.probes, *stage.spans]]

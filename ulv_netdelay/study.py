@@ -3,10 +3,12 @@ import statistics
 
 from . import arcs as arcmod
 from . import kit
-from .characterise import Characteriser, corner_index
+from . import montecarlo
+from .characterise import Characteriser, corner_index, index_slews
 from .corners import BUILT_CELLS, corner
 from .devices import on_currents
-from .runner import build_dir
+from .nets import NETS
+from .runner import build_dir, simulate_many
 
 KIT_POINTS = (0, 3, 6)      # rows and columns of the kit's 7 x 7 grid that are run directly
 TABLES = {"rise": ("cell_rise", "rise_transition"), "fall": ("cell_fall", "fall_transition")}
@@ -112,3 +114,35 @@ def side_states(cell, corner_name, pin, out_edge, slew, load):
     characteriser.run(chosen, [(slew, load)])
     rows = [(state.when(), characteriser.store[(state, in_edge)][(slew, load)]) for state, in_edge in chosen]
     return sorted(((when, measured.delay, measured.slew) for when, measured in rows), key=lambda row: -row[1])
+
+
+COPY_COUNTS = (1, 2, 5, 10)
+COPY_STAGES = (("inv_2", "met2_2000_fo3"), ("buf_8", "met1_20_fo1"))
+
+
+def copies(corner_names, counts=COPY_COUNTS, stages=COPY_STAGES, nets=NETS):
+    """ngspice CPU a sample of one Monte Carlo deck at each number of copies, for each corner and stage, with the
+    Monte Carlo's first window; all decks run side by side. Writes build/study/copies.csv."""
+    plans, decks = [], []
+    for corner_name in corner_names:
+        slew = index_slews(corner_name)[0]
+        window = montecarlo.first_window(corner_name)
+        for driver, net in stages:
+            load = montecarlo.stage_load(corner_name, driver, Path(nets) / f"{net}.spice", slew)
+            seed = montecarlo.deck_seed(corner_name, driver, net, 0)
+            for count in counts:
+                decks.append(montecarlo.sample_deck(corner_name, load, count, seed, window))
+                plans.append((corner_name, driver, net, count))
+    rows = []
+    for (corner_name, driver, net, count), output in zip(plans, simulate_many(decks)):
+        rows.append({"corner": corner_name, "driver": driver, "net": net, "copies": count,
+                     "cpu_s": round(output["_stats"]["cpu"], 3),
+                     "cpu_per_sample_s": round(output["_stats"]["cpu"] / count, 3),
+                     "time_steps": output["_stats"]["rows"]})
+    folder = build_dir() / "study"
+    folder.mkdir(parents=True, exist_ok=True)
+    with open(folder / "copies.csv", "w", newline="") as handle:
+        writer = csv.DictWriter(handle, fieldnames=list(rows[0]))
+        writer.writeheader()
+        writer.writerows(rows)
+    return rows

@@ -6,7 +6,7 @@ The design is described in `doc/design.rst`. Open items are listed in `signoff/p
 
 ## Set-up on a fresh machine
 
-The main job is `ulv-netdelay run` with the default configuration. It extracts the six cells, derives the supplies, characterises every cell at every corner, writes the libraries to `build/lib/`, draws, extracts and reduces the test nets to SPEF in `build/spef/`, plays back the driver models, measures the wire share of every stage, and writes `doc/supplies.rst`, `doc/nets.rst`, `doc/wireshare.rst` and `doc/resistive_share.png` again:
+The main job is `ulv-netdelay run` with the default configuration. It extracts the six cells, derives the supplies, characterises every cell at every corner, writes the libraries to `build/lib/`, draws, extracts and reduces the test nets to SPEF in `build/spef/`, plays back the driver models, measures the wire share of every stage, runs the mismatch Monte Carlo of every stage, and writes `doc/supplies.rst`, `doc/nets.rst`, `doc/wireshare.rst`, `doc/resistive_share.png`, `doc/montecarlo.rst` and `doc/spread.png` again:
 
     python3 -m venv .venv && .venv/bin/pip install -e . && .venv/bin/ulv-netdelay run
 
@@ -60,13 +60,15 @@ The sign-off is `signoff run signoff/ulv_netdelay.toml`. Only a last line of SIG
 | `ulv-netdelay reduce` | pi, Elmore and D2M of each net at each signed corner, `build/nets/reduced_CORNER.json`, and for each driver cell (`inv_2`, `buf_8`) `build/spef/DRIVER/NET.spef`, `NET.v` and `CORNER/NET_reduced.spef` |
 | `ulv-netdelay report` | `doc/supplies.rst`, `doc/nets.rst` and `doc/wireshare.rst` from the last runs |
 | `ulv-netdelay wireshare [--corner NAME] [--sample]` | the wire and resistive share of every stage at the signed corners, `build/wireshare/CORNER.json`, `build/report/resistive_share.png`, `doc/resistive_share.png`, `doc/wireshare.rst`; `--sample` runs the fixed CI sample into `build/wireshare/sample/` |
+| `ulv-netdelay montecarlo [--corner NAME] [--sample]` | 100 mismatch samples of every stage (each net driven by `inv_2` and by `buf_8`) at the signed corners, full net, reduced net and pi paired in one deck, `build/montecarlo/CORNER.csv` and `.json`, a histogram a stage in `build/report/montecarlo/`, `doc/montecarlo.rst` and `doc/spread.png`; `--sample` runs the fixed sample of `check sigma` into `build/montecarlo/sample/` |
 | `ulv-netdelay drivers [--corner NAME]` | every driver model fitted and played back at every held-out slew into every net, `build/drivers/CORNER.json` |
-| `ulv-netdelay check kitarcs`, `readers`, `drivingpoint`, `capacitance`, `disable`, `playback`, `stages`, `all` | the project's own checks, where a miss exits 1 |
+| `ulv-netdelay check kitarcs`, `readers`, `drivingpoint`, `capacitance`, `disable`, `playback`, `stages`, `sigma`, `all` | the project's own checks, where a miss exits 1 |
+| `ulv-netdelay check sigma` | the fixed Monte Carlo sample (`inv_2` into `met2_2000_fo3` and `buf_8` into `met1_2000_fo3` at `tt_025C_1v80`, 100 samples each): the pi's sigma at the driver pin and the reduction's at every sink and edge against the full net's. It is an accuracy gate with a limit of 3 ps or 8 %, whichever is larger. |
 | `ulv-netdelay check stages [--corner NAME] [--calculator NAME]` | a table of OpenSTA's arrival at every sink of every SPEF file against a direct ngspice run of the same stage, `build/nets/CORNER/NET.spice`. It is an accuracy gate with a limit of 10 % at every sink and edge. |
 | `ulv-netdelay bench [--corner NAME]` | `build/bench/bench.json`, from an empty cache |
 | `ulv-netdelay run [--signed] [--no-sweep] [CELL ...]` | every step but the study, the checks and the bench |
 
-`ulv-netdelay run` characterises every corner, including a corner that `signoff/pending` leaves out, whose library is written to `build/study/` for study and not to `build/lib/`. With `--signed` only the corners that `signoff/pending` does not leave out are characterised. `run` also plays back every driver model at the signed corners (`ulv-netdelay drivers`), which `--no-sweep` leaves out, and measures the wire share of every stage (`ulv-netdelay wireshare`), of which `--no-sweep` runs only the fixed sample. The sweep stops on an arc that misses 5 % or 2 ps anywhere unless `signoff/pending` leaves that arc out, and it does not play a cell into a net whose load is past the cell's `max_capacitance`. `check drivingpoint` and `check stages` judge the same signed corners unless `--corner` is given. `check stages --calculator arnoldi` or `dmp_ceff_two_pole` prints the same table for that OpenSTA delay calculator and is never judged. `run` regenerates `doc/supplies.rst`, `doc/nets.rst`, `doc/wireshare.rst` and `doc/resistive_share.png`, which are committed; `run --no-sweep` leaves the last two as they are.
+`ulv-netdelay run` characterises every corner, including a corner that `signoff/pending` leaves out, whose library is written to `build/study/` for study and not to `build/lib/`. With `--signed` only the corners that `signoff/pending` does not leave out are characterised. `run` also plays back every driver model at the signed corners (`ulv-netdelay drivers`), which `--no-sweep` leaves out, measures the wire share of every stage (`ulv-netdelay wireshare`), of which `--no-sweep` runs only the fixed sample, and runs the Monte Carlo of every stage (`ulv-netdelay montecarlo`), which `--no-sweep` leaves to `check sigma`. The Monte Carlo stops on a corner whose reduction misses the sigma limit anywhere unless `signoff/pending` leaves the reduced SPEF form out there. The sweep stops on an arc that misses 5 % or 2 ps anywhere unless `signoff/pending` leaves that arc out, and it does not play a cell into a net whose load is past the cell's `max_capacitance`. `check drivingpoint` and `check stages` judge the same signed corners unless `--corner` is given. `check stages --calculator arnoldi` or `dmp_ceff_two_pole` prints the same table for that OpenSTA delay calculator and is never judged. `run` regenerates `doc/supplies.rst`, `doc/nets.rst`, `doc/wireshare.rst`, `doc/resistive_share.png`, `doc/montecarlo.rst` and `doc/spread.png`, which are committed; `run --no-sweep` leaves the last four as they are.
 
 Ctrl-C (SIGINT) or SIGTERM stops any step at once with its ngspice runs, prints one line saying what was stored, and exits with 130 or 143; running the step again continues from what was stored. A step refuses a project netlist that holds anything but subcircuits, a stored cell result made from other inputs than the present ones, and any ngspice log line that it does not know, each with the file and line or the cell and corner.
 
