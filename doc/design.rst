@@ -239,7 +239,7 @@ A deck begins with its title, the model header and an ``.include`` of the cell n
 
 ``VPWR`` and ``VPB`` are tied to the supply source, and ``VGND`` and ``VNB`` to ground. Every input is driven by a PWL source. Each point in the ``.control`` block sets the pin under test to its ramp and every other input to its side-state level with ``alter``, alters the load, runs its analysis, prints one line ``ulv KEY values`` and then drops its plot with ``destroy all``. Without that last step the plots pile up: ``a222oi_1`` at the nominal corner took 499 s of CPU time without it and 239 s with it. A deck therefore pays one process start and one model parse for all its points.
 
-The runner writes each deck to ``build/decks/`` under the first 16 digits of its key, with its log beside it. It runs ``ngspice -b`` in a run folder per worker (``build/run/workerPID``), whose ``.spiceinit`` holds ``set num_threads=1``, with ``OMP_NUM_THREADS=1``. ``ULV_JOBS`` worker processes run decks side by side, and a value that is not a positive whole number stops the step with an error that names the variable.
+The runner writes each deck to ``build/decks/`` under the first 16 digits of its key, with its log beside it. It runs ``ngspice -b`` in a run folder per worker (``build/run/workerPID``), whose ``.spiceinit`` holds ``set num_threads=1``, with ``OMP_NUM_THREADS=1``. Every deck of a command runs in one pool of ``ULV_JOBS`` worker processes, whatever corner or cell thread asks for it, so ``ULV_JOBS`` bounds the ngspice runs of the whole command, one included. The command starts the pool from its main thread, because a worker asks for ``SIGKILL`` when the thread that forked it ends. A value of ``ULV_JOBS`` that is not a whole number of ASCII digits above zero (``1_0`` and `` 2`` included) stops the step with an error that names the variable.
 
 Every line of an ngspice log must be a result line (``ulv KEY ...``) or one of the known messages below. Any other line fails the run, naming the deck and quoting the line, so a message that ngspice prints and then carries on from (``unsupported integration method`` for a misspelt ``method=``, which falls back to the default method and exits 0) is never taken as a good run. A run also fails when ngspice exits with an error, quoting the first line of its log that is not a known message, when a result line is repeated, empty, unparsed or not finite, or when an expected result is missing. Nothing is defaulted, and nothing from a failed run is cached. ``tests/test_runner.py`` feeds each known message, and sets every option that the deck templates use to a probe value that must show in ngspice's own option listing, because ngspice takes an unknown option (``.option bogusopt=1``) without a word.
 
@@ -264,9 +264,11 @@ Every line of an ngspice log must be a result line (``ulv KEY ...``) or one of t
 
 A netlist that a deck includes from the project (a cell, a net, or a stand-in of the tests) is read before the deck runs, while its key is made. It may hold comments, ``.subckt`` and ``.ends``, element lines and, inside a subcircuit, ``.model`` and ``.param``. A control block, a ``shell`` or ``.exec`` line, or any other line is refused with the file and line, so an included file cannot run a command or change the deck. The kit's files are trusted and not read this way.
 
-An unreadable cache entry is named on standard error, moved aside as ``KEY.unreadable``, and its deck is run again. Stored cell results, libraries, summaries and SPEF files are written under a temporary name and renamed into place. A stored cell result carries a digest of its inputs: the cell's netlist, the kit's model section, the ngspice version, the deck templates, and the modules that turn decks into tables (``characterise.py``, ``corners.py``, ``deck.py``, ``timing.py``, ``capacitance.py``, ``leakage.py``, ``arcs.py`` and ``table.py``). ``ulv-netdelay liberty`` and every library write refuse a stored result that cannot be read or whose inputs have changed, naming the cell and corner, and never build a library from it.
+A cell netlist must define the cell with exactly the kit's ports in the kit's order, because every deck connects the ports in that order. Every device instance may set only the parameters that its kit subcircuit declares, since ngspice ignores any other without a word. ``mult`` and ``m`` are refused as well: the kit's devices use ``mult`` only in their mismatch term, so a nominal run would ignore it and a Monte Carlo run would not, and ``m`` copies the current with one mismatch draw for all copies. Parameters that the kit draws at random are refused too. ``deck.netlist_path`` checks each netlist once for each content, before any deck includes it, and names the file, line and parameter or port.
 
-SIGINT or SIGTERM to a step kills its worker processes at once, and their ngspice runs with them (each worker and each ngspice run asks the kernel for ``SIGKILL`` when its parent ends, so neither outlives a killed parent). The step then prints one line with the signal, the count of decks stored in the cache since it started and the cell results it stored, and exits with 128 plus the signal number, without a traceback. What was stored is complete, so a rerun continues from it and gives the same library text as a run that was never interrupted.
+An unreadable cache entry is named on standard error, moved aside as ``KEY.unreadable``, and its deck is run again. Stored cell results, libraries, summaries and SPEF files are written under a temporary name and renamed into place. A stored cell result carries a digest of its inputs (``liberty.made_from``): the cell's netlist, the kit's model section with every file that it includes, followed recursively, every value of the kit's Liberty header that the tables depend on (thresholds, slew thresholds, derate, units and maximum transition), the ngspice version, the deck templates, and the modules that turn decks into tables (``characterise.py``, ``corners.py``, ``deck.py``, ``timing.py``, ``capacitance.py``, ``leakage.py``, ``arcs.py`` and ``table.py``). ``ulv-netdelay liberty`` and every library write refuse a stored result that cannot be read or whose inputs have changed, naming the cell and corner, and never build a library from it. The corner's summary (``build/lib/CORNER.json``) records the model section, the digest of every cell in the library and the library file's own SHA-256. Every reader of a library or summary (``liberty.library_path``, ``read_summary``, and through them the pin capacitance, table and index readers) refuses a library that is not the file its summary was written with, or one that holds a cell made from other inputs than today's, naming the cell and the command to run.
+
+SIGINT or SIGTERM to a step, or Ctrl-C to its process group, kills its worker processes at once, and their ngspice runs with them (each worker and each ngspice run asks the kernel for ``SIGKILL`` when its parent ends, so neither outlives a killed parent). This holds with one job too, and for an ngspice that never returns, which ``tests/test_interrupt.py`` stands in with a script that sleeps and ignores SIGINT. The step then prints one line with the signal, the count of decks stored in the cache since it started and the cell results it stored, and exits with 128 plus the signal number, without a traceback. What was stored is complete, so a rerun continues from it and gives the same library text as a run that was never interrupted.
 
 .. list-table:: Numerics
    :header-rows: 1
@@ -551,7 +553,7 @@ A row ``spef:reduced/CORNER/present`` in ``signoff/pending`` keeps the reduced f
 
 The reduced file was first written as an ``*R_NET``, with the pi at the driver and each sink's Elmore delay under ``*LOADS``. OpenSTA 3.1 saves the one reduced parasitic of an ``*R_NET`` under the rise transition only, as a comment in its SPEF reader says, and ``report_dcalc`` shows no pi for a falling output, only the pin capacitance. Nets that the project never drew were extracted, reduced and written with the project's code, and timed in OpenSTA from the ``tt_025C_1v80`` library against direct ngspice runs of the same stages. The ``*R_NET`` files were right at every rising output and 11 % to 93 % early at every falling one, while the detailed files with OpenSTA's default calculator (``dmp_ceff_elmore``) lay within -5.2 % to +2.6 % at every sink. The star is a ``*D_NET``, so OpenSTA reduces it as it does the detailed file. ``tests/test_spef.py`` times it through OpenSTA on both output edges against each sink's Elmore delay, and ``readers`` fails a file for which OpenSTA shows no pi at the driver on one of the two edges.
 
-OpenSTA 3.1 reads a ``*D_NET`` mesh as a tree and drops the resistor that closes each loop. ``tests/test_spef.py`` keeps this as a strict expected failure, and ``signoff/pending`` lists it as ``miss:spef:mesh``. Every drawn net is a tree.
+OpenSTA 3.1 reads a ``*D_NET`` mesh as a tree and drops the resistor that closes each loop. ``tests/test_spef.py`` keeps this as a strict expected failure, and ``signoff/pending`` lists it as ``miss:spef:mesh``. Every drawn net is a tree. ``write_spef``, and so ``reduce``, refuses a net with a resistor loop, naming the file and line of each resistor that closes one. ``reduce`` writes its files beside ``build/spef`` and swaps them in only when every file is written, so a net that fails leaves the previous set in place and is named in the error.
 
 Driver models
 -------------
@@ -634,11 +636,11 @@ The largest time step is a twentieth of the input ramp, but at least the stop ti
 Cache
 -----
 
-The cache key is the SHA-256 of the deck text in which each ``.include``, ``.inc`` and ``.lib`` line is replaced by the SHA-256 of the file that it reaches, itself expanded the same way, recursively. The ``.lib`` section name is kept. The run folder's ``.spiceinit`` and the version line of ``ngspice -v`` follow. A new model file, an edited netlist or a new simulator therefore changes every key that depends on it. A missing file or an include loop raises an error.
+The cache key is the SHA-256 of the exact deck text that ngspice reads, in which each line that reads a file (``.include`` and the other ``.inc`` forms in any case, and ``.lib FILE SECTION``, with quotes and trailing comments as ngspice 45 takes them) is replaced by the SHA-256 of the file that it reaches, itself expanded the same way, recursively. The ``.lib`` section name is kept. Lines are split at the newline alone and files are read as bytes. The only other normalisation is the one that ngspice makes as well: every carriage return is dropped. A form feed or any other character that Python would take as a line break is kept, so a netlist changed that way gets a new key. The run folder's ``.spiceinit`` and the version line of ``ngspice -v`` follow. A new model file, an edited netlist or a new simulator therefore changes every key that depends on it. A missing file or an include loop raises an error.
 
 Every reached file is read again for each key, because a coarse file system clock can give an edited file its old modification time. ``tests/test_cache.py`` edits an included netlist, once with its old modification time restored, and expects a new key.
 
-Results are stored as ``build/cache/XX/KEY.json``, written to a temporary file and renamed, so a worker never reads half a result. Each entry also keeps the run's CPU time, wall time, transient count and time-step count for ``ulv-netdelay bench``. Deleting ``build/cache/`` forces every deck to run again.
+Results are stored as ``build/cache/XX/KEY.json``, written to a temporary file and renamed, so a worker never reads half a result. Each entry carries the SHA-256 of its own results, and an entry whose content does not match it (edited, say, to NaN or to a negative delay) is named on standard error, moved aside as ``KEY.unreadable`` and run again. A file counts as the kit's when its path as written, or with its links followed, lies under ``PDK_ROOT``, or when a kit file reached it, so a kit reached through links is still not read as a project netlist. Each entry also keeps the run's CPU time, wall time, transient count and time-step count for ``ulv-netdelay bench``. Deleting ``build/cache/`` forces every deck to run again.
 
 Command-line steps
 ------------------
@@ -784,7 +786,9 @@ The sign-off is the machine's ``signoff`` command, run as ``signoff run signoff/
    * - faults
      - Each planted fault turns a passing item into a failing one.
 
-``signoff/pending`` is the one record of what is left out, and the library writer and ``reduce`` read it (``corners.left_out``). A row ``ulv_netdelay:liberty:CELL/CORNER/present`` keeps the cell out of that corner's library, and a row ``ulv_netdelay:liberty:CORNER/present`` keeps the corner's library out of ``build/lib/`` and writes it as a study copy under ``build/study/CORNER/``. Removing a row puts the part back at the next ``characterise`` or ``liberty``. A row ``spef:FORM/CORNER/present`` leaves a SPEF form out at a corner, as described under Reduction and SPEF. A row without a reason, a repeated key, a library row that names no known cell, a SPEF row whose form is neither ``detailed`` nor ``reduced``, or a row with a corner not of the form ``tt_025C_1v80`` stops the step with the file and line.
+``signoff/pending`` is the one record of what is left out, and the library writer and ``reduce`` read it (``corners.left_out``). A row ``ulv_netdelay:liberty:CELL/CORNER/present`` keeps the cell out of that corner's library, and a row ``ulv_netdelay:liberty:CORNER/present`` keeps the corner's library out of ``build/lib/`` and writes it as a study copy under ``build/study/CORNER/``. Removing a row puts the part back at the next ``characterise`` or ``liberty``. A row ``spef:FORM/CORNER/present`` leaves a SPEF form out at a corner, as described under Reduction and SPEF. A row without a reason, a repeated key, a library row that names no known cell, a SPEF row whose form is neither ``detailed`` nor ``reduced``, a row with a corner not of the form ``tt_025C_1v80``, or a key of none of the documented shapes (``ulv_netdelay:liberty:...``, ``ulv_netdelay:CHECK...`` with one of the sign-off's checks, ``spef:...``, ``drivers:...``, ``build:NAME`` and ``miss:NAME``) stops the step with the file and line.
+
+A corner that a command names must be one of the configured corners (the kit corners and the two in ``build/supplies.json``). Any other name, such as ``../../victimdir`` or one holding ``;``, is refused by the command line before any step runs, and by the steps that build paths from it.
 
 These limits are the specification's and are never widened. The project's own bound for pin capacitance is the ``capacitance`` check's 5 % or 2 ps on the delay that the written value gives against real receivers. Its bound for leakage and energy is not set yet. A cell, arc or corner that misses an accuracy gate is left out of the signed-off configuration and listed in ``signoff/pending`` with its measured error, and an accuracy gate itself is never listed as pending. Rows whose key starts with ``ulv_netdelay:`` are the sign-off's, rows that start with ``spef:`` name a SPEF form left out at a corner with its measured error, rows that start with ``build:`` name parts that are not built yet, and rows that start with ``miss:`` name a known fault of a tool that the design avoids.
 

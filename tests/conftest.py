@@ -1,3 +1,4 @@
+import json
 import os
 from pathlib import Path
 
@@ -15,3 +16,17 @@ def build_folder(tmp_path_factory):
         patch.setenv("ULV_BUILD", str(folder))
         patch.setenv("ULV_CELL_NETLISTS", str(CASES / "cells"))
         yield folder
+
+
+def write_summary(folder, corner_name, names, **content):
+    """A corner summary as characterise writes it beside a library, for tests that stand a library in: the
+    library's sha256 and the digest of what each named cell is made from today."""
+    from ulv_netdelay import kit
+    from ulv_netdelay.liberty import library_name, library_record, made_from
+
+    library = Path(folder) / f"{library_name(corner_name)}.lib"
+    record = library_record(library, "tt", {kit.cell_name(cell): made_from(cell, "tt") for cell in names})
+    path = Path(folder) / f"{corner_name}.json"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(json.dumps({**content, **record}))
+    return path

@@ -1,6 +1,5 @@
-import json
-
 import pytest
+from conftest import write_summary
 
 from ulv_netdelay.checks import capacitance
 from ulv_netdelay.checks import CheckError
@@ -48,8 +47,7 @@ def test_missing_summary_fails(build_folder):
 
 
 def test_summary_without_states_fails(build_folder):
-    (build_folder / "lib").mkdir(exist_ok=True)
-    (build_folder / "lib" / "tt_025C_0v12.json").write_text(json.dumps({"cells": {"x": {}}}))
+    write_summary(build_folder / "lib", "tt_025C_0v12", ["inv_2"], cells={"sky130_fd_sc_hd__inv_2": {}})
     with pytest.raises(CheckError, match="no capacitance states"):
         capacitance.largest_states("tt_025C_0v12")
 

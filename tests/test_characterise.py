@@ -1,3 +1,4 @@
+import re
 import subprocess
 from pathlib import Path
 
@@ -5,6 +6,9 @@ import pytest
 
 from ulv_netdelay import kit
 from ulv_netdelay.characterise import Characteriser, misses
+from ulv_netdelay.deck import Point
+from ulv_netdelay.runner import SimulationError
+from ulv_netdelay.timing import measure_arc_points
 
 CASES = Path(__file__).resolve().parent / "cases"
 CORNER = "tt_025C_1v80"
@@ -104,9 +108,44 @@ def test_internal_energy_edges_not_swapped(energies):
     (1.0205e-9, 1.0e-9, True),
     (10.95e-12, 10.0e-12, False),
     (11.05e-12, 10.0e-12, True),
-], ids=["inside 2 %", "past 2 %", "inside 1 ps", "past 1 ps"])
+    (float("nan"), 10.0e-12, True),
+    (10.0e-12, float("nan"), True),
+    (float("inf"), 10.0e-12, True),
+], ids=["inside 2 %", "past 2 %", "inside 1 ps", "past 1 ps", "table nan", "ngspice nan", "infinite"])
 def test_misses(table_value, true_value, expected):
     assert misses(table_value, true_value) is expected
+
+
+def fake_simulate(first):
+    """ngspice stood in by the delay and slew given for every point, the rest plausible for a rising output."""
+    def simulate(decks):
+        return [{key: [*first, 40e-12, -1e-13, 0.0, 0.0, 0.0] for key in keys} | {"_stats": {}} for _, keys in decks]
+    return simulate
+
+
+@pytest.mark.parametrize("first, says", [
+    ((float("nan"), 30e-12), "a result is not a finite number"),
+    ((20e-12, float("inf")), "a result is not a finite number"),
+    ((20e-12, 0.0), "output slew 0.0000e+00 s is not positive"),
+    ((20e-12, -30e-12), "output slew -3.0000e-11 s is not positive"),
+], ids=["nan delay", "infinite slew", "zero slew", "negative slew"])
+def test_bad_measure_fails_its_deck(first, says):
+    characteriser = Characteriser("inv_2", CORNER, [40e-12], 1.5e-9)
+    state, in_edge = next(item for item in characteriser.all_states_edges() if item[1] == "fall")
+    points = [Point("p0", 40e-12, 5e-15)]
+    with pytest.raises(SimulationError, match=rf"^deck 'sky130_fd_sc_hd__inv_2 1 arc states {CORNER} part 1 of 1': "
+                                              rf"point p0: {re.escape(says)}"):
+        measure_arc_points(characteriser.view, characteriser.corner, characteriser.conv, [(state, in_edge, points)],
+                           simulate=fake_simulate(first))
+
+
+def test_plausible_measure_is_taken():
+    characteriser = Characteriser("inv_2", CORNER, [40e-12], 1.5e-9)
+    state, in_edge = next(item for item in characteriser.all_states_edges() if item[1] == "fall")
+    [found] = measure_arc_points(characteriser.view, characteriser.corner, characteriser.conv,
+                                 [(state, in_edge, [Point("p0", 40e-12, 5e-15)])],
+                                 simulate=fake_simulate((20e-12, 30e-12)))
+    assert (found["p0"].delay, found["p0"].slew) == (20e-12, 30e-12)
 
 
 def test_disabled_output_capacitance_is_the_linear_value(monkeypatch):

@@ -132,3 +132,24 @@ def test_run_summary_lists_files(tmp_path):
     left = SimpleNamespace(corners={}, cells={}, spef={("tt_025C_0v49", "reduced"): "met2_2000_fo3 -7.1 % (stages)"})
     assert cli.run_summary(written, left).endswith("left out (signoff/pending):\n"
                                                    "  reduced SPEF at tt_025C_0v49: met2_2000_fo3 -7.1 %")
+
+
+@pytest.mark.parametrize("name", ["../../victimdir", "tt_025C_1v80;rm", "$(touch x)", "tt_025C_1v81"])
+def test_unknown_corner_is_refused_before_any_write(monkeypatch, tmp_path, capsys, name):
+    monkeypatch.setattr(corners, "corner_names", lambda: list(CORNERS))
+    victim = tmp_path / "victimdir.json"
+    victim.write_text("{}")
+    monkeypatch.chdir(tmp_path)
+    for step in (["liberty"], ["characterise"], ["check", "stages"], ["montecarlo"]):
+        with pytest.raises(SystemExit) as stop:
+            cli.main([*step, "--corner", name])
+        assert stop.value.code == 2
+        assert f"unknown corner {name!r}" in capsys.readouterr().err
+    assert victim.read_text() == "{}"
+
+
+def test_steps_refuse_an_unknown_corner(monkeypatch):
+    monkeypatch.setattr(corners, "corner_names", lambda: list(CORNERS))
+    for step in (characterise.write_corner_library, characterise.characterise_corner):
+        with pytest.raises(ValueError, match="unknown corner"):
+            step("../../victimdir")

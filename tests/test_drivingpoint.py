@@ -1,6 +1,5 @@
-import json
-
 import pytest
+from conftest import write_summary
 
 from ulv_netdelay.checks import drivingpoint
 from ulv_netdelay import nets
@@ -39,8 +38,7 @@ def test_missing_summary_fails(tmp_path, monkeypatch):
 
 def test_missing_library_fails(tmp_path, monkeypatch):
     monkeypatch.setenv("ULV_BUILD", str(tmp_path))
-    (tmp_path / "lib").mkdir()
-    (tmp_path / "lib" / "tt_025C_1v80.json").write_text(json.dumps({"index": {"slews": [1e-11, 2e-11, 4e-11]}}))
+    write_summary(tmp_path / "lib", "tt_025C_1v80", [], index={"slews": [1e-11, 2e-11, 4e-11]}, cells={})
     with pytest.raises(CheckError, match="library missing"):
         drivingpoint.compare(["tt_025C_1v80"])
 

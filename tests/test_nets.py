@@ -6,6 +6,7 @@ import pytest
 
 from ulv_netdelay import netlayout
 from ulv_netdelay.extract import SIZE_LIMIT, ExtractionError
+from ulv_netdelay.runner import SimulationError
 
 NETS = Path(__file__).resolve().parent / "cases" / "nets"
 NAMES = netlayout.net_names()
@@ -117,6 +118,53 @@ def test_resistance_follows_temperature():
     cold = sum(netlayout.resistor_values(NETS / "met1_200_fo1.spice", -40).values())
     hot = sum(netlayout.resistor_values(NETS / "met1_200_fo1.spice", 125).values())
     assert hot > 1.3 * cold
+
+
+def bent_copy(folder, old, new):
+    """met1_20_fo1 with its first resistor's parameters changed; that resistor, R0A, stands on line 5."""
+    text = (NETS / "met1_20_fo1.spice").read_text()
+    assert text.splitlines()[4].startswith("R0A ") and old in text
+    path = folder / "bent.spice"
+    path.write_text(text.replace(old, new, 1))
+    return path
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("l=10", "l=-10", "l=-10 is not a positive size"),
+    ("l=10", "l=0", "l=0 is not a positive size"),
+    ("w=0.14", "w=abc", "w=abc is not a positive size"),
+    ("l=10", "l=10 m=2", "parameters 'w=0.14 l=10 m=2' are not w and l"),
+    ("l=10", "w=0.14", "parameters 'w=0.14 w=0.14' are not w and l"),
+])
+def test_bad_resistor_size_names_the_line(tmp_path, old, new, message):
+    path = bent_copy(tmp_path, old, new)
+    with pytest.raises(ExtractionError, match=f"bent.spice line 5: R0A: {re.escape(message)}.*extract the net again"):
+        netlayout.resistor_values(path, TEMP)
+
+
+def test_resistor_below_the_kit_width_names_the_line(tmp_path):
+    path = bent_copy(tmp_path, "w=0.14", "w=1e-6")
+    with pytest.raises(ExtractionError, match=r"bent.spice line 5: the kit's model gives R0A -\d.* ohm; check its w"):
+        netlayout.resistor_values(path, TEMP)
+
+
+def test_ngspice_refusal_names_the_resistor_line(tmp_path, monkeypatch):
+    path = bent_copy(tmp_path, "l=10", "l=10")
+    printed = "Warning: r0b: resistance too low or not given, set to 1 mOhm"
+
+    def refuse(deck, expect=()):
+        raise SimulationError(f"{tmp_path}/r0b/decks/0123abcd.sp: ngspice printed: {printed}")
+
+    monkeypatch.setattr(netlayout, "simulate", refuse)
+    with pytest.raises(SimulationError, match=f"bent.spice line 6 \\(R0B\\): ngspice refused the kit resistor, so "
+                                              f"check w and l: .*{printed}"):
+        netlayout.resistor_values(path, TEMP)
+
+
+def test_repeated_resistor_name_names_both_lines(tmp_path):
+    path = bent_copy(tmp_path, "R0B ", "R0A ")
+    with pytest.raises(ExtractionError, match="bent.spice line 6: resistor R0A was named before on line 5"):
+        netlayout.resistor_values(path, TEMP)
 
 
 def test_long_trunk_capacitance(fresh):

@@ -25,6 +25,15 @@ def test_rows_and_what_they_leave_out(tmp_path):
                                      {(CORNER, "buf_8"): "buf_8 slew 9 % short"})
 
 
+def test_every_documented_key_shape_is_taken(tmp_path):
+    path = tmp_path / "pending"
+    path.write_text(f"{CELL_ROW}\n{CORNER_ROW}\nulv_netdelay:spec   no bench yet\nulv_netdelay:arcs:inv_2/x   reason\n"
+                    "spef:reduced/tt_025C_0v49/present   reason\n"
+                    "drivers:sky130_fd_sc_hd__inv_2/A/negative_unate/fall/tt_025C_1v80/present   reason\n"
+                    "build:check:readers:sdf   not built yet\nmiss:spef:mesh   OpenSTA drops a loop\n")
+    assert len(read_pending(path)) == 8
+
+
 def test_spef_rows_leave_a_form_out_at_a_corner(tmp_path):
     path = tmp_path / "pending"
     path.write_text(f"{CELL_ROW}\nspef:reduced/tt_025C_0v49/present   met2_2000_fo3 -7.1 %\n"
@@ -47,8 +56,14 @@ def test_spef_rows_leave_a_form_out_at_a_corner(tmp_path):
     ("spef:pi/tt_025C_1v80/present   reason", "FORM one of detailed, reduced"),
     ("spef:reduced/tt_25C_1v8/present   reason", "is not a corner name"),
     ("spef:reduced/tt_025C_1v80/present", "has no reason"),
+    ("ulv_netdelay:libraries:sky130_fd_sc_hd__inv_2/tt_025C_1v80/present   reason", "none of the sign-off's checks"),
+    ("ulv_netdelay_liberty:tt_025C_1v80/present   reason", "none of the key shapes"),
+    ("drivers/inv_2/A   reason", "none of the key shapes"),
+    ("build:   reason", "none of the key shapes"),
+    ("Build:adder2   reason", "none of the key shapes"),
 ], ids=["no reason", "neither form", "cell as corner", "unknown cell", "short cell name", "corner name",
-        "repeated key", "spef without present", "spef form", "spef corner name", "spef without reason"])
+        "repeated key", "spef without present", "spef form", "spef corner name", "spef without reason",
+        "misspelt check", "misspelt prefix", "unknown prefix", "empty build name", "upper case"])
 def test_garbled_row_names_file_and_line(tmp_path, row, says):
     path = tmp_path / "pending"
     path.write_text(f"build:adder   not built yet\n{row}\n")

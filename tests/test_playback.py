@@ -1,7 +1,7 @@
-import json
 from pathlib import Path
 
 import pytest
+from conftest import write_summary
 
 from ulv_netdelay import driver
 from ulv_netdelay.checks import playback
@@ -21,7 +21,7 @@ def corner_files(build_folder):
     folder.mkdir(exist_ok=True)
     write_library(folder / "ulv_netdelay_tt_025C_1v80.lib", NOMINAL,
                   [inverter(), stand_in("buf_8"), three_state()])
-    (folder / "tt_025C_1v80.json").write_text(json.dumps({"index": {"slews": INDEX}, "cells": {}}))
+    write_summary(folder, "tt_025C_1v80", ["inv_2", "buf_8", "ebufn_4"], index={"slews": INDEX}, cells={})
     return folder
 
 

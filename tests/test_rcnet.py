@@ -4,7 +4,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from ulv_netdelay.rcnet import NetError, ReductionMiss, parse_number, read_net
+from ulv_netdelay.rcnet import NetError, RCNet, ReductionMiss, parse_number, read_net
 
 RC = Path(__file__).resolve().parent / "cases" / "rc"
 FANOUT3 = {"X0": 100.0, "X1": 50.0, "X2": 300.0, "X3": 50.0, "X4": 600.0, "X5": 50.0}
@@ -237,3 +237,19 @@ def test_model_resistor_in_r_form(tmp_path):
     assert net.elmore()["SNK1"] == close(250.0 * 2e-15, rel=1e-12)
     with pytest.raises(NetError, match="no resistance given for R0"):
         read_net(path)
+
+
+def test_resistors_that_close_a_loop():
+    mesh = read_net(RC / "mesh.spice")
+    assert mesh.loop_resistors() == ["line 7: R5", "line 9: R7"]
+    assert mesh.loaded(2e-15).loop_resistors() == ["line 7: R5", "line 9: R7"]
+    assert mesh.star(2e-15).loop_resistors() == []
+    assert read_net(RC / "fanout3.spice", FANOUT3).loop_resistors() == []
+    ring = RCNet("ring", "ring.spice", ["DRV", "SNK1"],
+                 [("DRV", "SNK1", 10.0), ("SNK1", "a", 10.0), ("a", "DRV", 10.0)], [("a", 1e-15)])
+    assert ring.loop_resistors() == ["resistor a to DRV"]
+
+
+def test_origins_must_match_the_resistors():
+    with pytest.raises(NetError, match="1 origins given for 2 resistors"):
+        RCNet("pair", "pair.spice", ["DRV", "SNK1"], [("DRV", "a", 10.0), ("a", "SNK1", 10.0)], [], [(2, "R1")])

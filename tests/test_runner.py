@@ -96,7 +96,7 @@ def test_corrupt_cache_entry_runs_again(capsys):
     assert str(entry) in capsys.readouterr().err
 
 
-@pytest.mark.parametrize("value", ["0", "-2", "abc", ""])
+@pytest.mark.parametrize("value", ["0", "-2", "abc", "", "1_0", " 2", "+2", "\u0663"])
 def test_jobs_must_be_a_positive_whole_number(monkeypatch, value):
     from ulv_netdelay.runner import jobs
 

@@ -14,7 +14,7 @@ from ulv_netdelay.checks.readers import check_spef
 from ulv_netdelay.kit import CellView
 from ulv_netdelay.liberty import write_library
 from ulv_netdelay.rcnet import read_net
-from ulv_netdelay.spef import write_spef, write_verilog
+from ulv_netdelay.spef import SpefError, read_spef, write_spef, write_verilog
 
 RC = Path(__file__).resolve().parent / "cases" / "rc"
 TRUNK3 = RC / "trunk3.spice"
@@ -96,12 +96,29 @@ def test_detailed_sink_delays_follow_elmore(library, tmp_path):
         assert sink_delays(report, net, edge) == close(net.loaded(PIN[edge]).elmore(), rel=0.05)
 
 
-@pytest.mark.xfail(strict=True, reason="OpenSTA 3.1 reduces a detailed net by a tree walk and drops the resistor "
-                                       "that closes each loop, so mesh sink delays come out too long")
+@pytest.mark.xfail(strict=True, raises=AssertionError,
+                   reason="OpenSTA 3.1 reduces a detailed net by a tree walk and drops the resistor that closes each "
+                          "loop, so mesh sink delays come out too long")
 def test_detailed_mesh_delays_follow_elmore(library, tmp_path):
     net = read_net(RC / "mesh.spice")
-    report = check_spef(library, *written(net, tmp_path, "mesh"))
+    spef = write_spef(net, tmp_path / "mesh.spef", "mesh", allow_loops=True)
+    report = check_spef(library, write_verilog(net, tmp_path / "mesh.v", "mesh"), spef)
     assert sink_delays(report, net, "fall") == close(net.loaded(PIN_FALL).elmore(), rel=0.05)
+
+
+def test_mesh_is_refused_with_the_resistors_that_close_its_loops(tmp_path):
+    net = read_net(RC / "mesh.spice")
+    with pytest.raises(SpefError, match=r"mesh\.spice line 7: R5 closes a resistor loop in net mesh, as does "
+                                        r"line 9: R7\. OpenSTA 3\.1 drops"):
+        write_spef(net, tmp_path / "mesh.spef", "mesh")
+    assert not (tmp_path / "mesh.spef").exists()
+
+
+def test_mesh_read_back_from_spef_names_its_line(tmp_path):
+    spef = write_spef(read_net(RC / "mesh.spice"), tmp_path / "mesh.spef", "mesh", allow_loops=True)
+    number = spef.read_text().splitlines().index("5 mesh:3 mesh:2 0.09") + 1
+    with pytest.raises(SpefError, match=rf"mesh\.spef line {number}: \*RES 5 closes a resistor loop"):
+        write_spef(read_spef(spef), tmp_path / "again.spef", "mesh")
 
 
 def test_star_arrivals_follow_elmore_on_both_edges(library, tmp_path):

@@ -56,3 +56,19 @@ def test_enabling_stage_matches_the_arc_deck(monkeypatch):
         measured = characteriser.store[key][(SLEW, LOAD)]
         assert result[f"en{index}__pin"][0] == pytest.approx(measured.delay, rel=0.01)
         assert result[f"en{index}__pin"][1] == pytest.approx(measured.slew, rel=0.01)
+
+
+@pytest.mark.parametrize("values", [[float("nan"), 1e-11], [1e-10, 0.0], [1e-10, -2e-12], [float("inf")]])
+def test_bad_probe_value_fails_its_deck(values):
+    from ulv_netdelay.runner import SimulationError
+    from ulv_netdelay.stage import measured
+
+    with pytest.raises(SimulationError, match="deck 'inv_2 stages rise tt_025C_1v80': one__pin"):
+        measured("* inv_2 stages rise tt_025C_1v80\n", "one__pin", values)
+
+
+def test_good_probe_value_is_taken():
+    from ulv_netdelay.stage import measured
+
+    assert measured("* title\n", "one__pin", [1e-10, 2e-11]) == (1e-10, 2e-11)
+    assert measured("* title\n", "one__span", [-3e-12]) == (-3e-12,)

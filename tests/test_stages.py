@@ -1,4 +1,3 @@
-import json
 import math
 import re
 import shutil
@@ -6,6 +5,7 @@ from pathlib import Path
 from types import SimpleNamespace
 
 import pytest
+from conftest import write_summary
 
 from ulv_netdelay import corners, kit
 from ulv_netdelay.checks import stages
@@ -96,7 +96,7 @@ def test_missing_or_garbled_index_fails(tmp_path, monkeypatch):
     with pytest.raises(CheckError, match="summary missing"):
         stages.slew_points(CORNER)
     (tmp_path / "lib").mkdir()
-    (tmp_path / "lib" / f"{CORNER}.json").write_text(json.dumps({"index": {"slews": [2e-11, 1e-11, 3e-11]}}))
+    write_summary(tmp_path / "lib", CORNER, [], index={"slews": [2e-11, 1e-11, 3e-11]}, cells={})
     with pytest.raises(CheckError, match="rising"):
         stages.slew_points(CORNER)
 
@@ -175,7 +175,7 @@ def test_short_net_end_to_end(tmp_path, monkeypatch):
 
     monkeypatch.setenv("ULV_BUILD", str(tmp_path / "build"))
     stand_in_library(tmp_path / "build" / "lib" / f"ulv_netdelay_{CORNER}.lib")
-    (tmp_path / "build" / "lib" / f"{CORNER}.json").write_text(json.dumps({"index": {"slews": SLEWS}}))
+    write_summary(tmp_path / "build" / "lib", CORNER, stages.DRIVERS, index={"slews": SLEWS}, cells={})
     nets = tmp_path / "nets"
     nets.mkdir()
     shutil.copy(NET, nets)

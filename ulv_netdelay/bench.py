@@ -25,6 +25,9 @@ def bench(names, cells):
     folder = runner.build_dir() / "bench"
     shutil.rmtree(folder, ignore_errors=True)
     os.environ["ULV_BUILD"] = str(folder)
+    # workers read the build folder from their own environment, so they start again under the new one
+    runner.close_pool()
+    runner.start_pool()
     started = time.perf_counter()
     derive_supplies()
     report = {"jobs": runner.jobs(), "supplies_wall_s": round(time.perf_counter() - started, 2), "corners": {}}

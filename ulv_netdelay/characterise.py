@@ -1,4 +1,3 @@
-import hashlib
 import itertools
 import json
 import math
@@ -6,15 +5,13 @@ import pickle
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
-from pathlib import Path
 
 from . import arcs as arcmod
 from . import capacitance, kit, leakage, timing
-from .cache import ngspice_version
-from .corners import BUILT_CELLS, CELLS, corner, left_out
-from .deck import Point, netlist_path, release_unit
-from .liberty import library_name, write_library
-from .runner import DECKS, SimulationError, build_dir, simulate_many, write_atomic
+from .corners import BUILT_CELLS, CELLS, check_corner, corner, left_out
+from .deck import Point, release_unit
+from .liberty import library_name, library_record, made_from, read_summary, summary_path, write_library
+from .runner import SimulationError, build_dir, simulate_many, write_atomic
 from .table import geometric, lookup, midpoint
 from .timing import load_for_slew, measure_arc_points, misses
 
@@ -47,22 +44,9 @@ class CellResult:
     inputs: str = ""                                 # digest of what made it, see inputs_digest
 
 
-# the code that turns decks into tables; an edit to any of them makes the stored results stale
-MAKERS = ("characterise.py", "corners.py", "deck.py", "timing.py", "capacitance.py", "leakage.py", "arcs.py",
-          "table.py")
-
-
 def inputs_digest(cell, corner_name, section=None):
-    """Digest of what a stored cell result is made from: the cell's netlist, the kit's model section, the ngspice
-    version, the deck templates and the code that measures them."""
-    digest = hashlib.sha256()
-    digest.update(netlist_path(cell).read_bytes())
-    digest.update(kit.model_header(section or corner(corner_name).process).encode())
-    digest.update(ngspice_version().encode())
-    package = Path(__file__).parent
-    for path in sorted(DECKS.glob("*.sp")) + [package / name for name in MAKERS]:
-        digest.update(path.name.encode() + b"\0" + path.read_bytes())
-    return digest.hexdigest()
+    """Digest of what a stored cell result is made from, see made_from."""
+    return made_from(cell, section or corner(corner_name).process)
 
 
 def load_stored(corner_name, cell):
@@ -77,8 +61,8 @@ def load_stored(corner_name, cell):
                          f"--corner {corner_name} {cell} again") from None
     if result.inputs != inputs_digest(cell, corner_name):
         raise ValueError(f"stored result of {cell} at {corner_name} was made from other inputs (its netlist, the "
-                         f"kit's models, ngspice or the characterisation code changed since); run characterise "
-                         f"--corner {corner_name} {cell} again")
+                         f"kit's models or Liberty header, ngspice or the characterisation code changed since); run "
+                         f"characterise --corner {corner_name} {cell} again")
     return result
 
 
@@ -340,25 +324,11 @@ def _stored(corner_name, cell):
     return build_dir() / "lib" / corner_name / f"{kit.cell_name(cell)}.pickle"
 
 
-def summary_path(corner_name):
-    return build_dir() / "lib" / f"{corner_name}.json"
-
-
-def read_summary(corner_name):
-    """The corner's last summary, written with its library; raises when it is missing or not JSON."""
-    path = summary_path(corner_name)
-    if not path.is_file():
-        raise FileNotFoundError(f"summary missing: {path}")
-    try:
-        return json.loads(path.read_text())
-    except ValueError as error:
-        raise ValueError(f"{path}: not a summary ({error})") from None
-
-
 def index_slews(corner_name):
     """The slew index of the corner's last summary, a rising list of positive slews in seconds."""
+    summary = read_summary(corner_name)
     try:
-        slews = [float(value) for value in read_summary(corner_name)["index"]["slews"]]
+        slews = [float(value) for value in summary["index"]["slews"]]
     except (KeyError, TypeError, ValueError) as error:
         raise ValueError(f"{summary_path(corner_name)}: slew index not understood ({error})") from None
     if len(slews) < 3 or not all(math.isfinite(value) and value > 0 for value in slews) or sorted(slews) != slews:
@@ -373,6 +343,7 @@ def middle_slew(corner_name):
 
 def characterise_corner(corner_name, cells=CELLS):
     """Characterise the cells named and write the corner's library from every cell stored for it."""
+    check_corner(corner_name)
     # a garbled pending list stops the corner here rather than after hours of ngspice
     left_out()
     index = corner_index(corner_name)
@@ -398,6 +369,7 @@ def write_corner_library(corner_name, index=None):
     A corner that the list leaves out is written under build/study/CORNER for its study, headed by its reason,
     and any copy in build/lib is removed. Without an index, the one in the corner's last summary is kept.
     """
+    check_corner(corner_name)
     listed = left_out()
     corner_reason = listed.corners.get(corner_name)
     cells_out = {cell: reason for (name, cell), reason in listed.cells.items() if name == corner_name}
@@ -429,6 +401,8 @@ def write_corner_library(corner_name, index=None):
     summary = {"corner": corner_name, "index": index, "library": str(library) if results else None,
                "summary": str(summary_file) if index is not None else None, "cells": {}, "missing": missing,
                "left_out": cells_out, "corner_left_out": corner_reason}
+    summary.update(library_record(library, corner(corner_name).process,
+                                  {result.view.name: result.inputs for result in results}))
     for result in results:
         missed = [record for record in result.between if record[-1]]
         summary["cells"][result.view.name] = {

@@ -21,11 +21,18 @@ from .montecarlo import result_path as montecarlo_result
 from .montecarlo import format_summary as montecarlo_summary
 from .nets import build_nets, reduce_nets, spef_files
 from .report import closest_items, write_montecarlo, write_nets, write_supplies, write_wireshare
-from .runner import build_dir, stop_pool
+from .runner import build_dir, start_pool, stop_pool
 from .study import format_summary as study_summary
 from .study import copies, kit_corner, side_states
 from .wireshare import build_wireshare, resistive_figure, result_path
 from .wireshare import format_summary as wireshare_summary
+
+
+def corner_argument(text):
+    try:
+        return corners.check_corner(text)
+    except (OSError, ValueError) as error:
+        raise argparse.ArgumentTypeError(str(error)) from None
 
 
 def shown(path):
@@ -370,7 +377,7 @@ def main(argv=None):
     supplies.set_defaults(handler=cmd_supplies)
 
     characterise = steps.add_parser("characterise", help="write the Liberty of each corner")
-    characterise.add_argument("--corner", action="append")
+    characterise.add_argument("--corner", action="append", type=corner_argument)
     characterise.add_argument("cells", nargs="*")
     characterise.set_defaults(handler=cmd_characterise)
 
@@ -380,43 +387,43 @@ def main(argv=None):
     reduce.set_defaults(handler=cmd_reduce)
 
     drivers = steps.add_parser("drivers", help="fit and play back every driver model at the signed corners")
-    drivers.add_argument("--corner", action="append")
+    drivers.add_argument("--corner", action="append", type=corner_argument)
     drivers.set_defaults(handler=cmd_drivers)
 
     wire = steps.add_parser("wireshare", help="wire and resistive share of every stage at the signed corners")
-    wire.add_argument("--corner", action="append")
+    wire.add_argument("--corner", action="append", type=corner_argument)
     wire.add_argument("--sample", action="store_true", help="only the fixed sample that CI runs")
     wire.set_defaults(handler=cmd_wireshare)
 
     spread = steps.add_parser("montecarlo", help="mismatch Monte Carlo of every stage at the signed corners")
-    spread.add_argument("--corner", action="append")
+    spread.add_argument("--corner", action="append", type=corner_argument)
     spread.add_argument("--sample", action="store_true", help="only the fixed sample that check sigma judges")
     spread.set_defaults(handler=cmd_montecarlo)
 
     liberty = steps.add_parser("liberty", help="write each corner's library from the stored cell results")
-    liberty.add_argument("--corner", action="append")
+    liberty.add_argument("--corner", action="append", type=corner_argument)
     liberty.set_defaults(handler=cmd_liberty)
 
     bench = steps.add_parser("bench", help="time the characterisation from an empty cache")
-    bench.add_argument("--corner", action="append")
+    bench.add_argument("--corner", action="append", type=corner_argument)
     bench.add_argument("cells", nargs="*")
     bench.set_defaults(handler=cmd_bench)
 
     study = steps.add_parser("study", help="studies beside the library")
     studies = study.add_subparsers(dest="study", required=True)
     kit_corner = studies.add_parser("kit-corner", help="direct runs against the kit's tables at a kit corner")
-    kit_corner.add_argument("--corner", default="ss_n40C_1v28")
+    kit_corner.add_argument("--corner", default="ss_n40C_1v28", type=corner_argument)
     kit_corner.set_defaults(handler=cmd_study)
     states = studies.add_parser("states", help="every side state of a pin's arcs at one point, slowest first")
     states.add_argument("cell")
     states.add_argument("pin")
     states.add_argument("edge", choices=["rise", "fall"], help="the output edge")
-    states.add_argument("--corner", default="tt_025C_1v80")
+    states.add_argument("--corner", default="tt_025C_1v80", type=corner_argument)
     states.add_argument("--slew", type=float, required=True, help="input slew, ps")
     states.add_argument("--load", type=float, required=True, help="load, fF")
     states.set_defaults(handler=cmd_states)
     counts = studies.add_parser("copies", help="Monte Carlo CPU a sample against the copies in one deck")
-    counts.add_argument("--corner", action="append")
+    counts.add_argument("--corner", action="append", type=corner_argument)
     counts.set_defaults(handler=cmd_copies)
     closest = studies.add_parser("closest", help="the sign-off's arcs items nearest their limit")
     closest.add_argument("--report", type=Path)
@@ -429,26 +436,26 @@ def main(argv=None):
     check = steps.add_parser("check", help="the project's own checks")
     checks = check.add_subparsers(dest="check", required=True)
     kitarcs = checks.add_parser("kitarcs", help="each nominal arc against the kit's table, median within 20 %")
-    kitarcs.add_argument("--corner", default="tt_025C_1v80")
+    kitarcs.add_argument("--corner", default="tt_025C_1v80", type=corner_argument)
     kitarcs.add_argument("--lib")
     kitarcs.add_argument("cells", nargs="*")
     kitarcs.set_defaults(handler=cmd_kitarcs)
     driving = checks.add_parser("drivingpoint", help="transistor driver into the pi against the full net")
-    driving.add_argument("--corner", action="append")
+    driving.add_argument("--corner", action="append", type=corner_argument)
     driving.set_defaults(handler=cmd_drivingpoint)
     readers = checks.add_parser("readers", help="OpenSTA reads every SPEF file written")
     readers.set_defaults(handler=cmd_readers)
     played = checks.add_parser("playback", help="driver models against direct runs on the fixed set")
-    played.add_argument("--corner", action="append")
+    played.add_argument("--corner", action="append", type=corner_argument)
     played.set_defaults(handler=cmd_playback)
     capacitance = checks.add_parser("capacitance", help="library pin capacitance against real receivers")
-    capacitance.add_argument("--corner", action="append")
+    capacitance.add_argument("--corner", action="append", type=corner_argument)
     capacitance.set_defaults(handler=cmd_capacitance)
     released = checks.add_parser("disable", help="each disable table's slowest point against a pulled release")
-    released.add_argument("--corner", action="append")
+    released.add_argument("--corner", action="append", type=corner_argument)
     released.set_defaults(handler=cmd_disable)
     stage_check = checks.add_parser("stages", help="OpenSTA's sink arrivals against direct runs of each stage")
-    stage_check.add_argument("--corner", action="append")
+    stage_check.add_argument("--corner", action="append", type=corner_argument)
     stage_check.add_argument("--calculator", choices=["dmp_ceff_elmore", "arnoldi", "dmp_ceff_two_pole"],
                              help="report another delay calculator against the same runs, without judging it")
     stage_check.set_defaults(handler=cmd_stages)
@@ -470,6 +477,7 @@ def main(argv=None):
     started = time.time()
     previous = {signum: signal.signal(signum, _interrupted) for signum in (signal.SIGINT, signal.SIGTERM)}
     try:
+        start_pool()
         arguments.handler(arguments)
     except Interrupted as interrupt:
         _stop_now(arguments.step, interrupt.signum, started)

@@ -47,6 +47,14 @@ def corner_names():
     return names
 
 
+def check_corner(name):
+    """A corner that a command names must be one of the configured corners, since steps build paths from it."""
+    known = corner_names()
+    if name not in known:
+        raise ValueError(f"unknown corner {name!r}; known: {' '.join(known)}")
+    return name
+
+
 @functools.lru_cache(maxsize=None)
 def corner(name):
     table = dict(KIT_CORNERS)
@@ -131,6 +139,30 @@ def _drivers_part(key):
     return parts[4], "/".join([cell, *parts[1:4]])
 
 
+# the sign-off's own checks of a kind models configuration, and the project's own keys that name no check
+SIGNOFF_KEY = "ulv_netdelay:"
+SIGNOFF_CHECKS = ("lock", "logic", "liberty", "arcs", "reference", "spec", "rebuilt", "goals", "faults")
+OWN_NAME = re.compile(r"(build|miss):[a-z0-9][a-z0-9_.:/-]*")
+
+
+def _key_shape(key):
+    """Refuses a key that matches none of the documented shapes."""
+    if key.startswith(LIBERTY_KEY):
+        _left_out_part(key)
+    elif key.startswith(SPEF_KEY):
+        _spef_part(key)
+    elif key.startswith(DRIVERS_KEY):
+        _drivers_part(key)
+    elif key.startswith(SIGNOFF_KEY):
+        check = key[len(SIGNOFF_KEY):].split(":", 1)[0]
+        if check not in SIGNOFF_CHECKS:
+            raise ValueError(f"{key}: {check} is none of the sign-off's checks ({', '.join(SIGNOFF_CHECKS)})")
+    elif not OWN_NAME.fullmatch(key):
+        raise ValueError(f"{key} matches none of the key shapes: {LIBERTY_KEY}..., {SIGNOFF_KEY}CHECK..., "
+                         f"{SPEF_KEY}FORM/CORNER/present, {DRIVERS_KEY}CELL/PIN/SENSE/EDGE/CORNER/present, build:NAME "
+                         f"or miss:NAME")
+
+
 # a reason may open with one of these heads, but must say more than its head
 REASON_HEAD = re.compile(r"^\s*(left out|not built yet|tool)\s*:", re.I)
 
@@ -154,12 +186,7 @@ def read_pending(path=PENDING):
         if key in seen:
             raise PendingError(f"{path}:{number}: {key} is listed again (first on line {seen[key]})")
         try:
-            if key.startswith(LIBERTY_KEY):
-                _left_out_part(key)
-            elif key.startswith(SPEF_KEY):
-                _spef_part(key)
-            elif key.startswith(DRIVERS_KEY):
-                _drivers_part(key)
+            _key_shape(key)
         except ValueError as error:
             raise PendingError(f"{path}:{number}: {error}") from None
         seen[key] = number

@@ -1,9 +1,15 @@
+import dataclasses
+import hashlib
+import json
+import re
 from pathlib import Path
 
 from liberty.parser import parse_liberty
 
 from . import kit
-from .runner import build_dir, write_atomic
+from .cache import ngspice_version, text_digest
+from .deck import netlist_path
+from .runner import DECKS, build_dir, write_atomic
 from .table import lookup
 
 EDGE_TABLES = {"rise": ("cell_rise", "rise_transition", "rise_power"),
@@ -34,11 +40,97 @@ def library_name(corner_name):
 
 
 def library_path(corner_name):
-    """The corner's written library; raises FileNotFoundError when there is none."""
+    """The corner's written library. It raises FileNotFoundError when there is none, and ValueError when it is not
+    the file that its summary was written with or holds a cell made from other inputs than today's."""
     path = build_dir() / "lib" / f"{library_name(corner_name)}.lib"
     if not path.is_file():
         raise FileNotFoundError(f"library missing: {path}")
+    read_summary(corner_name)
     return path
+
+
+# the code that turns decks into tables; an edit to any of them makes the stored results stale
+MAKERS = ("characterise.py", "corners.py", "deck.py", "timing.py", "capacitance.py", "leakage.py", "arcs.py",
+          "table.py")
+
+
+def made_from(cell, section):
+    """Digest of what a cell's tables are made from: its netlist, the kit's model section with every file that it
+    includes, the kit's Liberty conventions, the ngspice version, the deck templates and the code that measures
+    them."""
+    digest = hashlib.sha256()
+    digest.update(netlist_path(cell).read_bytes())
+    digest.update(text_digest(kit.model_header(section), kit.combined_lib().parent).encode())
+    digest.update(json.dumps(dataclasses.asdict(kit.conventions()), sort_keys=True).encode())
+    digest.update(ngspice_version().encode())
+    package = Path(__file__).parent
+    for path in sorted(DECKS.glob("*.sp")) + [package / name for name in MAKERS]:
+        digest.update(path.name.encode() + b"\0" + path.read_bytes())
+    return digest.hexdigest()
+
+
+def summary_path(corner_name):
+    return build_dir() / "lib" / f"{corner_name}.json"
+
+
+def file_sha256(path):
+    return hashlib.sha256(Path(path).read_bytes()).hexdigest()
+
+
+def library_record(library, section, inputs):
+    """What a summary keeps of the library written with it: the kit's model section, the digest of what each cell
+    was made from, and the sha256 of the file."""
+    library = Path(library)
+    return {"section": section, "inputs": dict(inputs),
+            "library_sha256": file_sha256(library) if library.is_file() else None}
+
+
+def read_summary(corner_name):
+    """The corner's last summary, written with its library. It is refused when it is missing or not JSON, when the
+    library beside it is not the file it was written with, and when a cell in it was made from other inputs than
+    today's."""
+    path = summary_path(corner_name)
+    if not path.is_file():
+        raise FileNotFoundError(f"summary missing: {path}; run ulv-netdelay characterise --corner {corner_name}")
+    try:
+        summary = json.loads(path.read_text())
+    except ValueError as error:
+        raise ValueError(f"{path}: not a summary ({error})") from None
+    check_summary(corner_name, summary, path)
+    return summary
+
+
+CELL_GROUP = re.compile(r'^\s*cell\s*\(\s*"?([^")\s]+)"?\s*\)', re.M)
+
+
+def check_summary(corner_name, summary, path):
+    library = build_dir() / "lib" / f"{library_name(corner_name)}.lib"
+    again = f"run ulv-netdelay characterise --corner {corner_name}"
+    try:
+        section, inputs, recorded = summary["section"], dict(summary["inputs"]), summary["library_sha256"]
+        described = set(summary["cells"])
+    except (KeyError, TypeError, ValueError):
+        raise ValueError(f"{path}: records no digest of its library and cells (an older summary); {again}") from None
+
+    text = library.read_bytes() if library.is_file() else None
+    if text is None and recorded is not None:
+        raise FileNotFoundError(f"library missing: {library}, written with {path}; run ulv-netdelay liberty "
+                                f"--corner {corner_name}")
+    if text is not None and hashlib.sha256(text).hexdigest() != recorded:
+        raise ValueError(f"{library} is not the library that {path} was written with (edited, or written since by "
+                         f"another run); run ulv-netdelay liberty --corner {corner_name}")
+    held = set(CELL_GROUP.findall(text.decode(errors="replace"))) if text is not None else set()
+    unrecorded = sorted((described | held) - set(inputs))
+    if unrecorded:
+        raise ValueError(f"{path}: records no digest for {' '.join(unrecorded)}; {again}")
+
+    stale = [kit.cell_name(cell).removeprefix(kit.LIBRARY + "__") for cell, digest in inputs.items()
+             if made_from(cell, section) != digest]
+    if stale:
+        names = " ".join(stale)
+        raise ValueError(f"{path}: {names} in {library.name} made from other inputs than today's (a netlist, the kit's "
+                         f"models or Liberty header, ngspice or the characterisation code changed since); {again} "
+                         f"{names}")
 
 
 def write_library(path, corner, results, conv=None, comment=None):

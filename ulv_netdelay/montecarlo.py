@@ -18,7 +18,7 @@ from .netlayout import generator, resistor_values
 from .nets import (DRIVERS, NETS, RECEIVER, full_subcircuit, net_paths, port_nodes, reduced_net, spef_folder,
                    write_subcircuit)
 from .rcnet import read_net
-from .runner import build_dir, fill, simulate_many, write_atomic
+from .runner import build_dir, fill, simulate_many, source_commit, write_atomic
 from .spef import read_spef, write_spef
 from .stage import (EDGES, Stage, cell_line, deck_header, deck_window, driver_line, input_sources, output_edge,
                     probe_measures)
@@ -476,6 +476,7 @@ def build_montecarlo(corner_names, stages=None, sample=False, nets=NETS):
         samples = write_samples(rows, result_path(corner_name, sample))
         records = compare(rows)
         summary = summarise(corner_name, rows, records)
+        summary["commit"] = source_commit()
         for driver, name in chosen:
             histogram(rows, driver, name, build_dir() / "report" / "montecarlo" / ("sample" if sample else "") /
                       f"{corner_name}_{driver}_{name}.png")

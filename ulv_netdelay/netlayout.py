@@ -1,6 +1,7 @@
 import argparse
 import functools
 import importlib.util
+import math
 import re
 import shutil
 import tempfile
@@ -8,7 +9,8 @@ from pathlib import Path
 
 from . import kit
 from .extract import ExtractionError, run_magic, write_netlists
-from .runner import fill, simulate
+from .rcnet import parse_number
+from .runner import SimulationError, fill, simulate
 
 LAYOUT = Path(__file__).resolve().parent.parent / "layout"
 GENERATOR = LAYOUT / "nets.py"
@@ -88,14 +90,53 @@ def check_netlist(name, text):
         raise ExtractionError(f"{name}: extracted netlist holds no capacitance to ground")
 
 
+def resistor_lines(netlist_path):
+    """Resistor instances of a netlist as (line number, name, model, parameters)."""
+    text = Path(netlist_path).read_text()
+    found = [(text.count("\n", 0, match.start()) + 1, match.group(1), match.group(4), match.group(5))
+             for match in RESISTOR.finditer(text)]
+    seen = {}
+    for number, name, _, _ in found:
+        if name.lower() in seen:
+            raise ExtractionError(f"{netlist_path} line {number}: resistor {name} was named before on line "
+                                  f"{seen[name.lower()]}; give every resistor its own name")
+        seen[name.lower()] = number
+    return found
+
+
 def resistors(netlist_path):
     """Resistor instances of a netlist as (name, model, parameters)."""
-    text = Path(netlist_path).read_text()
-    found = [(name, model, parameters) for name, _, _, model, parameters in RESISTOR.findall(text)]
-    names = [name for name, _, _ in found]
-    if len(set(name.lower() for name in names)) != len(names):
-        raise ExtractionError(f"{netlist_path}: resistor names repeat")
-    return found
+    return [(name, model, parameters) for _, name, model, parameters in resistor_lines(netlist_path)]
+
+
+def _check_size(netlist_path, number, name, parameters):
+    """A kit resistor takes exactly a width and a length in um, both positive."""
+    where = f"{netlist_path} line {number}: {name}"
+    words = parameters.split()
+    sizes = dict(word.lower().split("=", 1) for word in words if "=" in word)
+    if len(sizes) != len(words) or set(sizes) != {"w", "l"}:
+        raise ExtractionError(f"{where}: parameters {parameters!r} are not w and l; extract the net again")
+    for key in ("w", "l"):
+        try:
+            size = parse_number(sizes[key])
+        except ValueError:
+            size = math.nan
+        if not (math.isfinite(size) and size > 0):
+            raise ExtractionError(f"{where}: {key}={sizes[key]} is not a positive size, which the kit resistor "
+                                  f"needs; draw and extract the net again")
+
+
+def _blame(netlist_path, found, error):
+    """The ngspice failure of the resistor deck, named by the netlist line of each resistor that it mentions."""
+    message = str(error)
+    # ngspice prints instance names in lower case; the deck's own path is left out of the search
+    printed = message.partition(".sp: ")[2] or message
+    named = [f"line {number} ({name})" for number, name, _, _ in found
+             if re.search(rf"(?<![\w#]){re.escape(name)}(?![\w#])", printed, re.I)]
+    if not named:
+        return f"{netlist_path}: ngspice refused the deck of its kit resistors: {message}"
+    which = "resistor" if len(named) == 1 else "resistors"
+    return f"{netlist_path} {', '.join(named)}: ngspice refused the kit {which}, so check w and l: {message}"
 
 
 def kit_resistor_model(model, section="tt"):
@@ -116,26 +157,34 @@ def kit_resistor_model(model, section="tt"):
 
 def resistor_values(netlist_path, temp, section="tt"):
     """Ohms of every res_generic instance at the temperature, from the kit's model in one operating point."""
-    found = resistors(netlist_path)
+    found = resistor_lines(netlist_path)
     if not found:
         raise ExtractionError(f"{netlist_path}: no res_generic instance")
-    models = sorted({model for _, model, _ in found})
+    for number, name, _, parameters in found:
+        _check_size(netlist_path, number, name, parameters)
+    models = sorted({model for _, _, model, _ in found})
 
     # each instance is copied alone between its own node and ground, so one source sees exactly one resistor
     devices, points = [], []
-    for index, (name, model, parameters) in enumerate(found):
+    for index, (_, name, model, parameters) in enumerate(found):
         devices.append(f"vres{index} t{index} 0 {TEST_VOLTS}")
         devices.append(f"{name} t{index} 0 ulv_{model} {parameters}".rstrip())
         points.append(fill("netres_point.sp", index=index, instance=name, volts=TEST_VOLTS))
     deck = fill("netres.sp", title=Path(netlist_path).name, header=kit.model_header(section), temp=temp,
                 models="\n".join(f".model ulv_{model} r {kit_resistor_model(model, section)}" for model in models),
                 devices="\n".join(devices), points="".join(points))
-    results = simulate(deck, expect=[name for name, _, _ in found])
+    try:
+        results = simulate(deck, expect=[name for _, name, _, _ in found])
+    except SimulationError as error:
+        raise SimulationError(_blame(netlist_path, found, error)) from error
     values = {}
-    for name, _, _ in found:
+    for number, name, _, _ in found:
         value = results[name]
-        if value == "unsettled" or len(value) != 1 or value[0] <= 0:
-            raise ExtractionError(f"{netlist_path}: resistance of {name} not understood: {value}")
+        if value == "unsettled" or len(value) != 1:
+            raise ExtractionError(f"{netlist_path} line {number}: resistance of {name} not understood: {value}")
+        if not value[0] > 0:
+            raise ExtractionError(f"{netlist_path} line {number}: the kit's model gives {name} {value[0]:.4g} ohm; "
+                                  f"check its w and l, then draw and extract the net again")
         values[name] = value[0]
     return values
 

@@ -3,6 +3,7 @@ import re
 import shutil
 import sys
 import time
+from contextlib import contextmanager
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -17,6 +18,10 @@ from .spef import write_spef, write_verilog
 DRIVERS = ("inv_2", "buf_8")
 RECEIVER = "inv_2"
 NETS = Path("tests/cases/nets")
+
+
+class ReduceError(RuntimeError):
+    pass
 
 
 @dataclass(frozen=True)
@@ -77,30 +82,58 @@ def build_nets():
     return netlists
 
 
-def _corner_summary(corner_name, netlists, wire, write_reduced):
+@contextmanager
+def _net_failure(path):
+    """Any failure while a net is reduced is raised again with the net's name and what build/spef holds."""
+    try:
+        yield
+    except Exception as error:
+        folder = spef_folder()
+        kept = f"{folder} keeps the set it held before" if folder.is_dir() else f"no {folder} is written"
+        raise ReduceError(f"net {Path(path).stem} failed, so {kept}: {error}") from error
+
+
+def _swap_in(staging, folder):
+    old = folder.with_name(f".{folder.name}.old")
+    if old.exists():
+        shutil.rmtree(old)
+    if folder.exists():
+        folder.rename(old)
+    try:
+        staging.rename(folder)
+    except OSError:
+        if old.exists():
+            old.rename(folder)
+        raise
+    if old.exists():
+        shutil.rmtree(old)
+
+
+def _corner_summary(corner_name, netlists, wire, reduced_folder):
     pin_cap = pin_capacitance(corner_name, RECEIVER)["capacitance"]
     summary = {"corner": corner_name, "receiver_pin_capacitance": pin_cap, "nets": {}, "misses": {}}
     for path in netlists:
-        net = wire(path, corner(corner_name).temp)
-        loaded = net.loaded(pin_cap)
-        summary["nets"][net.name] = {
-            "resistance": sum(ohms for _, _, ohms in net.resistors),
-            "wire_capacitance": net.wire_capacitance,
-            "pi_wire": tuple(net.pi_model()),
-            "pi_loaded": tuple(loaded.pi_model()),
-            "elmore": loaded.elmore(),
-            "d2m": loaded.d2m(),
-        }
-        try:
-            star = reduced_net(net, pin_cap)
-        except ReductionMiss as miss:
-            summary["misses"][net.name] = {"part": miss.part, "value": miss.value, "reason": str(miss)}
-            continue
-        summary["nets"][net.name]["star"] = {sink: ohms for _, sink, ohms in star.resistors if sink in star.sinks}
-        if write_reduced:
-            for driver in DRIVERS:
-                spef = spef_folder() / driver / corner_name / f"{net.name}_reduced.spef"
-                write_spef(star, spef, net.name, kit.cell_name(driver))
+        with _net_failure(path):
+            net = wire(path, corner(corner_name).temp)
+            loaded = net.loaded(pin_cap)
+            summary["nets"][net.name] = {
+                "resistance": sum(ohms for _, _, ohms in net.resistors),
+                "wire_capacitance": net.wire_capacitance,
+                "pi_wire": tuple(net.pi_model()),
+                "pi_loaded": tuple(loaded.pi_model()),
+                "elmore": loaded.elmore(),
+                "d2m": loaded.d2m(),
+            }
+            try:
+                star = reduced_net(net, pin_cap)
+            except ReductionMiss as miss:
+                summary["misses"][net.name] = {"part": miss.part, "value": miss.value, "reason": str(miss)}
+                continue
+            summary["nets"][net.name]["star"] = {sink: ohms for _, sink, ohms in star.resistors if sink in star.sinks}
+            if reduced_folder is not None:
+                for driver in DRIVERS:
+                    spef = reduced_folder / driver / corner_name / f"{net.name}_reduced.spef"
+                    write_spef(star, spef, net.name, kit.cell_name(driver))
     return summary
 
 
@@ -116,6 +149,9 @@ def reduce_nets(nets=NETS, corners=None):
     reduced file is written for each signed corner with that corner's receiver pin capacitance, unless
     signoff/pending leaves the reduced form out there or the net's star misses. Returns the summary of each corner,
     which is also written to build/nets/reduced_CORNER.json.
+
+    build/spef is replaced only once every file is written. A net that fails, or one with a resistor loop, stops
+    the step with a ReduceError that names it, and build/spef keeps its previous set.
     """
     left = left_out()
     corners = list(corners or signed_corners(left))
@@ -127,30 +163,38 @@ def reduce_nets(nets=NETS, corners=None):
             values[(path, temp)] = resistor_values(path, temp)
         return read_net(path, values[(path, temp)])
 
-    # every file is written again, so a net or corner that has lost its file keeps no old one
+    # every file is written again and swapped in whole, so a net or corner that has lost its file keeps no old one
     folder = spef_folder()
-    if folder.exists():
-        shutil.rmtree(folder)
-
-    started = time.perf_counter()
-    for path in netlists:
-        net = wire(path, corner(kit.NOMINAL_CORNER).temp)
-        for driver in DRIVERS:
-            write_spef(net, folder / driver / f"{net.name}.spef", net.name, kit.cell_name(driver))
-            write_verilog(net, folder / driver / f"{net.name}.v", net.name, kit.cell_name(driver))
-    progress("reduce", len(netlists), f"written as detailed SPEF into {folder}", started)
-
-    summaries = {}
-    (build_dir() / "nets").mkdir(parents=True, exist_ok=True)
-    for corner_name in corners:
+    staging = folder.with_name(f".{folder.name}.partial")
+    if staging.exists():
+        shutil.rmtree(staging)
+    staging.mkdir(parents=True)
+    try:
         started = time.perf_counter()
-        reason = left.spef.get((corner_name, "reduced"))
-        summary = _corner_summary(corner_name, netlists, wire, reason is None)
-        summary["reduced_left_out"] = reason
+        for path in netlists:
+            with _net_failure(path):
+                net = wire(path, corner(kit.NOMINAL_CORNER).temp)
+                for driver in DRIVERS:
+                    write_spef(net, staging / driver / f"{net.name}.spef", net.name, kit.cell_name(driver))
+                    write_verilog(net, staging / driver / f"{net.name}.v", net.name, kit.cell_name(driver))
+        progress("reduce", len(netlists), f"written as detailed SPEF into {folder}", started)
+
+        summaries = {}
+        for corner_name in corners:
+            started = time.perf_counter()
+            reason = left.spef.get((corner_name, "reduced"))
+            summary = _corner_summary(corner_name, netlists, wire, staging if reason is None else None)
+            summary["reduced_left_out"] = reason
+            summaries[corner_name] = summary
+            written = "reduced files left out (signoff/pending)" if reason else f"{len(summary['misses'])} misses"
+            progress("reduce", len(summary["nets"]), f"reduced at {corner_name}, {written},", started)
+        _swap_in(staging, folder)
+    finally:
+        if staging.exists():
+            shutil.rmtree(staging)
+
+    for corner_name, summary in summaries.items():
         write_atomic(build_dir() / "nets" / f"reduced_{corner_name}.json", json.dumps(summary, indent=1))
-        summaries[corner_name] = summary
-        written = "reduced files left out (signoff/pending)" if reason else f"{len(summary['misses'])} misses"
-        progress("reduce", len(summary["nets"]), f"reduced at {corner_name}, {written},", started)
     return summaries
 
 

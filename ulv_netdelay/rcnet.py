@@ -69,13 +69,36 @@ def _lines(path):
     return lines
 
 
+def _join(nodes, resistors):
+    """The root of each node once every resistor is joined, and the index of each resistor whose two nodes the
+    resistors before it already join, which closes a loop."""
+    parent = {node: node for node in nodes}
+
+    def root(node):
+        while parent[node] != node:
+            parent[node] = parent[parent[node]]
+            node = parent[node]
+        return node
+
+    closing = []
+    for index, (a, b, _) in enumerate(resistors):
+        if root(a) == root(b):
+            closing.append(index)
+        parent[root(a)] = root(b)
+    return {node: root(node) for node in nodes}, closing
+
+
 class RCNet:
-    def __init__(self, name, path, ports, resistors, capacitors):
+    def __init__(self, name, path, ports, resistors, capacitors, origins=None):
+        """origins, where given, holds the line number and element name each resistor was read from."""
         self.name = name
         self.path = path
         self.ports = list(ports)
         self.resistors = list(resistors)
         self.capacitors = list(capacitors)
+        self.origins = list(origins) if origins is not None else None
+        if self.origins is not None and len(self.origins) != len(self.resistors):
+            raise NetError(f"{path}: {len(self.origins)} origins given for {len(self.resistors)} resistors")
         self.pin_caps = {}
         self.driver = DRIVER
         self.sinks = [port for port in self.ports if SINK.fullmatch(port)]
@@ -87,20 +110,24 @@ class RCNet:
         self._check()
 
     def _check(self):
-        index = {node: i for i, node in enumerate(self.nodes)}
-        parent = list(range(len(self.nodes)))
-
-        def root(i):
-            while parent[i] != i:
-                parent[i] = parent[parent[i]]
-                i = parent[i]
-            return i
-
-        for a, b, _ in self.resistors:
-            parent[root(index[a])] = root(index[b])
-        floating = [node for node in self.nodes if root(index[node]) != root(0)]
+        roots, _ = _join(self.nodes, self.resistors)
+        floating = [node for node in self.nodes if roots[node] != roots[self.driver]]
         if floating:
             raise NetError(f"{self.path}: no resistive path from {self.driver} to {', '.join(floating)}")
+
+    def loop_resistors(self):
+        """Each resistor that closes a loop, in the order read, as "line N: NAME" where the net was read from a file,
+        else as "resistor A to B"."""
+        _, closing = _join(self.nodes, self.resistors)
+        found = []
+        for index in closing:
+            if self.origins is None:
+                a, b, _ = self.resistors[index]
+                found.append(f"resistor {a} to {b}")
+            else:
+                number, element = self.origins[index]
+                found.append(f"line {number}: {element}")
+        return found
 
     @property
     def wire_capacitance(self):
@@ -241,7 +268,7 @@ def read_net(path, resistor_values=None, cap_scale=1.0):
     name = None
     ports = None
     ended = False
-    resistors, capacitors, used = [], [], set()
+    resistors, capacitors, origins, used = [], [], [], set()
 
     def fail(number, message):
         raise NetError(f"{path} line {number}: {message}")
@@ -304,6 +331,7 @@ def read_net(path, resistor_values=None, cap_scale=1.0):
         if any(is_ground(node) for node in nodes) or nodes[0] == nodes[1]:
             fail(number, f"resistor to ground or to itself: {line}")
         resistors.append((nodes[0], nodes[1], ohms))
+        origins.append((number, words[0]))
 
     if name is None:
         raise NetError(f"{path}: no subcircuit")
@@ -323,4 +351,4 @@ def read_net(path, resistor_values=None, cap_scale=1.0):
         raise NetError(f"{path}: a port is named twice")
     if not resistors:
         raise NetError(f"{path}: no resistor in {name}")
-    return RCNet(name, path, [DRIVER] + expected, resistors, capacitors)
+    return RCNet(name, path, [DRIVER] + expected, resistors, capacitors, origins)

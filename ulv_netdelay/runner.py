@@ -66,13 +66,21 @@ def jobs():
     text = os.environ.get("ULV_JOBS")
     if text is None:
         return len(os.sched_getaffinity(0))
-    try:
-        count = int(text)
-    except ValueError:
-        count = 0
-    if count < 1:
+    # digits alone: int() would also take "1_0", " 2" and other scripts' digits
+    if not re.fullmatch(r"[0-9]+", text) or int(text) < 1:
         raise ValueError(f"ULV_JOBS must be a positive whole number, not {text!r}")
-    return count
+    return int(text)
+
+
+def source_commit():
+    """The commit of the working tree, marked when tracked files hold changes, or None outside a checkout."""
+    try:
+        commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True, check=True)
+        status = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], capture_output=True,
+                                text=True, check=True)
+    except (OSError, subprocess.CalledProcessError):
+        return None
+    return f"commit {commit.stdout.strip()}" + (" with uncommitted changes" if status.stdout.strip() else "")
 
 
 def write_atomic(path, data):
@@ -221,6 +229,21 @@ def _shared_pool():
         return _pool
 
 
+def start_pool():
+    """Start the workers from the calling thread, which must be the main one: a worker is killed when the thread
+    that forked it ends, and the pool forks every worker at its first job."""
+    _shared_pool().submit(os.getpid).result()
+
+
+def close_pool():
+    """Let the workers finish and end, so the next job forks fresh ones with the environment of that moment."""
+    global _pool
+    with _pool_lock:
+        if _pool is not None:
+            _pool.shutdown(wait=True)
+            _pool = None
+
+
 def stop_pool():
     """Kill every worker at once; their ngspice runs die with them. Safe in a signal handler: it takes no lock."""
     pool = _pool
@@ -234,12 +257,11 @@ def stop_pool():
 
 
 def simulate_many(decks):
-    """Decks as (text, expected keys); results in the same order, one worker a deck."""
+    """Decks as (text, expected keys); results in the same order. Every deck of the process runs in the one pool of
+    ULV_JOBS workers, whatever thread asks, so ULV_JOBS bounds the ngspice runs of the whole command, and an
+    interrupt that kills the workers ends every run at once."""
     decks = list(decks)
-    if jobs() <= 1:
-        outputs = [simulate(*job) for job in decks]
-    else:
-        pool = _shared_pool()
-        outputs = [future.result() for future in [pool.submit(_simulate_job, job) for job in decks]]
+    pool = _shared_pool()
+    outputs = [future.result() for future in [pool.submit(_simulate_job, job) for job in decks]]
     STATS.extend(output["_stats"] for output in outputs)
     return outputs

@@ -91,13 +91,20 @@ def write_verilog(net, path, name, driver_cell=DRIVER_CELL):
     return write_atomic(path, "\n".join(lines) + "\n")
 
 
-def write_spef(net, path, name, driver_cell=DRIVER_CELL):
+def write_spef(net, path, name, driver_cell=DRIVER_CELL, allow_loops=False):
     """The net as a *D_NET with every resistor and every grounded capacitor that is not zero.
 
     The net is an extracted wire or its star (RCNet.star). Pin capacitance of a loaded net is left out, because
-    the reader adds it from the Liberty.
+    the reader adds it from the Liberty. A net with a resistor loop is refused unless allow_loops is set.
     """
     _check_name(name)
+    loops = [] if allow_loops else net.loop_resistors()
+    if loops:
+        place = f"{net.path} {loops[0]}" if loops[0].startswith("line") else f"{net.path}: {loops[0]}"
+        also = "".join(f", as does {where}" for where in loops[1:])
+        raise SpefError(f"{place} closes a resistor loop in net {name}{also}. OpenSTA 3.1 drops the resistor that "
+                        f"closes each loop of a *D_NET and would time the net wrong without a warning, so draw the "
+                        f"net as a tree")
     names = _node_names(net, name, driver_cell)
     lines = [f"*D_NET {name} {_number(net.wire_capacitance / CAP_UNIT)}", "", "*CONN",
              f"*I {names[net.driver]} O"]
@@ -128,7 +135,7 @@ def read_spef(path):
     if not path.is_file():
         raise SpefError(f"SPEF file missing: {path}")
     scale, section, name, ports, nodes = {}, None, None, [], {}
-    resistors, capacitors = [], []
+    resistors, capacitors, origins = [], [], []
 
     def fail(number, message):
         raise SpefError(f"{path} line {number}: {message}")
@@ -182,10 +189,11 @@ def read_spef(path):
             if not ohms > 0:
                 fail(number, f"resistance must be positive: {line}")
             resistors.append((node(number, words[1]), node(number, words[2]), ohms))
+            origins.append((number, f"*RES {words[0]}"))
         else:
             fail(number, f"line not understood: {line}")
     if name is None or section != "end":
         raise SpefError(f"{path}: no complete *D_NET")
     if not resistors:
         raise SpefError(f"{path}: no resistor in {name}")
-    return RCNet(name, path, ports, resistors, capacitors)
+    return RCNet(name, path, ports, resistors, capacitors, origins)

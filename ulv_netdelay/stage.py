@@ -1,3 +1,4 @@
+import math
 from dataclasses import dataclass, field
 
 from . import arcs as arcmod
@@ -212,11 +213,20 @@ def run_stages(jobs):
             if any(output[key] == "unsettled" for key in keys):
                 still[index] = pending[index] * 4
                 continue
-            results[index] = {key: tuple(output[key]) for key in keys}
+            results[index] = {key: measured(decks[index][0], key, output[key]) for key in keys}
         pending = still
     if pending:
         raise SimulationError(f"stages never settled after {RETRIES} longer runs: {sorted(pending)}")
     return results
+
+
+def measured(text, key, values):
+    """A probe's delay and slew, or a span; a value that is not finite, or a slew that is not positive, fails the
+    deck by its title."""
+    if not all(math.isfinite(value) for value in values) or (len(values) == 2 and not values[1] > 0):
+        raise SimulationError(f"deck '{text.splitlines()[0].lstrip('* ')}': {key} measured {values}, not a finite "
+                              f"delay and a positive slew")
+    return tuple(values)
 
 
 def deck_steps(stages, steps_per_slew=40):

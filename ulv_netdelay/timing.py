@@ -91,17 +91,20 @@ def measure_arc_points(view, corn, conv, jobs, section=None, seed=None, simulate
             head = deck_head(view, corn, title, "arc.sp", section=section, seed=seed, sources=sources,
                              points="\n".join(text for _, text in share))
             decks.append((fill("arc.sp", **head), [key for key, _ in share]))
-            plans.append((times, {key: owners[key] for key, _ in share}))
+            plans.append((title, times, {key: owners[key] for key, _ in share}))
         still = {}
-        for output, (times, owners) in zip(simulate(decks), plans):
+        for output, (title, times, owners) in zip(simulate(decks), plans):
             for key, (index, point) in owners.items():
                 state, in_edge, _, scale = pending[index]
                 values = output[key]
                 if values == "unsettled":
                     still.setdefault(index, (state, in_edge, [], scale * 4))[2].append(point)
                     continue
-                results[index][point.key] = measured(point, values, times[key], corn, conv,
-                                                     arcmod.output_edge(state, in_edge), state.kind)
+                try:
+                    results[index][point.key] = measured(point, values, times[key], corn, conv,
+                                                         arcmod.output_edge(state, in_edge), state.kind)
+                except SimulationError as error:
+                    raise SimulationError(f"deck '{title}': {error}") from None
         pending = still
     if pending:
         names = [f"{jobs[index][0].pin}/{jobs[index][1]}" for index in pending]
@@ -112,7 +115,11 @@ def measure_arc_points(view, corn, conv, jobs, section=None, seed=None, simulate
 def measured(point, values, times, corn, conv, out_edge, kind="combinational"):
     if len(values) != 7:
         raise SimulationError(f"point {point.key}: expected seven results, got {values}")
+    if not all(isinstance(value, (int, float)) and math.isfinite(value) for value in values):
+        raise SimulationError(f"point {point.key}: a result is not a finite number: {values}")
     delay, slew, in_slew, charge, i_start, i_end, out_start = values
+    if not slew > 0:
+        raise SimulationError(f"point {point.key}: output slew {slew:.4e} s is not positive")
     t_from, t_start, t_end, t_in_mid, tstop = times
     asked = point.slew * conv.slew_derate
     if abs(in_slew - asked) > 0.005 * asked + 0.1e-12:
@@ -131,8 +138,9 @@ def measured(point, values, times, corn, conv, out_edge, kind="combinational"):
 
 
 def misses(table_value, true_value):
-    """A value between grid points misses when it is off by more than 2 % and more than 1 ps."""
-    return abs(table_value - true_value) > max(BETWEEN_PCT / 100 * abs(true_value), BETWEEN_S)
+    """A value between grid points misses when it is off by more than 2 % and more than 1 ps. A value that is not
+    a number misses too."""
+    return not abs(table_value - true_value) <= max(BETWEEN_PCT / 100 * abs(true_value), BETWEEN_S)
 
 
 LOAD_STEPS = 8
@@ -177,16 +185,18 @@ def disable_tables(view, corn, conv, arcs, slews, simulate=simulate_many, sectio
                                    tmax=f"{max((t_end - t_start) / 50, tstop / 1000):.4e}",
                                    t_quiet=f"{t_start / 2:.6e}", pin=state.pin.lower(),
                                    v_in_mid=conv.input_threshold * corn.vdd, in_edge=in_edge))
+            title = f"{view.name} {state.pin} disable {state.when()} {corn.name}"
             # the output is held 10 % inside its driven rail, so the driver's current shows when it lets go
-            head = deck_head(view, corn, f"{view.name} {state.pin} disable {state.when()} {corn.name}",
-                             "disable.sp", section=section, seed=seed, pin=state.pin.lower(),
+            head = deck_head(view, corn, title, "disable.sp", section=section, seed=seed, pin=state.pin.lower(),
                              v_start=v_start, v_end=v_end, sides=side_sources(state, corn.vdd),
                              v_hold=abs(driven - 0.1 * corn.vdd), points="\n".join(points))
             decks.append((fill("disable.sp", **head), [f"d{number}" for number in range(len(slews))]))
-            plan.append((arc, out_edge))
+            plan.append((arc, out_edge, title))
     tables = {}
-    for (arc, out_edge), output in zip(plan, simulate(decks)):
+    for (arc, out_edge, title), output in zip(plan, simulate(decks)):
         delays = [output[f"d{number}"][0] for number in range(len(slews))]
+        if not all(math.isfinite(delay) for delay in delays):
+            raise SimulationError(f"deck '{title}': disable delays not finite: {delays}")
         key = (arc.pin, arc.kind, arc.sense, out_edge)
         tables[key] = [max(old, new) for old, new in zip(tables[key], delays)] if key in tables else delays
     return tables

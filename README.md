@@ -70,7 +70,7 @@ The sign-off is `signoff run signoff/ulv_netdelay.toml`. Only a last line of SIG
 
 `ulv-netdelay run` characterises every corner, including a corner that `signoff/pending` leaves out, whose library is written to `build/study/` for study and not to `build/lib/`. With `--signed` only the corners that `signoff/pending` does not leave out are characterised. `run` also plays back every driver model at the signed corners (`ulv-netdelay drivers`), which `--no-sweep` leaves out, measures the wire share of every stage (`ulv-netdelay wireshare`), of which `--no-sweep` runs only the fixed sample, and runs the Monte Carlo of every stage (`ulv-netdelay montecarlo`), which `--no-sweep` leaves to `check sigma`. The Monte Carlo stops on a corner whose reduction misses the sigma limit anywhere unless `signoff/pending` leaves the reduced SPEF form out there. The sweep stops on an arc that misses 5 % or 2 ps anywhere unless `signoff/pending` leaves that arc out, and it does not play a cell into a net whose load is past the cell's `max_capacitance`. `check drivingpoint` and `check stages` judge the same signed corners unless `--corner` is given. `check stages --calculator arnoldi` or `dmp_ceff_two_pole` prints the same table for that OpenSTA delay calculator and is never judged. `run` regenerates `doc/supplies.rst`, `doc/nets.rst`, `doc/wireshare.rst`, `doc/resistive_share.png`, `doc/montecarlo.rst` and `doc/spread.png`, which are committed; `run --no-sweep` leaves the last four as they are.
 
-Ctrl-C (SIGINT) or SIGTERM stops any step at once with its ngspice runs, prints one line saying what was stored, and exits with 130 or 143; running the step again continues from what was stored. A step refuses a project netlist that holds anything but subcircuits, a stored cell result made from other inputs than the present ones, and any ngspice log line that it does not know, each with the file and line or the cell and corner.
+Ctrl-C (SIGINT) or SIGTERM stops any step at once with its ngspice runs, prints one line saying what was stored, and exits with 130 or 143; running the step again continues from what was stored. A step refuses a project netlist that holds anything but subcircuits, a cell netlist whose ports are not the kit's in the kit's order or whose devices set a parameter that the kit's device does not take, a stored cell result, library or summary made from other inputs than the present ones, a cache entry whose content does not match its digest (which is run again), a corner that is not configured, a pending row of no documented shape, and any ngspice log line that it does not know, each with the file and line or the cell and corner.
 
 `characterise` prints for each corner the library written, or the reason that the corner is left out and where its study copy went. It also names each cell left out of the library with its reason and each cell that has no stored result at that corner yet. It exits 0 when every cell asked for was characterised. `nets` and `reduce` print a line on standard error as each set of nets is drawn, extracted or reduced, with the number of nets and the time taken. `run` ends with a short list of the libraries, summaries, SPEF files, netlists and documents written, and of each corner, cell and SPEF form that `signoff/pending` leaves out, with the head of its reason.
 
