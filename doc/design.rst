@@ -10,7 +10,7 @@ Every figure comes from the project's own ngspice 45 runs on netlists that the p
 
 The package is written in Python. It fills SPICE deck templates, runs ngspice in batch mode from a process pool on one machine, reads the result lines that each deck prints, and caches each result under a hash of the deck and of every file that the deck reaches. Timing and sign-off are left to OpenSTA, Yosys and the machine's ``signoff`` command.
 
-All six cells are characterised at all four corners, and a library is written for each corner that ``signoff/pending`` does not leave out. The twelve test nets are drawn, extracted and reduced, and each is written for each driver cell as a detailed SPEF file and, at each signed corner, a reduced one. Eight more fan-out-1 trunks are drawn for the wire-share length sweep. Seven of the project's own checks are built (``kitarcs``, ``drivingpoint``, ``readers``, ``capacitance``, ``disable``, ``playback`` and ``stages``), and six planted faults run in the sign-off. Driver models are fitted for every arc at the signed corners and played back against direct runs, and the wire share of every stage is measured at the three supplies. Monte Carlo and sigma, the adder, SDF and timed paths, the RC extraction study and the reports are not built yet, nor are the level shifters and the ranking of the next release. Each stands in ``signoff/pending`` as a row, and a row is removed by the change that builds it.
+All six cells are characterised at all four corners, and a library is written for each corner that ``signoff/pending`` does not leave out. The twelve test nets are drawn, extracted and reduced, and each is written for each driver cell as a detailed SPEF file and, at each signed corner, a reduced one. Ten more fan-out-1 trunks are drawn for the wire-share length sweep. Seven of the project's own checks are built (``kitarcs``, ``drivingpoint``, ``readers``, ``capacitance``, ``disable``, ``playback`` and ``stages``), and six planted faults run in the sign-off. Driver models are fitted for every arc at the signed corners and played back against direct runs, and the wire share of every stage is measured at the three supplies. Monte Carlo and sigma, the adder, SDF and timed paths, the RC extraction study and the reports are not built yet, nor are the level shifters and the ranking of the next release. Each stands in ``signoff/pending`` as a row, and a row is removed by the change that builds it.
 
 Data flow
 ---------
@@ -459,7 +459,7 @@ The on currents of the same run are 171 uA (``nfet_01v8``) and 14.6 uA (``pfet_0
 Test nets
 ---------
 
-Twelve nets are drawn by ``layout/nets.py``: metal 1 and metal 2, three lengths, and one or three sinks. The same generator draws fan-out-1 trunks of 50, 100, 500 and 1000 um on both layers for the wire-share length sweep. These eight are committed and rebuilt like the others, but the SPEF files and the checks take only the twelve (``nets.net_paths``). A net is named ``LAYER_LENGTH_foN`` (for example ``met2_2000_fo1``). The driver pad is labelled ``DRV`` and each sink pad ``SNK1`` to ``SNK3``. A fan-out-3 net forks at the trunk's far pad into one branch straight on and one to each side.
+Twelve nets are drawn by ``layout/nets.py``: metal 1 and metal 2, three lengths, and one or three sinks. The same generator draws fan-out-1 trunks of 50, 100, 500, 1000 and 1500 um on both layers for the wire-share length sweep, which the driver playback also takes as loads. These ten are committed and rebuilt like the others, but the SPEF files and the checks take only the twelve (``nets.net_paths``). A net is named ``LAYER_LENGTH_foN`` (for example ``met2_2000_fo1``). The driver pad is labelled ``DRV`` and each sink pad ``SNK1`` to ``SNK3``. A fan-out-3 net forks at the trunk's far pad into one branch straight on and one to each side.
 
 .. list-table:: Test nets
    :header-rows: 1
@@ -558,7 +558,7 @@ OpenSTA 3.1 reads a ``*D_NET`` mesh as a tree and drops the resistor that closes
 Driver models
 -------------
 
-``driver.py`` fits a Thevenin driver to each arc, output edge, signed corner and input slew: a ramp of the full swing that starts ``t0`` after the input's 50 % point and lasts ``dt``, behind a resistance ``Rd``. The library written for the corner is the only source, read through ``table.py``.
+``driver.py`` fits a Thevenin driver to each arc, output edge, signed corner and input slew: a ramp of the full swing that starts ``t0`` after the input's 50 % point and lasts ``dt``, behind a resistance ``Rd``, as in Dartu, Menezes and Pileggi, "Performance Computation for Precharacterized CMOS Gates with RC Loads". The library written for the corner is the only source, read through ``table.py``.
 
 .. list-table:: Fit
    :header-rows: 1
@@ -567,17 +567,17 @@ Driver models
    * - quantity
      - rule
    * - ``Rd``
-     - the slope of the output slew against load in the table at the input slew, over the load interval that holds the effective capacitance, times the slew derate and divided by ln((1 - l) / (1 - u)) with the slew thresholds l and u (ln 4 for 20 % and 80 %), because a step behind ``Rd`` into C takes ``Rd`` C ln 4 between them
+     - the slope of the output slew against load in the table at the input slew, interpolated in load between the middles of the load intervals so that it is continuous in load (held at the first and last interval's slope outside them), times the slew derate and divided by ln((1 - l) / (1 - u)) with the slew thresholds l and u (ln 4 for 20 % and 80 %), because a step behind ``Rd`` into C takes ``Rd`` C ln 4 between them
    * - ``t0``, ``dt``
      - the ramp behind ``Rd`` into the effective capacitance gives the table's delay and slew at that capacitance. The ramp's response has a closed form (Lambert's W inside the ramp, a logarithm after it), so only ``dt`` is searched. A table slew shorter than the step behind ``Rd`` has no ramp and fails the fit.
    * - effective capacitance
-     - as Qian, Pullela and Pillage: the charge that the source has put on the pi load when the output crosses its threshold equals the charge that the effective capacitance holds then. The pi is the net's loaded pi with the receiving ``inv_2`` pin capacitance of the output edge, and the charge comes from the exact solution of the pi behind ``Rd`` under the ramp. The iteration starts at the total capacitance, stops when the value moves by less than 0.1 %, and fails after 50 passes.
+     - as Qian, Pullela and Pillage: the charge that the source has put on the pi load when the output crosses its threshold equals the charge that the effective capacitance holds then. The pi is the net's loaded pi with the receiving ``inv_2`` pin capacitance of the output edge, and the charge comes from the exact solution of the pi behind ``Rd`` under the ramp. The effective capacitance is the root of that balance, found by Brent's method between the near and the total capacitance to 0.1 %. A load without resistance takes its total capacitance, and otherwise the bracket is widened by the tolerance, because near a pure capacitance the balance sits on the bracket's end. A bracket without a root fails the fit, naming the slew and load. The fixed-point pass that stood here before never settled for ``inv_2`` into the 2 mm fan-out-3 nets at 1.8 V, because the slope of one load interval jumps at each table load (1417 ohm to 1508 ohm at 58.10 fF for the falling edge) and the balance then steps across zero without a root.
 
-Playback compares the fitted driver with a direct run of the cell's extracted netlist into the full extracted net with the same pin capacitance at every sink, in the side states that the table was built from, of which the slowest at the pin is taken. The driver into the net's pi is compared at the pin, and the same driver at its effective capacitance into the full linear net is compared at every sink, for delay and for slew. The limit is 5 % or 2 ps, whichever is larger. The held-out slews lie at 0.3 and 0.7 of each interval of the corner's slew index in log scale, which the refinement never simulates, and the nets are loads that the fit never saw. An enable arc is played back from the state that a disable leaves: the direct run has the pre-phase of the enable points (see Three-state cell) in decks of its own, and the model's linear net starts at the opposite rail. A ``three_state_disable`` arc gets no model, because its table has no load axis and the released output drives no net. A cell is not played into a net whose total load with the pins is past the cell's ``max_capacitance``, because the tables that the model is fitted to end there.
+Playback compares the fitted driver with a direct run of the cell's extracted netlist into the full extracted net with a real receiving ``inv_2`` at every sink, as the stage timing check and the wire share have, in the side states that the table was built from, of which the slowest at the pin is taken. The model's sinks carry the receiver's pin capacitance of the output edge, which ``check capacitance`` shows reproduces a real receiver. ``drivers`` also plays each arc's worst sink figure once more with the model driving the full net into real receivers, and parts its error into the driver's share (the model with real receivers against the direct run) and the receivers' (pin capacitors against real receivers). The driver into the net's pi is compared at the pin, and the same driver at its effective capacitance into the full linear net is compared at every sink, for delay and for slew. The limit is 5 % or 2 ps, whichever is larger. The held-out slews lie at 0.3 and 0.7 of each interval of the corner's slew index in log scale, which the refinement never simulates, and the nets are loads that the fit never saw. An enable arc is played back from the state that a disable leaves: the direct run has the pre-phase of the enable points (see Three-state cell) in decks of its own, and the model's linear net starts at the opposite rail. A ``three_state_disable`` arc gets no model, because its table has no load axis and the released output drives no net. A cell is not played into a net whose total load with the pins is past the cell's ``max_capacitance``, because the tables that the model is fitted to end there.
 
 The direct runs of one slew share decks as the stage timing check's do, each net with its own driver instance. The fitted drivers run in a small deck each, with no device models, at a fortieth of the slew at the effective capacitance.
 
-``ulv-netdelay drivers`` plays back every arc at every held-out slew into every net at each signed corner and writes ``build/drivers/CORNER.json``. An arc that misses anywhere, or whose fit fails anywhere, stops the step with its worst point and the ``signoff/pending`` row that would leave it out. A row ``drivers:CELL/PIN/SENSE/EDGE/CORNER/present`` leaves the arc out of the file and out of the playback check at that corner. ``ulv-netdelay check playback`` runs the fixed set named in ``checks/playback.py``: ``inv_2`` and ``buf_8`` into every net, and every arc of the other cells into ``met2_200_fo1``, ``met2_200_fo3``, ``met2_2000_fo1`` and ``met2_2000_fo3``, each at the lowest and the highest held-out slew of the corner. It is an accuracy gate.
+``ulv-netdelay drivers`` plays back every arc at every held-out slew into every net, the length-sweep trunks included, at each signed corner and writes ``build/drivers/CORNER.json``. An arc that misses anywhere, or whose fit fails anywhere, stops the step with its worst point and the ``signoff/pending`` row that would leave it out. A row ``drivers:CELL/PIN/SENSE/EDGE/CORNER/present`` leaves the arc out of the file and out of the playback check at that corner. ``ulv-netdelay check playback`` takes its loads for each cell and corner from every net of the folder, by the load and not by the name: the largest total load within the cell's ``max_capacitance`` and the one nearest half of it, and for ``inv_2`` and ``buf_8`` also every one of the twelve nets in range. Every arc is played into its cell's nets at the lowest and the highest held-out slew of the corner. A cell whose range holds no net fails the check, because its arcs would have no playback point. It is an accuracy gate.
 
 Wire share
 ----------
@@ -586,9 +586,9 @@ Wire share
 
 At 0.49 V a stage takes microseconds while a 2 mm wire delays its sink by about 0.2 ns, and ngspice prints six digits. The differences are therefore timed inside the transient, from one node's 50 % point to another's (``stage_span.sp``): Dfull - Dc from the lumped instance's pin to the sink, Dfull - Dpins from the pins-only instance's pin to the sink, and the wire delay from the full instance's own pin to the sink. Each difference is printed to six digits of its own. Every deck is run at 40 and at 80 steps per expected output slew, and a share's resolution is its change between the two, at least 1e-5 for the six digits of Dfull. A share below its resolution is written as an upper bound, never as a number.
 
-For each layer, driver, input edge and corner, the fan-out-1 trunks at 20, 50, 100, 200, 500, 1000 and 2000 um give the length at which the resistive share first passes 5 % and the wire share first passes 50 %, interpolated in log length between the drawn lengths on each side. A share that never passes is reported as beyond the longest drawn length, one that passes at the shortest as at or below it, and a crossing next to a share whose resolution exceeds the limit as undecided.
+For each layer, driver, input edge and corner, the fan-out-1 trunks at 20, 50, 100, 200, 500, 1000, 1500 and 2000 um give the length at which the resistive share first passes 5 % and the wire share first passes 50 %, interpolated in log length between the drawn lengths on each side. A share that never passes is reported as beyond the longest drawn length, one that passes at the shortest as at or below it, and a crossing next to a share whose resolution exceeds the limit as undecided.
 
-The same shares are taken from the driver model: the Thevenin ramp fitted to the net's loaded pi at its effective capacitance drives the full linear net with the pin capacitance at every sink, the lumped load and the pins alone, in one linear deck run at the same two step counts. An arc that ``signoff/pending`` leaves out of the driver models, or whose fit fails there, has no model figures.
+The same shares are taken from the driver model, fitted again for each of the three loads: the Thevenin ramp at the effective capacitance of the net's loaded pi drives the full linear net with the pin capacitance at every sink, and the ramps fitted to the lumped load and to the pins alone drive those, in one linear deck run at the same two step counts. A source fitted to the full net and reused for the other two loads put the model's crossings 1.5 to 2 times too far out. An arc that ``signoff/pending`` leaves out of the driver models, or whose fit fails there, has no model figures.
 
 ``ulv-netdelay wireshare`` writes ``build/wireshare/CORNER.json``, ``build/report/resistive_share.png`` and its copy ``doc/resistive_share.png``, and ``doc/wireshare.rst`` through the report step. ``--sample`` runs only the fixed sample that CI runs (``inv_2`` and ``buf_8``, input rising, into the seven fan-out-1 met2 trunks at every signed corner) and writes ``build/wireshare/sample/CORNER.json``. ``ulv-netdelay run`` runs every stage, and ``run --no-sweep`` the sample.
 

@@ -164,8 +164,33 @@ Findings of the third round
      - failing case
      - fix
      - covered by
+   * - R21
+     - high
+     - A bracketed solve of the effective capacitance on a load without resistance: the wire share's lumped load puts the root exactly on the bracket's upper end, and the pins alone give a bracket of zero width, so the sign of the balance there is rounding and the solve stops.
+     - A load without resistance takes its total capacitance. Otherwise the bracket runs from the near to the total capacitance, widened by the 0.1 % tolerance.
+     - ``tests/test_driver.py``: a lumped load and a pi without resistance give the total capacitance exactly. The model wire share of every net in ``ulv-netdelay run``.
+   * - R22
+     - high
+     - Playback loads were named nets. At 1.8 V nothing from 89 fF to 136 fF was played for ``mux2i_2`` (max_capacitance 135.8 fF), where its falling arcs had missed by 8.6 % on a net the project never drew. CI played ``mux2i_2`` and ``nand3_1`` only up to 33 fF, and ``a222oi_1`` had no playback point at 0.82 V or 0.49 V, without a word.
+     - For each cell and corner, the set takes from the nets at hand the largest load within max_capacitance and the one nearest the middle of its range. Trunks of 1500 um join the length sweep. An arc with no playback point fails the check.
+     - ``ulv-netdelay check playback`` lists the chosen nets of each cell and corner. ``tests/test_playback.py``: the pick on unequal loads in both orders, a load just past max_capacitance, and a cell whose range holds no net, which fails.
+   * - R23
+     - medium
+     - The direct playback runs put pin capacitors at the sinks, while the stage timing check and the wire share use real receivers. On a 300 um net that the project never drew, ``inv_2`` rising at 0.49 V was -4.87 % against real receivers and -2.75 % against pin capacitors, so the stand-in hid two of the five points of the limit.
+     - The direct runs carry a real ``inv_2`` at every sink. The model's sinks carry the receiver capacitance of the output edge, which ``check capacitance`` shows reproduces a real receiver. Each arc's worst sink error is parted into the driver's share and the receivers' by a second model run into real receivers.
+     - ``ulv-netdelay check playback`` against real receivers, and the parted errors that ``ulv-netdelay drivers`` prints and writes to ``build/drivers/CORNER.json``.
    * - R24
      - high
      - A Monte Carlo deck holds K independent copies of a stage, and each copy's draw is set by its place in the deck under the deck's seed. A sample that has not settled, run again alone with a longer window, takes another draw, so the slowest samples would be replaced by typical ones and the 45 % sigma at 0.49 V would come out low.
      - A deck in which any copy has not settled runs again whole, with the same seed and K and a window four times longer, at most four times, and a deck that still fails fails its stage, naming the deck and its seed. K is 5 at 1.8 V and 2 at the low supplies, where longer windows are likelier.
      - ``tests/test_montecarlo.py``: a deck of three copies run again with a four times longer window repeats every copy's delay within 0.2 %, while the copies differ from one another, and a deck whose copy has not settled runs again whole with the longer window. ``ulv-netdelay check sigma`` and the full set in ``ulv-netdelay run``.
+   * - R25
+     - high
+     - ``Rd`` taken from the slope of one load interval jumps at each table load (1417 ohm to 1508 ohm for ``inv_2`` falling at 58.10 fF, 3641 ohm to 3776 ohm rising at 98.55 fF), so the charge balance steps across zero and has no root, and a bracketed solve lands on the step.
+     - ``Rd`` is interpolated between the middles of the load intervals, continuous in load, and a true root then exists.
+     - ``tests/test_driver.py``: ``inv_2`` falling at 106.5 ps into the loaded ``met1_2000_fo3`` pi (33.99 fF, 1398 ohm, 172.35 fF) of the committed library sample fits with a charge residual below 0.1 % and the effective capacitance between the near and the total, where the fixed-point pass never settles; ``Rd`` is continuous across every table load; the 20 um and 200 um nets play as before within 0.5 % or 0.5 ps.
+   * - R26
+     - high
+     - A second effective capacitance for the edge's tail comes out above the total capacitance while the real tails are faster, so the ramp cannot bend. No Thevenin form (a single bracketed Ceff, a second Ceff, the slew at a second Ceff, two loads, a resistance changing at 50 %) brought the eight nominal arcs of ``inv_2``, ``ebufn_4`` and ``buf_8`` into the 2 mm nets within 5 %, and OpenSTA's ``dmp_ceff_elmore`` missed the same pins by up to +14 % in delay.
+     - The second Ceff is dropped. The eight arcs stay out of the Thevenin models, listed with their errors against real receivers, until the current-source model is built.
+     - The ``drivers:`` rows of ``signoff/pending`` with their errors, measured by ``ulv-netdelay drivers``.

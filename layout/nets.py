@@ -17,8 +17,9 @@ SEGMENT = 4000
 LINK = 2
 
 TRUNKS = {20: 5, 200: 20, 2000: 100}
-# fan-out-1 trunks between the test nets' lengths, for the wire-share length sweep
-SWEEP = (50, 100, 500, 1000)
+# fan-out-1 trunks between the test nets' lengths, for the wire-share length sweep and the playback check, whose
+# cells need loads between the 200 um and 2000 um nets
+SWEEP = (50, 100, 500, 1000, 1500)
 LAYERS = {"met1": ("metal1", "rmetal1"), "met2": ("metal2", "rmetal2")}
 
 

@@ -1,4 +1,5 @@
 import math
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -70,8 +71,9 @@ def test_drive_resistance_without_the_log_factor_misses(stand_in_tables):
 
 def test_effective_capacitance_of_a_lumped_load(intrinsic_tables):
     fitted = driver.fit(intrinsic_tables, 7e-12, (120e-15, 0.0, 0.0), CONV)
-    assert fitted.ceff == pytest.approx(120e-15, rel=1e-3)
-    assert fitted.passes <= 2
+    assert fitted.ceff == 120e-15
+    # a pi without resistance is a lumped load too
+    assert driver.fit(intrinsic_tables, 7e-12, (40e-15, 0.0, 80e-15), CONV).ceff == 120e-15
 
 
 def test_fitted_ramp_gives_the_table_at_its_effective_capacitance(intrinsic_tables):
@@ -111,10 +113,108 @@ def test_crossing_against_a_root_search(level, duration):
     assert driver.crossing(level, 1.0, duration) == pytest.approx(found, rel=1e-9)
 
 
-def test_iteration_that_never_settles_stops_at_fifty_passes(intrinsic_tables, monkeypatch):
-    monkeypatch.setattr(driver, "CEFF_TOLERANCE", -1.0)
-    with pytest.raises(driver.DriverError, match="50 passes"):
+def test_bracket_without_a_root_names_slew_and_load(intrinsic_tables, monkeypatch):
+    # a charge balance that never crosses zero: every capacitance holds more charge than the pi took
+    monkeypatch.setattr(driver, "pi_charge", lambda rd, t0, dt, pi, until: 1.0)
+    with pytest.raises(driver.DriverError, match="no effective capacitance .* input slew 7e-12 s into a load of "
+                                                 "1.6e-13 F"):
         driver.fit(intrinsic_tables, 7e-12, (40e-15, 2000.0, 120e-15), CONV)
+
+
+SAMPLE = Path(__file__).resolve().parent / "cases" / "lib" / "ulv_netdelay_tt_025C_1v80_inv_2.lib"
+
+
+def old_fit(tables, slew, pi, conv=CONV, passes=50):
+    """The fixed-point pass with the slope of one load interval, as the drivers were fitted before."""
+    def slope(load):
+        loads = tables.loads
+        j = min(max(int(np.searchsorted(loads, load, side="right")) - 1, 0), len(loads) - 2)
+        low, high = (driver.lookup(tables.slews, loads, tables.slew, slew, loads[k]) for k in (j, j + 1))
+        return (high - low) / (loads[j + 1] - loads[j])
+
+    ceff = pi[0] + pi[2]
+    for _ in range(passes):
+        rd = conv.slew_derate * slope(ceff) / driver.slew_factor(conv)
+        delay, out_slew = tables.at(slew, ceff)
+        t0, dt = driver.fit_ramp(delay, out_slew, rd * ceff, conv)
+        following = driver.pi_charge(rd, t0, dt, pi, delay) / conv.output_threshold
+        if abs(following - ceff) <= 1e-3 * ceff:
+            return driver.Driver(rd, t0, dt, following, 0)
+        ceff = following
+    return None
+
+
+def test_inverter_into_the_long_fanout_three_net_fits():
+    tables = driver.arc_tables(SAMPLE, "inv_2", ("A", "combinational", "negative_unate"), "fall", CONV)
+    pi = (33.99e-15, 1398.0, 172.35e-15)
+    # the fixed-point pass with a stepwise drive resistance never settles here
+    assert old_fit(tables, 106.5e-12, pi) is None
+    fitted = driver.fit(tables, 106.5e-12, pi, CONV)
+    assert pi[0] < fitted.ceff < pi[0] + pi[2]
+    delay = tables.at(106.5e-12, fitted.ceff)[0]
+    charge = driver.pi_charge(fitted.rd, fitted.t0, fitted.dt, pi, delay) / CONV.output_threshold
+    assert abs(charge - fitted.ceff) < 1e-3 * fitted.ceff
+
+
+def test_drive_resistance_is_continuous_in_load():
+    tables = driver.arc_tables(SAMPLE, "inv_2", ("A", "combinational", "negative_unate"), "fall", CONV)
+    for load in tables.loads[1:-1]:
+        below = driver.drive_resistance(tables, 106.5e-12, load * (1 - 1e-9), CONV)
+        above = driver.drive_resistance(tables, 106.5e-12, load * (1 + 1e-9), CONV)
+        assert above == pytest.approx(below, rel=1e-6)
+
+
+def pin_response(fitted, pi):
+    """Delay from the input's 50 % point and slew of the near node of the pi behind the fitted ramp, from the exact
+    state of the linear circuit and a root search for each threshold."""
+    from scipy.linalg import expm
+    from scipy.optimize import brentq
+
+    c_near, resistance, c_far = pi
+    rd, t0, dt = fitted.rd, fitted.t0, fitted.dt
+    system = np.zeros((4, 4))
+    system[0] = [-(1 / rd + 1 / resistance) / c_near, 1 / (resistance * c_near), 1 / (rd * c_near), 0.0]
+    system[1] = [1 / (resistance * c_far), -1 / (resistance * c_far), 0.0, 0.0]
+    ramping = system.copy()
+    ramping[2, 3] = 1 / dt
+
+    def near(time):
+        state = np.array([0.0, 0.0, 0.0, 1.0])
+        if time <= t0:
+            return 0.0
+        state = expm(ramping * (min(time, t0 + dt) - t0)) @ state
+        if time > t0 + dt:
+            state[2] = 1.0
+            state = expm(system * (time - t0 - dt)) @ state
+        return state[0]
+
+    end = t0 + dt + 12 * (rd + resistance) * (c_near + c_far)
+
+    def crossing(level):
+        return brentq(lambda time: near(time) - level, t0, end, xtol=1e-16)
+
+    slew = (crossing(CONV.slew_upper) - crossing(CONV.slew_lower)) / CONV.slew_derate
+    return crossing(CONV.output_threshold), slew
+
+
+@pytest.mark.parametrize("net", ["met1_20_fo1", "met1_20_fo3", "met2_200_fo1", "met2_200_fo3"])
+@pytest.mark.parametrize("edge", ["rise", "fall"])
+def test_short_nets_play_as_before(net, edge):
+    from ulv_netdelay.liberty import read_capacitance
+    from ulv_netdelay.netlayout import resistor_values
+    from ulv_netdelay.rcnet import read_net
+
+    path = Path(__file__).resolve().parent / "cases" / "nets" / f"{net}.spice"
+    pin_cap = read_capacitance(SAMPLE)[("sky130_fd_sc_hd__inv_2", "A")][edge]
+    pi = tuple(read_net(path, resistor_values(path, 25.0)).loaded(pin_cap).pi_model())
+    tables = driver.arc_tables(SAMPLE, "inv_2", ("A", "combinational", "negative_unate"), edge, CONV)
+    for slew in driver.held_out_slews(tables.slews)[::4]:
+        before = old_fit(tables, slew, pi)
+        assert before is not None
+        old_delay, old_slew = pin_response(before, pi)
+        new_delay, new_slew = pin_response(driver.fit(tables, slew, pi, CONV), pi)
+        assert abs(new_delay - old_delay) <= max(0.005 * abs(old_delay), 0.5e-12), slew
+        assert abs(new_slew - old_slew) <= max(0.005 * old_slew, 0.5e-12), slew
 
 
 def test_step_already_slower_than_the_table_fails():
@@ -189,3 +289,16 @@ def test_garbled_net_fails(tmp_path, build_folder):
     (tmp_path / "broken.spice").write_text(".subckt broken DRV SNK1\nR1 DRV SNK1 nonsense\n.ends\n")
     with pytest.raises(Exception):
         driver._nets("tt_025C_1v80", ["broken"], tmp_path)
+
+
+def test_receiver_netlist_missing_fails(tmp_path, monkeypatch):
+    from ulv_netdelay.corners import corner
+
+    monkeypatch.setenv("ULV_CELL_NETLISTS", str(tmp_path))
+    arc = driver.Arc("inv_2", "A", "combinational", "negative_unate", "fall")
+    point = driver.Point(arc, 20e-12, "met1_20_fo1")
+    fitted = driver.Driver(1000.0, 1e-12, 10e-12, 5e-15, 1)
+    part = (0, point, fitted, (1e-15, 10.0, 4e-15), ["xnet_{pin} {pin} s1_{pin} 0 met1_20_fo1"],
+            {"snk1": "s1_{pin}"}, "rise", 1e-10, 2e-11)
+    with pytest.raises(FileNotFoundError, match="cell netlist missing: .*inv_2"):
+        driver.model_deck(corner("tt_025C_1v80"), CONV, 20e-12, 1e-11, 2e-11, 1.5e-11, [part], [], receivers=True)

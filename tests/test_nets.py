@@ -36,12 +36,12 @@ def fresh(tmp_path_factory):
 def test_twelve_nets_and_the_sweep():
     from ulv_netdelay import nets
 
-    assert len(NAMES) == 20
+    assert len(NAMES) == 22
     checked = [path.stem for path in nets.net_paths(NETS)]
     assert len(checked) == 12 and {"met1_20_fo1", "met2_2000_fo3"} <= set(checked)
     assert "met2_500_fo1" not in checked
     sweep = nets.sweep_paths("met2", NETS)
-    assert [length for length, _ in sweep] == [20, 50, 100, 200, 500, 1000, 2000]
+    assert [length for length, _ in sweep] == [20, 50, 100, 200, 500, 1000, 1500, 2000]
     assert all(path.stem == f"met2_{length}_fo1" for length, path in sweep)
 
 

@@ -214,6 +214,9 @@ def cmd_drivers(arguments):
         print(f"{corner_name}: {len(arcs)} arcs played back, {len(summary['left_out'])} left out, {shown(path)}")
         for arc, entry in summary["left_out"].items():
             print(f"  left out: {arc}, {brief(entry['reason'])}")
+        for arc, part in summary["split"].items():
+            print(f"  {arc} worst sink, driver {part['driver_pct']:+.2f} %, receivers {part['receiver_pct']:+.2f} %: "
+                  f"{part['figure']}")
         for arc in summary["listed_but_passing"]:
             print(f"  {arc} passes everywhere but is left out by signoff/pending; its row can go")
         written.append(path)

@@ -1,3 +1,7 @@
+# effective capacitance: J. Qian, S. Pullela and L. Pillage, "Modeling the 'Effective Capacitance' for the RC
+# Interconnect of CMOS Gates", IEEE Transactions on Computer-Aided Design 13(12), 1994
+# ramp behind a resistance: F. Dartu, N. Menezes and L. Pileggi, "Performance Computation for Precharacterized CMOS
+# Gates with RC Loads", IEEE Transactions on Computer-Aided Design 15(5), 1996, as OpenSTA's dmp calculators do
 import json
 import math
 from dataclasses import asdict, dataclass
@@ -14,17 +18,16 @@ from .characterise import index_slews, read_summary
 from .corners import BUILT_CELLS, corner, left_out
 from .deck import SETTLE
 from .deck import Point as RampPoint
-from .deck import rail_levels, ramp_times, release_unit
+from .deck import netlist_path, rail_levels, ramp_times, release_unit
 from .liberty import library_path, pin_capacitance, read_max_capacitance
 from .netlayout import resistor_values
-from .nets import NETS, RECEIVER, full_subcircuit, net_paths, port_nodes
+from .nets import NETS, RECEIVER, full_subcircuit, load_paths, port_nodes
 from .rcnet import read_net
 from .runner import build_dir, fill, simulate_many
-from .stage import Stage, deck_groups, run_stages
+from .stage import Stage, cell_line, deck_groups, run_stages
 from .table import lookup
 
 CEFF_TOLERANCE = 1e-3
-PASSES = 50
 HELD_OUT = (0.3, 0.7)
 EDGE_TABLES = {"rise": ("cell_rise", "rise_transition"), "fall": ("cell_fall", "fall_transition")}
 
@@ -56,12 +59,19 @@ class Tables:
                 lookup(self.slews, self.loads, self.slew, slew, load))
 
     def slope(self, slew, load):
-        """d(output slew)/d(load) at this input slew, over the load interval that holds the load."""
+        """d(output slew)/d(load) at this input slew, interpolated in load between the middles of the load
+        intervals, so that it is continuous in load; held at the first and last interval's slope outside them."""
         loads = self.loads
-        j = min(max(int(np.searchsorted(loads, load, side="right")) - 1, 0), len(loads) - 2)
-        low = lookup(self.slews, loads, self.slew, slew, loads[j])
-        high = lookup(self.slews, loads, self.slew, slew, loads[j + 1])
-        return (high - low) / (loads[j + 1] - loads[j])
+        values = [lookup(self.slews, loads, self.slew, slew, point) for point in loads]
+        slopes = [(high - low) / (right - left) for low, high, left, right in zip(values, values[1:], loads, loads[1:])]
+        middles = [(left + right) / 2 for left, right in zip(loads, loads[1:])]
+        if load <= middles[0]:
+            return slopes[0]
+        if load >= middles[-1]:
+            return slopes[-1]
+        j = int(np.searchsorted(middles, load, side="right")) - 1
+        share = (load - middles[j]) / (middles[j + 1] - middles[j])
+        return slopes[j] + share * (slopes[j + 1] - slopes[j])
 
 
 def arc_tables(library, cell, arc, out_edge, conv=None):
@@ -161,23 +171,46 @@ def pi_charge(rd, t0, dt, pi, until):
 
 
 def fit(tables, slew, pi, conv=None):
-    """The Thevenin ramp driver of one arc at one input slew into a pi load (c_near, resistance, c_far), with its
-    effective capacitance found as Qian, Pullela and Pillage do: the charge that the source has put on the pi
-    when the output crosses its threshold equals the charge that the effective capacitance would hold then."""
+    """The Thevenin ramp driver of one arc at one input slew into a pi load (c_near, resistance, c_far).
+
+    The effective capacitance is the root of the charge balance of Qian, Pullela and Pillage: the charge that the
+    source has put on the pi when the output crosses its threshold equals the charge that the effective
+    capacitance would hold then. It is found by a bracketed solver between the near and the total capacitance, to
+    CEFF_TOLERANCE. A load without resistance takes its total capacitance. Otherwise the bracket is widened by
+    the tolerance, because near a pure capacitance the balance sits on the bracket's end and its sign there is
+    rounding."""
     conv = conv or kit.conventions()
-    total = pi[0] + pi[2]
+    c_near, resistance, c_far = pi
+    total = c_near + c_far
     if not total > 0:
         raise DriverError("the load has no capacitance")
-    ceff = total
-    for passes in range(1, PASSES + 1):
+
+    def driver_at(ceff):
         rd = drive_resistance(tables, slew, ceff, conv)
         delay, out_slew = tables.at(slew, ceff)
         t0, dt = fit_ramp(delay, out_slew, rd * ceff, conv)
-        following = pi_charge(rd, t0, dt, pi, delay) / conv.output_threshold
-        if abs(following - ceff) <= CEFF_TOLERANCE * ceff:
-            return Driver(rd, t0, dt, following, passes)
-        ceff = following
-    raise DriverError(f"effective capacitance did not settle in {PASSES} passes (last {ceff:.4g} F)")
+        return rd, t0, dt, delay
+
+    if not resistance > 0 or not c_far > 0:
+        rd, t0, dt, _ = driver_at(total)
+        return Driver(rd, t0, dt, total, 1)
+
+    evaluations = []
+
+    def balance(ceff):
+        rd, t0, dt, delay = driver_at(ceff)
+        evaluations.append(ceff)
+        return pi_charge(rd, t0, dt, pi, delay) / conv.output_threshold - ceff
+
+    low, high = c_near * (1 - CEFF_TOLERANCE), total * (1 + CEFF_TOLERANCE)
+    at_low, at_high = balance(low), balance(high)
+    if at_low * at_high > 0:
+        raise DriverError(f"no effective capacitance between {low:.4g} F and {high:.4g} F at input slew "
+                          f"{slew:.4g} s into a load of {total:.4g} F: the charge balance is {at_low:.3g} F and "
+                          f"{at_high:.3g} F at the two ends")
+    ceff = brentq(balance, low, high, rtol=CEFF_TOLERANCE / 4, xtol=1e-22)
+    rd, t0, dt, _ = driver_at(ceff)
+    return Driver(rd, t0, dt, ceff, len(evaluations))
 
 
 def held_out_slews(index):
@@ -273,21 +306,29 @@ def _nets(corner_name, names, folder):
     return found
 
 
-def _full_load(net, netlist, pin_cap):
-    """Load lines of the full net with the pin capacitance at every sink, and the sink probes."""
+def _full_load(net, netlist, pin_cap=None):
+    """Load lines of the full net with, at every sink, the receiver's pin capacitance or, without one, a real
+    receiving cell; and the sink probes."""
     try:
         name, nodes, sinks = port_nodes(netlist, "{pin}")
     except ValueError as error:
         raise DriverError(str(error)) from None
     lines = [f"xnet_{{pin}} {' '.join(nodes)} {name}"]
-    lines += [f"c{sink}_{{pin}} s{sink[3:]}_{{pin}} 0 {pin_cap:.6e}" for sink in sinks]
+    for sink in sinks:
+        node = f"s{sink[3:]}_{{pin}}"
+        if pin_cap is None:
+            lines.append(cell_line(RECEIVER, f"{sink}_{{pin}}", (node, f"y{sink[3:]}_{{pin}}")))
+        else:
+            lines.append(f"c{sink}_{{pin}} {node} 0 {pin_cap:.6e}")
     return lines, {sink: f"s{sink[3:]}_{{pin}}" for sink in sinks}
 
 
-def playback(corner_name, points, nets_folder=None):
+def playback(corner_name, points, nets_folder=None, split=False):
     """Each point played back with its fitted driver (into the pi at the pin, at its Ceff into the full linear
-    net at every sink) and run directly (the cell's netlist into the full net with the pins), one record a
-    probe: {"point", "probe", "quantity", "model", "direct", "driver", "state"}."""
+    net at every sink, with the receivers' pin capacitance) and run directly (the cell's netlist into the full net
+    with a real receiving cell at every sink), one record a probe: {"point", "probe", "quantity", "model",
+    "direct", "driver", "state"}. With split, each sink record also holds the model played into the full net with
+    the real receivers ("receivers"), which parts the error into the driver's and the receivers' shares."""
     conv = kit.conventions()
     corn = corner(corner_name)
     index = read_summary(corner_name)["index"]
@@ -319,7 +360,7 @@ def playback(corner_name, points, nets_folder=None):
         members = [point for point in fitted if point.slew == slew]
         t_start, t_end = ramp_times(RampPoint("ramp", slew, 0.0), conv)
         t_in_mid = t_start + (t_end - t_start) * conv.input_threshold
-        direct_stages, model_parts, plan = [], [], []
+        direct_stages, model_parts, receiver_parts, plan = [], [], [], []
         for number, point in enumerate(members):
             arc, (driver, pi) = point.arc, fitted[point]
             net, netlist = nets[point.net]
@@ -328,16 +369,19 @@ def playback(corner_name, points, nets_folder=None):
             wire = 3 * max(net.loaded(pin_cap).elmore().values())
             expected = max(delay, 0.0) + 4 * out_slew + wire
             load, probes = _full_load(net, netlist, pin_cap)
+            receiving, _ = _full_load(net, netlist)
             states = arc_states(corner_name, arc)
             for index, (levels, in_edge, driving) in enumerate(states):
                 release = (unit, tuple(sorted(driving.items()))) if arc.kind == "three_state_enable" else None
                 name = f"d{number}_{index}"
-                direct_stages.append(Stage(name, list(load), expected=expected,
+                direct_stages.append(Stage(name, list(receiving), expected=expected,
                                            probes={sink: node.format(pin=f"p_{name}") for sink, node in probes.items()},
                                            slew=out_slew, driver=arc.cell, in_edge=in_edge, switching=arc.pin,
                                            levels=levels, out_edge=arc.edge, release=release))
             fastest = tables[(arc.cell, arc.pin, arc.kind, arc.sense, arc.edge)].at(slew, driver.ceff)[1]
             model_parts.append((number, point, driver, pi, load, probes, states[0][1], expected, fastest))
+            if split:
+                receiver_parts.append((number, point, driver, pi, receiving, probes, states[0][1], expected, fastest))
             plan.append((number, point, states))
 
         # direct runs, stages of like speed sharing a deck; enabling drivers have decks of their own because
@@ -345,7 +389,8 @@ def playback(corner_name, points, nets_folder=None):
         groups = (deck_groups([stage for stage in direct_stages if stage.release])
                   + deck_groups([stage for stage in direct_stages if not stage.release]))
         jobs = [dict(driver=None, corner_name=corner_name, in_edge=None, slew=slew, stages=group,
-                     includes=sorted({str(nets[point.net][1]) for point in members}), steps_per_slew=40)
+                     includes=sorted({str(nets[point.net][1]) for point in members}), cells=(RECEIVER,),
+                     steps_per_slew=40)
                 for group in groups]
         direct = {}
         for result in run_stages(jobs):
@@ -358,6 +403,11 @@ def playback(corner_name, points, nets_folder=None):
         for outputs in simulate_many([model_deck(corn, conv, slew, t_start, t_end, t_in_mid, [part], includes)
                                       for part in model_parts]):
             model.update(outputs)
+        # the same sources into the full net with real receivers, in decks with the device models
+        with_receivers = {}
+        for outputs in simulate_many([model_deck(corn, conv, slew, t_start, t_end, t_in_mid, [part], includes,
+                                                 receivers=True) for part in receiver_parts]):
+            with_receivers.update(outputs)
 
         for number, point, states in plan:
             driver, pi = fitted[point]
@@ -369,17 +419,25 @@ def playback(corner_name, points, nets_folder=None):
             entries += [(sink, model[f"full{number}__{sink}"], direct[f"d{number}_{index}__{sink}"])
                         for sink in sorted(key.split("__")[1] for key in model if key.startswith(f"full{number}__snk"))]
             for probe, modelled, measured in entries:
-                if modelled == "unsettled" or measured == "unsettled":
+                received = with_receivers.get(f"full{number}__{probe}") if split and probe != "pin" else None
+                if "unsettled" in (modelled, measured, received):
                     raise DriverError(f"{corner_name} {point.arc.name} {point.net} {probe}: a run did not settle")
-                for quantity, model_value, direct_value in zip(("delay", "slew"), modelled, measured):
-                    records.append({"corner": corner_name, "arc": point.arc.name, "slew": slew, "net": point.net,
-                                    "probe": probe, "quantity": quantity, "model": model_value,
-                                    "direct": direct_value, "state": state, "ceff": driver.ceff, "rd": driver.rd,
-                                    "pass": not misses(model_value, direct_value)})
+                for position, (quantity, model_value, direct_value) in enumerate(zip(("delay", "slew"), modelled,
+                                                                                     measured)):
+                    record = {"corner": corner_name, "arc": point.arc.name, "slew": slew, "net": point.net,
+                              "probe": probe, "quantity": quantity, "model": model_value, "direct": direct_value,
+                              "state": state, "ceff": driver.ceff, "rd": driver.rd,
+                              "pass": not misses(model_value, direct_value)}
+                    if received is not None:
+                        record["receivers"] = received[position]
+                    records.append(record)
     return records
 
 
-def model_deck(corn, conv, slew, t_start, t_end, t_in_mid, parts, includes, steps_per_slew=MODEL_STEPS_PER_SLEW):
+def model_deck(corn, conv, slew, t_start, t_end, t_in_mid, parts, includes, steps_per_slew=MODEL_STEPS_PER_SLEW,
+               receivers=False):
+    """The fitted sources of the parts into their pi and their full net, in a linear deck; with receivers, into the
+    full net alone, whose load lines then place real receiving cells, with the device models included."""
     vdd = corn.vdd
     # the fitted ramp may start before the input's 50 % point, so the reference ramp moves late enough
     shift = max(0.0, max(-(t_in_mid + driver.t0) for _, _, driver, *_ in parts) + (t_end - t_start))
@@ -397,7 +455,8 @@ def model_deck(corn, conv, slew, t_start, t_end, t_in_mid, parts, includes, step
         settle = 6 * (driver.rd + pi[1]) * (pi[0] + pi[2])
         expected = max(expected, driver.t0 + driver.dt + settle)
         fastest = min(fastest, out_slew)
-        for kind, pin in (("pi", f"pi{number}"), ("full", f"full{number}")):
+        kinds = ("full",) if receivers else ("pi", "full")
+        for kind, pin in ((kind, f"{kind}{number}") for kind in kinds):
             body.append(f"vth_{pin} th_{pin} 0 pwl(0 {v_start} {begin:.6e} {v_start} "
                         f"{begin + max(driver.dt, 1e-15):.6e} {v_end})")
             body.append(f"rth_{pin} th_{pin} p_{pin} {driver.rd:.6e}")
@@ -424,8 +483,12 @@ def model_deck(corn, conv, slew, t_start, t_end, t_in_mid, parts, includes, step
                 keys.append(name)
     tstop = t_in_mid + shift + expected
     tmax = fastest / steps_per_slew
-    text = fill("model.sp", title=f"fitted driver {parts[0][1].arc.name} {parts[0][1].net} at {slew:.4g} s {corn.name}",
-                includes="\n".join(f".include {path}" for path in includes), abstol=f"{corn.abstol:.3e}",
+    included = "\n".join(f".include {path}" for path in includes)
+    if receivers:
+        included = (f"{kit.model_header(corn.process)}.include {netlist_path(RECEIVER)}\n.temp {corn.temp}\n"
+                    + included)
+    text = fill("model.sp", title=f"fitted driver {parts[0][1].arc.name} {parts[0][1].net} at {slew:.4g} s {corn.name}"
+                + (" with receivers" if receivers else ""), includes=included, abstol=f"{corn.abstol:.3e}",
                 vntol=f"{corn.vntol:.3e}", vdd=vdd, sources="\n".join(sources), stages="\n".join(body),
                 tmax=f"{tmax:.4e}", tstop=f"{tstop:.6e}", measures="\n".join(measures))
     return text, keys
@@ -454,10 +517,11 @@ def pending_key(corner_name, arc_name):
 
 
 def sweep_points(corner_name, nets=None):
-    """Every arc of every cell in the corner's library, at every held-out slew, into every net."""
+    """Every arc of every cell in the corner's library, at every held-out slew, into every net, the length-sweep
+    trunks included."""
     library = library_path(corner_name)
     try:
-        names = [path.stem for path in net_paths(nets or NETS)]
+        names = [path.stem for path in load_paths(nets or NETS)]
     except FileNotFoundError as error:
         raise DriverError(str(error)) from None
     text = library.read_text()
@@ -486,7 +550,9 @@ def build_drivers(corner_name, nets=None):
         raise DriverError("arcs miss 5 % or 2 ps in playback and are not left out:\n" + "\n".join(
             f"  {pending_key(corner_name, arc)}   worst {describe(record)}" for arc, record in unlisted.items()))
     kept = {arc: group for arc, group in by_arc.items() if arc not in listed}
+    parts = split_worst(corner_name, by_arc, points, nets)
     summary = {"corner": corner_name, "held_out_slews": held_out_slews(index_slews(corner_name)),
+               "split": parts,
                "beyond_max_capacitance": sorted({f"{point.arc.cell} {point.net}" for point in outside}),
                "left_out": {arc: {"reason": reason, "worst": describe(worst(by_arc[arc])) if arc in by_arc else None}
                             for arc, reason in listed.items()},
@@ -499,6 +565,29 @@ def build_drivers(corner_name, nets=None):
     temporary.write_text(json.dumps(summary, indent=1))
     temporary.replace(path)
     return path, summary
+
+
+def split_worst(corner_name, by_arc, points, nets=None):
+    """Each arc's worst sink figure parted into the driver's share (the model into the full net with real
+    receivers, against the direct run) and the receivers' (pin capacitors against real receivers), in percent of
+    the direct run."""
+    chosen = {}
+    for arc, group in by_arc.items():
+        sinks = [record for record in group if record["probe"] != "pin" and not record.get("reason")]
+        if sinks:
+            chosen[arc] = worst(sinks)
+    wanted = [point for point in points if any(point.arc.name == arc and point.slew == record["slew"]
+                                               and point.net == record["net"] for arc, record in chosen.items())]
+    again = playback(corner_name, wanted, nets, split=True) if wanted else []
+    parts = {}
+    for arc, record in chosen.items():
+        match = next(item for item in again if all(item[key] == record[key] for key in
+                                                   ("arc", "slew", "net", "probe", "quantity")))
+        direct = abs(match["direct"])
+        parts[arc] = {"figure": describe(match),
+                      "driver_pct": 100 * (match["receivers"] - match["direct"]) / direct,
+                      "receiver_pct": 100 * (match["model"] - match["receivers"]) / direct}
+    return parts
 
 
 def net_loads(corner_name, names, nets=None):

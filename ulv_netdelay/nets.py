@@ -34,11 +34,19 @@ class SpefFile:
 
 
 def net_paths(folder=NETS):
-    """The nets of a folder that the SPEF files and the checks use: every one but the fan-out-1 trunks that the
-    generator draws only for the wire-share length sweep."""
+    """The nets of a folder that the SPEF files and the stage checks use: every one but the fan-out-1 trunks that
+    the generator draws for the wire-share length sweep, which the playback takes as loads as well."""
     layout = generator()
     sweep_only = {name for name, net in layout.nets().items() if net.length in layout.SWEEP}
     paths = [path for path in sorted(Path(folder).glob("*.spice")) if path.stem not in sweep_only]
+    if not paths:
+        raise FileNotFoundError(f"no net netlist in {Path(folder).resolve()}")
+    return paths
+
+
+def load_paths(folder=NETS):
+    """Every net of a folder, the sweep trunks included: the loads that driver models are played into."""
+    paths = sorted(Path(folder).glob("*.spice"))
     if not paths:
         raise FileNotFoundError(f"no net netlist in {Path(folder).resolve()}")
     return paths

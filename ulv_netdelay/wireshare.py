@@ -153,9 +153,9 @@ def figures(plan, runs):
 
 
 def model_decks(corner_name, slew, plan, left):
-    """The decks of the same shares from the driver model, one a step count: the Thevenin ramp at its effective
-    capacitance into the full linear net with the pins, into the lumped load and into the pins alone. An arc
-    without a model gives its reason instead."""
+    """The decks of the same shares from the driver model, one a step count: the Thevenin ramp fitted to each load
+    in turn, at its effective capacitance into the full linear net with the pins, and at the total capacitance into
+    the lumped load and into the pins alone. An arc without a model gives its reason instead."""
     arc = plan["arc"]
     if arc.name in left:
         return {"left_out": left[arc.name]}
@@ -164,26 +164,27 @@ def model_decks(corner_name, slew, plan, left):
     loaded = plan["loaded"]
     pin_cap = pin_capacitance(corner_name, RECEIVER)[arc.edge]
     pi = tuple(loaded.pi_model())
+    name, nodes, sinks = port_nodes(plan["netlist"], "{pin}")
+    pins = pin_cap * len(sinks)
+    loads = {"full": pi, "lumped": (plan["wire_capacitance"] + pins, 0.0, 0.0), "pins": (pins, 0.0, 0.0)}
     try:
-        model = fit(plan["tables"], slew, pi, conv)
+        models = {form: fit(plan["tables"], slew, load, conv) for form, load in loads.items()}
     except DriverError as error:
         return {"left_out": f"no model: {error}"}
-    name, nodes, sinks = port_nodes(plan["netlist"], "{pin}")
     load = [f"xnet_{{pin}} {' '.join(nodes)} {name}"]
     load += [f"c{sink}_{{pin}} s{sink[3:]}_{{pin}} 0 {pin_cap:.6e}" for sink in sinks]
     probes = {sink: f"s{sink[3:]}_{{pin}}" for sink in sinks}
-    pins = pin_cap * len(sinks)
-    delay, out_slew = plan["tables"].at(slew, model.ceff)
+    delay, out_slew = plan["tables"].at(slew, models["full"].ceff)
     expected = max(delay, 0.0) + 4 * out_slew
     point = Point(arc, slew, plan["net"])
     t_start, t_end = ramp_times(RampPoint("ramp", slew, 0.0), conv)
     t_in_mid = t_start + (t_end - t_start) * conv.input_threshold
-    parts = [(0, point, model, (plan["wire_capacitance"] + pins, 0.0, 0.0), load, probes, plan["edge"], expected,
-              out_slew),
-             (1, point, model, (pins, 0.0, 0.0), load, probes, plan["edge"], expected, out_slew)]
+    # part 0 gives the full net at its sinks, parts 1 and 2 the lumped load and the pins at the pin
+    parts = [(number, point, models[form], loads[form], load, probes, plan["edge"], expected,
+              plan["tables"].at(slew, models[form].ceff)[1]) for number, form in enumerate(("full", "lumped", "pins"))]
     decks = [model_deck(corn, conv, slew, t_start, t_end, t_in_mid, parts, [str(plan["netlist"])], steps)
              for steps in STEPS]
-    return {"model": model, "sinks": sinks, "decks": decks}
+    return {"model": models["full"], "sinks": sinks, "decks": decks}
 
 
 def model_figures(tag, prepared, runs):
@@ -195,7 +196,7 @@ def model_figures(tag, prepared, runs):
     for sink in prepared["sinks"]:
         shares = []
         for output in runs:
-            dfull, dc, dpins = output[f"full0__{sink}"][0], output["pi0__pin"][0], output["pi1__pin"][0]
+            dfull, dc, dpins = output[f"full0__{sink}"][0], output["pi1__pin"][0], output["pi2__pin"][0]
             shares.append(((dfull - dpins) / dfull, (dfull - dc) / dfull, dfull))
         (coarse_wire, coarse_resistive, _), (wire, resistive, dfull) = shares
         rows[sink] = {"dfull": dfull,
