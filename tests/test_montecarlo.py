@@ -122,7 +122,7 @@ def test_seeds_are_distinct_over_every_stage(monkeypatch):
     monkeypatch.setattr(mc, "corner_names", lambda: corners)
     seeds = [mc.deck_seed(corner_name, driver, net, number) for corner_name in corners
              for driver in ("inv_2", "buf_8") for net in mc.generator().nets() for number in range(mc.SAMPLES)]
-    assert len(set(seeds)) == len(seeds) == 4 * 2 * 20 * 100
+    assert len(set(seeds)) == len(seeds) == 4 * 2 * len(mc.generator().nets()) * 100
     assert all(0 < seed < 2 ** 31 for seed in seeds)
 
 
@@ -138,7 +138,7 @@ def test_unknown_stage_or_deck_has_no_seed(monkeypatch, stage):
 
 def test_spef_round_trip_and_subcircuit(tmp_path):
     net = read_net(NET, resistor_values(NET, 25.0))
-    star = net.star(PIN_CAP)
+    star = net.skeleton()
     spef = write_spef(star, tmp_path / "star.spef", net.name)
     back = read_spef(spef)
     assert back.sinks == star.sinks
@@ -154,7 +154,7 @@ def test_spef_round_trip_and_subcircuit(tmp_path):
                                     ("*I snk1:A I", "*I snk1:A B"), (" drv:Y O", " drv:Y O extra")])
 def test_garbled_spef_fails(tmp_path, change):
     net = read_net(NET, resistor_values(NET, 25.0))
-    spef = write_spef(net.star(PIN_CAP), tmp_path / "star.spef", net.name)
+    spef = write_spef(net.skeleton(), tmp_path / "star.spef", net.name)
     text = spef.read_text()
     assert change[0] in text
     spef.write_text(text.replace(change[0], change[1], 1))
@@ -169,7 +169,7 @@ def load(tmp_path_factory):
     folder = tmp_path_factory.mktemp("montecarlo")
     values = resistor_values(NET, 25.0)
     net = read_net(NET, values)
-    reduced = read_spef(write_spef(net.star(PIN_CAP), folder / "star.spef", net.name))
+    reduced = read_spef(write_spef(net.skeleton(), folder / "star.spef", net.name))
     return mc.StageLoad("inv_2", net.name, full_subcircuit(NET, values, folder),
                         write_subcircuit(reduced, folder / "reduced.spice", f"{net.name}_reduced"),
                         tuple(net.loaded(PIN_CAP).pi_model()), tuple(sink.lower() for sink in net.sinks), SLEW,

@@ -4,7 +4,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from ulv_netdelay.rcnet import NetError, RCNet, ReductionMiss, parse_number, read_net
+from ulv_netdelay.rcnet import _spread, NetError, RCNet, ReductionMiss, parse_number, read_net
 
 RC = Path(__file__).resolve().parent / "cases" / "rc"
 FANOUT3 = {"X0": 100.0, "X1": 50.0, "X2": 300.0, "X3": 50.0, "X4": 600.0, "X5": 50.0}
@@ -149,33 +149,131 @@ def test_loaded_adds_capacitance_at_sinks_only():
         net.loaded({"a_100_200#": 1e-15})
 
 
-def test_star_keeps_each_sink_elmore_delay():
-    net = read_net(RC / "trunk3.spice")
-    pins = {"SNK1": 4.7e-15, "SNK2": 2e-15, "SNK3": 3.5e-15}
-    star = net.star(pins)
-    assert star.pin_caps == {}
-    assert tuple(star.pi_model()) == close(tuple(net.pi_model()), rel=1e-9)
-    assert star.wire_capacitance == close(net.wire_capacitance, rel=1e-12)
-    branches = [ohms for _, sink, ohms in star.resistors if sink in star.sinks]
-    assert len(set(branches)) == 3 and min(branches) > 0
+def path_resistance(net, sink):
+    """Resistance from the driver to a sink of a tree, by walking the resistors."""
+    neighbours = {}
+    for a, b, ohms in net.resistors:
+        neighbours.setdefault(a, []).append((b, ohms))
+        neighbours.setdefault(b, []).append((a, ohms))
+    found, stack = {net.driver: 0.0}, [net.driver]
+    while stack:
+        node = stack.pop()
+        for other, ohms in neighbours[node]:
+            if other not in found:
+                found[other] = found[node] + ohms
+                stack.append(other)
+    return found[sink]
+
+
+def unbalanced(tmp_path):
+    """A hand-made tree: a trunk with a sink part-way along it, then a fork into branches of 10, 100 and 300 um
+    worth of wire, with a stub that reaches no sink."""
+    path = tmp_path / "unbalanced.spice"
+    path.write_text(".subckt unbalanced DRV SNK1 SNK2 SNK3 SNK4\n"
+                    "R1 DRV t1 20\nR2 t1 SNK1 20\nR3 SNK1 t2 30\nR4 t2 fork 25\n"
+                    "R5 fork SNK2 8\nR6 fork b1 40\nR7 b1 b2 45\nR8 b2 SNK3 35\n"
+                    "R9 fork c1 100\nR10 c1 c2 100\nR11 c2 c3 110\nR12 c3 SNK4 90\nR13 t2 stub 60\n"
+                    "C1 t1 0 5f\nC2 SNK1 0 2f\nC3 t2 0 7f\nC4 fork 0 1f\nC5 SNK2 0 1f\nC6 b1 0 4f\nC7 b2 0 6f\n"
+                    "C8 SNK3 0 2f\nC9 c1 0 9f\nC10 c2 0 11f\nC11 c3 0 8f\nC12 SNK4 0 3f\nC13 stub 0 6f\n.ends\n")
+    return read_net(path)
+
+
+def test_skeleton_keeps_every_path_resistance_and_elmore_delay(tmp_path):
+    net = unbalanced(tmp_path)
+    skeleton = net.skeleton()
+    assert skeleton.pin_caps == {}
+    assert all(ohms > 0 for _, _, ohms in skeleton.resistors)
+    assert all(farads >= 0 for _, farads in skeleton.capacitors)
+    assert skeleton.wire_capacitance == close(net.wire_capacitance, rel=1e-12)
+    # the driver, the fork, the four sinks, and two inner nodes a run: five runs
+    assert len(skeleton.nodes) == 6 + 2 * 5 and len(skeleton.resistors) == 3 * 5
+    for sink in net.sinks:
+        assert path_resistance(skeleton, sink) == close(path_resistance(net, sink), rel=1e-12)
+    pins = {"SNK1": 4.7e-15, "SNK2": 2e-15, "SNK3": 3.5e-15, "SNK4": 4e-15}
     elmore = net.loaded(pins).elmore()
-    assert len(set(elmore.values())) == 3
-    assert star.loaded(pins).elmore() == close(elmore, rel=1e-9)
+    assert len(set(elmore.values())) == 4
+    assert skeleton.loaded(pins).elmore() == close(elmore, rel=1e-9)
+    assert net.elmore()["SNK4"] != close(elmore["SNK4"], rel=1e-3)
 
 
-def test_star_with_a_sink_near_the_driver_misses(tmp_path):
-    path = tmp_path / "near.spice"
-    path.write_text(".subckt near DRV SNK1 SNK2\nR1 DRV SNK1 10\nR2 DRV n1 1k\nR3 n1 SNK2 1k\n"
-                    "C1 n1 0 50f\nC2 SNK2 0 50f\n.ends\n")
-    with pytest.raises(ReductionMiss, match="near: the star's resistor to SNK1 would be -") as miss:
-        read_net(path).star(4.7e-15)
-    assert (miss.value.net, miss.value.part) == ("near", "SNK1") and miss.value.value < 0
-    with pytest.raises(ReductionMiss, match="fanout3: the star's resistor to SNK1"):
-        read_net(RC / "fanout3.spice", FANOUT3).star(4.7e-15)
-    with pytest.raises(NetError, match="pin capacitance above zero at SNK2"):
-        read_net(path).star({"SNK1": 4.7e-15})
+def test_skeleton_of_a_two_section_ladder_by_hand():
+    # R1 100 ohm to n1 with 10 fF, R2 200 ohm to the sink with 20 fF: one run of 300 ohm whose inner 10 fF sits at
+    # 100 ohm, a first moment of 1e-12 ohm F; a third of it on each inner node leaves 1e-12 / 300 - 10/3 fF = 0
+    # for the sink end and 10/3 fF for the driver
+    net = read_net(RC / "ladder2.spice")
+    skeleton = net.skeleton()
+    assert [ohms for _, _, ohms in skeleton.resistors] == close([100.0, 100.0, 100.0], rel=1e-12)
+    caps = dict(skeleton.capacitors)
+    assert caps["DRV"] == close(10e-15 / 3, rel=1e-9)
+    assert caps["SNK1:1"] == close(10e-15 / 3, rel=1e-12) and caps["SNK1:2"] == close(10e-15 / 3, rel=1e-12)
+    assert caps["SNK1"] == close(20e-15, rel=1e-9)
+    # sink moments by hand: m1 = -(100 x 30 fF + 200 x 20 fF) = -7e-12 s, and
+    # m2 = -(100 x 10 fF x m1(n1) + 300 x 20 fF x m1(SNK1)) with m1(n1) = -100 x 30 fF = -3e-12 s
+    first, second = net.transfer_moments()["SNK1"]
+    assert first == close(-7e-12, rel=1e-12)
+    assert second == close(-(100 * 10e-15 * -3e-12 + 300 * 20e-15 * -7e-12), rel=1e-12)
+    # the skeleton keeps m1; its m2 by hand, with m1 of its inner nodes -2.667e-12 s and -5e-12 s, is 2.7 % high
+    kept_first, kept_second = skeleton.transfer_moments()["SNK1"]
+    assert kept_first == close(first, rel=1e-12)
+    third = 10e-15 / 3
+    by_hand = -(100 * third * -(100 * (2 * third + 20e-15)) + 200 * third * -5e-12 + 300 * 20e-15 * -7e-12)
+    assert kept_second == close(by_hand, rel=1e-12)
+    assert kept_second / second - 1 == close(0.0272, rel=0.01)
+
+
+def test_skeleton_of_a_uniform_ladder_by_hand(tmp_path):
+    # four equal sections of 100 ohm and 10 fF at their far nodes: inner moment 100 x 10 + 200 x 10 + 300 x 10
+    path = tmp_path / "ladder4.spice"
+    path.write_text(".subckt ladder4 DRV SNK1\nR1 DRV n1 100\nR2 n1 n2 100\nR3 n2 n3 100\nR4 n3 SNK1 100\n"
+                    "C1 n1 0 10f\nC2 n2 0 10f\nC3 n3 0 10f\nC4 SNK1 0 10f\n.ends\n")
+    skeleton = read_net(path).skeleton()
+    assert [ohms for _, _, ohms in skeleton.resistors] == close([400 / 3] * 3, rel=1e-12)
+    caps = dict(skeleton.capacitors)
+    # 30 fF inner: 10 fF on each inner node, the end keeps 6000/400 - 10 = 5 fF more, the driver the rest
+    assert caps["SNK1:1"] == close(10e-15, rel=1e-12) and caps["SNK1:2"] == close(10e-15, rel=1e-12)
+    assert caps["SNK1"] == close(10e-15 + 5e-15, rel=1e-12)
+    assert caps["DRV"] == close(5e-15, rel=1e-12)
+    # sink moments by hand: m1 = -(100 x 40f + 100 x 30f + 100 x 20f + 100 x 10f) = -1e-11
+    first, _ = skeleton.transfer_moments()["SNK1"]
+    assert first == close(-1e-11, rel=1e-12)
+    assert read_net(path).transfer_moments()["SNK1"][0] == close(first, rel=1e-12)
+
+
+@pytest.mark.parametrize("wire, moment, total, spread", [
+    (30e-15, 15e-15 * 300, 300.0, (5e-15, 10e-15, 10e-15, 5e-15)),
+    (30e-15, 10e-15 * 300, 300.0, (10e-15, 10e-15, 10e-15, 0.0)),
+    # the capacitance's centre at a tenth of the run, three tenths of the way from the start node to the first inner
+    (30e-15, 3e-15 * 300, 300.0, (21e-15, 9e-15, 0.0, 0.0)),
+    # and at nine tenths, seven tenths of the way from the second inner node to the end
+    (30e-15, 27e-15 * 300, 300.0, (0.0, 0.0, 9e-15, 21e-15)),
+    (0.0, 0.0, 300.0, (0.0, 0.0, 0.0, 0.0)),
+])
+def test_spread_keeps_the_capacitance_and_its_first_moment(wire, moment, total, spread):
+    found = _spread(wire, moment, total)
+    assert found == close(spread, rel=1e-9, absolute=1e-27)
+    assert sum(found) == close(wire, rel=1e-12)
+    assert sum(total * k / 3 * value for k, value in enumerate(found)) == close(moment, rel=1e-9, absolute=1e-30)
+
+
+def test_spread_past_the_run_is_refused():
+    assert _spread(30e-15, 31e-15 * 300, 300.0) is None
+    assert _spread(30e-15, -1e-15 * 300, 300.0) is None
+
+
+def test_skeleton_of_a_run_with_its_capacitance_near_the_driver(tmp_path):
+    path = tmp_path / "lopsided.spice"
+    path.write_text(".subckt lopsided DRV SNK1\nR1 DRV n1 100\nR2 n1 SNK1 1000\nC1 n1 0 10f\nC2 SNK1 0 5f\n.ends\n")
+    net = read_net(path)
+    skeleton = net.skeleton()
+    assert all(farads >= 0 for _, farads in skeleton.capacitors)
+    assert skeleton.loaded(4e-15).elmore() == close(net.loaded(4e-15).elmore(), rel=1e-12)
+
+
+def test_skeleton_refuses_a_loaded_net_or_a_loop(tmp_path):
     with pytest.raises(NetError, match="wire alone"):
-        read_net(path).loaded(1e-15).star(4.7e-15)
+        read_net(RC / "trunk3.spice").loaded(1e-15).skeleton()
+    with pytest.raises(NetError, match="closes a loop"):
+        read_net(RC / "mesh.spice").skeleton()
 
 
 @pytest.mark.parametrize("text, value", [("0.1547f", 0.1547e-15), ("1e-15", 1e-15), ("2.5meg", 2.5e6), ("3M", 3e-3),
@@ -243,7 +341,6 @@ def test_resistors_that_close_a_loop():
     mesh = read_net(RC / "mesh.spice")
     assert mesh.loop_resistors() == ["line 7: R5", "line 9: R7"]
     assert mesh.loaded(2e-15).loop_resistors() == ["line 7: R5", "line 9: R7"]
-    assert mesh.star(2e-15).loop_resistors() == []
     assert read_net(RC / "fanout3.spice", FANOUT3).loop_resistors() == []
     ring = RCNet("ring", "ring.spice", ["DRV", "SNK1"],
                  [("DRV", "SNK1", 10.0), ("SNK1", "a", 10.0), ("a", "DRV", 10.0)], [("a", 1e-15)])

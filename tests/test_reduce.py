@@ -60,13 +60,13 @@ def test_failure_in_the_reduced_files_leaves_the_previous_set(project, tmp_path,
     nets.reduce_nets(project, [NOMINAL])
     before = contents(spef)
 
-    def refuse(net, pin_cap):
+    def refuse(net):
         if net.name == "ccc":
-            raise ValueError("star refused")
-        return net.star(pin_cap)
+            raise ValueError("skeleton refused")
+        return net.skeleton()
 
     monkeypatch.setattr(nets, "reduced_net", refuse)
-    with pytest.raises(nets.ReduceError, match="net ccc failed, so .* keeps the set it held before: star refused"):
+    with pytest.raises(nets.ReduceError, match="net ccc failed, so .* keeps the set it held before: skeleton refused"):
         nets.reduce_nets(project, [NOMINAL])
     assert contents(spef) == before
 

@@ -21,8 +21,6 @@ TRUNK3 = RC / "trunk3.spice"
 FANOUT3 = {"X0": 100.0, "X1": 50.0, "X2": 300.0, "X3": 50.0, "X4": 600.0, "X5": 50.0}
 PIN_RISE, PIN_FALL = 4.6e-15, 4.8e-15
 PIN = {"rise": PIN_RISE, "fall": PIN_FALL}
-# the library's capacitance attribute, which sizes the star
-PIN_MEAN = (PIN_RISE + PIN_FALL) / 2
 SLEWS = [20e-12, 100e-12]
 LOADS = [1e-15, 10e-15, 50e-15]
 
@@ -121,35 +119,28 @@ def test_mesh_read_back_from_spef_names_its_line(tmp_path):
         write_spef(read_spef(spef), tmp_path / "again.spef", "mesh")
 
 
-def test_star_arrivals_follow_elmore_on_both_edges(library, tmp_path):
+def test_skeleton_arrivals_follow_the_detailed_file_on_both_edges(library, tmp_path):
     net = read_net(TRUNK3)
-    star = check_spef(library, *written(net.star(PIN_MEAN), tmp_path, "trunk3"))
+    skeleton = check_spef(library, *written(net.skeleton(), tmp_path, "trunk3"))
     detailed = check_spef(library, *written(net, tmp_path / "detailed", "trunk3"))
     for edge in ("rise", "fall"):
-        c_near, _, c_far = star["pi"][edge]
+        c_near, _, c_far = skeleton["pi"][edge]
         assert c_near + c_far == close(net.wire_capacitance + 3 * PIN[edge], rel=0.01)
         elmore = net.loaded(PIN[edge]).elmore()
         assert len(set(elmore.values())) == 3
-        assert sink_delays(star, net, edge) == close(elmore, rel=0.05)
-        assert sink_delays(star, net, edge) == close(sink_delays(detailed, net, edge), rel=0.01)
+        assert sink_delays(skeleton, net, edge) == close(elmore, rel=0.05)
+        assert sink_delays(skeleton, net, edge) == close(sink_delays(detailed, net, edge), rel=0.01)
 
 
-def test_reduced_mesh_keeps_its_own_delays(library, tmp_path):
-    net = read_net(RC / "mesh.spice")
-    report = check_spef(library, *written(net.star(PIN_MEAN), tmp_path, "mesh"))
-    for edge in ("rise", "fall"):
-        assert sink_delays(report, net, edge) == close(net.loaded(PIN[edge]).elmore(), rel=0.05)
-
-
-def test_star_file_holds_the_wire_pi_and_a_resistor_a_sink(tmp_path):
+def test_skeleton_file_holds_the_branch_point_and_three_sections_a_run(tmp_path):
     net = read_net(TRUNK3)
-    text = write_spef(net.star(PIN_MEAN), tmp_path / "trunk3.spef", "trunk3").read_text()
-    c_near, resistance, c_far = net.pi_model()
-    capacitors = re.findall(r"^\d+ (\S+) (\S+)$", text.split("*CAP")[1].split("*RES")[0], re.M)
-    assert capacitors == [("drv:Y", f"{c_near * 1e12:.8g}"), ("trunk3:1", f"{c_far * 1e12:.8g}")]
+    text = write_spef(net.skeleton(), tmp_path / "trunk3.spef", "trunk3").read_text()
     resistors = re.findall(r"^\d+ (\S+) (\S+) (\S+)$", text.split("*RES")[1], re.M)
-    assert resistors[0] == ("drv:Y", "trunk3:1", f"{resistance * 1e-3:.8g}")
-    assert [(a, b) for a, b, _ in resistors[1:]] == [("trunk3:1", f"snk{k}:A") for k in (1, 2, 3)]
+    # four runs (the trunk to the fork and a branch to each sink) of three sections each
+    assert len(resistors) == 12
+    ends = {name for a, b, _ in resistors for name in (a, b)}
+    assert {"drv:Y", "snk1:A", "snk2:A", "snk3:A"} <= ends and len(ends) == 4 + 1 + 8
+    assert sum(float(ohms) for a, b, ohms in resistors[:3]) * 1e3 == close(120.0, rel=1e-7)
     assert re.search(rf"^\*D_NET trunk3 {net.wire_capacitance * 1e12:.8g}$", text, re.M)
     assert '"PIN_CAP NONE"' in text
 
@@ -222,7 +213,7 @@ def test_verilog_names_match_the_spef(tmp_path):
 
 def test_unannotated_driver_fails(library, tmp_path):
     net = read_net(RC / "ladder2.spice")
-    verilog, spef = written(net.star(PIN_MEAN), tmp_path, "ladder2")
+    verilog, spef = written(net.skeleton(), tmp_path, "ladder2")
     text = spef.read_text()
     spef.write_text(text[:text.index("*CONN")] + "*END\n")
     with pytest.raises(CheckError, match="drv/Y is partially unannotated"):
@@ -253,18 +244,22 @@ def test_reduce_writes_a_file_set_for_each_driver_and_corner(tmp_path, monkeypat
 
     summaries = nets.reduce_nets(folder, [nominal, near])
     assert not (spef / "inv_2" / near).exists()
-    assert summaries[nominal]["misses"]["close"]["part"] == "SNK1"
-    assert summaries[nominal]["misses"]["close"]["value"] < 0
-    assert set(summaries[nominal]["nets"]["trunk3"]["star"]) == {"SNK1", "SNK2", "SNK3"}
+    # the sink next to the driver, which the star could not reach, is a skeleton node like any other
+    assert summaries[nominal]["misses"] == {}
+    assert summaries[nominal]["nets"]["trunk3"]["reduced"]["nodes"] == 4 + 1 + 8
+    assert summaries[nominal]["nets"]["close"]["reduced"]["nodes"] == 3 + 2 * 2
+    assert 0 < summaries[nominal]["nets"]["trunk3"]["reduced"]["second_moment_error"] < 0.05
     assert summaries[near]["reduced_left_out"] == "stages miss"
     stored = json.loads((tmp_path / "build" / "nets" / f"reduced_{nominal}.json").read_text())
-    assert stored["misses"]["close"]["part"] == "SNK1"
+    assert stored["misses"] == {}
     assert stored["receiver_pin_capacitance"] == 4.7e-15
 
     records = nets.spef_files(nominal)
     expected = []
     for driver in ("inv_2", "buf_8"):
         expected += [nets.SpefFile("close", driver, "detailed", spef / driver / "close.spef", spef / driver / "close.v"),
+                     nets.SpefFile("close", driver, "reduced", spef / driver / nominal / "close_reduced.spef",
+                                   spef / driver / "close.v"),
                      nets.SpefFile("trunk3", driver, "detailed", spef / driver / "trunk3.spef",
                                    spef / driver / "trunk3.v"),
                      nets.SpefFile("trunk3", driver, "reduced", spef / driver / nominal / "trunk3_reduced.spef",

@@ -87,7 +87,7 @@ def deck_seed(corner_name, driver, net, number):
     return 1 + stage * SAMPLES + number
 
 
-def reduced_file(corner_name, driver, path, pin_cap, left=None):
+def reduced_file(corner_name, driver, path, left=None):
     """The reduced SPEF file that reduce wrote for the net at the corner. Where signoff/pending leaves that form
     out, reduce writes none, so the same reduction is written under build/montecarlo to keep measuring it."""
     written = spef_folder() / driver / corner_name / f"{path.stem}_reduced.spef"
@@ -97,7 +97,7 @@ def reduced_file(corner_name, driver, path, pin_cap, left=None):
         raise MonteCarloError(f"reduced SPEF file missing: {written}; run ulv-netdelay reduce first")
     net = read_net(path, resistor_values(path, corner(corner_name).temp))
     own = build_dir() / "montecarlo" / corner_name / "spef" / driver / f"{path.stem}_reduced.spef"
-    return write_spef(reduced_net(net, pin_cap), own, path.stem, kit.cell_name(driver))
+    return write_spef(reduced_net(net), own, path.stem, kit.cell_name(driver))
 
 
 def stage_load(corner_name, driver, path, slew, left=None):
@@ -108,7 +108,7 @@ def stage_load(corner_name, driver, path, slew, left=None):
     loaded = net.loaded(pin_cap)
     folder = build_dir() / "montecarlo" / corner_name
     full = full_subcircuit(path, values, build_dir() / "nets" / corner_name)
-    reduced = read_spef(reduced_file(corner_name, driver, path, pin_cap, left))
+    reduced = read_spef(reduced_file(corner_name, driver, path, left))
     if reduced.sinks != net.sinks:
         raise MonteCarloError(f"{reduced.path}: sinks {reduced.sinks} differ from the net's {net.sinks}")
     reduced_netlist = write_subcircuit(reduced, folder / f"{net.name}_{driver}_reduced.spice", f"{net.name}_reduced")

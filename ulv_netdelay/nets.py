@@ -133,21 +133,26 @@ def _corner_summary(corner_name, netlists, wire, reduced_folder):
                 "d2m": loaded.d2m(),
             }
             try:
-                star = reduced_net(net, pin_cap)
+                reduced = reduced_net(net)
             except ReductionMiss as miss:
                 summary["misses"][net.name] = {"part": miss.part, "value": miss.value, "reason": str(miss)}
                 continue
-            summary["nets"][net.name]["star"] = {sink: ohms for _, sink, ohms in star.resistors if sink in star.sinks}
+            moments = net.loaded(pin_cap).transfer_moments()
+            kept = reduced.loaded(pin_cap).transfer_moments()
+            summary["nets"][net.name]["reduced"] = {
+                "nodes": len(reduced.nodes),
+                "second_moment_error": max(abs(kept[sink][1] - moments[sink][1]) / abs(moments[sink][1])
+                                           for sink in moments)}
             if reduced_folder is not None:
                 for driver in DRIVERS:
                     spef = reduced_folder / driver / corner_name / f"{net.name}_reduced.spef"
-                    write_spef(star, spef, net.name, kit.cell_name(driver))
+                    write_spef(reduced, spef, net.name, kit.cell_name(driver))
     return summary
 
 
-def reduced_net(net, pin_cap):
-    """The reduced form of a wire that the reduced SPEF files hold, sized for pin_cap at every sink."""
-    return net.star(pin_cap)
+def reduced_net(net):
+    """The reduced form of a wire that the reduced SPEF files hold: its skeleton."""
+    return net.skeleton()
 
 
 def reduce_nets(nets=NETS, corners=None):
@@ -155,7 +160,7 @@ def reduce_nets(nets=NETS, corners=None):
 
     The detailed file of a net holds the wire at the nominal corner's temperature and serves every corner. The
     reduced file is written for each signed corner with that corner's receiver pin capacitance, unless
-    signoff/pending leaves the reduced form out there or the net's star misses. Returns the summary of each corner,
+    signoff/pending leaves the reduced form out there or the net's skeleton cannot be written. Returns the summary of each corner,
     which is also written to build/nets/reduced_CORNER.json.
 
     build/spef is replaced only once every file is written. A net that fails, or one with a resistor loop, stops

@@ -9,7 +9,7 @@ import scipy.sparse as sparse
 from scipy.sparse.linalg import splu
 
 DRIVER = "DRV"
-SINK = re.compile(r"SNK([1-9])")
+SINK = re.compile(r"SNK([1-9][0-9]*)")
 # capacitors to these nodes go to ground, and supplies count as AC ground
 GROUND = {"0", "gnd", "gnd!", "vsubs", "vgnd", "vnb", "vss", "vpwr", "vpb", "vdd", "vcc", "sub", "substrate"}
 RESISTOR_MODEL = re.compile(r"sky130_fd_pr__res_generic_m[12]")
@@ -17,7 +17,6 @@ NUMBER = re.compile(r"([+-]?(?:\d+\.?\d*|\.\d+)(?:[eE][+-]?\d+)?)(meg|mil|[tgkmu
 SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "": 1.0, "m": 1e-3, "mil": 25.4e-6, "u": 1e-6, "n": 1e-9,
          "p": 1e-12, "f": 1e-15, "a": 1e-18}
 
-STAR = "STAR"
 
 Pi = namedtuple("Pi", "c_near resistance c_far")
 
@@ -27,13 +26,13 @@ class NetError(ValueError):
 
 
 class ReductionMiss(NetError):
-    """A star element that would not be positive; part is a sink name or a pi element (c_near, resistance, c_far)."""
+    """A reduced net that cannot be written: part names the run of the skeleton whose capacitance no spread over
+    its nodes can hold, and value is the run's first moment over its resistance."""
 
     def __init__(self, net, part, value):
         self.net, self.part, self.value = net, part, value
-        what = f"resistor to {part}" if SINK.fullmatch(part) else f"pi {part}"
-        unit = "F" if part.startswith("c_") else "ohm"
-        super().__init__(f"{net}: the star's {what} would be {value:.4g} {unit}")
+        super().__init__(f"{net}: the skeleton's {part} cannot hold its capacitance (first moment over resistance "
+                         f"{value:.4g} F)")
 
 
 def parse_number(text):
@@ -86,6 +85,27 @@ def _join(nodes, resistors):
             closing.append(index)
         parent[root(a)] = root(b)
     return {node: root(node) for node in nodes}, closing
+
+
+def _spread(wire, moment, total):
+    """The run's inner capacitance on its four skeleton nodes, at 0, 1/3, 2/3 and the whole of its resistance, with
+    the run's first moment kept: a third on each inner node and the rest on the two ends where that fits, and
+    otherwise all of it on the two nodes either side of the capacitance's centre. None when no spread can hold it."""
+    if not wire:
+        return (0.0, 0.0, 0.0, 0.0)
+    at_end = moment / total - wire / 3
+    at_start = wire / 3 - at_end
+    if min(at_start, at_end) >= -1e-12 * wire:
+        return (max(at_start, 0.0), wire / 3, wire / 3, max(at_end, 0.0))
+    position = 3 * moment / (total * wire)
+    if not -1e-12 <= position <= 3 + 1e-12:
+        return None
+    position = min(max(position, 0.0), 3.0)
+    near = min(int(position), 2)
+    share = position - near
+    spread = [0.0] * 4
+    spread[near], spread[near + 1] = wire * (1 - share), wire * share
+    return tuple(spread)
 
 
 class RCNet:
@@ -219,32 +239,78 @@ class RCNet:
             delays[sink] = math.log(2) * first ** 2 / math.sqrt(second) if first else 0.0
         return delays
 
-    def star(self, pin_caps):
-        """The pi of the wire alone, with one resistor from its far node to each sink.
-
-        Each sink resistor is sized so that the sink's Elmore delay, with the pin capacitance given at every sink,
-        equals that of the whole net loaded the same way. The result holds the wire alone, as the net does.
-        """
+    def skeleton(self):
+        """The wire reduced to its skeleton: the driver, every branch point and every sink stay nodes, and each
+        unbranched run between two of them becomes three equal resistances. Its capacitance is spread over the
+        run's four nodes so that its first moment (every capacitance times its resistance from the run's start) is
+        kept (see _spread), which keeps every path resistance and every sink's Elmore delay exact. A stub that
+        reaches no sink hangs its capacitance on the node it leaves."""
         if self.pin_caps:
-            raise NetError(f"{self.path}: the star is built from the wire alone, not from a loaded net")
-        loaded = self.loaded(pin_caps)
-        for sink in self.sinks:
-            if not loaded.pin_caps.get(sink, 0.0) > 0:
-                raise NetError(f"{self.path}: the star needs a pin capacitance above zero at {sink}")
-        c_near, resistance, c_far = self.pi_model()
-        for part, value in (("c_near", c_near), ("resistance", resistance), ("c_far", c_far)):
-            if not value > 0:
-                raise ReductionMiss(self.name, part, value)
+            raise NetError(f"{self.path}: the skeleton is built from the wire alone, not from a loaded net")
+        if self.loop_resistors():
+            raise NetError(f"{self.path}: the skeleton needs a tree, and {', '.join(self.loop_resistors())} "
+                           f"closes a loop")
+        neighbours = {node: [] for node in self.nodes}
+        for a, b, ohms in self.resistors:
+            neighbours[a].append((b, ohms))
+            neighbours[b].append((a, ohms))
+        capacitance = dict.fromkeys(self.nodes, 0.0)
+        for node, value in self.capacitors:
+            capacitance[node] += value
 
-        # sink k: T_k = R (C_far + every pin) + R_k C_pin,k
-        trunk = resistance * (c_far + sum(loaded.pin_caps.values()))
-        resistors = [(self.driver, STAR, resistance)]
-        for sink, delay in loaded.elmore().items():
-            ohms = (delay - trunk) / loaded.pin_caps[sink]
-            if not ohms > 0:
-                raise ReductionMiss(self.name, sink, ohms)
-            resistors.append((STAR, sink, ohms))
-        return RCNet(self.name, self.path, self.ports, resistors, [(self.driver, c_near), (STAR, c_far)])
+        # the tree from the driver, and the nodes that reach a sink
+        parent, order = {self.driver: (None, 0.0)}, [self.driver]
+        for node in order:
+            for other, ohms in neighbours[node]:
+                if other not in parent:
+                    parent[other] = (node, ohms)
+                    order.append(other)
+        children = {node: [] for node in self.nodes}
+        for node in order[1:]:
+            children[parent[node][0]].append(node)
+        reaching = set(self.sinks)
+        for node in reversed(order):
+            if any(child in reaching for child in children[node]):
+                reaching.add(node)
+
+        # a stub's capacitance moves to the node it leaves, which keeps every sink's Elmore delay
+        for node in reversed(order[1:]):
+            if node not in reaching:
+                capacitance[parent[node][0]] += capacitance[node]
+                capacitance[node] = 0.0
+        kept = {self.driver, *self.sinks}
+        kept |= {node for node in reaching if len([child for child in children[node] if child in reaching]) > 1}
+
+        resistors, capacitors = [], dict.fromkeys(sorted(kept, key=order.index), 0.0)
+        for node in kept:
+            capacitors[node] += capacitance[node]
+        for end in sorted(kept - {self.driver}, key=order.index):
+            # walk up to the kept node that starts the run
+            run, node = [], end
+            while True:
+                up, ohms = parent[node]
+                run.append((node, ohms))
+                node = up
+                if node in kept:
+                    break
+            start = node
+            total = sum(ohms for _, ohms in run)
+            # capacitance and first moment of the run's inner nodes, from the start
+            wire, moment, reached = 0.0, 0.0, 0.0
+            for node, ohms in reversed(run):
+                reached += ohms
+                if node != end:
+                    wire += capacitance[node]
+                    moment += reached * capacitance[node]
+            third = total / 3
+            first, second = f"{end}:1", f"{end}:2"
+            resistors += [(start, first, third), (first, second, third), (second, end, third)]
+            spread = _spread(wire, moment, total)
+            if spread is None:
+                raise ReductionMiss(self.name, f"run {start} to {end}", moment / total if total else 0.0)
+            for node, value in zip((start, first, second, end), spread):
+                capacitors[node] = capacitors.get(node, 0.0) + value
+        return RCNet(self.name, self.path, self.ports, resistors, list(capacitors.items()))
 
 
 def _resistor_table(resistor_values, path):
@@ -345,8 +411,8 @@ def read_net(path, resistor_values=None, cap_scale=1.0):
         raise NetError(f"{path}: subcircuit {name} has no {DRIVER} port")
     sinks = [port for port in signal_ports if port != DRIVER]
     expected = [f"SNK{k}" for k in range(1, len(sinks) + 1)]
-    if sorted(sinks) != expected or not 1 <= len(sinks) <= 3:
-        raise NetError(f"{path}: ports {' '.join(ports)} are not {DRIVER} and SNK1 to SNK3")
+    if sorted(sinks, key=lambda port: (len(port), port)) != expected or not sinks:
+        raise NetError(f"{path}: ports {' '.join(ports)} are not {DRIVER} and SNK1 to SNK{max(len(sinks), 1)}")
     if len(set(ports)) != len(ports):
         raise NetError(f"{path}: a port is named twice")
     if not resistors:

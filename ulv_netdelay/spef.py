@@ -94,7 +94,7 @@ def write_verilog(net, path, name, driver_cell=DRIVER_CELL):
 def write_spef(net, path, name, driver_cell=DRIVER_CELL, allow_loops=False):
     """The net as a *D_NET with every resistor and every grounded capacitor that is not zero.
 
-    The net is an extracted wire or its star (RCNet.star). Pin capacitance of a loaded net is left out, because
+    The net is an extracted wire or its skeleton (RCNet.skeleton). Pin capacitance of a loaded net is left out, because
     the reader adds it from the Liberty. A net with a resistor loop is refused unless allow_loops is set.
     """
     _check_name(name)
