@@ -10,7 +10,7 @@ Every figure comes from the project's own ngspice 45 runs on netlists that the p
 
 The package is written in Python. It fills SPICE deck templates, runs ngspice in batch mode from a process pool on one machine, reads the result lines that each deck prints, and caches each result under a hash of the deck and of every file that the deck reaches. Timing and sign-off are left to OpenSTA, Yosys and the machine's ``signoff`` command.
 
-All six cells are characterised at all four corners, and a library is written for each corner that ``signoff/pending`` does not leave out. The twelve test nets are drawn, extracted and reduced, and each is written for each driver cell as a detailed SPEF file and, at each signed corner, a reduced one. Ten more fan-out-1 trunks are drawn for the wire-share length sweep. Seven of the project's own checks are built (``kitarcs``, ``drivingpoint``, ``readers``, ``capacitance``, ``disable``, ``playback`` and ``stages``), and six planted faults run in the sign-off. Driver models are fitted for every arc at the signed corners and played back against direct runs, and the wire share of every stage is measured at the three supplies. Monte Carlo and sigma, the adder, SDF and timed paths, the RC extraction study and the reports are not built yet, nor are the level shifters and the ranking of the next release. Each stands in ``signoff/pending`` as a row, and a row is removed by the change that builds it.
+All six cells are characterised at all four corners, and a library is written for each corner that ``signoff/pending`` does not leave out. The fifteen test nets are drawn, extracted and reduced, and each is written for each driver cell as a detailed SPEF file and, at each signed corner, a reduced one. Ten more fan-out-1 trunks are drawn for the wire-share length sweep. Nine of the project's own checks are built (``kitarcs``, ``drivingpoint``, ``readers``, ``capacitance``, ``disable``, ``playback``, ``stages``, ``reduced`` and ``sigma``), and seven planted faults run in the sign-off. Driver models are fitted for every arc at the signed corners and played back against direct runs, the wire share of every stage is measured at the three supplies, and the Monte Carlo of every stage gives the delay spread. The adder, SDF and timed paths, the RC extraction study and the reports are not built yet, nor are the level shifters and the ranking of the next release. Each stands in ``signoff/pending`` as a row, and a row is removed by the change that builds it.
 
 Data flow
 ---------
@@ -459,7 +459,7 @@ The on currents of the same run are 171 uA (``nfet_01v8``) and 14.6 uA (``pfet_0
 Test nets
 ---------
 
-Twelve nets are drawn by ``layout/nets.py``: metal 1 and metal 2, three lengths, and one or three sinks. The same generator draws fan-out-1 trunks of 50, 100, 500, 1000 and 1500 um on both layers for the wire-share length sweep, which the driver playback also takes as loads. These ten are committed and rebuilt like the others, but the SPEF files and the checks take only the twelve (``nets.net_paths``). A net is named ``LAYER_LENGTH_foN`` (for example ``met2_2000_fo1``). The driver pad is labelled ``DRV`` and each sink pad ``SNK1`` to ``SNK3``. A fan-out-3 net forks at the trunk's far pad into one branch straight on and one to each side.
+Fifteen nets are drawn by ``layout/nets.py`` for the SPEF files and the checks. Twelve are on metal 1 and metal 2, at three lengths, with one or three sinks. Three more have shapes that those forms cannot draw (see the second table). The same generator draws fan-out-1 trunks of 50, 100, 500, 1000 and 1500 um on both layers for the wire-share length sweep, which the driver playback also takes as loads. These ten are committed and rebuilt like the others, but only the fifteen are stage nets (``nets.net_paths``). A net is named ``LAYER_LENGTH_foN`` after its trunk and sink count (for example ``met2_2000_fo1``), or ``LAYER_LENGTH_near`` for the net with a sink at the driver. The driver pad is labelled ``DRV`` and the sink pads ``SNK1`` to ``SNKn``. A fan-out-3 net forks at the trunk's far pad into one branch straight on and one to each side. A branch point along a trunk is a pad, and each trunk piece between pads is cut into segments like any run.
 
 .. list-table:: Test nets
    :header-rows: 1
@@ -481,6 +481,31 @@ Twelve nets are drawn by ``layout/nets.py``: metal 1 and metal 2, three lengths,
      - 2000 um
      - 3 x 100 um
      - 0.14 um
+
+.. list-table:: Nets of other shapes (values at 25 C)
+   :header-rows: 1
+   :widths: 18 50 8 12 12
+
+   * - net
+     - shape
+     - sinks
+     - wire capacitance
+     - resistance
+   * - ``met2_300_fo2``
+     - a 300 um trunk forking at its far pad into a 30 um branch straight on and a 30 um branch to the side
+     - 2
+     - 28.1 fF
+     - 435.0 ohm
+   * - ``met1_500_fo5``
+     - a 500 um trunk with a branch point 200 um along it (80 um and 40 um branches to ``SNK1`` and ``SNK2``) and a fork at the far pad (20, 60 and 100 um branches to ``SNK3`` to ``SNK5``)
+     - 5
+     - 67.9 fF
+     - 966.6 ohm
+   * - ``met1_400_near``
+     - a 5 um stub from the driver pad to ``SNK1``, and a 400 um trunk from the driver pad to ``SNK2``
+     - 2
+     - 34.4 fF
+     - 489.3 ohm
 
 Every trunk and branch is cut into the fewest equal segments of at most 20 um that fit the grid on the metal resistor layer (``rmetal1``, ``rmetal2``), joined by plain-metal links 0.01 um long. Plain metal extracts without resistance, so the segments carry the whole length. ``layout/extract_net.tcl`` extracts with ``extract no resistance``, ``ext2spice lvs``, ``ext2spice resistor tee on`` and ``ext2spice cthresh 0``, with the substrate named ``0``. Magic then writes each segment as two ``sky130_fd_pr__res_generic_m1`` or ``_m2`` halves with the segment's capacitance at the middle node, a distributed T ladder. ``netlayout.py`` rejects a netlist whose subcircuit or ports differ from the generator's, whose count of resistor halves is not twice the count of segments, that holds no capacitance to ground, or that exceeds 50,000 bytes.
 
@@ -524,8 +549,8 @@ Reduction and SPEF
      - minus the first moment of each sink's voltage transfer function
    * - D2M
      - ln 2 x m1² / sqrt(m2) for each sink
-   * - star
-     - the pi of the wire alone, and from its far node one resistor to each sink k, R_k = (T_k - R (C_far + ΣC_pin)) / C_pin,k, where T_k is the Elmore delay of sink k in the whole net with a pin capacitance C_pin at every sink
+   * - skeleton
+     - the driver pin, every branch point and every sink, with each unbranched run between two of them as three equal resistances. The run's inner capacitance C goes C/3 to each inner node and the rest to its two ends, split so that its first moment M (each capacitance times its resistance R_x from the run's start) is kept: C_end = M / R - C/3 and C_start = C/3 - C_end. Where one of those would be negative, C is split between the two nodes either side of its centre, M / (R C) of the run. A stub that reaches no sink puts its capacitance on the node it leaves.
 
 For the uniform long trunk the pi's resistance is 0.48 of the total resistance, and its far capacitor holds 0.833 of the total capacitance. ``ulv-netdelay reduce`` gives 26.0 fF, 1160 ohm and 130.0 fF for the wire of ``met2_2000_fo1``.
 
@@ -542,18 +567,20 @@ For the uniform long trunk the pi's resistance is 0.48 of the total resistance, 
      - every resistor and every grounded capacitor of the extracted wire, with the resistances at the nominal corner's temperature
      - every corner
    * - ``build/spef/DRIVER/CORNER/NET_reduced.spef``
-     - the star: C_near on the driver pin, the pi resistance to a star node that holds C_far, and one resistor from the star node to each sink pin
-     - each signed corner, with that corner's resistances and ``inv_2`` input capacitance
+     - the skeleton of the wire
+     - each signed corner, with that corner's resistances
 
 Both files are ``*D_NET`` nets of the wire alone, with ``*DESIGN_FLOW "PIN_CAP NONE"``. OpenSTA adds the receivers' Liberty pins itself, with the rise capacitance on a rising output and the fall capacitance on a falling one, and reduces each file to a pi and a set of Elmore delays on both edges. A capacitor of zero value, such as Magic writes on the plain-metal links, is left out, and ``*DATE`` holds the time of writing in UTC.
 
-Each star resistor is sized so that the sink's Elmore delay through the star, with the pins in place, equals the Elmore delay of the whole net. The sizing depends on the pin capacitance, so the reduced file is written for each signed corner with the ``capacitance`` of the ``inv_2`` input pin in that corner's library. A star element that would come out zero or negative is a miss of the reduction for that net and corner, and it is never clipped. ``reduce`` then writes no reduced file for the net at that corner and records the miss with its value in ``build/nets/reduced_CORNER.json``. A star misses when the pins outweigh the wire and a sink lies much closer to the driver than the pi's resistance, as in the three-sink case ``tests/cases/rc/fanout3.spice``. No drawn net misses at the three signed corners.
+The skeleton keeps every path resistance and every sink's Elmore delay exact, with or without the pins, because each run keeps its resistance, its capacitance and the first moment of that capacitance. Its second moments are not kept: ``reduce`` records the largest relative second-moment error of each net's sinks with the pins in place, and the node count, in ``build/nets/reduced_CORNER.json``, 0.8 % to 2.5 % and 4 to 13 nodes on the drawn nets. It replaced a star (the wire's pi with one resistor from its far node to each sink, sized from the sink's Elmore delay), which reached each pin through 4.7 to 6.6 times the net's real path resistance. The receiver's nonlinear input charge then moved the sink far more than in the full net. In a probe at 1.8 V the star was up to 8.9 % late in sink delay and 10.1 % in sink slew against the full net with real receivers, and in ``ulv-netdelay montecarlo`` at commit ``3fe0e19`` its mean delay at the rising sinks of ``buf_8`` into ``met1_2000_fo3`` was 8.9 % late and its sigma 6.7 ps against the full net's 1.8 ps. A star element also came out negative on unbalanced trees (a sink next to the driver), where the skeleton has no case that it cannot write. A net whose reduced form cannot be written is recorded as a miss with its reason, and every other net is still written and timed.
 
 A row ``spef:reduced/CORNER/present`` in ``signoff/pending`` keeps the reduced files of that corner from being written, and a row ``spef:detailed/CORNER/present`` keeps the detailed files out of the checks at that corner. A reduced file that misses a check at a corner is listed under that key with its worst error.
 
-The reduced file was first written as an ``*R_NET``, with the pi at the driver and each sink's Elmore delay under ``*LOADS``. OpenSTA 3.1 saves the one reduced parasitic of an ``*R_NET`` under the rise transition only, as a comment in its SPEF reader says, and ``report_dcalc`` shows no pi for a falling output, only the pin capacitance. Nets that the project never drew were extracted, reduced and written with the project's code, and timed in OpenSTA from the ``tt_025C_1v80`` library against direct ngspice runs of the same stages. The ``*R_NET`` files were right at every rising output and 11 % to 93 % early at every falling one, while the detailed files with OpenSTA's default calculator (``dmp_ceff_elmore``) lay within -5.2 % to +2.6 % at every sink. The star is a ``*D_NET``, so OpenSTA reduces it as it does the detailed file. ``tests/test_spef.py`` times it through OpenSTA on both output edges against each sink's Elmore delay, and ``readers`` fails a file for which OpenSTA shows no pi at the driver on one of the two edges.
+The reduced file was first written as an ``*R_NET``, with the pi at the driver and each sink's Elmore delay under ``*LOADS``. OpenSTA 3.1 saves the one reduced parasitic of an ``*R_NET`` under the rise transition only, as a comment in its SPEF reader says, and ``report_dcalc`` shows no pi for a falling output, only the pin capacitance. Nets that the project never drew were extracted, reduced and written with the project's code, and timed in OpenSTA from the ``tt_025C_1v80`` library against direct ngspice runs of the same stages. The ``*R_NET`` files were right at every rising output and 11 % to 93 % early at every falling one, while the detailed files with OpenSTA's default calculator (``dmp_ceff_elmore``) lay within -5.2 % to +2.6 % at every sink. The skeleton is a ``*D_NET``, so OpenSTA reduces it as it does the detailed file. ``tests/test_spef.py`` times it through OpenSTA on both output edges against each sink's Elmore delay and the detailed file's arrival, and ``readers`` fails a file for which OpenSTA shows no pi at the driver on one of the two edges.
 
 OpenSTA 3.1 reads a ``*D_NET`` mesh as a tree and drops the resistor that closes each loop. ``tests/test_spef.py`` keeps this as a strict expected failure, and ``signoff/pending`` lists it as ``miss:spef:mesh``. Every drawn net is a tree. ``write_spef``, and so ``reduce``, refuses a net with a resistor loop, naming the file and line of each resistor that closes one. ``reduce`` writes its files beside ``build/spef`` and swaps them in only when every file is written, so a net that fails leaves the previous set in place and is named in the error.
+
+The steps ``reduce``, ``drivers`` and ``wireshare``, and the checks ``stages``, ``playback`` and ``drivingpoint``, take ``--nets DIR``, a folder of extracted nets that a user brings. Each file holds one subcircuit named after the file, with a ``DRV`` port and sinks ``SNK1`` to ``SNKn`` for any n, and branch points anywhere along a run. Its resistors are the kit's ``res_generic`` instances or plain resistors with their values. Every net of the folder is a stage net. Outputs go to ``build/netsets/NAME`` in the drawn set's layout, and the drawn set's outputs are never touched. ``reduce --nets`` refuses a file with no ``DRV``, no sink, an island, a resistor loop, or a subcircuit not named after its file, naming the file and line. It writes the other nets, records the refused files under ``refused`` in ``reduced_CORNER.json``, lists them and exits 1. ``wireshare --nets`` gives no length crossings, because they need the drawn fan-out-1 trunks of several lengths, and it says so. ``check stages`` times every SPEF form that exists. A reduced file that ``reduce`` did not write is listed as a miss with its reason, its detailed file is still timed, and the check fails unless ``signoff/pending`` leaves the reduced form out at that corner.
 
 Driver models
 -------------
@@ -577,12 +604,12 @@ Playback compares the fitted driver with a direct run of the cell's extracted ne
 
 The direct runs of one slew share decks as the stage timing check's do, each net with its own driver instance. The fitted drivers run in a small deck each, with no device models, at a fortieth of the slew at the effective capacitance.
 
-``ulv-netdelay drivers`` plays back every arc at every held-out slew into every net, the length-sweep trunks included, at each signed corner and writes ``build/drivers/CORNER.json``. An arc that misses anywhere, or whose fit fails anywhere, stops the step with its worst point and the ``signoff/pending`` row that would leave it out. A row ``drivers:CELL/PIN/SENSE/EDGE/CORNER/present`` leaves the arc out of the file and out of the playback check at that corner. ``ulv-netdelay check playback`` takes its loads for each cell and corner from every net of the folder, by the load and not by the name: the largest total load within the cell's ``max_capacitance`` and the one nearest half of it, and for ``inv_2`` and ``buf_8`` also every one of the twelve nets in range. Every arc is played into its cell's nets at the lowest and the highest held-out slew of the corner. A cell whose range holds no net fails the check, because its arcs would have no playback point. It is an accuracy gate.
+``ulv-netdelay drivers`` plays back every arc at every held-out slew into every net, the length-sweep trunks included, at each signed corner and writes ``build/drivers/CORNER.json``. An arc that misses anywhere, or whose fit fails anywhere, stops the step with its worst point and the ``signoff/pending`` row that would leave it out. A row ``drivers:CELL/PIN/SENSE/EDGE/CORNER/present`` leaves the arc out of the file and out of the playback check at that corner. ``ulv-netdelay check playback`` takes its loads for each cell and corner from every net of the folder, by the load and not by the name: the largest total load within the cell's ``max_capacitance`` and the one nearest half of it, and for ``inv_2`` and ``buf_8`` also every one of the fifteen nets in range. Every arc is played into its cell's nets at the lowest and the highest held-out slew of the corner. A cell whose range holds no net fails the check, because its arcs would have no playback point. It is an accuracy gate.
 
 Wire share
 ----------
 
-``ulv_netdelay/wireshare.py`` runs each stage three times in one transient, each run with its own driver instance on the same input ramp: the full extracted net with a real ``inv_2`` at every sink (Dfull), the net's wire capacitance lumped at the driver pin with the receivers there (Dc), and the receivers alone at the pin (Dpins). At each sink the wire share is (Dfull - Dpins) / Dfull and the resistive share (Dfull - Dc) / Dfull. The stages are every net, the twelve and the eight sweep trunks, driven by ``inv_2`` and by ``buf_8`` on both input edges, at the middle slew of each signed corner's index.
+``ulv_netdelay/wireshare.py`` runs each stage three times in one transient, each run with its own driver instance on the same input ramp: the full extracted net with a real ``inv_2`` at every sink (Dfull), the net's wire capacitance lumped at the driver pin with the receivers there (Dc), and the receivers alone at the pin (Dpins). At each sink the wire share is (Dfull - Dpins) / Dfull and the resistive share (Dfull - Dc) / Dfull. The stages are every net, the fifteen and the ten sweep trunks, driven by ``inv_2`` and by ``buf_8`` on both input edges, at the middle slew of each signed corner's index.
 
 At 0.49 V a stage takes microseconds while a 2 mm wire delays its sink by about 0.2 ns, and ngspice prints six digits. The differences are therefore timed inside the transient, from one node's 50 % point to another's (``stage_span.sp``): Dfull - Dc from the lumped instance's pin to the sink, Dfull - Dpins from the pins-only instance's pin to the sink, and the wire delay from the full instance's own pin to the sink. Each difference is printed to six digits of its own. Every deck is run at 40 and at 80 steps per expected output slew, and a share's resolution is its change between the two, at least 1e-5 for the six digits of Dfull. A share below its resolution is written as an upper bound, never as a number.
 
@@ -597,7 +624,7 @@ Delay spread
 
 ``montecarlo.py`` draws transistor mismatch from the kit's ``tt_mm`` section, copied whole with its parameters, so every transistor instance draws its own values (``nfet_01v8`` in its subcircuit's ``.param``, ``pfet_01v8_hvt`` in the ``delvto`` of its M line). ``.option seed=N`` in the deck fixes every draw of the deck. ``set rndseed`` does not, because ngspice seeds again from its process id after reading ``.spiceinit``.
 
-A stage is one driver cell (``inv_2`` or ``buf_8``) with its input ramp at the corner's fan-out-of-one slew, one of the twelve nets, and a real ``inv_2`` at every sink. Both input edges run in one transient, each on its own driver instance. Three loads hang on the same driver pin and the same receivers through switch resistors of 1 mOhm (closed) and 1 TOhm (open): the full extracted net, the reduced net read back from the reduced SPEF file that ``reduce`` wrote for the corner (``spef.read_spef``), and the net's pi with the mean pin capacitance at every sink. The first transient runs the full net. ``alter`` on the switches then connects the reduced net for a second transient, and the pi for a third, which is measured at the driver pin only. Element ``alter`` keeps every draw, while ``reset`` and ``alterparam`` would load the circuit again, so the three delays of a sample share the driver's and the receivers' draws and are paired. ``tests/test_montecarlo.py`` switches every load to the reduction and straight back, and finds the second transient's delays equal to the first's to every printed digit.
+A stage is one driver cell (``inv_2`` or ``buf_8``) with its input ramp at the corner's fan-out-of-one slew, one of the fifteen nets, and a real ``inv_2`` at every sink. Both input edges run in one transient, each on its own driver instance. Three loads hang on the same driver pin and the same receivers through switch resistors of 1 mOhm (closed) and 1 TOhm (open): the full extracted net, the reduced net read back from the reduced SPEF file that ``reduce`` wrote for the corner (``spef.read_spef``), and the net's pi with the mean pin capacitance at every sink. The first transient runs the full net. ``alter`` on the switches then connects the reduced net for a second transient, and the pi for a third, which is measured at the driver pin only. Element ``alter`` keeps every draw, while ``reset`` and ``alterparam`` would load the circuit again, so the three delays of a sample share the driver's and the receivers' draws and are paired. ``tests/test_montecarlo.py`` switches every load to the reduction and straight back, and finds the second transient's delays equal to the first's to every printed digit.
 
 One deck holds K independent copies of the stage, each with its own driver and receivers, so one parse serves K samples. A deck's seed is the stage's place among the known corners, drivers and drawn nets times 100, plus the deck's number, so no two decks of any stage or corner share a seed. A deck in which any copy has not settled is run again whole, with the same seed and K and a window four times longer, at most four times, so every copy keeps its draw. A sample run again alone would take another draw, and the slowest samples would be replaced by typical ones. A deck that still has not settled fails its stage, naming the deck and its seed, and no sample is dropped or replaced.
 
@@ -670,7 +697,7 @@ Command-line steps
    * - ``ulv-netdelay study closest [--report FILE] [--count N]``
      - the sign-off's arcs items nearest their limit: a delay against the slowest side state that the sign-off ran, a slew against the nearest end of the range of its states, as a share of 5 % or 2 ps
    * - ``ulv-netdelay nets``
-     - draws and extracts the twelve nets and the eight sweep trunks into ``build/nets/drawn/``
+     - draws and extracts the fifteen nets and the ten sweep trunks into ``build/nets/drawn/``
    * - ``ulv-netdelay wireshare [--corner NAME ...] [--sample]``
      - the wire and resistive share of every stage, or of the CI sample, at the signed corners
    * - ``ulv-netdelay reduce``
@@ -747,6 +774,12 @@ The project's own checks are in ``ulv_netdelay/checks/``.
    * - ``stages``
      - OpenSTA's arrival at every sink pin (``snkK/A``) of each net's testbench, with ``inv_2`` and with ``buf_8`` as the driver, from each SPEF form and the corner's library with the default calculator (``dmp_ceff_elmore``), against a direct ngspice run of the same stage with real ``inv_2`` receivers. Both input edges are run at the index's first slew (the ``inv_2`` fan-out-of-one slew) and at its middle slew, at every signed corner. It is an accuracy gate.
      - an arrival differs by more than 10 % at any sink and edge, or a SPEF, testbench, library or index file, ``sta`` or an arrival is missing, or OpenSTA prints a warning, an error or a line that the parser does not understand
+   * - ``reduced``
+     - ``inv_2`` and ``buf_8`` from their extracted netlists driving each net's reduced file (read back from the corner's reduced SPEF file) against the same driver into the full extracted net, both with a real ``inv_2`` at every sink, at the pin and at every sink, for delay and slew, on both input edges, at the lowest and the highest held-out slew of every signed corner. A corner whose reduced form ``signoff/pending`` leaves out is printed and not judged. It is an accuracy gate.
+     - a figure differs by more than 5 % and by more than 2 ps, or a reduced file, library or index is missing
+   * - ``sigma``
+     - the Monte Carlo of the fixed sample (see Delay spread): the reduction's sigma at every sink and edge, and the pi's at the driver pin, against the full net's. It is an accuracy gate.
+     - a sigma differs by more than 3 ps and by more than 8 % of the full net's, or a deck does not settle
 
 The receivers' pin capacitance in ``drivingpoint`` is the ``inv_2`` input capacitance of the corner's own library. At ``tt_025C_1v80`` the worst stage was -2.34 % (``inv_2``, input rising, ``met1_2000_fo3``), from ``ulv-netdelay check drivingpoint --corner tt_025C_1v80``.
 
@@ -758,7 +791,7 @@ The stages are sorted by their expected time and dealt out over decks of at most
 
 The check's results, sink by sink, are in the results document. Its first run failed at the 20 um fan-out-3 nets driven by ``inv_2`` at the fan-out-of-one slew, 13.9 % to 15.4 % late, because the library's pin capacitance then held the whole charge of the input edge (see Capacitance, leakage and energy).
 
-The SDF and Yosys parts of ``readers``, ``paths`` and ``sigma`` are not built yet.
+The SDF and Yosys parts of ``readers`` and ``paths`` are not built yet.
 
 Sign-off
 --------

@@ -164,6 +164,11 @@ Findings of the third round
      - failing case
      - fix
      - covered by
+   * - R20
+     - high
+     - The reduced net played back at its sinks: ``inv_2`` into ``met2_2000_fo3`` at 1.8 V, rising sink, 997.5 ps against 938.4 ps on the full net in a Monte Carlo probe (6.3 %, 59 ps against a 46.9 ps limit), because each star resistor matched the Elmore delay alone. Sizing each star branch from two moments still left 15 of 1152 sink figures past 5 % on the 2 mm nets at 1.8 V, because the star reaches each pin through 4.7 to 6.6 times the real path resistance and the receiver's nonlinear charge then moves the sink.
+     - The reduced file keeps the tree's skeleton: the driver, every branch point and every sink stay nodes, and each unbranched run becomes three equal sections with its capacitance spread so that its first moment is kept. Every path resistance and sink Elmore delay is exact, and the second moment's error is recorded per net. The reduced net is played back at the pin and at every sink against the full net, both driven by the cell and loaded by real receivers.
+     - ``tests/test_rcnet.py``: the skeleton of a hand-made unbalanced tree keeps every path resistance and Elmore delay, a two-section ladder's moments by hand. ``ulv-netdelay check reduced`` at every signed corner, and ``check sigma``.
    * - R21
      - high
      - A bracketed solve of the effective capacitance on a load without resistance: the wire share's lumped load puts the root exactly on the bracket's upper end, and the pins alone give a bracket of zero width, so the sign of the balance there is rounding and the solve stops.

@@ -21,6 +21,7 @@ TRUNKS = {20: 5, 200: 20, 2000: 100}
 # cells need loads between the 200 um and 2000 um nets
 SWEEP = (50, 100, 500, 1000, 1500)
 LAYERS = {"met1": ("metal1", "rmetal1"), "met2": ("metal2", "rmetal2")}
+DIRECTIONS = {"east": (1, 0), "north": (0, 1), "south": (0, -1)}
 
 
 @dataclass(frozen=True)
@@ -28,24 +29,60 @@ class Net:
     layer: str
     length: int
     fanout: int
+    # branches of a net that the fan-out-1 and fan-out-3 forms cannot draw, in sink order, as (um along the trunk,
+    # direction, length); the trunk's far pad is the last sink where no branch leaves it
+    branches: tuple = ()
+    form: str = ""
 
     @property
     def name(self):
-        return f"{self.layer}_{self.length}_fo{self.fanout}"
+        return f"{self.layer}_{self.length}_{self.form or f'fo{self.fanout}'}"
 
     @property
     def branch(self):
-        return TRUNKS[self.length] if self.fanout > 1 else 0
+        return TRUNKS[self.length] if self.fanout > 1 and not self.branches else 0
 
     @property
     def ports(self):
         return ("DRV",) + tuple(f"SNK{index}" for index in range(1, self.fanout + 1))
 
+    def tree(self):
+        """Every branch in sink order, the fan-out-3 fork at the far pad included."""
+        if self.branches or self.fanout == 1:
+            return self.branches
+        # fork at the trunk's far pad: one branch straight on, one each side
+        return tuple((self.length, direction, self.branch) for direction in ("east", "north", "south"))
+
+    def stops(self):
+        """The places along the trunk where a pad is drawn, the far pad included, in um."""
+        return sorted({at for at, _, _ in self.tree() if 0 < at < self.length} | {self.length})
+
+    def runs(self):
+        """The length of every run of segments: the trunk from pad to pad, then each branch."""
+        stops = self.stops()
+        return [end - start for start, end in zip([0] + stops, stops)] + [length for _, _, length in self.tree()]
+
+
+# nets of other shapes: two sinks at the far pad; a branch point part-way along the trunk, unequal branches and five
+# sinks; a short stub to a sink at the driver pad, with the trunk going on to the other sink
+OTHERS = (
+    Net("met2", 300, 2, ((300, "east", 30), (300, "north", 30))),
+    Net("met1", 500, 5, ((200, "north", 80), (200, "south", 40), (500, "east", 20), (500, "north", 60),
+                         (500, "south", 100))),
+    Net("met1", 400, 2, ((0, "north", 5),), "near"),
+)
+
 
 def nets():
     drawn = [Net(layer, length, fanout) for layer in LAYERS for length in TRUNKS for fanout in (1, 3)]
     drawn += [Net(layer, length, 1) for layer in LAYERS for length in SWEEP]
+    drawn += OTHERS
     return {net.name: net for net in drawn}
+
+
+def sweep_trunks():
+    """The names of the fan-out-1 trunks that are drawn for the length sweep alone."""
+    return {Net(layer, length, 1).name for layer in LAYERS for length in SWEEP}
 
 
 def split(length):
@@ -88,17 +125,20 @@ def layout(net, plain=False):
     rectangles = {metal: [], resistor: []}
     driver = (0, 0, PAD, WIDTH)
     rectangles[metal].append(driver)
-    end = run((PAD, 0), (1, 0), net.length, metal, resistor, plain, rectangles)
+    pads = {0: driver}
+    start = 0
+    for stop in net.stops():
+        pads[stop] = run((pads[start][2], 0), (1, 0), stop - start, metal, resistor, plain, rectangles)
+        start = stop
 
+    # a branch leaves its pad from the edge that faces its direction
     pins = [("DRV", driver)]
-    if net.fanout == 1:
-        pins.append(("SNK1", end))
-    else:
-        # fork at the trunk's far pad: one branch straight on, one each side
-        x1, y1, x2, y2 = end
-        pins.append(("SNK1", run((x2, y1), (1, 0), net.branch, metal, resistor, plain, rectangles)))
-        pins.append(("SNK2", run((x1, y2), (0, 1), net.branch, metal, resistor, plain, rectangles)))
-        pins.append(("SNK3", run((x1, y1), (0, -1), net.branch, metal, resistor, plain, rectangles)))
+    for at, direction, length in net.tree():
+        x1, y1, x2, y2 = pads[at]
+        begin = {"east": (x2, y1), "north": (x1, y2), "south": (x1, y1)}[direction]
+        pins.append((f"SNK{len(pins)}", run(begin, DIRECTIONS[direction], length, metal, resistor, plain, rectangles)))
+    if len(pins) <= net.fanout:
+        pins.append((f"SNK{len(pins)}", pads[net.length]))
     if plain:
         pins = pins[:1]
 

@@ -113,7 +113,7 @@ def test_drivingpoint_defaults_to_signed_corners(stand_ins, monkeypatch):
 
     judged = []
 
-    def run(corners):
+    def run(corners, nets=None):
         judged.append(corners)
         return True, "drivingpoint: PASS"
 
@@ -153,3 +153,22 @@ def test_steps_refuse_an_unknown_corner(monkeypatch):
     for step in (characterise.write_corner_library, characterise.characterise_corner):
         with pytest.raises(ValueError, match="unknown corner"):
             step("../../victimdir")
+
+
+def test_steps_take_a_set_of_ones_own(stand_ins, monkeypatch, tmp_path, capsys):
+    from ulv_netdelay.checks import drivingpoint, playback, stages
+
+    mine = tmp_path / "mine"
+    mine.mkdir()
+    taken = []
+    monkeypatch.setattr(drivingpoint, "run", lambda corners, nets=None: taken.append(nets) or (True, "PASS"))
+    monkeypatch.setattr(playback, "run", lambda corners, nets=None: taken.append(nets) or (True, "PASS"))
+    monkeypatch.setattr(stages, "run", lambda corners, calculator, nets=None: taken.append(nets) or (True, "PASS"))
+    monkeypatch.setattr(cli, "build_drivers", lambda corner_name, nets=None: taken.append(nets) or (
+        tmp_path / "drivers.json", {"arcs": {}, "left_out": {}, "split": {}, "listed_but_passing": []}))
+    monkeypatch.setattr(cli, "build_wireshare", lambda names, sample, nets=None: taken.append(nets) or [])
+    monkeypatch.setattr(cli, "resistive_figure", lambda summaries, path: pytest.fail("the drawn sweep's figure"))
+    for step in (["check", "drivingpoint"], ["check", "playback"], ["check", "stages"],
+                 ["drivers", "--corner", "tt_025C_1v80"], ["wireshare"]):
+        assert cli.main([*step, "--nets", str(mine)]) == 0
+    assert [(netset.folder, netset.own) for netset in taken] == [(mine, True)] * 5

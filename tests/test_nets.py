@@ -6,12 +6,20 @@ import pytest
 
 from ulv_netdelay import netlayout
 from ulv_netdelay.extract import SIZE_LIMIT, ExtractionError
+from ulv_netdelay.rcnet import read_net
 from ulv_netdelay.runner import SimulationError
 
 NETS = Path(__file__).resolve().parent / "cases" / "nets"
 NAMES = netlayout.net_names()
 LONG = "met2_2000_fo1"
 TEMP = 25
+# the nets of other shapes: sinks, and the whole length of wire in um
+OTHERS = {"met2_300_fo2": (2, 300 + 2 * 30), "met1_500_fo5": (5, 500 + 80 + 40 + 20 + 60 + 100),
+          "met1_400_near": (2, 400 + 5)}
+
+
+def sinks_of(name):
+    return OTHERS[name][0] if name in OTHERS else 3 if name.endswith("fo3") else 1
 
 
 def ports_of_layout(path):
@@ -33,12 +41,12 @@ def fresh(tmp_path_factory):
     return folder
 
 
-def test_twelve_nets_and_the_sweep():
+def test_fifteen_nets_and_the_sweep():
     from ulv_netdelay import nets
 
-    assert len(NAMES) == 22
+    assert len(NAMES) == 25
     checked = [path.stem for path in nets.net_paths(NETS)]
-    assert len(checked) == 12 and {"met1_20_fo1", "met2_2000_fo3"} <= set(checked)
+    assert len(checked) == 15 and {"met1_20_fo1", "met2_2000_fo3", *OTHERS} <= set(checked)
     assert "met2_500_fo1" not in checked
     sweep = nets.sweep_paths("met2", NETS)
     assert [length for length, _ in sweep] == [20, 50, 100, 200, 500, 1000, 1500, 2000]
@@ -57,7 +65,7 @@ def test_net_files(name):
     layout, netlist = NETS / f"{name}.mag", NETS / f"{name}.spice"
     assert layout.is_file() and netlist.is_file()
     assert layout.stat().st_size < SIZE_LIMIT and netlist.stat().st_size < SIZE_LIMIT
-    ports = ("DRV", "SNK1", "SNK2", "SNK3") if name.endswith("fo3") else ("DRV", "SNK1")
+    ports = ("DRV",) + tuple(f"SNK{index}" for index in range(1, sinks_of(name) + 1))
     assert ports_of_layout(layout) == ports
     assert ports_of_netlist(netlist) == ports
     assert netlist.read_text().startswith(netlayout.HEADER)
@@ -83,7 +91,24 @@ def test_segments_are_t_sections(name):
         total += 2 * length
     trunk = int(name.split("_")[1])
     branches = 3 * {20: 5, 200: 20, 2000: 100}[trunk] if name.endswith("fo3") else 0
-    assert total == pytest.approx(trunk + branches)
+    assert total == pytest.approx(OTHERS[name][1] if name in OTHERS else trunk + branches)
+
+
+@pytest.mark.parametrize("name", OTHERS)
+def test_nets_of_other_shapes_read_with_their_sinks(name):
+    path = NETS / f"{name}.spice"
+    net = read_net(path, {instance: 10.0 for instance, _, _ in netlayout.resistors(path)})
+    assert net.sinks == [f"SNK{index}" for index in range(1, OTHERS[name][0] + 1)]
+    elmore = net.loaded(4e-15).elmore()
+    # driver, sinks and branch points stay, with two inner nodes a run
+    skeleton = {"met2_300_fo2": 1 + 2 + 1 + 3 * 2, "met1_500_fo5": 1 + 5 + 2 + 7 * 2, "met1_400_near": 1 + 2 + 2 * 2}
+    assert len(net.skeleton().nodes) == skeleton[name]
+    if name == "met1_400_near":
+        assert elmore["SNK1"] < elmore["SNK2"] / 50
+    if name == "met1_500_fo5":
+        # the sinks of the branch point part-way along the trunk come first, on branches of unequal length
+        assert max(elmore["SNK1"], elmore["SNK2"]) < min(elmore[sink] for sink in ("SNK3", "SNK4", "SNK5"))
+        assert elmore["SNK1"] != pytest.approx(elmore["SNK2"], rel=1e-3, abs=0)
 
 
 def test_layouts_drawn_again_are_identical(fresh):

@@ -9,6 +9,7 @@ from ulv_netdelay.checks import playback
 from ulv_netdelay.checks import CheckError
 from ulv_netdelay.corners import LeftOut
 from ulv_netdelay.liberty import write_library
+from ulv_netdelay.nets import own_set
 
 NETS = Path(__file__).resolve().parent / "cases" / "nets"
 INDEX = [14.4e-12, 31e-12, 68e-12, 147e-12, 319e-12, 692e-12, 1.5e-9]
@@ -109,12 +110,26 @@ def test_cell_with_no_net_in_range_fails(corner_files, tmp_path):
     assert {point.arc.cell for point in points} == {"inv_2", "buf_8"}
 
 
+def test_set_of_ones_own_takes_every_net_and_keeps_its_files_apart(corner_files, build_folder, tmp_path):
+    folder = copies(tmp_path / "mine", ["met1_200_fo3", "met2_2000_fo1"])
+    with pytest.raises(CheckError, match=r"ebufn_4: no net in \S+mine has a load .* add a lighter net to \S+mine$"):
+        playback.playback_set(CORNER, own_set(folder), LeftOut({}, {}, {}, {}))
+    assert (build_folder / "netsets" / "mine" / "nets" / CORNER / "met2_2000_fo1.spice").is_file()
+
+    # a sweep trunk of one's own is a stage net, which the drivers are played into whenever it is in range
+    copies(folder, ["met1_20_fo1", "met2_50_fo1", "met2_100_fo1"])
+    points, _, _ = playback.playback_set(CORNER, own_set(folder), LeftOut({}, {}, {}, {}))
+    assert "met2_50_fo1" in {point.net for point in points if point.arc.cell == "inv_2"}
+    points, _, _ = playback.playback_set(CORNER, folder, LeftOut({}, {}, {}, {}))
+    assert "met2_50_fo1" not in {point.net for point in points if point.arc.cell == "inv_2"}
+
+
 def test_empty_or_garbled_net_folder_fails(corner_files, tmp_path):
     with pytest.raises(CheckError, match="no net netlist"):
         playback.playback_set(CORNER, tmp_path, LeftOut({}, {}, {}, {}))
     folder = copies(tmp_path / "nets", ["met1_20_fo1"])
     (folder / "met1_200_fo1.spice").write_text("* not a net\n")
-    with pytest.raises(CheckError, match="met1_200_fo1.spice: no res_generic instance"):
+    with pytest.raises(CheckError, match="met1_200_fo1.spice: no subcircuit"):
         playback.playback_set(CORNER, folder, LeftOut({}, {}, {}, {}))
 
 

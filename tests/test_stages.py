@@ -1,3 +1,4 @@
+import json
 import math
 import re
 import shutil
@@ -91,6 +92,86 @@ def test_missing_spef_record_fails(tmp_path):
         stages.spef_table([files_for(tmp_path)], ["met1_20_fo1"], ("detailed",))
 
 
+def test_missing_reduced_file_without_a_recorded_miss_fails(tmp_path):
+    listed = [files_for(tmp_path, driver) for driver in ("inv_2", "buf_8")]
+    for path in (listed[0].spef, listed[0].verilog):
+        path.write_text("")
+    with pytest.raises(CheckError, match="no SPEF file for met1_20_fo1 inv_2 reduced, met1_20_fo1 buf_8 reduced"):
+        stages.spef_table(listed, ["met1_20_fo1"], ("detailed", "reduced"), {"met2_20_fo1": "a miss"})
+    table, unwritten = stages.spef_table(listed, ["met1_20_fo1"], ("detailed", "reduced"), {"met1_20_fo1": "a miss"})
+    assert list(table) == [("met1_20_fo1", "inv_2", "detailed"), ("met1_20_fo1", "buf_8", "detailed")]
+    assert unwritten == {("met1_20_fo1", driver, "reduced"): "a miss" for driver in ("inv_2", "buf_8")}
+
+
+@pytest.fixture
+def stood_in(tmp_path, monkeypatch):
+    """trunk3 with its detailed files for both drivers, OpenSTA and ngspice stood in: every arrival and every direct
+    delay is 100 ps. Returns the net folder, the SPEF records, the forms that OpenSTA timed and the summary path."""
+    monkeypatch.setenv("ULV_BUILD", str(tmp_path / "build"))
+    nets = tmp_path / "nets"
+    nets.mkdir()
+    shutil.copy(CASES / "rc" / "trunk3.spice", nets)
+    net = read_net(nets / "trunk3.spice")
+    listed = []
+    for driver in stages.DRIVERS:
+        folder = tmp_path / "spef" / driver
+        write_spef(net, folder / "trunk3.spef", net.name, kit.cell_name(driver))
+        write_verilog(net, folder / "trunk3.v", net.name, kit.cell_name(driver))
+        listed.append(SpefFile("trunk3", driver, "detailed", folder / "trunk3.spef", folder / "trunk3.v"))
+    timed = []
+
+    def arrivals(library, record, calculator, slews, sinks):
+        timed.append(record.form)
+        return {(label, sink): {"rise": 100e-12, "fall": 100e-12} for label in slews for sink in sinks}
+
+    def direct(jobs):
+        return [{f"{stage.name}__{sink}": (100e-12, 50e-12) for stage in job["stages"] for sink in stage.probes}
+                for job in jobs]
+
+    monkeypatch.setattr(stages, "sta_arrivals", arrivals)
+    monkeypatch.setattr(stages, "run_stages", direct)
+    monkeypatch.setattr(stages.shutil, "which", lambda name: f"/usr/bin/{name}")
+    monkeypatch.setattr(stages, "library_path", lambda corner_name: tmp_path / "lib.lib")
+    monkeypatch.setattr(stages, "slew_points", lambda corner_name: {"fo1": 14.4e-12})
+    monkeypatch.setattr(stages, "resistor_values", lambda path, temp: {})
+    monkeypatch.setattr(stages, "pin_capacitance", lambda corner_name, cell: {"capacitance": 4e-15})
+    monkeypatch.setattr(stages, "table_times", lambda *arguments: (30e-12, 40e-12))
+    summary = tmp_path / "build" / "nets" / f"reduced_{CORNER}.json"
+    summary.parent.mkdir(parents=True)
+    return nets, listed, timed, summary
+
+
+def test_net_without_a_reduced_file_is_timed_detailed_and_listed(stood_in):
+    nets, listed, timed, summary = stood_in
+    reason = "trunk3: the skeleton's run DRV to fork cannot hold its capacitance"
+    summary.write_text(json.dumps({"misses": {"trunk3": {"part": "run DRV to fork", "reason": reason}}}))
+
+    passed, text = stages.run([CORNER], nets=nets, files=lambda _: listed, left=SimpleNamespace(spef={}))
+    assert timed == ["detailed", "detailed"]
+    lines = text.splitlines()
+    for driver in stages.DRIVERS:
+        assert f"{CORNER} {driver} reduced trunk3: MISS, no reduced file was written ({reason})" in lines
+    assert not passed
+    assert lines[-1] == "stages: FAIL, 0 of 12 sinks past 10 % with dmp_ceff_elmore, 2 reduced files not written"
+
+    summary.write_text(json.dumps({"misses": {"trunk3": "no reason"}}))
+    with pytest.raises(CheckError, match=f"reduced_{CORNER}.json: misses not understood"):
+        stages.run([CORNER], nets=nets, files=lambda _: listed, left=SimpleNamespace(spef={}))
+
+
+def test_net_file_that_reduce_refused_is_listed_and_not_read(stood_in):
+    nets, listed, timed, summary = stood_in
+    (nets / "bad.spice").write_text("not a net\n")
+    reason = f"{nets / 'bad.spice'} line 1: subcircuit bad has no DRV port; name the driver's port DRV"
+    summary.write_text(json.dumps({"misses": {}, "refused": {"bad.spice": reason}}))
+
+    passed, text = stages.run([CORNER], nets=nets, files=lambda _: listed, forms=("detailed",),
+                              left=SimpleNamespace(spef={}))
+    assert timed == ["detailed", "detailed"]
+    assert f"bad: MISS, its file was refused by reduce ({reason})" in text.splitlines()
+    assert not passed and text.endswith("0 of 12 sinks past 10 % with dmp_ceff_elmore, 1 net file refused")
+
+
 def test_missing_or_garbled_index_fails(tmp_path, monkeypatch):
     monkeypatch.setenv("ULV_BUILD", str(tmp_path))
     with pytest.raises(CheckError, match="summary missing"):
@@ -117,7 +198,7 @@ def test_cli_judges_the_signed_corners_and_fails_when_the_check_cannot_run(monke
     monkeypatch.setattr(corners, "signed_corners", lambda: [CORNER, "tt_025C_0v49"])
     judged = []
 
-    def run(corners, calculator):
+    def run(corners, calculator, nets=None):
         judged.append((corners, calculator))
         return False, "stages: FAIL, 1 of 8 sinks past 10 %"
 
@@ -125,7 +206,7 @@ def test_cli_judges_the_signed_corners_and_fails_when_the_check_cannot_run(monke
     assert cli.main(["check", "stages"]) == 1
     assert judged == [([CORNER, "tt_025C_0v49"], "dmp_ceff_elmore")]
 
-    def broken(corners, calculator):
+    def broken(corners, calculator, nets=None):
         raise CheckError("library missing: lib.lib")
 
     monkeypatch.setattr(stages, "run", broken)
@@ -137,10 +218,10 @@ def test_check_all_runs_stages(monkeypatch, capsys):
     from ulv_netdelay import cli
 
     for name in ("cmd_kitarcs", "cmd_readers", "cmd_drivingpoint", "cmd_capacitance", "cmd_disable",
-                 "cmd_playback", "cmd_sigma"):
+                 "cmd_playback", "cmd_reduced", "cmd_sigma"):
         monkeypatch.setattr(cli, name, lambda arguments: None)
     monkeypatch.setattr(corners, "signed_corners", lambda: [CORNER])
-    monkeypatch.setattr(stages, "run", lambda corners, calculator: (False, "stages: FAIL"))
+    monkeypatch.setattr(stages, "run", lambda corners, calculator, nets=None: (False, "stages: FAIL"))
     assert cli.main(["check", "all"]) == 1
     assert capsys.readouterr().out.splitlines()[-1] == "own checks: FAIL stages"
 

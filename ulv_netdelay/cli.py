@@ -11,7 +11,7 @@ from pathlib import Path
 from . import characterise as ch
 from . import corners, kit
 from .bench import bench
-from .checks import capacitance, disable, drivingpoint, kitarcs, playback, readers, sigma, stages
+from .checks import capacitance, disable, drivingpoint, kitarcs, playback, readers, reduced, sigma, stages
 from .devices import derive_supplies
 from .driver import build_drivers
 from .extract import extract_cells
@@ -19,7 +19,7 @@ from .liberty import library_name
 from .montecarlo import build_montecarlo
 from .montecarlo import result_path as montecarlo_result
 from .montecarlo import format_summary as montecarlo_summary
-from .nets import build_nets, reduce_nets, spef_files
+from .nets import build_nets, own_set, reduce_nets, spef_files, spef_folder, summary_path
 from .report import closest_items, write_montecarlo, write_nets, write_supplies, write_wireshare
 from .runner import build_dir, start_pool, stop_pool
 from .study import format_summary as study_summary
@@ -33,6 +33,18 @@ def corner_argument(text):
         return corners.check_corner(text)
     except (OSError, ValueError) as error:
         raise argparse.ArgumentTypeError(str(error)) from None
+
+
+def nets_argument(text):
+    try:
+        return own_set(text)
+    except (OSError, ValueError) as error:
+        raise argparse.ArgumentTypeError(str(error)) from None
+
+
+def chosen_nets(arguments):
+    """The net set given with --nets, or None for the drawn nets."""
+    return getattr(arguments, "nets", None)
 
 
 def shown(path):
@@ -169,7 +181,7 @@ def cmd_kitarcs(arguments):
 
 def cmd_drivingpoint(arguments):
     names = arguments.corner or corners.signed_corners()
-    passed, text = drivingpoint.run(names)
+    passed, text = drivingpoint.run(names, nets=chosen_nets(arguments))
     print(text)
     if not passed:
         raise SystemExit(1)
@@ -200,7 +212,7 @@ def cmd_disable(arguments):
 
 
 def cmd_playback(arguments):
-    passed, text = playback.run(arguments.corner or corners.signed_corners())
+    passed, text = playback.run(arguments.corner or corners.signed_corners(), nets=chosen_nets(arguments))
     print(text)
     if not passed:
         raise SystemExit(1)
@@ -209,7 +221,7 @@ def cmd_playback(arguments):
 def cmd_drivers(arguments):
     written = []
     for corner_name in arguments.corner or corners.signed_corners():
-        path, summary = build_drivers(corner_name)
+        path, summary = build_drivers(corner_name, chosen_nets(arguments))
         arcs = summary["arcs"]
         print(f"{corner_name}: {len(arcs)} arcs played back, {len(summary['left_out'])} left out, {shown(path)}")
         for arc, entry in summary["left_out"].items():
@@ -225,12 +237,14 @@ def cmd_drivers(arguments):
 
 def cmd_wireshare(arguments):
     names = arguments.corner or corners.signed_corners()
-    results = build_wireshare(names, sample=arguments.sample)
+    netset = chosen_nets(arguments)
+    results = build_wireshare(names, sample=arguments.sample, nets=netset)
     written = []
     for path, summary in results:
         print(wireshare_summary(summary))
         written.append(path)
-    if not arguments.sample:
+    # the figure and the document show the drawn sweep, which a set of one's own does not have
+    if not arguments.sample and netset is None:
         summaries = [summary for _, summary in results]
         written.append(resistive_figure(summaries, build_dir() / "report" / "resistive_share.png"))
         written.append(resistive_figure(summaries, Path("doc") / "resistive_share.png"))
@@ -259,7 +273,12 @@ def cmd_sigma(arguments):
 
 def cmd_stages(arguments):
     calculator = arguments.calculator or stages.CALCULATOR
-    verdict("stages", lambda: stages.run(arguments.corner or corners.signed_corners(), calculator))
+    verdict("stages", lambda: stages.run(arguments.corner or corners.signed_corners(), calculator,
+                                         nets=chosen_nets(arguments)))
+
+
+def cmd_reduced(arguments):
+    verdict("reduced", lambda: reduced.run(arguments.corner or corners.signed_corners()))
 
 
 def cmd_readers(arguments):
@@ -275,6 +294,7 @@ def cmd_all_checks(arguments):
                                  ("disable", cmd_disable, dict(corner=None)),
                                  ("playback", cmd_playback, dict(corner=None)),
                                  ("stages", cmd_stages, dict(corner=None, calculator=None)),
+                                 ("reduced", cmd_reduced, dict(corner=None)),
                                  ("sigma", cmd_sigma, {})):
         try:
             handler(argparse.Namespace(**extra))
@@ -296,10 +316,11 @@ def cmd_nets(arguments):
 
 
 def cmd_reduce(arguments):
-    summaries = reduce_nets()
-    written = []
+    netset = chosen_nets(arguments)
+    summaries = reduce_nets(netset)
+    written, refused = [], {}
     for corner_name, summary in summaries.items():
-        written.append(build_dir() / "nets" / f"reduced_{corner_name}.json")
+        written.append(summary_path(corner_name, netset))
         if corner_name == kit.NOMINAL_CORNER:
             for name, net in summary["nets"].items():
                 near, resistance, far = net["pi_wire"]
@@ -307,8 +328,16 @@ def cmd_reduce(arguments):
                       f"pi {near * 1e15:.2f} fF / {resistance:.1f} ohm / {far * 1e15:.2f} fF")
         for name, miss in summary["misses"].items():
             print(f"{corner_name}: no reduced file for {name}: {miss['reason']}")
-        for record in spef_files(corner_name):
+        for record in spef_files(corner_name, netset):
             written += [record.spef, record.verilog]
+        refused.update(summary.get("refused", {}))
+    if refused:
+        count = len(refused) + len(next(iter(summaries.values()))["nets"])
+        print(f"ulv-netdelay reduce: {len(refused)} of {count} net files refused and left out of "
+              f"{shown(spef_folder(netset))}; mend them and run reduce again:", file=sys.stderr)
+        for reason in refused.values():
+            print(f"  {reason}", file=sys.stderr)
+        raise SystemExit(1)
     return written
 
 
@@ -367,6 +396,12 @@ def cmd_run(arguments):
     print(run_summary(written, left))
 
 
+def add_nets(parser):
+    parser.add_argument("--nets", type=nets_argument, metavar="DIR",
+                        help="a folder of one's own extracted nets, one subcircuit a file with ports DRV and SNK1 to "
+                             "SNKn, every one a stage net; outputs go to build/netsets/NAME of DIR")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="ulv-netdelay")
     steps = parser.add_subparsers(dest="step", required=True)
@@ -387,15 +422,18 @@ def main(argv=None):
     nets = steps.add_parser("nets", help="draw and extract the test nets into build/nets")
     nets.set_defaults(handler=cmd_nets)
     reduce = steps.add_parser("reduce", help="pi, Elmore and D2M of each net, and its SPEF files")
+    add_nets(reduce)
     reduce.set_defaults(handler=cmd_reduce)
 
     drivers = steps.add_parser("drivers", help="fit and play back every driver model at the signed corners")
     drivers.add_argument("--corner", action="append", type=corner_argument)
+    add_nets(drivers)
     drivers.set_defaults(handler=cmd_drivers)
 
     wire = steps.add_parser("wireshare", help="wire and resistive share of every stage at the signed corners")
     wire.add_argument("--corner", action="append", type=corner_argument)
     wire.add_argument("--sample", action="store_true", help="only the fixed sample that CI runs")
+    add_nets(wire)
     wire.set_defaults(handler=cmd_wireshare)
 
     spread = steps.add_parser("montecarlo", help="mismatch Monte Carlo of every stage at the signed corners")
@@ -445,11 +483,13 @@ def main(argv=None):
     kitarcs.set_defaults(handler=cmd_kitarcs)
     driving = checks.add_parser("drivingpoint", help="transistor driver into the pi against the full net")
     driving.add_argument("--corner", action="append", type=corner_argument)
+    add_nets(driving)
     driving.set_defaults(handler=cmd_drivingpoint)
     readers = checks.add_parser("readers", help="OpenSTA reads every SPEF file written")
     readers.set_defaults(handler=cmd_readers)
     played = checks.add_parser("playback", help="driver models against direct runs on the fixed set")
     played.add_argument("--corner", action="append", type=corner_argument)
+    add_nets(played)
     played.set_defaults(handler=cmd_playback)
     capacitance = checks.add_parser("capacitance", help="library pin capacitance against real receivers")
     capacitance.add_argument("--corner", action="append", type=corner_argument)
@@ -461,11 +501,15 @@ def main(argv=None):
     stage_check.add_argument("--corner", action="append", type=corner_argument)
     stage_check.add_argument("--calculator", choices=["dmp_ceff_elmore", "arnoldi", "dmp_ceff_two_pole"],
                              help="report another delay calculator against the same runs, without judging it")
+    add_nets(stage_check)
     stage_check.set_defaults(handler=cmd_stages)
+    reduced_check = checks.add_parser("reduced", help="each reduced net against its full net, at the pin and the sinks")
+    reduced_check.add_argument("--corner", action="append", type=corner_argument)
+    reduced_check.set_defaults(handler=cmd_reduced)
     sigma_check = checks.add_parser("sigma", help="the reduction's Monte Carlo sigma against the full net's")
     sigma_check.set_defaults(handler=cmd_sigma)
     every = checks.add_parser("all", help="kitarcs, readers, drivingpoint, capacitance, disable, playback, "
-                                          "stages and sigma")
+                                          "stages, reduced and sigma")
     every.set_defaults(handler=cmd_all_checks)
 
     run = steps.add_parser("run", help="every step with the default configuration")

@@ -21,9 +21,9 @@ from .deck import Point as RampPoint
 from .deck import netlist_path, rail_levels, ramp_times, release_unit
 from .liberty import library_path, pin_capacitance, read_max_capacitance
 from .netlayout import resistor_values
-from .nets import NETS, RECEIVER, full_subcircuit, load_paths, port_nodes
+from .nets import RECEIVER, full_subcircuit, load_paths, net_set, port_nodes, subcircuit_folder
 from .rcnet import read_net
-from .runner import build_dir, fill, simulate_many
+from .runner import fill, simulate_many
 from .stage import Stage, cell_line, deck_groups, run_stages
 from .table import lookup
 
@@ -294,15 +294,16 @@ def misses(model, direct):
     return abs(model - direct) > max(LIMIT_PCT / 100 * abs(direct), LIMIT_S)
 
 
-def _nets(corner_name, names, folder):
+def _nets(corner_name, names, nets=None):
+    netset = net_set(nets)
     temp = corner(corner_name).temp
     found = {}
     for name in names:
-        path = Path(folder) / f"{name}.spice"
+        path = netset.folder / f"{name}.spice"
         if not path.is_file():
             raise DriverError(f"net netlist missing: {path}")
         values = resistor_values(path, temp)
-        found[name] = (read_net(path, values), full_subcircuit(path, values, build_dir() / "nets" / corner_name))
+        found[name] = (read_net(path, values), full_subcircuit(path, values, subcircuit_folder(corner_name, netset)))
     return found
 
 
@@ -335,7 +336,7 @@ def playback(corner_name, points, nets_folder=None, split=False):
     unit = release_unit(index["max_transition"], index["slews"][0], conv)
     library = library_path(corner_name)
     capacitance = pin_capacitance(corner_name, RECEIVER)
-    nets = _nets(corner_name, sorted({point.net for point in points}), nets_folder or NETS)
+    nets = _nets(corner_name, sorted({point.net for point in points}), nets_folder)
     tables = {}
 
     # fits
@@ -521,7 +522,7 @@ def sweep_points(corner_name, nets=None):
     trunks included."""
     library = library_path(corner_name)
     try:
-        names = [path.stem for path in load_paths(nets or NETS)]
+        names = [path.stem for path in load_paths(nets)]
     except FileNotFoundError as error:
         raise DriverError(str(error)) from None
     text = library.read_text()
@@ -534,10 +535,15 @@ def sweep_points(corner_name, nets=None):
     return points
 
 
+def result_path(corner_name, nets=None):
+    """build/drivers/CORNER.json, in the set's own build folder."""
+    return net_set(nets).build / "drivers" / f"{corner_name}.json"
+
+
 def build_drivers(corner_name, nets=None):
     """The full playback sweep of a corner: every driver fitted and played back, written to
-    build/drivers/CORNER.json without the arcs that signoff/pending leaves out. An arc that misses anywhere
-    and is not left out stops the step, naming its worst point and the row that would leave it out."""
+    build/drivers/CORNER.json (result_path) without the arcs that signoff/pending leaves out. An arc that misses
+    anywhere and is not left out stops the step, naming its worst point and the row that would leave it out."""
     listed = {arc: reason for (name, arc), reason in left_out().drivers.items() if name == corner_name}
     points, outside = within_range(corner_name, sweep_points(corner_name, nets), nets)
     records = playback(corner_name, points, nets)
@@ -546,9 +552,6 @@ def build_drivers(corner_name, nets=None):
         by_arc.setdefault(record["arc"], []).append(record)
     unlisted = {arc: worst(group) for arc, group in by_arc.items()
                 if arc not in listed and not all(record["pass"] for record in group)}
-    if unlisted:
-        raise DriverError("arcs miss 5 % or 2 ps in playback and are not left out:\n" + "\n".join(
-            f"  {pending_key(corner_name, arc)}   worst {describe(record)}" for arc, record in unlisted.items()))
     kept = {arc: group for arc, group in by_arc.items() if arc not in listed}
     parts = split_worst(corner_name, by_arc, points, nets)
     summary = {"corner": corner_name, "held_out_slews": held_out_slews(index_slews(corner_name)),
@@ -559,11 +562,15 @@ def build_drivers(corner_name, nets=None):
                "listed_but_passing": sorted(arc for arc in listed if arc in by_arc
                                             and all(record["pass"] for record in by_arc[arc])),
                "arcs": {arc: {"worst": describe(worst(group)), "records": group} for arc, group in kept.items()}}
-    path = build_dir() / "drivers" / f"{corner_name}.json"
+    path = result_path(corner_name, nets)
     path.parent.mkdir(parents=True, exist_ok=True)
     temporary = path.with_suffix(".part")
     temporary.write_text(json.dumps(summary, indent=1))
     temporary.replace(path)
+    # the summary is written first, so a corner that stops here still shows every arc's figures and parts
+    if unlisted:
+        raise DriverError(f"arcs miss 5 % or 2 ps in playback and are not left out ({path}):\n" + "\n".join(
+            f"  {pending_key(corner_name, arc)}   worst {describe(record)}" for arc, record in unlisted.items()))
     return path, summary
 
 
@@ -595,7 +602,7 @@ def net_loads(corner_name, names, nets=None):
     capacitance = pin_capacitance(corner_name, RECEIVER)
     pin = max(capacitance["rise"], capacitance["fall"])
     return {name: net.loaded(pin).total_capacitance
-            for name, (net, _) in _nets(corner_name, names, nets or NETS).items()}
+            for name, (net, _) in _nets(corner_name, names, nets).items()}
 
 
 def within_range(corner_name, points, nets=None):

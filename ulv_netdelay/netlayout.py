@@ -48,9 +48,7 @@ def expected(name):
     net = nets.nets()[base]
     if name != base:
         return ("DRV",), 0
-    segments = len(nets.split(net.length))
-    if net.fanout > 1:
-        segments += net.fanout * len(nets.split(net.branch))
+    segments = sum(len(nets.split(length)) for length in net.runs())
     return net.ports, 2 * segments
 
 
@@ -156,10 +154,11 @@ def kit_resistor_model(model, section="tt"):
 
 
 def resistor_values(netlist_path, temp, section="tt"):
-    """Ohms of every res_generic instance at the temperature, from the kit's model in one operating point."""
+    """Ohms of every res_generic instance at the temperature, from the kit's model in one operating point. A net
+    of plain resistors, which carry their own values, has none."""
     found = resistor_lines(netlist_path)
     if not found:
-        raise ExtractionError(f"{netlist_path}: no res_generic instance")
+        return {}
     for number, name, _, parameters in found:
         _check_size(netlist_path, number, name, parameters)
     models = sorted({model for _, _, model, _ in found})

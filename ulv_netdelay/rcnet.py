@@ -335,6 +335,8 @@ def read_net(path, resistor_values=None, cap_scale=1.0):
     ports = None
     ended = False
     resistors, capacitors, origins, used = [], [], [], set()
+    # the line that first names each node, for an island
+    first = {}
 
     def fail(number, message):
         raise NetError(f"{path} line {number}: {message}")
@@ -353,7 +355,7 @@ def read_net(path, resistor_values=None, cap_scale=1.0):
                 fail(number, "a second subcircuit")
             if len(words) < 3:
                 fail(number, "subcircuit without ports")
-            name, ports = words[1], words[2:]
+            name, ports, header = words[1], words[2:], number
             continue
         if keyword == ".ends":
             ended = True
@@ -389,6 +391,7 @@ def read_net(path, resistor_values=None, cap_scale=1.0):
             if len(signal) != 1:
                 fail(number, f"capacitor must join one signal node and ground: {line}")
             capacitors.append((signal[0], farads))
+            first.setdefault(signal[0], number)
             continue
         else:
             fail(number, f"unknown element: {line}")
@@ -398,6 +401,8 @@ def read_net(path, resistor_values=None, cap_scale=1.0):
             fail(number, f"resistor to ground or to itself: {line}")
         resistors.append((nodes[0], nodes[1], ohms))
         origins.append((number, words[0]))
+        for node in nodes:
+            first.setdefault(node, number)
 
     if name is None:
         raise NetError(f"{path}: no subcircuit")
@@ -408,13 +413,25 @@ def read_net(path, resistor_values=None, cap_scale=1.0):
         raise NetError(f"{path}: resistances given for instances not in the netlist: {', '.join(sorted(unused))}")
     signal_ports = [port for port in ports if not is_ground(port)]
     if DRIVER not in signal_ports:
-        raise NetError(f"{path}: subcircuit {name} has no {DRIVER} port")
+        fail(header, f"subcircuit {name} has no {DRIVER} port; name the driver's port {DRIVER}")
     sinks = [port for port in signal_ports if port != DRIVER]
+    if not sinks:
+        fail(header, f"subcircuit {name} has no sink port; name the sinks SNK1 to SNKn")
     expected = [f"SNK{k}" for k in range(1, len(sinks) + 1)]
-    if sorted(sinks, key=lambda port: (len(port), port)) != expected or not sinks:
-        raise NetError(f"{path}: ports {' '.join(ports)} are not {DRIVER} and SNK1 to SNK{max(len(sinks), 1)}")
+    if sorted(sinks, key=lambda port: (len(port), port)) != expected:
+        fail(header, f"ports {' '.join(ports)} are not {DRIVER} and SNK1 to SNK{len(sinks)}")
     if len(set(ports)) != len(ports):
-        raise NetError(f"{path}: a port is named twice")
+        fail(header, "a port is named twice")
     if not resistors:
-        raise NetError(f"{path}: no resistor in {name}")
+        fail(header, f"no resistor in {name}")
+
+    # an island: nodes that no resistor joins to the driver
+    nodes = list(dict.fromkeys([DRIVER] + expected + [node for a, b, _ in resistors for node in (a, b)]
+                               + [node for node, _ in capacitors]))
+    roots, _ = _join(nodes, resistors)
+    floating = [node for node in nodes if roots[node] != roots[DRIVER]]
+    if floating:
+        shown = ", ".join(floating[:6]) + (f" and {len(floating) - 6} more" if len(floating) > 6 else "")
+        fail(first.get(floating[0], header), f"no resistive path from {DRIVER} to {shown}; join them to the net "
+                                             f"through a resistor or take them out")
     return RCNet(name, path, [DRIVER] + expected, resistors, capacitors, origins)

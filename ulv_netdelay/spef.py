@@ -38,10 +38,10 @@ def _number(value):
     return f"{value:.8g}"
 
 
-def _check_name(name):
+def check_name(name):
     if not IDENTIFIER.fullmatch(name):
         raise SpefError(f"net name {name!r} is not a plain identifier")
-    if re.fullmatch(r"din|drv|dout\d|snk\d|module|input|output|wire", name):
+    if re.fullmatch(r"din|drv|dout\d+|snk\d+|module|input|output|wire", name):
         raise SpefError(f"net name {name!r} clashes with a name of the testbench netlist")
 
 
@@ -78,7 +78,7 @@ def _node_names(net, name, driver_cell):
 
 def write_verilog(net, path, name, driver_cell=DRIVER_CELL):
     """Testbench netlist: the driver cell's output is the net, and an inverter receives it at each sink."""
-    _check_name(name)
+    check_name(name)
     driver_input, driver_output = _driver_pins(driver_cell)
     outputs = [f"dout{sink[3:]}" for sink in net.sinks]
     lines = [f"module {top_module(name)} (din, {', '.join(outputs)});", "  input din;"]
@@ -91,20 +91,29 @@ def write_verilog(net, path, name, driver_cell=DRIVER_CELL):
     return write_atomic(path, "\n".join(lines) + "\n")
 
 
+def loop_error(net, name):
+    """The refusal of a net with a resistor loop, naming the line of each resistor that closes one; None for a
+    tree."""
+    loops = net.loop_resistors()
+    if not loops:
+        return None
+    place = f"{net.path} {loops[0]}" if loops[0].startswith("line") else f"{net.path}: {loops[0]}"
+    also = "".join(f", as does {where}" for where in loops[1:])
+    return SpefError(f"{place} closes a resistor loop in net {name}{also}. OpenSTA 3.1 drops the resistor that "
+                     f"closes each loop of a *D_NET and would time the net wrong without a warning, so draw the "
+                     f"net as a tree")
+
+
 def write_spef(net, path, name, driver_cell=DRIVER_CELL, allow_loops=False):
     """The net as a *D_NET with every resistor and every grounded capacitor that is not zero.
 
     The net is an extracted wire or its skeleton (RCNet.skeleton). Pin capacitance of a loaded net is left out, because
     the reader adds it from the Liberty. A net with a resistor loop is refused unless allow_loops is set.
     """
-    _check_name(name)
-    loops = [] if allow_loops else net.loop_resistors()
-    if loops:
-        place = f"{net.path} {loops[0]}" if loops[0].startswith("line") else f"{net.path}: {loops[0]}"
-        also = "".join(f", as does {where}" for where in loops[1:])
-        raise SpefError(f"{place} closes a resistor loop in net {name}{also}. OpenSTA 3.1 drops the resistor that "
-                        f"closes each loop of a *D_NET and would time the net wrong without a warning, so draw the "
-                        f"net as a tree")
+    check_name(name)
+    refusal = None if allow_loops else loop_error(net, name)
+    if refusal is not None:
+        raise refusal
     names = _node_names(net, name, driver_cell)
     lines = [f"*D_NET {name} {_number(net.wire_capacitance / CAP_UNIT)}", "", "*CONN",
              f"*I {names[net.driver]} O"]

@@ -12,9 +12,9 @@ from .deck import ramp_times
 from .driver import Arc, DriverError, Point, arc_tables, fit, library_arcs, model_deck
 from .liberty import library_path, pin_capacitance
 from .netlayout import resistor_values
-from .nets import DRIVERS, NETS, RECEIVER, full_subcircuit, net_paths, port_nodes, sweep_paths
+from .nets import DRIVERS, RECEIVER, full_subcircuit, net_paths, net_set, port_nodes, subcircuit_folder, sweep_paths
 from .rcnet import read_net
-from .runner import build_dir, simulate_many
+from .runner import simulate_many
 from .stage import EDGES, DECK_STEPS, Stage, cell_line, deck_steps, output_edge, run_stages
 
 RESISTIVE_LIMIT = 0.05
@@ -28,6 +28,8 @@ FORMS = ("full", "lumped", "pins")
 # the fixed sample that CI runs: inv_2 and buf_8, input rising, into every fan-out-1 met2 trunk at every signed corner
 SAMPLE_DRIVERS = (("inv_2", "rise"), ("buf_8", "rise"))
 SAMPLE_LAYERS = ("met2",)
+NO_SWEEP = ("the length crossings need the drawn fan-out-1 trunks of several lengths on a layer, which a set of "
+            "one's own does not hold; run wireshare without --nets for them")
 
 
 class WireShareError(RuntimeError):
@@ -65,13 +67,13 @@ def triple(tag, driver, edge, path, values, pin_cap, expected, out_slew, folder)
     return [stages[form] for form in FORMS], full, sinks, net
 
 
-def stage_plan(corner_name, pairs, paths):
+def stage_plan(corner_name, pairs, paths, nets=None):
     """Every (driver, edge) pair into every net at the corner's middle slew: the triples, grouped into decks."""
     index = index_slews(corner_name)
     slew = index[len(index) // 2]
     library = library_path(corner_name)
     pin_cap = pin_capacitance(corner_name, RECEIVER)["capacitance"]
-    folder = build_dir() / "nets" / corner_name
+    folder = subcircuit_folder(corner_name, nets)
     temp = corner(corner_name).temp
     plans = []
     for path in paths:
@@ -261,18 +263,21 @@ def sweep_crossings(records, pairs, layers, lengths_of, key="direct"):
     return found
 
 
-def result_path(corner_name, sample=False):
-    folder = build_dir() / "wireshare" / ("sample" if sample else "")
+def result_path(corner_name, sample=False, nets=None):
+    folder = net_set(nets).build / "wireshare" / ("sample" if sample else "")
     return folder / f"{corner_name}.json"
 
 
-def run_corner(corner_name, pairs, layers, every_net, nets=NETS):
+def run_corner(corner_name, pairs, layers, every_net, nets=None):
+    """The shares of every stage of a corner, and the length crossings of the layers' sweep trunks. A set of one's
+    own has no sweep trunks, so it takes no layers and its summary says why it has no crossings."""
     started = time.perf_counter()
-    lengths_of = {layer: [(length, path.stem) for length, path in sweep_paths(layer, nets)] for layer in layers}
-    paths = {path.stem: path for path in (net_paths(nets) if every_net else [])}
+    netset = net_set(nets)
+    lengths_of = {layer: [(length, path.stem) for length, path in sweep_paths(layer, netset)] for layer in layers}
+    paths = {path.stem: path for path in (net_paths(netset) if every_net else [])}
     for layer in layers:
-        paths.update({path.stem: path for _, path in sweep_paths(layer, nets)})
-    slew, plans = stage_plan(corner_name, pairs, [paths[name] for name in sorted(paths)])
+        paths.update({path.stem: path for _, path in sweep_paths(layer, netset)})
+    slew, plans = stage_plan(corner_name, pairs, [paths[name] for name in sorted(paths)], netset)
     runs = [direct_runs(corner_name, slew, plans, steps) for steps in STEPS]
     left = {arc: reason for (name, arc), reason in left_out().drivers.items() if name == corner_name}
     prepared = [model_decks(corner_name, slew, plan, left) for plan in plans]
@@ -287,7 +292,9 @@ def run_corner(corner_name, pairs, layers, every_net, nets=NETS):
                "crossings": sweep_crossings(records, pairs, layers, lengths_of),
                "model_crossings": sweep_crossings(records, pairs, layers, lengths_of, key="model"),
                "lengths": {layer: [length for length, _ in lengths_of[layer]] for layer in layers}}
-    path = result_path(corner_name, sample=not every_net)
+    if netset.own:
+        summary["no_sweep"] = NO_SWEEP
+    path = result_path(corner_name, sample=not every_net, nets=netset)
     path.parent.mkdir(parents=True, exist_ok=True)
     partial = path.with_suffix(".part")
     partial.write_text(json.dumps(summary, indent=1))
@@ -297,10 +304,13 @@ def run_corner(corner_name, pairs, layers, every_net, nets=NETS):
     return path, summary
 
 
-def build_wireshare(corner_names, sample=False):
+def build_wireshare(corner_names, sample=False, nets=None):
+    netset = net_set(nets)
+    if sample and netset.own:
+        raise WireShareError("the sample is the fixed CI sample on the drawn met2 trunks; leave out --nets or --sample")
     pairs = SAMPLE_DRIVERS if sample else tuple((driver, edge) for driver in DRIVERS for edge in EDGES)
-    layers = SAMPLE_LAYERS if sample else LAYERS
-    return [run_corner(corner_name, pairs, layers, every_net=not sample) for corner_name in corner_names]
+    layers = () if netset.own else SAMPLE_LAYERS if sample else LAYERS
+    return [run_corner(corner_name, pairs, layers, every_net=not sample, nets=netset) for corner_name in corner_names]
 
 
 def shown_share(found):
@@ -325,6 +335,8 @@ def format_summary(summary):
             lines.append(f"  {title} {key}: resistive share past {100 * RESISTIVE_LIMIT:g} % at "
                          f"{describe_crossing(found['resistive'])}; wire share past {100 * WIRE_LIMIT:g} % at "
                          f"{describe_crossing(found['wire'])}")
+    if summary.get("no_sweep"):
+        lines.append(f"  no length crossings: {summary['no_sweep']}")
     return "\n".join(lines)
 
 

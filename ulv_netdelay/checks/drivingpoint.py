@@ -3,9 +3,8 @@ from ..characterise import middle_slew
 from ..corners import corner
 from ..liberty import library_path, pin_capacitance
 from ..netlayout import resistor_values
-from ..nets import DRIVERS, NETS, RECEIVER, full_subcircuit, net_paths
+from ..nets import DRIVERS, RECEIVER, full_subcircuit, net_paths, net_set, subcircuit_folder
 from ..rcnet import read_net
-from ..runner import build_dir
 from ..stage import Stage, run_stages
 from ..table import lookup
 from . import CheckError, needed
@@ -38,10 +37,10 @@ def expected_time(corner_name, driver, load, slew):
 def stages_for(corner_name, driver, slew, nets=None):
     corn = corner(corner_name)
     pin_cap = needed(pin_capacitance, corner_name, RECEIVER)["capacitance"]
-    folder = build_dir() / "nets" / corner_name
+    folder = subcircuit_folder(corner_name, nets)
     stages, includes, reduced = [], [], {}
     try:
-        paths = net_paths(nets or NETS)
+        paths = net_paths(nets)
     except FileNotFoundError as error:
         raise CheckError(str(error)) from None
     for path in paths:
@@ -60,7 +59,7 @@ def stages_for(corner_name, driver, slew, nets=None):
                                                f"r_{{pin}} {{pin}} far_{{pin}} {max(pi.resistance, 1e-3):.6e}",
                                                f"c2_{{pin}} far_{{pin}} 0 {pi.c_far:.6e}"], expected=expected))
     if not stages:
-        raise CheckError(f"no net netlist in {nets or NETS}")
+        raise CheckError(f"no net netlist in {net_set(nets).folder}")
     return stages, includes, reduced
 
 

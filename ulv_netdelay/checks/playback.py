@@ -1,5 +1,3 @@
-from pathlib import Path
-
 from .. import kit
 from ..characterise import index_slews
 from ..corners import left_out
@@ -7,7 +5,7 @@ from ..driver import (DriverError, LIMIT_PCT, LIMIT_S, Point, describe, held_out
                       playback, within_range, worst)
 from ..extract import ExtractionError
 from ..liberty import library_path, read_max_capacitance
-from ..nets import NETS, load_paths, net_paths
+from ..nets import load_paths, net_paths, net_set
 from . import CheckError, needed
 
 # every arc of a cell into the largest net within its max_capacitance and the one nearest half of it, at the lowest
@@ -40,17 +38,19 @@ def playback_set(corner_name, nets=None, left=None):
     limits = needed(read_max_capacitance, library)
     slews = held_out_slews(needed(index_slews, corner_name))
     chosen = (slews[0], slews[-1])
-    folder = Path(nets or NETS)
+    netset = net_set(nets)
+    folder = netset.folder
     try:
-        checked = [path.stem for path in net_paths(folder)]
+        checked = [path.stem for path in net_paths(netset)]
     except FileNotFoundError as error:
         raise CheckError(str(error)) from None
 
-    # the sweep-only trunks are candidates too, because the twelve leave a gap from 22 fF to 156 fF of wire
+    # the drawn sweep-only trunks are candidates too, because the stage nets leave a gap from 68 fF to 156 fF of wire
     try:
-        loads = net_loads(corner_name, [path.stem for path in load_paths(folder)], folder)
+        loads = net_loads(corner_name, [path.stem for path in load_paths(netset)], netset)
     except (DriverError, ExtractionError, OSError, ValueError) as error:
         raise CheckError(str(error)) from None
+    lighter = f"add a lighter net to {folder}" if netset.own else "draw a shorter net in layout/nets.py"
 
     points, skipped, picks = [], {}, {}
     for cell in EVERY_NET + OTHERS:
@@ -70,7 +70,7 @@ def playback_set(corner_name, nets=None, left=None):
         if not picked:
             raise CheckError(f"{corner_name} {cell}: no net in {folder} has a load within its max_capacitance of "
                              f"{limit * 1e15:.3g} fF (the lightest is {min(loads.values()) * 1e15:.3g} fF), so "
-                             f"its arcs have no playback point; draw a shorter net in layout/nets.py")
+                             f"its arcs have no playback point; {lighter}")
         picks[cell] = (limit, {name: loads[name] for name in picked})
         if cell in EVERY_NET:
             picked = sorted(set(picked) | {name for name in checked if loads[name] <= limit})

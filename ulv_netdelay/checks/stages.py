@@ -1,3 +1,4 @@
+import json
 import re
 import shutil
 from concurrent.futures import ThreadPoolExecutor
@@ -8,9 +9,10 @@ from ..characterise import index_slews
 from ..corners import corner, left_out
 from ..liberty import library_path, pin_capacitance, table_times
 from ..netlayout import resistor_values
-from ..nets import DRIVERS, NETS, RECEIVER, full_subcircuit, net_paths, port_nodes, spef_files
+from ..nets import (DRIVERS, RECEIVER, full_subcircuit, net_paths, net_set, port_nodes, spef_files, subcircuit_folder,
+                    summary_path)
 from ..rcnet import read_net
-from ..runner import build_dir, jobs
+from ..runner import jobs
 from ..sta import SCRIPTS, StaError, parse_arrivals, run_script, top_module
 from ..stage import EDGES, Stage, cell_line, deck_groups, deck_steps, output_edge, run_stages
 from . import CheckError, needed
@@ -45,8 +47,11 @@ def slew_points(corner_name):
     return {"fo1": slews[0], "middle": slews[len(slews) // 2]}
 
 
-def spef_table(records, net_names, forms=FORMS):
-    """Every (net, driver, form) that the check times, with its SPEF and Verilog file on disk."""
+def spef_table(records, net_names, forms=FORMS, misses=None):
+    """Every (net, driver, form) that the check times, with its SPEF and Verilog file on disk, and each reduced
+    file that reduce did not write, with the reason of the reduction's miss: ({key: record}, {key: reason}).
+    Any other file missing fails."""
+    misses = misses or {}
     table = {}
     for record in records:
         key = (record.net, record.driver, record.form)
@@ -54,14 +59,31 @@ def spef_table(records, net_names, forms=FORMS):
             raise CheckError(f"two SPEF files for {' '.join(key)}: {table[key].spef} and {record.spef}")
         table[key] = record
     wanted = [(net, driver, form) for net in net_names for driver in DRIVERS for form in forms]
-    missing = [" ".join(key) for key in wanted if key not in table]
+    unwritten = {key: misses[key[0]] for key in wanted if key not in table and key[2] == "reduced" and key[0] in misses}
+    missing = [" ".join(key) for key in wanted if key not in table and key not in unwritten]
     if missing:
         raise CheckError(f"no SPEF file for {', '.join(missing)}")
-    for key in wanted:
+    present = [key for key in wanted if key in table]
+    for key in present:
         for path in (table[key].spef, table[key].verilog):
             if not Path(path).is_file():
                 raise CheckError(f"file missing: {path}")
-    return {key: table[key] for key in wanted}
+    return {key: table[key] for key in present}, unwritten
+
+
+def reduction_summary(corner_name, nets=None):
+    """What reduce recorded at the corner, by net: the reason of each net whose reduced file it did not write, and
+    of each file of a set of one's own that it refused. Both are empty when there is no summary."""
+    path = summary_path(corner_name, nets)
+    if not path.is_file():
+        return {}, {}
+    try:
+        summary = json.loads(path.read_text())
+        misses = {name: miss["reason"] for name, miss in summary["misses"].items()}
+        refused = {Path(name).stem: str(reason) for name, reason in summary.get("refused", {}).items()}
+    except (ValueError, KeyError, TypeError, AttributeError) as error:
+        raise CheckError(f"{path}: misses not understood ({error!r}); run ulv-netdelay reduce again") from None
+    return misses, refused
 
 
 def testbench_top(verilog, driver):
@@ -98,7 +120,7 @@ def sta_arrivals(library, record, calculator, slews, sinks):
     return {(label, sink): arrivals[(texts[label], f"{sink}/A")] for label in slews for sink in sinks}
 
 
-def direct_stages(corner_name, slew, nets):
+def direct_stages(corner_name, slew, nets, netset=None):
     """Every net behind each driver and input edge, with a real inv_2 at each sink."""
     pin_cap = needed(pin_capacitance, corner_name, RECEIVER)["capacitance"]
     stages, includes = [], []
@@ -106,7 +128,7 @@ def direct_stages(corner_name, slew, nets):
         net = read_net(path, values).loaded(pin_cap)
         if net.name != path.stem:
             raise CheckError(f"{path}: subcircuit {net.name} is not named after its file")
-        full = full_subcircuit(path, values, build_dir() / "nets" / corner_name)
+        full = full_subcircuit(path, values, subcircuit_folder(corner_name, netset))
         includes.append(full)
         try:
             name, nodes, _ = port_nodes(full, "{pin}")
@@ -129,13 +151,13 @@ def direct_stages(corner_name, slew, nets):
     return stages, includes
 
 
-def read_nets(corner_name, nets=None):
+def read_nets(corner_name, nets=None, skip=()):
     try:
-        paths = net_paths(nets or NETS)
+        paths = net_paths(nets)
     except FileNotFoundError as error:
         raise CheckError(str(error)) from None
     temp = corner(corner_name).temp
-    return [(path, resistor_values(path, temp)) for path in paths]
+    return [(path, resistor_values(path, temp)) for path in paths if path.stem not in skip]
 
 
 def standing_forms(corner_name, forms=FORMS, left=None):
@@ -147,31 +169,44 @@ def standing_forms(corner_name, forms=FORMS, left=None):
     return standing
 
 
-def compare(corner_names, calculator=CALCULATOR, nets=None, files=spef_files, forms=FORMS, left=None):
-    """One record a sink, form, driver, slew, input edge and corner: OpenSTA's arrival against ngspice."""
+def compare(corner_names, calculator=CALCULATOR, nets=None, files=None, forms=FORMS, left=None):
+    """One record a sink, form, driver, slew, input edge and corner: OpenSTA's arrival against ngspice. A reduced
+    file that reduce did not write, and a net file of one's own that it refused, give one record each with the
+    reason and no arrival, and fail."""
     if not corner_names:
         raise CheckError("no corner to check")
     if calculator not in (CALCULATOR, *REFERENCES):
         raise CheckError(f"unknown delay calculator {calculator}; known: {CALCULATOR} {' '.join(REFERENCES)}")
+    netset = net_set(nets)
     try:
-        net_names = [path.stem for path in net_paths(nets or NETS)]
+        paths = net_paths(netset)
     except FileNotFoundError as error:
         raise CheckError(str(error)) from None
+    recorded = {corner_name: reduction_summary(corner_name, netset) for corner_name in corner_names}
+    refused = {name: reason for _, found in recorded.values() for name, reason in found.items()}
+    net_names = [path.stem for path in paths if path.stem not in refused]
+    if not net_names:
+        raise CheckError(f"reduce refused every net of {netset.folder}")
 
     # every input is found before the first run
     plans = {}
+    unwritten = [{"corner": None, "driver": None, "form": None, "net": name, "reason": reason, "pass": False}
+                 for name, reason in refused.items()]
     for corner_name in corner_names:
         standing = standing_forms(corner_name, forms, left)
         try:
-            listed = files(corner_name)
+            listed = files(corner_name) if files else spef_files(corner_name, netset)
         except (OSError, ValueError) as error:
             raise CheckError(f"SPEF files at {corner_name}: {error}") from None
-        plans[corner_name] = (needed(library_path, corner_name), slew_points(corner_name),
-                              spef_table(listed, net_names, standing))
+        missed = recorded[corner_name][0] if "reduced" in standing else {}
+        table, reasons = spef_table(listed, net_names, standing, missed)
+        plans[corner_name] = (needed(library_path, corner_name), slew_points(corner_name), table)
+        unwritten += [{"corner": corner_name, "driver": driver, "form": form, "net": net, "reason": reason,
+                       "pass": False} for (net, driver, form), reason in reasons.items()]
     if shutil.which("sta") is None:
         raise CheckError("OpenSTA (sta) not found on PATH")
 
-    nets_by_corner = {corner_name: read_nets(corner_name, nets) for corner_name in corner_names}
+    nets_by_corner = {corner_name: read_nets(corner_name, netset, refused) for corner_name in corner_names}
     sinks = {path.stem: [sink.lower() for sink in read_net(path, values).sinks]
              for path, values in next(iter(nets_by_corner.values()))}
 
@@ -193,7 +228,7 @@ def compare(corner_names, calculator=CALCULATOR, nets=None, files=spef_files, fo
     runs = []
     for corner_name in corner_names:
         for label, slew in plans[corner_name][1].items():
-            stages, includes = direct_stages(corner_name, slew, nets_by_corner[corner_name])
+            stages, includes = direct_stages(corner_name, slew, nets_by_corner[corner_name], netset)
             for group in deck_groups(stages, STEPS_PER_SLEW):
                 runs.append(((corner_name, label), dict(driver=None, corner_name=corner_name, in_edge=None,
                                                         slew=slew, stages=group, includes=includes,
@@ -219,7 +254,7 @@ def compare(corner_names, calculator=CALCULATOR, nets=None, files=spef_files, fo
                     records.append({"corner": corner_name, "driver": driver, "form": form, "slew": label,
                                     "input_edge": edge, "net": net, "sink": sink, "spice": spice, "sta": sta,
                                     "pass": not misses(sta, spice)})
-    return records
+    return records + unwritten
 
 
 def duration(seconds):
@@ -234,9 +269,11 @@ def item(record):
             f"{record['net']}")
 
 
-def run(corner_names, calculator=CALCULATOR, nets=None, files=spef_files, forms=FORMS, left=None):
+def run(corner_names, calculator=CALCULATOR, nets=None, files=None, forms=FORMS, left=None):
     """The table of stages and its verdict; a reference calculator is reported and never fails."""
-    records = compare(corner_names, calculator, nets, files, forms, left)
+    found = compare(corner_names, calculator, nets, files, forms, left)
+    records = [record for record in found if "reason" not in record]
+    unwritten = [record for record in found if "reason" in record]
     items = {}
     for record in records:
         items.setdefault(item(record), []).append(record)
@@ -254,12 +291,25 @@ def run(corner_names, calculator=CALCULATOR, nets=None, files=spef_files, forms=
         record = worst(group)
         lines.append(f"worst {corner_name} {driver} {form} {edge}: {error_pct(record):+.2f} % "
                      f"({record['slew']} slew, {record['net']} {record['sink']})")
+    for record in unwritten:
+        if record["form"] is None:
+            lines.append(f"{record['net']}: MISS, its file was refused by reduce ({record['reason']})")
+        else:
+            lines.append(f"{record['corner']} {record['driver']} {record['form']} {record['net']}: MISS, no reduced "
+                         f"file was written ({record['reason']})")
     highest = worst(records)
     failed = [record for record in records if not record["pass"]]
     lines.append(f"worst {item(highest)} {highest['sink']}: {error_pct(highest):+.2f} %")
     verdict = f"{len(failed)} of {len(records)} sinks past {LIMIT_PCT:g} % with {calculator}"
+    unreduced = len([record for record in unwritten if record["form"]])
+    refused = len(unwritten) - unreduced
+    if unreduced:
+        verdict += f", {unreduced} reduced {'file' if unreduced == 1 else 'files'} not written"
+    if refused:
+        verdict += f", {refused} net {'file' if refused == 1 else 'files'} refused"
     if calculator != CALCULATOR:
         lines.append(f"stages: reported only, {verdict}")
         return True, "\n".join(lines)
-    lines.append(f"stages: {'FAIL' if failed else 'PASS'}, {verdict}")
-    return not failed, "\n".join(lines)
+    passed = not failed and not unwritten
+    lines.append(f"stages: {'PASS' if passed else 'FAIL'}, {verdict}")
+    return passed, "\n".join(lines)

@@ -56,15 +56,15 @@ The sign-off is `signoff run signoff/ulv_netdelay.toml`. Only a last line of SIG
 | `ulv-netdelay study kit-corner [--corner NAME]` | direct runs against the kit's tables, `build/study/kit_corner.csv` |
 | `ulv-netdelay study states CELL PIN EDGE --slew PS --load FF [--corner NAME]` | every side state of a pin's arcs to that output edge at one point, slowest first, on standard output |
 | `ulv-netdelay study closest [--report FILE] [--count N]` | the sign-off's arcs items nearest their 5 % or 2 ps limit, from its `report.json` |
-| `ulv-netdelay nets` | the twelve test nets and the eight sweep trunks drawn and extracted again, `build/nets/drawn/` |
-| `ulv-netdelay reduce` | pi, Elmore and D2M of each net at each signed corner, `build/nets/reduced_CORNER.json`, and for each driver cell (`inv_2`, `buf_8`) `build/spef/DRIVER/NET.spef`, `NET.v` and `CORNER/NET_reduced.spef` |
+| `ulv-netdelay nets` | the fifteen test nets and the ten sweep trunks drawn and extracted again, `build/nets/drawn/` |
+| `ulv-netdelay reduce [--nets DIR]` | pi, Elmore and D2M of each net at each signed corner, `build/nets/reduced_CORNER.json`, and for each driver cell (`inv_2`, `buf_8`) `build/spef/DRIVER/NET.spef`, `NET.v` and `CORNER/NET_reduced.spef` |
 | `ulv-netdelay report` | `doc/supplies.rst`, `doc/nets.rst` and `doc/wireshare.rst` from the last runs |
-| `ulv-netdelay wireshare [--corner NAME] [--sample]` | the wire and resistive share of every stage at the signed corners, `build/wireshare/CORNER.json`, `build/report/resistive_share.png`, `doc/resistive_share.png`, `doc/wireshare.rst`; `--sample` runs the fixed CI sample into `build/wireshare/sample/` |
+| `ulv-netdelay wireshare [--corner NAME] [--sample] [--nets DIR]` | the wire and resistive share of every stage at the signed corners, `build/wireshare/CORNER.json`, `build/report/resistive_share.png`, `doc/resistive_share.png`, `doc/wireshare.rst`; `--sample` runs the fixed CI sample into `build/wireshare/sample/` |
 | `ulv-netdelay montecarlo [--corner NAME] [--sample]` | 100 mismatch samples of every stage (each net driven by `inv_2` and by `buf_8`) at the signed corners, full net, reduced net and pi paired in one deck, `build/montecarlo/CORNER.csv` and `.json`, a histogram a stage in `build/report/montecarlo/`, `doc/montecarlo.rst` and `doc/spread.png`; `--sample` runs the fixed sample of `check sigma` into `build/montecarlo/sample/` |
-| `ulv-netdelay drivers [--corner NAME]` | every driver model fitted and played back at every held-out slew into every net, `build/drivers/CORNER.json` |
-| `ulv-netdelay check kitarcs`, `readers`, `drivingpoint`, `capacitance`, `disable`, `playback`, `stages`, `sigma`, `all` | the project's own checks, where a miss exits 1 |
+| `ulv-netdelay drivers [--corner NAME] [--nets DIR]` | every driver model fitted and played back at every held-out slew into every net, `build/drivers/CORNER.json` |
+| `ulv-netdelay check kitarcs`, `readers`, `drivingpoint`, `capacitance`, `disable`, `playback`, `stages`, `reduced`, `sigma`, `all` | the project's own checks, where a miss exits 1; `drivingpoint`, `playback` and `stages` take `--nets DIR`, a folder of the user's own extracted nets, whose outputs go to `build/netsets/NAME` |
 | `ulv-netdelay check sigma` | the fixed Monte Carlo sample (`inv_2` into `met2_2000_fo3` and `buf_8` into `met1_2000_fo3` at `tt_025C_1v80`, 100 samples each): the pi's sigma at the driver pin and the reduction's at every sink and edge against the full net's. It is an accuracy gate with a limit of 3 ps or 8 %, whichever is larger. |
-| `ulv-netdelay check stages [--corner NAME] [--calculator NAME]` | a table of OpenSTA's arrival at every sink of every SPEF file against a direct ngspice run of the same stage, `build/nets/CORNER/NET.spice`. It is an accuracy gate with a limit of 10 % at every sink and edge. |
+| `ulv-netdelay check stages [--corner NAME] [--calculator NAME] [--nets DIR]` | a table of OpenSTA's arrival at every sink of every SPEF file against a direct ngspice run of the same stage, `build/nets/CORNER/NET.spice`. It is an accuracy gate with a limit of 10 % at every sink and edge. |
 | `ulv-netdelay bench [--corner NAME]` | `build/bench/bench.json`, from an empty cache |
 | `ulv-netdelay run [--signed] [--no-sweep] [CELL ...]` | every step but the study, the checks and the bench |
 
