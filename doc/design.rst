@@ -32,9 +32,9 @@ Data flow
      - ``build/supplies.json``
      - ngspice 45
    * - ``report``
-     - ``build/supplies.json``, ``build/nets/reduced_tt_025C_1v80.json``, ``build/wireshare/CORNER.json``
-     - ``doc/supplies.rst``, ``doc/nets.rst``, ``doc/wireshare.rst``
-     - Python
+     - ``build/supplies.json``, ``build/nets/reduced_tt_025C_1v80.json``, ``build/wireshare/CORNER.json``, ``build/montecarlo/CORNER.csv``, ``build/checks/*.json``, ``build/signoff/ulv_netdelay/report.json`` and its ``models/reference.CORNER.csv``
+     - ``doc/supplies.rst``, ``doc/nets.rst``, ``doc/wireshare.rst``, ``doc/montecarlo.rst``, ``doc/misses.rst``, ``build/report/histograms/``, ``doc/histograms/``
+     - Python, matplotlib
    * - ``characterise``
      - ``tests/cases/cells/`` netlists, one section of the combined model library, ``build/supplies.json``, the kit's ``tt_025C_1v80`` Liberty (header and functions), the kit's LEF (area), the kit's SPICE netlist (port order)
      - ``build/lib/CORNER/CELL.pickle``, ``build/lib/ulv_netdelay_CORNER.lib``, ``build/lib/CORNER.json``, or for a corner left out ``build/study/CORNER/unsigned_ulv_netdelay_CORNER.lib`` and ``build/study/CORNER/CORNER.json``
@@ -61,7 +61,7 @@ Data flow
      - ngspice 45, matplotlib
    * - ``check``
      - the libraries, the nets, the SPEF files
-     - a report on standard output, ``build/nets/CORNER/NET.spice`` (nets with plain resistors)
+     - a report on standard output, ``build/checks/NAME.json`` (the records, or the reason that the check could not run), ``build/nets/CORNER/NET.spice`` (nets with plain resistors)
      - ngspice 45, OpenSTA
    * - sign-off
      - ``signoff/ulv_netdelay.toml``, the libraries, the committed and the rebuilt netlists and layouts
@@ -127,6 +127,12 @@ Each module of ``ulv_netdelay`` is one step of the flow or a part that several s
    * - ``driver.py``, ``wireshare.py``
      - Thevenin driver models and their playback; wire and resistive share
      - every step above
+   * - ``montecarlo.py``
+     - the mismatch Monte Carlo of every stage and its statistics
+     - every step above
+   * - ``adder.py``
+     - the adder's mapping, timing, path search and transistor-level run
+     - every step above
    * - ``report.py``, ``study.py``, ``bench.py``
      - documents, the kit corner study and the cost bench
      - every step above
@@ -191,7 +197,7 @@ Library names follow the kit (``ulv_netdelay_tt_025C_1v80``), and cell names kee
 Cells from layout
 -----------------
 
-``layout/extract_cell.tcl`` loads the kit's ``.mag`` view of each cell and extracts it with ``extract no resistance``, ``ext2spice lvs``, ``ext2spice cthresh 0`` and the ngspice format. ``extresist`` is not used. The netlist keeps device areas and perimeters and every parasitic capacitance. C-only extraction is used because the kit's tables agree with C-only netlists far better than with RC netlists. The RC variant is planned as a study with its own kit median, and is not built yet.
+``layout/extract_cell.tcl`` loads the kit's ``.mag`` view of each cell and extracts it with ``extract no resistance``, ``ext2spice lvs``, ``ext2spice cthresh 0`` and the ngspice format. ``extresist`` is not used. The netlist keeps device areas and perimeters and every parasitic capacitance. C-only extraction is used because the kit's tables agree with C-only netlists far better than with RC netlists. ``ulv-netdelay study extraction`` extracts the six cells again with Magic's resistance extraction (``layout/extract_cell_rc.tcl``, ``extresist`` after ``extract``) and characterises every signed corner from those netlists in a build of its own under ``build/study/extraction/``, never ``build/lib/``. Magic 8.3.629 adds every coupling capacitor to the substrate capacitance of the resistor nodes as well, so its RC netlists hold 62 % to 100 % more capacitance than the C-only ones (3.41 fF against 1.85 fF for ``inv_2``). The study keeps Magic's devices and resistors and puts the C-only netlist's capacitors back onto the RC nodes, a net's substrate capacitance spread over its nodes in proportion to Magic's node capacitance and each coupling on the node that carries the net's name, so the two extractions differ in resistance alone. The signed libraries keep the C-only extraction unless the study finds the RC one closer to the kit at the nominal corner with no corner's tables moving past 5 %. A cell that Magic cannot extract with resistance is named with Magic's message and listed, and the C-only netlist never stands in for it.
 
 Magic writes the capacitor lines in hash order, so two extractions of the same layout differ in line order. ``extract.py`` sorts the capacitors by their node pair and numbers them again, so a second extraction gives the same file. It also rejects a netlist whose subcircuit is misnamed, whose ports differ from the kit's port order, that holds no transistor or no parasitic capacitor, or that exceeds 50,000 bytes.
 
@@ -609,11 +615,11 @@ The direct runs of one slew share decks as the stage timing check's do, each net
 Wire share
 ----------
 
-``ulv_netdelay/wireshare.py`` runs each stage three times in one transient, each run with its own driver instance on the same input ramp: the full extracted net with a real ``inv_2`` at every sink (Dfull), the net's wire capacitance lumped at the driver pin with the receivers there (Dc), and the receivers alone at the pin (Dpins). At each sink the wire share is (Dfull - Dpins) / Dfull and the resistive share (Dfull - Dc) / Dfull. The stages are every net, the fifteen and the ten sweep trunks, driven by ``inv_2`` and by ``buf_8`` on both input edges, at the middle slew of each signed corner's index.
+``ulv_netdelay/wireshare.py`` runs each stage three times in one transient, each run with its own driver instance on the same input ramp: the full extracted net with a real ``inv_2`` at every sink (Dfull), the net's wire capacitance lumped at the driver pin with the receivers there (Dc), and the receivers alone at the pin (Dpins). At each sink the wire share is (Dfull - Dpins) / Dfull and the resistive share (Dfull - Dc) / Dfull. The stages are every net, the fifteen and the ten sweep trunks, driven by ``inv_2`` and by ``buf_8`` on both input edges, at the first, middle and last slew of each signed corner's index; CI's sample runs the middle slew alone.
 
 At 0.49 V a stage takes microseconds while a 2 mm wire delays its sink by about 0.2 ns, and ngspice prints six digits. The differences are therefore timed inside the transient, from one node's 50 % point to another's (``stage_span.sp``): Dfull - Dc from the lumped instance's pin to the sink, Dfull - Dpins from the pins-only instance's pin to the sink, and the wire delay from the full instance's own pin to the sink. Each difference is printed to six digits of its own. Every deck is run at 40 and at 80 steps per expected output slew, and a share's resolution is its change between the two, at least 1e-5 for the six digits of Dfull. A share below its resolution is written as an upper bound, never as a number.
 
-For each layer, driver, input edge and corner, the fan-out-1 trunks at 20, 50, 100, 200, 500, 1000, 1500 and 2000 um give the length at which the resistive share first passes 5 % and the wire share first passes 50 %, interpolated in log length between the drawn lengths on each side. A share that never passes is reported as beyond the longest drawn length, one that passes at the shortest as at or below it, and a crossing next to a share whose resolution exceeds the limit as undecided.
+For each layer, driver, input edge and corner, the fan-out-1 trunks at 20, 50, 100, 200, 500, 1000, 1500 and 2000 um give the length below which the wire share stays under 5 %, so that the wire can be ignored, and the lengths at which the resistive share first passes 5 % and the wire share first passes 50 %, interpolated in log length between the drawn lengths on each side. A share that never passes is reported as beyond the longest drawn length, one that passes at the shortest as at or below it, and a crossing next to a share whose resolution exceeds the limit as undecided.
 
 The same shares are taken from the driver model, fitted again for each of the three loads: the Thevenin ramp at the effective capacitance of the net's loaded pi drives the full linear net with the pin capacitance at every sink, and the ramps fitted to the lumped load and to the pins alone drive those, in one linear deck run at the same two step counts. A source fitted to the full net and reused for the other two loads put the model's crossings 1.5 to 2 times too far out. An arc that ``signoff/pending`` leaves out of the driver models, or whose fit fails there, has no model figures.
 
@@ -652,6 +658,17 @@ The CPU of a sample grows with K past a few copies, because ngspice's time per s
 Every stage runs 100 samples at each signed corner. ``build/montecarlo/CORNER.csv`` holds every sample (stage, sample, deck, seed, edges, node, and the delay and slew of the full net, the reduction and, at the pin, the pi), and ``build/report/montecarlo/`` one histogram a stage with the full net and the reduction on the same axes at the far sink. ``doc/montecarlo.rst`` gives for each corner the mean, the sigma with its 95 % chi-square interval, sigma over mean for the full net and the reduction, the sigma gap and the mean gap at the far sink, and ``doc/spread.png`` sigma over mean against supply for each driver and net length, the answer to how much spread a stage must budget.
 
 The sigma of the reduction must lie within 3 ps or 8 % of the full net's, whichever is larger, at every sink and edge, and the pi's at the driver pin. ``ulv-netdelay run`` applies the limit to every stage, and a corner whose reduction misses anywhere stops the step unless ``signoff/pending`` leaves the reduced SPEF form out there, with its worst gap. ``ulv-netdelay check sigma`` runs the fixed sample named in ``checks/sigma.py``, ``inv_2`` into ``met2_2000_fo3`` and ``buf_8`` into ``met1_2000_fo3`` at ``tt_025C_1v80``, where the wire is a large share of the stage. It is an accuracy gate. Where ``signoff/pending`` leaves the reduced form out at the corner, the check prints the reduction's figures as not judged and judges the pi. At the low supplies the wire is a small share of every stage delay, so the gate there tests little, and ``doc/montecarlo.rst`` says so.
+
+Adder timing
+------------
+
+The 4-bit adder in ``rtl/adder4.v`` has two 4-bit operands, a carry in, four sum bits and a carry out. ``adder.py`` maps it with Yosys onto each signed library with ``abc -g NAND``, because the six cells hold no 2-input gate and ABC's Liberty mapper needs one. ``sta/cells_map.v`` then turns each 2-input NAND into ``nand3_1`` with ``C`` tied high, each inverter into ``inv_2``, and each buffer into two ``inv_2``; a buffer is inserted wherever a port would be driven straight from another net. The mapped netlist holds 28 ``nand3_1`` and 20 ``inv_2``, and it is refused if it holds any other cell, an ``assign`` or an undefined constant. ABC's note that the network is combinational is the only Yosys message that a good run may print. Yosys runs with ``TMPDIR=/tmp``, because ABC hangs where the temporary folder's path is long and ``TERM`` is unset.
+
+OpenSTA times the netlist with ``sta/adder_paths.tcl``. The corner's fan-out-of-one slew (the index's first slew) is set on every input, and the rise and fall capacitance of the ``inv_2`` input is set as the load on every output. There is no clock, so every path is an unconstrained max path. ``report_checks -sort_by_slack`` lists up to 1000 paths per end point, which is all 274 of the adder's, and the script writes SDF. A second process (``sta/adder_sdf.tcl``) reads the SDF back. It must print no warning, annotate every arc, and give the same worst arrival. ``check readers`` runs both at every signed corner.
+
+Paths are taken in order of arrival. For each path, a Python evaluator built from the library's ``function`` attributes tries every level of the other eight inputs. A path is sensitised by a vector when every side input of every gate holds one level before and after the start's edge, every gate follows its path input, and every node moves as OpenSTA's edges say. The worst path at the nominal supply runs from ``b[0]`` through a gate whose side input is the path's own earlier node, so no vector sensitises it. The first sensitised path is simulated with the whole adder at transistor level in one deck: every instance uses its extracted netlist, the path's start ramps at the same slew, every other input is tied to its rail, and a real ``inv_2`` loads every output. The delay runs from the start's 50 % point to the end's 50 % point. ``ulv-netdelay adder`` writes ``build/adder/CORNER.json`` with the path, its vector, both delays, the gap to the topological worst path and the number of paths passed over as false.
+
+The specification's gate, the first sensitised path within 10 % of its arrival in OpenSTA at every signed supply, is not built. With the libraries of commit ``c9ae187`` the path (``b[0]`` to ``sum[3]`` through 14 gates, vector a = 0000, b[3:1] = 011, cin = 1) came out 7.9 % short in OpenSTA at 1.8 V, 13.7 % short at 0.82 V and 14.5 % short at 0.49 V. A probe at every node of the path found OpenSTA faster at almost every stage, 2 % to 12 % at 1.8 V and 5 % to 20 % at the low supplies, worst where a stage's output falls, with input slews that agree within 2 %, and ``inv_2``'s falling output slews 10 % to 45 % short. The library's straight input ramps, where a real edge approaches its rail slowly, and the receivers' charge after they switch, which the pin capacitance leaves out, are the suspects; neither is repaired yet, so the gate stands in ``signoff/pending`` as not built.
 
 Stage decks
 -----------

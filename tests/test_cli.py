@@ -9,6 +9,7 @@ LEFT_OUT = SimpleNamespace(
     corners={"ss_n40C_1v28": "left out: kit median 13.97 % against 10 % (six cells); see the study"},
     cells={("tt_025C_0v82", "ebufn_4"): "left out: enable rise slew 8.9 % short (9911 ps against 10870 ps)"},
     spef={},
+    drivers={},
 )
 
 
@@ -76,7 +77,7 @@ def test_characterise_names_left_out_corner_and_cell(monkeypatch, tmp_path, caps
 ])
 def test_run_corners(stand_ins, monkeypatch, capsys, options, names):
     swept, shared, spread = [], [], []
-    for step in ("cmd_extract", "cmd_supplies", "cmd_report", "cmd_nets", "cmd_reduce"):
+    for step in ("cmd_extract", "cmd_supplies", "cmd_report", "cmd_nets", "cmd_reduce", "cmd_adder"):
         monkeypatch.setattr(cli, step, lambda arguments: [])
     monkeypatch.setattr(cli, "cmd_drivers", lambda arguments: swept.append(arguments.corner) or [])
     monkeypatch.setattr(cli, "cmd_wireshare", lambda arguments: shared.append(arguments.sample) or [])
@@ -94,7 +95,7 @@ def test_run_corners(stand_ins, monkeypatch, capsys, options, names):
 
 
 def test_run_without_the_sweep(stand_ins, monkeypatch):
-    for step in ("cmd_extract", "cmd_supplies", "cmd_report", "cmd_nets", "cmd_reduce"):
+    for step in ("cmd_extract", "cmd_supplies", "cmd_report", "cmd_nets", "cmd_reduce", "cmd_adder"):
         monkeypatch.setattr(cli, step, lambda arguments: [])
 
     def sweep(arguments):
@@ -125,11 +126,12 @@ def test_drivingpoint_defaults_to_signed_corners(stand_ins, monkeypatch):
 def test_run_summary_lists_files(tmp_path):
     written = [tmp_path / "lib" / f"ulv_netdelay_{name}.lib" for name in CORNERS[:2]]
     written += [tmp_path / "spef" / f"net{index}.spef" for index in range(6)]
-    text = cli.run_summary(written, SimpleNamespace(corners={}, cells={}, spef={}))
+    text = cli.run_summary(written, SimpleNamespace(corners={}, cells={}, spef={}, drivers={}))
     assert f"libraries: {written[0]}, {written[1]}" in text
     assert f"SPEF: 6 in {tmp_path / 'spef'}/" in text
     assert text.endswith("left out (signoff/pending): none")
-    left = SimpleNamespace(corners={}, cells={}, spef={("tt_025C_0v49", "reduced"): "met2_2000_fo3 -7.1 % (stages)"})
+    left = SimpleNamespace(corners={}, cells={}, spef={("tt_025C_0v49", "reduced"): "met2_2000_fo3 -7.1 % (stages)"},
+                           drivers={})
     assert cli.run_summary(written, left).endswith("left out (signoff/pending):\n"
                                                    "  reduced SPEF at tt_025C_0v49: met2_2000_fo3 -7.1 %")
 
@@ -172,3 +174,66 @@ def test_steps_take_a_set_of_ones_own(stand_ins, monkeypatch, tmp_path, capsys):
                  ["drivers", "--corner", "tt_025C_1v80"], ["wireshare"]):
         assert cli.main([*step, "--nets", str(mine)]) == 0
     assert [(netset.folder, netset.own) for netset in taken] == [(mine, True)] * 5
+
+
+def test_run_summary_names_every_driver_arc_left_out(tmp_path):
+    left = SimpleNamespace(corners={}, cells={}, spef={}, drivers={
+        ("tt_025C_1v80", "inv_2/A/negative_unate/fall"): "left out: playback misses 5 % or 2 ps, worst "
+        "inv_2/A/negative_unate/fall at 106.5 ps into met1_2000_fo3: no model (ulv-netdelay drivers, full sweep)",
+        ("tt_025C_1v80", "buf_8/A/positive_unate/rise"): "left out: playback misses 5 % or 2 ps, worst "
+        "buf_8/A/positive_unate/rise at 21.45 ps into met1_2000_fo3, pin slew +35.36 % (model 331 ps, direct 244.5 "
+        "ps)"})
+    lines = cli.run_summary([], left).splitlines()
+    assert lines[-3] == "left out (signoff/pending):"
+    assert lines[-2:] == [
+        "  driver model inv_2/A/negative_unate/fall at tt_025C_1v80: playback misses 5 % or 2 ps, worst "
+        "inv_2/A/negative_unate/fall at 106.5 ps into met1_2000_fo3: no model",
+        "  driver model buf_8/A/positive_unate/rise at tt_025C_1v80: playback misses 5 % or 2 ps, worst "
+        "buf_8/A/positive_unate/rise at 21.45 ps into met1_2000_fo3, pin slew +35.36 %"]
+
+
+@pytest.mark.parametrize("step, listed", [(["report"], True), (["run", "--signed", "--no-sweep"], False)])
+def test_misses_and_histograms_from_the_report_command_alone(stand_ins, monkeypatch, tmp_path, step, listed):
+    for name in ("cmd_extract", "cmd_supplies", "cmd_nets", "cmd_reduce", "cmd_wireshare", "cmd_adder"):
+        monkeypatch.setattr(cli, name, lambda arguments: [])
+    monkeypatch.setattr(cli, "write_supplies", lambda: tmp_path / "supplies.rst")
+    asked = []
+    monkeypatch.setattr(cli, "write_misses", lambda: asked.append("misses") or tmp_path / "misses.rst")
+    monkeypatch.setattr(cli, "write_histograms", lambda: asked.append("histograms") or [tmp_path / "signoff.png"])
+    assert cli.main(step) == 0
+    assert asked == (["misses", "histograms"] if listed else [])
+
+
+def test_report_fails_on_a_missing_histogram_input(stand_ins, monkeypatch, tmp_path, capsys):
+    from ulv_netdelay.report import ReportError
+
+    monkeypatch.setattr(cli, "write_supplies", lambda: tmp_path / "supplies.rst")
+    monkeypatch.setattr(cli, "write_misses", lambda: tmp_path / "misses.rst")
+
+    def histograms():
+        raise ReportError("build/checks/stages.json missing: run ulv-netdelay check stages")
+
+    monkeypatch.setattr(cli, "write_histograms", histograms)
+    assert cli.main(["report"]) == 1
+    captured = capsys.readouterr()
+    assert "misses.rst" in captured.out
+    assert "ulv-netdelay report: build/checks/stages.json missing: run ulv-netdelay check stages" in captured.err
+
+
+@pytest.mark.parametrize("step, code", [(["report"], 1), (["run", "--signed", "--no-sweep"], 0)])
+def test_older_wire_share_results_stop_only_the_report_command(stand_ins, monkeypatch, tmp_path, capsys, step, code):
+    for name in ("cmd_extract", "cmd_supplies", "cmd_nets", "cmd_reduce", "cmd_wireshare", "cmd_adder"):
+        monkeypatch.setattr(cli, name, lambda arguments: [])
+    monkeypatch.setattr(cli, "write_supplies", lambda: tmp_path / "supplies.rst")
+    monkeypatch.setattr(cli, "write_misses", lambda: tmp_path / "misses.rst")
+    monkeypatch.setattr(cli, "write_histograms", lambda: [])
+    (tmp_path / "old.json").write_text("{}")
+    monkeypatch.setattr(cli, "result_path", lambda corner_name: tmp_path / "old.json")
+
+    def older(corner_names):
+        raise ValueError("wire-share results of tt_025C_1v80 are older than this report; run ulv-netdelay wireshare "
+                         "again")
+
+    monkeypatch.setattr(cli, "write_wireshare", older)
+    assert cli.main(step) == code
+    assert "older than this report; run ulv-netdelay wireshare again" in capsys.readouterr().err

@@ -302,3 +302,25 @@ def test_receiver_netlist_missing_fails(tmp_path, monkeypatch):
             {"snk1": "s1_{pin}"}, "rise", 1e-10, 2e-11)
     with pytest.raises(FileNotFoundError, match="cell netlist missing: .*inv_2"):
         driver.model_deck(corner("tt_025C_1v80"), CONV, 20e-12, 1e-11, 2e-11, 1.5e-11, [part], [], receivers=True)
+
+
+def test_model_deck_that_has_not_settled_runs_again_longer(monkeypatch):
+    from ulv_netdelay.corners import corner
+
+    stops = []
+
+    def stand_in(decks):
+        outputs = []
+        for text, keys in decks:
+            stops.append(float(next(line for line in text.splitlines() if line.startswith("tran ")).split()[2]))
+            outputs.append({key: "unsettled" if len(stops) == 1 else [1e-10, 2e-11] for key in keys})
+        return outputs
+
+    monkeypatch.setattr(driver, "simulate_many", stand_in)
+    arc = driver.Arc("inv_2", "A", "combinational", "negative_unate", "fall")
+    part = (0, driver.Point(arc, 20e-12, "met1_20_fo1"), driver.Driver(1000.0, 1e-12, 10e-12, 5e-15, 1),
+            (1e-15, 10.0, 4e-15), ["xnet_{pin} {pin} s1_{pin} 0 met1_20_fo1", "csnk1_{pin} s1_{pin} 0 1e-15"],
+            {"snk1": "s1_{pin}"}, "rise", 1e-10, 2e-11)
+    found = driver.run_model_decks(corner("tt_025C_1v80"), CONV, 20e-12, 1e-11, 2e-11, 1.5e-11, [part], [])
+    assert found["pi0__pin"] == [1e-10, 2e-11]
+    assert len(stops) == 2 and stops[1] > stops[0]

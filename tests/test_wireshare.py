@@ -3,7 +3,7 @@ from pathlib import Path
 
 import pytest
 
-from ulv_netdelay import wireshare
+from ulv_netdelay import report, wireshare
 from ulv_netdelay.stage import run_stages
 from ulv_netdelay.wireshare import WireShareError, crossing, figures
 
@@ -99,3 +99,98 @@ def test_missing_stage_result_fails():
     del broken["t_full__pins_snk1"]
     with pytest.raises(WireShareError, match="missing"):
         figures({"tag": "t", "sinks": ["snk1"]}, [stage_results(), broken])
+
+
+def trunk_records(shares, driver="inv_2", edge="rise", layer="met2", lengths=(20, 50, 100, 200)):
+    """Made-up fan-out-1 records with the given wire shares, and a resistive share of a tenth of each."""
+    records = {}
+    for length, value in zip(lengths, shares):
+        row = {"dfull": 1e-10, "wire_delay": resolved(1e-12, 1e-15), "wire_share": resolved(value),
+               "resistive_share": resolved(value / 10)}
+        records[f"{driver}/{edge}/{layer}_{length}_fo1"] = {"sinks": {"snk1": row}, "model": {"left_out": "none"}}
+    return records, {layer: [(length, f"{layer}_{length}_fo1") for length in lengths]}
+
+
+def test_wire_share_under_five_percent_up_to_a_length():
+    records, lengths = trunk_records([0.02, 0.04, 0.0501, 0.3])
+    found = wireshare.sweep_crossings(records, [("inv_2", "rise")], ["met2"], lengths)["met2/inv_2/rise"]
+    negligible = found["negligible"]
+    # just past the limit at 100 um: the crossing lies a hair below it
+    assert negligible["status"] == "crossed" and (negligible["below"], negligible["above"]) == (50, 100)
+    assert 99 < negligible["length"] < 100
+    assert found["wire"]["status"] == "beyond longest"
+
+
+def test_wire_share_at_its_limit_is_not_past_it():
+    records, lengths = trunk_records([0.02, 0.05, 0.05, 0.3])
+    negligible = wireshare.sweep_crossings(records, [("inv_2", "rise")], ["met2"], lengths)["met2/inv_2/rise"][
+        "negligible"]
+    assert (negligible["below"], negligible["above"]) == (100, 200)
+
+
+def test_wire_share_past_five_percent_at_the_shortest_trunk():
+    records, lengths = trunk_records([0.06, 0.1, 0.2, 0.6])
+    found = wireshare.sweep_crossings(records, [("inv_2", "rise")], ["met2"], lengths)["met2/inv_2/rise"]
+    assert found["negligible"] == {"status": "at or below shortest", "above": 20}
+    assert report.length_text(found["negligible"]) == "< 20"
+    assert report.length_text(found["wire"]) == "168"
+
+
+def share_summary(corner_name, slews, shares):
+    parts = {}
+    for label, slew, values in zip(("first", "middle", "last"), slews, shares):
+        records, lengths = trunk_records(values)
+        parts[label] = {"slew": slew, "records": records,
+                        "crossings": wireshare.sweep_crossings(records, [("inv_2", "rise")], ["met2"], lengths),
+                        "model_crossings": wireshare.sweep_crossings(records, [("inv_2", "rise")], ["met2"], lengths,
+                                                                     key="model")}
+    middle = parts.pop("middle")
+    return dict(middle, corner=corner_name, lengths={"met2": [20, 50, 100, 200]}, other_slews=parts)
+
+
+def test_document_of_three_slews():
+    summary = share_summary("tt_025C_0v49", (9.918e-8, 1.525e-6, 2.345e-5),
+                            [[0.06, 0.1, 0.2, 0.6], [0.02, 0.04, 0.0501, 0.3], [0.01, 0.02, 0.03, 0.04]])
+    text = report.wireshare_rst([summary])
+    assert "0.49 V  met2   inv_2   rise   < 20 / 99 / > 200     168 / > 200 / > 200" in text
+    assert "Slews of the index run: first 99.18 ns, middle 1.525 us, last 23.45 us." in text
+    assert "``met2_100_fo1``  inv_2   rise   20 % / 5.01 % / 3 %" in text
+    assert "e+0" not in text
+    assert ".. figure:: resistive_share.png" in text
+
+
+def test_document_refuses_results_older_than_the_five_percent_crossing():
+    summary = share_summary(CORNER, (1e-11, 1e-10, 1e-9), [[0.02, 0.04, 0.0501, 0.3]] * 3)
+    del summary["crossings"]["met2/inv_2/rise"]["negligible"]
+    with pytest.raises(ValueError, match="run ulv-netdelay wireshare again"):
+        report.wireshare_rst([summary])
+
+
+@pytest.mark.parametrize("seconds, text", [(3.4637e-6, "3.464 us"), (2.075e-10, "207.5 ps"), (7.693e-8, "76.93 ns"),
+                                           (2.2553e-2, "22.55 ms")])
+def test_durations_in_units_that_suit_them(seconds, text):
+    assert report.duration(seconds) == text
+
+
+def test_figure_of_no_trunk_is_refused(tmp_path):
+    records, _ = trunk_records([0.02, 0.04, 0.0501, 0.3])
+    with pytest.raises(WireShareError, match="figure would be empty"):
+        wireshare.resistive_figure([{"corner": CORNER, "records": records, "lengths": {}}], tmp_path / "share.png")
+    assert not (tmp_path / "share.png").exists()
+
+
+@pytest.mark.parametrize("every_net, labels", [(True, ["first", "middle", "last"]), (False, ["middle"])])
+def test_full_run_takes_three_slews_and_the_sample_one(monkeypatch, every_net, labels):
+    monkeypatch.setattr(wireshare, "index_slews", lambda corner_name: [1e-11, 3e-11, 1e-10, 3e-10, 1e-9])
+    asked = []
+
+    def slew_run(corner_name, slew, pairs, paths, layers, lengths_of, netset, left):
+        asked.append(slew)
+        return {"slew": slew, "records": {}, "crossings": {}, "model_crossings": {}}
+
+    monkeypatch.setattr(wireshare, "slew_run", slew_run)
+    path, summary = wireshare.run_corner(CORNER, (("inv_2", "rise"),), (), every_net)
+    assert asked == [{"first": 1e-11, "middle": 1e-10, "last": 1e-9}[label] for label in labels]
+    assert list(summary["slews"]) == labels and summary["slew"] == 1e-10
+    assert sorted(summary["other_slews"]) == sorted(label for label in labels if label != "middle")
+    assert path.parent.name == ("wireshare" if every_net else "sample")

@@ -11,6 +11,8 @@ from pathlib import Path
 from . import characterise as ch
 from . import corners, kit
 from .bench import bench
+from .adder import adder_summary, time_adder
+from .adder import summary_path as adder_result
 from .checks import capacitance, disable, drivingpoint, kitarcs, playback, readers, reduced, sigma, stages
 from .devices import derive_supplies
 from .driver import build_drivers
@@ -20,10 +22,11 @@ from .montecarlo import build_montecarlo
 from .montecarlo import result_path as montecarlo_result
 from .montecarlo import format_summary as montecarlo_summary
 from .nets import build_nets, own_set, reduce_nets, spef_files, spef_folder, summary_path
-from .report import closest_items, write_montecarlo, write_nets, write_supplies, write_wireshare
+from .report import (closest_items, write_histograms, write_misses, write_montecarlo, write_nets, write_supplies,
+                     write_wireshare)
 from .runner import build_dir, start_pool, stop_pool
 from .study import format_summary as study_summary
-from .study import copies, kit_corner, side_states
+from .study import copies, extraction, format_extraction, kit_corner, side_states
 from .wireshare import build_wireshare, resistive_figure, result_path
 from .wireshare import format_summary as wireshare_summary
 
@@ -133,6 +136,18 @@ def cmd_study(arguments):
     print(study_summary(kit_corner(arguments.corner)))
 
 
+def cmd_adder(arguments):
+    written = []
+    for found in time_adder(arguments.corner or corners.signed_corners()):
+        print(adder_summary(found))
+        written.append(adder_result(found["corner"]))
+    return written
+
+
+def cmd_extraction(arguments):
+    print(format_extraction(extraction(arguments.corner)))
+
+
 def cmd_copies(arguments):
     print("corner        driver  net            copies  CPU a sample (s)  time steps")
     for row in copies(arguments.corner or corners.signed_corners()):
@@ -159,15 +174,31 @@ def cmd_report(arguments):
     written = [write_supplies()]
     if (build_dir() / "nets" / "reduced_tt_025C_1v80.json").is_file():
         written.append(write_nets())
+    alone = getattr(arguments, "step", None) == "report"
     names = [corner_name for corner_name in corners.signed_corners() if result_path(corner_name).is_file()]
     if names:
-        written.append(write_wireshare(corner_names=names))
+        try:
+            written.append(write_wireshare(corner_names=names))
+        except ValueError as error:
+            # run measures the wire share again after this call, so results of an older run only hold the document
+            if alone:
+                raise
+            print(f"ulv-netdelay {arguments.step}: doc/wireshare.rst left as it is: {error}", file=sys.stderr)
     names = [corner_name for corner_name in corners.signed_corners()
              if montecarlo_result(corner_name).is_file()]
     if names:
         written += write_montecarlo(corner_names=names)
     for path in written:
         print(path)
+    # the list of misses and the histograms read the checks and the sign-off, which run after ulv-netdelay run, so
+    # they are written by the report command alone
+    if alone:
+        path = write_misses()
+        print(path)
+        figures = write_histograms()
+        for figure in figures:
+            print(figure)
+        written += [path, *figures]
     return [Path(path) for path in written]
 
 
@@ -366,6 +397,7 @@ def run_summary(written, left):
     parts = [(corner_name, reason) for corner_name, reason in left.corners.items()]
     parts += [(f"{cell} at {corner_name}", reason) for (corner_name, cell), reason in left.cells.items()]
     parts += [(f"{form} SPEF at {corner_name}", reason) for (corner_name, form), reason in left.spef.items()]
+    parts += [(f"driver model {arc} at {corner_name}", reason) for (corner_name, arc), reason in left.drivers.items()]
     lines.append("left out (signoff/pending):" + ("" if parts else " none"))
     lines += [f"  {name}: {brief(reason)}" for name, reason in parts]
     return "\n".join(lines)
@@ -392,6 +424,7 @@ def cmd_run(arguments):
     if not arguments.no_sweep:
         arguments.sample = False
         written += cmd_montecarlo(arguments)
+    written += cmd_adder(arguments)
     written += cmd_report(arguments)
     print(run_summary(written, left))
 
@@ -436,6 +469,10 @@ def main(argv=None):
     add_nets(wire)
     wire.set_defaults(handler=cmd_wireshare)
 
+    adder_step = steps.add_parser("adder", help="map, time and simulate the 4-bit adder at the signed corners")
+    adder_step.add_argument("--corner", action="append", type=corner_argument)
+    adder_step.set_defaults(handler=cmd_adder)
+
     spread = steps.add_parser("montecarlo", help="mismatch Monte Carlo of every stage at the signed corners")
     spread.add_argument("--corner", action="append", type=corner_argument)
     spread.add_argument("--sample", action="store_true", help="only the fixed sample that check sigma judges")
@@ -463,6 +500,10 @@ def main(argv=None):
     states.add_argument("--slew", type=float, required=True, help="input slew, ps")
     states.add_argument("--load", type=float, required=True, help="load, fF")
     states.set_defaults(handler=cmd_states)
+    rc_study = studies.add_parser("extraction", help="C-only against resistive extraction of the cells at the signed "
+                                                     "corners")
+    rc_study.add_argument("--corner", action="append", type=corner_argument)
+    rc_study.set_defaults(handler=cmd_extraction)
     counts = studies.add_parser("copies", help="Monte Carlo CPU a sample against the copies in one deck")
     counts.add_argument("--corner", action="append", type=corner_argument)
     counts.set_defaults(handler=cmd_copies)
@@ -471,7 +512,8 @@ def main(argv=None):
     closest.add_argument("--count", type=int, default=3)
     closest.set_defaults(handler=cmd_closest)
 
-    report = steps.add_parser("report", help="write doc/supplies.rst and doc/nets.rst from the last runs")
+    report = steps.add_parser("report", help="write the documents, doc/misses.rst and the error histograms from "
+                                             "the last runs")
     report.set_defaults(handler=cmd_report)
 
     check = steps.add_parser("check", help="the project's own checks")

@@ -16,7 +16,7 @@ from . import arcs as arcmod
 from . import kit
 from .characterise import index_slews, read_summary
 from .corners import BUILT_CELLS, corner, left_out
-from .deck import SETTLE
+from .deck import RETRIES, SETTLE
 from .deck import Point as RampPoint
 from .deck import netlist_path, rail_levels, ramp_times, release_unit
 from .liberty import library_path, pin_capacitance, read_max_capacitance
@@ -399,16 +399,11 @@ def playback(corner_name, points, nets_folder=None, split=False):
 
         # the fitted sources into the pi and into the full linear net, in decks without device models
         includes = sorted({str(nets[point.net][1]) for point in members})
-        model = {}
-        # one small deck a point, so that each runs at its own step
-        for outputs in simulate_many([model_deck(corn, conv, slew, t_start, t_end, t_in_mid, [part], includes)
-                                      for part in model_parts]):
-            model.update(outputs)
-        # the same sources into the full net with real receivers, in decks with the device models
-        with_receivers = {}
-        for outputs in simulate_many([model_deck(corn, conv, slew, t_start, t_end, t_in_mid, [part], includes,
-                                                 receivers=True) for part in receiver_parts]):
-            with_receivers.update(outputs)
+        # one small deck a point, so that each runs at its own step; then the same sources into the full net with real
+        # receivers, in decks with the device models
+        model = run_model_decks(corn, conv, slew, t_start, t_end, t_in_mid, model_parts, includes)
+        with_receivers = run_model_decks(corn, conv, slew, t_start, t_end, t_in_mid, receiver_parts, includes,
+                                         receivers=True)
 
         for number, point, states in plan:
             driver, pi = fitted[point]
@@ -435,8 +430,29 @@ def playback(corner_name, points, nets_folder=None, split=False):
     return records
 
 
+def run_model_decks(corn, conv, slew, t_start, t_end, t_in_mid, parts, includes, receivers=False):
+    """One deck a part; a deck that has not settled runs again with a window four times longer, by count."""
+    found, pending = {}, {index: 1.0 for index in range(len(parts))}
+    for _ in range(RETRIES + 1):
+        if not pending:
+            break
+        decks = {index: model_deck(corn, conv, slew, t_start, t_end, t_in_mid, [parts[index]], includes,
+                                   receivers=receivers, scale=scale) for index, scale in pending.items()}
+        still = {}
+        for (index, (_, keys)), output in zip(decks.items(), simulate_many(list(decks.values()))):
+            if any(output[key] == "unsettled" for key in keys):
+                still[index] = pending[index] * 4
+                continue
+            found.update({key: output[key] for key in keys})
+        pending = still
+    if pending:
+        names = [f"{parts[index][1].arc.name} into {parts[index][1].net}" for index in sorted(pending)]
+        raise DriverError(f"{corn.name}: model decks never settled after {RETRIES} longer runs: {', '.join(names)}")
+    return found
+
+
 def model_deck(corn, conv, slew, t_start, t_end, t_in_mid, parts, includes, steps_per_slew=MODEL_STEPS_PER_SLEW,
-               receivers=False):
+               receivers=False, scale=1.0):
     """The fitted sources of the parts into their pi and their full net, in a linear deck; with receivers, into the
     full net alone, whose load lines then place real receiving cells, with the device models included."""
     vdd = corn.vdd
@@ -482,7 +498,7 @@ def model_deck(corn, conv, slew, t_start, t_end, t_in_mid, parts, includes, step
                                      v_out_mid=conv.output_threshold * vdd, in_edge=in_edge, out_edge=edge,
                                      v_slew_first=first, v_slew_second=second))
                 keys.append(name)
-    tstop = t_in_mid + shift + expected
+    tstop = t_in_mid + shift + expected * scale
     tmax = fastest / steps_per_slew
     included = "\n".join(f".include {path}" for path in includes)
     if receivers:

@@ -1,13 +1,16 @@
 import ctypes
+import json
 import math
 import os
 import re
 import resource
 import signal
 import subprocess
+import sys
 import threading
 import time
 from concurrent.futures import ProcessPoolExecutor
+from contextlib import contextmanager
 from pathlib import Path
 
 from .cache import Cache, deck_key
@@ -94,6 +97,57 @@ def write_atomic(path, data):
         partial.write_text(data)
     partial.replace(path)
     return path
+
+
+class CheckRecordError(ValueError):
+    pass
+
+
+def check_path(name, folder=None):
+    return Path(folder or build_dir()) / "checks" / f"{name}.json"
+
+
+def write_check(name, records, failure=None, describe=None, folder=None):
+    """A check's records as build/checks/NAME.json: {"check": NAME, "commit": ..., "records": [...]}, with the
+    reason that stopped it when it could not run. Each record past its limit carries its description as "text"."""
+    records = [dict(record) for record in records]
+    if describe is not None:
+        for record in records:
+            if not record.get("pass", True) and record.get("judged", True):
+                record["text"] = describe(record)
+    data = {"check": name, "commit": source_commit(), "records": records}
+    if failure is not None:
+        data["failure"] = failure
+    return write_atomic(check_path(name, folder), json.dumps(data, indent=1))
+
+
+@contextmanager
+def check_records(name, describe=None, folder=None):
+    """The list that a check fills with its records, written when the check ends; a check that stops on an error
+    is written with that error as its failure and the records it had gathered."""
+    records = []
+    try:
+        yield records
+    except BaseException as error:
+        stopped = f"{type(error).__name__}: {error}" if isinstance(error, Exception) else "stopped before its end"
+        write_check(name, records, failure=stopped, folder=folder)
+        raise
+    write_check(name, records, describe=describe, folder=folder)
+
+
+def read_check(name, folder=None):
+    """A check's written records; a missing, unreadable or garbled file raises CheckRecordError with its path."""
+    path = check_path(name, folder)
+    if not path.is_file():
+        raise CheckRecordError(f"{path} missing: run ulv-netdelay check {name}")
+    try:
+        data = json.loads(path.read_text())
+    except (OSError, UnicodeDecodeError, ValueError) as error:
+        raise CheckRecordError(f"{path}: not a check result ({error}); run ulv-netdelay check {name} again") from None
+    if (not isinstance(data, dict) or data.get("check") != name or not isinstance(data.get("records"), list)
+            or not all(isinstance(record, dict) for record in data["records"])):
+        raise CheckRecordError(f"{path}: not the records of check {name}; run ulv-netdelay check {name} again")
+    return data
 
 
 def template(file_name):
@@ -256,12 +310,45 @@ def stop_pool():
             pass
 
 
+PROGRESS_EVERY = 100
+
+
+class Progress:
+    """Decks asked for and done over the whole process, whatever thread asks; every PROGRESS_EVERY decks done it
+    gives one line. A step asks for its decks in rounds, so the decks to go are those asked for so far."""
+
+    def __init__(self, every=PROGRESS_EVERY, out=None):
+        self.every, self.out = every, out
+        self.asked = self.done = 0
+        self.lock = threading.Lock()
+
+    def ask(self, count):
+        with self.lock:
+            self.asked += count
+
+    def finished(self, *_):
+        with self.lock:
+            self.done += 1
+            if self.done % self.every:
+                return None
+            line = f"ngspice: {self.done} decks done, {self.asked - self.done} to go"
+            print(line, file=self.out or sys.stderr, flush=True)
+            return line
+
+
+PROGRESS = Progress()
+
+
 def simulate_many(decks):
     """Decks as (text, expected keys); results in the same order. Every deck of the process runs in the one pool of
     ULV_JOBS workers, whatever thread asks, so ULV_JOBS bounds the ngspice runs of the whole command, and an
     interrupt that kills the workers ends every run at once."""
     decks = list(decks)
     pool = _shared_pool()
-    outputs = [future.result() for future in [pool.submit(_simulate_job, job) for job in decks]]
+    PROGRESS.ask(len(decks))
+    futures = [pool.submit(_simulate_job, job) for job in decks]
+    for future in futures:
+        future.add_done_callback(PROGRESS.finished)
+    outputs = [future.result() for future in futures]
     STATS.extend(output["_stats"] for output in outputs)
     return outputs

@@ -2,6 +2,7 @@ import os
 import re
 import shutil
 import subprocess
+from dataclasses import dataclass
 from pathlib import Path
 
 SCRIPTS = Path(__file__).resolve().parents[1] / "sta"
@@ -163,3 +164,189 @@ def parse_arrivals(output):
         if len(unannotated[kind]) != count:
             raise StaError(f"OpenSTA counted {count} {kind} drivers and listed {len(unannotated[kind])}")
     return arrivals, unannotated
+
+
+# adder_paths.tcl
+STARTPOINT = re.compile(r"^Startpoint: (\S+) \(input port\)$")
+ENDPOINT = re.compile(r"^Endpoint: (\S+) \(output port\)$")
+PATH_LINES = ("Path Group: unconstrained", "Path Type: max")
+COLUMNS = re.compile(r"^\s*Slew\s+Delay\s+Time\s+Description$")
+RULE = re.compile(r"^-+$")
+EXTERNAL = re.compile(rf"^\s*({NUMBER})\s+({NUMBER}) ([\^v]) input external delay$")
+STEP = re.compile(rf"^\s*({NUMBER})\s+({NUMBER})\s+({NUMBER}) ([\^v]) (\S+) \((\S+)\)$")
+DATA_ARRIVAL = re.compile(rf"^\s*({NUMBER})\s+data arrival time$")
+UNCONSTRAINED = "(Path is unconstrained)"
+NO_PATHS = "No paths found."
+
+# adder_sdf.tcl
+ANNOTATED_HEAD = re.compile(r"^\s*Not\s*$|^Delay type\s+Total\s+Annotated\s+Annotated$")
+ANNOTATED_ROW = re.compile(r"^(cell arcs|internal net arcs|net arcs from primary inputs|net arcs to primary outputs)"
+                           r"\s+(\d+)\s+(\d+)\s+(\d+)$")
+ANNOTATED_TOTAL = re.compile(r"^\s+(\d+)\s+(\d+)\s+(\d+)$")
+END_GROUP = "max_delay/setup group unconstrained"
+END_HEAD = re.compile(r"^\s*(Required\s+Actual|Endpoint\s+Delay\s+Delay\s+Slack)$")
+END_ROW = re.compile(rf"^(\S+) \(output\)\s+INF\s+({NUMBER})\s+INF \(MET\)$")
+
+
+@dataclass(frozen=True)
+class TimedPath:
+    """One path of an OpenSTA report, from an input port to an output port."""
+    start: str
+    end: str
+    arrival: float         # s
+    steps: tuple           # (pin, edge, slew s, arrival s, cell or "in"/"out") from the start port to the end port
+
+    @property
+    def start_edge(self):
+        return self.steps[0][1]
+
+    @property
+    def end_edge(self):
+        return self.steps[-1][1]
+
+    @property
+    def end_slew(self):
+        return self.steps[-1][2]
+
+
+def run_tcl(script, files, **variables):
+    """OpenSTA's output for one Tcl script, its input files and settings passed as ULV_STA_* variables; raises on a
+    missing input file, a missing sta or a non-zero exit."""
+    for path in [*files.values(), script]:
+        if not Path(path).is_file():
+            raise StaError(f"file missing: {path}")
+    sta = shutil.which("sta")
+    if sta is None:
+        raise StaError("OpenSTA (sta) not found on PATH")
+    settings = {**{name.upper(): value for name, value in files.items()},
+                **{name.upper(): value for name, value in variables.items()}}
+    environment = dict(os.environ, **{f"ULV_STA_{name}": str(value) for name, value in settings.items()})
+    process = subprocess.run([sta, "-no_init", "-no_splash", "-exit", str(script)], env=environment,
+                             stdin=subprocess.DEVNULL, capture_output=True, text=True)
+    output = process.stdout + process.stderr
+    if process.returncode != 0:
+        raise StaError(f"{script}: OpenSTA exited with {process.returncode}:\n{output}")
+    return output
+
+
+def parse_paths(output):
+    """What adder_paths.tcl prints: every unconstrained max path as a TimedPath, in the order printed.
+
+    Every line must belong to a path of report_checks; a warning, an error or any other line fails.
+    """
+    paths, block = [], None
+    lines = output.splitlines()
+    for number, line in enumerate(lines, 1):
+        if PROBLEM.match(line):
+            raise StaError(f"OpenSTA line {number} reports: {line.strip()}")
+        if block is None:
+            started = STARTPOINT.match(line)
+            if started:
+                block = {"start": started.group(1), "line": number, "expect": "endpoint", "steps": []}
+            elif line.strip() == NO_PATHS:
+                if paths or any(text.strip() for text in lines[number:]):
+                    raise StaError(f"OpenSTA line {number}: {NO_PATHS!r} beside other paths")
+            elif line.strip():
+                raise StaError(f"OpenSTA line {number} not understood: {line!r}")
+            continue
+        path = _path_line(block, line, number)
+        if path is not None:
+            paths.append(path)
+            block = None
+    if block is not None:
+        raise StaError(f"OpenSTA's path from {block['start']} at line {block['line']} is cut short")
+    return paths
+
+
+def _path_line(block, line, number):
+    """One line inside a path of report_checks; the finished TimedPath at its last line."""
+    expect = block["expect"]
+    problem = f"OpenSTA line {number} in the path from {block['start']} is not "
+    if expect == "endpoint":
+        ended = ENDPOINT.match(line)
+        if not ended:
+            raise StaError(problem + f"its endpoint: {line!r}")
+        block.update(end=ended.group(1), expect=PATH_LINES[0])
+    elif expect in PATH_LINES:
+        if line != expect:
+            raise StaError(problem + f"{expect!r}: {line!r}")
+        block["expect"] = "blank" if expect == PATH_LINES[-1] else PATH_LINES[1]
+    elif expect == "blank":
+        if line.strip():
+            raise StaError(problem + f"blank: {line!r}")
+        block["expect"] = "columns"
+    elif expect == "columns":
+        if not COLUMNS.match(line):
+            raise StaError(problem + f"the column heads: {line!r}")
+        block["expect"] = "rule"
+    elif expect == "rule":
+        if not RULE.match(line):
+            raise StaError(problem + f"a rule: {line!r}")
+        block["expect"] = "external"
+    elif expect == "external":
+        external = EXTERNAL.match(line)
+        if not external or float(external.group(2)) != 0:
+            raise StaError(problem + f"an input delay of 0: {line!r}")
+        block.update(edge=EDGES[external.group(3)], expect="step")
+    elif expect == "step":
+        step = STEP.match(line)
+        if step:
+            slew, _, time, edge, pin, cell = step.groups()
+            block["steps"].append((pin, EDGES[edge], float(slew) * TIME_UNIT, float(time) * TIME_UNIT, cell))
+            return None
+        arrival = DATA_ARRIVAL.match(line)
+        if not arrival:
+            raise StaError(problem + f"a pin or the data arrival time: {line!r}")
+        block.update(arrival=float(arrival.group(1)) * TIME_UNIT, expect="closing rule")
+    elif expect == "closing rule":
+        if not RULE.match(line):
+            raise StaError(problem + f"a rule: {line!r}")
+        block["expect"] = "unconstrained"
+    elif expect == "unconstrained":
+        if line != UNCONSTRAINED:
+            raise StaError(problem + f"{UNCONSTRAINED!r}: {line!r}")
+        return _timed_path(block)
+    return None
+
+
+def _timed_path(block):
+    steps = tuple(block["steps"])
+    where = f"OpenSTA's path from {block['start']} at line {block['line']}"
+    if len(steps) < 2 or steps[0][4] != "in" or steps[-1][4] != "out":
+        raise StaError(f"{where} does not run from an input port to an output port")
+    if steps[0][0] != block["start"] or steps[-1][0] != block["end"] or steps[0][1] != block["edge"]:
+        raise StaError(f"{where} does not start and end at its start and end points")
+    if abs(steps[-1][3] - block["arrival"]) > 1e-6 * TIME_UNIT:
+        raise StaError(f"{where} arrives at {block['arrival']:.6g} s but its last pin at {steps[-1][3]:.6g} s")
+    return TimedPath(block["start"], block["end"], block["arrival"], steps)
+
+
+def parse_readback(output):
+    """What adder_sdf.tcl prints: the arcs of report_annotated_delay {kind: (total, annotated, not annotated)} with
+    kind "total" for the sum, and the worst end point with its arrival (pin, s)."""
+    rows, worst = {}, None
+    for number, line in enumerate(output.splitlines(), 1):
+        if PROBLEM.match(line):
+            raise StaError(f"OpenSTA line {number} reports: {line.strip()}")
+        row = ANNOTATED_ROW.match(line) or ANNOTATED_TOTAL.match(line)
+        if row:
+            kind = row.group(1) if row.re is ANNOTATED_ROW else "total"
+            if kind in rows:
+                raise StaError(f"OpenSTA line {number}: {kind} printed twice")
+            rows[kind] = tuple(int(value) for value in row.groups()[-3:])
+            continue
+        ended = END_ROW.match(line)
+        if ended:
+            if worst is not None:
+                raise StaError(f"OpenSTA line {number}: a second worst end point")
+            worst = (ended.group(1), float(ended.group(2)) * TIME_UNIT)
+            continue
+        if (not line.strip() or RULE.match(line) or ANNOTATED_HEAD.match(line) or line == END_GROUP
+                or END_HEAD.match(line)):
+            continue
+        raise StaError(f"OpenSTA line {number} not understood: {line!r}")
+    if "total" not in rows or len(rows) < 2:
+        raise StaError("OpenSTA printed no annotated delay report")
+    if worst is None:
+        raise StaError("OpenSTA printed no worst end point after read_sdf")
+    return rows, worst

@@ -19,11 +19,13 @@ from .stage import EDGES, DECK_STEPS, Stage, cell_line, deck_steps, output_edge,
 
 RESISTIVE_LIMIT = 0.05
 WIRE_LIMIT = 0.5
+WIRE_NEGLIGIBLE = 0.05     # below this wire share a stage can be timed without its wire
 STEPS = (40, 80)           # steps per output slew of the two runs; a share's resolution is their difference
 PRINTED = 1e-5             # a share's floor: two delays printed to six digits
 DECK_TRIPLES = 5
 LAYERS = ("met1", "met2")
 FORMS = ("full", "lumped", "pins")
+SLEWS = ("first", "middle", "last")    # of the corner's index; the CI sample runs the middle one alone
 
 # the fixed sample that CI runs: inv_2 and buf_8, input rising, into every fan-out-1 met2 trunk at every signed corner
 SAMPLE_DRIVERS = (("inv_2", "rise"), ("buf_8", "rise"))
@@ -67,10 +69,18 @@ def triple(tag, driver, edge, path, values, pin_cap, expected, out_slew, folder)
     return [stages[form] for form in FORMS], full, sinks, net
 
 
-def stage_plan(corner_name, pairs, paths, nets=None):
-    """Every (driver, edge) pair into every net at the corner's middle slew: the triples, grouped into decks."""
+def index_points(corner_name, labels=SLEWS):
+    """The index's first, middle and last slews by label, in seconds."""
     index = index_slews(corner_name)
-    slew = index[len(index) // 2]
+    points = {"first": index[0], "middle": index[len(index) // 2], "last": index[-1]}
+    return {label: points[label] for label in labels}
+
+
+def stage_plan(corner_name, pairs, paths, nets=None, slew=None):
+    """Every (driver, edge) pair into every net at one slew, the corner's middle slew unless given: the triples,
+    grouped into decks."""
+    if slew is None:
+        slew = index_points(corner_name, ("middle",))["middle"]
     library = library_path(corner_name)
     pin_cap = pin_capacitance(corner_name, RECEIVER)["capacitance"]
     folder = subcircuit_folder(corner_name, nets)
@@ -259,7 +269,8 @@ def sweep_crossings(records, pairs, layers, lengths_of, key="direct"):
             shares = [(row["sinks"] if key == "direct" else row["model"]["sinks"])["snk1"] for row in rows]
             found[f"{layer}/{driver}/{edge}"] = {
                 "resistive": crossing(lengths, [row["resistive_share"] for row in shares], RESISTIVE_LIMIT),
-                "wire": crossing(lengths, [row["wire_share"] for row in shares], WIRE_LIMIT)}
+                "wire": crossing(lengths, [row["wire_share"] for row in shares], WIRE_LIMIT),
+                "negligible": crossing(lengths, [row["wire_share"] for row in shares], WIRE_NEGLIGIBLE)}
     return found
 
 
@@ -268,30 +279,47 @@ def result_path(corner_name, sample=False, nets=None):
     return folder / f"{corner_name}.json"
 
 
+def slew_run(corner_name, slew, pairs, paths, layers, lengths_of, netset, left):
+    """The shares of every stage at one slew and the length crossings of the layers' sweep trunks."""
+    slew, plans = stage_plan(corner_name, pairs, paths, netset, slew)
+    runs = [direct_runs(corner_name, slew, plans, steps) for steps in STEPS]
+    prepared = [model_decks(corner_name, slew, plan, left) for plan in plans]
+
+    # every model deck of the slew runs side by side
+    outputs = iter(simulate_many([deck for entry in prepared if "decks" in entry for deck in entry["decks"]]))
+    records = {}
+    for plan, entry in zip(plans, prepared):
+        model = model_figures(plan["tag"], entry, [next(outputs) for _ in STEPS]) if "decks" in entry else entry
+        records[f"{plan['driver']}/{plan['edge']}/{plan['net']}"] = {"sinks": figures(plan, runs), "model": model}
+    return {"slew": slew, "records": records,
+            "crossings": sweep_crossings(records, pairs, layers, lengths_of),
+            "model_crossings": sweep_crossings(records, pairs, layers, lengths_of, key="model")}
+
+
 def run_corner(corner_name, pairs, layers, every_net, nets=None):
-    """The shares of every stage of a corner, and the length crossings of the layers' sweep trunks. A set of one's
-    own has no sweep trunks, so it takes no layers and its summary says why it has no crossings."""
+    """The shares of every stage of a corner, and the length crossings of the layers' sweep trunks, at the index's
+    first, middle and last slews; the CI sample (every_net false) runs the middle slew alone. The middle slew's
+    figures stand at the head of the summary and the others under "other_slews". A set of one's own has no sweep
+    trunks, so it takes no layers and its summary says why it has no crossings."""
     started = time.perf_counter()
     netset = net_set(nets)
     lengths_of = {layer: [(length, path.stem) for length, path in sweep_paths(layer, netset)] for layer in layers}
     paths = {path.stem: path for path in (net_paths(netset) if every_net else [])}
     for layer in layers:
         paths.update({path.stem: path for _, path in sweep_paths(layer, netset)})
-    slew, plans = stage_plan(corner_name, pairs, [paths[name] for name in sorted(paths)], netset)
-    runs = [direct_runs(corner_name, slew, plans, steps) for steps in STEPS]
+    paths = [paths[name] for name in sorted(paths)]
     left = {arc: reason for (name, arc), reason in left_out().drivers.items() if name == corner_name}
-    prepared = [model_decks(corner_name, slew, plan, left) for plan in plans]
-
-    # every model deck of the corner runs side by side
-    outputs = iter(simulate_many([deck for entry in prepared if "decks" in entry for deck in entry["decks"]]))
-    records = {}
-    for plan, entry in zip(plans, prepared):
-        model = model_figures(plan["tag"], entry, [next(outputs) for _ in STEPS]) if "decks" in entry else entry
-        records[f"{plan['driver']}/{plan['edge']}/{plan['net']}"] = {"sinks": figures(plan, runs), "model": model}
-    summary = {"corner": corner_name, "slew": slew, "steps_per_slew": STEPS, "records": records,
-               "crossings": sweep_crossings(records, pairs, layers, lengths_of),
-               "model_crossings": sweep_crossings(records, pairs, layers, lengths_of, key="model"),
-               "lengths": {layer: [length for length, _ in lengths_of[layer]] for layer in layers}}
+    slews = index_points(corner_name, SLEWS if every_net else ("middle",))
+    runs = {}
+    for label, slew in slews.items():
+        runs[label] = slew_run(corner_name, slew, pairs, paths, layers, lengths_of, netset, left)
+        print(f"wireshare: {corner_name}, {label} slew {slew:.4g} s, {len(runs[label]['records'])} stages after "
+              f"{time.perf_counter() - started:.1f} s", file=sys.stderr, flush=True)
+    middle = runs.pop("middle")
+    summary = {"corner": corner_name, "slew": middle["slew"], "steps_per_slew": STEPS, "records": middle["records"],
+               "crossings": middle["crossings"], "model_crossings": middle["model_crossings"],
+               "lengths": {layer: [length for length, _ in lengths_of[layer]] for layer in layers},
+               "slews": {label: slew for label, slew in slews.items()}, "other_slews": runs}
     if netset.own:
         summary["no_sweep"] = NO_SWEEP
     path = result_path(corner_name, sample=not every_net, nets=netset)
@@ -299,8 +327,6 @@ def run_corner(corner_name, pairs, layers, every_net, nets=None):
     partial = path.with_suffix(".part")
     partial.write_text(json.dumps(summary, indent=1))
     partial.replace(path)
-    print(f"wireshare: {corner_name}, {len(plans)} stages in {time.perf_counter() - started:.1f} s", file=sys.stderr,
-          flush=True)
     return path, summary
 
 
@@ -319,6 +345,19 @@ def shown_share(found):
     return f"{100 * found['value']:.3g} %"
 
 
+def crossing_lines(title, crossings):
+    lines = []
+    for key, found in sorted(crossings.items()):
+        if "left_out" in found:
+            lines.append(f"  {title} {key}: {found['left_out'][:100]}")
+            continue
+        lines.append(f"  {title} {key}: wire share past {100 * WIRE_NEGLIGIBLE:g} %: "
+                     f"{describe_crossing(found['negligible'])}; past {100 * WIRE_LIMIT:g} %: "
+                     f"{describe_crossing(found['wire'])}; resistive share past {100 * RESISTIVE_LIMIT:g} %: "
+                     f"{describe_crossing(found['resistive'])}")
+    return lines
+
+
 def format_summary(summary):
     lines = [f"{summary['corner']}: middle slew {summary['slew'] * 1e12:.4g} ps, shares at sink snk1"]
     for key, record in sorted(summary["records"].items()):
@@ -327,57 +366,71 @@ def format_summary(summary):
         wire_text = f"{wire['value'] * 1e12:.4g} ps" if wire["value"] is not None else f"< {wire['resolution']:.2g} s"
         lines.append(f"  {key}: stage {row['dfull'] * 1e12:.5g} ps, wire delay {wire_text}, wire share "
                      f"{shown_share(row['wire_share'])}, resistive {shown_share(row['resistive_share'])}")
-    for title, crossings in (("direct", summary["crossings"]), ("driver model", summary["model_crossings"])):
-        for key, found in sorted(crossings.items()):
-            if "left_out" in found:
-                lines.append(f"  {title} {key}: {found['left_out'][:100]}")
-                continue
-            lines.append(f"  {title} {key}: resistive share past {100 * RESISTIVE_LIMIT:g} % at "
-                         f"{describe_crossing(found['resistive'])}; wire share past {100 * WIRE_LIMIT:g} % at "
-                         f"{describe_crossing(found['wire'])}")
+    lines += crossing_lines("direct", summary["crossings"])
+    lines += crossing_lines("driver model", summary["model_crossings"])
+    for label, part in summary.get("other_slews", {}).items():
+        lines.append(f"{summary['corner']}: {label} slew {part['slew'] * 1e12:.4g} ps")
+        lines += crossing_lines("direct", part["crossings"])
+        lines += crossing_lines("driver model", part["model_crossings"])
     if summary.get("no_sweep"):
         lines.append(f"  no length crossings: {summary['no_sweep']}")
     return "\n".join(lines)
 
 
+def trunk_points(summary, driver, layer, kind):
+    """(length, share in %, below its resolution) of one driver's fan-out-1 trunks, the larger of both input
+    edges; a share below its resolution stands at the resolution."""
+    points = []
+    for length in summary["lengths"].get(layer, []):
+        values = [record["sinks"]["snk1"][kind] for key, record in summary["records"].items()
+                  if key.startswith(f"{driver}/") and key.endswith(f"/{layer}_{length}_fo1")]
+        if values:
+            bound = max(found["value"] if found["value"] is not None else found["resolution"] for found in values)
+            points.append((length, 100 * bound, all(found["value"] is None for found in values)))
+    return points
+
+
 def resistive_figure(summaries, path):
-    """Resistive share at the far sink against length, one curve per supply and driver, the larger of both input
-    edges. An open marker is a share below its resolution, drawn at the resolution."""
+    """Wire share (top) and resistive share (bottom) at the far sink against length at the middle slew, one curve
+    per supply and driver, the larger of both input edges. A filled marker is a measured share, an open marker a
+    share below its resolution, drawn at the resolution. Dashed lines are the limits."""
     # matplotlib is loaded here alone, because only the figure steps draw
     import matplotlib
 
     matplotlib.use("Agg")
     from matplotlib import pyplot  # after the backend is chosen
 
-    figure, axes = pyplot.subplots(1, 2, figsize=(8, 3.2), sharey=True)
-    for axis, layer in zip(axes, LAYERS):
-        for summary in summaries:
-            lengths = summary["lengths"].get(layer)
-            if not lengths:
-                continue
-            for driver in DRIVERS:
-                points = []
-                for length in lengths:
-                    values = [record["sinks"]["snk1"]["resistive_share"] for key, record in summary["records"].items()
-                              if key.startswith(f"{driver}/") and key.endswith(f"/{layer}_{length}_fo1")]
-                    if values:
-                        bound = max(found["value"] if found["value"] is not None else found["resolution"]
-                                    for found in values)
-                        points.append((length, 100 * bound, all(found["value"] is None for found in values)))
-                if not points:
-                    continue
-                line, = axis.plot([length for length, _, _ in points], [value for _, value, _ in points],
-                                  label=f"{driver} {summary['corner'][-4:]}")
-                for length, value, below in points:
-                    axis.plot(length, value, marker="o", color=line.get_color(),
-                              markerfacecolor="none" if below else line.get_color())
-        axis.axhline(100 * RESISTIVE_LIMIT, color="grey", linestyle="--", linewidth=0.8)
-        axis.set_xscale("log")
-        axis.set_yscale("log")
-        axis.set_xlabel(f"{layer} trunk length (um)")
-        axis.grid(True, which="both", linewidth=0.3)
-    axes[0].set_ylabel("resistive share (%)")
-    axes[-1].legend(fontsize=7)
+    rows = (("wire_share", "wire share (%)", (WIRE_NEGLIGIBLE, WIRE_LIMIT)),
+            ("resistive_share", "resistive share (%)", (RESISTIVE_LIMIT,)))
+    layers = [layer for layer in LAYERS if any(summary["lengths"].get(layer) for summary in summaries)]
+    if not layers:
+        raise WireShareError("no fan-out-1 trunk in the wire-share results, so the figure would be empty")
+    figure, axes = pyplot.subplots(len(rows), len(layers), figsize=(4 * len(layers), 6), sharey="row", squeeze=False)
+    drawn = 0
+    for (kind, label, limits), row_axes in zip(rows, axes):
+        for axis, layer in zip(row_axes, layers):
+            for summary in summaries:
+                for driver, marker in zip(DRIVERS, ("o", "s")):
+                    points = trunk_points(summary, driver, layer, kind)
+                    if not points:
+                        continue
+                    line, = axis.plot([length for length, _, _ in points], [value for _, value, _ in points],
+                                      label=f"{driver} {summary['corner'][-4:]}")
+                    for length, value, below in points:
+                        axis.plot(length, value, marker=marker, color=line.get_color(),
+                                  markerfacecolor="none" if below else line.get_color())
+                    drawn += 1
+            for limit in limits:
+                axis.axhline(100 * limit, color="grey", linestyle="--", linewidth=0.8)
+            axis.set_xscale("log")
+            axis.set_yscale("log")
+            axis.set_xlabel(f"{layer} trunk length (um)")
+            axis.grid(True, which="both", linewidth=0.3)
+        row_axes[0].set_ylabel(label)
+    if not drawn:
+        pyplot.close(figure)
+        raise WireShareError("no fan-out-1 trunk in the wire-share results, so the figure would be empty")
+    axes[0][-1].legend(fontsize=7)
     figure.tight_layout()
     Path(path).parent.mkdir(parents=True, exist_ok=True)
     figure.savefig(path, dpi=72)

@@ -3,6 +3,7 @@ from ..characterise import middle_slew, read_summary
 from ..corners import BUILT_CELLS
 from ..deck import port_node
 from ..liberty import library_path, read_capacitance, table_times
+from ..runner import check_records
 from ..stage import Stage, run_stages
 from . import CheckError, needed
 
@@ -108,15 +109,18 @@ def compare(corner_names, cells=BUILT_CELLS):
     return records
 
 
+def describe(record):
+    error = 100 * (record["lumped"] - record["real"]) / record["real"]
+    return (f"{record['corner']} {record['cell']} {record['pin']} {record['edge']} ({record['state']}): real "
+            f"{record['real'] * 1e12:.2f} ps, lumped {record['lumped'] * 1e12:.2f} ps ({error:+.2f} %)")
+
+
 def run(corner_names, cells=BUILT_CELLS):
-    records = compare(corner_names, cells)
-    lines = []
-    for record in records:
-        error = 100 * (record["lumped"] - record["real"]) / record["real"]
-        lines.append(f"{record['corner']} {record['cell']} {record['pin']} {record['edge']} ({record['state']}): "
-                     f"real {record['real'] * 1e12:.2f} ps, lumped {record['lumped'] * 1e12:.2f} ps ({error:+.2f} %)"
-                     f"{'' if record['pass'] else ' FAIL'}")
-    highest = worst(records)
+    with check_records("capacitance", describe) as written:
+        records = compare(corner_names, cells)
+        written += records
+        highest = worst(records)
+    lines = [f"{describe(record)}{'' if record['pass'] else ' FAIL'}" for record in records]
     failed = [record for record in records if not record["pass"]]
     lines.append(f"worst {highest['corner']} {highest['cell']} {highest['pin']} {highest['edge']}: "
                  f"{100 * (highest['lumped'] - highest['real']) / highest['real']:+.2f} %")

@@ -3,7 +3,7 @@ from .. import kit
 from ..corners import BUILT_CELLS, corner
 from ..deck import Point, deck_head, rail_levels, ramp_times, side_sources
 from ..liberty import library_path, read_disable
-from ..runner import fill, simulate_many
+from ..runner import check_records, fill, simulate_many
 from . import CheckError, needed
 
 LIMIT_PCT = 20.0
@@ -89,15 +89,19 @@ def compare(corner_names, cells=BUILT_CELLS):
     return records
 
 
+def describe(record):
+    error = 100 * (record["table"] - record["second"]) / abs(record["second"])
+    return (f"{record['corner']} {record['cell']} {record['pin']} disable {record['edge']} at "
+            f"{record['slew'] * 1e12:.4g} ps: table {record['table'] * 1e12:.4g} ps, pulled "
+            f"{record['second'] * 1e12:.4g} ps ({error:+.1f} %)")
+
+
 def run(corner_names, cells=BUILT_CELLS):
-    records = compare(corner_names, cells)
-    lines = []
-    for record in records:
-        error = 100 * (record["table"] - record["second"]) / abs(record["second"])
-        lines.append(f"{record['corner']} {record['cell']} {record['pin']} disable {record['edge']} at "
-                     f"{record['slew'] * 1e12:.4g} ps: table {record['table'] * 1e12:.4g} ps, pulled "
-                     f"{record['second'] * 1e12:.4g} ps ({error:+.1f} %){'' if record['pass'] else ' FAIL'}")
-    highest = worst(records)
+    with check_records("disable", describe) as written:
+        records = compare(corner_names, cells)
+        written += records
+        highest = worst(records)
+    lines = [f"{describe(record)}{'' if record['pass'] else ' FAIL'}" for record in records]
     failed = [record for record in records if not record["pass"]]
     lines.append(f"worst {highest['corner']} {highest['cell']} {highest['pin']} {highest['edge']}: "
                  f"{100 * (highest['table'] - highest['second']) / abs(highest['second']):+.1f} %")

@@ -5,6 +5,7 @@ from ..liberty import library_path, pin_capacitance
 from ..netlayout import resistor_values
 from ..nets import DRIVERS, RECEIVER, full_subcircuit, net_paths, net_set, subcircuit_folder
 from ..rcnet import read_net
+from ..runner import check_records
 from ..stage import Stage, run_stages
 from ..table import lookup
 from . import CheckError, needed
@@ -84,15 +85,18 @@ def compare(corner_names, drivers=DRIVERS, nets=None):
     return records
 
 
+def describe(record):
+    error = 100 * (record["reduced"] - record["full"]) / record["full"]
+    return (f"{record['corner']} {record['driver']} {record['input_edge']} {record['net']}: full "
+            f"{record['full'] * 1e12:.2f} ps, pi {record['reduced'] * 1e12:.2f} ps ({error:+.2f} %)")
+
+
 def run(corner_names, drivers=DRIVERS, nets=None):
-    records = compare(corner_names, drivers, nets)
-    lines = []
-    for record in records:
-        error = 100 * (record["reduced"] - record["full"]) / record["full"]
-        lines.append(f"{record['corner']} {record['driver']} {record['input_edge']} {record['net']}: "
-                     f"full {record['full'] * 1e12:.2f} ps, pi {record['reduced'] * 1e12:.2f} ps ({error:+.2f} %)"
-                     f"{'' if record['pass'] else ' FAIL'}")
-    highest = worst(records)
+    with check_records("drivingpoint", describe, net_set(nets).build) as written:
+        records = compare(corner_names, drivers, nets)
+        written += records
+        highest = worst(records)
+    lines = [f"{describe(record)}{'' if record['pass'] else ' FAIL'}" for record in records]
     failed = [record for record in records if not record["pass"]]
     lines.append(f"worst {highest['corner']} {highest['driver']} {highest['input_edge']} {highest['net']}: "
                  f"{100 * (highest['reduced'] - highest['full']) / highest['full']:+.2f} %")

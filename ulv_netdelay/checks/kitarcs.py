@@ -3,6 +3,7 @@ from pathlib import Path
 
 from .. import kit
 from ..liberty import read_disable
+from ..runner import check_records
 from ..table import lookup
 from . import CheckError
 
@@ -81,12 +82,18 @@ def compare(library, corner, cells):
     return records
 
 
+def describe(record):
+    return f"{record['cell']} {record['arc']}: median {record['median_pct']:.1f} % over {record['points']} points"
+
+
 def run(library, corner, cells):
-    records = compare(library, corner, cells)
-    lines = [f"{record['cell']} {record['arc']}: median {record['median_pct']:.1f} % over {record['points']} points"
-             f"{'' if record['judged'] else ' (not judged)'}{'' if record['pass'] else ' FAIL'}" for record in records]
-    judged = [record for record in records if record["judged"]]
-    highest = worst(judged)
+    with check_records("kitarcs", describe) as written:
+        records = compare(library, corner, cells)
+        written += [dict(record, corner=corner, limit_pct=LIMIT_PCT) for record in records]
+        judged = [record for record in records if record["judged"]]
+        highest = worst(judged)
+    lines = [f"{describe(record)}{'' if record['judged'] else ' (not judged)'}{'' if record['pass'] else ' FAIL'}"
+             for record in records]
     failed = [record for record in judged if not record["pass"]]
     lines.append(f"worst arc {highest['cell']} {highest['arc']}: {highest['median_pct']:.1f} % (limit {LIMIT_PCT:g} %)")
     lines.append(f"not judged: {', '.join(NOT_JUDGED)} arcs, measured by the project's own definition")

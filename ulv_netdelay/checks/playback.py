@@ -6,6 +6,7 @@ from ..driver import (DriverError, LIMIT_PCT, LIMIT_S, Point, describe, held_out
 from ..extract import ExtractionError
 from ..liberty import library_path, read_max_capacitance
 from ..nets import load_paths, net_paths, net_set
+from ..runner import check_records
 from . import CheckError, needed
 
 # every arc of a cell into the largest net within its max_capacitance and the one nearest half of it, at the lowest
@@ -79,6 +80,12 @@ def playback_set(corner_name, nets=None, left=None):
 
 
 def run(corner_names, nets=None, left=None):
+    with check_records("playback", lambda record: f"{record['corner']} {describe(record)}",
+                       net_set(nets).build) as written:
+        return judge(corner_names, nets, left, written)
+
+
+def judge(corner_names, nets, left, written):
     lines, records = [], []
     for corner_name in corner_names:
         try:
@@ -112,6 +119,7 @@ def run(corner_names, nets=None, left=None):
             if chosen:
                 lines.append(f"worst {corner_name} {probe}: {describe(worst(chosen))}")
         records += found
+        written += [dict(record, limit_pct=LIMIT_PCT, limit_s=LIMIT_S) for record in found]
     if not records:
         raise CheckError("no playback point to judge: every arc is left out")
     failed = [record for record in records if not record["pass"]]

@@ -2,8 +2,11 @@ import re
 from pathlib import Path
 
 from .. import kit
+from ..adder import MAPPED_CELLS, adder_folder, map_design, read_back, time_paths
+from ..characterise import index_slews
 from ..liberty import library_path
 from ..nets import spef_files, spef_folder
+from ..runner import check_records
 from ..sta import SCRIPTS, parse_report, problems, run_script, top_module
 from . import CheckError, needed
 
@@ -73,21 +76,43 @@ def check_spef(lib_path, verilog_path, spef_path, driver="drv/Y"):
     return report
 
 
-def run(corners):
-    """OpenSTA reads every SPEF file of each signed corner with its netlist and library.
+def check_sdf(library, folder, slew):
+    """Yosys maps the adder onto the library, OpenSTA times it and writes its SDF, and a second OpenSTA run reads
+    the SDF back with no warning and every arc annotated; a line on what was read."""
+    netlist = needed(map_design, library, folder)
+    paths, sdf = needed(time_paths, library, netlist, slew, folder)
+    annotated = needed(read_back, library, netlist, sdf, paths)
+    counts = [f"{sum(instance.cell == kit.cell_name(cell) for instance in netlist.instances)} {cell}"
+              for cell in MAPPED_CELLS]
+    return (f"{netlist.module} mapped onto {' and '.join(counts)}, {len(paths)} paths, {sdf.name} read back with no "
+            f"warning, {annotated} arcs annotated")
 
-    A detailed file is read with the nominal library, and a reduced file with its own corner's.
+
+def run(corners):
+    """OpenSTA reads every SPEF file of each signed corner with its netlist and library, and the adder's SDF.
+
+    A detailed file is read with the nominal library, and a reduced file with its own corner's. Yosys maps the
+    adder onto every corner's library first.
     """
     lines, read = [], set()
-    for corner_name in corners:
-        for record in spef_files(corner_name):
-            if record.spef in read:
-                continue
-            read.add(record.spef)
-            library_corner = kit.NOMINAL_CORNER if record.form == "detailed" else corner_name
-            library = needed(library_path, library_corner)
-            report = check_spef(library, record.verilog, record.spef, f"drv/{kit.cell_view(record.driver).output}")
-            lines.append(f"{record.spef.relative_to(spef_folder())} at {library_corner}: read with no warning, "
-                         f"driver load {report['load'] * 1e15:.3f} fF")
-    lines.append(f"readers: PASS, {len(read)} SPEF files")
+    with check_records("readers") as written:
+        for corner_name in corners:
+            for record in spef_files(corner_name):
+                if record.spef in read:
+                    continue
+                read.add(record.spef)
+                library_corner = kit.NOMINAL_CORNER if record.form == "detailed" else corner_name
+                library = needed(library_path, library_corner)
+                report = check_spef(library, record.verilog, record.spef,
+                                    f"drv/{kit.cell_view(record.driver).output}")
+                lines.append(f"{record.spef.relative_to(spef_folder())} at {library_corner}: read with no warning, "
+                             f"driver load {report['load'] * 1e15:.3f} fF")
+                written.append({"spef": str(record.spef.relative_to(spef_folder())), "corner": library_corner,
+                                "load": report["load"], "pass": True})
+        for corner_name in corners:
+            library = needed(library_path, corner_name)
+            slew = needed(index_slews, corner_name)[0]
+            lines.append(f"{check_sdf(library, adder_folder(corner_name), slew)} at {corner_name}")
+            written.append({"sdf": corner_name, "pass": True})
+    lines.append(f"readers: PASS, {len(read)} SPEF files, {len(corners)} SDF files")
     return "\n".join(lines)

@@ -6,7 +6,7 @@ from ..montecarlo import reduced_file
 from ..netlayout import resistor_values
 from ..nets import DRIVERS, NETS, RECEIVER, full_subcircuit, net_paths, port_nodes, write_subcircuit
 from ..rcnet import read_net
-from ..runner import build_dir
+from ..runner import build_dir, check_records
 from ..spef import read_spef
 from ..stage import EDGES, Stage, cell_line, deck_groups, deck_steps, output_edge, run_stages
 from . import CheckError, needed
@@ -119,9 +119,16 @@ def compare(corner_names, nets=None, left=None):
 def run(corner_names, nets=None, left=None):
     """The reduced nets against the full ones at the pin and every sink. A corner whose reduced form
     signoff/pending leaves out is printed and not judged."""
-    left = left_out() if left is None else left
-    records = compare(corner_names, nets, left)
-    dropped = {corner_name for corner_name, form in left.spef if form == "reduced"}
+    with check_records("reduced", describe) as written:
+        left = left_out() if left is None else left
+        dropped = {corner_name for corner_name, form in left.spef if form == "reduced"}
+        records = compare(corner_names, nets, left)
+        written += [dict(record, judged=record["corner"] not in dropped, limit_pct=LIMIT_PCT, limit_s=LIMIT_S)
+                    for record in records]
+        return judge(records, dropped)
+
+
+def judge(records, dropped):
     judged = [record for record in records if record["corner"] not in dropped]
     lines = []
     groups = {}

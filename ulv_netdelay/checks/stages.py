@@ -12,7 +12,7 @@ from ..netlayout import resistor_values
 from ..nets import (DRIVERS, RECEIVER, full_subcircuit, net_paths, net_set, port_nodes, spef_files, subcircuit_folder,
                     summary_path)
 from ..rcnet import read_net
-from ..runner import jobs
+from ..runner import check_records, jobs
 from ..sta import SCRIPTS, StaError, parse_arrivals, run_script, top_module
 from ..stage import EDGES, Stage, cell_line, deck_groups, deck_steps, output_edge, run_stages
 from . import CheckError, needed
@@ -269,9 +269,28 @@ def item(record):
             f"{record['net']}")
 
 
+def describe(record):
+    if "reason" in record:
+        if record["form"] is None:
+            return f"{record['net']}: its file was refused by reduce ({record['reason']})"
+        return (f"{record['corner']} {record['driver']} {record['form']} {record['net']}: no reduced file was "
+                f"written ({record['reason']})")
+    return (f"{item(record)} {record['sink']}: ngspice {duration(record['spice'])}, OpenSTA {duration(record['sta'])} "
+            f"({error_pct(record):+.2f} %)")
+
+
 def run(corner_names, calculator=CALCULATOR, nets=None, files=None, forms=FORMS, left=None):
-    """The table of stages and its verdict; a reference calculator is reported and never fails."""
-    found = compare(corner_names, calculator, nets, files, forms, left)
+    """The table of stages and its verdict; a reference calculator is reported and never fails, and its records
+    are not written."""
+    if calculator != CALCULATOR:
+        return judge(compare(corner_names, calculator, nets, files, forms, left), calculator)
+    with check_records("stages", describe, net_set(nets).build) as written:
+        found = compare(corner_names, calculator, nets, files, forms, left)
+        written += [dict(record, limit_pct=LIMIT_PCT) for record in found]
+        return judge(found, calculator)
+
+
+def judge(found, calculator):
     records = [record for record in found if "reason" not in record]
     unwritten = [record for record in found if "reason" in record]
     items = {}
