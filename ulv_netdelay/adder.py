@@ -15,6 +15,7 @@ from .characterise import index_slews
 from .corners import corner
 from .deck import RETRIES, Point, netlist_path, port_node, ramp_times, time_steps
 from .liberty import library_path, read_capacitance
+from .report import duration
 from .runner import SimulationError, build_dir, fill, simulate_many, write_atomic
 from .sta import SCRIPTS, parse_paths, parse_readback, run_tcl
 from .stage import cell_line, deck_header, input_sources, input_node, measured, probe_measures
@@ -537,13 +538,6 @@ def time_adder(corner_names):
         write_atomic(summary_path(plan["corner"]), json.dumps(found, indent=1) + "\n")
         records.append(found)
     return records
-
-
-def duration(seconds):
-    for unit, scale in (("ps", 1e-12), ("ns", 1e-9), ("us", 1e-6)):
-        if abs(seconds) < 1000 * scale:
-            return f"{seconds / scale:.2f} {unit}"
-    return f"{seconds * 1e3:.2f} ms"
 
 
 def error_pct(sta, spice):

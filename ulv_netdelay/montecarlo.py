@@ -18,7 +18,7 @@ from .netlayout import generator, resistor_values
 from .nets import (DRIVERS, NETS, RECEIVER, full_subcircuit, net_paths, port_nodes, reduced_net, spef_folder,
                    write_subcircuit)
 from .rcnet import read_net
-from .runner import build_dir, fill, simulate_many, source_commit, write_atomic
+from .runner import build_dir, fill, load_pyplot, simulate_many, source_commit, write_atomic
 from .spef import read_spef, write_spef
 from .stage import (EDGES, Stage, cell_line, deck_header, deck_window, driver_line, input_sources, output_edge,
                     probe_measures)
@@ -379,11 +379,7 @@ def result_path(corner_name, sample=False):
 
 def histogram(rows, driver, net, path):
     """Delay at the far sink, full net and reduction on the same axes, one panel an input edge."""
-    # matplotlib is loaded here alone, because only the figure steps draw
-    import matplotlib
-
-    matplotlib.use("Agg")
-    from matplotlib import pyplot  # after the backend is chosen
+    pyplot = load_pyplot()
 
     chosen = [row for row in rows if row["driver"] == driver and row["net"] == net]
     far = max({row["node"] for row in chosen if row["node"] != "pin"},
@@ -410,11 +406,7 @@ def histogram(rows, driver, net, path):
 def spread_figure(summaries, path):
     """Sigma over mean at the far sink against supply, one curve per driver and net length, the largest over the
     nets of that length and both input edges."""
-    # matplotlib is loaded here alone, because only the figure steps draw
-    import matplotlib
-
-    matplotlib.use("Agg")
-    from matplotlib import pyplot  # after the backend is chosen
+    pyplot = load_pyplot()
 
     figure, axes = pyplot.subplots(1, len(DRIVERS), figsize=(8, 3.4), sharey=True)
     for axis, driver in zip(axes, DRIVERS):

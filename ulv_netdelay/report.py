@@ -12,7 +12,7 @@ from . import kit, montecarlo
 from .characterise import FIRST_LOAD, GRID_POINTS
 from .corners import CELLS, CORNER_NAME, PENDING, left_out, read_pending, signed_corners
 from .devices import DEVICES, HIGH_VDS, LOW_VDS, NEAR_OFFSET, SUB_OFFSET
-from .runner import CheckRecordError, build_dir, check_path, read_check, source_commit, write_atomic
+from .runner import CheckRecordError, build_dir, check_path, load_pyplot, read_check, source_commit, write_atomic
 from .table import geometric, lookup
 from .wireshare import RESISTIVE_LIMIT, SLEWS, WIRE_LIMIT, WIRE_NEGLIGIBLE, result_path
 
@@ -678,11 +678,7 @@ def draw_histogram(figure, path):
         if not all(math.isfinite(value) for value in values):
             raise ReportError(f"{figure['title']}: {panel['title']} holds a value that is not a number")
 
-    # matplotlib is loaded here alone, because only the figure steps draw
-    import matplotlib
-
-    matplotlib.use("Agg")
-    from matplotlib import pyplot  # after the backend is chosen
+    pyplot = load_pyplot()
 
     drawing, axes = pyplot.subplots(1, len(panels), figsize=(4.2 * len(panels) + 0.6, 3.4), squeeze=False)
     for axis, panel in zip(axes[0], panels):

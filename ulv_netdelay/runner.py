@@ -150,6 +150,17 @@ def read_check(name, folder=None):
     return data
 
 
+def load_pyplot():
+    """matplotlib's pyplot on the file-only backend."""
+    # matplotlib is loaded here alone, because only the figure steps draw
+    import matplotlib
+
+    matplotlib.use("Agg")
+    from matplotlib import pyplot as loaded  # after the backend is chosen
+
+    return loaded
+
+
 def template(file_name):
     return (DECKS / file_name).read_text()
 

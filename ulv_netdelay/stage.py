@@ -70,6 +70,16 @@ def cell_line(cell, name, nodes):
     return f"x{name} {' '.join(pins.get(port, port_node(port)) for port in view.ports)} {view.name}"
 
 
+def receiving_stage(name, net_line, sinks, receiver, **settings):
+    """A driver into a net's subcircuit line with a real receiving cell at every sink, each sink probed."""
+    stage = Stage(name, [net_line], **settings)
+    for sink in sinks:
+        node = f"s{sink[3:]}_{{pin}}"
+        stage.load.append(cell_line(receiver, f"{sink}_{{pin}}", (node, f"y{sink[3:]}_{{pin}}")))
+        stage.probes[sink] = node.format(pin=stage.pin)
+    return stage
+
+
 def output_edge(driver, in_edge):
     view = kit.cell_view(driver)
     if len(view.inputs) != 1:

@@ -14,7 +14,7 @@ from .liberty import library_path, pin_capacitance
 from .netlayout import resistor_values
 from .nets import DRIVERS, RECEIVER, full_subcircuit, net_paths, net_set, port_nodes, subcircuit_folder, sweep_paths
 from .rcnet import read_net
-from .runner import simulate_many
+from .runner import load_pyplot, simulate_many
 from .stage import EDGES, DECK_STEPS, Stage, cell_line, deck_steps, output_edge, run_stages
 
 RESISTIVE_LIMIT = 0.05
@@ -394,11 +394,7 @@ def resistive_figure(summaries, path):
     """Wire share (top) and resistive share (bottom) at the far sink against length at the middle slew, one curve
     per supply and driver, the larger of both input edges. A filled marker is a measured share, an open marker a
     share below its resolution, drawn at the resolution. Dashed lines are the limits."""
-    # matplotlib is loaded here alone, because only the figure steps draw
-    import matplotlib
-
-    matplotlib.use("Agg")
-    from matplotlib import pyplot  # after the backend is chosen
+    pyplot = load_pyplot()
 
     rows = (("wire_share", "wire share (%)", (WIRE_NEGLIGIBLE, WIRE_LIMIT)),
             ("resistive_share", "resistive share (%)", (RESISTIVE_LIMIT,)))

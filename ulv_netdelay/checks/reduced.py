@@ -8,7 +8,7 @@ from ..nets import DRIVERS, NETS, RECEIVER, full_subcircuit, net_paths, port_nod
 from ..rcnet import read_net
 from ..runner import build_dir, check_records
 from ..spef import read_spef
-from ..stage import EDGES, Stage, cell_line, deck_groups, deck_steps, output_edge, run_stages
+from ..stage import EDGES, deck_groups, deck_steps, output_edge, receiving_stage, run_stages
 from . import CheckError, needed
 
 LIMIT_PCT = 5.0
@@ -68,14 +68,10 @@ def stages_for(corner_name, slew, nets, left):
                 for edge in EDGES:
                     delay, out_slew = needed(table_times, corner_name, driver, loaded.total_capacitance, slew,
                                              output_edge(driver, edge))
-                    stage = Stage(f"{form}_{driver}_{edge}_{net.name}", [f"xnet_{{pin}} {' '.join(nodes)} {name}"],
-                                  driver=driver, in_edge=edge, expected=max(delay, 0.0) + out_slew + wire,
-                                  slew=out_slew)
-                    for sink in sinks:
-                        node = f"s{sink[3:]}_{{pin}}"
-                        stage.load.append(cell_line(RECEIVER, f"{sink}_{{pin}}", (node, f"y{sink[3:]}_{{pin}}")))
-                        stage.probes[sink] = node.format(pin=stage.pin)
-                    stages.append(stage)
+                    stages.append(receiving_stage(f"{form}_{driver}_{edge}_{net.name}",
+                                                  f"xnet_{{pin}} {' '.join(nodes)} {name}", sinks, RECEIVER,
+                                                  driver=driver, in_edge=edge,
+                                                  expected=max(delay, 0.0) + out_slew + wire, slew=out_slew))
     return stages, includes
 
 

@@ -12,9 +12,10 @@ from ..netlayout import resistor_values
 from ..nets import (DRIVERS, RECEIVER, full_subcircuit, net_paths, net_set, port_nodes, spef_files, subcircuit_folder,
                     summary_path)
 from ..rcnet import read_net
+from ..report import duration
 from ..runner import check_records, jobs
 from ..sta import SCRIPTS, StaError, parse_arrivals, run_script, top_module
-from ..stage import EDGES, Stage, cell_line, deck_groups, deck_steps, output_edge, run_stages
+from ..stage import EDGES, deck_groups, deck_steps, output_edge, receiving_stage, run_stages
 from . import CheckError, needed
 
 LIMIT_PCT = 10.0
@@ -140,14 +141,9 @@ def direct_stages(corner_name, slew, nets, netset=None):
             for edge in EDGES:
                 delay, out_slew = needed(table_times, corner_name, driver, net.total_capacitance, slew,
                                          output_edge(driver, edge))
-                stage = Stage(f"{driver}_{edge}_{net.name}", [f"xnet_{{pin}} {' '.join(nodes)} {name}"],
-                              driver=driver, in_edge=edge, expected=max(delay, 0.0) + out_slew + wire,
-                              slew=out_slew)
-                for sink in sinks:
-                    node = f"s{sink[3:]}_{{pin}}"
-                    stage.load.append(cell_line(RECEIVER, f"{sink}_{{pin}}", (node, f"y{sink[3:]}_{{pin}}")))
-                    stage.probes[sink] = node.format(pin=stage.pin)
-                stages.append(stage)
+                stages.append(receiving_stage(f"{driver}_{edge}_{net.name}", f"xnet_{{pin}} {' '.join(nodes)} {name}",
+                                              sinks, RECEIVER, driver=driver, in_edge=edge,
+                                              expected=max(delay, 0.0) + out_slew + wire, slew=out_slew))
     return stages, includes
 
 
@@ -255,13 +251,6 @@ def compare(corner_names, calculator=CALCULATOR, nets=None, files=None, forms=FO
                                     "input_edge": edge, "net": net, "sink": sink, "spice": spice, "sta": sta,
                                     "pass": not misses(sta, spice)})
     return records + unwritten
-
-
-def duration(seconds):
-    for unit, scale in (("ps", 1e-12), ("ns", 1e-9), ("us", 1e-6)):
-        if abs(seconds) < 1000 * scale:
-            return f"{seconds / scale:.2f} {unit}"
-    return f"{seconds * 1e3:.2f} ms"
 
 
 def item(record):
