@@ -194,3 +194,44 @@ def test_full_run_takes_three_slews_and_the_sample_one(monkeypatch, every_net, l
     assert list(summary["slews"]) == labels and summary["slew"] == 1e-10
     assert sorted(summary["other_slews"]) == sorted(label for label in labels if label != "middle")
     assert path.parent.name == ("wireshare" if every_net else "sample")
+
+
+def test_unsettled_model_runs_run_again_longer(monkeypatch):
+    asked = []
+
+    # the first entry settles at once, the second after two longer runs (scale 16)
+    def by_entry(decks):
+        outputs = []
+        for text, keys in decks:
+            scale = float(text.split()[2])
+            settled = scale >= 16.0 or text.startswith("first")
+            outputs.append({key: [scale] if settled else "unsettled" for key in keys})
+        asked.append(len(decks))
+        return outputs
+
+    def first(scale):
+        return [(f"first {steps} {scale}", [f"key{steps}"]) for steps in wireshare.STEPS]
+
+    def second(scale):
+        return [(f"second {steps} {scale}", [f"key{steps}"]) for steps in wireshare.STEPS]
+
+    monkeypatch.setattr(wireshare, "simulate_many", by_entry)
+    runs = wireshare.settled_model_runs([{"decks": first}, {"decks": second}])
+    assert [output[f"key{steps}"] for steps, output in zip(wireshare.STEPS, runs[0])] == [[1.0], [1.0]]
+    assert [output[f"key{steps}"] for steps, output in zip(wireshare.STEPS, runs[1])] == [[16.0], [16.0]]
+    # four decks at first, then the second entry's two at scales 4 and 16
+    assert asked == [4, 2, 2]
+
+
+def test_model_run_that_never_settles_fails_by_name(monkeypatch):
+    def never(decks):
+        return [{key: "unsettled" for key in keys} for _, keys in decks]
+
+    def decks(scale):
+        return [(f"deck {steps} {scale}", [f"key{steps}"]) for steps in wireshare.STEPS]
+
+    monkeypatch.setattr(wireshare, "simulate_many", never)
+    entry = {"decks": decks, "model": None, "sinks": ["snk1"]}
+    runs = wireshare.settled_model_runs([entry])
+    with pytest.raises(WireShareError, match="stage_x: a model run did not settle after 4 longer runs"):
+        wireshare.model_figures("stage_x", entry, runs[0])

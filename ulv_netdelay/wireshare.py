@@ -8,7 +8,7 @@ from . import kit
 from .characterise import index_slews
 from .corners import corner, left_out
 from .deck import Point as RampPoint
-from .deck import ramp_times
+from .deck import RETRIES, ramp_times
 from .driver import Arc, DriverError, Point, arc_tables, fit, library_arcs, model_deck
 from .liberty import library_path, pin_capacitance
 from .netlayout import resistor_values
@@ -194,16 +194,37 @@ def model_decks(corner_name, slew, plan, left):
     # part 0 gives the full net at its sinks, parts 1 and 2 the lumped load and the pins at the pin
     parts = [(number, point, models[form], loads[form], load, probes, plan["edge"], expected,
               plan["tables"].at(slew, models[form].ceff)[1]) for number, form in enumerate(("full", "lumped", "pins"))]
-    decks = [model_deck(corn, conv, slew, t_start, t_end, t_in_mid, parts, [str(plan["netlist"])], steps)
-             for steps in STEPS]
+    def decks(scale):
+        return [model_deck(corn, conv, slew, t_start, t_end, t_in_mid, parts, [str(plan["netlist"])], steps,
+                           scale=scale) for steps in STEPS]
+
     return {"model": models["full"], "sinks": sinks, "decks": decks}
+
+
+def settled_model_runs(entries):
+    """The outputs of every entry's model decks, all run side by side; the decks of an entry that has not settled
+    run again with a window four times longer, by count. An entry still unsettled after that keeps its last runs,
+    which model_figures refuses."""
+    found, pending = {}, {index: 1.0 for index in range(len(entries))}
+    for _ in range(RETRIES + 1):
+        if not pending:
+            break
+        decks = {index: entries[index]["decks"](scale) for index, scale in pending.items()}
+        outputs = iter(simulate_many([deck for group in decks.values() for deck in group]))
+        still = {}
+        for index, group in decks.items():
+            found[index] = [next(outputs) for _ in group]
+            if any(output[key] == "unsettled" for (_, keys), output in zip(group, found[index]) for key in keys):
+                still[index] = pending[index] * 4
+        pending = still
+    return [found[index] for index in range(len(entries))]
 
 
 def model_figures(tag, prepared, runs):
     """Shares of the model runs of one stage, with resolutions from the two step counts."""
-    for (_, keys), output in zip(prepared["decks"], runs):
+    for (_, keys), output in zip(prepared["decks"](1.0), runs):
         if any(output[key] == "unsettled" for key in keys):
-            raise WireShareError(f"{tag}: a model run did not settle")
+            raise WireShareError(f"{tag}: a model run did not settle after {RETRIES} longer runs")
     model, rows = prepared["model"], {}
     for sink in prepared["sinks"]:
         shares = []
@@ -286,10 +307,10 @@ def slew_run(corner_name, slew, pairs, paths, layers, lengths_of, netset, left):
     prepared = [model_decks(corner_name, slew, plan, left) for plan in plans]
 
     # every model deck of the slew runs side by side
-    outputs = iter(simulate_many([deck for entry in prepared if "decks" in entry for deck in entry["decks"]]))
+    outputs = iter(settled_model_runs([entry for entry in prepared if "decks" in entry]))
     records = {}
     for plan, entry in zip(plans, prepared):
-        model = model_figures(plan["tag"], entry, [next(outputs) for _ in STEPS]) if "decks" in entry else entry
+        model = model_figures(plan["tag"], entry, next(outputs)) if "decks" in entry else entry
         records[f"{plan['driver']}/{plan['edge']}/{plan['net']}"] = {"sinks": figures(plan, runs), "model": model}
     return {"slew": slew, "records": records,
             "crossings": sweep_crossings(records, pairs, layers, lengths_of),

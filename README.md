@@ -35,8 +35,8 @@ FULL BUILD DISK
 | Python 3.11 or newer | the package and its tests | the machine's `python3` |
 | ngspice 45 | every simulation, one thread a run | the machine image, `/usr/local/bin/ngspice` |
 | Magic 8.3 | C-only extraction of the cells from the kit's `.mag` views, and of the drawn test nets | the machine image, `/usr/local/bin/magic` (8.3.629) |
-| OpenSTA (`sta`) | reading the Liberty and the SPEF, later SDF | the machine image, `/usr/local/bin/sta` (3.1.0) |
-| Yosys | reading the Liberty, later mapping the adder | the machine image, `/usr/local/bin/yosys` (0.69) |
+| OpenSTA (`sta`) | reading the Liberty and the SPEF, timing the adder and writing and reading back its SDF | the machine image, `/usr/local/bin/sta` (3.1.0) |
+| Yosys | reading the Liberty and mapping the adder onto each signed library | the machine image, `/usr/local/bin/yosys` (0.69) |
 | `signoff` | the project's sign-off | the machine image, `/opt/signoff/bin/signoff`, on PATH as `/usr/local/bin/signoff` |
 | sky130A | the process kit at `$PDK_ROOT/$PDK` | the machine image, `/opt/pdk/sky130A` |
 
