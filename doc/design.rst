@@ -10,7 +10,7 @@ Every figure comes from the project's own ngspice 45 runs on netlists that the p
 
 The package is written in Python. It fills SPICE deck templates, runs ngspice in batch mode from a process pool on one machine, reads the result lines that each deck prints, and caches each result under a hash of the deck and of every file that the deck reaches. Timing and sign-off are left to OpenSTA, Yosys and the machine's ``signoff`` command.
 
-All six cells are characterised at all four corners, and a library is written for each corner that ``signoff/pending`` does not leave out. The fifteen test nets are drawn, extracted and reduced, and each is written for each driver cell as a detailed SPEF file and, at each signed corner, a reduced one. Ten more fan-out-1 trunks are drawn for the wire-share length sweep. Nine of the project's own checks are built (``kitarcs``, ``drivingpoint``, ``readers``, ``capacitance``, ``disable``, ``playback``, ``stages``, ``reduced`` and ``sigma``), and seven planted faults run in the sign-off. Driver models are fitted for every arc at the signed corners and played back against direct runs, the wire share of every stage is measured at the three supplies, and the Monte Carlo of every stage gives the delay spread. The adder, SDF and timed paths, the RC extraction study and the reports are not built yet, nor are the level shifters and the ranking of the next release. Each stands in ``signoff/pending`` as a row, and a row is removed by the change that builds it.
+All six cells are characterised at all four corners, and a library is written for each corner that ``signoff/pending`` does not leave out. The fifteen test nets are drawn, extracted and reduced, and each is written for each driver cell as a detailed SPEF file and, at each signed corner, a reduced one. Ten more fan-out-1 trunks are drawn for the wire-share length sweep. Nine of the project's own checks are built (``kitarcs``, ``drivingpoint``, ``readers``, ``capacitance``, ``disable``, ``playback``, ``stages``, ``reduced`` and ``sigma``), and seven planted faults run in the sign-off. Driver models are fitted for every arc at the signed corners and played back against direct runs, the wire share of every stage is measured at the three supplies, and the Monte Carlo of every stage gives the delay spread. The adder is mapped by Yosys, timed by OpenSTA with its SDF read back and run at transistor level, the RC extraction study is built and ``report`` writes the error histograms and the list of misses. The gate on the adder's timed paths is not built yet, nor are the level shifters and the ranking of the next release. Each stands in ``signoff/pending`` as a row, and a row is removed by the change that builds it.
 
 Data flow
 ---------

@@ -295,6 +295,283 @@ highest). The models' ss devices at -40 C keep 36 % of the nominal ``nfet_01v8``
 corner evidently came from devices whose n and p corners moved less apart. ``buf_8`` and ``mux2i_2`` are fast on
 both edges at ss, which the on-current ratio alone does not explain.
 
+RC extraction
+-------------
+
+The signed libraries are characterised from Magic's C-only extraction of the cells. ``ulv-netdelay study
+extraction`` extracts the cells again with Magic's resistance extraction (``layout/extract_cell_rc.tcl``, which
+runs ``extresist all`` after ``extract all`` and ``ext2sim`` and writes the netlist with ``ext2spice extresist
+on``). It characterises every signed corner from those netlists in a build of its own
+(``build/study/extraction/build``) and compares the two extractions' tables at every corner and their kit
+medians at ``tt_025C_1v80``. The figures below come from ``ulv-netdelay study extraction`` at commit
+``a141b98``.
+
+Magic 8.3 adds every coupling capacitor of a net to the substrate capacitance of the net's resistor nodes, and
+keeps the coupling capacitor as well wherever a node still carries the net's name. An internal net that Magic
+renames loses its coupling capacitors and its own substrate capacitance. Magic's RC netlist of ``inv_2``
+therefore holds 3.408 fF against 1.852 fF in the C-only netlist. The study keeps Magic's devices and resistors
+and takes the capacitance from the C-only netlist of the same run. Each net's capacitance to the substrate is
+spread over the net's nodes in proportion to the capacitance that Magic gives each node, and each coupling
+capacitor joins the node that carries the net's name, or the node of the largest capacitance where Magic renamed
+the net. The study's netlists hold the C-only capacitance, so the tables below show what the resistance inside
+the cells changes.
+
+.. list-table:: Cell netlists, C-only and RC (``ulv-netdelay study extraction``, commit ``a141b98``)
+   :header-rows: 1
+
+   * - cell
+     - resistors
+     - nodes
+     - C-only (fF)
+     - Magic's RC (fF)
+     - study's RC (fF)
+   * - inv_2
+     - 27
+     - 6 to 30
+     - 1.852
+     - 3.408
+     - 1.852
+   * - nand3_1
+     - 29
+     - 10 to 39
+     - 2.649
+     - 5.302
+     - 2.649
+   * - a222oi_1
+     - 68
+     - 16 to 81
+     - 4.709
+     - 8.785
+     - 4.709
+   * - mux2i_2
+     - 124
+     - 13 to 128
+     - 6.727
+     - 11.634
+     - 6.727
+   * - ebufn_4
+     - 161
+     - 11 to 156
+     - 8.545
+     - 13.864
+     - 8.545
+   * - buf_8
+     - 216
+     - 7 to 194
+     - 7.010
+     - 12.059
+     - 7.010
+
+The RC tables are read at every grid point of the C-only tables with the library lookup, bilinear inside the RC
+grid and linear outside it, as OpenSTA reads a table. The two grids differ because each extraction sets its own
+slew index, maximum load and refinement. A difference is given as a percentage of the C-only value, and the
+largest is the one of the largest magnitude, with its sign. The CPU time is the ngspice CPU time of each cell's
+characterisation. It counts only the decks run afresh, so a characterisation that found its decks in the cache
+shows less.
+
+.. list-table:: RC against C-only at ``tt_025C_1v80`` (``ulv-netdelay study extraction``, commit ``a141b98``)
+   :header-rows: 1
+
+   * - cell
+     - grid points (outside the RC grid)
+     - delay median
+     - delay largest
+     - slew median
+     - slew largest
+     - CPU C-only (s)
+     - CPU RC (s)
+   * - inv_2
+     - 234 (30)
+     - +5.25 %
+     - +219.53 %
+     - +4.07 %
+     - +10.93 %
+     - 0
+     - 26
+   * - nand3_1
+     - 121 (21)
+     - +5.51 %
+     - +9.32 %
+     - +8.02 %
+     - +11.59 %
+     - 0
+     - 55
+   * - a222oi_1
+     - 130 (22)
+     - +5.40 %
+     - +14.66 %
+     - +9.53 %
+     - +18.42 %
+     - 0
+     - 249
+   * - mux2i_2
+     - 140 (23)
+     - +16.94 %
+     - +32.76 %
+     - +31.99 %
+     - +46.49 %
+     - 0
+     - 237
+   * - ebufn_4
+     - 90 (18)
+     - +12.36 %
+     - +341.94 %
+     - +28.32 %
+     - +40.96 %
+     - 0
+     - 236
+   * - buf_8
+     - 80 (17)
+     - +10.66 %
+     - +18.63 %
+     - +21.11 %
+     - +31.36 %
+     - 0
+     - 95
+
+.. list-table:: RC against C-only at ``tt_025C_0v82`` (``ulv-netdelay study extraction``, commit ``a141b98``)
+   :header-rows: 1
+
+   * - cell
+     - grid points (outside the RC grid)
+     - delay median
+     - delay largest
+     - slew median
+     - slew largest
+     - CPU C-only (s)
+     - CPU RC (s)
+   * - inv_2
+     - 650 (74)
+     - +0.23 %
+     - +2.43 %
+     - +0.30 %
+     - +3.67 %
+     - 0
+     - 64
+   * - nand3_1
+     - 210 (41)
+     - +0.22 %
+     - +1.33 %
+     - +0.37 %
+     - +2.30 %
+     - 0
+     - 64
+   * - a222oi_1
+     - 108 (28)
+     - +0.28 %
+     - +2.05 %
+     - +0.36 %
+     - +2.22 %
+     - 0
+     - 250
+   * - mux2i_2
+     - 238 (43)
+     - +0.55 %
+     - +5.11 %
+     - +0.92 %
+     - +6.94 %
+     - 0
+     - 572
+   * - ebufn_4
+     - 140 (32)
+     - +0.33 %
+     - -51.14 %
+     - +0.91 %
+     - +5.97 %
+     - 0
+     - 415
+   * - buf_8
+     - 88 (25)
+     - +0.36 %
+     - +2.51 %
+     - +1.01 %
+     - +5.15 %
+     - 0
+     - 111
+
+.. list-table:: RC against C-only at ``tt_025C_0v49`` (``ulv-netdelay study extraction``, commit ``a141b98``)
+   :header-rows: 1
+
+   * - cell
+     - grid points (outside the RC grid)
+     - delay median
+     - delay largest
+     - slew median
+     - slew largest
+     - CPU C-only (s)
+     - CPU RC (s)
+   * - inv_2
+     - 552 (68)
+     - -0.00 %
+     - +0.45 %
+     - +0.00 %
+     - +0.96 %
+     - 0
+     - 47
+   * - nand3_1
+     - 168 (36)
+     - -0.00 %
+     - -0.54 %
+     - +0.01 %
+     - +1.63 %
+     - 0
+     - 52
+   * - a222oi_1
+     - 140 (32)
+     - -0.00 %
+     - +0.57 %
+     - -0.00 %
+     - -1.02 %
+     - 0
+     - 403
+   * - mux2i_2
+     - 195 (39)
+     - -0.00 %
+     - -0.90 %
+     - +0.00 %
+     - +1.82 %
+     - 0
+     - 370
+   * - ebufn_4
+     - 120 (30)
+     - -0.03 %
+     - -3.10 %
+     - +0.01 %
+     - +2.08 %
+     - 0
+     - 336
+   * - buf_8
+     - 90 (26)
+     - -0.02 %
+     - -0.87 %
+     - +0.02 %
+     - -1.70 %
+     - 0
+     - 102
+
+The kit median is the sign-off's ``reference`` check, run on a configuration of the study's own that holds
+``tt_025C_1v80`` alone and includes the locked limits file (``signoff run
+build/study/extraction/reference_rc.toml --only reference --out build/study/extraction/signoff/rc``, and the
+same with ``build/study/extraction/reference_c_only.toml``).
+
+.. list-table:: Kit median at ``tt_025C_1v80`` (``ulv-netdelay study extraction``, commit ``a141b98``)
+   :header-rows: 1
+
+   * - extraction
+     - kit median
+     - furthest cell
+   * - C-only
+     - 6.79 %
+     - ``nand3_1`` at 9.24 %
+   * - RC
+     - 12.81 %
+     - ``ebufn_4`` at 19.70 %
+
+The RC extraction would replace the C-only one only if every cell extracted, its kit median at ``tt_025C_1v80``
+were the lower and no corner's tables moved by more than 5 %. The signed libraries keep the C-only extraction,
+because the RC kit median (12.81 %) is not below the C-only one (6.79 %) and the tables move by up to +341.94 %
+(ebufn_4 delay at ``tt_025C_1v80``), past 5 %.
+
 Nets
 ----
 

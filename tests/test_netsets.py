@@ -174,3 +174,24 @@ def test_sink_past_nine_reads_and_names_its_nodes(tmp_path):
 
 def test_net_of_plain_resistors_needs_no_kit_values():
     assert netlayout.resistor_values(RC / "trunk3.spice", 25.0) == {}
+
+
+def test_nets_of_the_projects_own_reduce_and_match_a_hand_elmore(project):
+    """The three nets of tests/cases/usernets, written by hand and never drawn, go through reduce --nets.
+
+    Hand Elmore of line_fo2 at SNK2 with the fixture's 4.7 fF at each sink: ten 250 ohm sections, the k-th seeing
+    15 fF at each of the 11 - k nodes past it, 4.7 fF at SNK2 and, for k up to 5, the 1 fF stub and its 4.7 fF:
+    250 * (15 fF * 55 + 10 * 4.7 fF + 5 * 5.7 fF) = 225.125 ps.
+    """
+    summaries = nets.reduce_nets(nets.own_set(CASES / "usernets"))
+    summary = summaries[NOMINAL]
+    assert sorted(summary["nets"]) == ["comb_fo6", "htree_fo4", "line_fo2"]
+    assert summary["misses"] == {} and not summary.get("refused")
+    line = summary["nets"]["line_fo2"]
+    assert line["resistance"] == pytest.approx(2520.0)
+    assert line["wire_capacitance"] == pytest.approx(151e-15)
+    assert line["elmore"]["SNK2"] == pytest.approx(225.125e-12, rel=1e-6)
+    assert line["elmore"]["SNK1"] < line["elmore"]["SNK2"]
+    own = project / "build" / "netsets" / "usernets" / "spef"
+    assert {path.name for path in (own / "inv_2" / NOMINAL).iterdir()} == {
+        f"{name}_reduced.spef" for name in ("comb_fo6", "htree_fo4", "line_fo2")}
