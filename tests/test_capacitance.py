@@ -46,10 +46,12 @@ def test_missing_summary_fails(build_folder):
         capacitance.largest_states("tt_025C_0v11")
 
 
-def test_summary_without_states_fails(build_folder):
-    write_summary(build_folder / "lib", "tt_025C_0v12", ["inv_2"], cells={"sky130_fd_sc_hd__inv_2": {}})
+def test_summary_without_states_fails(tmp_path, monkeypatch):
+    # a kit corner, whose digest needs no derived waveform, in a build of its own
+    monkeypatch.setenv("ULV_BUILD", str(tmp_path))
+    write_summary(tmp_path / "lib", "ss_n40C_1v28", ["inv_2"], cells={"sky130_fd_sc_hd__inv_2": {}})
     with pytest.raises(CheckError, match="no capacitance states"):
-        capacitance.largest_states("tt_025C_0v12")
+        capacitance.largest_states("ss_n40C_1v28")
 
 
 def test_missing_library_fails(build_folder):

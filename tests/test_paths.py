@@ -3,6 +3,7 @@ from pathlib import Path
 import pytest
 
 from ulv_netdelay import adder, kit
+from ulv_netdelay.checks import CheckError, paths
 from ulv_netdelay.sta import TimedPath
 
 CASES = Path(__file__).resolve().parent / "cases"
@@ -87,3 +88,49 @@ def test_deck_holds_the_other_inputs_and_loads_every_output(design):
     assert any(line.strip().startswith("meas tran delay_path__end trig v(in_rise)") and "targ v(w_y)" in line
                and "fall=1" in line for line in lines)
     assert keys == ["path__end"]
+
+
+def path_record(corner_name, sta, spice):
+    return {"corner": corner_name, "path": "b[0] fall to sum[3] fall", "vector": "a[0]=0", "vectors": 8,
+            "sta": sta, "spice": spice, "worst_arrival": sta, "worst": "b[0] fall to sum[3] fall", "passed": 0,
+            "pass": not paths.misses(sta, spice)}
+
+
+@pytest.mark.parametrize("sta, spice, missed", [
+    (89.9e-12, 100e-12, True),        # just past 10 % short
+    (110.1e-12, 100e-12, True),       # just past 10 % long
+    (90.1e-12, 100e-12, False),
+    (float("nan"), 100e-12, True),
+])
+def test_limit_of_the_paths_gate(sta, spice, missed):
+    assert paths.misses(sta, spice) is missed
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_corner_is_picked_in_both_orders(order):
+    records = [path_record("tt_025C_1v80", 95e-12, 100e-12), path_record("tt_025C_0v82", 88e-9, 100e-9)][::order]
+    assert paths.worst(records)["corner"] == "tt_025C_0v82"
+
+
+def test_gate_fails_on_one_corner_and_judges_the_rest():
+    passed, text = paths.judge([path_record("tt_025C_1v80", 95e-12, 100e-12),
+                                path_record("tt_025C_0v82", 88e-9, 100e-9),
+                                path_record("tt_025C_0v49", 97e-6, 100e-6)])
+    assert not passed
+    assert "paths: FAIL, 1 of 3 corners past 10 %" in text
+    assert text.count(" FAIL") == 2 and "tt_025C_0v49" in text
+
+
+def test_gate_on_nothing_fails(monkeypatch):
+    with pytest.raises(CheckError, match="no timed path"):
+        paths.judge([])
+    with pytest.raises(CheckError, match="no signed corner"):
+        paths.run([])
+
+
+def test_adder_that_cannot_be_timed_fails_the_gate(monkeypatch):
+    def broken(corner_names):
+        raise adder.AdderError("adder.v: OpenSTA listed no path")
+    monkeypatch.setattr(paths, "time_adder", broken)
+    with pytest.raises(CheckError, match="listed no path"):
+        paths.run(["tt_025C_1v80"])

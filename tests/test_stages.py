@@ -218,7 +218,7 @@ def test_check_all_runs_stages(monkeypatch, capsys):
     from ulv_netdelay import cli
 
     for name in ("cmd_kitarcs", "cmd_readers", "cmd_drivingpoint", "cmd_capacitance", "cmd_disable",
-                 "cmd_playback", "cmd_reduced", "cmd_sigma"):
+                 "cmd_playback", "cmd_reduced", "cmd_sigma", "cmd_paths"):
         monkeypatch.setattr(cli, name, lambda arguments: None)
     monkeypatch.setattr(corners, "signed_corners", lambda: [CORNER])
     monkeypatch.setattr(stages, "run", lambda corners, calculator, nets=None: (False, "stages: FAIL"))

@@ -19,6 +19,7 @@ from .report import duration
 from .runner import SimulationError, build_dir, fill, simulate_many, write_atomic
 from .sta import SCRIPTS, parse_paths, parse_readback, run_tcl
 from .stage import cell_line, deck_header, input_sources, input_node, measured, probe_measures
+from .waveform import conventions
 
 DESIGN = Path(__file__).resolve().parents[1] / "rtl" / "adder4.v"
 TOP = "adder4"
@@ -431,7 +432,7 @@ def path_deck(corner_name, netlist, path, vector, slew, scale=1.0):
     """The whole netlist at transistor level: the path's start ramps at the slew, every other input is held at
     its level, and one inv_2 loads every output."""
     corn = corner(corner_name)
-    conv = kit.conventions()
+    conv = conventions(corner_name)
     vdd = corn.vdd
     nets = {net for instance in netlist.instances for net in instance.pins.values()} | set(netlist.outputs)
     names = {}
@@ -461,7 +462,7 @@ def path_deck(corner_name, netlist, path, vector, slew, scale=1.0):
     text = fill("stage.sp", title=f"{netlist.module} {path.start} {edge} to {path.end} {end_edge} {corn.name}",
                 header=deck_header(corn), netlists="\n".join(f".include {netlist_path(cell)}" for cell in cells),
                 includes="", temp=corn.temp, abstol=f"{corn.abstol:.3e}", vntol=f"{corn.vntol:.3e}", vdd=vdd,
-                sources="\n".join(input_sources([edge], vdd, t_start, t_end, breaks)), stages="\n".join(body),
+                sources="\n".join(input_sources([edge], vdd, t_start, t_end, breaks, conv)), stages="\n".join(body),
                 tmax=f"{tmax:.4e}", tstop=f"{tstop:.6e}", measures="\n".join(measures))
     return text, ["path__end"]
 

@@ -1,7 +1,7 @@
 import itertools
 
 from . import arcs as arcmod
-from .deck import Point, deck_head, rail_levels, ramp_times
+from .deck import Point, deck_head, edge_pwl, input_crossing, rail_levels, ramp_times
 from .runner import fill, simulate_many
 
 FIRST_LOAD = 0.5e-15
@@ -16,16 +16,16 @@ def pin_capacitance(view, corn, conv, slew, simulate=simulate_many, section=None
     OpenSTA put the sinks of short fan-out-3 nets up to 15 % late against real receivers.
     """
     t_start, t_end = ramp_times(Point("c", slew, FIRST_LOAD), conv)
-    t_mid = t_start + (t_end - t_start) * conv.input_threshold
     moved = {"rise": conv.input_threshold * corn.vdd, "fall": (1 - conv.input_threshold) * corn.vdd}
     points, keys = [], {}
     for pin in view.inputs:
         others = [name for name in view.inputs if name != pin]
         for in_edge in ("rise", "fall"):
             v_start, v_end = rail_levels(in_edge, corn.vdd)
+            t_mid = input_crossing(t_start, t_end, conv, moved[in_edge] / corn.vdd)
             for values in itertools.product((0, 1), repeat=len(others)):
                 key = f"c_{pin}_{in_edge}_" + "".join(map(str, values))
-                alters = [f"alter @v{pin.lower()}[pwl] = [ 0 {v_start} {t_start:.6e} {v_start} {t_end:.6e} {v_end} ]"]
+                alters = [f"alter @v{pin.lower()}[pwl] = [ 0 {v_start} {edge_pwl(t_start, t_end, v_start, v_end, conv)} ]"]
                 alters += [f"alter @v{name.lower()}[pwl] = [ 0 {corn.vdd if level else 0} 1 {corn.vdd if level else 0} ]"
                            for name, level in zip(others, values)]
                 points.append(fill("pincap_point.sp", alters="\n".join(alters), pin=pin.lower(),

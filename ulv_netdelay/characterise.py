@@ -14,6 +14,7 @@ from .liberty import library_name, library_record, made_from, read_summary, summ
 from .runner import SimulationError, build_dir, simulate_many, write_atomic
 from .table import geometric, lookup, midpoint
 from .timing import load_for_slew, measure_arc_points, misses
+from .waveform import conventions
 
 GRID_POINTS = 7
 REFINE_ROUNDS = 3
@@ -46,7 +47,7 @@ class CellResult:
 
 def inputs_digest(cell, corner_name, section=None):
     """Digest of what a stored cell result is made from, see made_from."""
-    return made_from(cell, section or corner(corner_name).process)
+    return made_from(cell, section or corner(corner_name).process, conventions(corner_name))
 
 
 def load_stored(corner_name, cell):
@@ -75,7 +76,7 @@ class Characteriser:
         self.section, self.seed = section, seed
         self.view = kit.cell_view(cell)
         self.corner = corner(corner_name)
-        self.conv = kit.conventions()
+        self.conv = conventions(corner_name)
         self.slews = list(slews)
         self.max_transition = max_transition
         self.arcs = arcmod.cell_arcs(self.view)

@@ -13,7 +13,7 @@ from . import corners, kit
 from .bench import bench
 from .adder import adder_summary, time_adder
 from .adder import summary_path as adder_result
-from .checks import capacitance, disable, drivingpoint, kitarcs, playback, readers, reduced, sigma, stages
+from .checks import capacitance, disable, drivingpoint, kitarcs, paths, playback, readers, reduced, sigma, stages
 from .devices import derive_supplies
 from .driver import build_drivers
 from .extract import extract_cells
@@ -312,6 +312,10 @@ def cmd_reduced(arguments):
     verdict("reduced", lambda: reduced.run(arguments.corner or corners.signed_corners()))
 
 
+def cmd_paths(arguments):
+    verdict("paths", lambda: paths.run(arguments.corner or corners.signed_corners()))
+
+
 def cmd_readers(arguments):
     print(readers.run(corners.signed_corners()))
 
@@ -326,7 +330,8 @@ def cmd_all_checks(arguments):
                                  ("playback", cmd_playback, dict(corner=None)),
                                  ("stages", cmd_stages, dict(corner=None, calculator=None)),
                                  ("reduced", cmd_reduced, dict(corner=None)),
-                                 ("sigma", cmd_sigma, {})):
+                                 ("sigma", cmd_sigma, {}),
+                                 ("paths", cmd_paths, dict(corner=None))):
         try:
             handler(argparse.Namespace(**extra))
         except SystemExit:
@@ -550,8 +555,11 @@ def main(argv=None):
     reduced_check.set_defaults(handler=cmd_reduced)
     sigma_check = checks.add_parser("sigma", help="the reduction's Monte Carlo sigma against the full net's")
     sigma_check.set_defaults(handler=cmd_sigma)
+    path_check = checks.add_parser("paths", help="the adder's first sensitised path in OpenSTA against ngspice")
+    path_check.add_argument("--corner", action="append", type=corner_argument)
+    path_check.set_defaults(handler=cmd_paths)
     every = checks.add_parser("all", help="kitarcs, readers, drivingpoint, capacitance, disable, playback, "
-                                          "stages, reduced and sigma")
+                                          "stages, reduced, sigma and paths")
     every.set_defaults(handler=cmd_all_checks)
 
     run = steps.add_parser("run", help="every step with the default configuration")

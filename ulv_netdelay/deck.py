@@ -43,9 +43,42 @@ class Point:
 
 
 def ramp_times(point, conv):
-    full = point.slew * conv.slew_derate / (conv.slew_upper - conv.slew_lower)
+    """Start and end of an input edge at the point's slew, in the corner's waveform."""
+    if conv.shape is None:
+        full = point.slew * conv.slew_derate / (conv.slew_upper - conv.slew_lower)
+    else:
+        full = point.slew * conv.slew_derate * conv.shape[-1][0]
     start = max(0.1 * full, 5e-12)
     return start, start + full
+
+
+def edge_corners(t_start, t_end, v_start, v_end, conv):
+    """(time, volts) of an input edge from t_start to t_end, in the corner's waveform."""
+    if conv.shape is None:
+        return [(t_start, v_start), (t_end, v_end)]
+    total = conv.shape[-1][0]
+    return [(t_start + (t_end - t_start) * time / total, v_start + (v_end - v_start) * share)
+            for time, share in conv.shape]
+
+
+def edge_pwl(t_start, t_end, v_start, v_end, conv):
+    """The pwl text of an input edge, a straight ramp written as it always was."""
+    return " ".join(f"{time:.6e} {volts:.9g}" if conv.shape is not None else f"{time:.6e} {volts}"
+                    for time, volts in edge_corners(t_start, t_end, v_start, v_end, conv))
+
+
+def input_crossing(t_start, t_end, conv, share):
+    """Time at which an input edge has made share of its swing."""
+    if conv.shape is None:
+        return t_start + (t_end - t_start) * share
+    times = [time for time, _ in conv.shape]
+    shares = [value for _, value in conv.shape]
+    for index in range(1, len(shares)):
+        if shares[index] >= share:
+            fraction = (share - shares[index - 1]) / (shares[index] - shares[index - 1])
+            time = times[index - 1] + fraction * (times[index] - times[index - 1])
+            return t_start + (t_end - t_start) * time / times[-1]
+    return t_end
 
 
 STEPS_PER_SLEW = 20
@@ -101,7 +134,7 @@ def release_unit(max_transition, first_slew, conv):
     return max_transition, end - start, first_slew
 
 
-def release_waveforms(levels, driving, in_edge, out_edge, vdd, unit, ramp):
+def release_waveforms(levels, driving, in_edge, out_edge, vdd, unit, ramp, conv):
     """The sources of an enabling edge that starts from the state a disable leaves, as pwl corners. The cell drives
     the output to the opposite level (the data inputs at driving), the control pin disables it, a pull holds it at
     that rail while the data inputs move to levels, the pull lets go, and after a short float the control pin
@@ -111,8 +144,8 @@ def release_waveforms(levels, driving, in_edge, out_edge, vdd, unit, ramp):
     times = release_times(unit)
     on_level, off_level = rail_levels(in_edge, vdd)[1], rail_levels(in_edge, vdd)[0]
     start, end = times["start"], times["start"] + ramp
-    control = [(0, on_level), (times["off"], on_level), (times["off"] + fast, off_level), (start, off_level),
-               (end, on_level)]
+    control = [(0, on_level), (times["off"], on_level), (times["off"] + fast, off_level),
+               *edge_corners(start, end, off_level, on_level, conv)]
     data = {}
     for name, level in levels.items():
         first = vdd if driving[name] else 0
@@ -122,10 +155,10 @@ def release_waveforms(levels, driving, in_edge, out_edge, vdd, unit, ramp):
     return control, data, ("low" if out_edge == "rise" else "high", pull), start, end
 
 
-def enable_sources(state, in_edge, out_edge, vdd, ramp, unit):
+def enable_sources(state, in_edge, out_edge, vdd, ramp, unit, conv):
     """Alters of an enable point's sources, and the start and end of its measured ramp."""
     control, data, pull, start, end = release_waveforms(dict(state.levels), dict(state.driving), in_edge, out_edge,
-                                                        vdd, unit, ramp)
+                                                        vdd, unit, ramp, conv)
     alters = [f"alter @v{state.pin.lower()}[pwl] = [ {pwl(control)} ]"]
     alters += [f"alter @v{name.lower()}[pwl] = [ {pwl(corners)} ]" for name, corners in data.items()]
     return alters + pull_alters(pull), start, end

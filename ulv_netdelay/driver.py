@@ -26,6 +26,7 @@ from .rcnet import read_net
 from .runner import fill, simulate_many
 from .stage import Stage, cell_line, deck_groups, run_stages
 from .table import lookup
+from .waveform import conventions
 
 CEFF_TOLERANCE = 1e-3
 HELD_OUT = (0.3, 0.7)
@@ -330,7 +331,7 @@ def playback(corner_name, points, nets_folder=None, split=False):
     with a real receiving cell at every sink), one record a probe: {"point", "probe", "quantity", "model",
     "direct", "driver", "state"}. With split, each sink record also holds the model played into the full net with
     the real receivers ("receivers"), which parts the error into the driver's and the receivers' shares."""
-    conv = kit.conventions()
+    conv = conventions(corner_name)
     corn = corner(corner_name)
     index = read_summary(corner_name)["index"]
     unit = release_unit(index["max_transition"], index["slews"][0], conv)

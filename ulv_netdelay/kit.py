@@ -107,6 +107,8 @@ class Conventions:
     resistance_unit: float
     max_transition: float
     unit_text: dict
+    shape: tuple | None = None          # (time, share) of an input edge, see waveform.py; None is a straight ramp
+    waveform_name: str = "ramp"
 
     @property
     def slew_fraction(self):

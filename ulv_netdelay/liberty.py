@@ -11,6 +11,7 @@ from .cache import ngspice_version, text_digest
 from .deck import netlist_path
 from .runner import DECKS, build_dir, write_atomic
 from .table import lookup
+from .waveform import conventions
 
 EDGE_TABLES = {"rise": ("cell_rise", "rise_transition", "rise_power"),
                "fall": ("cell_fall", "fall_transition", "fall_power")}
@@ -51,17 +52,17 @@ def library_path(corner_name):
 
 # the code that turns decks into tables; an edit to any of them makes the stored results stale
 MAKERS = ("characterise.py", "corners.py", "deck.py", "timing.py", "capacitance.py", "leakage.py", "arcs.py",
-          "table.py")
+          "table.py", "waveform.py")
 
 
-def made_from(cell, section):
+def made_from(cell, section, conv=None):
     """Digest of what a cell's tables are made from: its netlist, the kit's model section with every file that it
-    includes, the kit's Liberty conventions, the ngspice version, the deck templates and the code that measures
-    them."""
+    includes, the kit's Liberty conventions with the corner's input waveform, the ngspice version, the deck
+    templates and the code that measures them."""
     digest = hashlib.sha256()
     digest.update(netlist_path(cell).read_bytes())
     digest.update(text_digest(kit.model_header(section), kit.combined_lib().parent).encode())
-    digest.update(json.dumps(dataclasses.asdict(kit.conventions()), sort_keys=True).encode())
+    digest.update(json.dumps(dataclasses.asdict(conv or kit.conventions()), sort_keys=True).encode())
     digest.update(ngspice_version().encode())
     package = Path(__file__).parent
     for path in sorted(DECKS.glob("*.sp")) + [package / name for name in MAKERS]:
@@ -125,7 +126,7 @@ def check_summary(corner_name, summary, path):
         raise ValueError(f"{path}: records no digest for {' '.join(unrecorded)}; {again}")
 
     stale = [kit.cell_name(cell).removeprefix(kit.LIBRARY + "__") for cell, digest in inputs.items()
-             if made_from(cell, section) != digest]
+             if made_from(cell, section, conventions(corner_name)) != digest]
     if stale:
         names = " ".join(stale)
         raise ValueError(f"{path}: {names} in {library.name} made from other inputs than today's (a netlist, the kit's "
@@ -135,7 +136,7 @@ def check_summary(corner_name, summary, path):
 
 def write_library(path, corner, results, conv=None, comment=None):
     """One Liberty file: the corner's operating conditions and every characterised cell."""
-    conv = conv or kit.conventions()
+    conv = conv or conventions(corner.name)
     units = conv.unit_text
     name = library_name(corner.name)
     shapes = sorted({(len(result.slews), len(result.loads)) for result in results})
@@ -197,12 +198,37 @@ def write_library(path, corner, results, conv=None, comment=None):
     for rows in rows_only:
         lines += [f"  lu_table_template (disable_{rows}) {{", "    variable_1 : input_net_transition;",
                   f'    index_1 ("{", ".join(str(n + 1) for n in range(rows))}");', "  }"]
+    lines += driver_waveform(conv, results[0].slews)
     text = "\n".join(lines) + "\n"
     for result in results:
         text += _cell(result, conv)
     text += "}\n"
     write_atomic(path, text)
     return text
+
+
+def driver_waveform(conv, slews):
+    """The input edge that the tables were measured with, at every slew of the index: the kit's straight ramp or
+    the corner's shape, its time scaled to each slew."""
+    shape = conv.shape
+    if shape is None:
+        span = conv.slew_upper - conv.slew_lower
+        shape = ((0.0, 0.0), (0.5 / span, 0.5), (1.0 / span, 1.0))
+    rows = [", ".join(f"{time * slew * conv.slew_derate / conv.time_unit:.7g}" for time, _ in shape) for slew in slews]
+    return [
+        "  lu_table_template (driver_waveform_template) {",
+        "    variable_1 : input_net_transition;",
+        "    variable_2 : normalized_voltage;",
+        f'    index_1 ("{", ".join(str(n + 1) for n in range(len(slews)))}");',
+        f'    index_2 ("{", ".join(str(n + 1) for n in range(len(shape)))}");',
+        "  }",
+        "  normalized_driver_waveform (driver_waveform_template) {",
+        f'    driver_waveform_name : "{conv.waveform_name}";',
+        f'    index_1 ("{", ".join(f"{slew / conv.time_unit:.7g}" for slew in slews)}");',
+        f'    index_2 ("{", ".join(f"{share:g}" for _, share in shape)}");',
+        "    values (" + ", \\\n      ".join(f'"{row}"' for row in rows) + ");",
+        "  }",
+    ]
 
 
 def corner_max_transition(results, conv):
@@ -222,6 +248,8 @@ def _cell(result, conv):
     out = [f"  cell ({view.name}) {{",
            f"    area : {view.area:g};",
            f'    cell_footprint : "{kit.cell_footprint(view.name)}";',
+           f'    driver_waveform_rise : "{conv.waveform_name}";',
+           f'    driver_waveform_fall : "{conv.waveform_name}";',
            f"    cell_leakage_power : {average / conv.leakage_unit:.7g};"]
     for when, value in result.leakage:
         out += ["    leakage_power () {", f'      when : "{when}";',

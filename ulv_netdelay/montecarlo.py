@@ -22,6 +22,7 @@ from .runner import build_dir, fill, load_pyplot, simulate_many, source_commit, 
 from .spef import read_spef, write_spef
 from .stage import (EDGES, Stage, cell_line, deck_header, deck_window, driver_line, input_sources, output_edge,
                     probe_measures)
+from .waveform import conventions
 
 SECTION = "tt_mm"
 SAMPLES = 100
@@ -157,7 +158,7 @@ def sample_deck(corner_name, load, count, seed, scale=1.0):
     """count copies of the stage on both input edges, with the full net, then the reduction and then the pi
     switched in by alter between three transients, so every copy keeps its draw through all three."""
     corn = corner(corner_name)
-    conv = kit.conventions()
+    conv = conventions(corner_name)
     vdd = corn.vdd
     names = [(f"c{copy}{edge[0]}", edge) for copy in range(count) for edge in EDGES]
     probe = Stage("probe", [], expected=load.expected, slew=load.out_slew)
@@ -181,7 +182,7 @@ def sample_deck(corner_name, load, count, seed, scale=1.0):
                 netlists="\n".join(f".include {path}" for path in netlists),
                 includes=f".include {load.full}\n.include {load.reduced}",
                 temp=corn.temp, abstol=f"{corn.abstol:.3e}", vntol=f"{corn.vntol:.3e}", vdd=vdd,
-                sources="\n".join(input_sources(EDGES, vdd, t_start, t_end, breaks)), copies="\n".join(body),
+                sources="\n".join(input_sources(EDGES, vdd, t_start, t_end, breaks, conv)), copies="\n".join(body),
                 tmax=f"{tmax:.4e}", tstop=f"{tstop:.6e}", full="\n".join(measures["full"]),
                 to_reduced="\n".join(alters["reduced"]), reduced="\n".join(measures["reduced"]),
                 to_pi="\n".join(alters["pi"]), pi="\n".join(measures["pi"]))

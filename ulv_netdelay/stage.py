@@ -4,9 +4,10 @@ from dataclasses import dataclass, field
 from . import arcs as arcmod
 from . import kit
 from .corners import corner
-from .deck import (RETRIES, SETTLE, STEPS_PER_SLEW, Point, netlist_path, port_node, pwl, rail_levels, ramp_times,
-                   release_times, release_waveforms, time_steps)
+from .deck import (RETRIES, SETTLE, STEPS_PER_SLEW, Point, edge_pwl, netlist_path, port_node, pwl, rail_levels,
+                   ramp_times, release_times, release_waveforms, time_steps)
 from .runner import SimulationError, fill, simulate_many
+from .waveform import conventions
 
 EDGES = ("rise", "fall")
 DECK_STAGES = 16
@@ -124,11 +125,11 @@ def stage_plan(stages, driver=None, in_edge=None):
     return plan
 
 
-def input_sources(edges, vdd, t_start, t_end, breaks):
+def input_sources(edges, vdd, t_start, t_end, breaks, conv):
     sources = []
     for edge in edges:
         v_start, v_end = rail_levels(edge, vdd)
-        sources.append(f"vin_{edge} {input_node(edge)} 0 pwl(0 {v_start} {t_start:.6e} {v_start} {t_end:.6e} {v_end})")
+        sources.append(f"vin_{edge} {input_node(edge)} 0 pwl(0 {v_start} {edge_pwl(t_start, t_end, v_start, v_end, conv)})")
     if breaks:
         # breakpoints across a short ramp, on a source that drives nothing
         sources.append(f"vsteps steps 0 pwl(0 0 {' '.join(f'{time:.9e} 0' for time in breaks)} 1 0)")
@@ -158,7 +159,7 @@ def stage_deck(driver, corner_name, in_edge, slew, stages, includes=(), section=
                cells=(), steps_per_slew=STEPS_PER_SLEW):
     """One transient for every stage; cells names further cells (receivers) whose netlists are included."""
     corn = corner(corner_name)
-    conv = kit.conventions()
+    conv = conventions(corner_name)
     vdd = corn.vdd
     t_start, t_end, tstop, tmax, breaks = deck_window(corn, conv, slew, stages, scale, steps_per_slew)
     plan = stage_plan(stages, driver, in_edge)
@@ -169,7 +170,7 @@ def stage_deck(driver, corner_name, in_edge, slew, stages, includes=(), section=
     body, measures = [], []
     for stage, view, stage_edge, out_edge in plan:
         if stage.release:
-            body += release_sources(stage, stage_edge, out_edge, vdd, t_start, t_end)
+            body += release_sources(stage, stage_edge, out_edge, vdd, t_start, t_end, conv)
         body.append(driver_line(view, stage, stage_edge))
         body += [line.format(pin=stage.pin) for line in stage.load]
         measures += probe_measures(stage.name, stage, stage_edge, out_edge, vdd, conv,
@@ -185,19 +186,19 @@ def stage_deck(driver, corner_name, in_edge, slew, stages, includes=(), section=
                 netlists="\n".join(f".include {path}" for path in netlists),
                 includes="\n".join(f".include {path}" for path in includes),
                 temp=corn.temp, abstol=f"{corn.abstol:.3e}", vntol=f"{corn.vntol:.3e}", vdd=vdd,
-                sources="\n".join(input_sources(edges, vdd, t_start, t_end, breaks)), stages="\n".join(body),
+                sources="\n".join(input_sources(edges, vdd, t_start, t_end, breaks, conv)), stages="\n".join(body),
                 tmax=f"{tmax:.4e}", tstop=f"{tstop:.6e}",
                 measures="\n".join(measures))
     keys = [f"{stage.name}__{probe}" for stage in stages for probe in ["pin", *stage.probes, *stage.spans]]
     return text, keys, {stage.name: out_edge for stage, _, _, out_edge in plan}
 
 
-def release_sources(stage, in_edge, out_edge, vdd, t_start, t_end):
+def release_sources(stage, in_edge, out_edge, vdd, t_start, t_end, conv):
     """The enabling driver's own control, data and pull sources, the pre-phase of the characterisation's enable
     points ending in the deck's ramp."""
     unit, driving = stage.release[0], dict(stage.release[1])
     control, data, (side, pull), start, end = release_waveforms(stage.levels, driving, in_edge, out_edge, vdd, unit,
-                                                                t_end - t_start)
+                                                                t_end - t_start, conv)
     if abs(start - t_start) > 1e-15:
         raise ValueError(f"stage {stage.name}: the deck's ramp does not start where its pre-phase ends")
     rail = 0 if side == "low" else vdd

@@ -2,8 +2,8 @@ import math
 from dataclasses import dataclass, replace
 
 from . import arcs as arcmod
-from .deck import (FLOAT_SLEWS, RETRIES, SETTLE, Point, deck_head, enable_sources, pull_alters, rail_levels, ramp_times,
-                   side_sources, time_steps)
+from .deck import (FLOAT_SLEWS, RETRIES, SETTLE, Point, deck_head, edge_pwl, enable_sources, input_crossing, pull_alters,
+                   rail_levels, ramp_times, side_sources, time_steps)
 from .runner import SimulationError, fill, simulate_many
 
 BETWEEN_PCT = 2.0
@@ -26,15 +26,16 @@ def point_text(view, corn, conv, state, in_edge, point, tstop_scale, unit=None):
     t_start, t_end = ramp_times(point, conv)
     t_from, t_quiet = 0.0, t_start / 2
     if state.kind == "three_state_enable":
-        alters, t_start, t_end = enable_sources(state, in_edge, out_edge, vdd, t_end - t_start, unit)
+        alters, t_start, t_end = enable_sources(state, in_edge, out_edge, vdd, t_end - t_start, unit, conv)
         t_from = t_quiet = t_start - FLOAT_SLEWS * unit[2] / 2
     else:
-        alters = [f"alter @v{state.pin.lower()}[pwl] = [ 0 {v_start} {t_start:.6e} {v_start} {t_end:.6e} {v_end} ]"]
+        alters = [f"alter @v{state.pin.lower()}[pwl] = [ 0 {v_start} {edge_pwl(t_start, t_end, v_start, v_end, conv)} ]"]
         alters += [f"alter @v{name.lower()}[pwl] = [ 0 {vdd if level else 0} 1 {vdd if level else 0} ]"
                    for name, level in state.levels]
         if view.three_state:
             alters += pull_alters()
-    t_in_mid = t_start + (t_end - t_start) * conv.input_threshold
+    t_in_mid = input_crossing(t_start, t_end, conv,
+                              conv.input_threshold if in_edge == "rise" else 1 - conv.input_threshold)
     guess_slew = point.slew_guess or corn.r_guess * (point.load + 5e-15) * math.log(4)
     guess_delay = max(point.delay_guess, 0.0) or guess_slew
     tstop = t_from + (max(t_end, t_in_mid + guess_delay) + 4 * guess_slew + 2e-12 - t_from) * tstop_scale
@@ -180,8 +181,8 @@ def disable_tables(view, corn, conv, arcs, slews, simulate=simulate_many, sectio
                 point = Point(f"d{number}", slew, 0.0)
                 t_start, t_end = ramp_times(point, conv)
                 tstop = t_end + (t_end - t_start) + 40 * corn.r_guess * 2e-15
-                points.append(fill("disable_point.sp", key=point.key, v_start=v_start, v_end=v_end,
-                                   t_start=f"{t_start:.6e}", t_end=f"{t_end:.6e}", tstop=f"{tstop:.6e}",
+                points.append(fill("disable_point.sp", key=point.key, v_start=v_start,
+                                   edge=edge_pwl(t_start, t_end, v_start, v_end, conv), tstop=f"{tstop:.6e}",
                                    tmax=f"{max((t_end - t_start) / 50, tstop / 1000):.4e}",
                                    t_quiet=f"{t_start / 2:.6e}", pin=state.pin.lower(),
                                    v_in_mid=conv.input_threshold * corn.vdd, in_edge=in_edge))

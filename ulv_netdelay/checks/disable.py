@@ -1,9 +1,10 @@
 from .. import arcs as arcmod
 from .. import kit
 from ..corners import BUILT_CELLS, corner
-from ..deck import Point, deck_head, rail_levels, ramp_times, side_sources
+from ..deck import Point, deck_head, edge_pwl, rail_levels, ramp_times, side_sources
 from ..liberty import library_path, read_disable
 from ..runner import check_records, fill, simulate_many
+from ..waveform import conventions
 from . import CheckError, needed
 
 LIMIT_PCT = 20.0
@@ -35,8 +36,8 @@ def release_deck(view, corn, conv, state, slew, key):
     ramp = t_end - t_start
     tstop = t_end + SETTLE_SLEWS * ramp + 40 * corn.r_guess * 2e-15
     head = deck_head(view, corn, f"{view.name} {state.pin} release {state.when()} {corn.name}", "release.sp",
-                     pin=state.pin.lower(), v_start=v_start, v_end=v_end, t_start=f"{t_start:.6e}",
-                     t_end=f"{t_end:.6e}", sides=side_sources(state, vdd), v_held=v_held, v_across=(1 - HELD) * vdd,
+                     pin=state.pin.lower(), v_start=v_start,
+                     edge=edge_pwl(t_start, t_end, v_start, v_end, conv), sides=side_sources(state, vdd), v_held=v_held, v_across=(1 - HELD) * vdd,
                      v_opposite=0.0 if driven_high else vdd, tmax=f"{ramp / 200:.4e}",
                      tstop=f"{tstop:.6e}", v_in_mid=conv.input_threshold * vdd, in_edge=in_edge, v_leave=v_leave,
                      out_move="fall" if driven_high else "rise", t_quiet=f"{t_start / 2:.6e}", key=key)
@@ -46,7 +47,7 @@ def release_deck(view, corn, conv, state, slew, key):
 def second_simulation(cell, corner_name, slew, simulate=simulate_many):
     """Release delay of every disable arc of a cell at one slew, the slowest side state of each:
     {(pin, out_edge): s}."""
-    view, corn, conv = kit.cell_view(cell), corner(corner_name), kit.conventions()
+    view, corn, conv = kit.cell_view(cell), corner(corner_name), conventions(corner_name)
     decks, plan = [], []
     for arc in arcmod.cell_arcs(view):
         if arc.kind != "three_state_disable":

@@ -1,4 +1,4 @@
-alter @vin[pwl] = [ 0 {v_start} {t_start} {v_start} {t_end} {v_end} ]
+alter @vin[pwl] = [ 0 {v_start} {edge} ]
 tran {tmax} {tstop} 0 {tmax}
 meas tran held find i(vhold) at={t_quiet}
 let half = held / 2

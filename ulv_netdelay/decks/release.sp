@@ -5,7 +5,7 @@
 .option method=gear reltol=1e-4 abstol={abstol} vntol={vntol} itl4=200
 vpwr vpwr 0 {vdd}
 vgnd vgnd 0 0
-vin {pin} 0 pwl(0 {v_start} {t_start} {v_start} {t_end} {v_end})
+vin {pin} 0 pwl(0 {v_start} {edge})
 {sides}
 xdut {ports} {cell}
 rpull {output} pull 1e-3
