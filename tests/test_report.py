@@ -470,3 +470,23 @@ def test_progress_line_every_hundred_decks():
     assert [progress.finished() for _ in range(70)][-1] == "ngspice: 300 decks done, 20 to go"
     assert out.getvalue().splitlines() == ["ngspice: 100 decks done, 150 to go", "ngspice: 200 decks done, 50 to go",
                                            "ngspice: 300 decks done, 20 to go"]
+
+
+def test_montecarlo_document_goes_to_its_own_path_and_leaves_the_samples(tmp_path, monkeypatch):
+    samples = tmp_path / "build" / "montecarlo" / "tt_025C_1v80.csv"
+    samples.parent.mkdir(parents=True)
+    samples.write_text("corner,driver\n")
+    monkeypatch.setattr(montecarlo, "result_path", lambda corner_name: samples)
+    monkeypatch.setattr(montecarlo, "read_samples", lambda path: [])
+    monkeypatch.setattr(montecarlo, "compare", lambda rows: [])
+    monkeypatch.setattr(montecarlo, "summarise", lambda corner_name, rows, records: {"corner": corner_name})
+    monkeypatch.setattr(montecarlo, "spread_figure", lambda summaries, figure: Path(figure))
+    monkeypatch.setattr(montecarlo, "dropped_corners", lambda left: set())
+    monkeypatch.setattr(report, "left_out", lambda: None)
+    monkeypatch.setattr(report, "montecarlo_rst", lambda summaries, dropped: "the document\n")
+    document = tmp_path / "doc" / "montecarlo.rst"
+    document.parent.mkdir()
+    written = report.write_montecarlo(document, ["tt_025C_1v80"], tmp_path / "doc" / "spread.png")
+    assert document.read_text() == "the document\n"
+    assert samples.read_text() == "corner,driver\n"
+    assert written == [tmp_path / "doc" / "spread.png", document]

@@ -419,10 +419,10 @@ def montecarlo_rst(summaries, dropped=()):
 def write_montecarlo(path="doc/montecarlo.rst", corner_names=None, figure="doc/spread.png"):
     summaries = []
     for corner_name in corner_names:
-        path = montecarlo.result_path(corner_name)
-        rows = montecarlo.read_samples(path)
+        samples = montecarlo.result_path(corner_name)
+        rows = montecarlo.read_samples(samples)
         summary = montecarlo.summarise(corner_name, rows, montecarlo.compare(rows))
-        written = path.with_suffix(".json")
+        written = samples.with_suffix(".json")
         summary["commit"] = json.loads(written.read_text()).get("commit") if written.is_file() else None
         summaries.append(summary)
     written = [montecarlo.spread_figure(summaries, figure)]
