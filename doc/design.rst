@@ -331,7 +331,16 @@ The conventions are read with liberty-parser from the header of the kit's ``sky1
    * - ``default_max_transition``
      - 1.5 ns
 
-Delay runs from the input's 50 % crossing to the output's 50 % crossing. Slew is the 20 % to 80 % time of the output divided by the derate. The input is a straight ramp whose 20 % to 80 % time equals the index times the derate, and it starts after a tenth of its own length (at least 5 ps). Each point measures its input ramp, and a ramp more than 0.5 % plus 0.1 ps off the asked value fails the point. The Liberty carries no driver waveform, so OpenSTA and the sign-off assume the same ramp.
+Delay runs from the input's 50 % crossing to the output's 50 % crossing. Slew is the 20 % to 80 % time of the output divided by the derate. The input edge's 20 % to 80 % time equals the index times the derate, and the edge starts after a tenth of its own length (at least 5 ps). At the kit's corners the edge is a straight ramp, as in the kit's own tables. At the two derived supplies it has the shape of a real driver's output (see Input waveform). Each point measures its input edge, and an edge more than 0.5 % plus 0.1 ps off the asked value fails the point. Each library states its edge as its ``normalized_driver_waveform``, which the sign-off follows when it simulates again.
+
+Input waveform
+--------------
+
+A cell driven by another cell is slower than behind a straight ramp of the same 20 % to 80 % time, because a real edge approaches its rail slowly after the middle of its swing. With straight ramps in every table, ``ulv-netdelay adder`` at commit ``c9ae187`` put the adder's path 13.7 % and 14.5 % short in OpenSTA at 0.82 V and 0.49 V (see Adder timing).
+
+``waveform.py`` therefore measures each derived supply's input edge on a chain of four ``inv_2``, each loaded by three more ``inv_2`` inputs besides the next stage (a fan-out of four), behind an ideal fast ramp. The third stage's output is timed at 2, 5, 10, 20, 30, ... 80, 90, 95 and 98 % of its swing on both edges. Each edge is scaled to a 20 % to 80 % time of one and shifted to start at zero, its end segments are carried on straight to the rails, and the mean of the rising and falling edges in time is the corner's shape. Every input edge of every deck at that supply (the arcs, the pin capacitance, the disable and enable points, the stage, Monte Carlo and adder decks) is that shape scaled to its slew. The driver models' own reference inputs in their linear decks stay straight ramps, because only their 50 % crossing matters there. An unsettled chain runs again with a window four times longer, by count, and a crossing missing or out of order fails the corner.
+
+The kit's corners keep the straight ramp, so their tables can be compared with the kit's, which were made with one (the kit's libraries state a ``ramp`` driver waveform). The corner's shape is part of the digest of every stored cell result, and the stored result of a corner whose shape has changed is refused.
 
 Arcs and side states
 --------------------
@@ -439,7 +448,7 @@ Liberty file
 
 ``ulv-netdelay characterise`` stores each cell's results as ``build/lib/CORNER/CELL.pickle``, written aside and renamed, and then writes the corner's library from every stored cell that ``signoff/pending`` does not leave out. A line on standard error reports each cell as it finishes, with its tables, grid, points run and ngspice CPU time. ``ulv-netdelay characterise --corner C CELL`` characterises one cell again and rewrites the library, and ``ulv-netdelay liberty`` rewrites a corner's library from the stored cells without simulating.
 
-``liberty.py`` writes one library per corner. The header holds the units, thresholds and derate of the kit header, one ``operating_conditions`` group for the corner, a ``voltage_map`` for each supply pin, one delay and one energy template for each grid shape, and one ``disable_N`` template for each disable table length. Each cell holds its area, its ``cell_footprint`` (read from the kit's own Liberty), its leakage, a ``pg_pin`` group for each of ``VPWR``, ``VGND``, ``VPB`` and ``VNB`` in the kit's form (``pg_type``, ``voltage_name``, and ``related_bias_pin`` on ``VPWR`` and ``VGND``), each input pin with its capacitances, and the output pin with its function, ``power_down_function`` (``(!VPWR + VGND)``), ``max_capacitance`` and ``max_transition``, and for a three-state output also ``three_state`` and ``capacitance``. Every signal pin carries ``related_power_pin : VPWR`` and ``related_ground_pin : VGND``, and the header sets ``in_place_swap_mode : match_footprint``. Each timing group carries ``related_pin``, ``timing_sense``, ``timing_type``, ``cell_rise``, ``cell_fall``, ``rise_transition`` and ``fall_transition``. ``index_1`` is the input slew and ``index_2`` the total output capacitance.
+``liberty.py`` writes one library per corner. The header holds the units, thresholds and derate of the kit header, one ``operating_conditions`` group for the corner, a ``voltage_map`` for each supply pin, one delay and one energy template for each grid shape, and one ``disable_N`` template for each disable table length. Each cell holds its area, its ``cell_footprint`` (read from the kit's own Liberty), its leakage, a ``pg_pin`` group for each of ``VPWR``, ``VGND``, ``VPB`` and ``VNB`` in the kit's form (``pg_type``, ``voltage_name``, and ``related_bias_pin`` on ``VPWR`` and ``VGND``), each input pin with its capacitances, and the output pin with its function, ``power_down_function`` (``(!VPWR + VGND)``), ``max_capacitance`` and ``max_transition``, and for a three-state output also ``three_state`` and ``capacitance``. Every signal pin carries ``related_power_pin : VPWR`` and ``related_ground_pin : VGND``, and the header sets ``in_place_swap_mode : match_footprint``. The header holds one ``normalized_driver_waveform`` with the input edge of the corner at every slew of the index (``ramp`` at the kit's corners and ``inv_2_chain`` at the derived supplies), and every cell names it in ``driver_waveform_rise`` and ``driver_waveform_fall``. Each timing group carries ``related_pin``, ``timing_sense``, ``timing_type``, ``cell_rise``, ``cell_fall``, ``rise_transition`` and ``fall_transition``. ``index_1`` is the input slew and ``index_2`` the total output capacitance.
 
 Kit corner study
 ----------------
@@ -668,7 +677,7 @@ OpenSTA times the netlist with ``sta/adder_paths.tcl``. The corner's fan-out-of-
 
 Paths are taken in order of arrival. For each path, a Python evaluator built from the library's ``function`` attributes tries every level of the other eight inputs. A path is sensitised by a vector when every side input of every gate holds one level before and after the start's edge, every gate follows its path input, and every node moves as OpenSTA's edges say. The worst path at the nominal supply runs from ``b[0]`` through a gate whose side input is the path's own earlier node, so no vector sensitises it. The first sensitised path is simulated with the whole adder at transistor level in one deck: every instance uses its extracted netlist, the path's start ramps at the same slew, every other input is tied to its rail, and a real ``inv_2`` loads every output. The delay runs from the start's 50 % point to the end's 50 % point. ``ulv-netdelay adder`` writes ``build/adder/CORNER.json`` with the path, its vector, both delays, the gap to the topological worst path and the number of paths passed over as false.
 
-The specification's gate, the first sensitised path within 10 % of its arrival in OpenSTA at every signed supply, is not built. With the libraries of commit ``c9ae187`` the path (``b[0]`` to ``sum[3]`` through 14 gates, vector a = 0000, b[3:1] = 011, cin = 1) came out 7.9 % short in OpenSTA at 1.8 V, 13.7 % short at 0.82 V and 14.5 % short at 0.49 V. A probe at every node of the path found OpenSTA faster at almost every stage, 2 % to 12 % at 1.8 V and 5 % to 20 % at the low supplies, worst where a stage's output falls, with input slews that agree within 2 %, and ``inv_2``'s falling output slews 10 % to 45 % short. The library's straight input ramps, where a real edge approaches its rail slowly, and the receivers' charge after they switch, which the pin capacitance leaves out, are the suspects; neither is repaired yet, so the gate stands in ``signoff/pending`` as not built.
+``ulv-netdelay check paths`` (``checks/paths.py``) is the specification's gate. It times the adder again at every signed supply and fails when OpenSTA's arrival of the first sensitised path is more than 10 % off the transistor-level delay, or when the adder cannot be mapped, timed or simulated, or no path can be sensitised. With straight input ramps at every corner (libraries of commit ``c9ae187``) the path came out 7.9 % short at 1.8 V, 13.7 % short at 0.82 V and 14.5 % short at 0.49 V, with OpenSTA faster at almost every stage and worst where a stage's output falls. The input waveform of the derived supplies (see Input waveform) brought the two low supplies within the limit; the figures of the last run are in the results. The planted fault ``paths_end_slew`` reads the end slew where the transistor-level delay stands, and the gate must fail on it.
 
 Stage decks
 -----------

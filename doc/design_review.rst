@@ -16,12 +16,12 @@ The design review of the plan found the faults below. Each was shown with a fail
      - high
      - For ``buf_8`` and ``inv_2`` into the long met2 net at 1.8 V, the driver-pin delay plus D2M comes out 7 % to 16 % short of the direct sink delay, because D2M assumes a step and the shielded pin ramps slowly.
      - Sinks are played back with the fitted Thevenin source driving the full linear RC net in ngspice. D2M and Elmore are reported and gate nothing.
-     - Not built yet: playback.
+     - ``ulv-netdelay drivers`` plays every arc back at every sink of every net in its range at the signed corners, and ``check playback`` runs the fixed set in CI. ``tests/test_driver.py`` checks the source's charge on a pi against a second integration.
    * - R2
      - high
      - Taking Rd as the slope of output slew against load (4.45 kOhm for the ``inv_2`` rise) gives a step slew longer than the table's, so no ramp can fit.
      - Rd is that slope divided by ln((1 - l) / (1 - u)), with the slew thresholds l and u and the derate read from the kit header.
-     - Not built yet: driver models.
+     - ``tests/test_driver.py`` returns the resistance of a linear stand-in's table, and misses it without the log factor.
    * - R3
      - high
      - A model header of ``.include`` lines alone leaves ``MC_MM_SWITCH`` undefined, and setting it once for every section turns ``tt_mm`` into ``tt``, so the sigma gate would pass on zero against zero.
@@ -46,7 +46,7 @@ The design review of the plan found the faults below. Each was shown with a fail
      - high
      - Playing back every table at every unseen slew into every net at every corner costs about 230 minutes of CPU time.
      - CI runs a fixed, named playback set whole, with the direct runs of one slew in one deck. The full sweep runs in ``ulv-netdelay run``.
-     - Not built yet: playback.
+     - ``check playback`` in CI on the set that ``tests/test_playback.py`` names, and ``ulv-netdelay drivers`` in the main job.
    * - R8
      - medium
      - The pi model's error at the pin (-2.1 %) plus up to 5 % of interpolation between grid points leaves nothing of the 5 % playback bound for the driver model.
@@ -66,7 +66,7 @@ The design review of the plan found the faults below. Each was shown with a fail
      - high
      - The six cells hold no 2-input gate, and ``abc -liberty`` aborts or refuses to map ``adder4`` onto them.
      - Yosys maps with ``abc -g NAND``, and a techmap replaces the gates with ``nand3_1`` (``C`` tied high) and ``inv_2``.
-     - Not built yet: adder.
+     - ``ulv-netdelay adder`` at every signed corner, and ``tests/test_adder.py``, which maps the adder onto a library of the two cells and checks its sums.
    * - R12
      - high
      - A cache key without the included netlists serves clean results to the planted ``a222oi_1`` fault with a rebuild, so the fault passes unseen.
@@ -82,6 +82,11 @@ The design review of the plan found the faults below. Each was shown with a fail
      - Magic 8.3 ``extresist`` turns a drawn met2 wire into one capacitor with no resistor, crashes on ports, and gives a flattened stage one resistor for 200 um.
      - Nets are drawn as metal-resistor-layer segments of at most 20 um joined by plain links, and ``ext2spice resistor tee on`` writes a distributed T ladder.
      - The nets of ``layout/nets.py``. ``tests/test_nets.py`` requires the total R within 2 % of the kit model and the total C within 2 % of the plain-drawn trunk, which it meets at -0.05 %.
+   * - R15
+     - high
+     - The adder mapped with ``abc -g NAND`` has a false worst path, from ``b[0]`` falling through a gate whose side input is the path's own earlier node, sensitised by none of the 256 vectors, so a gate that takes the worst path alone cannot run.
+     - OpenSTA's paths are taken in order of arrival up to the first that some vector sensitises, which is compared at its own arrival, with its gap to the worst path reported. An empty list fails.
+     - ``ulv-netdelay check paths`` at every signed supply. ``tests/test_paths.py`` finds the second path and its vector on a netlist whose worst path is false, and fails on an empty list.
 
 Second round on the later steps
 -------------------------------

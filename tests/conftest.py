@@ -18,6 +18,26 @@ def build_folder(tmp_path_factory):
         yield folder
 
 
+@pytest.fixture
+def plain_project(tmp_path, monkeypatch):
+    """Nets of plain resistors at the nominal corner alone, with a 4.7 fF receiver and an empty pending list; the
+    build folder is tmp_path/build."""
+    from types import SimpleNamespace
+
+    from ulv_netdelay import nets
+
+    monkeypatch.chdir(tmp_path)
+    monkeypatch.setenv("ULV_BUILD", str(tmp_path / "build"))
+    monkeypatch.setattr(nets, "resistor_values", lambda path, temp: {})
+    monkeypatch.setattr(nets, "corner", lambda name: SimpleNamespace(temp=25.0))
+    monkeypatch.setattr(nets, "pin_capacitance", lambda name, cell: {"capacitance": 4.7e-15})
+    monkeypatch.setattr(nets, "corner_names", lambda: ["tt_025C_1v80"])
+    monkeypatch.setattr(nets, "signed_corners", lambda left=None: ["tt_025C_1v80"])
+    (tmp_path / "signoff").mkdir()
+    (tmp_path / "signoff" / "pending").write_text("")
+    return tmp_path
+
+
 def write_summary(folder, corner_name, names, **content):
     """A corner summary as characterise writes it beside a library, for tests that stand a library in: the
     library's sha256 and the digest of what each named cell is made from today."""

@@ -2,7 +2,6 @@ import json
 import re
 import shutil
 from pathlib import Path
-from types import SimpleNamespace
 
 import pytest
 
@@ -26,18 +25,8 @@ BAD = {
 
 
 @pytest.fixture
-def project(tmp_path, monkeypatch):
-    """An empty pending list, plain-resistor nets and one signed corner; the build folder is tmp_path/build."""
-    monkeypatch.chdir(tmp_path)
-    monkeypatch.setenv("ULV_BUILD", str(tmp_path / "build"))
-    monkeypatch.setattr(nets, "resistor_values", lambda path, temp: {})
-    monkeypatch.setattr(nets, "corner", lambda name: SimpleNamespace(temp=25.0))
-    monkeypatch.setattr(nets, "pin_capacitance", lambda name, cell: {"capacitance": 4.7e-15})
-    monkeypatch.setattr(nets, "corner_names", lambda: [NOMINAL])
-    monkeypatch.setattr(nets, "signed_corners", lambda left=None: [NOMINAL])
-    (tmp_path / "signoff").mkdir()
-    (tmp_path / "signoff" / "pending").write_text("")
-    return tmp_path
+def project(plain_project):
+    return plain_project
 
 
 def contents(folder):

@@ -1,5 +1,4 @@
 from pathlib import Path
-from types import SimpleNamespace
 
 import pytest
 
@@ -11,17 +10,9 @@ GARBLED = ".subckt bbb DRV SNK1\nR1 DRV SNK1 100\nQ1 SNK1 0 0 npn\n.ends\n"
 
 
 @pytest.fixture
-def project(tmp_path, monkeypatch):
-    """Three plain-resistor nets and an empty pending list; the build folder is tmp_path/build."""
-    monkeypatch.chdir(tmp_path)
-    monkeypatch.setenv("ULV_BUILD", str(tmp_path / "build"))
-    monkeypatch.setattr(nets, "resistor_values", lambda path, temp: {})
-    monkeypatch.setattr(nets, "corner", lambda name: SimpleNamespace(temp=25.0))
-    monkeypatch.setattr(nets, "pin_capacitance", lambda name, cell: {"capacitance": 4.7e-15})
-    monkeypatch.setattr(nets, "corner_names", lambda: [NOMINAL])
-    (tmp_path / "signoff").mkdir()
-    (tmp_path / "signoff" / "pending").write_text("")
-    folder = tmp_path / "nets"
+def project(plain_project):
+    """Three plain-resistor nets beside an empty pending list."""
+    folder = plain_project / "nets"
     folder.mkdir()
     for name in ("aaa", "bbb", "ccc"):
         (folder / f"{name}.spice").write_text((RC / "trunk3.spice").read_text().replace("trunk3", name))

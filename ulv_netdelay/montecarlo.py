@@ -18,7 +18,7 @@ from .netlayout import generator, resistor_values
 from .nets import (DRIVERS, NETS, RECEIVER, full_subcircuit, net_paths, port_nodes, reduced_net, spef_folder,
                    write_subcircuit)
 from .rcnet import read_net
-from .runner import build_dir, fill, load_pyplot, simulate_many, source_commit, write_atomic
+from .runner import build_dir, fill, load_pyplot, save_figure, simulate_many, source_commit, write_atomic
 from .spef import read_spef, write_spef
 from .stage import (EDGES, Stage, cell_line, deck_header, deck_window, driver_line, input_sources, output_edge,
                     probe_measures)
@@ -396,12 +396,7 @@ def histogram(rows, driver, net, path):
     axes[0].set_ylabel("samples")
     axes[0].legend(fontsize=8)
     figure.suptitle(f"{driver} into {net} at {rows[0]['corner']}, {len(edge_rows)} samples", fontsize=10)
-    figure.tight_layout()
-    path = Path(path)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    figure.savefig(path, dpi=90)
-    pyplot.close(figure)
-    return path
+    return save_figure(pyplot, figure, path, 90)
 
 
 def spread_figure(summaries, path):
@@ -426,12 +421,7 @@ def spread_figure(summaries, path):
         axis.grid(True, which="both", alpha=0.3)
     axes[0].set_ylabel("sigma / mean at the far sink (%)")
     axes[0].legend(fontsize=8, title="net length", title_fontsize=8)
-    figure.tight_layout()
-    path = Path(path)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    figure.savefig(path, dpi=90)
-    pyplot.close(figure)
-    return path
+    return save_figure(pyplot, figure, path, 90)
 
 
 def summarise(corner_name, rows, records):

@@ -12,7 +12,8 @@ from . import kit, montecarlo
 from .characterise import FIRST_LOAD, GRID_POINTS
 from .corners import CELLS, CORNER_NAME, PENDING, left_out, read_pending, signed_corners
 from .devices import DEVICES, HIGH_VDS, LOW_VDS, NEAR_OFFSET, SUB_OFFSET
-from .runner import CheckRecordError, build_dir, check_path, load_pyplot, read_check, source_commit, write_atomic
+from .runner import (CheckRecordError, build_dir, check_path, load_pyplot, read_check, save_figure, source_commit,
+                     write_atomic)
 from .table import geometric, lookup
 from .wireshare import RESISTIVE_LIMIT, SLEWS, WIRE_LIMIT, WIRE_NEGLIGIBLE, result_path
 
@@ -436,7 +437,7 @@ def write_montecarlo(path="doc/montecarlo.rst", corner_names=None, figure="doc/s
 SIGNOFF = Path("signoff") / "ulv_netdelay"
 HISTOGRAM_KINDS = ("signoff", "reference", "playback", "stages", "reduced", "montecarlo")
 CHECK_NAMES = ("kitarcs", "readers", "drivingpoint", "capacitance", "disable", "playback", "stages", "reduced",
-               "sigma")
+               "sigma", "paths")
 REFERENCE_COLUMNS = ("cell", "arc", "timing_type", "table", "index", "own_ps", "kit_ps")
 REFERENCE_LIMIT_PCT = 10.0
 HISTOGRAM_TITLES = {"playback": "Driver models played back at {corner}",
@@ -701,12 +702,7 @@ def draw_histogram(figure, path):
         axis.legend(fontsize=7)
     axes[0][0].set_ylabel("count")
     drawing.suptitle(figure["title"], fontsize=9)
-    drawing.tight_layout()
-    path = Path(path)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    drawing.savefig(path, dpi=72)
-    pyplot.close(drawing)
-    return path
+    return save_figure(pyplot, drawing, path, 72)
 
 
 def histogram_sets():

@@ -161,6 +161,16 @@ def load_pyplot():
     return loaded
 
 
+def save_figure(pyplot, figure, path, dpi):
+    """Lay a figure out, write it to path and free it."""
+    figure.tight_layout()
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    figure.savefig(path, dpi=dpi)
+    pyplot.close(figure)
+    return path
+
+
 def template(file_name):
     return (DECKS / file_name).read_text()
 

@@ -49,16 +49,16 @@ def chain_deck(corner_name, window):
     # an odd stage inverts: its output falls on the source's rise
     out_first, out_second = ("fall", "rise") if MEASURED % 2 else ("rise", "fall")
     measures = []
-    for edge, level_at in ((out_first, fall), (out_second, window)):
+    for edge in (out_first, out_second):
         for index, share in enumerate(SHARES):
             volts = share * corn.vdd if edge == "rise" else (1 - share) * corn.vdd
             measures.append(f"meas tran {edge}{index} when v({node})={volts:.6g} {edge}=1")
-    settled_low = corn.vdd if out_first == "rise" else 0.0
+    after_first = corn.vdd if out_first == "rise" else 0.0
     return fill("waveform.sp", title=f"inv_2 chain waveform {corner_name}", header=kit.model_header(corn.process),
                 netlist=netlist_path("inv_2"), temp=corn.temp, abstol=f"{corn.abstol:.3e}", vntol=f"{corn.vntol:.3e}",
                 vdd=corn.vdd, source=source, stages="\n".join(lines), tmax=f"{window / POINTS:.4e}",
-                tstop=f"{window:.6e}", fall_at=f"{fall:.6e}", node=node, first_level=settled_low,
-                second_level=corn.vdd - settled_low, settle=0.01 * corn.vdd, measures="\n".join(measures),
+                tstop=f"{window:.6e}", fall_at=f"{fall:.6e}", node=node, first_level=after_first,
+                second_level=corn.vdd - after_first, settle=0.01 * corn.vdd, measures="\n".join(measures),
                 first=out_first, second=out_second,
                 first_values=" ".join(f"$&{out_first}{index}" for index in range(len(SHARES))),
                 second_values=" ".join(f"$&{out_second}{index}" for index in range(len(SHARES))))

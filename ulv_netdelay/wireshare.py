@@ -2,7 +2,6 @@ import json
 import math
 import sys
 import time
-from pathlib import Path
 
 from . import kit
 from .characterise import index_slews
@@ -14,7 +13,7 @@ from .liberty import library_path, pin_capacitance
 from .netlayout import resistor_values
 from .nets import DRIVERS, RECEIVER, full_subcircuit, net_paths, net_set, port_nodes, subcircuit_folder, sweep_paths
 from .rcnet import read_net
-from .runner import load_pyplot, simulate_many
+from .runner import load_pyplot, save_figure, simulate_many
 from .stage import EDGES, DECK_STEPS, Stage, cell_line, deck_steps, output_edge, run_stages
 
 RESISTIVE_LIMIT = 0.05
@@ -448,8 +447,4 @@ def resistive_figure(summaries, path):
         pyplot.close(figure)
         raise WireShareError("no fan-out-1 trunk in the wire-share results, so the figure would be empty")
     axes[0][-1].legend(fontsize=7)
-    figure.tight_layout()
-    Path(path).parent.mkdir(parents=True, exist_ok=True)
-    figure.savefig(path, dpi=72)
-    pyplot.close(figure)
-    return Path(path)
+    return save_figure(pyplot, figure, path, 72)

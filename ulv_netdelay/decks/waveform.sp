@@ -9,9 +9,9 @@ vin n0 0 pwl({source})
 {stages}
 .control
 tran {tmax} {tstop} 0 {tmax}
-let vmid = v({node})[length(v({node})) - 1]
+let vend = v({node})[length(v({node})) - 1]
 meas tran vfirst find v({node}) at={fall_at}
-if abs(vfirst - {first_level}) < {settle} & abs(vmid - {second_level}) < {settle}
+if abs(vfirst - {first_level}) < {settle} & abs(vend - {second_level}) < {settle}
 {measures}
   echo "ulv edges {first_values} {second_values}"
 else
