@@ -10,7 +10,7 @@ Every figure comes from the project's own ngspice 45 runs on netlists that the p
 
 The package is written in Python. It fills SPICE deck templates, runs ngspice in batch mode from a process pool on one machine, reads the result lines that each deck prints, and caches each result under a hash of the deck and of every file that the deck reaches. Timing and sign-off are left to OpenSTA, Yosys and the machine's ``signoff`` command.
 
-All six cells are characterised at all four corners, and a library is written for each corner that ``signoff/pending`` does not leave out. The fifteen test nets are drawn, extracted and reduced, and each is written for each driver cell as a detailed SPEF file and, at each signed corner, a reduced one. Ten more fan-out-1 trunks are drawn for the wire-share length sweep. Nine of the project's own checks are built (``kitarcs``, ``drivingpoint``, ``readers``, ``capacitance``, ``disable``, ``playback``, ``stages``, ``reduced`` and ``sigma``), and seven planted faults run in the sign-off. Driver models are fitted for every arc at the signed corners and played back against direct runs, the wire share of every stage is measured at the three supplies, and the Monte Carlo of every stage gives the delay spread. The adder is mapped by Yosys, timed by OpenSTA with its SDF read back and run at transistor level, the RC extraction study is built and ``report`` writes the error histograms and the list of misses. The gate on the adder's timed paths is not built yet, nor are the level shifters and the ranking of the next release. Each stands in ``signoff/pending`` as a row, and a row is removed by the change that builds it.
+All six cells are characterised at all four corners, and a library is written for each corner that ``signoff/pending`` does not leave out. The fifteen test nets are drawn, extracted and reduced, and each is written for each driver cell as a detailed SPEF file and, at each signed corner, a reduced one. Ten more fan-out-1 trunks are drawn for the wire-share length sweep. Ten of the project's own checks are built (``kitarcs``, ``drivingpoint``, ``readers``, ``capacitance``, ``disable``, ``playback``, ``stages``, ``reduced``, ``sigma`` and ``paths``), and eight planted faults run in the sign-off. Driver models are fitted for every arc at the signed corners and played back against direct runs, the wire share of every stage is measured at the three supplies, and the Monte Carlo of every stage gives the delay spread. The adder is mapped by Yosys, timed by OpenSTA with its SDF read back and run at transistor level, and its first sensitised path is gated at every signed supply. The RC extraction study is built, and ``report`` writes the error histograms and the list of misses. The level shifters and the ranking of the next release are not built yet. Each stands in ``signoff/pending`` as a row, and a row is removed by the change that builds it.
 
 Data flow
 ---------
@@ -806,10 +806,13 @@ The project's own checks are in ``ulv_netdelay/checks/``.
    * - ``sigma``
      - the Monte Carlo of the fixed sample (see Delay spread): the reduction's sigma at every sink and edge, and the pi's at the driver pin, against the full net's. It is an accuracy gate.
      - a sigma differs by more than 3 ps and by more than 8 % of the full net's, or a deck does not settle
+   * - ``paths``
+     - the adder's first sensitised path at every signed supply: OpenSTA's arrival against the whole adder at transistor level (see Adder timing). It is an accuracy gate.
+     - the arrival differs by more than 10 %, or the adder cannot be mapped, timed, read back or simulated, or no path is sensitised
 
 The receivers' pin capacitance in ``drivingpoint`` is the ``inv_2`` input capacitance of the corner's own library. At ``tt_025C_1v80`` the worst stage was -2.34 % (``inv_2``, input rising, ``met1_2000_fo3``), from ``ulv-netdelay check drivingpoint --corner tt_025C_1v80``.
 
-The direct run of a stage holds the driver's extracted netlist, the full extracted net with the kit's resistor values at the corner's temperature, and an ``inv_2`` from its extracted netlist at every sink with its output unloaded. The input is the straight ramp that the library assumes, and the delay runs from the input's 50 % point to the sink's 50 % point. A SPEF form that ``signoff/pending`` leaves out at a corner is not timed there.
+The direct run of a stage holds the driver's extracted netlist, the full extracted net with the kit's resistor values at the corner's temperature, and an ``inv_2`` from its extracted netlist at every sink with its output unloaded. The input is the edge that the library states as its driver waveform (see Input waveform), and the delay runs from the input's 50 % point to the sink's 50 % point. A SPEF form that ``signoff/pending`` leaves out at a corner is not timed there.
 
 OpenSTA runs ``sta/stage_arrivals.tcl`` once for each SPEF file and corner. The script sets an input delay of 0 on ``din`` and each slew with ``set_input_transition``, and prints the rise and fall arrival of every sink pin with ``report_arrival``, of which the max column is taken. Every other line must belong to the ``report_parasitic_annotation`` listing, in which the driver pin must not appear. Each process uses one delay calculator, because OpenSTA 3.1 kept the reduction of ``arnoldi`` when ``set_delay_calculator`` switched to ``dmp_ceff_two_pole`` in the same process, and then reported the driver pin's arrival at every sink.
 
@@ -817,14 +820,14 @@ The stages are sorted by their expected time and dealt out over decks of at most
 
 The check's results, sink by sink, are in the results document. Its first run failed at the 20 um fan-out-3 nets driven by ``inv_2`` at the fan-out-of-one slew, 13.9 % to 15.4 % late, because the library's pin capacitance then held the whole charge of the input edge (see Capacitance, leakage and energy).
 
-The SDF and Yosys parts of ``readers`` and ``paths`` are not built yet.
+``readers`` also maps the adder onto every signed library with Yosys and reads its SDF back in OpenSTA.
 
 Sign-off
 --------
 
 The sign-off is the machine's ``signoff`` command, run as ``signoff run signoff/ulv_netdelay.toml`` from the project's root with the project's ``.venv/bin`` first on ``PATH``, as the README's test command sets it. Only a last line of SIGNOFF PASS means signed off. SIGNOFF OPEN means that everything that failed stands in ``signoff/pending``.
 
-``signoff/ulv_netdelay.toml`` includes the locked ``signoff/ulv_netdelay.limits.toml`` (kind ``models``, kit ``sky130hd``), names the four corners with their libraries (``ss_n40C_1v28`` without one), lists the six cells, points ``netlist`` at ``tests/cases/cells/{cell}.spice``, and declares three ``[[rebuilt]]`` entries (cell netlists, net netlists and net layouts) and six ``[[fault]]`` entries. The sign-off therefore simulates the same netlists that the characterisation used.
+``signoff/ulv_netdelay.toml`` includes the locked ``signoff/ulv_netdelay.limits.toml`` (kind ``models``, kit ``sky130hd``), names the four corners with their libraries (``ss_n40C_1v28`` without one), lists the six cells, points ``netlist`` at ``tests/cases/cells/{cell}.spice``, and declares three ``[[rebuilt]]`` entries (cell netlists, net netlists and net layouts) and eight ``[[fault]]`` entries. The sign-off therefore simulates the same netlists that the characterisation used.
 
 .. list-table:: Sign-off checks
    :header-rows: 1
@@ -897,5 +900,11 @@ Each fault is a patch under ``tests/faults/`` whose first lines say that it is a
    * - ``spef_resistance_ohms``
      - the SPEF writer writes resistances in ohms under the KOHM header. The SPEF files are written again.
      - ``stages`` at ``tt_025C_1v80``
+   * - ``pi_far_cap_dropped``
+     - the pi model loses its far capacitance in ``rcnet.py``
+     - ``sigma``
+   * - ``paths_end_slew``
+     - the adder's transistor-level path takes the end slew where its delay stands
+     - ``paths`` at ``tt_025C_1v80``
 
 The cache key covers the included netlists, so the rebuilt ``a222oi_1`` can never be served a clean cached result.

@@ -490,3 +490,25 @@ def test_montecarlo_document_goes_to_its_own_path_and_leaves_the_samples(tmp_pat
     assert document.read_text() == "the document\n"
     assert samples.read_text() == "corner,driver\n"
     assert written == [tmp_path / "doc" / "spread.png", document]
+
+
+def test_kind_without_a_nominal_figure_shows_another_corner(build, tmp_path, monkeypatch):
+    last_runs(build)
+    runner.write_check("playback", [playback_record(corner_name="tt_025C_0v82"),
+                                    playback_record(corner_name="tt_025C_0v82", probe="snk1")])
+    monkeypatch.setattr(report, "draw_histogram", lambda figure, path: runner.write_atomic(path, figure["corner"].encode()))
+    results = tmp_path / "results.rst"
+    results.write_text(f"{report.RESULTS_BEGIN}\n{report.RESULTS_END}\n")
+    report.write_histograms(doc_folder=tmp_path / "histograms", results=results)
+    assert (tmp_path / "histograms" / "playback.png").read_bytes() == b"tt_025C_0v82"
+    assert (tmp_path / "histograms" / "stages.png").read_bytes() == NOMINAL.encode()
+    assert "tt_025C_0v82" in results.read_text()
+
+
+def test_kind_without_any_figure_fails():
+    drawn = {kind: [({"kind": kind, "corner": NOMINAL}, None)] for kind in report.HISTOGRAM_KINDS if kind != "playback"}
+    with pytest.raises(ReportError, match="no figure of playback"):
+        report.shown_figures(drawn)
+    drawn["playback"] = []
+    with pytest.raises(ReportError, match="no figure of playback"):
+        report.shown_figures(drawn)

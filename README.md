@@ -20,13 +20,13 @@ The tests are the unit tests, the characterisation of the signed corners, the pr
 
 The test command is the part after the install. It uses `run --signed --no-sweep`, so a corner that `signoff/pending` leaves out (at present `ss_n40C_1v28`) is not characterised in CI, and the full playback sweep of the driver models is left to the main job while `check playback` runs its fixed set. The sign-off's planted faults run `python -m ulv_netdelay.cli` in a copy of the project, so the virtual environment must come first on PATH, as the command sets it. `.ci/run` checks the tools, creates the virtual environment, runs exactly the test command, prints `signoff/pending`, and fails if an accuracy gate stands on that list.
 
-MAIN JOB TIMES
+The main job, `ULV_JOBS=6 taskset -c 2-7 ulv-netdelay run` at commit `2cffbce`, took 1 h 54 min 45 s on six cores (33,062 s of user CPU time, 461 MB of peak resident memory, measured with `/usr/bin/time -v`). The kit corners' decks came from the cache of earlier builds, and every deck of the two derived supplies, whose input waveform had just changed, ran afresh: their Monte Carlo took 1688 s (0.82 V) and 1267 s (0.49 V). A main job from an empty cache was not timed at that commit. An earlier attempt, at commit `a141b98`, stopped after 1477 s in the wire share, where a model deck had not settled (repaired in `5b9b84e`).
 
-`.ci/run` took 21 min 18 s on two cores (`taskset -c 0,1`) at commit `eaf602e`: 1 min 25 s of unit tests, 10.6 min to characterise the three signed corners (which run side by side), 56 s for the wire-share sample, the project's own checks, and 2 min 51 s of the sign-off's planted faults. `doc/results.rst` gives the parts.
+The test command, run on two cores (`taskset -c 0,1`) on a fresh clone of commit `54cfbb5` while the main job held the other six, took 1165 s for `run --signed --no-sweep` (the three signed corners characterised side by side, the wire-share sample and the adder), 1293 s for `check all` (`reduced` 7 min 15 s and `sigma` 5 min 36 s the longest) and 765 s for the sign-off (709 s of it the eight planted faults); the unit tests took 265 s on the same two cores.
 
 Each step that runs ngspice prints a line `ngspice: N decks done, M to go` on standard error every 100 decks, M being the decks asked for so far (a step asks for its decks in rounds, so M can grow).
 
-FULL BUILD DISK
+The main job's build folder held 797 MB afterwards (`du -sh build`): 476 MB of decks as they were run (`build/decks/`), 297 MB of cached results (`build/cache/`), and the libraries, results and reports.
 
 ## Prerequisites
 
