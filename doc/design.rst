@@ -10,7 +10,7 @@ Every figure comes from the project's own ngspice 45 runs on netlists that the p
 
 The package is written in Python. It fills SPICE deck templates, runs ngspice in batch mode from a process pool on one machine, reads the result lines that each deck prints, and caches each result under a hash of the deck and of every file that the deck reaches. Timing and sign-off are left to OpenSTA, Yosys and the machine's ``signoff`` command.
 
-All six cells are characterised at all four corners, and a library is written for each corner that ``signoff/pending`` does not leave out. The fifteen test nets are drawn, extracted and reduced, and each is written for each driver cell as a detailed SPEF file and, at each signed corner, a reduced one. Ten more fan-out-1 trunks are drawn for the wire-share length sweep. Ten of the project's own checks are built (``kitarcs``, ``drivingpoint``, ``readers``, ``capacitance``, ``disable``, ``playback``, ``stages``, ``reduced``, ``sigma`` and ``paths``), and eight planted faults run in the sign-off. Driver models are fitted for every arc at the signed corners and played back against direct runs, the wire share of every stage is measured at the three supplies, and the Monte Carlo of every stage gives the delay spread. The adder is mapped by Yosys, timed by OpenSTA with its SDF read back and run at transistor level, and its first sensitised path is gated at every signed supply. The RC extraction study is built, and ``report`` writes the error histograms and the list of misses. The level shifters and the ranking of the next release are not built yet. Each stands in ``signoff/pending`` as a row, and a row is removed by the change that builds it.
+All six cells are characterised at all four corners, and a library is written for each corner that ``signoff/pending`` does not leave out. The fifteen test nets are drawn, extracted and reduced, and each is written for each driver cell as a detailed SPEF file and, at each signed corner, a reduced one. Ten more fan-out-1 trunks are drawn for the wire-share length sweep. Eleven of the project's own checks are built (``kitarcs``, ``drivingpoint``, ``readers``, ``capacitance``, ``disable``, ``direct``, ``playback``, ``stages``, ``reduced``, ``sigma`` and ``paths``), and eight planted faults run in the sign-off. Driver models are fitted for every arc at the signed corners and played back against direct runs, the wire share of every stage is measured at the three supplies, and the Monte Carlo of every stage gives the delay spread. The adder is mapped by Yosys, timed by OpenSTA with its SDF read back and run at transistor level, and its first sensitised path is gated at every signed supply. The RC extraction study is built, and ``report`` writes the error histograms and the list of misses. The level shifters and the ranking of the next release are not built yet. Each stands in ``signoff/pending`` as a row, and a row is removed by the change that builds it.
 
 Data flow
 ---------
@@ -296,6 +296,8 @@ SIGINT or SIGTERM to a step, or Ctrl-C to its process group, kills its worker pr
      - the two corners of the input ramp, and seven more that cut the ramp into eight equal parts where the ramp is shorter than half the expected output slew
    * - maximum step
      - one twentieth of the expected output slew, or of the input ramp when the ramp is between half and one expected slew long. A point with no expected slew yet takes one four-hundredth of its stop time.
+   * - step set for the edge
+     - a run whose largest step was longer than a tenth of its own measured output slew (twice the step above) runs once more with its own delay and slew as the expected ones, and only the second run's figures are kept. A second run still past that step fails the cell.
    * - stop time
      - the later of the ramp's end and the input's 50 % point plus the expected delay, plus four expected slews and 2 ps
    * - settled
@@ -305,7 +307,7 @@ SIGINT or SIGTERM to a step, or Ctrl-C to its process group, kills its worker pr
 
 A fast ramp into a large load used to take a twentieth of the ramp as its step for the whole output edge, up to 8600 steps a transient at ``tt_025C_0v82``. ngspice cuts its step at a breakpoint to a tenth of the distance to the next one and then doubles it, so the seven extra breakpoints hold the step to at most a twentieth of the ramp while the input moves, and the output's own step applies after it. The breakpoints are the corners of a source ``vsteps`` that drives nothing. A slow ramp into a small load still takes the output's step for the whole ramp. A window around the expected output edge would avoid that, but the expected delay of such points, from the screening runs, lay up to 15 output slews from the measured one for ``a222oi_1`` at ``tt_025C_1v80`` (12 at the 95th percentile, read from the decks of one characterisation of the cell), so a window would often miss the edge.
 
-The expected delay and slew of a grid point come from the screening runs at the four grid corners, looked up as in ``table.py``. Before screening they come from a drive resistance of 1.5 x VDD over the same smaller on current, into the load plus 5 fF, which only seeds the stop time. Limits are counts (steps, iterations, reruns), never seconds.
+The expected delay and slew of a grid point come from the screening runs at the four grid corners, looked up as in ``table.py``. Before screening they come from a drive resistance of 1.5 x VDD over the same smaller on current, into the load plus 5 fF, which only seeds the stop time. That resistance comes from the weak ``pfet_01v8_hvt``, so the screening points, the maximum-capacitance search and the fan-out-of-one slew can take a step longer than their own edge: at ``tt_025C_0v82`` it guessed 13.5 ns for a 95 ps edge of ``inv_2``, whose step of 169 ps gave a fall slew 9.8 % long. The rerun on the measured edge (previous table) keeps every table value, the grid corners included, from a run whose step was set for that value's own edge. In the main job at commit ``MAINJOB`` it repeated 53 runs over the 10,556 grid points of ``tt_025C_1v80``, 487 over the 8,748 of ``tt_025C_0v82`` and 156 over the 10,612 of ``tt_025C_0v49`` (``points_rerun`` in ``build/lib/CORNER.json``), and moved the fan-out-of-one slew that opens each index from 12.24 ps to 12.08 ps at 1.8 V and from 196.2 ps to 186.6 ps at 0.82 V. Limits are counts (steps, iterations, reruns), never seconds.
 
 Measurement conventions
 -----------------------
@@ -373,15 +375,20 @@ Three-state cell
    * - ``TE_B``
      - ``three_state_enable``
      - ``negative_unate``
-     - delay and slew of ``Z`` driven to the level of ``A`` as ``TE_B`` falls, from the state that a disable leaves (see below)
+     - delay and slew of ``Z`` driven to the level of ``A`` as ``TE_B`` falls, from the slower of two starts (see below)
    * - ``TE_B``
      - ``three_state_disable``
      - ``positive_unate``
      - delay from the ``TE_B`` threshold crossing to the driver's holding current falling to half, with ``Z`` held 10 % of VDD inside its driven rail by a DC source. ``cell_rise`` is the output leaving 0 for high impedance, and ``cell_fall`` the output leaving 1.
 
-An enable point starts from the state that a real disable leaves, in the same transient. With ``TE_B`` low and ``A`` at the opposite level, the cell drives ``Z`` to the rail opposite the enabled level. ``TE_B`` rises, and a conductance of 1 mS to that rail is switched on so that ``Z`` stays there while ``A`` moves to the side state. The conductance is switched off, ``Z`` floats for 4 of the index's first slews, and ``TE_B`` then falls with the point's own ramp. The other waits are a quarter, a half and one maximum transition of the corner, and the ramps before the measured one are as fast as the index's first slew. The conductance is a behavioural current source (``bpull``) whose control voltages are ``pwl`` sources, so every point sets them by ``alter``. The float time is a count of the index's first slew and not of the maximum transition, because a floating output at 0.49 V drifts by leakage and the sign-off lets ``Z`` float only briefly before the edge. The energy of an enable point is integrated from the middle of the float, with the leakage before the edge taken there. A point fails when ``Z`` has crossed its 50 % level before the edge.
+An enable point runs from two starts, and at each grid point the table takes the one whose delay is the longer, as it takes the slowest side state. Both are the starts that a bus driver meets: a disable just before the edge, and a cell that has been disabled long enough to settle.
 
-The first enable decks held ``Z`` at the opposite rail with ``.ic`` until the edge. The internal node between the output transistors then started from a DC operating point with ``Z`` forced, not from the charge that the cell's own drive and a release leave, and the enable delays ran 2 % to 5 % slow against the sign-off at every supply. At 0.82 V the ``TE_B`` to ``Z`` enable rise slew was 8.9 % short, so ``ebufn_4`` was left out there.
+- Release. The state that a real disable leaves, in the same transient. With ``TE_B`` low and ``A`` at the opposite level, the cell drives ``Z`` to the rail opposite the enabled level. ``TE_B`` rises, and a conductance of 1 mS to that rail is switched on so that ``Z`` stays there while ``A`` moves to the side state. The conductance is switched off, ``Z`` floats for 4 of the index's first slews, and ``TE_B`` then falls with the point's own ramp. The other waits are a quarter, a half and one maximum transition of the corner, and the ramps before the measured one are as fast as the index's first slew.
+- Settled. The transient starts from the DC operating point with ``TE_B`` high, ``A`` at the side state and the conductance holding ``Z`` at the opposite rail. The conductance is switched off after one fast ramp, ``Z`` floats for the same 4 first slews, and ``TE_B`` then falls with the point's own ramp.
+
+The two starts differ in the charge on the node between the ``TE_B``-gated and the ``A``-gated transistors of the output stack (``a_320_309`` in the pull-up, ``a_393_47`` in the pull-down of the extracted netlist). Just after a release that node still holds most of the charge of the drive phase, which leaks away over microseconds, so a settled cell must charge it before ``Z`` moves. The conductance is a behavioural current source (``bpull``) whose control voltages are ``pwl`` sources, so every point sets them by ``alter``. The float time is a count of the index's first slew and not of the maximum transition, because a floating output at 0.49 V drifts by leakage and the sign-off lets ``Z`` float only briefly before the edge. The energy of an enable point is integrated from the middle of the float, with the leakage before the edge taken there. A point fails when ``Z`` has crossed its 50 % level before the edge.
+
+A table must hold both starts within 5 % or 2 ps. For each enable arc, ``build/lib/CORNER.json`` records the grid point where the start that the table did not take lies furthest from the table (``starts``), and ``ulv-netdelay check direct`` runs both starts at three points of each enable table against the library (see Checks). At every signed corner the settled start gives the longer delay and the steeper edge, so the table takes it, and the release start's slew then lies outside the limit. The worst over each grid is the rise slew at the last slew of the index and 0.5 fF, 11.36 % short of the release start's at ``tt_025C_1v80``, 20.31 % at ``tt_025C_0v82`` and 8.98 % at ``tt_025C_0v49`` (``build/lib/CORNER.json`` of the main job at commit ``MAINJOB``). No single table holds both starts there, so none of the three libraries carries a ``TE_B`` enable arc of ``ebufn_4``: ``arcs:`` rows in ``signoff/pending`` list them with the figures of ``check direct``, and the cell keeps its ``A`` arcs and its disable arcs.
 
 The disable delay runs from the ``TE_B`` threshold crossing to the moment when the driver's current into ``Z``, held 10 % of VDD inside its driven rail by a DC source, has fallen to half its value before the edge. It is written as a one-dimensional table over the input slew (template ``disable_N``), the slowest side state at each slew, with scalar zero ``rise_transition`` and ``fall_transition``. The definition measures the driver letting go and needs no load, no pull and no threshold on ``Z``, none of which Liberty's disable arc states. Its table has no load axis, which is how OpenSTA reads it. It differs from the kit's own definition, which is not published. At the nominal corner the medians against the kit's disable tables are 26.5 % for ``cell_rise`` and 213.9 % for ``cell_fall``, where the kit's table goes from +41 ps to -94 ps and the project's from +13 ps to -374 ps. The gap is reported by ``kitarcs`` beside the other arcs and not judged.
 
@@ -781,7 +788,7 @@ The project's own checks are in ``ulv_netdelay/checks/``.
      - fails when
    * - ``kitarcs``
      - each timing table of the library at ``tt_025C_1v80`` against the kit's table of the same related pin, timing type, sense and table name, at the kit's grid points that lie inside the own grid. The median error of each table is judged.
-     - a median exceeds 20 %, or a kit arc is missing
+     - a median exceeds 20 %, or a kit arc is missing that ``signoff/pending`` does not leave out
    * - ``drivingpoint``
      - ``inv_2`` and ``buf_8`` driving each full extracted net, with the receivers' pin capacitance at every sink, against the same driver into the net's loaded pi. The driver-pin delay is compared at the corner's middle slew, for both input edges, at ``tt_025C_1v80``, ``tt_025C_0v82`` and ``tt_025C_0v49``. All stages of one driver and edge share one transient.
      - a delay differs by more than 5 % and by more than 2 ps
@@ -797,6 +804,9 @@ The project's own checks are in ``ulv_netdelay/checks/``.
    * - ``disable``
      - each disable table's value at its largest slew, at every signed corner, against a second simulation of the same release with ``Z`` on a resistor to the opposite rail (see Three-state cell)
      - a value differs by more than 20 %, a library or a disable table is missing, or the pulled output does not start 10 % inside its rail
+   * - ``direct``
+     - fixed points of the library against direct runs whose largest step is a quarter of the step that the first run's own output edge sets, the slowest side state at each: ``inv_2`` ``A`` falling at the grid corner of the first slew and first load and at the point 3 % inside it in slew and load, ``mux2i_2`` ``S`` positive-unate falling at the last slew and first load and 3 % inside, and every enable table of ``ebufn_4`` from both starts at the first and the last slew at the first load and at the last slew between the first two loads, at every signed corner. An enable arc that ``signoff/pending`` leaves out is run against its stored table and printed with its figures; one that no longer misses fails the check, so its row goes. It is an accuracy gate.
+     - a delay or slew differs by more than 5 % and by more than 2 ps, a listed arc is in the library or misses nowhere, or a library, table or summary is missing
    * - ``stages``
      - OpenSTA's arrival at every sink pin (``snkK/A``) of each net's testbench, with ``inv_2`` and with ``buf_8`` as the driver, from each SPEF form and the corner's library with the default calculator (``dmp_ceff_elmore``), against a direct ngspice run of the same stage with real ``inv_2`` receivers. Both input edges are run at the index's first slew (the ``inv_2`` fan-out-of-one slew) and at its middle slew, at every signed corner. It is an accuracy gate.
      - an arrival differs by more than 10 % at any sink and edge, or a SPEF, testbench, library or index file, ``sta`` or an arrival is missing, or OpenSTA prints a warning, an error or a line that the parser does not understand
@@ -848,11 +858,11 @@ The sign-off is the machine's ``signoff`` command, run as ``signoff run signoff/
    * - faults
      - Each planted fault turns a passing item into a failing one.
 
-``signoff/pending`` is the one record of what is left out, and the library writer and ``reduce`` read it (``corners.left_out``). A row ``ulv_netdelay:liberty:CELL/CORNER/present`` keeps the cell out of that corner's library, and a row ``ulv_netdelay:liberty:CORNER/present`` keeps the corner's library out of ``build/lib/`` and writes it as a study copy under ``build/study/CORNER/``. Removing a row puts the part back at the next ``characterise`` or ``liberty``. A row ``spef:FORM/CORNER/present`` leaves a SPEF form out at a corner, as described under Reduction and SPEF. A row without a reason, a repeated key, a library row that names no known cell, a SPEF row whose form is neither ``detailed`` nor ``reduced``, a row with a corner not of the form ``tt_025C_1v80``, or a key of none of the documented shapes (``ulv_netdelay:liberty:...``, ``ulv_netdelay:CHECK...`` with one of the sign-off's checks, ``spef:...``, ``drivers:...``, ``build:NAME`` and ``miss:NAME``) stops the step with the file and line.
+``signoff/pending`` is the one record of what is left out, and the library writer and ``reduce`` read it (``corners.left_out``). A row ``ulv_netdelay:liberty:CELL/CORNER/present`` keeps the cell out of that corner's library, and a row ``ulv_netdelay:liberty:CORNER/present`` keeps the corner's library out of ``build/lib/`` and writes it as a study copy under ``build/study/CORNER/``. A row ``arcs:CELL/PIN/KIND/CORNER/present`` keeps that cell's timing groups of that kind from that pin out of the corner's library, and ``kitarcs`` and ``direct`` print such an arc as left out. Removing a row puts the part back at the next ``characterise`` or ``liberty``. A row ``spef:FORM/CORNER/present`` leaves a SPEF form out at a corner, as described under Reduction and SPEF. A row without a reason, a repeated key, a library row that names no known cell, a SPEF row whose form is neither ``detailed`` nor ``reduced``, a row with a corner not of the form ``tt_025C_1v80``, or a key of none of the documented shapes (``ulv_netdelay:liberty:...``, ``ulv_netdelay:CHECK...`` with one of the sign-off's checks, ``spef:...``, ``drivers:...``, ``arcs:...``, ``build:NAME`` and ``miss:NAME``) stops the step with the file and line.
 
 A corner that a command names must be one of the configured corners (the kit corners and the two in ``build/supplies.json``). Any other name, such as ``../../victimdir`` or one holding ``;``, is refused by the command line before any step runs, and by the steps that build paths from it.
 
-These limits are the specification's and are never widened. The project's own bound for pin capacitance is the ``capacitance`` check's 5 % or 2 ps on the delay that the written value gives against real receivers. Its bound for leakage and energy is not set yet. A cell, arc or corner that misses an accuracy gate is left out of the signed-off configuration and listed in ``signoff/pending`` with its measured error, and an accuracy gate itself is never listed as pending. Rows whose key starts with ``ulv_netdelay:`` are the sign-off's, rows that start with ``spef:`` name a SPEF form left out at a corner with its measured error, rows that start with ``build:`` name parts that are not built yet, and rows that start with ``miss:`` name a known fault of a tool that the design avoids.
+These limits are the specification's and are never widened. The project's own bound for pin capacitance is the ``capacitance`` check's 5 % or 2 ps on the delay that the written value gives against real receivers. Its bound for leakage and energy is not set yet. A cell, arc or corner that misses an accuracy gate is left out of the signed-off configuration and listed in ``signoff/pending`` with its measured error, and an accuracy gate itself is never listed as pending. Rows whose key starts with ``ulv_netdelay:`` are the sign-off's, rows that start with ``spef:`` name a SPEF form left out at a corner with its measured error, rows that start with ``arcs:`` or ``drivers:`` name a library arc or a driver model left out at a corner with its measured error, rows that start with ``build:`` name parts that are not built yet, and rows that start with ``miss:`` name a known fault of a tool that the design avoids.
 
 .. list-table:: Reference check by corner
    :header-rows: 1

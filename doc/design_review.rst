@@ -204,3 +204,18 @@ Findings of the third round
      - A second effective capacitance for the edge's tail comes out above the total capacitance while the real tails are faster, so the ramp cannot bend. No Thevenin form (a single bracketed Ceff, a second Ceff, the slew at a second Ceff, two loads, a resistance changing at 50 %) brought the eight nominal arcs of ``inv_2``, ``ebufn_4`` and ``buf_8`` into the 2 mm nets within 5 %, and OpenSTA's ``dmp_ceff_elmore`` missed the same pins by up to +14 % in delay.
      - The second Ceff is dropped. The eight arcs stay out of the Thevenin models, listed with their errors against real receivers, until the current-source model is built.
      - The ``drivers:`` rows of ``signoff/pending`` with their errors, measured by ``ulv-netdelay drivers``.
+   * - R27
+     - high
+     - ``ebufn_4`` enable tables came from a disable just before the edge; from a settled disabled cell the enable ran up to 9.5 % slower.
+     - Both starts are run, the slower kept; arcs no table holds stay out.
+     - ``check direct``.
+   * - R28
+     - high
+     - Screening points ran before any estimate; at 0.82 V a 169 ps step made ``inv_2``'s grid-corner fall slew 9.8 % long.
+     - A run whose step exceeds a tenth of its own edge runs again.
+     - ``check direct``.
+   * - R29
+     - low
+     - ``doc/montecarlo.rst`` gave the 0.49 V mean gaps as the reduction's; they come from the deck's 1 TOhm node shunts.
+     - The document says so at that supply.
+     - ``tests/test_report.py``.

@@ -280,3 +280,147 @@ def test_enable_points_need_a_float_time():
     state = next(state for arc in characteriser.arcs if arc.kind == "three_state_enable" for state in arc.states)
     with pytest.raises(ValueError, match="float time"):
         measure_arc_points(characteriser.view, characteriser.corner, characteriser.conv, [(state, "fall", [])])
+
+
+def test_settled_start_of_the_linear_follower(monkeypatch):
+    """The follower behind a switch has no internal node, so from the settled disabled state (DC with the pull on)
+    the enable gives the hand delay of the released start: Z decays through the bleed for the float and is then
+    pulled to the enabled level with the switch's time constant."""
+    import math
+
+    from ulv_netdelay.deck import FLOAT_SLEWS, PULL_S, ramp_times, release_unit
+
+    monkeypatch.setenv("ULV_CELL_NETLISTS", str(CASES / "tristate"))
+    characteriser = Characteriser("ebufn_4", CORNER, [SLEW], 1.5e-9)
+    load = 10e-15
+    jobs = [(state, edge, [Point("s", SLEW, load, start="settled")]) for arc in characteriser.arcs
+            if arc.kind == "three_state_enable" for state in arc.states for edge, _ in state.edges]
+    found = measure_arc_points(characteriser.view, characteriser.corner, characteriser.conv, jobs,
+                               simulate=characteriser.simulate, unit=characteriser.float_unit())
+    fast = release_unit(1.5e-9, SLEW, characteriser.conv)[1]
+    start, end = ramp_times(Point("hand", SLEW, 0.0), characteriser.conv)
+    floated = FLOAT_SLEWS * SLEW + fast / 2 + (end - start) / 2
+    capacitance = 4e-15 + load
+    bleed, switch = 100e3, 1e3
+    driven = VDD * bleed / (bleed + switch)
+    parallel = 1 / (1 / switch + 1 / bleed)
+    for (state, edge, _), measured in zip(jobs, found):
+        assert measured["s"].start == "settled"
+        if dict(state.levels)["A"]:
+            hand = parallel * capacitance * math.log(driven / (driven - VDD / 2))
+        else:
+            held = VDD * PULL_S / (PULL_S + 1 / bleed)
+            level = held * math.exp(-floated / (bleed * capacitance))
+            hand = parallel * capacitance * math.log(level / (VDD / 2))
+        assert measured["s"].delay == pytest.approx(hand, rel=0.02)
+
+
+def test_settled_waveforms_start_disabled_and_held():
+    from ulv_netdelay.deck import FLOAT_SLEWS, PULL_S, settled_waveforms
+
+    conv = Characteriser("inv_2", CORNER, [SLEW], 1.5e-9).conv
+    control, data, (side, pull), start, end = settled_waveforms({"A": 1}, "fall", "rise", VDD, (1e-9, 5e-12, SLEW),
+                                                                30e-12, conv)
+    assert control[0] == (0, VDD) and control[-1] == (end, 0.0)
+    assert data == {"A": [(0, VDD), (1, VDD)]}
+    assert side == "low" and pull[0] == (0, PULL_S) and pull[2] == (10e-12, 0)
+    assert start == pytest.approx(10e-12 + FLOAT_SLEWS * SLEW) and end == pytest.approx(start + 30e-12)
+
+
+def test_unknown_enable_start_fails():
+    from ulv_netdelay.deck import enable_sources
+
+    characteriser = Characteriser("ebufn_4", CORNER, [SLEW], 1.5e-9)
+    state = next(state for arc in characteriser.arcs if arc.kind == "three_state_enable" for state in arc.states)
+    with pytest.raises(ValueError, match="none of release, settled"):
+        enable_sources(state, "fall", "rise", VDD, 30e-12, (1e-9, 5e-12, SLEW), characteriser.conv, "warm")
+
+
+def measured_at(delay, slew, step, start=""):
+    from ulv_netdelay.timing import Measured
+
+    return Measured(delay=delay, slew=slew, energy=0.0, tstop=1e-9, step=step, start=start)
+
+
+def test_step_just_past_its_edge_limit():
+    from ulv_netdelay.characterise import STEP_SHARE, step_too_long
+    from ulv_netdelay.deck import STEPS_PER_SLEW
+
+    limit = STEP_SHARE * 100e-12 / STEPS_PER_SLEW
+    assert not step_too_long(measured_at(1e-10, 100e-12, limit * 0.999))
+    assert step_too_long(measured_at(1e-10, 100e-12, limit * 1.001))
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_slower_start_in_both_orders(order):
+    from ulv_netdelay.characterise import slower_start
+
+    pair = [measured_at(40e-12, 30e-12, 1e-12, "release"), measured_at(47e-12, 25e-12, 1e-12, "settled")]
+    kept = slower_start(*[pair[index] for index in order])
+    assert kept.start == "settled" and kept.other == (40e-12, 30e-12)
+
+
+def test_slower_start_tie_keeps_the_first():
+    from ulv_netdelay.characterise import slower_start
+
+    kept = slower_start(measured_at(40e-12, 30e-12, 1e-12, "release"), measured_at(40e-12, 20e-12, 1e-12, "settled"))
+    assert kept.start == "release" and kept.other == (40e-12, 20e-12)
+
+
+@pytest.mark.parametrize("table, other, expected", [
+    (105.01e-12, 100e-12, True), (104.99e-12, 100e-12, False), (94.99e-12, 100e-12, True),
+    (12.01e-12, 10e-12, True), (11.99e-12, 10e-12, False), (float("nan"), 10e-12, True),
+])
+def test_start_misses(table, other, expected):
+    from ulv_netdelay.characterise import start_misses
+
+    assert start_misses(table, other) is expected
+
+
+def test_coarse_step_runs_again_with_its_own_edge(monkeypatch):
+    """A point whose step was longer than its measured edge allows runs once more, with its own delay and slew as
+    the estimate, and the second run's figures are kept; a second run still too coarse fails."""
+    from ulv_netdelay import characterise
+
+    calls = []
+
+    def fake(view, corn, conv, jobs, section=None, seed=None, simulate=None, unit=None):
+        calls.append(jobs)
+        results = []
+        for state, in_edge, points in jobs:
+            results.append({point.key: measured_at(50e-12, 100e-12 if point.slew_guess else 95e-12,
+                                                   1e-12 if point.slew_guess else 169e-12) for point in points})
+        return results
+
+    monkeypatch.setattr(characterise, "measure_arc_points", fake)
+    inverter = characterise.Characteriser("inv_2", CORNER, [SLEW], 1.5e-9)
+    inverter.run(inverter.all_states_edges(), [(SLEW, LOAD)])
+    assert len(calls) == 2
+    assert all(point.slew_guess == 95e-12 and point.delay_guess == 50e-12 for _, _, points in calls[1]
+               for point in points)
+    assert all(value[(SLEW, LOAD)].slew == 100e-12 for value in inverter.store.values())
+    assert inverter.points_rerun == 2
+
+    def still_coarse(view, corn, conv, jobs, section=None, seed=None, simulate=None, unit=None):
+        return [{point.key: measured_at(50e-12, 95e-12, 169e-12) for point in points} for _, _, points in jobs]
+
+    monkeypatch.setattr(characterise, "measure_arc_points", still_coarse)
+    inverter = characterise.Characteriser("inv_2", CORNER, [SLEW], 1.5e-9)
+    with pytest.raises(SimulationError, match="still exceeds"):
+        inverter.run(inverter.all_states_edges(), [(SLEW, LOAD)])
+
+
+def test_without_arcs_drops_the_listed_kind_only():
+    from ulv_netdelay.characterise import CellResult, without_arcs
+
+    result = CellResult(kit.cell_view("ebufn_4"), [1e-11], [1e-15],
+                        tables={("A", "combinational", "positive_unate", "rise"): {},
+                                ("TE_B", "three_state_enable", "negative_unate", "rise"): {},
+                                ("TE_B", "three_state_enable", "negative_unate", "fall"): {}},
+                        disable={("TE_B", "three_state_disable", "positive_unate", "rise"): [1e-11]})
+    kept = without_arcs(result, "ebufn_4", {"ebufn_4/TE_B/three_state_enable": "left out: 9 %"})
+    assert list(kept.tables) == [("A", "combinational", "positive_unate", "rise")]
+    assert list(kept.disable) == list(result.disable) and len(result.tables) == 3
+    assert without_arcs(result, "ebufn_4", {"inv_2/A/combinational": "r"}) is result
+    with pytest.raises(ValueError, match="which it does not have"):
+        without_arcs(result, "ebufn_4", {"ebufn_4/A/three_state_enable": "r"})

@@ -79,3 +79,43 @@ def test_disable_median_between_own_slews():
     # linear in slew between 10 at 0.01 and 32 at 1.0 gives 12 at 0.1
     median, _ = disable_median(([0.01, 1.0], [10.0, 32.0]), kit_table)
     assert median == pytest.approx(100 * 1.0 / 11.0)
+
+
+@pytest.fixture
+def ebufn_without_enable(monkeypatch, tmp_path):
+    """The kit's own ebufn_4 tables standing in for the library's, without the TE_B enable arc, and a disable
+    table at the kit's first and last slew."""
+    name = kit.cell_name("ebufn_4")
+    reference = kit.kit_timing(name, "tt_025C_1v80")
+    own = {key: table for key, table in reference.items() if key[1] == "combinational"}
+    slews = [value * kit.conventions().time_unit for value in (0.01, 1.5)]
+    monkeypatch.setattr(kit, "liberty_timing", lambda path, cell: own)
+    monkeypatch.setattr(kit, "kit_timing", lambda cell, corner: reference)
+    monkeypatch.setattr(kitarcs, "read_disable", lambda path: {(name, "TE_B", edge): (slews, [1e-11, 1e-10])
+                                                               for edge in ("rise", "fall")})
+    library = tmp_path / "own.lib"
+    library.write_text("library (own) {\n}\n")
+    return library, own
+
+
+def test_arc_left_out_by_the_list_is_recorded_not_judged(ebufn_without_enable):
+    library, _ = ebufn_without_enable
+    records = kitarcs.compare(library, "tt_025C_1v80", ["ebufn_4"],
+                              {"ebufn_4/TE_B/three_state_enable": "left out: starts disagree"})
+    listed = [record for record in records if record.get("left_out")]
+    assert listed and all(record["arc"].startswith("TE_B/three_state_enable") for record in listed)
+    assert all(record["pass"] and not record["judged"] for record in listed)
+    assert any(record["judged"] for record in records)
+    assert "left out of the library (left out: starts disagree)" in kitarcs.describe(listed[0])
+
+
+def test_arc_missing_without_a_row_fails(ebufn_without_enable):
+    library, _ = ebufn_without_enable
+    with pytest.raises(CheckError, match="TE_B/three_state_enable.* is missing"):
+        kitarcs.compare(library, "tt_025C_1v80", ["ebufn_4"])
+
+
+def test_listed_arc_still_in_the_library_fails(ebufn_without_enable):
+    library, _ = ebufn_without_enable
+    with pytest.raises(CheckError, match="which signoff/pending leaves out"):
+        kitarcs.compare(library, "tt_025C_1v80", ["ebufn_4"], {"ebufn_4/A/combinational": "left out: a test"})

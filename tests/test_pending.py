@@ -34,6 +34,22 @@ def test_every_documented_key_shape_is_taken(tmp_path):
     assert len(read_pending(path)) == 8
 
 
+def test_arc_rows_leave_an_arc_kind_out_at_a_corner(tmp_path):
+    path = tmp_path / "pending"
+    path.write_text("arcs:sky130_fd_sc_hd__ebufn_4/TE_B/three_state_enable/tt_025C_0v82/present   left out: +25 %\n")
+    left = left_out(path)
+    assert left.arcs == {("tt_025C_0v82", "ebufn_4/TE_B/three_state_enable"): "left out: +25 %"}
+    assert left.cells == {} and left.corners == {} and left.drivers == {}
+
+
+def test_left_out_arc_is_not_written(project, tmp_path):
+    library = tmp_path / "build" / "lib" / f"ulv_netdelay_{CORNER}.lib"
+    project(f"arcs:sky130_fd_sc_hd__inv_2/A/combinational/{CORNER}/present   left out: a test of the writer")
+    _, summary = characterise.write_corner_library(CORNER, {"slews": [1e-11]})
+    assert "timing ()" not in library.read_text().split("cell (sky130_fd_sc_hd__buf_8)")[0]
+    assert summary["arcs_left_out"] == {"inv_2/A/combinational": "left out: a test of the writer"}
+
+
 def test_spef_rows_leave_a_form_out_at_a_corner(tmp_path):
     path = tmp_path / "pending"
     path.write_text(f"{CELL_ROW}\nspef:reduced/tt_025C_0v49/present   met2_2000_fo3 -7.1 %\n"
@@ -61,9 +77,14 @@ def test_spef_rows_leave_a_form_out_at_a_corner(tmp_path):
     ("drivers/inv_2/A   reason", "none of the key shapes"),
     ("build:   reason", "none of the key shapes"),
     ("Build:adder2   reason", "none of the key shapes"),
+    ("arcs:sky130_fd_sc_hd__ebufn_4/TE_B/three_state/tt_025C_1v80/present   reason", "KIND one of"),
+    ("arcs:sky130_fd_sc_hd__ebufn_4/TE_B/three_state_enable/tt_025C_1v80   reason", "is not arcs:"),
+    ("arcs:nokit__ebufn_4/TE_B/three_state_enable/tt_025C_1v80/present   reason", "none of the cells"),
+    ("arcs:sky130_fd_sc_hd__ebufn_4/TE_B/three_state_enable/tt_25C_1v8/present   reason", "is not a corner name"),
 ], ids=["no reason", "neither form", "cell as corner", "unknown cell", "short cell name", "corner name",
         "repeated key", "spef without present", "spef form", "spef corner name", "spef without reason",
-        "misspelt check", "misspelt prefix", "unknown prefix", "empty build name", "upper case"])
+        "misspelt check", "misspelt prefix", "unknown prefix", "empty build name", "upper case", "arc kind",
+        "arc without present", "arc of another library", "arc corner name"])
 def test_garbled_row_names_file_and_line(tmp_path, row, says):
     path = tmp_path / "pending"
     path.write_text(f"build:adder   not built yet\n{row}\n")

@@ -483,7 +483,8 @@ def test_montecarlo_document_goes_to_its_own_path_and_leaves_the_samples(tmp_pat
     monkeypatch.setattr(montecarlo, "spread_figure", lambda summaries, figure: Path(figure))
     monkeypatch.setattr(montecarlo, "dropped_corners", lambda left: set())
     monkeypatch.setattr(report, "left_out", lambda: None)
-    monkeypatch.setattr(report, "montecarlo_rst", lambda summaries, dropped: "the document\n")
+    monkeypatch.setattr(report, "montecarlo_rst", lambda summaries, dropped, shunted: "the document\n")
+    monkeypatch.setattr(report, "derived_corner", lambda role: "tt_025C_0v49")
     document = tmp_path / "doc" / "montecarlo.rst"
     document.parent.mkdir()
     written = report.write_montecarlo(document, ["tt_025C_1v80"], tmp_path / "doc" / "spread.png")
@@ -512,3 +513,20 @@ def test_kind_without_any_figure_fails():
     drawn["playback"] = []
     with pytest.raises(ReportError, match="no figure of playback"):
         report.shown_figures(drawn)
+
+
+def test_node_shunts_are_named_at_the_subthreshold_corner_alone():
+    def record(corner_name, form, node):
+        full = {"count": 100, "mean": 2e-6, "sigma": 4e-7, "sigma_low": 3.5e-7, "sigma_high": 4.6e-7}
+        return {"corner": corner_name, "driver": "buf_8", "net": "met1_2000_fo3", "input_edge": "rise", "node": node,
+                "form": form, "full": full, "model": dict(full, mean=1.99e-6), "sigma_gap": -1e-9,
+                "mean_gap": -1e-8, "limit": 3.2e-8, "pass": True}
+
+    summaries = [{"corner": name, "vdd": vdd, "samples": 100,
+                  "records": [record(name, "reduced", "snk1"), record(name, "pi", "pin")]}
+                 for name, vdd in (("tt_025C_0v82", 0.82), ("tt_025C_0v49", 0.49))]
+    text = report.montecarlo_rst(summaries, shunted={"tt_025C_0v49"})
+    near, sub = text.split("tt_025C_0v49\n------------")
+    assert report.SHUNT_NOTE in sub and report.SHUNT_NOTE not in near
+    assert "at most 10 ns, through the node shunts (below)" in sub and "node shunts" not in near
+    assert sub.index(report.SHUNT_NOTE) < sub.index("=====")

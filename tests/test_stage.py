@@ -54,8 +54,10 @@ def test_enabling_stage_matches_the_arc_deck(monkeypatch):
     result = run_stages([dict(driver=None, corner_name="tt_025C_1v80", in_edge=None, slew=SLEW, stages=stages)])[0]
     for index, key in enumerate(chosen):
         measured = characteriser.store[key][(SLEW, LOAD)]
-        assert result[f"en{index}__pin"][0] == pytest.approx(measured.delay, rel=0.01)
-        assert result[f"en{index}__pin"][1] == pytest.approx(measured.slew, rel=0.01)
+        # the arc deck keeps the slower of its two starts, and the stage deck runs the release start
+        released = (measured.delay, measured.slew) if measured.start == "release" else measured.other
+        assert result[f"en{index}__pin"][0] == pytest.approx(released[0], rel=0.01)
+        assert result[f"en{index}__pin"][1] == pytest.approx(released[1], rel=0.01)
 
 
 @pytest.mark.parametrize("values", [[float("nan"), 1e-11], [1e-10, 0.0], [1e-10, -2e-12], [float("inf")]])

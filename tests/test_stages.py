@@ -217,7 +217,7 @@ def test_cli_judges_the_signed_corners_and_fails_when_the_check_cannot_run(monke
 def test_check_all_runs_stages(monkeypatch, capsys):
     from ulv_netdelay import cli
 
-    for name in ("cmd_kitarcs", "cmd_readers", "cmd_drivingpoint", "cmd_capacitance", "cmd_disable",
+    for name in ("cmd_kitarcs", "cmd_readers", "cmd_drivingpoint", "cmd_capacitance", "cmd_disable", "cmd_direct",
                  "cmd_playback", "cmd_reduced", "cmd_sigma", "cmd_paths"):
         monkeypatch.setattr(cli, name, lambda arguments: None)
     monkeypatch.setattr(corners, "signed_corners", lambda: [CORNER])

@@ -4,12 +4,12 @@ import math
 import pickle
 import sys
 from concurrent.futures import ThreadPoolExecutor
-from dataclasses import dataclass, field
+from dataclasses import dataclass, field, replace
 
 from . import arcs as arcmod
 from . import capacitance, kit, leakage, timing
 from .corners import BUILT_CELLS, CELLS, check_corner, corner, left_out
-from .deck import Point, release_unit
+from .deck import ENABLE_STARTS, STEPS_PER_SLEW, Point, release_unit
 from .liberty import library_name, library_record, made_from, read_summary, summary_path, write_library
 from .runner import SimulationError, build_dir, simulate_many, write_atomic
 from .table import geometric, lookup, midpoint
@@ -19,6 +19,29 @@ from .waveform import conventions
 GRID_POINTS = 7
 REFINE_ROUNDS = 3
 FIRST_LOAD = capacitance.FIRST_LOAD
+STEP_SHARE = 2.0    # a kept run's largest step is at most this many times the step that its own output edge sets
+
+
+def step_too_long(measured):
+    """True when a run's largest step was longer than STEP_SHARE times the step that the estimate rule gives its
+    measured output edge (deck.time_steps: a STEPS_PER_SLEW-th of the slew)."""
+    return measured.step > STEP_SHARE * measured.slew / STEPS_PER_SLEW
+
+
+START_PCT = 5.0
+START_S = 2e-12
+
+
+def start_misses(table, other):
+    """An enable table value misses the start it was not taken from when off by more than 5 % and more than 2 ps."""
+    return not abs(table - other) <= max(START_PCT / 100 * abs(other), START_S)
+
+
+def slower_start(first, second):
+    """The enable point of the two starts whose delay is the longer, carrying the other's delay and slew; ties keep
+    the first."""
+    kept, other = (second, first) if second.delay > first.delay else (first, second)
+    return replace(kept, other=(other.delay, other.slew))
 
 
 def output_edges():
@@ -41,6 +64,8 @@ class CellResult:
     screening: dict = field(default_factory=dict)    # arc key -> {side state: delays at the five points}
     between: list = field(default_factory=list)      # (arc key, quantity, slew, load, table, ngspice, miss)
     points_run: int = 0
+    points_rerun: int = 0                            # runs repeated with their own edge's step (step_too_long)
+    starts: dict = field(default_factory=dict)       # enable arc key -> the other start's worst figure, start_gaps
     ngspice_s: float = 0.0                           # CPU of the decks run afresh, cache hits excluded
     inputs: str = ""                                 # digest of what made it, see inputs_digest
 
@@ -83,6 +108,7 @@ class Characteriser:
         self.store = {}      # (state, in_edge) -> {(slew, load): Measured}
         self.screening = {}  # arc key -> {side state: delays at the five screening points}
         self.points_run = 0
+        self.points_rerun = 0
         self.ngspice_s = 0.0
         self.capacitance_state = {}
 
@@ -92,28 +118,56 @@ class Characteriser:
         return outputs
 
     def jobs_for(self, states_edges, grid, estimate=None):
+        """The points of the grid not yet known, each state's with its estimate; an enable point is run from both
+        of its starts (ENABLE_STARTS)."""
         jobs = []
         for state, in_edge in states_edges:
             known = self.store.setdefault((state, in_edge), {})
+            starts = ENABLE_STARTS if state.kind == "three_state_enable" else ENABLE_STARTS[:1]
             points = []
             for slew, load in dict.fromkeys(grid):
                 if (slew, load) in known:
                     continue
-                point = Point(_key("p", slew, load), slew, load)
-                if estimate:
-                    point.delay_guess, point.slew_guess = estimate(state, in_edge, slew, load)
-                points.append(point)
+                guesses = estimate(state, in_edge, slew, load) if estimate else (0.0, 0.0)
+                points += [Point(_key("p", slew, load) + ("" if start == ENABLE_STARTS[0] else f"_{start}"), slew, load,
+                                 *guesses, start=start) for start in starts]
             if points:
                 jobs.append((state, in_edge, points))
         return jobs
 
-    def run(self, states_edges, grid, estimate=None):
-        jobs = self.jobs_for(states_edges, grid, estimate)
+    def measure(self, jobs):
+        """Each job's points measured; a point whose largest step was longer than its own output edge allows
+        (step_too_long) runs again with its own delay and slew as the estimate, once."""
         results = measure_arc_points(self.view, self.corner, self.conv, jobs, self.section, self.seed, self.simulate,
                                      self.float_unit())
+        again = []
         for (state, in_edge, points), measured in zip(jobs, results):
+            coarse = [replace(point, delay_guess=measured[point.key].delay, slew_guess=measured[point.key].slew)
+                      for point in points if step_too_long(measured[point.key])]
+            if coarse:
+                again.append((state, in_edge, coarse))
+        rerun = iter(measure_arc_points(self.view, self.corner, self.conv, again, self.section, self.seed,
+                                        self.simulate, self.float_unit()) if again else [])
+        slots = {(state, in_edge): measured for (state, in_edge, _), measured in zip(jobs, results)}
+        for (state, in_edge, points), measured in zip(again, rerun):
+            self.points_rerun += len(points)
             for point in points:
-                self.store[(state, in_edge)][(point.slew, point.load)] = measured[point.key]
+                if step_too_long(measured[point.key]):
+                    raise SimulationError(f"{self.view.name} {state.pin} {in_edge} at {self.corner.name}, point "
+                                          f"{point.key}: the step still exceeds its output edge's after a rerun")
+                slots[(state, in_edge)][point.key] = measured[point.key]
+        return results
+
+    def run(self, states_edges, grid, estimate=None):
+        jobs = self.jobs_for(states_edges, grid, estimate)
+        for (state, in_edge, points), measured in zip(jobs, self.measure(jobs)):
+            for point in points:
+                if point.start != ENABLE_STARTS[0]:
+                    continue
+                value = measured[point.key]
+                if state.kind == "three_state_enable":
+                    value = slower_start(value, measured[point.key + f"_{ENABLE_STARTS[1]}"])
+                self.store[(state, in_edge)][(point.slew, point.load)] = value
                 self.points_run += 1
 
     def float_unit(self):
@@ -271,8 +325,30 @@ class Characteriser:
         result.capacitance_state = self.capacitance_state
         result.leakage = self.leakage()
         result.points_run = self.points_run
+        result.points_rerun = self.points_rerun
+        result.starts = self.start_gaps(kept, result.tables, slews, loads)
         result.ngspice_s = self.ngspice_s
         return result
+
+    def start_gaps(self, kept, tables, slews, loads):
+        """For each enable arc, the grid point where the start that the table did not take is furthest from the
+        table, in delay or slew, and whether it misses 5 % or 2 ps there."""
+        gaps = {}
+        for key, candidates in kept.items():
+            if key[1] != "three_state_enable":
+                continue
+            found = []
+            for i, x in enumerate(slews):
+                for j, y in enumerate(loads):
+                    best, _ = arcmod.slowest((se, self.store[se][(x, y)].delay) for se in candidates)
+                    measured = self.store[best][(x, y)]
+                    for number, quantity in enumerate(("delay", "slew")):
+                        table, other = tables[key][quantity][i][j], measured.other[number]
+                        found.append({"quantity": quantity, "slew": x, "load": y, "start": measured.start,
+                                      "table": table, "other": other, "miss": start_misses(table, other)})
+            gaps["/".join(key)] = max(found, key=lambda item: (item["miss"], abs(item["table"] - item["other"])
+                                                               / abs(item["other"])))
+        return gaps
 
     def pin_capacitance(self, slew):
         found, self.capacitance_state = capacitance.pin_capacitance(self.view, self.corner, self.conv, slew,
@@ -364,6 +440,21 @@ def characterise_corner(corner_name, cells=CELLS):
     return write_corner_library(corner_name, index)
 
 
+def without_arcs(result, cell, arcs_out):
+    """A stored cell result without the timing arcs that the pending list leaves out ({"cell/pin/kind": reason});
+    a row that names an arc the cell does not have fails."""
+    named = {arc.split("/", 1)[1] for arc in arcs_out if arc.split("/", 1)[0] == cell}
+    present = {f"{pin}/{kind}" for pin, kind, _, _ in [*result.tables, *result.disable]}
+    if named - present:
+        raise ValueError(f"signoff/pending leaves out {cell} arcs {', '.join(sorted(named - present))}, which it does "
+                         f"not have (it has {', '.join(sorted(present))})")
+    if not named:
+        return result
+    return replace(result, tables={key: table for key, table in result.tables.items()
+                                   if f"{key[0]}/{key[1]}" not in named},
+                   disable={key: table for key, table in result.disable.items() if f"{key[0]}/{key[1]}" not in named})
+
+
 def write_corner_library(corner_name, index=None):
     """The corner's library from every stored cell that signoff/pending does not leave out.
 
@@ -374,6 +465,7 @@ def write_corner_library(corner_name, index=None):
     listed = left_out()
     corner_reason = listed.corners.get(corner_name)
     cells_out = {cell: reason for (name, cell), reason in listed.cells.items() if name == corner_name}
+    arcs_out = {arc: reason for (name, arc), reason in listed.arcs.items() if name == corner_name}
     study = build_dir() / "study" / corner_name
     signed = (build_dir() / "lib" / f"{library_name(corner_name)}.lib", summary_path(corner_name))
     unsigned = (study / f"unsigned_{library_name(corner_name)}.lib", study / f"{corner_name}.json")
@@ -385,7 +477,7 @@ def write_corner_library(corner_name, index=None):
         if not path.is_file():
             missing.append(cell)
         elif cell not in cells_out:
-            results.append(load_stored(corner_name, cell))
+            results.append(without_arcs(load_stored(corner_name, cell), cell, arcs_out))
 
     if index is None:
         earlier = [path for path in (summary_file, other_summary) if path.is_file()]
@@ -401,7 +493,7 @@ def write_corner_library(corner_name, index=None):
 
     summary = {"corner": corner_name, "index": index, "library": str(library) if results else None,
                "summary": str(summary_file) if index is not None else None, "cells": {}, "missing": missing,
-               "left_out": cells_out, "corner_left_out": corner_reason}
+               "left_out": cells_out, "corner_left_out": corner_reason, "arcs_left_out": arcs_out}
     summary.update(library_record(library, corner(corner_name).process,
                                   {result.view.name: result.inputs for result in results}))
     for result in results:
@@ -409,6 +501,7 @@ def write_corner_library(corner_name, index=None):
         summary["cells"][result.view.name] = {
             "slews": result.slews, "loads": result.loads, "max_capacitance": result.max_capacitance,
             "screened": result.screened, "screening": result.screening, "points_run": result.points_run,
+            "points_rerun": result.points_rerun, "starts": result.starts,
             "between_checked": len(result.between), "between_missed": missed,
             "output_capacitance": result.output_capacitance, "capacitance_state": result.capacitance_state,
         }

@@ -13,7 +13,7 @@ from . import corners, kit
 from .bench import bench
 from .adder import adder_summary, time_adder
 from .adder import summary_path as adder_result
-from .checks import capacitance, disable, drivingpoint, kitarcs, paths, playback, readers, reduced, sigma, stages
+from .checks import capacitance, direct, disable, drivingpoint, kitarcs, paths, playback, readers, reduced, sigma, stages
 from .devices import derive_supplies
 from .driver import build_drivers
 from .extract import extract_cells
@@ -204,7 +204,8 @@ def cmd_report(arguments):
 
 def cmd_kitarcs(arguments):
     library = arguments.lib or build_dir() / "lib" / f"{library_name(arguments.corner)}.lib"
-    passed, text = kitarcs.run(library, arguments.corner, arguments.cells or corners.BUILT_CELLS)
+    arcs_out = {arc: reason for (name, arc), reason in corners.left_out().arcs.items() if name == arguments.corner}
+    passed, text = kitarcs.run(library, arguments.corner, arguments.cells or corners.BUILT_CELLS, arcs_out)
     print(text)
     if not passed:
         raise SystemExit(1)
@@ -240,6 +241,10 @@ def verdict(name, run):
 
 def cmd_disable(arguments):
     verdict("disable", lambda: disable.run(arguments.corner or corners.signed_corners()))
+
+
+def cmd_direct(arguments):
+    verdict("direct", lambda: direct.run(arguments.corner or corners.signed_corners()))
 
 
 def cmd_playback(arguments):
@@ -327,6 +332,7 @@ def cmd_all_checks(arguments):
                                  ("drivingpoint", cmd_drivingpoint, dict(corner=None)),
                                  ("capacitance", cmd_capacitance, dict(corner=None)),
                                  ("disable", cmd_disable, dict(corner=None)),
+                                 ("direct", cmd_direct, dict(corner=None)),
                                  ("playback", cmd_playback, dict(corner=None)),
                                  ("stages", cmd_stages, dict(corner=None, calculator=None)),
                                  ("reduced", cmd_reduced, dict(corner=None)),
@@ -544,6 +550,10 @@ def main(argv=None):
     released = checks.add_parser("disable", help="each disable table's slowest point against a pulled release")
     released.add_argument("--corner", action="append", type=corner_argument)
     released.set_defaults(handler=cmd_disable)
+    direct_check = checks.add_parser("direct", help="fixed points of the tables, and the enable arcs from both "
+                                                    "starts, against direct runs with a step set for their own edge")
+    direct_check.add_argument("--corner", action="append", type=corner_argument)
+    direct_check.set_defaults(handler=cmd_direct)
     stage_check = checks.add_parser("stages", help="OpenSTA's sink arrivals against direct runs of each stage")
     stage_check.add_argument("--corner", action="append", type=corner_argument)
     stage_check.add_argument("--calculator", choices=["dmp_ceff_elmore", "arnoldi", "dmp_ceff_two_pole"],
@@ -558,8 +568,8 @@ def main(argv=None):
     path_check = checks.add_parser("paths", help="the adder's first sensitised path in OpenSTA against ngspice")
     path_check.add_argument("--corner", action="append", type=corner_argument)
     path_check.set_defaults(handler=cmd_paths)
-    every = checks.add_parser("all", help="kitarcs, readers, drivingpoint, capacitance, disable, playback, "
-                                          "stages, reduced, sigma and paths")
+    every = checks.add_parser("all", help="kitarcs, readers, drivingpoint, capacitance, disable, direct, "
+                                          "playback, stages, reduced, sigma and paths")
     every.set_defaults(handler=cmd_all_checks)
 
     run = steps.add_parser("run", help="every step with the default configuration")

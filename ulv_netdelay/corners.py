@@ -40,6 +40,17 @@ def derived_corners():
     return {report["corners"][name]: ("tt", report["supplies"][name], 25.0) for name in ("near", "sub")}
 
 
+def derived_corner(role):
+    """The name of the derived corner of a role, "near" (near-threshold) or "sub" (subthreshold)."""
+    path = build_dir() / "supplies.json"
+    if not path.is_file():
+        raise FileNotFoundError(f"{path} missing: run ulv-netdelay supplies first")
+    try:
+        return json.loads(path.read_text())["corners"][role]
+    except (ValueError, KeyError, TypeError) as error:
+        raise ValueError(f"{path}: no {role} corner ({error!r})") from None
+
+
 def corner_names():
     names = list(KIT_CORNERS)
     if (build_dir() / "supplies.json").is_file():
@@ -73,6 +84,8 @@ LIBERTY_KEY = "ulv_netdelay:liberty:"
 SPEF_KEY = "spef:"
 SPEF_FORMS = ("detailed", "reduced")
 DRIVERS_KEY = "drivers:"
+ARCS_KEY = "arcs:"
+KINDS = ("combinational", "three_state_enable", "three_state_disable")
 SENSES = ("positive_unate", "negative_unate", "non_unate")
 CORNER_NAME = re.compile(r"[a-z]{2}_(?:n\d{2,3}|\d{3})C_\d+v\d{2}")
 
@@ -94,6 +107,7 @@ class LeftOut:
     cells: dict         # (corner, short cell name) -> reason
     spef: dict = field(default_factory=dict)    # (corner, SPEF form) -> reason
     drivers: dict = field(default_factory=dict)  # (corner, "cell/pin/sense/edge") -> reason
+    arcs: dict = field(default_factory=dict)     # (corner, "cell/pin/kind") -> reason, left out of the library
 
 
 def _left_out_part(key):
@@ -139,6 +153,21 @@ def _drivers_part(key):
     return parts[4], "/".join([cell, *parts[1:4]])
 
 
+def _arcs_part(key):
+    """(corner, "cell/pin/kind") of a row that leaves a cell's timing arcs of one kind from one pin out of a
+    library; raises ValueError on any other form."""
+    parts = key[len(ARCS_KEY):].split("/")
+    shape = f"{ARCS_KEY}{kit.LIBRARY}__CELL/PIN/KIND/CORNER/present"
+    if len(parts) != 5 or parts[4] != "present" or parts[2] not in KINDS:
+        raise ValueError(f"{key} is not {shape} with KIND one of {', '.join(KINDS)}")
+    cell = parts[0].removeprefix(kit.LIBRARY + "__")
+    if cell == parts[0] or cell not in CELLS:
+        raise ValueError(f"{parts[0]} is none of the cells characterised")
+    if not CORNER_NAME.fullmatch(parts[3]):
+        raise ValueError(f"{parts[3]} is not a corner name (process_temperatureC_supply, as tt_025C_1v80)")
+    return parts[3], "/".join([cell, *parts[1:3]])
+
+
 # the sign-off's own checks of a kind models configuration, and the project's own keys that name no check
 SIGNOFF_KEY = "ulv_netdelay:"
 SIGNOFF_CHECKS = ("lock", "logic", "liberty", "arcs", "reference", "spec", "rebuilt", "goals", "faults")
@@ -153,13 +182,16 @@ def _key_shape(key):
         _spef_part(key)
     elif key.startswith(DRIVERS_KEY):
         _drivers_part(key)
+    elif key.startswith(ARCS_KEY):
+        _arcs_part(key)
     elif key.startswith(SIGNOFF_KEY):
         check = key[len(SIGNOFF_KEY):].split(":", 1)[0]
         if check not in SIGNOFF_CHECKS:
             raise ValueError(f"{key}: {check} is none of the sign-off's checks ({', '.join(SIGNOFF_CHECKS)})")
     elif not OWN_NAME.fullmatch(key):
         raise ValueError(f"{key} matches none of the key shapes: {LIBERTY_KEY}..., {SIGNOFF_KEY}CHECK..., "
-                         f"{SPEF_KEY}FORM/CORNER/present, {DRIVERS_KEY}CELL/PIN/SENSE/EDGE/CORNER/present, build:NAME "
+                         f"{SPEF_KEY}FORM/CORNER/present, {DRIVERS_KEY}CELL/PIN/SENSE/EDGE/CORNER/present, "
+                         f"{ARCS_KEY}CELL/PIN/KIND/CORNER/present, build:NAME "
                          f"or miss:NAME")
 
 
@@ -195,11 +227,13 @@ def read_pending(path=PENDING):
 
 
 def left_out(path=PENDING):
-    """Corners and cells that the pending list keeps out of the libraries, SPEF forms left out at a corner, and
-    driver models left out of a corner."""
-    corners, cells, spef, drivers = {}, {}, {}, {}
+    """Corners, cells and arcs that the pending list keeps out of the libraries, SPEF forms left out at a corner,
+    and driver models left out of a corner."""
+    corners, cells, spef, drivers, arcs = {}, {}, {}, {}, {}
     for row in read_pending(path):
-        if row.key.startswith(SPEF_KEY):
+        if row.key.startswith(ARCS_KEY):
+            arcs[_arcs_part(row.key)] = row.reason
+        elif row.key.startswith(SPEF_KEY):
             spef[_spef_part(row.key)] = row.reason
         elif row.key.startswith(DRIVERS_KEY):
             drivers[_drivers_part(row.key)] = row.reason
@@ -209,7 +243,7 @@ def left_out(path=PENDING):
                 corners[corner_name] = row.reason
             else:
                 cells[(corner_name, cell)] = row.reason
-    return LeftOut(corners, cells, spef, drivers)
+    return LeftOut(corners, cells, spef, drivers, arcs)
 
 
 def signed_corners(left=None):

@@ -40,6 +40,7 @@ class Point:
     load: float           # F
     delay_guess: float = 0.0
     slew_guess: float = 0.0
+    start: str = "release"  # enable points: "release" (a disable just before) or "settled" (disabled at DC)
 
 
 def ramp_times(point, conv):
@@ -155,13 +156,38 @@ def release_waveforms(levels, driving, in_edge, out_edge, vdd, unit, ramp, conv)
     return control, data, ("low" if out_edge == "rise" else "high", pull), start, end
 
 
-def enable_sources(state, in_edge, out_edge, vdd, ramp, unit, conv):
-    """Alters of an enable point's sources, and the start and end of its measured ramp."""
-    control, data, pull, start, end = release_waveforms(dict(state.levels), dict(state.driving), in_edge, out_edge,
-                                                        vdd, unit, ramp, conv)
+def settled_waveforms(levels, in_edge, out_edge, vdd, unit, ramp, conv):
+    """The sources of an enabling edge that starts from a cell disabled long enough to settle: the DC operating
+    point with the control pin off, the data inputs at levels and the pull holding the output at the rail opposite
+    the enabled level. The pull lets go after one fast ramp, the output floats as long as after a release, and
+    the control pin then enables the cell with the measured ramp. Returns what release_waveforms returns."""
+    fast, first_slew = unit[1], unit[2]
+    on_level, off_level = rail_levels(in_edge, vdd)[1], rail_levels(in_edge, vdd)[0]
+    start = 2 * fast + FLOAT_SLEWS * first_slew
+    end = start + ramp
+    control = [(0, off_level), *edge_corners(start, end, off_level, on_level, conv)]
+    data = {name: [(0, vdd if level else 0), (1, vdd if level else 0)] for name, level in levels.items()}
+    pull = [(0, PULL_S), (fast, PULL_S), (2 * fast, 0), (end + 1, 0)]
+    return control, data, ("low" if out_edge == "rise" else "high", pull), start, end
+
+
+ENABLE_STARTS = ("release", "settled")
+
+
+def enable_sources(state, in_edge, out_edge, vdd, ramp, unit, conv, start="release"):
+    """Alters of an enable point's sources, and the start and end of its measured ramp; start is "release" (the
+    cell disabled just before, release_waveforms) or "settled" (disabled at DC, settled_waveforms)."""
+    if start == "release":
+        control, data, pull, begin, end = release_waveforms(dict(state.levels), dict(state.driving), in_edge,
+                                                            out_edge, vdd, unit, ramp, conv)
+    elif start == "settled":
+        control, data, pull, begin, end = settled_waveforms(dict(state.levels), in_edge, out_edge, vdd, unit, ramp,
+                                                            conv)
+    else:
+        raise ValueError(f"enable start {start!r} is none of {', '.join(ENABLE_STARTS)}")
     alters = [f"alter @v{state.pin.lower()}[pwl] = [ {pwl(control)} ]"]
     alters += [f"alter @v{name.lower()}[pwl] = [ {pwl(corners)} ]" for name, corners in data.items()]
-    return alters + pull_alters(pull), start, end
+    return alters + pull_alters(pull), begin, end
 
 
 def side_sources(state, vdd):

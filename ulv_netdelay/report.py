@@ -10,7 +10,7 @@ from liberty.parser import parse_liberty
 
 from . import kit, montecarlo
 from .characterise import FIRST_LOAD, GRID_POINTS
-from .corners import CELLS, CORNER_NAME, PENDING, left_out, read_pending, signed_corners
+from .corners import CELLS, CORNER_NAME, PENDING, derived_corner, left_out, read_pending, signed_corners
 from .devices import DEVICES, HIGH_VDS, LOW_VDS, NEAR_OFFSET, SUB_OFFSET
 from .runner import (CheckRecordError, build_dir, check_path, load_pyplot, read_check, save_figure, source_commit,
                      write_atomic)
@@ -360,7 +360,14 @@ def duration(seconds):
     return f"{seconds * 1e3:.4g} ms"
 
 
-def montecarlo_rst(summaries, dropped=()):
+SHUNT_NOTE = ("At this supply the mean gap and the pi's sigma gap at the pin come from the deck's ``rshunt=1e12``, a "
+              "1 TOhm shunt from every node to ground, and not from the reduction. The full extracted net has about "
+              "230 nodes, and the reduced net and the pi a handful, so with drive currents of a few nA the shunts "
+              "slow the full net's rising output and speed its falling one.")
+
+
+def montecarlo_rst(summaries, dropped=(), shunted=()):
+    """The Monte Carlo document; shunted names the corners whose mean gaps the deck's node shunts make."""
     commits = sorted({f"at {summary['commit']}" if summary.get("commit") else "outside a git checkout"
                       for summary in summaries})
     made = " and ".join(commits)
@@ -405,12 +412,15 @@ def montecarlo_rst(summaries, dropped=()):
         text += [corner_name, "-" * len(corner_name), "",
                  f"{summary['samples']} samples in all. Far-sink delays lie between {duration(min(means))} and "
                  f"{duration(max(means))}, and the reduction's mean differs from the full net's by at most "
-                 f"{duration(max(gaps))}. {len(failed)} of {len(standing)} judged sigma figures miss."
+                 f"{duration(max(gaps))}{', through the node shunts (below)' if corner_name in shunted else ''}. "
+                 f"{len(failed)} of {len(standing)} judged sigma figures miss."
                  + (" The reduced form is left out here by ``signoff/pending``, so its figures are shown and not "
                     "judged." if corner_name in dropped else ""), ""]
         if summary["vdd"] < montecarlo.LOW_SUPPLY:
             text += ["At this supply the wire is a small share of every stage delay, so the full net, its reduction "
                      "and its pi give nearly the same delay and the sigma gate tests little here.", ""]
+        if corner_name in shunted:
+            text += [SHUNT_NOTE, ""]
         header = ("net", "driver", "input", "sink", "mean", "sigma (95 %)", "sigma / mean", "reduced sigma / mean",
                   "sigma gap (ps)", "limit (ps)", "mean gap", "pi sigma gap at pin (ps)")
         text += [_table(header, rows), ""]
@@ -428,7 +438,8 @@ def write_montecarlo(path="doc/montecarlo.rst", corner_names=None, figure="doc/s
         summaries.append(summary)
     written = [montecarlo.spread_figure(summaries, figure)]
     dropped = montecarlo.dropped_corners(left_out())
-    Path(path).write_text(montecarlo_rst(summaries, dropped))
+    subthreshold = derived_corner("sub")
+    Path(path).write_text(montecarlo_rst(summaries, dropped, shunted={subthreshold} & set(corner_names)))
     return written + [path]
 
 
@@ -436,8 +447,8 @@ def write_montecarlo(path="doc/montecarlo.rst", corner_names=None, figure="doc/s
 
 SIGNOFF = Path("signoff") / "ulv_netdelay"
 HISTOGRAM_KINDS = ("signoff", "reference", "playback", "stages", "reduced", "montecarlo")
-CHECK_NAMES = ("kitarcs", "readers", "drivingpoint", "capacitance", "disable", "playback", "stages", "reduced",
-               "sigma", "paths")
+CHECK_NAMES = ("kitarcs", "readers", "drivingpoint", "capacitance", "disable", "direct", "playback", "stages",
+               "reduced", "sigma", "paths")
 REFERENCE_COLUMNS = ("cell", "arc", "timing_type", "table", "index", "own_ps", "kit_ps")
 REFERENCE_LIMIT_PCT = 10.0
 HISTOGRAM_TITLES = {"playback": "Driver models played back at {corner}",

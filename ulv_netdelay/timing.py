@@ -17,6 +17,9 @@ class Measured:
     slew: float
     energy: float         # J, internal: less leakage and the load's charge
     tstop: float
+    step: float = 0.0     # the run's largest time step, s
+    start: str = ""       # enable points: the start of the one kept, see deck.enable_sources
+    other: tuple = ()     # enable points: (delay, slew) from the other start
 
 
 def point_text(view, corn, conv, state, in_edge, point, tstop_scale, unit=None):
@@ -26,7 +29,8 @@ def point_text(view, corn, conv, state, in_edge, point, tstop_scale, unit=None):
     t_start, t_end = ramp_times(point, conv)
     t_from, t_quiet = 0.0, t_start / 2
     if state.kind == "three_state_enable":
-        alters, t_start, t_end = enable_sources(state, in_edge, out_edge, vdd, t_end - t_start, unit, conv)
+        alters, t_start, t_end = enable_sources(state, in_edge, out_edge, vdd, t_end - t_start, unit, conv,
+                                                point.start)
         t_from = t_quiet = t_start - FLOAT_SLEWS * unit[2] / 2
     else:
         alters = [f"alter @v{state.pin.lower()}[pwl] = [ 0 {v_start} {edge_pwl(t_start, t_end, v_start, v_end, conv)} ]"]
@@ -54,7 +58,7 @@ def point_text(view, corn, conv, state, in_edge, point, tstop_scale, unit=None):
         in_edge=in_edge, out_edge=out_edge, v_slew_first=first, v_slew_second=second,
         v_in_first=in_first, v_in_second=in_second, t_quiet=f"{t_quiet:.6e}", t_from=f"{t_from:.6e}" if t_from else "0",
         t_start=f"{t_start:.6e}",
-    ), (t_from, t_start, t_end, t_in_mid, tstop)
+    ), (t_from, t_start, t_end, t_in_mid, tstop, tmax)
 
 
 def measure_arc_points(view, corn, conv, jobs, section=None, seed=None, simulate=simulate_many, unit=None):
@@ -121,7 +125,7 @@ def measured(point, values, times, corn, conv, out_edge, kind="combinational"):
     delay, slew, in_slew, charge, i_start, i_end, out_start = values
     if not slew > 0:
         raise SimulationError(f"point {point.key}: output slew {slew:.4e} s is not positive")
-    t_from, t_start, t_end, t_in_mid, tstop = times
+    t_from, t_start, t_end, t_in_mid, tstop, tmax = times
     asked = point.slew * conv.slew_derate
     if abs(in_slew - asked) > 0.005 * asked + 0.1e-12:
         raise SimulationError(f"point {point.key}: input ramp measured {in_slew:.4e} s, asked {asked:.4e} s")
@@ -135,7 +139,8 @@ def measured(point, values, times, corn, conv, out_edge, kind="combinational"):
     supplied = -vdd * charge
     leakage = -vdd * (i_start * (t_in_mid - t_from) + i_end * (tstop - t_in_mid))
     load_charge = point.load * vdd * vdd if out_edge == "rise" else 0.0
-    return Measured(delay=delay, slew=slew / conv.slew_derate, energy=supplied - leakage - load_charge, tstop=tstop)
+    return Measured(delay=delay, slew=slew / conv.slew_derate, energy=supplied - leakage - load_charge, tstop=tstop,
+                    step=tmax, start=point.start if kind == "three_state_enable" else "")
 
 
 def misses(table_value, true_value):

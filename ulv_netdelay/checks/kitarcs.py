@@ -49,7 +49,10 @@ def worst(records):
     return max(records, key=lambda record: record["median_pct"])
 
 
-def compare(library, corner, cells):
+def compare(library, corner, cells, arcs_out=None):
+    """Every arc of the kit's tables of each cell; arcs_out ({"cell/pin/kind": reason}) names the arcs that the
+    pending list leaves out of the library, which are recorded with their reason and not judged."""
+    arcs_out = arcs_out or {}
     library = Path(library)
     if not library.is_file():
         raise CheckError(f"library missing: {library}")
@@ -63,6 +66,13 @@ def compare(library, corner, cells):
         reference = kit.kit_timing(name, corner)
         own = kit.liberty_timing(library, name)
         for key, table in sorted(reference.items()):
+            listed = arcs_out.get(f"{cell}/{key[0]}/{key[1]}")
+            if listed:
+                if key in own:
+                    raise CheckError(f"{name}: arc {'/'.join(key)} is in {library}, which signoff/pending leaves out")
+                records.append({"cell": name, "arc": "/".join(key), "median_pct": None, "points": 0, "pass": True,
+                                "judged": False, "left_out": listed})
+                continue
             if key[1] in NOT_JUDGED:
                 edge = key[3].split("_")[-1]
                 if (name, key[0], edge) not in disable:
@@ -83,17 +93,19 @@ def compare(library, corner, cells):
 
 
 def describe(record):
+    if record.get("left_out"):
+        return f"{record['cell']} {record['arc']}: left out of the library ({record['left_out']})"
     return f"{record['cell']} {record['arc']}: median {record['median_pct']:.1f} % over {record['points']} points"
 
 
-def run(library, corner, cells):
+def run(library, corner, cells, arcs_out=None):
     with check_records("kitarcs", describe) as written:
-        records = compare(library, corner, cells)
+        records = compare(library, corner, cells, arcs_out)
         written += [dict(record, corner=corner, limit_pct=LIMIT_PCT) for record in records]
         judged = [record for record in records if record["judged"]]
         highest = worst(judged)
-    lines = [f"{describe(record)}{'' if record['judged'] else ' (not judged)'}{'' if record['pass'] else ' FAIL'}"
-             for record in records]
+    lines = [f"{describe(record)}{'' if record['judged'] or record.get('left_out') else ' (not judged)'}"
+             f"{'' if record['pass'] else ' FAIL'}" for record in records]
     failed = [record for record in judged if not record["pass"]]
     lines.append(f"worst arc {highest['cell']} {highest['arc']}: {highest['median_pct']:.1f} % (limit {LIMIT_PCT:g} %)")
     lines.append(f"not judged: {', '.join(NOT_JUDGED)} arcs, measured by the project's own definition")

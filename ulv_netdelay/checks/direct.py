@@ -1,0 +1,227 @@
+"""Direct runs at fixed points of the tables, each with a time step set for its own output edge, against the
+library: the grid corner of an arc whose tables fall fastest there and a point just inside it, and the enable arcs
+from both of their starts (a disable just before the edge, and a cell disabled long enough to settle)."""
+from dataclasses import replace
+
+from .. import arcs as arcmod
+from .. import kit
+from ..characterise import load_stored
+from ..corners import corner, left_out
+from ..deck import ENABLE_STARTS, STEPS_PER_SLEW, Point, release_unit
+from ..liberty import library_path, read_summary
+from ..runner import check_records, simulate_many
+from ..table import lookup, midpoint
+from ..timing import measure_arc_points
+from ..waveform import conventions
+from . import CheckError, needed
+
+LIMIT_PCT = 5.0
+LIMIT_S = 2e-12
+INSIDE = 0.03       # an off-grid point lies this share inside its grid corner, in slew and in load
+FINER = 4           # the second run's step is this many times finer than the rule for the first run's edge
+QUANTITIES = ("delay", "slew")
+EDGE_TABLES = {"rise": ("cell_rise", "rise_transition"), "fall": ("cell_fall", "fall_transition")}
+
+# (cell, pin, kind, sense, output edge, end of the slew index): the arcs whose tables the largest step of a run
+# before any estimate had made too slow at the grid corner (the Time steps section of the design)
+CORNER_ROWS = (("inv_2", "A", "combinational", "negative_unate", "fall", "first"),
+               ("mux2i_2", "S", "combinational", "positive_unate", "fall", "last"))
+ENABLE_CELL = "ebufn_4"
+
+
+def misses(table, direct):
+    """Off by more than 5 % and more than 2 ps; a value that is not a number misses."""
+    return not abs(table - direct) <= max(LIMIT_PCT / 100 * abs(direct), LIMIT_S)
+
+
+def corner_points(slews, loads, end):
+    """The grid corner at the first load and the first or last slew, and the point INSIDE of it."""
+    if end == "first":
+        return [(slews[0], loads[0]), (slews[0] * (1 + INSIDE), loads[0] * (1 + INSIDE))]
+    return [(slews[-1], loads[0]), (slews[-1] * (1 - INSIDE), loads[0] * (1 + INSIDE))]
+
+
+def enable_points(slews, loads):
+    """The first and last slew at the first load, and the last slew between the first two loads."""
+    return [(slews[0], loads[0]), (slews[-1], loads[0]), (slews[-1], midpoint(loads[0], loads[1]))]
+
+
+def library_tables(library, cell, pin, kind, sense, edge):
+    """(slews, loads, {"delay": values, "slew": values}) of one arc's output edge, in seconds and farads, or None
+    when the library has no such arc."""
+    conv = kit.conventions()
+    try:
+        timing = kit.liberty_timing(library, kit.cell_name(cell))
+    except kit.KitError as error:
+        raise CheckError(str(error)) from None
+    names = EDGE_TABLES[edge]
+    found = [timing.get((pin, kind, sense, name)) for name in names]
+    if not any(found):
+        return None
+    if not all(found):
+        raise CheckError(f"{library}: {cell} {pin} {kind} {sense} has {' but not '.join(names)} for {edge}")
+    (slews, loads, delay), (_, _, slew) = found
+    scale = lambda values: [[value * conv.time_unit for value in row] for row in values]
+    return ([value * conv.time_unit for value in slews], [value * conv.cap_unit for value in loads],
+            {"delay": scale(delay), "slew": scale(slew)})
+
+
+def stored_tables(corner_name, cell, pin, kind, sense, edge):
+    """The same from the stored cell result, for an arc that the pending list leaves out of the library."""
+    result = needed(load_stored, corner_name, cell)
+    table = result.tables.get((pin, kind, sense, edge))
+    if table is None:
+        raise CheckError(f"stored result of {cell} at {corner_name} has no {pin} {kind} {sense} {edge} table")
+    return result.slews, result.loads, {"delay": table["delay"], "slew": table["slew"]}
+
+
+def arc_states(cell, pin, kind, sense, edge):
+    view = kit.cell_view(cell)
+    for arc in arcmod.cell_arcs(view):
+        if (arc.pin, arc.kind, arc.sense) == (pin, kind, sense):
+            states = [(state, arcmod.input_edge(state, edge)) for state in arc.states
+                      if arcmod.input_edge(state, edge)]
+            if states:
+                return view, states
+    raise CheckError(f"{cell} has no {pin} {kind} {sense} arc to a {edge} output")
+
+
+def direct_runs(view, corn, conv, states, points, unit, simulate=simulate_many):
+    """The slowest side state at each (slew, load, start), run once with the table's figures as its estimate and
+    again with a step FINER times finer than the rule for the first run's own edge: {(slew, load, start): Measured}."""
+    jobs = [(state, in_edge, [Point(f"q{number}", slew, load, guess[0], guess[1], start=start)
+                              for number, (slew, load, start, guess) in enumerate(points)])
+            for state, in_edge in states]
+    first = measure_arc_points(view, corn, conv, jobs, simulate=simulate, unit=unit)
+    jobs = [(state, in_edge, [replace(point, delay_guess=found[point.key].delay,
+                                      slew_guess=found[point.key].slew / FINER) for point in job_points])
+            for (state, in_edge, job_points), found in zip(jobs, first)]
+    second = measure_arc_points(view, corn, conv, jobs, simulate=simulate, unit=unit)
+    chosen = {}
+    for number, (slew, load, start, _) in enumerate(points):
+        slowest, _ = arcmod.slowest((found[f"q{number}"], found[f"q{number}"].delay) for found in second)
+        step = slowest.step
+        if step > slowest.slew / STEPS_PER_SLEW:
+            raise CheckError(f"{view.name} at {corn.name}: the second run's step {step:.3e} s is not set for its edge")
+        chosen[(slew, load, start)] = slowest
+    return chosen
+
+
+def arc_records(corner_name, row, tables, listed, starts, points, simulate=simulate_many):
+    cell, pin, kind, sense, edge = row
+    slews, loads, values = tables
+    corn, conv = corner(corner_name), conventions(corner_name)
+    view, states = arc_states(cell, pin, kind, sense, edge)
+    unit = None
+    if kind == "three_state_enable":
+        index = needed(read_summary, corner_name).get("index") or {}
+        try:
+            unit = release_unit(index["max_transition"], index["slews"][0], conv)
+        except (KeyError, IndexError, TypeError) as error:
+            raise CheckError(f"{corner_name} summary: no slew index for the enable points' float ({error!r})") from None
+    asked = [(slew, load, start, (lookup(slews, loads, values["delay"], slew, load),
+                                  lookup(slews, loads, values["slew"], slew, load)))
+             for slew, load in points for start in starts]
+    found = direct_runs(view, corn, conv, states, asked, unit, simulate)
+    records = []
+    for slew, load, start, guess in asked:
+        measured = found[(slew, load, start)]
+        for quantity, table in zip(QUANTITIES, guess):
+            direct = getattr(measured, quantity)
+            records.append({"corner": corner_name, "cell": view.name, "arc": "/".join((pin, kind, sense, edge)),
+                            "start": start if kind == "three_state_enable" else "", "slew": slew, "load": load,
+                            "grid": slew in slews and load in loads, "quantity": quantity, "table": table,
+                            "direct": direct, "pass": not misses(table, direct), "left_out": listed,
+                            "judged": listed is None})
+    return records
+
+
+def compare(corner_names, left=None, simulate=simulate_many):
+    """Every row at every corner named; notes: the rows that a cell left out of a corner's library skips."""
+    left = left_out() if left is None else left
+    records, notes = [], []
+    for corner_name in corner_names:
+        library = needed(library_path, corner_name)
+        arcs_out = {arc: reason for (name, arc), reason in left.arcs.items() if name == corner_name}
+        for cell, pin, kind, sense, edge, end in CORNER_ROWS:
+            tables = library_tables(library, cell, pin, kind, sense, edge)
+            if tables is None:
+                raise CheckError(f"{library}: no {cell} {pin} {kind} {sense} {edge} tables")
+            records += arc_records(corner_name, (cell, pin, kind, sense, edge), tables, None, ENABLE_STARTS[:1],
+                                   corner_points(tables[0], tables[1], end), simulate)
+        if (corner_name, ENABLE_CELL) in left.cells:
+            notes.append(f"{corner_name}: {ENABLE_CELL} left out of the library, its enable rows not run "
+                         f"({left.cells[(corner_name, ENABLE_CELL)][:120]})")
+            continue
+        view = kit.cell_view(ENABLE_CELL)
+        for arc in arcmod.cell_arcs(view):
+            if arc.kind != "three_state_enable":
+                continue
+            listed = arcs_out.get(f"{ENABLE_CELL}/{arc.pin}/{arc.kind}")
+            for edge in ("rise", "fall"):
+                row = (ENABLE_CELL, arc.pin, arc.kind, arc.sense, edge)
+                if listed:
+                    if library_tables(library, *row) is not None:
+                        raise CheckError(f"{library}: {ENABLE_CELL} {arc.pin} {arc.kind} is in the library, which "
+                                         f"signoff/pending leaves out")
+                    tables = stored_tables(corner_name, *row)
+                else:
+                    tables = library_tables(library, *row)
+                    if tables is None:
+                        raise CheckError(f"{library}: no {ENABLE_CELL} {arc.pin} {arc.kind} {edge} tables")
+                records += arc_records(corner_name, row, tables, listed, ENABLE_STARTS,
+                                       enable_points(tables[0], tables[1]), simulate)
+    return records, notes
+
+
+def error_pct(record):
+    return 100 * (record["table"] - record["direct"]) / abs(record["direct"])
+
+
+def describe(record):
+    start = f" from {record['start']}" if record["start"] else ""
+    where = "grid" if record["grid"] else "off grid"
+    return (f"{record['corner']} {record['cell']} {record['arc']}{start} at {record['slew'] * 1e12:.4g} ps, "
+            f"{record['load'] * 1e15:.4g} fF ({where}): {record['quantity']} table {record['table'] * 1e12:.4g} ps, "
+            f"direct {record['direct'] * 1e12:.4g} ps ({error_pct(record):+.2f} %)")
+
+
+def worst(records):
+    if not records:
+        raise CheckError("no direct point to judge")
+    return max(records, key=lambda record: (not record["pass"], abs(error_pct(record))))
+
+
+def judge(records):
+    """(failed lines, listed arcs with their misses, listed arcs that no longer miss)."""
+    failed = [record for record in records if not record["pass"] and not record["left_out"]]
+    listed = {}
+    for record in records:
+        if record["left_out"]:
+            listed.setdefault((record["corner"], record["cell"], record["arc"].split("/")[0],
+                               record["arc"].split("/")[1]), []).append(record)
+    passing = sorted(key for key, group in listed.items() if all(record["pass"] for record in group))
+    return failed, listed, passing
+
+
+def run(corner_names, left=None, simulate=simulate_many):
+    with check_records("direct", describe) as written:
+        records, notes = compare(corner_names, left, simulate)
+        written += records
+        highest = worst([record for record in records if not record["left_out"]])
+    failed, listed, passing = judge(records)
+    lines = [f"{describe(record)}{' (left out)' if record['left_out'] else ''}{'' if record['pass'] else ' FAIL'}"
+             for record in records]
+    lines += notes
+    for (corner_name, cell, pin, kind), group in sorted(listed.items()):
+        misses_here = [record for record in group if not record["pass"]]
+        top = worst(group)
+        lines.append(f"left out: {corner_name} {cell} {pin} {kind}, {len(misses_here)} of {len(group)} figures past "
+                     f"the limit, worst {describe(top)}")
+    for corner_name, cell, pin, kind in passing:
+        lines.append(f"{corner_name} {cell} {pin} {kind} is left out but no figure misses: remove its row FAIL")
+    lines.append(f"worst written: {describe(highest)}")
+    lines.append(f"direct: {'FAIL' if failed or passing else 'PASS'}, {len(failed)} of "
+                 f"{len([record for record in records if not record['left_out']])} written figures past "
+                 f"{LIMIT_PCT:g} % or {LIMIT_S * 1e12:g} ps")
+    return not failed and not passing, "\n".join(lines)

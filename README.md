@@ -77,7 +77,7 @@ The sign-off is `signoff run signoff/ulv_netdelay.toml`. Only a last line of SIG
 | `ulv-netdelay adder [--corner NAME]` | the 4-bit adder of `rtl/adder4.v` mapped by Yosys onto each signed library, timed by OpenSTA with its SDF written, its first sensitised path simulated at transistor level, `build/adder/CORNER/` and `build/adder/CORNER.json` |
 | `ulv-netdelay montecarlo [--corner NAME] [--sample]` | 100 mismatch samples of every stage (each net driven by `inv_2` and by `buf_8`) at the signed corners, full net, reduced net and pi paired in one deck, `build/montecarlo/CORNER.csv` and `.json`, a histogram a stage in `build/report/montecarlo/`, `doc/montecarlo.rst` and `doc/spread.png`; `--sample` runs the fixed sample of `check sigma` into `build/montecarlo/sample/` |
 | `ulv-netdelay drivers [--corner NAME] [--nets DIR]` | every driver model fitted and played back at every held-out slew into every net, `build/drivers/CORNER.json` |
-| `ulv-netdelay check kitarcs`, `readers`, `drivingpoint`, `capacitance`, `disable`, `playback`, `stages`, `reduced`, `sigma`, `paths`, `all` | the project's own checks, where a miss exits 1; each writes its records to `build/checks/NAME.json`, or the reason that it could not run; `drivingpoint`, `playback` and `stages` take `--nets DIR`, a folder of the user's own extracted nets, whose outputs go to `build/netsets/NAME` |
+| `ulv-netdelay check kitarcs`, `readers`, `drivingpoint`, `capacitance`, `disable`, `direct`, `playback`, `stages`, `reduced`, `sigma`, `paths`, `all` | the project's own checks, where a miss exits 1; each writes its records to `build/checks/NAME.json`, or the reason that it could not run; `drivingpoint`, `playback` and `stages` take `--nets DIR`, a folder of the user's own extracted nets, whose outputs go to `build/netsets/NAME` |
 | `ulv-netdelay check sigma` | the fixed Monte Carlo sample (`inv_2` into `met2_2000_fo3` and `buf_8` into `met1_2000_fo3` at `tt_025C_1v80`, 100 samples each): the pi's sigma at the driver pin and the reduction's at every sink and edge against the full net's. It is an accuracy gate with a limit of 3 ps or 8 %, whichever is larger. |
 | `ulv-netdelay check stages [--corner NAME] [--calculator NAME] [--nets DIR]` | a table of OpenSTA's arrival at every sink of every SPEF file against a direct ngspice run of the same stage, `build/nets/CORNER/NET.spice`. It is an accuracy gate with a limit of 10 % at every sink and edge. |
 | `ulv-netdelay check paths [--corner NAME]` | the adder timed again at the signed corners: OpenSTA's arrival of its first sensitised path against the whole adder at transistor level. It is an accuracy gate with a limit of 10 % at every signed supply. |
