@@ -388,9 +388,9 @@ An enable point runs from two starts, and at each grid point the table takes the
 
 The two starts differ in the charge on the node between the ``TE_B``-gated and the ``A``-gated transistors of the output stack (``a_320_309`` in the pull-up, ``a_393_47`` in the pull-down of the extracted netlist). Just after a release that node still holds most of the charge of the drive phase, which leaks away over microseconds, so a settled cell must charge it before ``Z`` moves. The conductance is a behavioural current source (``bpull``) whose control voltages are ``pwl`` sources, so every point sets them by ``alter``. The float time is a count of the index's first slew and not of the maximum transition, because a floating output at 0.49 V drifts by leakage and the sign-off lets ``Z`` float only briefly before the edge. The energy of an enable point is integrated from the middle of the float, with the leakage before the edge taken there. A point fails when ``Z`` has crossed its 50 % level before the edge.
 
-A table must hold both starts within 5 % or 2 ps. For each enable arc, ``build/lib/CORNER.json`` records the grid point where the start that the table did not take lies furthest from the table (``starts``), and ``ulv-netdelay check direct`` runs both starts at three points of each enable table against the library (see Checks). At every signed corner the settled start gives the longer delay and the steeper edge, so the table takes it, and the release start's slew then lies outside the limit. The worst over each grid is the rise slew at the last slew of the index and 0.5 fF, 11.36 % short of the release start's at ``tt_025C_1v80``, 20.31 % at ``tt_025C_0v82`` and 8.98 % at ``tt_025C_0v49`` (``build/lib/CORNER.json`` of the main job at commit ``MAINJOB``). No single table holds both starts there, so none of the three libraries carries a ``TE_B`` enable arc of ``ebufn_4``: ``arcs:`` rows in ``signoff/pending`` list them with the figures of ``check direct``, and the cell keeps its ``A`` arcs and its disable arcs.
+A table must hold both starts within 5 % or 2 ps. For each enable arc, ``build/lib/CORNER.json`` records the grid point where the start that the table did not take lies furthest from the table (``starts``), and ``ulv-netdelay check direct`` runs both starts at three points of each enable table against the library (see Own checks). At every signed corner the settled start gives the longer delay and the steeper edge, so the table takes it, and the release start's slew then lies outside the limit. The worst over each grid is the rise slew at the last slew of the index and 0.5 fF, 11.36 % short of the release start's at ``tt_025C_1v80``, 20.31 % at ``tt_025C_0v82`` and 8.98 % at ``tt_025C_0v49`` (``build/lib/CORNER.json`` of the main job at commit ``MAINJOB``). No single table holds both starts there, so none of the three libraries carries a ``TE_B`` enable arc of ``ebufn_4``: ``arcs:`` rows in ``signoff/pending`` list them with the figures of ``check direct``, and the cell keeps its ``A`` arcs and its disable arcs.
 
-The disable delay runs from the ``TE_B`` threshold crossing to the moment when the driver's current into ``Z``, held 10 % of VDD inside its driven rail by a DC source, has fallen to half its value before the edge. It is written as a one-dimensional table over the input slew (template ``disable_N``), the slowest side state at each slew, with scalar zero ``rise_transition`` and ``fall_transition``. The definition measures the driver letting go and needs no load, no pull and no threshold on ``Z``, none of which Liberty's disable arc states. Its table has no load axis, which is how OpenSTA reads it. It differs from the kit's own definition, which is not published. At the nominal corner the medians against the kit's disable tables are 26.5 % for ``cell_rise`` and 213.9 % for ``cell_fall``, where the kit's table goes from +41 ps to -94 ps and the project's from +13 ps to -374 ps. The gap is reported by ``kitarcs`` beside the other arcs and not judged.
+The disable delay runs from the ``TE_B`` threshold crossing to the moment when the driver's current into ``Z``, held 10 % of VDD inside its driven rail by a DC source, has fallen to half its value before the edge. It is written as a one-dimensional table over the input slew (template ``disable_N``), the slowest side state at each slew, with scalar zero ``rise_transition`` and ``fall_transition``. The definition measures the driver letting go and needs no load, no pull and no threshold on ``Z``, none of which Liberty's disable arc states. Its table has no load axis, which is how OpenSTA reads it. It differs from the kit's own definition, which is not published. At the nominal corner the medians against the kit's disable tables are 26.4 % for ``cell_rise`` and 213.9 % for ``cell_fall``, where the kit's table goes from +41 ps to -94 ps and the project's from +13 ps to -374 ps. The gap is reported by ``kitarcs`` beside the other arcs and not judged.
 
 The sign-off does not simulate disable arcs, so ``ulv-netdelay check disable`` measures the same release another way at the largest slew of each signed corner, where the release is slowest. ``Z`` hangs on a resistor to the opposite rail, sized in the same deck from an operating point so that the driven cell holds ``Z`` 10 % inside its rail, as the DC source does. The delay runs from the ``TE_B`` threshold crossing to ``Z`` leaving its rail by the lower slew threshold (20 %). In a driver whose current falls slowly against the input, ``Z`` passes that level when the driver's conductance has fallen to 44 % of its start, against 50 % for the definition, so the two agree at slow slews. At fast slews the resistor's own time constant with the output's capacitance adds to the pulled figure, so fast slews are not compared. The limit is 20 %, which a factor of 2 or a swapped edge exceeds many times over (at 1.5 ns and 1.8 V the two edges are -374 ps and +79 ps).
 
@@ -460,7 +460,7 @@ Liberty file
 Kit corner study
 ----------------
 
-The sign-off's kit median at ``ss_n40C_1v28`` is 13.97 % over the six cells against the limit of 10 % (17.6 % when only ``inv_2`` and ``nand3_1`` were built). ``ulv-netdelay study kit-corner`` shows where it comes from. It runs the slowest side state of every arc directly at rows and columns 0, 3 and 6 of the kit's 7 x 7 grid, at ``ss_n40C_1v28`` and at ``tt_025C_1v80``, writes each point beside the kit's value to ``build/study/kit_corner.csv``, and prints the median errors by edge, cell, slew and load together with the on currents.
+The sign-off's kit median at ``ss_n40C_1v28`` is 14.27 % over the six cells (main job at commit ``d89370b``) against the limit of 10 % (17.6 % when only ``inv_2`` and ``nand3_1`` were built). ``ulv-netdelay study kit-corner`` shows where it comes from. It runs the slowest side state of every arc directly at rows and columns 0, 3 and 6 of the kit's 7 x 7 grid, at ``ss_n40C_1v28`` and at ``tt_025C_1v80``, writes each point beside the kit's value to ``build/study/kit_corner.csv``, and prints the median errors by edge, cell, slew and load together with the on currents.
 
 .. list-table:: Direct runs against the kit's tables (``inv_2`` and ``nand3_1``)
    :header-rows: 1
@@ -673,7 +673,7 @@ The CPU of a sample grows with K past a few copies, because ngspice's time per s
 
 Every stage runs 100 samples at each signed corner. ``build/montecarlo/CORNER.csv`` holds every sample (stage, sample, deck, seed, edges, node, and the delay and slew of the full net, the reduction and, at the pin, the pi), and ``build/report/montecarlo/`` one histogram a stage with the full net and the reduction on the same axes at the far sink. ``doc/montecarlo.rst`` gives for each corner the mean, the sigma with its 95 % chi-square interval, sigma over mean for the full net and the reduction, the sigma gap and the mean gap at the far sink, and ``doc/spread.png`` sigma over mean against supply for each driver and net length, the answer to how much spread a stage must budget.
 
-The sigma of the reduction must lie within 3 ps or 8 % of the full net's, whichever is larger, at every sink and edge, and the pi's at the driver pin. ``ulv-netdelay run`` applies the limit to every stage, and a corner whose reduction misses anywhere stops the step unless ``signoff/pending`` leaves the reduced SPEF form out there, with its worst gap. ``ulv-netdelay check sigma`` runs the fixed sample named in ``checks/sigma.py``, ``inv_2`` into ``met2_2000_fo3`` and ``buf_8`` into ``met1_2000_fo3`` at ``tt_025C_1v80``, where the wire is a large share of the stage. It is an accuracy gate. Where ``signoff/pending`` leaves the reduced form out at the corner, the check prints the reduction's figures as not judged and judges the pi. At the low supplies the wire is a small share of every stage delay, so the gate there tests little, and ``doc/montecarlo.rst`` says so.
+The sigma of the reduction must lie within 3 ps or 8 % of the full net's, whichever is larger, at every sink and edge, and the pi's at the driver pin. ``ulv-netdelay run`` applies the limit to every stage, and a corner whose reduction misses anywhere stops the step unless ``signoff/pending`` leaves the reduced SPEF form out there, with its worst gap. ``ulv-netdelay check sigma`` runs the fixed sample named in ``checks/sigma.py``, ``inv_2`` into ``met2_2000_fo3`` and ``buf_8`` into ``met1_2000_fo3`` at ``tt_025C_1v80``, where the wire is a large share of the stage. ``--stage DRIVER/NET`` runs one stage of the sample alone, as the planted fault does. It is an accuracy gate. Where ``signoff/pending`` leaves the reduced form out at the corner, the check prints the reduction's figures as not judged and judges the pi. At the low supplies the wire is a small share of every stage delay, so the gate there tests little, and ``doc/montecarlo.rst`` says so.
 
 Adder timing
 ------------
@@ -820,7 +820,7 @@ The project's own checks are in ``ulv_netdelay/checks/``.
      - the adder's first sensitised path at every signed supply: OpenSTA's arrival against the whole adder at transistor level (see Adder timing). It is an accuracy gate.
      - the arrival differs by more than 10 %, or the adder cannot be mapped, timed, read back or simulated, or no path is sensitised
 
-The receivers' pin capacitance in ``drivingpoint`` is the ``inv_2`` input capacitance of the corner's own library. At ``tt_025C_1v80`` the worst stage was -2.34 % (``inv_2``, input rising, ``met1_2000_fo3``), from ``ulv-netdelay check drivingpoint --corner tt_025C_1v80``.
+The receivers' pin capacitance in ``drivingpoint`` is the ``inv_2`` input capacitance of the corner's own library. At ``tt_025C_1v80`` the worst stage was -2.36 % (``inv_2``, input rising, ``met1_2000_fo3``), from ``ulv-netdelay check drivingpoint`` on the CI build of commit ``d89370b``.
 
 The direct run of a stage holds the driver's extracted netlist, the full extracted net with the kit's resistor values at the corner's temperature, and an ``inv_2`` from its extracted netlist at every sink with its output unloaded. The input is the edge that the library states as its driver waveform (see Input waveform), and the delay runs from the input's 50 % point to the sink's 50 % point. A SPEF form that ``signoff/pending`` leaves out at a corner is not timed there.
 
@@ -872,10 +872,10 @@ These limits are the specification's and are never widened. The project's own bo
      - kit median (limit 10 %)
      - state
    * - ``tt_025C_1v80``
-     - 6.83 % over the six cells (8.7 % with ``inv_2`` and ``nand3_1`` alone)
+     - 6.76 % over the six cells on the CI build of commit ``d89370b``, ``ebufn_4`` furthest at 9.43 %
      - in the signed-off configuration
    * - ``ss_n40C_1v28``
-     - 13.97 % over the six cells, run with the corner's library put back in a copy of the configuration
+     - 14.27 % over the six cells (main job at commit ``d89370b``), run with the corner's library put back in a copy of the configuration
      - left out, listed in ``signoff/pending``
    * - ``tt_025C_0v82``, ``tt_025C_0v49``
      - not compared, because the kit ships none of its cells at these supplies
@@ -911,8 +911,8 @@ Each fault is a patch under ``tests/faults/`` whose first lines say that it is a
      - the SPEF writer writes resistances in ohms under the KOHM header. The SPEF files are written again.
      - ``stages`` at ``tt_025C_1v80``
    * - ``pi_far_cap_dropped``
-     - the pi model loses its far capacitance in ``rcnet.py``
-     - ``sigma``
+     - the Monte Carlo deck drops the far capacitance of the pi (``montecarlo.py``)
+     - ``sigma`` on its ``inv_2`` into ``met2_2000_fo3`` stage
    * - ``paths_end_slew``
      - the adder's transistor-level path takes the end slew where its delay stands
      - ``paths`` at ``tt_025C_1v80``

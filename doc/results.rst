@@ -18,7 +18,7 @@ Libraries
 Each cell has its own load index, from 0.5 fF to the load at which its slowest output edge reaches the
 corner's maximum transition at the middle slew. That load is written as the output's ``max_capacitance``.
 
-.. list-table:: Corner index and maximum load (``ulv-netdelay run``, commit ``cd426f0``)
+.. list-table:: Corner index and maximum load (``ulv-netdelay run``, commit ``d89370b``)
    :header-rows: 1
 
    * - corner
@@ -30,39 +30,39 @@ corner's maximum transition at the middle slew. That load is written as the outp
      - ebufn_4 (fF)
      - buf_8 (fF)
    * - ``tt_025C_1v80``
-     - 0.0122 to 1.5
+     - 0.01208 to 1.5
      - 283.5
      - 138.7
      - 41.9
      - 135.8
      - 273.2
-     - 1111.2
+     - 1134.1
    * - ``ss_n40C_1v28``
-     - 0.0233 to 6.36
-     - 190.2
-     - 92.4
-     - 20.9
-     - 75.7
-     - 153.8
-     - 754.9
+     - 0.023 to 6.42
+     - 192.0
+     - 93.3
+     - 21.1
+     - 76.5
+     - 155.3
+     - 767.4
    * - ``tt_025C_0v82``
-     - 0.195 to 76.9
-     - 141.4
-     - 68.2
-     - 16.5
-     - 58.3
-     - 124.5 (commit ``34595b0``)
-     - 567.7
-   * - ``tt_025C_0v49``
-     - 99.2 to 23447
-     - 149.9
-     - 72.4
+     - 0.1866 to 79.04
+     - 145.3
+     - 70.2
      - 17.1
-     - 61.4
-     - 135.1
-     - 599.1
+     - 60.1
+     - 128.0
+     - 580.4
+   * - ``tt_025C_0v49``
+     - 98.32 to 2.49e+04
+     - 159.3
+     - 77.1
+     - 18.4
+     - 65.6
+     - 143.7
+     - 636.3
 
-.. list-table:: Grid after refinement, points run, and between-point checks past 2 % and 1 ps (``ulv-netdelay run``, commit ``cd426f0``)
+.. list-table:: Grid after refinement, points run, runs repeated with their own edge's step, and between-point checks past 2 % and 1 ps (``ulv-netdelay run``, commit ``d89370b``)
    :header-rows: 1
 
    * - cell
@@ -71,108 +71,124 @@ corner's maximum transition at the middle slew. That load is written as the outp
      - ``tt_025C_0v82``
      - ``tt_025C_0v49``
    * - inv_2
-     - 13 x 18, 1034, 0
-     - 17 x 15, 1074, 0
-     - 26 x 25, 2814, 2
-     - 24 x 23, 2266, 2
+     - 13 x 18, 1034, 9, 0
+     - 15 x 14, 884, 8, 0
+     - 13 x 11, 582, 8, 0
+     - 13 x 11, 582, 8, 0
    * - nand3_1
-     - 11 x 11, 1494, 0
-     - 14 x 13, 2322, 0
-     - 15 x 14, 2718, 0
-     - 14 x 12, 2202, 0
+     - 11 x 11, 1494, 0, 0
+     - 14 x 12, 2184, 9, 0
+     - 13 x 10, 1764, 19, 0
+     - 13 x 9, 1650, 0, 0
    * - a222oi_1
-     - 13 x 10, 4332, 0
-     - 11 x 12, 4542, 0
-     - 12 x 9, 3840, 0
-     - 14 x 10, 6805, 0
+     - 13 x 10, 4332, 0, 0
+     - 11 x 12, 4032, 378, 0
+     - 11 x 8, 3348, 378, 0
+     - 11 x 7, 4430, 71, 0
    * - mux2i_2
-     - 14 x 10, 2576, 0
-     - 14 x 15, 3720, 1
-     - 17 x 14, 4472, 0
-     - 15 x 13, 3432, 0
+     - 14 x 10, 2576, 2, 0
+     - 11 x 13, 2248, 43, 0
+     - 12 x 8, 1832, 43, 0
+     - 13 x 9, 2224, 38, 0
    * - ebufn_4
-     - 9 x 10, 764, 0
-     - 10 x 9, 800, 0
-     - 14 x 10, 1288, 0 (commit ``34595b0``)
-     - 12 x 10, 1048, 0
+     - 9 x 10, 764, 24, 0
+     - 10 x 7, 616, 24, 0
+     - 11 x 9, 884, 24, 0
+     - 15 x 9, 1272, 24, 0
    * - buf_8
-     - 10 x 8, 356, 0
-     - 10 x 9, 396, 0
-     - 11 x 8, 426, 0
-     - 10 x 9, 406, 0
+     - 10 x 8, 356, 18, 0
+     - 10 x 9, 396, 16, 0
+     - 9 x 8, 338, 15, 0
+     - 11 x 9, 454, 15, 0
 
-The five between-point misses are what is left after the third refinement round. They are the project's
-2 % target, which is tighter than the specification's 5 % or 2 ps, and the sign-off's own between-point
-items passed. ``ebufn_4`` at ``tt_025C_0v82`` came back into the library with the released enable start (see
-Enable arcs below), and its figures are those of CI at commit ``34595b0``. The misses of the last runs are
-listed in ``misses.rst``.
+No between-point check misses the project's 2 % and 1 ps target after refinement at any corner. The repeated runs are those whose first step was longer than a tenth of their own output slew (see the design, Decks and runs). The misses of the last runs are listed in ``misses.rst``.
 
 The ``ebufn_4`` disabled-output capacitance at ``tt_025C_1v80`` is 9.73 fF with ``A`` high and 8.81 fF with
-``A`` low, and the larger is written. At ``tt_025C_0v49`` the two states give 6.68 fF and 7.19 fF.
+``A`` low, and the larger is written. At ``tt_025C_0v49`` the two states give 6.67 fF and 7.19 fF.
 
 Sign-off
 --------
 
-.. list-table:: Sign-off on the libraries of the main job at commit ``2cffbce``, ``ebufn_4`` left out at ``tt_025C_0v49`` (``signoff run signoff/ulv_netdelay.toml``, SIGNOFF OPEN)
+.. list-table:: Sign-off on the CI build of commit ``d89370b`` (``signoff run signoff/ulv_netdelay.toml``, SIGNOFF OPEN)
    :header-rows: 1
 
    * - check
      - result
    * - reference
-     - kit median at ``tt_025C_1v80`` within 10 % (6.79 % on the CI build of commit ``34595b0``; the nominal corner's tables have not changed since)
+     - kit median at ``tt_025C_1v80`` 6.76 % over 8060 entries, within 10 % (``ebufn_4`` furthest at 9.43 %)
    * - arcs
-     - 468 of 468 items passed at the three signed corners, each simulated with the library's own driver waveform. Pin capacitance is declared as differing and is not compared (see the design, Sign-off).
-   * - logic, liberty, rebuilt
-     - passed, but for the parts left out below
+     - 464 of 464 items passed at the three signed corners, each simulated with the library's own driver waveform. Pin capacitance is declared as differing and is not compared (see the design, Sign-off).
+   * - logic, rebuilt
+     - 18 of 18 and 56 of 56 items passed
+   * - liberty
+     - 66 of 67 items passed, the one open item being ``ss_n40C_1v28``, which has no library. The check notes the ``TE_B`` enable arcs of ``ebufn_4`` as arcs that the libraries leave out.
    * - faults
      - 8 of 8 caught
    * - open
-     - ``ss_n40C_1v28`` and ``ebufn_4`` at ``tt_025C_0v49``, listed in ``signoff/pending`` (see ``misses.rst``)
-
-On the CI build of commit ``54cfbb5``, with ``ebufn_4`` still in the 0.49 V library, the arcs check failed on one
-item: the ``TE_B`` enable rise slew of ``ebufn_4`` at 20.02 us and 0.5 fF, 3.541 us in the table against 4.029 us
-in the sign-off's run (-12.1 %). The sign-off's deck lets the disabled ``Z`` float for 24 us before the enabling
-edge, and by then the disabled driver's leakage has moved ``Z`` 35 mV off its rail. The characterisation's
-pre-phase floats ``Z`` for four of the index's first slews, 0.6 mV. The same deck of the sign-off, run again
-with a step ten times finer, gave 4.040 us, so the difference is the float and not the step. The cell is left out
-of that corner's library until the enable points agree.
+     - ``ss_n40C_1v28``, listed in ``signoff/pending`` (see ``misses.rst``)
 
 Enable arcs
 ~~~~~~~~~~~
 
-The enable points start from the state that a disable leaves (see the design, Three-state cell). The
-sign-off's enable items of ``ebufn_4``, eight at each corner, moved as follows, each figure the item furthest
-toward the 5 % limit as ``ulv-netdelay study closest`` measures it (a delay against the slowest side state,
-a slew against the range of the states).
+Each enable point runs from two starts, a disable just before the edge (release) and a cell disabled long enough
+to settle (settled), and the table takes the start with the longer delay (see the design, Three-state cell).
+``ulv-netdelay check direct`` on the CI build of commit ``d89370b`` ran both starts at three points of every
+enable table, each run again at a quarter of the step that its own edge sets, and compared them with the stored
+tables, since no library carries the arcs. The table below gives the release start's error against the table.
+The settled start lies within 0.23 % of the table at every point.
 
-.. list-table:: Worst ``ebufn_4`` enable item of the sign-off
+.. list-table:: Release start against the enable table of ``ebufn_4``, delay and slew error in % (``ulv-netdelay check direct``, CI build of commit ``d89370b``)
    :header-rows: 1
 
    * - corner
-     - ``.ic`` start (CI at ``34d516b``)
-     - released start (CI at ``addef06``)
+     - ``Z``
+     - first slew, 0.5 fF
+     - last slew, 0.5 fF
+     - last slew, between the first two loads
    * - ``tt_025C_1v80``
-     - +4.72 % (delay, rise, between points, 60.98 ps against 58.23 ps)
-     - -0.49 % (delay, fall, between points, 559.9 ps against 562.6 ps)
+     - rise
+     - +6.42, +1.55
+     - +9.21, -11.29
+     - +8.56, -10.75
+   * - ``tt_025C_1v80``
+     - fall
+     - +4.02, -2.61
+     - +2.40, -7.19
+     - +2.36, -6.89
    * - ``tt_025C_0v82``
-     - no table at that commit; the run of ``fa07f6e`` put the rise slew 8.9 % short (9911 ps against 10870 ps)
-     - -1.09 % (slew, fall, 1292 ps against 1306 ps)
+     - rise
+     - +10.42, +0.31
+     - +4.29, -20.25
+     - +4.06, -19.39
+   * - ``tt_025C_0v82``
+     - fall
+     - +5.23, -0.83
+     - +1.22, -8.90
+     - +1.20, -8.67
    * - ``tt_025C_0v49``
-     - +2.86 % (delay, rise, 1.623 us against 1.578 us)
-     - -0.53 % (delay, fall, 4.091 us against 4.113 us)
+     - rise
+     - +3.58, +0.05
+     - +2.07, -8.84
+     - +1.93, -8.35
+   * - ``tt_025C_0v49``
+     - fall
+     - +1.51, -0.72
+     - +0.36, -7.68
+     - +0.35, -7.22
 
-At the point of the old 0.82 V miss (67.2 ns, 7.8 fF) the new table gives a rise slew of 10746 ps against the
-sign-off's 10870 ps, -1.1 %, so ``ebufn_4`` is back in that library and its pending row is gone. Both edges of
-both arcs into ``met2_200`` and ``met2_2000`` nets passed playback there, the worst -0.05 %.
+A settled cell is slower to start, because it must first charge the node between the ``TE_B``-gated and the
+``A``-gated transistors of its output stack, but its edge is then steeper. No single table holds both starts
+within 5 % or 2 ps at any signed corner, so the ``TE_B`` enable arcs stand in ``signoff/pending`` under ``arcs:``
+rows with these figures, and ``ebufn_4`` keeps its ``A`` arcs and its disable arcs in all three libraries.
 
 Disable arcs
 ~~~~~~~~~~~~
 
-``ulv-netdelay check disable`` on the build of commit ``addef06`` compared each disable table at the largest
-slew of its corner with ``Z`` released against a resistor to the opposite rail. The holding-current definition
-and the pulled release agree within the 20 % limit on both edges at every corner.
+``ulv-netdelay check disable`` on the same build compared each disable table at the largest slew of its corner
+with ``Z`` released against a resistor to the opposite rail. The holding-current definition and the pulled
+release agree within the 20 % limit on both edges at every corner.
 
-.. list-table:: Disable delay at the largest slew, table against the pulled release
+.. list-table:: Disable delay at the largest slew, table against the pulled release (``ulv-netdelay check disable``, CI build of commit ``d89370b``)
    :header-rows: 1
 
    * - corner
@@ -184,18 +200,18 @@ and the pulled release agree within the 20 % limit on both edges at every corner
      - 79.35 ps against 85.62 ps (-7.3 %)
      - -373.9 ps against -378.8 ps (+1.3 %)
    * - ``tt_025C_0v82``
-     - 76.9 ns
-     - 24.89 ns against 23.63 ns (+5.3 %)
-     - -52.12 ns against -55.57 ns (+6.2 %)
+     - 79.04 ns
+     - 21.69 ns against 20.61 ns (+5.2 %)
+     - -60.07 ns against -70.64 ns (+15.0 %)
    * - ``tt_025C_0v49``
-     - 23.4 us
-     - 5.532 us against 4.665 us (+18.6 %)
-     - -15.85 us against -16.89 us (+6.1 %)
+     - 24.90 us
+     - 5.224 us against 4.437 us (+17.8 %)
+     - -19.11 us against -22.16 us (+13.8 %)
 
 The rising edge at 0.49 V comes closest to the limit. There the pull-down holds ``Z`` at 49 mV, about two
 thermal voltages, where the driver's current is no longer proportional to its drain voltage, so the two
 definitions part further than at the higher supplies. Against the kit's own disable tables at the nominal
-corner, ``kitarcs`` gives medians of 26.5 % for ``cell_rise`` and 213.9 % for ``cell_fall`` (not judged).
+corner, ``kitarcs`` gives medians of 26.4 % for ``cell_rise`` and 213.9 % for ``cell_fall`` (not judged, CI build of commit ``d89370b``).
 
 Items closest to the limit
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -275,8 +291,8 @@ The figures below are the error histograms of the last runs at ``tt_025C_1v80``,
 Kit corner
 ----------
 
-With its library in place, the sign-off's kit median at ``ss_n40C_1v28`` is 13.97 % over the six cells
-(``buf_8`` furthest at 19.5 %), against the 10 % limit, so the corner is left out. ``ulv-netdelay study
+With its library of the main job at commit ``d89370b`` in place, the sign-off's kit median at ``ss_n40C_1v28``
+is 14.27 % over the six cells (``buf_8`` furthest at 19.7 %), against the 10 % limit, so the corner is left out. ``ulv-netdelay study
 kit-corner`` runs ngspice directly at the kit's own grid points (rows and columns 0, 3 and 6 of its 7 x 7
 grid) and compares with the kit's tables.
 
@@ -588,12 +604,12 @@ because the RC kit median (12.81 %) is not below the C-only one (6.79 %) and the
 Nets
 ----
 
-Totals, pi models, Elmore and D2M delays of the twelve nets are in ``nets.rst``. The uniform long trunk
+Totals, pi models, Elmore and D2M delays of the fifteen nets are in ``nets.rst``. The uniform long trunk
 reduces to the textbook pi (``met2_2000_fo1``: 26.0 fF, 1160 ohm, 130.0 fF, that is 0.48 R and 0.833 C at the far
 end). Its Elmore delay with an ``inv_2`` pin at the sink is 199.8 ps, equal to R (C / 2 + Cpin) from the
 totals.
 
-.. list-table:: Driving-point delay of the pi against the full net, ``buf_8`` into ``met2_2000_fo1`` and ``met2_2000_fo3`` (``ulv-netdelay check drivingpoint``)
+.. list-table:: Driving-point delay of the pi against the full net, ``buf_8`` into ``met2_2000_fo1`` and ``met2_2000_fo3`` (``ulv-netdelay check drivingpoint`` on the CI build of commit ``d89370b``)
    :header-rows: 1
 
    * - corner
@@ -603,55 +619,59 @@ totals.
      - error
    * - ``tt_025C_1v80``
      - rise
-     - 159.73 ps, 159.73 ps
-     - 157.33 ps, 158.35 ps
-     - -1.51 %, -0.86 %
+     - 156.21 ps, 156.20 ps
+     - 153.73 ps, 154.62 ps
+     - -1.58 %, -1.01 %
    * - ``tt_025C_1v80``
      - fall
-     - 178.07 ps, 178.05 ps
-     - 179.26 ps, 180.73 ps
-     - +0.67 %, +1.50 %
+     - 172.33 ps, 172.31 ps
+     - 173.50 ps, 174.92 ps
+     - +0.68 %, +1.52 %
    * - ``tt_025C_0v82``
      - rise
-     - 19003.6 ps, 21726.2 ps
-     - equal to six digits
-     - 0.00 %
+     - 19162.4 ps, 21764.5 ps
+     - 19162.4 ps, 21764.6 ps
+     - 0.00 %, 0.00 %
    * - ``tt_025C_0v82``
      - fall
-     - 13568.4 ps, 13794.2 ps
-     - equal to six digits
-     - 0.00 %
+     - 13877.9 ps, 14094.4 ps
+     - 13877.8 ps, 14094.4 ps
+     - 0.00 %, 0.00 %
    * - ``tt_025C_0v49``
      - rise
-     - 5.99602 us, 6.78250 us
-     - equal to six digits
-     - 0.00 %
+     - 6.14848 us, 6.90091 us
+     - 6.14848 us, 6.90091 us
+     - 0.00 %, 0.00 %
    * - ``tt_025C_0v49``
      - fall
-     - 4.42101 us, 4.53072 us
-     - equal to six digits
-     - 0.00 %
+     - 4.61507 us, 4.72017 us
+     - 4.61507 us, 4.72017 us
+     - 0.00 %, 0.00 %
 
-Over all 144 stages of the check the worst error was -2.34 % (``inv_2``, input rising, ``met1_2000_fo3`` at
+Over all 180 stages of the check the worst error was -2.36 % (``inv_2``, input rising, ``met1_2000_fo3`` at
 ``tt_025C_1v80``). At the two low supplies the driver's own resistance is so large that the pi and the full net
-give the same driver-pin delay to the printed six digits, which is the first sign that wiring stops mattering
-there. The wire-share runs that answer this properly are not built yet.
+give the same driver-pin delay to within one unit of the sixth printed digit, which is the first sign that
+wiring stops mattering there. The wire share (below) answers that question stage by stage.
 
 Stage timing
 ------------
 
 ``ulv-netdelay check stages`` timed every net with ``inv_2`` and with ``buf_8`` as the driver, from the detailed
 and the reduced SPEF file and the library of each signed corner, at the index's first and middle slews and on both
-input edges, and compared OpenSTA's arrival at each of the 1152 sinks with the direct ngspice run of the same
-stage. The run was made on a build of commit ``6932177`` with eight workers, and ``--calculator arnoldi`` and
-``--calculator dmp_ceff_two_pole`` repeated the OpenSTA half against the same direct runs. With the default
-calculator every sink lay within 10 %. The worst was +5.40 % (``inv_2`` into ``met2_20_fo1`` at
-``tt_025C_1v80``, fan-out-of-one slew, input falling), and no sink came within one point of the limit. For every
-stage, the error of its worst sink from the reduced file lay within 1.2 points of the one from the detailed file. ``arnoldi`` put 32 sinks past 10 % (worst
-+21.7 %, ``inv_2`` into ``met1_2000_fo3`` at ``tt_025C_1v80``), and ``dmp_ceff_two_pole`` put 12 past it (worst
--11.5 %, ``buf_8`` into ``met1_2000_fo3``), so the check stays with the default calculator.
+input edges, and compared OpenSTA's arrival at each of the 1584 sinks with the direct ngspice run of the same
+stage. The run was ``ulv-netdelay check stages`` on the CI build of commit ``d89370b``, and ``--calculator arnoldi``
+and ``--calculator dmp_ceff_two_pole`` repeated the OpenSTA half on that build against the same direct runs, whose
+decks were all in its cache. With the default calculator every sink lay within 10 %. The worst was +5.40 %
+(``inv_2`` into ``met2_20_fo1`` at ``tt_025C_1v80``, fan-out-of-one slew, input falling, reduced file), and no
+sink came within one point of the limit. For every stage, the error of its worst sink from the reduced file lay
+within 1.14 points of the one from the detailed file. ``arnoldi`` put 32 sinks past 10 %, all of them ``inv_2``
+into the 2000 um nets at ``tt_025C_1v80`` with the input rising (worst +21.75 %, ``inv_2`` into ``met1_2000_fo3``
+at ``tt_025C_1v80``, fan-out-of-one slew, input rising, reduced file). ``dmp_ceff_two_pole`` put 21 past it, all
+of them ``buf_8`` into the 2000 um fan-out-3 nets at ``tt_025C_1v80`` with the input rising (worst -11.54 %,
+``buf_8`` into ``met1_2000_fo3`` at ``tt_025C_1v80``, fan-out-of-one slew, input rising, detailed file), so the
+check stays with the default calculator.
 
-.. list-table:: Worst sink error of OpenSTA against the direct runs, in %, over both drivers, both slews and every sink (``ulv-netdelay check stages``, with ``--calculator`` for the reference calculators)
+.. list-table:: Worst sink error of OpenSTA against the direct runs, in %, over both drivers, both slews and every sink (``ulv-netdelay check stages`` on the CI build of commit ``d89370b``, with ``--calculator arnoldi`` and ``--calculator dmp_ceff_two_pole`` for the reference calculators)
    :header-rows: 1
 
    * - net
@@ -664,7 +684,7 @@ stage, the error of its worst sink from the reduced file lay within 1.2 points o
      - ``dmp_ceff_two_pole``, detailed
    * - ``met1_20_fo1``
      - ``tt_025C_1v80``
-     - +1.4
+     - +1.5
      - +5.3
      - +1.5
      - +5.3
@@ -672,18 +692,18 @@ stage, the error of its worst sink from the reduced file lay within 1.2 points o
      - +5.3
    * - ``met1_20_fo1``
      - ``tt_025C_0v82``
+     - +0.8
      - +0.7
+     - +0.8
      - +0.7
-     - +0.7
-     - +0.7
-     - +0.7
-     - +0.7
+     - +0.8
+     - +0.8
    * - ``met1_20_fo1``
      - ``tt_025C_0v49``
-     - +0.3
      - +0.5
-     - +0.3
+     - +0.4
      - +0.5
+     - +0.4
      - +0.5
      - +0.5
    * - ``met1_20_fo3``
@@ -691,121 +711,121 @@ stage, the error of its worst sink from the reduced file lay within 1.2 points o
      - +2.3
      - +3.3
      - +2.3
-     - +3.4
+     - +3.3
      - +3.3
      - +3.3
    * - ``met1_20_fo3``
      - ``tt_025C_0v82``
      - +1.2
-     - -0.8
-     - +1.2
-     - -0.8
-     - +1.2
-     - +1.2
-   * - ``met1_20_fo3``
-     - ``tt_025C_0v49``
-     - +0.7
-     - -0.7
-     - +0.7
-     - -0.7
-     - -0.7
-     - -0.7
-   * - ``met1_200_fo1``
-     - ``tt_025C_1v80``
-     - +0.7
-     - +1.0
-     - +0.8
-     - +1.1
-     - +1.1
-     - +1.0
-   * - ``met1_200_fo1``
-     - ``tt_025C_0v82``
-     - -0.8
-     - -1.3
-     - -0.8
-     - -1.3
-     - -1.3
-     - -1.3
-   * - ``met1_200_fo1``
-     - ``tt_025C_0v49``
-     - -0.5
-     - -1.1
-     - -0.5
-     - -1.1
-     - -1.1
-     - -1.1
-   * - ``met1_200_fo3``
-     - ``tt_025C_1v80``
-     - +1.6
-     - +0.5
-     - +1.7
      - +0.6
-     - +2.2
+     - +1.2
+     - +0.6
+     - +1.2
+     - +1.2
+   * - ``met1_20_fo3``
+     - ``tt_025C_0v49``
+     - +0.7
+     - -0.3
+     - +0.7
+     - -0.3
+     - +0.7
+     - +0.7
+   * - ``met1_200_fo1``
+     - ``tt_025C_1v80``
+     - +0.7
+     - +1.0
+     - +0.7
+     - +1.0
+     - +1.1
+     - +1.0
+   * - ``met1_200_fo1``
+     - ``tt_025C_0v82``
+     - -0.5
+     - -0.2
+     - -0.5
+     - -0.2
+     - -0.5
+     - -0.5
+   * - ``met1_200_fo1``
+     - ``tt_025C_0v49``
+     - -0.3
+     - -0.2
+     - -0.3
+     - -0.2
+     - -0.3
+     - -0.3
+   * - ``met1_200_fo3``
+     - ``tt_025C_1v80``
+     - +1.5
+     - +0.5
      - +1.6
+     - +0.5
+     - +2.3
+     - +1.7
    * - ``met1_200_fo3``
      - ``tt_025C_0v82``
      - +0.5
-     - -1.2
+     - -0.6
      - +0.5
-     - -1.2
-     - -1.2
-     - -1.2
+     - -0.6
+     - -0.6
+     - -0.6
    * - ``met1_200_fo3``
      - ``tt_025C_0v49``
-     - -0.5
-     - -1.2
-     - -0.5
-     - -1.2
-     - -1.2
-     - -1.2
+     - -0.4
+     - -0.8
+     - -0.4
+     - -0.8
+     - -0.8
+     - -0.8
    * - ``met1_2000_fo1``
      - ``tt_025C_1v80``
      - -4.9
      - -2.8
      - -4.0
-     - -2.2
+     - -2.3
      - +19.4
      - -8.0
    * - ``met1_2000_fo1``
      - ``tt_025C_0v82``
-     - -1.8
+     - -0.2
      - -0.3
-     - -1.8
+     - +0.2
      - -0.3
-     - -2.0
-     - -1.8
+     - -0.7
+     - -0.3
    * - ``met1_2000_fo1``
      - ``tt_025C_0v49``
-     - -1.9
-     - -0.4
-     - -1.9
-     - -0.4
-     - -1.9
-     - -1.9
+     - -0.1
+     - -0.1
+     - -0.1
+     - -0.1
+     - -0.1
+     - -0.1
    * - ``met1_2000_fo3``
      - ``tt_025C_1v80``
      - -5.4
+     - -4.9
      - -4.8
-     - -4.2
-     - -4.3
+     - -4.6
      - +21.7
      - -11.5
    * - ``met1_2000_fo3``
      - ``tt_025C_0v82``
-     - -2.3
-     - -0.5
-     - -2.3
-     - -0.5
-     - -2.6
-     - -2.3
+     - -0.3
+     - -0.2
+     - -0.2
+     - -0.2
+     - -0.8
+     - -0.2
    * - ``met1_2000_fo3``
      - ``tt_025C_0v49``
-     - -2.5
-     - -0.7
-     - -2.5
-     - -0.7
-     - -2.5
-     - -2.5
+     - -0.2
+     - -0.3
+     - -0.2
+     - -0.3
+     - -0.3
+     - -0.3
    * - ``met2_20_fo1``
      - ``tt_025C_1v80``
      - +1.5
@@ -816,142 +836,214 @@ stage, the error of its worst sink from the reduced file lay within 1.2 points o
      - +5.4
    * - ``met2_20_fo1``
      - ``tt_025C_0v82``
-     - +0.7
-     - +0.7
-     - +0.7
-     - +0.7
-     - +0.7
-     - +0.7
-   * - ``met2_20_fo1``
-     - ``tt_025C_0v49``
-     - +0.3
-     - +0.5
-     - +0.3
-     - +0.5
-     - +0.5
-     - +0.5
-   * - ``met2_20_fo3``
-     - ``tt_025C_1v80``
-     - +2.3
-     - +3.4
-     - +2.3
-     - +3.4
-     - +3.4
-     - +3.4
-   * - ``met2_20_fo3``
-     - ``tt_025C_0v82``
-     - +1.2
-     - -0.8
-     - +1.2
-     - -0.8
-     - +1.2
-     - +1.2
-   * - ``met2_20_fo3``
-     - ``tt_025C_0v49``
-     - +0.7
-     - -0.7
-     - +0.7
-     - -0.7
-     - +0.7
-     - +0.7
-   * - ``met2_200_fo1``
-     - ``tt_025C_1v80``
-     - +0.7
-     - +1.1
      - +0.8
-     - +1.2
+     - +0.7
+     - +0.8
+     - +0.7
+     - +0.8
+     - +0.8
+   * - ``met2_20_fo1``
+     - ``tt_025C_0v49``
+     - +0.5
+     - +0.4
+     - +0.5
+     - +0.4
+     - +0.5
+     - +0.5
+   * - ``met2_20_fo3``
+     - ``tt_025C_1v80``
+     - +2.3
+     - +3.4
+     - +2.3
+     - +3.4
+     - +3.4
+     - +3.4
+   * - ``met2_20_fo3``
+     - ``tt_025C_0v82``
+     - +1.3
+     - +0.6
+     - +1.3
+     - +0.6
+     - +1.3
+     - +1.3
+   * - ``met2_20_fo3``
+     - ``tt_025C_0v49``
+     - +0.8
+     - -0.3
+     - +0.8
+     - -0.3
+     - +0.8
+     - +0.8
+   * - ``met2_200_fo1``
+     - ``tt_025C_1v80``
+     - +0.7
+     - +1.1
+     - +0.7
+     - +1.1
      - +1.1
      - +1.1
    * - ``met2_200_fo1``
      - ``tt_025C_0v82``
-     - -0.8
-     - -1.2
-     - -0.8
-     - -1.2
-     - -1.2
-     - -1.2
+     - -0.5
+     - -0.1
+     - -0.5
+     - -0.1
+     - -0.5
+     - -0.5
    * - ``met2_200_fo1``
      - ``tt_025C_0v49``
-     - -0.5
-     - -1.0
-     - -0.5
-     - -1.0
-     - -1.0
-     - -1.0
+     - -0.3
+     - -0.1
+     - -0.3
+     - -0.1
+     - -0.3
+     - -0.3
    * - ``met2_200_fo3``
      - ``tt_025C_1v80``
      - +1.6
      - +0.6
-     - +1.8
-     - +0.8
+     - +1.6
+     - +0.6
      - +2.1
      - +1.7
    * - ``met2_200_fo3``
      - ``tt_025C_0v82``
-     - +0.6
-     - -1.2
-     - +0.6
-     - -1.2
-     - -1.2
-     - -1.2
+     - +0.5
+     - -0.6
+     - +0.5
+     - -0.6
+     - -0.6
+     - -0.6
    * - ``met2_200_fo3``
      - ``tt_025C_0v49``
      - -0.4
-     - -1.2
+     - -0.7
      - -0.4
-     - -1.2
-     - -1.2
-     - -1.2
+     - -0.7
+     - -0.7
+     - -0.7
    * - ``met2_2000_fo1``
      - ``tt_025C_1v80``
-     - -4.8
+     - -4.9
      - -2.8
-     - -3.8
-     - -2.2
+     - -4.0
+     - -2.4
      - +19.3
      - -7.8
    * - ``met2_2000_fo1``
      - ``tt_025C_0v82``
-     - -1.5
+     - +0.2
      - -0.5
-     - -1.5
-     - -0.4
-     - -1.7
-     - -1.5
+     - +0.2
+     - -0.5
+     - -0.6
+     - -0.5
    * - ``met2_2000_fo1``
      - ``tt_025C_0v49``
-     - -1.6
-     - -0.4
-     - -1.6
-     - -0.4
-     - -1.6
-     - -1.6
+     - -0.1
+     - -0.1
+     - -0.1
+     - -0.1
+     - -0.1
+     - -0.1
    * - ``met2_2000_fo3``
      - ``tt_025C_1v80``
      - -5.3
      - -4.9
-     - -4.1
-     - -4.3
+     - -4.8
+     - -4.7
      - +21.6
      - -11.4
    * - ``met2_2000_fo3``
      - ``tt_025C_0v82``
-     - -2.0
-     - -0.5
-     - -2.0
-     - -0.5
-     - -2.3
-     - -2.0
+     - -0.3
+     - -0.2
+     - -0.2
+     - -0.2
+     - -0.8
+     - -0.2
    * - ``met2_2000_fo3``
      - ``tt_025C_0v49``
-     - -2.2
+     - -0.1
+     - -0.3
+     - -0.1
+     - -0.3
+     - -0.3
+     - -0.3
+   * - ``met2_300_fo2``
+     - ``tt_025C_1v80``
+     - +1.0
+     - +0.4
+     - +1.1
+     - +0.4
+     - +4.6
+     - +1.3
+   * - ``met2_300_fo2``
+     - ``tt_025C_0v82``
+     - -0.4
      - -0.6
-     - -2.2
+     - -0.4
      - -0.6
+     - -0.6
+     - -0.6
+   * - ``met2_300_fo2``
+     - ``tt_025C_0v49``
+     - -0.4
+     - -0.8
+     - -0.4
+     - -0.8
+     - -0.8
+     - -0.8
+   * - ``met1_500_fo5``
+     - ``tt_025C_1v80``
+     - -1.3
+     - -2.3
+     - -1.3
+     - -2.3
+     - +8.6
      - -2.2
-     - -2.2
+   * - ``met1_500_fo5``
+     - ``tt_025C_0v82``
+     - +0.4
+     - -0.7
+     - +0.4
+     - -0.7
+     - -0.7
+     - -0.7
+   * - ``met1_500_fo5``
+     - ``tt_025C_0v49``
+     - -0.3
+     - -0.5
+     - -0.3
+     - -0.5
+     - -0.5
+     - -0.5
+   * - ``met1_400_near``
+     - ``tt_025C_1v80``
+     - +1.5
+     - +0.5
+     - +1.6
+     - +0.6
+     - +4.0
+     - +1.5
+   * - ``met1_400_near``
+     - ``tt_025C_0v82``
+     - -0.3
+     - -0.6
+     - -0.3
+     - -0.6
+     - -0.5
+     - -0.6
+   * - ``met1_400_near``
+     - ``tt_025C_0v49``
+     - -0.4
+     - -0.8
+     - -0.4
+     - -0.8
+     - -0.8
+     - -0.8
 
-The same check with the library's pin capacitance taken as the whole charge of the input edge put the sinks of
+Before commit ``cd426f0`` the same check, with the library's pin capacitance taken as the whole charge of the input edge, put the sinks of
 the 20 um fan-out-3 nets driven by ``inv_2`` at the fan-out-of-one slew up to 13.9 % late at ``tt_025C_1v80``,
 15.0 % at ``tt_025C_0v82`` and 15.4 % at ``tt_025C_0v49``, with 42 sinks past the limit. With the library
 capacitance placed as a capacitor at each sink in place of the receivers, the direct run agreed with OpenSTA
@@ -962,13 +1054,12 @@ Adder paths
 -----------
 
 ``ulv-netdelay check paths`` maps the adder onto each signed library, times it in OpenSTA and simulates its
-first sensitised path with the whole adder at transistor level. On a CI build of commit ``54cfbb5`` (two cores,
+first sensitised path with the whole adder at transistor level. On the CI build of commit ``d89370b`` (two cores,
 ``run --signed --no-sweep`` and then ``check all``) it passed at all three supplies, with OpenSTA 7.3 % to 7.9 %
 short of ngspice. Every path starts at ``b[0]`` and ends at ``sum[3]`` through 14 gates, and eight of the 256
-levels of the other inputs sensitise it. The check itself took 4 s there, because the adder step of the same run
-had left every deck in the cache; the adder step took about 40 s.
+levels of the other inputs sensitise it.
 
-.. list-table:: The adder's first sensitised path (``ulv-netdelay check paths`` on a CI build of commit ``54cfbb5``)
+.. list-table:: The adder's first sensitised path (``ulv-netdelay check paths`` on the CI build of commit ``d89370b``)
    :header-rows: 1
 
    * - corner
@@ -985,23 +1076,23 @@ had left every deck in the cache; the adder step took about 40 s.
      - ``a[0]=0 a[1]=0 a[2]=0 a[3]=0 b[1]=1 b[2]=1 b[3]=0 cin=1``
      - 1.113 ns
      - 1.209 ns
-     - -7.91 %
+     - -7.92 %
      - 0.17 %
      - 1
      - 8
    * - ``tt_025C_0v82``
      - b[0] fall to sum[3] fall
      - ``a[0]=0 a[1]=0 a[2]=0 a[3]=0 b[1]=1 b[2]=1 b[3]=0 cin=1``
-     - 75.41 ns
-     - 81.91 ns
-     - -7.93 %
-     - 0.55 %
+     - 75.43 ns
+     - 81.90 ns
+     - -7.90 %
+     - 0.60 %
      - 1
      - 8
    * - ``tt_025C_0v49``
      - b[0] fall to sum[3] fall
      - ``a[0]=0 a[1]=0 a[2]=0 a[3]=0 b[1]=1 b[2]=1 b[3]=0 cin=1``
-     - 25.52 us
+     - 25.51 us
      - 27.53 us
      - -7.32 %
      - 0.00 %

@@ -241,13 +241,27 @@ def test_pin_capacitance_edges_not_swapped(receivers, in_edge):
     assert delays[in_edge]["swapped"] != pytest.approx(delays[in_edge]["real"], rel=0.03)
 
 
+def follower_delay(rising, floated, capacitance, bleed=100e3, switch=1e3):
+    """Hand delay of the stand-in follower's enable: Z pulled up through the switch against the bleed, or, falling,
+    held by the pull, decayed through the bleed for the float and then pulled down through both."""
+    import math
+
+    from ulv_netdelay.deck import PULL_S
+
+    parallel = 1 / (1 / switch + 1 / bleed)
+    if rising:
+        driven = VDD * bleed / (bleed + switch)
+        return parallel * capacitance * math.log(driven / (driven - VDD / 2))
+    held = VDD * PULL_S / (PULL_S + 1 / bleed)
+    level = held * math.exp(-floated / (bleed * capacitance))
+    return parallel * capacitance * math.log(level / (VDD / 2))
+
+
 def test_enable_starts_from_a_released_output(monkeypatch):
     """A follower behind a switch with a bleed on Z: the pull holds Z at the opposite rail, Z decays through the
     bleed from the pull's release to the switch closing, and is then pulled to the enabled level with the
     switch's time constant."""
-    import math
-
-    from ulv_netdelay.deck import FLOAT_SLEWS, PULL_S, Point, ramp_times
+    from ulv_netdelay.deck import FLOAT_SLEWS, Point, ramp_times
 
     monkeypatch.setenv("ULV_CELL_NETLISTS", str(CASES / "tristate"))
     characteriser = Characteriser("ebufn_4", CORNER, [SLEW], 1.5e-9)
@@ -259,18 +273,11 @@ def test_enable_starts_from_a_released_output(monkeypatch):
     start, end = ramp_times(Point("hand", SLEW, 0.0), characteriser.conv)
     floated = FLOAT_SLEWS * SLEW + (end - start) / 2
     capacitance = 4e-15 + load
-    bleed, switch = 100e3, 1e3
-    driven = VDD * bleed / (bleed + switch)
-    parallel = 1 / (1 / switch + 1 / bleed)
     for state, edge in states:
-        measured = characteriser.store[(state, edge)][(SLEW, load)].delay
-        if dict(state.levels)["A"]:
-            hand = parallel * capacitance * math.log(driven / (driven - VDD / 2))
-        else:
-            held = VDD * PULL_S / (PULL_S + 1 / bleed)
-            level = held * math.exp(-floated / (bleed * capacitance))
-            hand = parallel * capacitance * math.log(level / (VDD / 2))
-        assert measured == pytest.approx(hand, rel=0.02)
+        # the store keeps the slower start, with the other's figures beside it
+        kept = characteriser.store[(state, edge)][(SLEW, load)]
+        released = kept.delay if kept.start == "release" else kept.other[0]
+        assert released == pytest.approx(follower_delay(dict(state.levels)["A"], floated, capacitance), rel=0.02)
 
 
 def test_enable_points_need_a_float_time():
@@ -286,9 +293,7 @@ def test_settled_start_of_the_linear_follower(monkeypatch):
     """The follower behind a switch has no internal node, so from the settled disabled state (DC with the pull on)
     the enable gives the hand delay of the released start: Z decays through the bleed for the float and is then
     pulled to the enabled level with the switch's time constant."""
-    import math
-
-    from ulv_netdelay.deck import FLOAT_SLEWS, PULL_S, ramp_times, release_unit
+    from ulv_netdelay.deck import FLOAT_SLEWS, ramp_times, release_unit
 
     monkeypatch.setenv("ULV_CELL_NETLISTS", str(CASES / "tristate"))
     characteriser = Characteriser("ebufn_4", CORNER, [SLEW], 1.5e-9)
@@ -301,17 +306,9 @@ def test_settled_start_of_the_linear_follower(monkeypatch):
     start, end = ramp_times(Point("hand", SLEW, 0.0), characteriser.conv)
     floated = FLOAT_SLEWS * SLEW + fast / 2 + (end - start) / 2
     capacitance = 4e-15 + load
-    bleed, switch = 100e3, 1e3
-    driven = VDD * bleed / (bleed + switch)
-    parallel = 1 / (1 / switch + 1 / bleed)
     for (state, edge, _), measured in zip(jobs, found):
         assert measured["s"].start == "settled"
-        if dict(state.levels)["A"]:
-            hand = parallel * capacitance * math.log(driven / (driven - VDD / 2))
-        else:
-            held = VDD * PULL_S / (PULL_S + 1 / bleed)
-            level = held * math.exp(-floated / (bleed * capacitance))
-            hand = parallel * capacitance * math.log(level / (VDD / 2))
+        hand = follower_delay(dict(state.levels)["A"], floated, capacitance)
         assert measured["s"].delay == pytest.approx(hand, rel=0.02)
 
 

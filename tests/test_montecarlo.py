@@ -294,3 +294,17 @@ def test_sigma_check_with_nothing_to_judge_fails(verdict):
 
     with pytest.raises(CheckError, match="no sigma figure"):
         verdict([spread_record("reduced", "pin", 9e-12, 9e-12)])
+
+
+def test_sigma_check_runs_one_stage_of_the_sample_when_named(monkeypatch, capsys):
+    from ulv_netdelay import cli
+    from ulv_netdelay.checks import sigma
+
+    asked = []
+    monkeypatch.setattr(sigma, "run", lambda stages=sigma.SAMPLE: asked.append(stages) or (True, "sigma: PASS"))
+    assert cli.main(["check", "sigma", "--stage", "inv_2/met2_2000_fo3"]) == 0
+    assert cli.main(["check", "sigma"]) == 0
+    assert asked == [(("inv_2", "met2_2000_fo3"),), sigma.SAMPLE]
+    with pytest.raises(SystemExit):
+        cli.main(["check", "sigma", "--stage", "inv_2/met1_20_fo1"])
+    assert "is not a stage of the fixed sample" in capsys.readouterr().err

@@ -303,8 +303,18 @@ def cmd_montecarlo(arguments):
     return written
 
 
+def sample_stage(text):
+    """DRIVER/NET, one stage of the fixed sample of check sigma."""
+    stage = tuple(text.split("/"))
+    if stage not in sigma.SAMPLE:
+        known = ", ".join("/".join(item) for item in sigma.SAMPLE)
+        raise argparse.ArgumentTypeError(f"{text} is not a stage of the fixed sample ({known})")
+    return stage
+
+
 def cmd_sigma(arguments):
-    verdict("sigma", lambda: sigma.run())
+    stages = tuple(arguments.stage or sigma.SAMPLE)
+    verdict("sigma", lambda: sigma.run(stages=stages))
 
 
 def cmd_stages(arguments):
@@ -336,7 +346,7 @@ def cmd_all_checks(arguments):
                                  ("playback", cmd_playback, dict(corner=None)),
                                  ("stages", cmd_stages, dict(corner=None, calculator=None)),
                                  ("reduced", cmd_reduced, dict(corner=None)),
-                                 ("sigma", cmd_sigma, {}),
+                                 ("sigma", cmd_sigma, dict(stage=None)),
                                  ("paths", cmd_paths, dict(corner=None))):
         try:
             handler(argparse.Namespace(**extra))
@@ -564,6 +574,8 @@ def main(argv=None):
     reduced_check.add_argument("--corner", action="append", type=corner_argument)
     reduced_check.set_defaults(handler=cmd_reduced)
     sigma_check = checks.add_parser("sigma", help="the reduction's Monte Carlo sigma against the full net's")
+    sigma_check.add_argument("--stage", action="append", type=sample_stage, metavar="DRIVER/NET",
+                             help="one stage of the fixed sample, for a quick run (default: every stage)")
     sigma_check.set_defaults(handler=cmd_sigma)
     path_check = checks.add_parser("paths", help="the adder's first sensitised path in OpenSTA against ngspice")
     path_check.add_argument("--corner", action="append", type=corner_argument)

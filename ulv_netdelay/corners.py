@@ -139,18 +139,23 @@ def _spef_part(key):
     return parts[1], parts[0]
 
 
+def _short_cell(cell_name, corner_name):
+    """The short name of a characterised cell named in full in a row, whose corner name must be well formed."""
+    cell = cell_name.removeprefix(kit.LIBRARY + "__")
+    if cell == cell_name or cell not in CELLS:
+        raise ValueError(f"{cell_name} is none of the cells characterised")
+    if not CORNER_NAME.fullmatch(corner_name):
+        raise ValueError(f"{corner_name} is not a corner name (process_temperatureC_supply, as tt_025C_1v80)")
+    return cell
+
+
 def _drivers_part(key):
     """(corner, "cell/pin/sense/edge") of a driver-model row; raises ValueError on any other form."""
     parts = key[len(DRIVERS_KEY):].split("/")
     shape = f"{DRIVERS_KEY}{kit.LIBRARY}__CELL/PIN/SENSE/EDGE/CORNER/present"
     if len(parts) != 6 or parts[5] != "present" or parts[2] not in SENSES or parts[3] not in ("rise", "fall"):
         raise ValueError(f"{key} is not {shape}")
-    cell = parts[0].removeprefix(kit.LIBRARY + "__")
-    if cell == parts[0] or cell not in CELLS:
-        raise ValueError(f"{parts[0]} is none of the cells characterised")
-    if not CORNER_NAME.fullmatch(parts[4]):
-        raise ValueError(f"{parts[4]} is not a corner name (process_temperatureC_supply, as tt_025C_1v80)")
-    return parts[4], "/".join([cell, *parts[1:4]])
+    return parts[4], "/".join([_short_cell(parts[0], parts[4]), *parts[1:4]])
 
 
 def _arcs_part(key):
@@ -160,12 +165,7 @@ def _arcs_part(key):
     shape = f"{ARCS_KEY}{kit.LIBRARY}__CELL/PIN/KIND/CORNER/present"
     if len(parts) != 5 or parts[4] != "present" or parts[2] not in KINDS:
         raise ValueError(f"{key} is not {shape} with KIND one of {', '.join(KINDS)}")
-    cell = parts[0].removeprefix(kit.LIBRARY + "__")
-    if cell == parts[0] or cell not in CELLS:
-        raise ValueError(f"{parts[0]} is none of the cells characterised")
-    if not CORNER_NAME.fullmatch(parts[3]):
-        raise ValueError(f"{parts[3]} is not a corner name (process_temperatureC_supply, as tt_025C_1v80)")
-    return parts[3], "/".join([cell, *parts[1:3]])
+    return parts[3], "/".join([_short_cell(parts[0], parts[3]), *parts[1:3]])
 
 
 # the sign-off's own checks of a kind models configuration, and the project's own keys that name no check

@@ -1,6 +1,3 @@
-"""Direct runs at fixed points of the tables, each with a time step set for its own output edge, against the
-library: the grid corner of an arc whose tables fall fastest there and a point just inside it, and the enable arcs
-from both of their starts (a disable just before the edge, and a cell disabled long enough to settle)."""
 from dataclasses import replace
 
 from .. import arcs as arcmod
@@ -22,8 +19,8 @@ FINER = 4           # the second run's step is this many times finer than the ru
 QUANTITIES = ("delay", "slew")
 EDGE_TABLES = {"rise": ("cell_rise", "rise_transition"), "fall": ("cell_fall", "fall_transition")}
 
-# (cell, pin, kind, sense, output edge, end of the slew index): the arcs whose tables the largest step of a run
-# before any estimate had made too slow at the grid corner (the Time steps section of the design)
+# (cell, pin, kind, sense, output edge, end of the slew index): arcs whose tables fall fastest at a grid corner,
+# where the first runs of a cell have no estimate of their edge
 CORNER_ROWS = (("inv_2", "A", "combinational", "negative_unate", "fall", "first"),
                ("mux2i_2", "S", "combinational", "positive_unate", "fall", "last"))
 ENABLE_CELL = "ebufn_4"

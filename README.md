@@ -22,7 +22,7 @@ The test command is the part after the install. It uses `run --signed --no-sweep
 
 The main job, `ULV_JOBS=6 taskset -c 2-7 ulv-netdelay run` at commit `2cffbce`, took 1 h 54 min 45 s on six cores (33,062 s of user CPU time, 461 MB of peak resident memory, measured with `/usr/bin/time -v`). The kit corners' decks came from the cache of earlier builds, and every deck of the two derived supplies, whose input waveform had just changed, ran afresh: their Monte Carlo took 1688 s (0.82 V) and 1267 s (0.49 V). A main job from an empty cache was not timed at that commit. An earlier attempt, at commit `a141b98`, stopped after 1477 s in the wire share, where a model deck had not settled (repaired in `5b9b84e`).
 
-The test command, run on two cores (`taskset -c 0,1`) on a fresh clone of commit `54cfbb5` while the main job held the other six, took 1165 s for `run --signed --no-sweep` (the three signed corners characterised side by side, the wire-share sample and the adder), 1293 s for `check all` (`reduced` 7 min 15 s and `sigma` 5 min 36 s the longest) and 765 s for the sign-off (709 s of it the eight planted faults); the unit tests took 265 s on the same two cores.
+The test command, run on two cores (`taskset -c 0,1`) on a fresh clone of commit `d89370b` with HOME empty while the main job held the other six, took 1124 s for `run --signed --no-sweep` (the three signed corners characterised side by side, the wire-share sample and the adder), 1113 s for `check all` (`reduced` 5 min 32 s and `sigma` 4 min 13 s the longest, `direct` 79 s) and 799 s for the sign-off (758 s of it the eight planted faults). The planted fault of `sigma` then ran both stages of the sample, and it now runs one (`check sigma --stage`), which took 127 s alone on two idle cores. UNITTESTS
 
 Each step that runs ngspice prints a line `ngspice: N decks done, M to go` on standard error every 100 decks, M being the decks asked for so far (a step asks for its decks in rounds, so M can grow).
 
