@@ -1158,15 +1158,17 @@ Wire share
 ----------
 
 ``ulv-netdelay wireshare`` ran every stage of the design (every net, ``inv_2`` and ``buf_8``, both input edges)
-at the first, middle and last slew of each index, in the same main job. ``wireshare.rst`` gives, for every
-layer, driver and supply, the length below which the wire share stays under 5 %, where the wire takes half the
-delay, and where its resistance adds 5 %. At the middle slew the wire can be ignored only on the shortest
-trunks: below 20 um for ``inv_2`` at every supply, and up to 50 to 92 um (1.8 V), 31 to 193 um (0.82 V) and
-47 to 166 um (0.49 V) for ``buf_8``, whose large input stage makes its own delay long. The wire's resistance
-adds 5 % from 441 um to 749 um at 1.8 V at the middle slew, earliest for ``buf_8`` with a rising input on met1,
-and never within 2 mm at the two low supplies, where the wire counts through its capacitance alone.
-``resistive_share.png`` plots both shares against length, and the model columns of ``wireshare.rst`` give the
-driver models' shares beside the direct ones where a model exists.
+at the first, middle and last slew of each index, in the main job (the step ran in the job's continuation at
+commit ``0459049``, on the libraries of ``d89370b``).
+``wireshare.rst`` gives, for every layer, driver and supply, the length below which the wire share stays under
+5 %, where the wire takes half the delay, and where its resistance adds 5 %. At the middle slew the wire can be
+ignored only on the shortest trunks: below 20 um for ``inv_2`` at every supply (20 to 22 um with the input
+rising at 0.82 V), and up to 50 to 92 um (1.8 V), 31 to 191 um (0.82 V) and 46 to 164 um (0.49 V) for
+``buf_8``, whose large input stage makes its own delay long. The wire's resistance adds 5 % from 440 um to 748 um
+at 1.8 V at the middle slew, earliest for ``buf_8`` with a rising input on met1, and never within 2 mm at the two
+low supplies, where the wire counts through its capacitance alone. ``resistive_share.png`` plots both shares
+against length, and the model columns of ``wireshare.rst`` give the driver models' shares beside the direct ones
+where a model exists.
 
 Cost
 ----

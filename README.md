@@ -20,13 +20,13 @@ The tests are the unit tests, the characterisation of the signed corners, the pr
 
 The test command is the part after the install. It uses `run --signed --no-sweep`, so a corner that `signoff/pending` leaves out (at present `ss_n40C_1v28`) is not characterised in CI, and the full playback sweep of the driver models is left to the main job while `check playback` runs its fixed set. The sign-off's planted faults run `python -m ulv_netdelay.cli` in a copy of the project, so the virtual environment must come first on PATH, as the command sets it. `.ci/run` checks the tools, creates the virtual environment, runs exactly the test command, prints `signoff/pending`, and fails if an accuracy gate stands on that list.
 
-The main job, `ULV_JOBS=6 taskset -c 2-7 ulv-netdelay run` from an empty cache at commit `d89370b`, stopped after 1 h 10 min 1 s on six cores (17,997 s of user CPU time, measured with `/usr/bin/time -v`) in the driver sweep at 0.49 V, where `ebufn_4` A rise, back in that library, missed playback and was not yet listed. With its row added (commit `0459049`) the same command ran again from the cache of the first run for the steps after it.
+The main job, `ULV_JOBS=6 taskset -c 2-7 ulv-netdelay run` from an empty cache at commit `d89370b`, stopped after 1 h 10 min 1 s on six cores (17,997 s of user CPU time, measured with `/usr/bin/time -v`) in the driver sweep at 0.49 V, where `ebufn_4` A rise, back in that library, missed playback and was not yet listed. With its row added (commit `0459049`) the same command ran again in the same build folder and finished in 1 h 16 min 19 s (20,767 s of user CPU time, 462 MB of peak resident memory). It took the steps up to the driver sweep from the cache of the first run, and ran the wire share, the Monte Carlo (668 s at 1.8 V, 1016 s at 0.82 V and 949 s at 0.49 V) and the adder afresh. The two runs together took 2 h 26 min of wall time.
 
-The test command, run on two cores (`taskset -c 0,1`) on a fresh clone of commit `d89370b` with HOME empty while the main job held the other six, took 1124 s for `run --signed --no-sweep` (the three signed corners characterised side by side, the wire-share sample and the adder), 1113 s for `check all` (`reduced` 5 min 32 s and `sigma` 4 min 13 s the longest, `direct` 79 s) and 799 s for the sign-off (758 s of it the eight planted faults). The planted fault of `sigma` then ran both stages of the sample, and it now runs one (`check sigma --stage`), which took 127 s alone on two idle cores. The unit tests of commit `0459049` took 297 s on the same two cores while the main job ran, with the two tests that read `doc/misses.rst` and `doc/results.rst` left out of that run because those documents were being written again.
+`.ci/run` on a fresh clone of commit `e221035` with HOME empty, on two cores (`taskset -c 0,1`) while the main job held the other six, passed in 2475 s (41 min 15 s): 244.5 s for the unit tests, about 17 min 40 s for `run --signed --no-sweep` (the three signed corners characterised side by side in 850.6 s, 919.1 s and 919.4 s, the wire-share sample and the adder), about 12 min 44 s for `check all` (`reduced` 3 min 52 s the longest, `direct` 58 s), and about 5 min 35 s for the sign-off, 304 s of it the eight planted faults. The parts other than the unit tests and the faults are read from the times at which each step wrote its files.
 
 Each step that runs ngspice prints a line `ngspice: N decks done, M to go` on standard error every 100 decks, M being the decks asked for so far (a step asks for its decks in rounds, so M can grow).
 
-The build folder of the main job at commit `2cffbce` held 797 MB afterwards (`du -sh build`): 476 MB of decks as they were run (`build/decks/`), 297 MB of cached results (`build/cache/`), and the libraries, results and reports.
+The main job's build folder held 707 MB afterwards (`du -sh build`): 562 MB of decks as they were run (`build/decks/`), 121 MB of cached results (`build/cache/`), and the libraries, results and reports.
 
 ## Prerequisites
 
