@@ -388,7 +388,7 @@ An enable point runs from two starts, and at each grid point the table takes the
 
 The two starts differ in the charge on the node between the ``TE_B``-gated and the ``A``-gated transistors of the output stack (``a_320_309`` in the pull-up, ``a_393_47`` in the pull-down of the extracted netlist). Just after a release that node still holds most of the charge of the drive phase, which leaks away over microseconds, so a settled cell must charge it before ``Z`` moves. The conductance is a behavioural current source (``bpull``) whose control voltages are ``pwl`` sources, so every point sets them by ``alter``. The float time is a count of the index's first slew and not of the maximum transition, because a floating output at 0.49 V drifts by leakage and the sign-off lets ``Z`` float only briefly before the edge. The energy of an enable point is integrated from the middle of the float, with the leakage before the edge taken there. A point fails when ``Z`` has crossed its 50 % level before the edge.
 
-A table must hold both starts within 5 % or 2 ps. For each enable arc, ``build/lib/CORNER.json`` records the grid point where the start that the table did not take lies furthest from the table (``starts``), and ``ulv-netdelay check direct`` runs both starts at three points of each enable table against the library (see Own checks). At every signed corner the settled start gives the longer delay and the steeper edge, so the table takes it, and the release start's slew then lies outside the limit. The worst over each grid is the rise slew at the last slew of the index and 0.5 fF, 11.36 % short of the release start's at ``tt_025C_1v80``, 20.31 % at ``tt_025C_0v82`` and 8.98 % at ``tt_025C_0v49`` (``build/lib/CORNER.json`` of the main job at commit ``d89370b``). No single table holds both starts there, so none of the three libraries carries a ``TE_B`` enable arc of ``ebufn_4``: ``arcs:`` rows in ``signoff/pending`` list them with the figures of ``check direct``, and the cell keeps its ``A`` arcs and its disable arcs.
+A table must hold both starts within 5 % or 2 ps. For each enable arc, ``build/lib/CORNER.json`` records the grid point where the start that the table did not take lies furthest from the table (``starts``), and ``ulv-netdelay check direct`` runs both starts at three points of each enable table against the library, or against the stored table of an arc that the libraries leave out (see Own checks). At every signed corner the settled start gives the longer delay and the steeper edge, so the table takes it, and the release start's slew then lies outside the limit. The worst over each grid is the rise slew at the last slew of the index and 0.5 fF, 11.36 % short of the release start's at ``tt_025C_1v80``, 20.31 % at ``tt_025C_0v82`` and 8.98 % at ``tt_025C_0v49`` (``build/lib/CORNER.json`` of the main job at commit ``d89370b``). No single table holds both starts there, so none of the three libraries carries a ``TE_B`` enable arc of ``ebufn_4``: ``arcs:`` rows in ``signoff/pending`` list them with the figures of ``check direct``, and the cell keeps its ``A`` arcs and its disable arcs.
 
 The disable delay runs from the ``TE_B`` threshold crossing to the moment when the driver's current into ``Z``, held 10 % of VDD inside its driven rail by a DC source, has fallen to half its value before the edge. It is written as a one-dimensional table over the input slew (template ``disable_N``), the slowest side state at each slew, with scalar zero ``rise_transition`` and ``fall_transition``. The definition measures the driver letting go and needs no load, no pull and no threshold on ``Z``, none of which Liberty's disable arc states. Its table has no load axis, which is how OpenSTA reads it. It differs from the kit's own definition, which is not published. At the nominal corner the medians against the kit's disable tables are 26.4 % for ``cell_rise`` and 213.9 % for ``cell_fall``, where the kit's table goes from +41 ps to -94 ps and the project's from +13 ps to -374 ps. The gap is reported by ``kitarcs`` beside the other arcs and not judged.
 

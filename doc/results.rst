@@ -215,8 +215,8 @@ corner, ``kitarcs`` gives medians of 26.4 % for ``cell_rise`` and 213.9 % for ``
 Items closest to the limit
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-``ulv-netdelay study closest`` on the sign-off of ``addef06`` names these three items, and ``ulv-netdelay study
-states`` ran every side state of each at the item's own point.
+``ulv-netdelay study closest`` on the sign-off of the CI build of commit ``e221035`` names these three items, and
+``ulv-netdelay study states`` ran every side state of each at the item's own point on the same build.
 
 .. list-table:: The three sign-off items closest to the limit
    :header-rows: 1
@@ -226,26 +226,24 @@ states`` ran every side state of each at the item's own point.
      - sign-off's states
      - slowest state of the project
    * - ``a222oi_1`` C2 to Y rise delay, ``tt_025C_1v80``, +4.60 %
-     - grid point, 1005 ps, 9.571 fF
-     - 4 of 9, 624.3 to 765.4 ps
-     - ``A1&!A2&B1&!B2&C1``, 801 ps, table 800.6 ps
-   * - ``a222oi_1`` A1 to Y fall delay, ``tt_025C_1v80``, +3.89 %
-     - grid point, 27.28 ps, 6.617 fF
-     - 4 of 9, 87.19 to 97.22 ps
-     - ``A2&!B1&!B2&!C1&!C2``, 100.9 ps, table 101.0 ps
-   * - ``a222oi_1`` C2 to Y rise slew, ``tt_025C_0v49``, +3.37 %
-     - between points, 13.35 us, 6.165 fF
-     - 4 of 9, 9.156 to 11.18 us
-     - ``A1&!A2&B1&!B2&C1``, slew 11.55 us, table 11.56 us
+     - grid point, 1004 ps, 9.571 fF
+     - 4 of 9, 623.9 to 765 ps
+     - ``A1&!A2&B1&!B2&C1``, 800.6 ps, table 800.2 ps
+   * - ``a222oi_1`` C2 to Y rise delay, ``tt_025C_0v49``, +4.45 %
+     - between points, 3.208 us, 7.82 fF
+     - 4 of 9, 11.10 to 13.10 us
+     - ``A1&!A2&B1&!B2&C1``, 13.69 us, table 13.68 us
+   * - ``a222oi_1`` A2 to Y rise delay, ``tt_025C_0v49``, +4.14 %
+     - between points, 5.088 us, 4.287 fF
+     - 4 of 9, 12.06 to 13.46 us
+     - ``A1&B1&!B2&C1&!C2``, 14.04 us, table 14.02 us
 
 The cause is the same for all three. The sign-off samples four of the nine side states of a wide cell, and here
 its sample leaves out the project's slowest state, so the table, which holds that state, lies above every state
-that the sign-off ran. The project's own runs of the sign-off's states match the sign-off's figures (765.3 ps
-against 765.4 ps, 97.06 ps against 97.22 ps, 87.04 ps against 87.19 ps, 9.146 us against 9.156 us, within
-0.2 %), so the two decks measure the same state alike. The table is right to hold the slowest state, which is
-the bound that a library without ``when`` conditions must give, and no target was changed. The three items
-closest to the limit in the sign-off of ``fa07f6e`` (``ebufn_4`` enable rise at +4.9 %, ``a222oi_1`` C1 rise at
-+4.6 % and A2 rise at +4.4 %) came from the ``.ic`` start and from the same sampling, and the first is gone.
+that the sign-off ran. The project's runs hold states whose figures meet the ends of the sign-off's ranges
+(624.0 ps and 764.9 ps against 623.9 ps and 765 ps, 11.10 us and 13.10 us against 11.1 us and 13.1 us, 12.07 us
+and 13.46 us against 12.06 us and 13.46 us), so the two decks measure the same states alike. The table is right to hold the slowest state, which is the bound
+that a library without ``when`` conditions must give, and no target was changed.
 
 Error histograms
 ----------------
