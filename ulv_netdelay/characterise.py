@@ -140,22 +140,24 @@ class Characteriser:
         (step_too_long) runs again with its own delay and slew as the estimate, once."""
         results = measure_arc_points(self.view, self.corner, self.conv, jobs, self.section, self.seed, self.simulate,
                                      self.float_unit())
-        again = []
+        again, owners = [], []
         for (state, in_edge, points), measured in zip(jobs, results):
             coarse = [replace(point, delay_guess=measured[point.key].delay, slew_guess=measured[point.key].slew)
                       for point in points if step_too_long(measured[point.key])]
             if coarse:
                 again.append((state, in_edge, coarse))
-        rerun = iter(measure_arc_points(self.view, self.corner, self.conv, again, self.section, self.seed,
-                                        self.simulate, self.float_unit()) if again else [])
-        slots = {(state, in_edge): measured for (state, in_edge, _), measured in zip(jobs, results)}
-        for (state, in_edge, points), measured in zip(again, rerun):
+                owners.append(measured)
+        if not again:
+            return results
+        reruns = measure_arc_points(self.view, self.corner, self.conv, again, self.section, self.seed, self.simulate,
+                                    self.float_unit())
+        for (state, in_edge, points), measured, owner in zip(again, reruns, owners):
             self.points_rerun += len(points)
             for point in points:
                 if step_too_long(measured[point.key]):
                     raise SimulationError(f"{self.view.name} {state.pin} {in_edge} at {self.corner.name}, point "
                                           f"{point.key}: the step still exceeds its output edge's after a rerun")
-                slots[(state, in_edge)][point.key] = measured[point.key]
+                owner[point.key] = measured[point.key]
         return results
 
     def run(self, states_edges, grid, estimate=None):

@@ -58,9 +58,9 @@ def library_tables(library, cell, pin, kind, sense, edge):
     if not all(found):
         raise CheckError(f"{library}: {cell} {pin} {kind} {sense} has {' but not '.join(names)} for {edge}")
     (slews, loads, delay), (_, _, slew) = found
-    scale = lambda values: [[value * conv.time_unit for value in row] for row in values]
-    return ([value * conv.time_unit for value in slews], [value * conv.cap_unit for value in loads],
-            {"delay": scale(delay), "slew": scale(slew)})
+    times = {name: [[value * conv.time_unit for value in row] for row in values]
+             for name, values in (("delay", delay), ("slew", slew))}
+    return [value * conv.time_unit for value in slews], [value * conv.cap_unit for value in loads], times
 
 
 def stored_tables(corner_name, cell, pin, kind, sense, edge):
