@@ -207,7 +207,7 @@ Findings of the third round
    * - R27
      - high
      - ``ebufn_4`` enable tables came from a disable just before the edge; from a settled disabled cell the enable ran up to 9.5 % slower.
-     - Both starts are run, the slower kept; arcs no table holds stay out.
+     - Both starts are run, and the table holds the settled start (R30).
      - ``check direct``.
    * - R28
      - high
@@ -219,3 +219,8 @@ Findings of the third round
      - ``doc/montecarlo.rst`` gave the 0.49 V mean gaps as the reduction's; they come from the deck's 1 TOhm node shunts.
      - The document says so at that supply.
      - ``tests/test_report.py``.
+   * - R30
+     - high
+     - Enable arcs were left out because no table held both starts, though the settled start defines the arc.
+     - Tables hold the settled start, release figures are printed; left out only where the sign-off misses.
+     - ``check direct``.

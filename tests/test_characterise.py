@@ -274,9 +274,10 @@ def test_enable_starts_from_a_released_output(monkeypatch):
     floated = FLOAT_SLEWS * SLEW + (end - start) / 2
     capacitance = 4e-15 + load
     for state, edge in states:
-        # the store keeps the slower start, with the other's figures beside it
+        # the store keeps the settled start, with the release start's figures beside it
         kept = characteriser.store[(state, edge)][(SLEW, load)]
-        released = kept.delay if kept.start == "release" else kept.other[0]
+        assert kept.start == "settled"
+        released = kept.other[0]
         assert released == pytest.approx(follower_delay(dict(state.levels)["A"], floated, capacitance), rel=0.02)
 
 
@@ -348,20 +349,16 @@ def test_step_just_past_its_edge_limit():
     assert step_too_long(measured_at(1e-10, 100e-12, limit * 1.001))
 
 
-@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
-def test_slower_start_in_both_orders(order):
-    from ulv_netdelay.characterise import slower_start
+@pytest.mark.parametrize("settled_delay", [47e-12, 33e-12])
+@pytest.mark.parametrize("order", [("release", "settled"), ("settled", "release")])
+def test_table_holds_the_settled_start(order, settled_delay):
+    """The settled start is kept whether it is the slower or the faster, and whichever start comes first."""
+    from ulv_netdelay.characterise import table_start
 
-    pair = [measured_at(40e-12, 30e-12, 1e-12, "release"), measured_at(47e-12, 25e-12, 1e-12, "settled")]
-    kept = slower_start(*[pair[index] for index in order])
-    assert kept.start == "settled" and kept.other == (40e-12, 30e-12)
-
-
-def test_slower_start_tie_keeps_the_first():
-    from ulv_netdelay.characterise import slower_start
-
-    kept = slower_start(measured_at(40e-12, 30e-12, 1e-12, "release"), measured_at(40e-12, 20e-12, 1e-12, "settled"))
-    assert kept.start == "release" and kept.other == (40e-12, 20e-12)
+    runs = {"release": measured_at(40e-12, 30e-12, 1e-12, "release"),
+            "settled": measured_at(settled_delay, 25e-12, 1e-12, "settled")}
+    kept = table_start({start: runs[start] for start in order})
+    assert kept.start == "settled" and kept.delay == settled_delay and kept.other == (40e-12, 30e-12)
 
 
 @pytest.mark.parametrize("table, other, expected", [

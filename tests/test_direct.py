@@ -1,4 +1,5 @@
 import math
+import types
 from pathlib import Path
 
 import pytest
@@ -27,10 +28,10 @@ def test_corner_points_lie_inside_their_corner():
     assert direct.enable_points(slews, loads)[2] == (1e-9, pytest.approx(1e-15))
 
 
-def record(table, true, left_out=None, **fields):
+def record(table, true, judged=True, **fields):
     return {"corner": "tt_025C_0v82", "cell": "sky130_fd_sc_hd__ebufn_4", "arc": "TE_B/three_state_enable/x/rise",
-            "start": "settled", "slew": 1e-10, "load": 5e-16, "grid": True, "quantity": "delay", "table": table,
-            "direct": true, "pass": not direct.misses(table, true), "left_out": left_out, **fields}
+            "row": "point", "start": "settled", "slew": 1e-10, "load": 5e-16, "grid": True, "quantity": "delay",
+            "table": table, "direct": true, "pass": not direct.misses(table, true), "judged": judged, **fields}
 
 
 @pytest.mark.parametrize("order", [(0, 1, 2), (2, 1, 0)])
@@ -44,18 +45,61 @@ def test_a_miss_outranks_a_larger_error_that_passes():
     assert direct.worst(records)["table"] == 106e-12
 
 
-def test_listed_arc_with_a_miss_does_not_fail_and_a_passing_one_must_go():
-    listed = [record(109e-12, 100e-12, "left out: starts"), record(100e-12, 100e-12, "left out: starts")]
-    clean = [record(101e-12, 100e-12, "left out: starts", corner="tt_025C_1v80")]
-    failed, groups, passing = direct.judge(listed + clean + [record(100e-12, 100e-12)])
-    assert failed == []
-    assert len(groups) == 2
-    assert passing == [("tt_025C_1v80", "sky130_fd_sc_hd__ebufn_4", "TE_B", "three_state_enable")]
-
-
-def test_written_miss_fails():
-    failed, _, _ = direct.judge([record(109e-12, 100e-12), record(100e-12, 100e-12)])
+def test_judged_miss_fails_and_the_release_start_is_only_printed():
+    released = record(120e-12, 100e-12, judged=False, start="release")
+    failed = direct.judge([record(109e-12, 100e-12), record(100e-12, 100e-12), released])
     assert [item["table"] for item in failed] == [109e-12]
+
+
+THREE_STATE_ARC = types.SimpleNamespace(pin="TE_B", kind="three_state_enable", sense="negative_unate")
+SIGNOFF_ROW = ("left out: the sign-off's arcs check misses sky130_fd_sc_hd__ebufn_4/tt_025C_1v80/slew/TE_B-Z~neg/fall "
+               "-8.0 %")
+
+
+def three_state_library(tmp_path, edges=("rise", "fall")):
+    from test_liberty import NOMINAL, three_state
+
+    from ulv_netdelay.liberty import write_library
+
+    result = three_state()
+    for key in list(result.tables):
+        if key[1] == "three_state_enable" and key[3] not in edges:
+            del result.tables[key]
+    path = tmp_path / f"ebufn_{'_'.join(edges) or 'none'}.lib"
+    write_library(path, NOMINAL, [result])
+    return path
+
+
+def test_library_that_carries_the_enable_arc_passes(tmp_path):
+    found = direct.carried_record(three_state_library(tmp_path), "tt_025C_1v80", THREE_STATE_ARC, None)
+    assert found["pass"] and found["edges"] == ["rise", "fall"]
+
+
+@pytest.mark.parametrize("edges", [(), ("rise",), ("fall",)])
+def test_library_without_an_enable_edge_fails(tmp_path, edges):
+    found = direct.carried_record(three_state_library(tmp_path, edges), "tt_025C_1v80", THREE_STATE_ARC, None)
+    assert not found["pass"] and found["edges"] == list(edges)
+
+
+def test_arc_left_out_passes_only_under_the_sign_off_item(tmp_path):
+    library = three_state_library(tmp_path, ())
+    assert direct.carried_record(library, "tt_025C_1v80", THREE_STATE_ARC, SIGNOFF_ROW)["pass"]
+    assert not direct.carried_record(library, "tt_025C_1v80", THREE_STATE_ARC,
+                                     "left out: no single table holds both enable starts")["pass"]
+    # the item of another corner does not count
+    assert not direct.carried_record(library, "tt_025C_0v82", THREE_STATE_ARC, SIGNOFF_ROW)["pass"]
+
+
+def test_arc_in_the_library_and_left_out_fails(tmp_path):
+    with pytest.raises(CheckError, match="leaves out"):
+        direct.carried_record(three_state_library(tmp_path), "tt_025C_1v80", THREE_STATE_ARC, SIGNOFF_ROW)
+
+
+def test_carried_record_is_described():
+    found = {"corner": "tt_025C_0v49", "cell": "sky130_fd_sc_hd__ebufn_4", "arc": "TE_B/three_state_enable",
+             "row": "carried", "edges": [], "left_out": None, "judged": True, "pass": False}
+    assert direct.describe(found) == ("tt_025C_0v49 sky130_fd_sc_hd__ebufn_4 TE_B/three_state_enable: no output edge "
+                                      "tables in the library")
 
 
 def test_library_tables_in_seconds_and_farads():

@@ -34,9 +34,10 @@ def test_rise_and_fall_differ(stages):
     assert stages[0]["lumped__pin"][0] != pytest.approx(stages[1]["lumped__pin"][0], rel=0.05)
 
 
-def test_enabling_stage_matches_the_arc_deck(monkeypatch):
-    """The stand-in three-state follower with its bleed: the stage deck's release pre-phase gives the arc deck's
-    enable delay and slew, where a start held by .ic would not."""
+@pytest.mark.parametrize("start", ["release", "settled"])
+def test_enabling_stage_matches_the_arc_deck(monkeypatch, start):
+    """The stand-in three-state follower with its bleed: the stage deck's sources from either start give the arc
+    deck's enable delay and slew from that start, where a start held by .ic would not."""
     from pathlib import Path
 
     cases = Path(__file__).resolve().parent / "cases"
@@ -49,15 +50,15 @@ def test_enabling_stage_matches_the_arc_deck(monkeypatch):
     unit = characteriser.float_unit()
     stages = [Stage(f"en{index}", [f"c_{{pin}} {{pin}} 0 {LOAD:.3e}"], expected=200e-12, driver="ebufn_4",
                     in_edge=edge, switching="TE_B", levels=dict(state.levels), out_edge=state.edges[0][1],
-                    release=(unit, tuple(sorted(dict(state.driving).items()))))
+                    release=(unit, tuple(sorted(dict(state.driving).items())), start))
               for index, (state, edge) in enumerate(chosen)]
     result = run_stages([dict(driver=None, corner_name="tt_025C_1v80", in_edge=None, slew=SLEW, stages=stages)])[0]
     for index, key in enumerate(chosen):
         measured = characteriser.store[key][(SLEW, LOAD)]
-        # the arc deck keeps the slower of its two starts, and the stage deck runs the release start
-        released = (measured.delay, measured.slew) if measured.start == "release" else measured.other
-        assert result[f"en{index}__pin"][0] == pytest.approx(released[0], rel=0.01)
-        assert result[f"en{index}__pin"][1] == pytest.approx(released[1], rel=0.01)
+        # the arc deck keeps one start's figures and carries the other's
+        same = (measured.delay, measured.slew) if measured.start == start else measured.other
+        assert result[f"en{index}__pin"][0] == pytest.approx(same[0], rel=0.01)
+        assert result[f"en{index}__pin"][1] == pytest.approx(same[1], rel=0.01)
 
 
 @pytest.mark.parametrize("values", [[float("nan"), 1e-11], [1e-10, 0.0], [1e-10, -2e-12], [float("inf")]])

@@ -9,7 +9,7 @@ from dataclasses import dataclass, field, replace
 from . import arcs as arcmod
 from . import capacitance, kit, leakage, timing
 from .corners import BUILT_CELLS, CELLS, check_corner, corner, left_out
-from .deck import ENABLE_STARTS, STEPS_PER_SLEW, Point, release_unit
+from .deck import ENABLE_STARTS, STEPS_PER_SLEW, TABLE_START, Point, release_unit
 from .liberty import library_name, library_record, made_from, read_summary, summary_path, write_library
 from .runner import SimulationError, build_dir, simulate_many, write_atomic
 from .table import geometric, lookup, midpoint
@@ -33,14 +33,15 @@ START_S = 2e-12
 
 
 def start_misses(table, other):
-    """An enable table value misses the start it was not taken from when off by more than 5 % and more than 2 ps."""
+    """An enable table value lies off the start it was not taken from by more than 5 % and more than 2 ps."""
     return not abs(table - other) <= max(START_PCT / 100 * abs(other), START_S)
 
 
-def slower_start(first, second):
-    """The enable point of the two starts whose delay is the longer, carrying the other's delay and slew; ties keep
-    the first."""
-    kept, other = (second, first) if second.delay > first.delay else (first, second)
+def table_start(points):
+    """Of an enable point's runs by start, the one that the table holds (TABLE_START), carrying the other start's
+    delay and slew."""
+    kept = points[TABLE_START]
+    other = next(point for start, point in points.items() if start != TABLE_START)
     return replace(kept, other=(other.delay, other.slew))
 
 
@@ -96,6 +97,10 @@ def _key(prefix, slew, load):
     return f"{prefix}_{slew:.6e}_{load:.6e}".replace("+", "").replace(".", "p")
 
 
+def _point_key(slew, load, start):
+    return _key("p", slew, load) + ("" if start == ENABLE_STARTS[0] else f"_{start}")
+
+
 class Characteriser:
     def __init__(self, cell, corner_name, slews, max_transition, section=None, seed=None):
         self.section, self.seed = section, seed
@@ -129,8 +134,7 @@ class Characteriser:
                 if (slew, load) in known:
                     continue
                 guesses = estimate(state, in_edge, slew, load) if estimate else (0.0, 0.0)
-                points += [Point(_key("p", slew, load) + ("" if start == ENABLE_STARTS[0] else f"_{start}"), slew, load,
-                                 *guesses, start=start) for start in starts]
+                points += [Point(_point_key(slew, load, start), slew, load, *guesses, start=start) for start in starts]
             if points:
                 jobs.append((state, in_edge, points))
         return jobs
@@ -168,7 +172,8 @@ class Characteriser:
                     continue
                 value = measured[point.key]
                 if state.kind == "three_state_enable":
-                    value = slower_start(value, measured[point.key + f"_{ENABLE_STARTS[1]}"])
+                    value = table_start({start: measured[_point_key(point.slew, point.load, start)]
+                                         for start in ENABLE_STARTS})
                 self.store[(state, in_edge)][(point.slew, point.load)] = value
                 self.points_run += 1
 

@@ -560,8 +560,9 @@ def main(argv=None):
     released = checks.add_parser("disable", help="each disable table's slowest point against a pulled release")
     released.add_argument("--corner", action="append", type=corner_argument)
     released.set_defaults(handler=cmd_disable)
-    direct_check = checks.add_parser("direct", help="fixed points of the tables, and the enable arcs from both "
-                                                    "starts, against direct runs with a step set for their own edge")
+    direct_check = checks.add_parser("direct", help="fixed points of the tables and the enable arcs that every "
+                                                    "library carries, against direct runs with a step set for their "
+                                                    "own edge")
     direct_check.add_argument("--corner", action="append", type=corner_argument)
     direct_check.set_defaults(handler=cmd_direct)
     stage_check = checks.add_parser("stages", help="OpenSTA's sink arrivals against direct runs of each stage")

@@ -161,9 +161,9 @@ def settled_waveforms(levels, in_edge, out_edge, vdd, unit, ramp, conv):
     point with the control pin off, the data inputs at levels and the pull holding the output at the rail opposite
     the enabled level. The pull lets go after one fast ramp, the output floats as long as after a release, and
     the control pin then enables the cell with the measured ramp. Returns what release_waveforms returns."""
-    fast, first_slew = unit[1], unit[2]
+    fast = unit[1]
     on_level, off_level = rail_levels(in_edge, vdd)[1], rail_levels(in_edge, vdd)[0]
-    start = 2 * fast + FLOAT_SLEWS * first_slew
+    start = enable_start(unit, "settled")
     end = start + ramp
     control = [(0, off_level), *edge_corners(start, end, off_level, on_level, conv)]
     data = {name: [(0, vdd if level else 0), (1, vdd if level else 0)] for name, level in levels.items()}
@@ -172,19 +172,33 @@ def settled_waveforms(levels, in_edge, out_edge, vdd, unit, ramp, conv):
 
 
 ENABLE_STARTS = ("release", "settled")
+TABLE_START = "settled"    # an enable table holds the cell enabled from its settled high-impedance state
+
+
+def enable_start(unit, start):
+    """When the measured ramp of an enable point begins: after the pre-phase of a release, or after the float of
+    a settled start."""
+    if start == "release":
+        return release_times(unit)["start"]
+    if start == "settled":
+        return 2 * unit[1] + FLOAT_SLEWS * unit[2]
+    raise ValueError(f"enable start {start!r} is none of {', '.join(ENABLE_STARTS)}")
+
+
+def enable_waveforms(levels, driving, in_edge, out_edge, vdd, unit, ramp, conv, start):
+    """release_waveforms or settled_waveforms, by start."""
+    if start == "release":
+        return release_waveforms(levels, driving, in_edge, out_edge, vdd, unit, ramp, conv)
+    if start == "settled":
+        return settled_waveforms(levels, in_edge, out_edge, vdd, unit, ramp, conv)
+    raise ValueError(f"enable start {start!r} is none of {', '.join(ENABLE_STARTS)}")
 
 
 def enable_sources(state, in_edge, out_edge, vdd, ramp, unit, conv, start="release"):
     """Alters of an enable point's sources, and the start and end of its measured ramp; start is "release" (the
     cell disabled just before, release_waveforms) or "settled" (disabled at DC, settled_waveforms)."""
-    if start == "release":
-        control, data, pull, begin, end = release_waveforms(dict(state.levels), dict(state.driving), in_edge,
-                                                            out_edge, vdd, unit, ramp, conv)
-    elif start == "settled":
-        control, data, pull, begin, end = settled_waveforms(dict(state.levels), in_edge, out_edge, vdd, unit, ramp,
-                                                            conv)
-    else:
-        raise ValueError(f"enable start {start!r} is none of {', '.join(ENABLE_STARTS)}")
+    control, data, pull, begin, end = enable_waveforms(dict(state.levels), dict(state.driving), in_edge, out_edge,
+                                                       vdd, unit, ramp, conv, start)
     alters = [f"alter @v{state.pin.lower()}[pwl] = [ {pwl(control)} ]"]
     alters += [f"alter @v{name.lower()}[pwl] = [ {pwl(corners)} ]" for name, corners in data.items()]
     return alters + pull_alters(pull), begin, end

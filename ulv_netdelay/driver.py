@@ -18,7 +18,7 @@ from .characterise import index_slews, read_summary
 from .corners import BUILT_CELLS, corner, left_out
 from .deck import RETRIES, SETTLE
 from .deck import Point as RampPoint
-from .deck import netlist_path, rail_levels, ramp_times, release_unit
+from .deck import TABLE_START, netlist_path, rail_levels, ramp_times, release_unit
 from .liberty import library_path, pin_capacitance, read_max_capacitance
 from .netlayout import resistor_values
 from .nets import RECEIVER, full_subcircuit, load_paths, net_set, port_nodes, subcircuit_folder
@@ -374,7 +374,9 @@ def playback(corner_name, points, nets_folder=None, split=False):
             receiving, _ = _full_load(net, netlist)
             states = arc_states(corner_name, arc)
             for index, (levels, in_edge, driving) in enumerate(states):
-                release = (unit, tuple(sorted(driving.items()))) if arc.kind == "three_state_enable" else None
+                # an enabling driver starts as its table does
+                release = ((unit, tuple(sorted(driving.items())), TABLE_START) if arc.kind == "three_state_enable"
+                           else None)
                 name = f"d{number}_{index}"
                 direct_stages.append(Stage(name, list(receiving), expected=expected,
                                            probes={sink: node.format(pin=f"p_{name}") for sink, node in probes.items()},

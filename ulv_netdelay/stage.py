@@ -4,8 +4,8 @@ from dataclasses import dataclass, field
 from . import arcs as arcmod
 from . import kit
 from .corners import corner
-from .deck import (RETRIES, SETTLE, STEPS_PER_SLEW, Point, edge_pwl, netlist_path, port_node, pwl, rail_levels,
-                   ramp_times, release_times, release_waveforms, time_steps)
+from .deck import (RETRIES, SETTLE, STEPS_PER_SLEW, Point, edge_pwl, enable_start, enable_waveforms, netlist_path,
+                   port_node, pwl, rail_levels, ramp_times, time_steps)
 from .runner import SimulationError, fill, simulate_many
 from .waveform import conventions
 
@@ -30,7 +30,7 @@ class Stage:
     switching: str | None = None                   # the driver's input that takes the ramp, for a cell of several
     levels: dict = field(default_factory=dict)     # the driver's other inputs, 0 or 1
     out_edge: str | None = None                    # the output edge, for a cell of several inputs
-    release: tuple | None = None                   # an enabling driver: its pre-phase unit and driving levels
+    release: tuple | None = None                   # an enabling driver: its pre-phase unit, driving levels and start
     spans: dict = field(default_factory=dict)      # name -> (node, node), output threshold to output threshold
 
     @property
@@ -96,13 +96,13 @@ def deck_window(corn, conv, slew, stages, scale=1.0, steps_per_slew=STEPS_PER_SL
     of the input ramp, or of the stop time over 5000.
     """
     t_start, t_end = ramp_times(Point("ramp", slew, 0.0), conv)
-    units = {stage.release[0] for stage in stages if stage.release}
+    units = {(stage.release[0], stage.release[2]) for stage in stages if stage.release}
     if len(units) > 1:
         raise ValueError("the enabling stages of one deck need one pre-phase")
     if units:
         # every ramp of the deck moves behind the pre-phase, so the shared ramps stay the enabling edges' triggers
-        times = release_times(next(iter(units)))
-        t_start, t_end = times["start"], times["start"] + t_end - t_start
+        begin = enable_start(*next(iter(units)))
+        t_start, t_end = begin, begin + t_end - t_start
     expected = max(stage.expected for stage in stages)
     tstop = (t_end + 4 * expected) * scale
     if all(stage.slew > 0 for stage in stages):
@@ -194,11 +194,11 @@ def stage_deck(driver, corner_name, in_edge, slew, stages, includes=(), section=
 
 
 def release_sources(stage, in_edge, out_edge, vdd, t_start, t_end, conv):
-    """The enabling driver's own control, data and pull sources, the pre-phase of the characterisation's enable
-    points ending in the deck's ramp."""
-    unit, driving = stage.release[0], dict(stage.release[1])
-    control, data, (side, pull), start, end = release_waveforms(stage.levels, driving, in_edge, out_edge, vdd, unit,
-                                                                t_end - t_start, conv)
+    """The enabling driver's own control, data and pull sources, those of the characterisation's enable points
+    from the same start, ending in the deck's ramp."""
+    unit, driving, start_kind = stage.release[0], dict(stage.release[1]), stage.release[2]
+    control, data, (side, pull), start, end = enable_waveforms(stage.levels, driving, in_edge, out_edge, vdd, unit,
+                                                               t_end - t_start, conv, start_kind)
     if abs(start - t_start) > 1e-15:
         raise ValueError(f"stage {stage.name}: the deck's ramp does not start where its pre-phase ends")
     rail = 0 if side == "low" else vdd

@@ -1,10 +1,11 @@
+import re
 from dataclasses import replace
 
 from .. import arcs as arcmod
 from .. import kit
 from ..characterise import load_stored
 from ..corners import corner, left_out
-from ..deck import ENABLE_STARTS, STEPS_PER_SLEW, Point, release_unit
+from ..deck import ENABLE_STARTS, STEPS_PER_SLEW, TABLE_START, Point, release_unit
 from ..liberty import library_path, read_summary
 from ..runner import check_records, simulate_many
 from ..table import lookup, midpoint
@@ -104,7 +105,7 @@ def direct_runs(view, corn, conv, states, points, unit, simulate=simulate_many):
     return chosen
 
 
-def arc_records(corner_name, row, tables, listed, starts, points, simulate=simulate_many):
+def arc_records(corner_name, row, tables, judged, starts, points, simulate=simulate_many):
     cell, pin, kind, sense, edge = row
     slews, loads, values = tables
     corn, conv = corner(corner_name), conventions(corner_name)
@@ -126,17 +127,37 @@ def arc_records(corner_name, row, tables, listed, starts, points, simulate=simul
         for quantity, table in zip(QUANTITIES, guess):
             direct = getattr(measured, quantity)
             records.append({"corner": corner_name, "cell": view.name, "arc": "/".join((pin, kind, sense, edge)),
-                            "start": start if kind == "three_state_enable" else "", "slew": slew, "load": load,
-                            "grid": slew in slews and load in loads, "quantity": quantity, "table": table,
-                            "direct": direct, "pass": not misses(table, direct), "left_out": listed,
-                            "judged": listed is None})
+                            "row": "point", "start": start if kind == "three_state_enable" else "", "slew": slew,
+                            "load": load, "grid": slew in slews and load in loads, "quantity": quantity,
+                            "table": table, "direct": direct, "pass": not misses(table, direct),
+                            "judged": judged and (kind != "three_state_enable" or start == TABLE_START)})
     return records
 
 
+def signoff_item(reason, cell, corner_name, pin):
+    """Whether a row's reason names a failing arcs item of the sign-off for this cell, corner and pin."""
+    return re.search(rf"{re.escape(kit.cell_name(cell))}/{re.escape(corner_name)}/(delay|slew)/{re.escape(pin)}-",
+                     reason) is not None
+
+
+def carried_record(library, corner_name, arc, listed):
+    """Whether the library carries an enable arc's delay and slew tables for both output edges. An arc that it
+    leaves out passes only under a pending row that names the sign-off's failing item of that arc."""
+    present = [edge for edge in ("rise", "fall")
+               if library_tables(library, ENABLE_CELL, arc.pin, arc.kind, arc.sense, edge) is not None]
+    if listed and present:
+        raise CheckError(f"{library}: {ENABLE_CELL} {arc.pin} {arc.kind} is in the library, which signoff/pending "
+                         f"leaves out")
+    accepted = bool(listed) and signoff_item(listed, ENABLE_CELL, corner_name, arc.pin)
+    return {"corner": corner_name, "cell": kit.cell_name(ENABLE_CELL), "arc": f"{arc.pin}/{arc.kind}",
+            "row": "carried", "edges": present, "left_out": listed, "judged": True,
+            "pass": len(present) == 2 or accepted}
+
+
 def compare(corner_names, left=None, simulate=simulate_many):
-    """Every row at every corner named; notes: the rows that a cell left out of a corner's library skips."""
+    """Every row at every corner named."""
     left = left_out() if left is None else left
-    records, notes = [], []
+    records = []
     for corner_name in corner_names:
         library = needed(library_path, corner_name)
         arcs_out = {arc: reason for (name, arc), reason in left.arcs.items() if name == corner_name}
@@ -144,31 +165,23 @@ def compare(corner_names, left=None, simulate=simulate_many):
             tables = library_tables(library, cell, pin, kind, sense, edge)
             if tables is None:
                 raise CheckError(f"{library}: no {cell} {pin} {kind} {sense} {edge} tables")
-            records += arc_records(corner_name, (cell, pin, kind, sense, edge), tables, None, ENABLE_STARTS[:1],
+            records += arc_records(corner_name, (cell, pin, kind, sense, edge), tables, True, ENABLE_STARTS[:1],
                                    corner_points(tables[0], tables[1], end), simulate)
-        if (corner_name, ENABLE_CELL) in left.cells:
-            notes.append(f"{corner_name}: {ENABLE_CELL} left out of the library, its enable rows not run "
-                         f"({left.cells[(corner_name, ENABLE_CELL)][:120]})")
-            continue
-        view = kit.cell_view(ENABLE_CELL)
-        for arc in arcmod.cell_arcs(view):
+        for arc in arcmod.cell_arcs(kit.cell_view(ENABLE_CELL)):
             if arc.kind != "three_state_enable":
                 continue
             listed = arcs_out.get(f"{ENABLE_CELL}/{arc.pin}/{arc.kind}")
+            carried = carried_record(library, corner_name, arc, listed)
+            records.append(carried)
+            if len(carried["edges"]) < 2 and not listed:
+                continue
+            # an arc left out keeps its stored tables, run and printed but not judged
             for edge in ("rise", "fall"):
                 row = (ENABLE_CELL, arc.pin, arc.kind, arc.sense, edge)
-                if listed:
-                    if library_tables(library, *row) is not None:
-                        raise CheckError(f"{library}: {ENABLE_CELL} {arc.pin} {arc.kind} is in the library, which "
-                                         f"signoff/pending leaves out")
-                    tables = stored_tables(corner_name, *row)
-                else:
-                    tables = library_tables(library, *row)
-                    if tables is None:
-                        raise CheckError(f"{library}: no {ENABLE_CELL} {arc.pin} {arc.kind} {edge} tables")
-                records += arc_records(corner_name, row, tables, listed, ENABLE_STARTS,
+                tables = stored_tables(corner_name, *row) if listed else library_tables(library, *row)
+                records += arc_records(corner_name, row, tables, not listed, ENABLE_STARTS,
                                        enable_points(tables[0], tables[1]), simulate)
-    return records, notes
+    return records
 
 
 def error_pct(record):
@@ -176,6 +189,10 @@ def error_pct(record):
 
 
 def describe(record):
+    if record["row"] == "carried":
+        edges = " and ".join(record["edges"]) or "no"
+        left = f"; signoff/pending: {record['left_out'][:160]}" if record["left_out"] else ""
+        return f"{record['corner']} {record['cell']} {record['arc']}: {edges} output edge tables in the library{left}"
     start = f" from {record['start']}" if record["start"] else ""
     where = "grid" if record["grid"] else "off grid"
     return (f"{record['corner']} {record['cell']} {record['arc']}{start} at {record['slew'] * 1e12:.4g} ps, "
@@ -190,35 +207,27 @@ def worst(records):
 
 
 def judge(records):
-    """(failed lines, listed arcs with their misses, listed arcs that no longer miss)."""
-    failed = [record for record in records if not record["pass"] and not record["left_out"]]
-    listed = {}
-    for record in records:
-        if record["left_out"]:
-            listed.setdefault((record["corner"], record["cell"], record["arc"].split("/")[0],
-                               record["arc"].split("/")[1]), []).append(record)
-    passing = sorted(key for key, group in listed.items() if all(record["pass"] for record in group))
-    return failed, listed, passing
+    """The judged records that fail: a point off its table, or an enable arc that a library does not carry."""
+    return [record for record in records if record["judged"] and not record["pass"]]
 
 
 def run(corner_names, left=None, simulate=simulate_many):
     with check_records("direct", describe) as written:
-        records, notes = compare(corner_names, left, simulate)
+        records = compare(corner_names, left, simulate)
         written += records
-        highest = worst([record for record in records if not record["left_out"]])
-    failed, listed, passing = judge(records)
-    lines = [f"{describe(record)}{' (left out)' if record['left_out'] else ''}{'' if record['pass'] else ' FAIL'}"
-             for record in records]
-    lines += notes
-    for (corner_name, cell, pin, kind), group in sorted(listed.items()):
-        misses_here = [record for record in group if not record["pass"]]
-        top = worst(group)
-        lines.append(f"left out: {corner_name} {cell} {pin} {kind}, {len(misses_here)} of {len(group)} figures past "
-                     f"the limit, worst {describe(top)}")
-    for corner_name, cell, pin, kind in passing:
-        lines.append(f"{corner_name} {cell} {pin} {kind} is left out but no figure misses: remove its row FAIL")
-    lines.append(f"worst written: {describe(highest)}")
-    lines.append(f"direct: {'FAIL' if failed or passing else 'PASS'}, {len(failed)} of "
-                 f"{len([record for record in records if not record['left_out']])} written figures past "
-                 f"{LIMIT_PCT:g} % or {LIMIT_S * 1e12:g} ps")
-    return not failed and not passing, "\n".join(lines)
+        points = [record for record in records if record["row"] == "point" and record["judged"]]
+        highest = worst(points)
+    failed = judge(records)
+    lines = []
+    for record in records:
+        shown = "" if record["judged"] else " (not judged)"
+        lines.append(f"{describe(record)}{shown}{'' if record['pass'] or not record['judged'] else ' FAIL'}")
+    lines.append(f"worst judged point: {describe(highest)}")
+    carried = [record for record in records if record["row"] == "carried"]
+    whole = len([record for record in carried if len(record["edges"]) == 2])
+    listed = len([record for record in carried if record["pass"] and len(record["edges"]) < 2])
+    lines.append(f"direct: {'FAIL' if failed else 'PASS'}, {len([item for item in failed if item['row'] == 'point'])}"
+                 f" of {len(points)} judged figures past {LIMIT_PCT:g} % or {LIMIT_S * 1e12:g} ps; enable arcs "
+                 f"carried {whole} of {len(carried)}, left out under the sign-off's items {listed}, missing "
+                 f"{len(carried) - whole - listed}")
+    return not failed, "\n".join(lines)
