@@ -3,7 +3,7 @@ Results
 
 The figures below come from the runs named with each table, on the eight-core development machine unless a
 table says otherwise. The libraries were written by ``ulv-netdelay run`` at commit ``d89370b``, the first whose
-enable tables take the slower of two starts and whose every table value comes from a run with a time step set
+enable tables hold the settled start and whose every table value comes from a run with a time step set
 for its own output edge (see the design, Three-state cell and Decks and runs). That moved the fan-out-of-one
 slew, and with it every slew index and grid, at every corner, so figures from earlier commits that are quoted
 below name their own commit. The two derived supplies take the input waveform of a loaded ``inv_2`` chain in
@@ -108,19 +108,19 @@ The ``ebufn_4`` disabled-output capacitance at ``tt_025C_1v80`` is 9.73 fF with 
 Sign-off
 --------
 
-.. list-table:: Sign-off on the CI build of commit ``d89370b`` (``signoff run signoff/ulv_netdelay.toml``, SIGNOFF OPEN)
+.. list-table:: Sign-off on the build of commit ``a56fbc6`` (``signoff run signoff/ulv_netdelay.toml``, SIGNOFF OPEN)
    :header-rows: 1
 
    * - check
      - result
    * - reference
-     - kit median at ``tt_025C_1v80`` 6.76 % over 8060 entries, within 10 % (``ebufn_4`` furthest at 9.43 %)
+     - kit median at ``tt_025C_1v80`` 6.79 % over 8276 entries, within 10 % (``ebufn_4`` furthest at 9.66 %)
    * - arcs
-     - 464 of 464 items passed at the three signed corners, each simulated with the library's own driver waveform. Pin capacitance is declared as differing and is not compared (see the design, Sign-off).
+     - 472 of 472 items passed at the three signed corners, each simulated with the library's own driver waveform. Pin capacitance is declared as differing and is not compared (see the design, Sign-off).
    * - logic, rebuilt
      - 18 of 18 and 56 of 56 items passed
    * - liberty
-     - 66 of 67 items passed, the one open item being ``ss_n40C_1v28``, which has no library. The check notes the ``TE_B`` enable arcs of ``ebufn_4`` as arcs that the libraries leave out.
+     - 66 of 67 items passed, the one open item being ``ss_n40C_1v28``, which has no library. The check notes the ``TE_B`` enable arcs of ``ebufn_4`` as arcs that the 0.82 V and 0.49 V libraries leave out.
    * - faults
      - 8 of 8 caught
    * - open
@@ -129,14 +129,15 @@ Sign-off
 Enable arcs
 ~~~~~~~~~~~
 
-Each enable point runs from two starts, a disable just before the edge (release) and a cell disabled long enough
-to settle (settled), and the table takes the start with the longer delay (see the design, Three-state cell).
-``ulv-netdelay check direct`` on the CI build of commit ``d89370b`` ran both starts at three points of every
-enable table, each run again at a quarter of the step that its own edge sets, and compared them with the stored
-tables, since no library carries the arcs. The table below gives the release start's error against the table.
-The settled start lies within 0.23 % of the table at every point.
+An enable table holds the cell enabled from its settled high-impedance state, and every enable point also runs
+from a disable just before the edge, the release start (see the design, Three-state cell). ``ulv-netdelay check
+direct`` on the build of commit ``a56fbc6`` ran both starts at three points of every enable table, each run again
+at a quarter of the step that its own edge sets. It judged the settled start against the 1.8 V library and ran
+the 0.82 V and 0.49 V points against the stored tables, which those libraries leave out. The settled start lies
+within 0.23 % of the table at every point. The table below gives the release start's error against the table,
+which is stated and not judged.
 
-.. list-table:: Release start against the enable table of ``ebufn_4``, delay and slew error in % (``ulv-netdelay check direct``, CI build of commit ``d89370b``)
+.. list-table:: Release start against the enable table of ``ebufn_4``, delay and slew error in % (``ulv-netdelay check direct``, build of commit ``a56fbc6``)
    :header-rows: 1
 
    * - corner
@@ -176,9 +177,13 @@ The settled start lies within 0.23 % of the table at every point.
      - +0.35, -7.22
 
 A settled cell is slower to start, because it must first charge the node between the ``TE_B``-gated and the
-``A``-gated transistors of its output stack, but its edge is then steeper. No single table holds both starts
-within 5 % or 2 ps at any signed corner, so the ``TE_B`` enable arcs stand in ``signoff/pending`` under ``arcs:``
-rows with these figures, and ``ebufn_4`` keeps its ``A`` arcs and its disable arcs in all three libraries.
+``A``-gated transistors of its output stack, but its edge is then steeper. The sign-off's arcs check on the same
+build passed every enable item of the 1.8 V library. Run on libraries that carried the arc at all three
+corners, it put the enable slew at the largest input slews 8.0 % and 6.5 % longer than the table at 0.82 V
+(fall at 61.43 ns and 0.5 fF, rise at 47.75 ns and 8.0 fF) and 15.2 % and 8.7 % longer at 0.49 V (rise at
+13.99 us and 0.5 fF, fall at 19.77 us and 3.3 fF), so those two libraries leave the ``TE_B`` enable arcs out
+under ``arcs:`` rows with these figures. ``ebufn_4`` keeps its ``A`` arcs and its disable arcs in all three
+libraries.
 
 Disable arcs
 ~~~~~~~~~~~~
@@ -257,7 +262,7 @@ or garbled input stops the step with its file. Every figure past its limit, and 
 
 .. histograms: begin, generated by ulv-netdelay report
 
-The figures below are the error histograms of the last runs at ``tt_025C_1v80``, or at the corner that a title names where the nominal corner has no figure of that kind, drawn by ``ulv-netdelay report`` at 0459049 with uncommitted changes, which writes those of every corner to ``build/report/histograms/``. Each dashed line is a limit, and every figure past a limit is listed in ``misses.rst``.
+The figures below are the error histograms of the last runs at ``tt_025C_1v80``, or at the corner that a title names where the nominal corner has no figure of that kind, drawn by ``ulv-netdelay report`` at a56fbc6 with uncommitted changes, which writes those of every corner to ``build/report/histograms/``. Each dashed line is a limit, and every figure past a limit is listed in ``misses.rst``.
 
 .. figure:: histograms/signoff.png
 
@@ -269,19 +274,19 @@ The figures below are the error histograms of the last runs at ``tt_025C_1v80``,
 
 .. figure:: histograms/playback.png
 
-   Driver models played back at tt_025C_0v49, from ``ulv-netdelay check playback`` at d89370b with uncommitted changes.
+   Driver models played back at tt_025C_0v49, from ``ulv-netdelay check playback`` at a56fbc6.
 
 .. figure:: histograms/stages.png
 
-   OpenSTA's arrival at every sink at tt_025C_1v80, from ``ulv-netdelay check stages`` at d89370b with uncommitted changes.
+   OpenSTA's arrival at every sink at tt_025C_1v80, from ``ulv-netdelay check stages`` at a56fbc6.
 
 .. figure:: histograms/reduced.png
 
-   Reduced nets at the pin and the sinks at tt_025C_1v80, from ``ulv-netdelay check reduced`` at d89370b with uncommitted changes.
+   Reduced nets at the pin and the sinks at tt_025C_1v80, from ``ulv-netdelay check reduced`` at a56fbc6.
 
 .. figure:: histograms/montecarlo.png
 
-   Monte Carlo of the check sigma sample at tt_025C_1v80, against the full net, from ``ulv-netdelay check sigma`` (``montecarlo --sample``) at d89370b with uncommitted changes.
+   Monte Carlo of the check sigma sample at tt_025C_1v80, against the full net, from ``ulv-netdelay check sigma`` (``montecarlo --sample``) at a56fbc6.
 
 .. histograms: end
 
@@ -1109,7 +1114,10 @@ nets of its cell's range against direct runs with a real ``inv_2`` at every sink
 ``d89370b`` (``ULV_JOBS=6``, six cores). An arc is kept when every figure lies within 5 % or 2 ps. Each left-out
 arc stands in ``signoff/pending`` with its worst figure and, for its worst sink, the part of the error that the
 driver model makes (the model into the full net with real receivers, against the direct run) and the part that
-the receivers' pin capacitors make. No library carries a ``TE_B`` enable arc, so none is played back.
+the receivers' pin capacitors make. The ``TE_B`` enable arcs, carried by the 1.8 V library alone, were played
+back from the settled start that their tables hold by the same step held to those two arcs, with the code of
+commit ``5a29f92``. The fall misses by +26.93 % (pin slew, 21.2 ps, ``met1_2000_fo3``) and the rise by +9.32 %
+(sink slew, 34.34 ps, ``met1_2000_fo3``), in both cases the driver's share, and both are listed.
 
 .. list-table:: Playback of the full sweep (``ulv-netdelay drivers``, main job at commit ``d89370b``)
    :header-rows: 1
@@ -1122,7 +1130,7 @@ the receivers' pin capacitors make. No library carries a ``TE_B`` enable arc, so
      - the worst sink of a left-out arc, parted
    * - ``tt_025C_1v80``
      - 0
-     - 32
+     - 32, and the 2 ``TE_B`` enable arcs above
      - none kept
      - +34.72 % (``buf_8`` rise, pin slew, 15.37 ps, ``met1_2000_fo3``)
      - ``nand3_1`` A fall, ``met2_20_fo3``: -20.98 %, driver +5.39 %, receivers -26.37 %
