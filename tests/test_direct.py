@@ -81,6 +81,11 @@ def test_library_without_an_enable_edge_fails(tmp_path, edges):
     assert not found["pass"] and found["edges"] == list(edges)
 
 
+def test_library_without_the_cell_fails_without_stopping():
+    found = direct.carried_record(LIBRARY, "tt_025C_1v80", THREE_STATE_ARC, None)
+    assert not found["pass"] and found["edges"] == []
+
+
 def test_arc_left_out_passes_only_under_the_sign_off_item(tmp_path):
     library = three_state_library(tmp_path, ())
     assert direct.carried_record(library, "tt_025C_1v80", THREE_STATE_ARC, SIGNOFF_ROW)["pass"]
@@ -90,9 +95,10 @@ def test_arc_left_out_passes_only_under_the_sign_off_item(tmp_path):
     assert not direct.carried_record(library, "tt_025C_0v82", THREE_STATE_ARC, SIGNOFF_ROW)["pass"]
 
 
-def test_arc_in_the_library_and_left_out_fails(tmp_path):
-    with pytest.raises(CheckError, match="leaves out"):
-        direct.carried_record(three_state_library(tmp_path), "tt_025C_1v80", THREE_STATE_ARC, SIGNOFF_ROW)
+@pytest.mark.parametrize("edges", [("rise", "fall"), ("fall",)])
+def test_arc_in_the_library_and_left_out_fails(tmp_path, edges):
+    found = direct.carried_record(three_state_library(tmp_path, edges), "tt_025C_1v80", THREE_STATE_ARC, SIGNOFF_ROW)
+    assert not found["pass"] and "which signoff/pending leaves out" in direct.describe(found)
 
 
 def test_carried_record_is_described():

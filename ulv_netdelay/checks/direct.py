@@ -143,15 +143,17 @@ def signoff_item(reason, cell, corner_name, pin):
 def carried_record(library, corner_name, arc, listed):
     """Whether the library carries an enable arc's delay and slew tables for both output edges. An arc that it
     leaves out passes only under a pending row that names the sign-off's failing item of that arc."""
-    present = [edge for edge in ("rise", "fall")
-               if library_tables(library, ENABLE_CELL, arc.pin, arc.kind, arc.sense, edge) is not None]
-    if listed and present:
-        raise CheckError(f"{library}: {ENABLE_CELL} {arc.pin} {arc.kind} is in the library, which signoff/pending "
-                         f"leaves out")
-    accepted = bool(listed) and signoff_item(listed, ENABLE_CELL, corner_name, arc.pin)
-    return {"corner": corner_name, "cell": kit.cell_name(ENABLE_CELL), "arc": f"{arc.pin}/{arc.kind}",
+    name = kit.cell_name(ENABLE_CELL)
+    # a library without the cell carries no arc of it, and the other rows are still judged
+    if not re.search(rf'^\s*cell\s*\(\s*"?{re.escape(name)}"?\s*\)', library.read_text(), re.M):
+        present = []
+    else:
+        present = [edge for edge in ("rise", "fall")
+                   if library_tables(library, ENABLE_CELL, arc.pin, arc.kind, arc.sense, edge) is not None]
+    accepted = bool(listed) and not present and signoff_item(listed, ENABLE_CELL, corner_name, arc.pin)
+    return {"corner": corner_name, "cell": name, "arc": f"{arc.pin}/{arc.kind}",
             "row": "carried", "edges": present, "left_out": listed, "judged": True,
-            "pass": len(present) == 2 or accepted}
+            "pass": (len(present) == 2 and not listed) or accepted}
 
 
 def compare(corner_names, left=None, simulate=simulate_many):
@@ -191,7 +193,10 @@ def error_pct(record):
 def describe(record):
     if record["row"] == "carried":
         edges = " and ".join(record["edges"]) or "no"
-        left = f"; signoff/pending: {record['left_out'][:160]}" if record["left_out"] else ""
+        left = ""
+        if record["left_out"]:
+            written = ", which signoff/pending leaves out" if record["edges"] else ""
+            left = f"{written}; signoff/pending: {record['left_out'][:160]}"
         return f"{record['corner']} {record['cell']} {record['arc']}: {edges} output edge tables in the library{left}"
     start = f" from {record['start']}" if record["start"] else ""
     where = "grid" if record["grid"] else "off grid"
