@@ -383,12 +383,12 @@ Three-state cell
 
 An enable table holds the cell enabled from its settled high-impedance state, which is the usual definition of an enable arc. Each enable point also runs from the state that a disable just before the edge leaves, so that the gap between the two starts is measured.
 
-- Settled. The transient starts from the DC operating point with ``TE_B`` high, ``A`` at the side state and the conductance holding ``Z`` at the opposite rail. The conductance is switched off after one fast ramp, ``Z`` floats for the same 4 first slews, and ``TE_B`` then falls with the point's own ramp.
-- Release. The state that a real disable leaves, in the same transient. With ``TE_B`` low and ``A`` at the opposite level, the cell drives ``Z`` to the rail opposite the enabled level. ``TE_B`` rises, and a conductance of 1 mS to that rail is switched on so that ``Z`` stays there while ``A`` moves to the side state. The conductance is switched off, ``Z`` floats for 4 of the index's first slews, and ``TE_B`` then falls with the point's own ramp. The other waits are a quarter, a half and one maximum transition of the corner, and the ramps before the measured one are as fast as the index's first slew.
+- Settled. The transient starts from the DC operating point with ``TE_B`` high, ``A`` at the side state and the conductance holding ``Z`` at the opposite rail. The conductance is switched off after one fast ramp, ``Z`` floats for 4 of the index's first slews, and ``TE_B`` then falls with the point's own ramp.
+- Release. The state that a real disable leaves, in the same transient. With ``TE_B`` low and ``A`` at the opposite level, the cell drives ``Z`` to the rail opposite the enabled level. ``TE_B`` rises, and a conductance of 1 mS to that rail is switched on so that ``Z`` stays there while ``A`` moves to the side state. The conductance is switched off, ``Z`` floats for the same 4 first slews, and ``TE_B`` then falls with the point's own ramp. The other waits are a quarter, a half and one maximum transition of the corner, and the ramps before the measured one are as fast as the index's first slew.
 
 The two starts differ in the charge on the node between the ``TE_B``-gated and the ``A``-gated transistors of the output stack (``a_320_309`` in the pull-up, ``a_393_47`` in the pull-down of the extracted netlist). Just after a release that node still holds most of the charge of the drive phase, which leaks away over microseconds, so a settled cell must charge it before ``Z`` moves. The conductance is a behavioural current source (``bpull``) whose control voltages are ``pwl`` sources, so every point sets them by ``alter``. The float time is a count of the index's first slew and not of the maximum transition, because a floating output at 0.49 V drifts by leakage. The energy of an enable point is integrated from the middle of the float, with the leakage before the edge taken there. A point fails when ``Z`` has crossed its 50 % level before the edge.
 
-The table holds the settled start, which is the slower one at every grid point of the three signed corners. Against a cell enabled just after a disable (the release start), the table's delay is up to 10.42 % longer and its slew up to 20.31 % shorter. Those figures are stated and not judged. For each enable arc, ``build/lib/CORNER.json`` records the grid point where the release start lies furthest from the table (``starts``), and ``ulv-netdelay check direct`` judges the settled start at three points of each enable table and prints the release start beside it (see Own checks). Both figures are at ``tt_025C_0v82``, the delay at the first slew and the slew at the last slew of the index, both at 0.5 fF (``check direct`` and ``build/lib/tt_025C_0v82.json`` on the build of commit ``a56fbc6``).
+The table holds the settled start, which is the slower one at every grid point of the three signed corners. Against a cell enabled just after a disable (the release start), the table's delay is up to 10.42 % longer and its slew up to 20.31 % shorter. Those figures are stated and not judged. Both are at ``tt_025C_0v82`` and 0.5 fF, the delay at the first slew of the index (``check direct``, whose finer step gives it, where the first runs over the grid give 10.50 %) and the slew at the last (``starts`` in ``build/lib/tt_025C_0v82.json``), on the build of commit ``a56fbc6``. For each enable arc, ``starts`` records the grid point where the release start lies furthest from the table, and ``ulv-netdelay check direct`` judges the settled start at three points of each enable table and prints the release start beside it (see Own checks).
 
 The sign-off runs an enable start of its own. Its deck solves the DC state with ``Z`` floating, pulls ``Z`` to the opposite rail, and lets it float before the edge, at the failing points for about 69 ns at 0.82 V and 24 us at 0.49 V. At ``tt_025C_1v80`` every enable item of its arcs check passes. At ``tt_025C_0v82`` and ``tt_025C_0v49`` it puts the enable slew at the largest input slews up to 8.0 % and 15.2 % longer than the table, so those two libraries leave the ``TE_B`` enable arcs out under ``arcs:`` rows in ``signoff/pending`` with the sign-off's figures. ``check direct`` fails when a signed library lacks the enable tables for either edge of ``Z``, unless the row that leaves the arc out names the sign-off's failing item of that arc and corner.
 

@@ -30,7 +30,7 @@ TABLES = {"rise": ("cell_rise", "rise_transition"), "fall": ("cell_fall", "fall_
 def kit_corner_rows(corner_name, cells=BUILT_CELLS):
     """Direct ngspice runs at the kit's own grid points, beside the kit's table values there."""
     conv = kit.conventions()
-    # the enable points float their output for the corner's maximum transition
+    # the enable points' release waits follow the corner's maximum transition
     index = corner_index(corner_name)
     rows = []
     for cell in cells:
