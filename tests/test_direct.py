@@ -86,6 +86,18 @@ def test_library_without_the_cell_fails_without_stopping():
     assert not found["pass"] and found["edges"] == []
 
 
+def test_corner_row_without_its_tables_fails_without_stopping():
+    def never(decks):
+        raise AssertionError("no deck should run")
+
+    row = ("mux2i_2", "S", "combinational", "positive_unate", "fall", "last")
+    (found,) = direct.corner_row_records("tt_025C_1v80", LIBRARY, row, never)
+    assert not found["pass"] and found["judged"]
+    assert direct.describe(found) == ("tt_025C_1v80 sky130_fd_sc_hd__mux2i_2 S/combinational/positive_unate/fall: "
+                                      "no tables in the library")
+    assert direct.judge([found]) == [found]
+
+
 def test_arc_left_out_passes_only_under_the_sign_off_item(tmp_path):
     library = three_state_library(tmp_path, ())
     assert direct.carried_record(library, "tt_025C_1v80", THREE_STATE_ARC, SIGNOFF_ROW)["pass"]

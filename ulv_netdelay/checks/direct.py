@@ -134,6 +134,22 @@ def arc_records(corner_name, row, tables, judged, starts, points, simulate=simul
     return records
 
 
+def has_cell(library, cell):
+    name = kit.cell_name(cell)
+    return re.search(rf'^\s*cell\s*\(\s*"?{re.escape(name)}"?\s*\)', library.read_text(), re.M) is not None
+
+
+def corner_row_records(corner_name, library, row, simulate=simulate_many):
+    """The records of one grid-corner row, or one failing record when the library lacks its tables."""
+    cell, pin, kind, sense, edge, end = row
+    tables = library_tables(library, cell, pin, kind, sense, edge) if has_cell(library, cell) else None
+    if tables is None:
+        return [{"corner": corner_name, "cell": kit.cell_name(cell), "arc": "/".join((pin, kind, sense, edge)),
+                 "row": "missing", "judged": True, "pass": False}]
+    return arc_records(corner_name, (cell, pin, kind, sense, edge), tables, True, ENABLE_STARTS[:1],
+                       corner_points(tables[0], tables[1], end), simulate)
+
+
 def signoff_item(reason, cell, corner_name, pin):
     """Whether a row's reason names a failing arcs item of the sign-off for this cell, corner and pin."""
     return re.search(rf"{re.escape(kit.cell_name(cell))}/{re.escape(corner_name)}/(delay|slew)/{re.escape(pin)}-",
@@ -145,7 +161,7 @@ def carried_record(library, corner_name, arc, listed):
     leaves out passes only under a pending row that names the sign-off's failing item of that arc."""
     name = kit.cell_name(ENABLE_CELL)
     # a library without the cell carries no arc of it, and the other rows are still judged
-    if not re.search(rf'^\s*cell\s*\(\s*"?{re.escape(name)}"?\s*\)', library.read_text(), re.M):
+    if not has_cell(library, ENABLE_CELL):
         present = []
     else:
         present = [edge for edge in ("rise", "fall")
@@ -163,12 +179,8 @@ def compare(corner_names, left=None, simulate=simulate_many):
     for corner_name in corner_names:
         library = needed(library_path, corner_name)
         arcs_out = {arc: reason for (name, arc), reason in left.arcs.items() if name == corner_name}
-        for cell, pin, kind, sense, edge, end in CORNER_ROWS:
-            tables = library_tables(library, cell, pin, kind, sense, edge)
-            if tables is None:
-                raise CheckError(f"{library}: no {cell} {pin} {kind} {sense} {edge} tables")
-            records += arc_records(corner_name, (cell, pin, kind, sense, edge), tables, True, ENABLE_STARTS[:1],
-                                   corner_points(tables[0], tables[1], end), simulate)
+        for row in CORNER_ROWS:
+            records += corner_row_records(corner_name, library, row, simulate)
         for arc in arcmod.cell_arcs(kit.cell_view(ENABLE_CELL)):
             if arc.kind != "three_state_enable":
                 continue
@@ -191,6 +203,8 @@ def error_pct(record):
 
 
 def describe(record):
+    if record["row"] == "missing":
+        return f"{record['corner']} {record['cell']} {record['arc']}: no tables in the library"
     if record["row"] == "carried":
         edges = " and ".join(record["edges"]) or "no"
         left = ""
@@ -212,7 +226,8 @@ def worst(records):
 
 
 def judge(records):
-    """The judged records that fail: a point off its table, or an enable arc that a library does not carry."""
+    """The judged records that fail: a point off its table, a row's tables missing from a library, or an enable
+    arc that a library does not carry."""
     return [record for record in records if record["judged"] and not record["pass"]]
 
 
@@ -229,10 +244,11 @@ def run(corner_names, left=None, simulate=simulate_many):
         lines.append(f"{describe(record)}{shown}{'' if record['pass'] or not record['judged'] else ' FAIL'}")
     lines.append(f"worst judged point: {describe(highest)}")
     carried = [record for record in records if record["row"] == "carried"]
-    whole = len([record for record in carried if len(record["edges"]) == 2])
+    whole = len([record for record in carried if record["pass"] and len(record["edges"]) == 2])
     listed = len([record for record in carried if record["pass"] and len(record["edges"]) < 2])
+    missing = len([record for record in records if record["row"] == "missing"])
     lines.append(f"direct: {'FAIL' if failed else 'PASS'}, {len([item for item in failed if item['row'] == 'point'])}"
-                 f" of {len(points)} judged figures past {LIMIT_PCT:g} % or {LIMIT_S * 1e12:g} ps; enable arcs "
-                 f"carried {whole} of {len(carried)}, left out under the sign-off's items {listed}, missing "
-                 f"{len(carried) - whole - listed}")
+                 f" of {len(points)} judged figures past {LIMIT_PCT:g} % or {LIMIT_S * 1e12:g} ps, {missing} rows "
+                 f"without tables; enable arcs carried {whole} of {len(carried)}, left out under the sign-off's items "
+                 f"{listed}, failing {len(carried) - whole - listed}")
     return not failed, "\n".join(lines)
