@@ -20,13 +20,13 @@ The tests are the unit tests, the characterisation of the signed corners, the pr
 
 The test command is the part after the install. It uses `run --signed --no-sweep`, so a corner that `signoff/pending` leaves out (at present `ss_n40C_1v28`) is not characterised in CI, and the full playback sweep of the driver models is left to the main job while `check playback` runs its fixed set. The sign-off's planted faults run `python -m ulv_netdelay.cli` in a copy of the project, so the virtual environment must come first on PATH, as the command sets it. `.ci/run` checks the tools, creates the virtual environment, runs exactly the test command, prints `signoff/pending`, and fails if an accuracy gate stands on that list.
 
-The main job, `ULV_JOBS=6 taskset -c 2-7 ulv-netdelay run` from an empty cache at commit `d89370b`, stopped after 1 h 10 min 1 s on six cores (17,997 s of user CPU time, measured with `/usr/bin/time -v`) in the driver sweep at 0.49 V, where `ebufn_4` A rise, back in that library, missed playback and was not yet listed. With its row added (commit `0459049`) the same command ran again in the same build folder and finished in 1 h 16 min 19 s (20,767 s of user CPU time, 462 MB of peak resident memory). It took the steps up to the driver sweep from the cache of the first run, and ran the wire share, the Monte Carlo (668 s at 1.8 V, 1016 s at 0.82 V and 949 s at 0.49 V) and the adder afresh. The two runs together took 2 h 26 min of wall time.
+The main job, `ULV_JOBS=6 taskset -c 2-7 ulv-netdelay run` from an empty cache on a fresh clone of commit `6956d5e`, finished in 2 h 35 min 53 s on six cores (45,642 s of user CPU time and 462 MB of peak resident memory, measured with `/usr/bin/time -v`), while `.ci/run` ran on the other two cores for most of that time. The Monte Carlo took 871 s at 1.8 V, 1716 s at 0.82 V and 1335 s at 0.49 V.
 
-`.ci/run` on a fresh clone of commit `6956d5e` with HOME empty, on two cores (`taskset -c 0,1`) while the main job held the other six, passed in 3375 s (56 min 15 s): 336.6 s for the unit tests, about 22 min 45 s for `run --signed --no-sweep` (the three signed corners characterised side by side in 670.8 s, 1191.1 s and 1189.5 s, the wire-share sample and the adder), about 18 min 36 s for `check all` (`reduced` 5 min 16 s the longest, `direct` 70 s), and about 8 min 11 s for the sign-off, 443 s of it the eight planted faults. The parts other than the unit tests, the characterisation and the faults are read from the times at which each step wrote its files. At commit `e221035`, also beside the main job, the same command took 2475 s, so the figure moves by more than a third from run to run on this machine.
+`.ci/run` on a fresh clone of commit `6956d5e` with HOME empty, on two cores (`taskset -c 0,1`) while the main job held the other six, passed in 3375 s (56 min 15 s): 336.6 s for the unit tests, about 22 min 45 s for `run --signed --no-sweep` (the three signed corners characterised side by side in 670.8 s, 1191.1 s and 1189.5 s, the wire-share sample and the adder), about 18 min 36 s for `check all` (`reduced` 5 min 16 s the longest, `direct` 70 s), and about 8 min 11 s for the sign-off, 443 s of it the eight planted faults. The parts other than the unit tests, the characterisation and the faults are read from the times at which each step wrote its files. At commit `ac8b293`, beside the main job's Monte Carlo, it took 3409 s. At commit `e221035`, also beside the main job, the same command took 2475 s, so the figure moves by more than a third from run to run on this machine.
 
 Each step that runs ngspice prints a line `ngspice: N decks done, M to go` on standard error every 100 decks, M being the decks asked for so far (a step asks for its decks in rounds, so M can grow).
 
-The main job's build folder held 707 MB afterwards (`du -sh build`): 562 MB of decks as they were run (`build/decks/`), 121 MB of cached results (`build/cache/`), and the libraries, results and reports.
+The main job's build folder held 722 MB afterwards (`du -sh build`): 574 MB of decks as they were run (`build/decks/`), 125 MB of cached results (`build/cache/`), and the libraries, results and reports.
 
 ## Prerequisites
 
